@@ -1,0 +1,143 @@
+Design review
+=============
+
+The plan ("bodweigh architecture") was reviewed before any design work by
+reviewers who were given only the requirements and the plan. Every failing
+case was confirmed by short schematic-level ngspice runs on the installed
+SKY130 and IHP SG13G2 kits (kit models, ideal bench sources, no extraction).
+No requirement was eased, and the plan was changed as shown in the table.
+
+In the last column, "in place" marks a test or run that exists now and
+"planned" marks one that will be written with the block it covers. At present
+only the current mirror bw_mirror on SKY130 is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - SG13G2 mirror (2:4 units, output at vdd/2). The diode-connected F^-1
+       devices sit at V_DS = V_GS while the F drains are held by the load.
+       The mirror gain read 2.38 to 2.64 against a predicted 2.00 (19 to 32 %
+       model error), and the cell at weight 1 lost 3.2 % (tt) to 4.4 %
+       (ss_hot_low) of its gain. A mirror that already fails its row would
+       also mask the ``beta_swap`` fault.
+     - high
+     - Body and drain terms are added to the fit, and every prediction uses
+       the device's own drain voltage. On SG13G2 each F and F^-1 unit is a
+       matched cascoded or self-cascode composite. The sizer holds the
+       systematic gain error to 1.5 % and stops with an error where it
+       cannot. Error figures are printed as magnitudes.
+     - In place, SKY130 only: unit tests of the model-error figure, and the
+       dc bench's model_error row in the mirror_sky130 signoff run at five
+       corners. Planned: prediction tests on all three blocks at every
+       corner, the dc bench's gain error at both ends of the output window,
+       and the ``beta_swap`` fault run against a passing mirror.
+   * - 2
+     - SG13G2 at ff, 85 C and 1.08 V (fast-hot crossing), weight 1/4. Seven
+       tails switched off at V_GS = 0 each leak 16 nA (W2/L1) to 108 nA
+       (W8/L1) through their pairs into the output, which gives +6.4 to
+       +42 % gain error. W8/L1 units also read +2.8 % at the locked
+       ss_hot_low corner.
+     - high
+     - No slice is turned off. The weight code steers the drain currents of
+       each slice to the output or to VDD, and every tail stays on SI.
+     - Planned: the crossings bench at ff, 85 C, lowest supply and weight
+       1/4, and the dc bench at every locked corner.
+   * - 3
+     - The centroid check at 1 % tolerance cannot pass the clean cell.
+       Slices 0 and 1 held one unit per side and one tail unit, and the
+       centroids of such groups differ by at least one pitch.
+     - high
+     - The unit is halved and every count doubled (8 units per input side,
+       MT1 of 8, slices of 2, 2, 4 and 8). Every group then has an even
+       count and can share its centroid with its partner.
+     - In place: unit tests of the placement pattern (group centroids equal
+       for BABBAB, different for AABB). Planned: the centroid check on the
+       built GDS, which must pass the clean build and fail the ``aabb``
+       fault.
+   * - 4
+     - SKY130 gain sigma, headroom and area. With the tails in moderate
+       inversion, a gain sigma of 1.0 % takes about 128 um2 per tail unit
+       and the cell plus mux comes to about 3700 um2. A mirror unit at
+       0.625 uA also shows about twice the current sigma of the planning
+       probe taken at 2.5 uA.
+     - high
+     - The tails run in strong inversion at long L (W4/L16 gave 0.38 %
+       current sigma at 64 um2). Current mismatch is evaluated at each
+       device's own bias. The F and F^-1 devices may be placed in an isolated
+       p-well tied to SI to regain headroom. The sizer solves sigma, headroom
+       and area together.
+     - Planned: the mc row (30 samples) and the area row on both kits, and a
+       sizer test in which an infeasible specification must stop with an
+       error.
+   * - 5
+     - SKY130 at ss, -40 C and 1.62 V, +0.5 I_T1, W2/L1 units. MA has its
+       source on SI and gains about 0.14 V of body effect. The line sits at
+       1.51 V, which leaves 0.10 to 0.11 V for a driver that needs 0.2 V.
+       The locked ss corner at 85 C reads only 1.34 to 1.37 V, and an ideal
+       bench source has no compliance limit, so no planned run would have
+       shown the loss.
+     - medium
+     - The fit sweeps V_SB. The sizer's stack equation includes body effect,
+       peak signal and the mux drop at the slow-cold crossing. The dc bench
+       prints the line headroom, which a project row holds to at least
+       0.2 V. The crossings bench drives the lines from a kit PMOS current
+       source.
+     - Planned: the dc bench's line headroom row at every corner, and the
+       crossings bench at ss, -40 C and lowest supply.
+   * - 6
+     - ``bodweigh check`` on the inverting amplifier compared V_1 = V_Th
+       (NMOS) with V_2 = V_Th (PMOS), 0.63 V against 1.11 V on SKY130, and
+       would report a correct circuit as nonlinear.
+     - medium
+     - The verdict follows the model type. Current-mode cells need
+       V_1 = V_2. The voltage-mode amplifier is linear over its saturated
+       range and I_1 = I_2 sets only its offset, so its check reports that
+       range instead.
+     - Planned: linearity-verdict unit tests in which bw_invamp passes and a
+       cell with only its tails switched fails.
+   * - 7
+     - Unselected lines in the benches. Held at +vdd/2 from a 1.34 V node,
+       an unselected line rises above VDD and the junction of the off PMOS
+       conducts 15 uA against the 1 nA leakage row. If the unselected lines
+       also carry current sources, each climbs above VDD until the off gate
+       passes its current, and the supply figure reads about 60 uA.
+     - medium
+     - Current sources drive only the selected pair. The unselected lines
+       keep their 100 fF and are held inside the rails. Leakage is read with
+       the unselected lines at VSS and at VDD.
+     - Planned: the mux bench (leakage and on-resistance rows) and the dc
+       bench's supply row.
+   * - 8
+     - SG13G2 at ss and 85 C, code 10 to 11 with +0.5 I_T1. The gates of
+       slice 3 draw charge from SI, SI dips by 33 to 42 mV, and the output
+       takes 9.7 ns (W2/L1) to 129 ns (W8/L4) to settle within 1 %.
+     - low
+     - Steering (no. 2) keeps the load on SI the same at every code. The
+       settling time is given in the datasheet.
+     - Planned: the code-change transient bench.
+   * - 9
+     - The 30-sample sigma estimate has a spread of its own. A true sigma of
+       1.4 % reads above 1.5 % in about 27 % of draws, and a pass in 95 % of
+       draws needs a true sigma of 1.24 % or less.
+     - medium
+     - The sizer's target stays at 1.0 %, below the limit.
+     - Planned: the mc row in CI, and a Monte Carlo draw with a new seed at
+       each later design review.
+
+Budgets
+-------
+
+Four budgets closed in the review, with figures taken from the same
+schematic-level runs. The bandwidth at weight 1 is 18.6 MHz at ss and 85 C,
+with 100 fF on each line, a 10 kOhm mux and the gates of slice 3 as load,
+against the specification's 5 MHz minimum. The systematic gain error on
+SKY130 is near -0.25 % at tt, ss and ff. The supply current at weight 2 is
+15 uA against the 40 uA limit. A CI run holds about 200 SKY130 ngspice runs,
+of which model loading takes near 10 minutes.

@@ -1,0 +1,66 @@
+import klayout.db as db
+import pytest
+
+from bodweigh import kit as kits
+from bodweigh import predict, sizing
+from bodweigh.layout import mirror
+from bodweigh.layout.canvas import LayoutError
+from bodweigh.layout.device import draw_unit
+from bodweigh.layout.canvas import Canvas
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    kit = kits.load("sky130")
+    path = tmp_path_factory.mktemp("gds") / "bw_mirror.gds"
+    mirror.draw(kit, sizing.mirror(kit)).write(path)
+    layout = db.Layout()
+    layout.read(str(path))
+    return kit, layout
+
+
+def _region(kit, layout, name):
+    return db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*kit.layer(name))))
+
+
+def test_one_gate_a_unit(built):
+    kit, layout = built
+    gates = (_region(kit, layout, "poly") & _region(kit, layout, "diff")).merged()
+    assert gates.count() == 8
+    sizes = {(box.width(), box.height()) for box in (polygon.bbox() for polygon in gates.each())}
+    assert sizes == {(2000, 2000)}
+
+
+def test_ports_labelled_on_metal(built):
+    kit, layout = built
+    found = {}
+    for name in ("met1_label", "met2_label"):
+        for shape in layout.top_cell().shapes(layout.layer(*kit.layer(name))).each():
+            if shape.is_text():
+                found[shape.text.string] = name
+    assert found == {"IIN": "met2_label", "IOUT": "met2_label", "VSS": "met1_label"}
+
+
+def test_everything_on_grid(built):
+    kit, layout = built
+    grid = round(kit.grid / kit.dbu)
+    for index in layout.layer_indexes():
+        for shape in layout.top_cell().shapes(index).each():
+            box = shape.bbox()
+            assert all(value % grid == 0 for value in (box.left, box.bottom, box.right, box.top))
+
+
+def test_short_gate_is_refused():
+    kit = kits.load("sky130")
+    with pytest.raises(LayoutError):
+        draw_unit(Canvas(kit, "short"), 0, 0, 2.0, 0.15)
+
+
+def test_prediction_is_the_drawn_beta_ratio(tmp_path):
+    kit = kits.load("sky130")
+    sizing.write(sizing.size(kit), tmp_path)
+    assert predict.gain(kit, "mirror", "tt", tmp_path) == pytest.approx(2.0)
+    with pytest.raises(predict.PredictError, match="unknown corner"):
+        predict.gain(kit, "mirror", "hot", tmp_path)
+    with pytest.raises(predict.PredictError, match="missing"):
+        predict.gain(kit, "mirror", "tt", tmp_path / "none")

@@ -1,0 +1,25 @@
+import re
+
+from bodweigh import kit as kits
+from bodweigh import netlist, sizing
+
+
+def _mirror_text():
+    kit = kits.load("sky130")
+    return netlist.mirror(kit, sizing.mirror(kit))
+
+
+def test_mirror_device_count():
+    lines = [line for line in _mirror_text().split("\n") if line.startswith("X")]
+    assert len(lines) == 8
+    assert sum(line.startswith("XMI") for line in lines) == 2
+    assert sum(line.startswith("XMO") for line in lines) == 4
+    assert sum(line.split()[1:5] == ["VSS"] * 4 for line in lines) == 2
+
+
+def test_no_multiplier():
+    assert not re.search(r"(?i)\bm\s*=", _mirror_text())
+
+
+def test_mirror_ports():
+    assert ".subckt bw_mirror IIN IOUT VSS" in _mirror_text()

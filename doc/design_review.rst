@@ -141,3 +141,33 @@ against the specification's 5 MHz minimum. The systematic gain error on
 SKY130 is near -0.25 % at tt, ss and ff. The supply current at weight 2 is
 15 uA against the 40 uA limit. A CI run holds about 200 SKY130 ngspice runs,
 of which model loading takes near 10 minutes.
+
+Second review
+-------------
+
+A second reading of the plan and the specification, without simulation,
+found the case below. The mux is not built yet, so no run has shown it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - No row steps the mux select code. With S0 and S1 exchanged in the
+       decoder, or IN2P and IN2N crossed, in both the netlist and the
+       layout, code 00 still passes IN0 to the cell, so every row passes and
+       LVS matches. In use, code 01 would then select IN2, or line 2 would
+       give a weight of the wrong sign.
+     - medium
+     - The select code is binary, and S1:S0 = k selects the pair INkP and
+       INkN. The dc bench runs all four codes at weight 1, driving only line
+       k at code k, and the signed gain of each code enters
+       dc.gain_error_pct.
+     - Planned: the dc bench of weight_sky130 and weight_sg13g2. Listed in
+       ``signoff/pending`` under their gain_error rows until the mux is
+       built.

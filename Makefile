@@ -1,7 +1,7 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-KITS := sky130
+KITS := sky130 sg13g2
 
 all: cells
 

@@ -13,6 +13,7 @@ REQUIRED_RULES = (
     "met1_via1_enclosure", "met1_via1_enclosure_end", "met2_width", "met2_space", "met2_via1_enclosure",
     "met2_via1_enclosure_end", "met2_area", "latchup_tap_distance",
 )
+DIRECT_RULES = ("met1_contact_enclosure", "met1_contact_enclosure_end")
 LOCAL_RULES = (
     "local_width", "local_space", "local_contact_enclosure_end", "local_area", "local_cut_size",
     "local_cut_space", "met1_local_cut_enclosure", "met1_local_cut_enclosure_end",
@@ -84,14 +85,14 @@ def load(name, folder=KIT_FOLDER):
         raise KitError(f"kit file {path} names itself {data['name']!r}")
 
     rules = data["rules"]
-    needed = REQUIRED_RULES + (LOCAL_RULES if data["stack"].get("local") else ())
+    needed = REQUIRED_RULES + (LOCAL_RULES if data["stack"].get("local") else DIRECT_RULES)
     for role in needed:
         entry = rules.get(role)
         if entry is None:
             raise KitError(f"kit file {path} has no rule {role}")
         if not (isinstance(entry, list) and len(entry) == 2 and isinstance(entry[0], str)
-                and isinstance(entry[1], (int, float)) and entry[1] > 0):
-            raise KitError(f"kit file {path}: rule {role} must be [rule name, positive value], not {entry!r}")
+                and isinstance(entry[1], (int, float)) and entry[1] >= 0):
+            raise KitError(f"kit file {path}: rule {role} must be [rule name, value of 0 or more], not {entry!r}")
     for layer in REQUIRED_LAYERS + ((data["stack"]["local"], data["stack"]["local_cut"]) if data["stack"].get("local") else ()):
         entry = data["layers"].get(layer)
         if not (isinstance(entry, list) and len(entry) == 2 and all(isinstance(number, int) for number in entry)):

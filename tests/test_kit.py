@@ -6,6 +6,15 @@ from bodweigh import cli
 from bodweigh import kit as kits
 
 
+def test_sg13g2_loads():
+    kit = kits.load("sg13g2")
+    assert kit.rule("poly_space") == 0.18
+    assert kit.rule_name("poly_space") == "Gat.b"
+    assert kit.layer("poly") == (5, 0)
+    assert kit.model("nmos") == "sg13_lv_nmos"
+    assert kit.local is None
+
+
 def test_sky130_loads():
     kit = kits.load("sky130")
     assert kit.rule("poly_space") == 0.21
@@ -37,16 +46,24 @@ def test_garbled_kit_file(tmp_path):
         kits.load("sky130", folder=tmp_path)
 
 
-def _copy_without(tmp_path, line_start):
-    text = (kits.KIT_FOLDER / "sky130.toml").read_text()
+def _copy_without(tmp_path, line_start, name="sky130"):
+    text = (kits.KIT_FOLDER / f"{name}.toml").read_text()
     kept = [line for line in text.split("\n") if not line.startswith(line_start)]
-    (tmp_path / "sky130.toml").write_text("\n".join(kept))
+    (tmp_path / f"{name}.toml").write_text("\n".join(kept))
 
 
-def test_missing_rule_is_named(tmp_path):
-    _copy_without(tmp_path, "poly_space")
-    with pytest.raises(kits.KitError, match="no rule poly_space"):
-        kits.load("sky130", folder=tmp_path)
+@pytest.mark.parametrize("name", ["sky130", "sg13g2"])
+@pytest.mark.parametrize("role", ["poly_space", "via1_size", "latchup_tap_distance"])
+def test_missing_rule_is_named(tmp_path, name, role):
+    _copy_without(tmp_path, role, name)
+    with pytest.raises(kits.KitError, match=f"no rule {role}"):
+        kits.load(name, folder=tmp_path)
+
+
+def test_missing_direct_contact_rule_is_named(tmp_path):
+    _copy_without(tmp_path, "met1_contact_enclosure_end", "sg13g2")
+    with pytest.raises(kits.KitError, match="no rule met1_contact_enclosure_end"):
+        kits.load("sg13g2", folder=tmp_path)
 
 
 def test_bad_rule_value(tmp_path):

@@ -9,9 +9,9 @@ from bodweigh.layout.device import draw_unit
 from bodweigh.layout.canvas import Canvas
 
 
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    kit = kits.load("sky130")
+@pytest.fixture(scope="module", params=["sky130", "sg13g2"])
+def built(tmp_path_factory, request):
+    kit = kits.load(request.param)
     path = tmp_path_factory.mktemp("gds") / "bw_mirror.gds"
     mirror.draw(kit, sizing.mirror(kit)).write(path)
     layout = db.Layout()
@@ -27,8 +27,9 @@ def test_one_gate_a_unit(built):
     kit, layout = built
     gates = (_region(kit, layout, "poly") & _region(kit, layout, "diff")).merged()
     assert gates.count() == 8
+    unit = sizing.mirror(kit)["unit"]
     sizes = {(box.width(), box.height()) for box in (polygon.bbox() for polygon in gates.each())}
-    assert sizes == {(2000, 2000)}
+    assert sizes == {(round(unit["l"] * 1000), round(unit["w"] * 1000))}
 
 
 def test_ports_labelled_on_metal(built):

@@ -40,10 +40,13 @@ def draw_row(canvas, pattern, w, l, device="nmos", x0=0.0, y0=0.0):
         units.append((group, unit))
     if not units:
         raise LayoutError("empty row")
+    implant_layer = kit.devices[device]["implant"]
+    if not implant_layer:
+        return units, pitch
     enclosure = kit.rule("implant_diff_enclosure")
     first, last = units[0][1].diff, units[-1][1].diff
     implant = Rect(first.x0, first.y0, last.x1, last.y1).grown(enclosure)
     if implant.height < kit.rule("implant_width"):
         implant = implant.grown(0, kit.snap_up((kit.rule("implant_width") - implant.height) / 2))
-    canvas.box(kit.devices[device]["implant"], implant)
+    canvas.box(implant_layer, implant)
     return units, pitch

@@ -100,7 +100,13 @@ def draw_unit(canvas, x0, y0, w, l, flipped=False):
     if kit.local:
         bottom = max(bottom, local_top + kit.rule("local_space"))
     bottom = kit.snap_up(bottom)
-    gate_contacts = contact_row(kit, gate_x0 + poly_enclosure, gate_x1 - poly_enclosure, size, space)
+    # gate metal stays clear of the source and drain strips
+    room = (local_strips["left"][1] + kit.rule("met1_space"), local_strips["right"][0] - kit.rule("met1_space"))
+    start, stop = gate_x0 + poly_enclosure, gate_x1 - poly_enclosure
+    if not kit.local:
+        start = max(start, room[0] + kit.rule("met1_contact_enclosure_end"))
+        stop = min(stop, room[1] - kit.rule("met1_contact_enclosure_end"))
+    gate_contacts = contact_row(kit, start, stop, size, space)
     if not gate_contacts:
         raise LayoutError(f"unit l={l} is too short for a gate contact")
     for x in gate_contacts:
@@ -116,8 +122,6 @@ def draw_unit(canvas, x0, y0, w, l, flipped=False):
             npc[0], npc[2] = npc[0] - kit.snap_up(shortfall / 2), npc[2] + kit.snap_up(shortfall / 2)
         canvas.box("npc", place.rect(*npc))
 
-    # gate metal stays clear of the source and drain strips
-    room = (local_strips["left"][1] + kit.rule("met1_space"), local_strips["right"][0] - kit.rule("met1_space"))
     if kit.local:
         end = kit.rule("local_contact_enclosure_end")
         local = (contacts[0] - end, contacts[1], contacts[2] + end, contacts[3])
@@ -134,8 +138,6 @@ def draw_unit(canvas, x0, y0, w, l, flipped=False):
     else:
         metal_end = kit.rule("met1_contact_enclosure_end")
         pad_x0, pad_x1 = contacts[0] - metal_end, contacts[2] + metal_end
-        if pad_x0 < room[0] or pad_x1 > room[1]:
-            raise LayoutError(f"unit l={l} leaves no room for the gate's metal")
     grow = (strip - size) / 2
     gate = canvas.box("met1", place.rect(kit.snap_down(pad_x0), kit.snap_down(bottom - grow),
                                          kit.snap_up(pad_x1), kit.snap_up(bottom + size + grow)))

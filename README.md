@@ -20,14 +20,19 @@ Sign-off is the machine's `signoff` command, which the project needs and does no
 | configuration | cell | bench |
 |---|---|---|
 | `signoff/mirror_sky130.toml` | bw_mirror | `benches/mirror_dc.sp` (dc.model_error_pct) |
+| `signoff/mirror_sg13g2.toml` | bw_mirror | `benches/mirror_dc.sp` (dc.model_error_pct) |
+
+The specification asks for LVS with netgen on SKY130 and with the kit's own KLayout LVS deck on SG13G2. The `signoff` command runs Magic extraction and netgen on both kits, so the SG13G2 layouts are compared by Magic and netgen and not by the KLayout deck. The KLayout LVS deck is not run by the project either.
 
 ## Cells
 
 | cell | kit | circuit |
 |---|---|---|
-| bw_mirror | SKY130 | NMOS beta-ratio mirror, diode MI of 2 units feeding MO of 4 units, placed BABBAB with a dummy at each row end inside a P+ substrate ring tied to VSS |
+| bw_mirror | SKY130, SG13G2 | NMOS beta-ratio mirror, diode MI of 2 units feeding MO of 4 units, placed BABBAB with a dummy at each row end inside a P+ substrate ring tied to VSS |
 
-The mirror's unit is W = 2 um, L = 2 um (`bodweigh/blocks.toml`) until the sizer writes its own sizing. Its ports are IIN, IOUT and VSS, labelled on metal in the top cell.
+Both kits are drawn by the same generator from their rule tables. The mirror's unit is W = 2 um, L = 2 um on SKY130 and W = 2 um, L = 1 um on SG13G2 (`bodweigh/blocks.toml`) until the sizer writes its own sizing. Its ports are IIN, IOUT and VSS, labelled on metal in the top cell.
+
+On SG13G2 the mirror misses its model error row (13.2 % at ff_cold_high in the signoff run of mirror_sg13g2), because the prediction still takes beta from the drawn W/L alone and the L = 1 um unit has a large drain conductance. The row stays in `signoff/pending` until the fits add the drain term.
 
 ## Commands
 

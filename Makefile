@@ -10,10 +10,19 @@ $(VENV)/installed: pyproject.toml
 	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
-cells: $(VENV)/installed
+FITS := $(KITS:%=build/%/fit.json)
+
+build/%/fit.json: bodweigh/kits/%.toml bodweigh/fit.py $(VENV)/installed
+	$(PY) -m bodweigh fit $* --jobs 2
+
+cells: $(FITS)
 	for kit in $(KITS); do $(PY) -m bodweigh build $$kit || exit 1; done
 
-test: $(VENV)/installed
+# the committed fit tables and plots in doc/ come from here
+doc: $(VENV)/installed
+	for kit in $(KITS); do $(PY) -m bodweigh fit $$kit --jobs 2 --doc doc || exit 1; done
+
+test: cells
 	$(PY) -m pytest -q
 
-.PHONY: all cells test
+.PHONY: all cells doc test

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from . import kit as kits
-from . import netlist, predict, sizing
+from . import fit, netlist, predict, reference, sizing
 from .layout import mirror as mirror_layout
 from .layout.canvas import LayoutError
 
@@ -23,6 +23,37 @@ def build(arguments):
     return 0
 
 
+def fit_command(arguments):
+    kit = kits.load(arguments.kit)
+    data = fit.fit_kit(kit, BUILD / kit.name, jobs=arguments.jobs)
+    count = sum(len(lengths) for corner in data["corners"].values() for lengths in corner["devices"].values())
+    print(f"{kit.name}: {count} fits at {len(data['corners'])} corners in {BUILD / kit.name / 'fit.json'}")
+    if arguments.doc:
+        from . import fitdoc
+        fitdoc.write(kit, data, BUILD / kit.name / "fit", Path(arguments.doc))
+    return 0
+
+
+def check_command(arguments):
+    kit = kits.load(arguments.kit)
+    folder = BUILD / kit.name
+    sizes = sizing.read(folder, "mirror")
+    fits = fit.read(folder)
+    unit, groups = sizes["unit"], sizes["groups"]
+    failed = 0
+    print("block   corner        V_1 (V)   V_2 (V)   I_1 (uA)  I_2 (uA)  gain    verdict")
+    for corner in kit.corners:
+        device, _ = predict.device_fit(fits, corner["name"], "nmos", unit["l"])
+        group = device["beta"] * unit["w"] / fits["width"]
+        first = reference.single_transistor(group * groups["A"]["units"], device["vth"])
+        second = reference.single_transistor(group * groups["B"]["units"], device["vth"])
+        result = reference.current_mode(first, second)
+        failed += not result["linear"]
+        print(f"mirror  {corner['name']:12s}  {result['V_1']:.4f}    {result['V_2']:.4f}    {result['I_1'] * 1e6:8.3f}  "
+              f"{result['I_2'] * 1e6:8.3f}  {result['gain']:.3f}   {'linear' if result['linear'] else 'nonlinear'}")
+    return 1 if failed else 0
+
+
 def predict_command(arguments):
     kit = kits.load(arguments.kit)
     gain = predict.gain(kit, arguments.block, arguments.corner, BUILD / kit.name)
@@ -36,6 +67,14 @@ def main(argv=None):
     command = commands.add_parser("build", help="size, netlist and lay out every cell of a kit")
     command.add_argument("kit")
     command.set_defaults(run=build)
+    command = commands.add_parser("fit", help="fit beta, V_Th, body and drain terms at every corner of a kit")
+    command.add_argument("kit")
+    command.add_argument("--jobs", type=int, default=2)
+    command.add_argument("--doc", help="also write the fit table and plots into this folder")
+    command.set_defaults(run=fit_command)
+    command = commands.add_parser("check", help="reference parameters and linearity verdict of every built block")
+    command.add_argument("kit")
+    command.set_defaults(run=check_command)
     command = commands.add_parser("predict", help="the tool's gain of a block at a corner")
     command.add_argument("kit")
     command.add_argument("block")
@@ -44,6 +83,6 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)
-    except (kits.KitError, sizing.SizingError, LayoutError, predict.PredictError) as error:
+    except (kits.KitError, sizing.SizingError, LayoutError, predict.PredictError, fit.FitError) as error:
         print(f"bodweigh: {error}", file=sys.stderr)
         return 2

@@ -37,6 +37,9 @@ class Kit:
     layers: dict
     stack: dict
     rules: dict
+    models: dict
+    corners: list
+    fit: dict
     source: Path
 
     def rule(self, role):
@@ -67,6 +70,13 @@ class Kit:
     def model(self, device):
         return self.devices[device]["model"]
 
+    def corner(self, name):
+        for corner in self.corners:
+            if corner["name"] == name:
+                return corner
+        known = ", ".join(corner["name"] for corner in self.corners)
+        raise KitError(f"kit {self.name}: unknown corner {name!r} (known: {known})")
+
 
 def load(name, folder=KIT_FOLDER):
     path = Path(folder) / f"{name}.toml"
@@ -78,7 +88,7 @@ def load(name, folder=KIT_FOLDER):
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise KitError(f"kit file {path} can't be read: {error}") from None
 
-    for key in ("name", "signoff_kit", "dbu", "grid", "vdd", "size_unit", "devices", "layers", "stack", "rules"):
+    for key in ("name", "signoff_kit", "dbu", "grid", "vdd", "size_unit", "devices", "layers", "stack", "rules", "models", "corners", "fit"):
         if key not in data:
             raise KitError(f"kit file {path} has no {key}")
     if data["name"] != name:
@@ -101,5 +111,10 @@ def load(name, folder=KIT_FOLDER):
         if "model" not in data["devices"].get(device, {}):
             raise KitError(f"kit file {path} has no model for {device}")
 
+    for corner in data["corners"]:
+        if not all(key in corner for key in ("name", "process", "vdd", "temp")):
+            raise KitError(f"kit file {path}: corner {corner.get('name', '?')} needs name, process, vdd and temp")
+
     return Kit(data["name"], data["signoff_kit"], float(data["dbu"]), float(data["grid"]), float(data["vdd"]),
-               str(data["size_unit"]), data["devices"], data["layers"], data["stack"], rules, path)
+               str(data["size_unit"]), data["devices"], data["layers"], data["stack"], rules,
+               data["models"], data["corners"], data["fit"], path)

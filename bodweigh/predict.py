@@ -1,23 +1,46 @@
-from . import elin, sizing
+from . import elin, fit, sizing
 
-CORNERS = ("tt", "ss_hot_low", "ff_cold_high", "sf", "fs")
+# the dc bench of the mirror: input swept 2.5 to 7.5 uA in 0.25 uA steps, output at vdd/2
+MIRROR_SWEEP = [2.5e-6 + 0.25e-6 * step for step in range(21)]
 
 
 class PredictError(Exception):
     pass
 
 
-def gain(kit, block, corner, folder):
-    """The tool's gain of a block. Until the fits land, beta comes from the drawn W/L alone, so every corner reads the same."""
-    if corner not in CORNERS:
-        raise PredictError(f"unknown corner {corner!r} (known: {', '.join(CORNERS)})")
-    if block != "mirror":
-        raise PredictError(f"no prediction for block {block!r}")
+def device_fit(fits, corner, device, length):
     try:
-        sizes = sizing.read(folder, block)
-    except sizing.SizingError as error:
+        entry = fits["corners"][corner]
+    except KeyError:
+        raise PredictError(f"no fit at corner {corner!r} (fitted: {', '.join(fits.get('corners', {}))})") from None
+    try:
+        return entry["devices"][device][f"{length:g}"], entry
+    except KeyError:
+        raise PredictError(f"no {device} fit at l={length:g} for corner {corner}") from None
+
+
+def mirror_gain(kit, corner, folder):
+    try:
+        sizes = sizing.read(folder, "mirror")
+        fits = fit.read(folder)
+    except (sizing.SizingError, fit.FitError) as error:
         raise PredictError(str(error)) from None
     unit, groups = sizes["unit"], sizes["groups"]
-    beta_in = elin.beta(unit["w"], unit["l"], groups["A"]["units"])
-    beta_out = elin.beta(unit["w"], unit["l"], groups["B"]["units"])
-    return elin.mirror_gain(beta_in, beta_out)
+    device, entry = device_fit(fits, corner, "nmos", unit["l"])
+    scale = unit["w"] / fits["width"]
+    beta_1 = device["beta"] * scale * groups["A"]["units"]
+    beta_2 = device["beta"] * scale * groups["B"]["units"]
+    output_voltage = entry["vdd"] / 2
+    try:
+        outputs = [elin.mirror_output(device, beta_1, beta_2, current, output_voltage) for current in MIRROR_SWEEP]
+        return elin.slope(MIRROR_SWEEP, outputs)
+    except ValueError as error:
+        raise PredictError(f"mirror at {corner}: {error}") from None
+
+
+def gain(kit, block, corner, folder):
+    """The tool's gain of a block at a corner, from the fits and the sizing in folder."""
+    kit.corner(corner)
+    if block == "mirror":
+        return mirror_gain(kit, corner, folder)
+    raise PredictError(f"no prediction for block {block!r}")

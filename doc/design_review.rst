@@ -33,11 +33,13 @@ only the current mirror bw_mirror on SKY130 is built.
        matched cascoded or self-cascode composite. The sizer holds the
        systematic gain error to 1.5 % and stops with an error where it
        cannot. Error figures are printed as magnitudes.
-     - In place, SKY130 only: unit tests of the model-error figure, and the
-       dc bench's model_error row in the mirror_sky130 signoff run at five
-       corners. Planned: prediction tests on all three blocks at every
-       corner, the dc bench's gain error at both ends of the output window,
-       and the ``beta_swap`` fault run against a passing mirror.
+     - In place for the mirror on both kits: the fit's drain term and the
+       prediction at the bench's drain voltages (test_prediction, within
+       0.8 % of ngspice at seven corners), the model_error row of
+       mirror_sky130 and mirror_sg13g2 after extraction, and the
+       ``beta_swap`` fault caught by that row. Planned: prediction tests of
+       the amplifier and the weighting cell, the cascoded SG13G2 units, and
+       the dc bench's gain error at both ends of the output window.
    * - 2
      - SG13G2 at ff, 85 C and 1.08 V (fast-hot crossing), weight 1/4. Seven
        tails switched off at V_GS = 0 each leak 16 nA (W2/L1) to 108 nA
@@ -100,8 +102,9 @@ only the current mirror bw_mirror on SKY130 is built.
        V_1 = V_2. The voltage-mode amplifier is linear over its saturated
        range and I_1 = I_2 sets only its offset, so its check reports that
        range instead.
-     - Planned: linearity-verdict unit tests in which bw_invamp passes and a
-       cell with only its tails switched fails.
+     - In place: unit tests in which the steered weighting cell passes and a
+       cell with only its tails switched fails. Planned: the verdict of
+       bw_invamp, which reports its saturated range.
    * - 7
      - Unselected lines in the benches. Held at +vdd/2 from a 1.34 V node,
        an unselected line rises above VDD and the junction of the off PMOS

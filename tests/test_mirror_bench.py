@@ -10,7 +10,7 @@ from bodweigh import netlist, sizing
 def test_bench_gain_matches_a_least_squares_fit(tmp_path):
     kit = kits.load("sky130")
     cell = netlist.write(netlist.mirror(kit, sizing.mirror(kit)), tmp_path / "bw_mirror.spice")
-    output = run_bench("benches/mirror_dc.sp", [cell], tmp_path, extra_control="wrdata sweep.txt output")
+    output = run_bench(kit, kit.corner("tt"), "benches/mirror_dc.sp", [cell], tmp_path, extra_control="wrdata sweep.txt output")
     printed = figures.printed_value(output, "gain")
     data = np.loadtxt(tmp_path / "sweep.txt")
     slope = np.polyfit(data[:, 0], data[:, 1], 1)[0]

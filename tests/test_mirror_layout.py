@@ -57,11 +57,12 @@ def test_short_gate_is_refused():
         draw_unit(Canvas(kit, "short"), 0, 0, 2.0, 0.15)
 
 
-def test_prediction_is_the_drawn_beta_ratio(tmp_path):
+def test_prediction_needs_its_inputs(tmp_path):
     kit = kits.load("sky130")
-    sizing.write(sizing.size(kit), tmp_path)
-    assert predict.gain(kit, "mirror", "tt", tmp_path) == pytest.approx(2.0)
-    with pytest.raises(predict.PredictError, match="unknown corner"):
+    with pytest.raises(kits.KitError, match="unknown corner"):
         predict.gain(kit, "mirror", "hot", tmp_path)
-    with pytest.raises(predict.PredictError, match="missing"):
-        predict.gain(kit, "mirror", "tt", tmp_path / "none")
+    with pytest.raises(predict.PredictError, match="sizing.json is missing"):
+        predict.gain(kit, "mirror", "tt", tmp_path)
+    sizing.write(sizing.size(kit), tmp_path)
+    with pytest.raises(predict.PredictError, match="fit.json is missing"):
+        predict.gain(kit, "mirror", "tt", tmp_path)

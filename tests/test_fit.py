@@ -1,0 +1,134 @@
+import subprocess
+
+import numpy as np
+import pytest
+
+from bodweigh import cli, fit
+from bodweigh import kit as kits
+
+
+@pytest.fixture(scope="module", params=["sky130", "sg13g2"])
+def typical(request, tmp_path_factory):
+    kit = kits.load(request.param)
+    folder = tmp_path_factory.mktemp(f"fit_{kit.name}")
+    corner = kit.corner("tt")
+    fits = fit.fit_corner(kit, corner, folder)
+    gates, drains, currents = fit.read_sweeps(kit, folder)
+    return kit, corner, fits, gates, drains, currents, folder
+
+
+def test_beta_against_two_points(typical):
+    kit, corner, fits, gates, drains, currents, _ = typical
+    position = kit.fit["lengths"].index(1.0)
+    values = fits["nmos"]["1"]
+    data = currents["nmos"][0, position]
+    low, high = values["window_vgs"]
+    first, second = (int(np.argmin(np.abs(gates - (low + (high - low) * share)))) for share in (0.25, 0.75))
+    middle = int(np.argmin(np.abs(gates - (low + high) / 2)))
+
+    # lambda from two drain voltages at one gate voltage, then beta from two gate voltages
+    near, far = (int(np.argmin(np.abs(drains - volts))) for volts in (0.4 * corner["vdd"], 0.7 * corner["vdd"]))
+    current_near, current_far = data[near, middle], data[far, middle]
+    drain_term = (current_far - current_near) / (current_near * drains[far] - current_far * drains[near])
+    reference = int(np.argmin(np.abs(drains - corner["vdd"] / 2)))
+    bare = data[reference, [first, second]] / (1 + drain_term * drains[reference])
+    hand = 2 * ((np.sqrt(bare[1]) - np.sqrt(bare[0])) / (gates[second] - gates[first])) ** 2
+    assert values["beta"] == pytest.approx(hand, rel=0.25)
+
+
+def test_threshold_against_ngspice(typical, tmp_path):
+    kit, corner, fits, *_ = typical
+    values = fits["nmos"]["1"]
+    gate = round(sum(values["window_vgs"]) / 2, 3)
+    model = kit.model("nmos")
+    probe = f"@m.x1.m{model}[vth]" if kit.name == "sky130" else f"@n.x1.n{model}[vth]"
+    deck = [f"* threshold of {model}", f".lib {fit.model_library(kit)} {kit.models['section'].format(process='tt')}",
+            f".temp {corner['temp']}", f"vg g 0 {gate}", f"vd d 0 {corner['vdd'] / 2}",
+            f"x1 d g 0 0 {model} w={kit.fit['width']:g}{kit.size_unit} l=1{kit.size_unit}",
+            ".control", "op", f"print {probe}", ".endc", ".end"]
+    (tmp_path / "vth.sp").write_text("\n".join(deck) + "\n")
+    (tmp_path / ".spiceinit").write_text("\n".join(["set ng_nomodcheck", *(fit.os.path.expandvars(line) for line in kit.models["init"])]) + "\n")
+    done = subprocess.run(["ngspice", "-b", "vth.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    printed = [line for line in done.stdout.split("\n") if "[vth]" in line and "=" in line]
+    assert printed, done.stdout[-1000:]
+    own = float(printed[0].split("=")[1])
+    assert values["vth"] == pytest.approx(own, rel=0.3)
+
+
+def test_fits_are_sane(typical):
+    kit, corner, fits, *_ = typical
+    for device in fit.DEVICES:
+        betas = [fits[device][f"{length:g}"]["beta"] for length in kit.fit["lengths"]]
+        assert all(first > second for first, second in zip(betas, betas[1:]))
+        for values in fits[device].values():
+            assert 0 < values["vth"] < corner["vdd"]
+            assert values["gamma"] > 0
+            assert values["residual"] < 0.25
+
+
+def _sweep(gates, drains, shape):
+    shifts = [0.2 * (np.sqrt(0.8 + bias) - np.sqrt(0.8)) for bias in fit.BODY_BIASES]
+    return np.array([[[shape(gate - shift, drain) for gate in gates] for drain in drains] for shift in shifts])
+
+
+GATES = np.round(np.arange(0, 121) * 0.01, 6)
+DRAINS = np.round(np.arange(1, 25) * 0.05, 6)
+
+
+def test_square_law_sweep_is_recovered():
+    currents = _sweep(GATES, DRAINS, lambda gate, drain: 200e-6 / 2 * max(gate - 0.4, 0) ** 2 * (1 + 0.1 * drain))
+    values = fit.fit_device(currents, GATES, DRAINS, 1.2, 2.0, 1.0)
+    assert values["beta"] == pytest.approx(200e-6, rel=1e-3)
+    assert values["vth"] == pytest.approx(0.4, abs=1e-3)
+    assert values["lambda_a"] == pytest.approx(0.1, rel=1e-3)
+    assert values["gamma"] == pytest.approx(0.2, rel=0.02)
+    assert values["phi"] == pytest.approx(0.8, rel=0.05)
+
+
+@pytest.mark.parametrize("shape", [
+    lambda gate, drain: 1e-6,
+    lambda gate, drain: 1e-6 * (2 - gate),
+    lambda gate, drain: float("nan"),
+    lambda gate, drain: 0.0,
+])
+def test_unfittable_sweep_is_refused(shape):
+    with pytest.raises(fit.FitError):
+        fit.fit_device(_sweep(GATES, DRAINS, shape), GATES, DRAINS, 1.2, 2.0, 1.0)
+
+
+def test_nokit_fits_nothing(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["fit", "nokit"]) == 2
+    assert "unknown kit 'nokit'" in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()
+
+
+def _kit_copy(tmp_path, old, new):
+    text = (kits.KIT_FOLDER / "sg13g2.toml").read_text()
+    assert old in text
+    (tmp_path / "sg13g2.toml").write_text(text.replace(old, new))
+    return kits.load("sg13g2", folder=tmp_path)
+
+
+def test_missing_model_file(tmp_path):
+    kit = _kit_copy(tmp_path, "cornerMOSlv.lib", "cornerMOSnone.lib")
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build" / "fit.json").write_text("{}")
+    with pytest.raises(fit.FitError, match="model file .* is missing"):
+        fit.fit_kit(kit, tmp_path / "build")
+    assert not (tmp_path / "build" / "fit.json").exists()
+
+
+def test_failed_ngspice_run(tmp_path):
+    kit = _kit_copy(tmp_path, 'model = "sg13_lv_nmos"', 'model = "nokit_nmos"')
+    with pytest.raises(fit.FitError, match="ngspice failed"):
+        fit.fit_kit(kit, tmp_path / "build")
+    assert not (tmp_path / "build" / "fit.json").exists()
+
+
+def test_unreadable_sweep_file(tmp_path):
+    kit = kits.load("sg13g2")
+    for index in range(len(fit.BODY_BIASES)):
+        (tmp_path / f"sweep{index}.txt").write_text("v(d) i(vn0)\n0.1 garbage\n")
+    with pytest.raises(fit.FitError):
+        fit.read_sweeps(kit, tmp_path)

@@ -4,6 +4,7 @@ from pathlib import Path
 
 from . import kit as kits
 from . import fit, netlist, predict, reference, sizing
+from .layout import invamp as invamp_layout
 from .layout import mirror as mirror_layout
 from .layout.canvas import LayoutError
 
@@ -13,13 +14,13 @@ BUILD = Path("build")
 def build(arguments):
     kit = kits.load(arguments.kit)
     folder = BUILD / kit.name
-    sizes = sizing.size(kit)
+    sizes = sizing.size(kit, fit.read(folder))
     sizing.write(sizes, folder)
-    block = sizes["blocks"]["mirror"]
-    netlist.write(netlist.mirror(kit, block), folder / "spice" / f"{block['cell']}.spice")
-    canvas = mirror_layout.draw(kit, block)
-    canvas.write(folder / "gds" / f"{block['cell']}.gds")
-    print(f"{kit.name}: {block['cell']} built in {folder}")
+    for name, writer, drawer in (("mirror", netlist.mirror, mirror_layout.draw), ("invamp", netlist.invamp, invamp_layout.draw)):
+        block = sizes["blocks"][name]
+        netlist.write(writer(kit, block), folder / "spice" / f"{block['cell']}.spice")
+        drawer(kit, block).write(folder / "gds" / f"{block['cell']}.gds")
+        print(f"{kit.name}: {block['cell']} built in {folder}")
     return 0
 
 
@@ -51,6 +52,22 @@ def check_command(arguments):
         failed += not result["linear"]
         print(f"mirror  {corner['name']:12s}  {result['V_1']:.4f}    {result['V_2']:.4f}    {result['I_1'] * 1e6:8.3f}  "
               f"{result['I_2'] * 1e6:8.3f}  {result['gain']:.3f}   {'linear' if result['linear'] else 'nonlinear'}")
+
+    # the voltage-mode amplifier is linear wherever both devices are saturated, so its range is reported
+    amplifier = sizing.read(folder, "invamp")
+    print("block   corner        V_1 (V)   V_2 (V)   I_1 (uA)  I_2 (uA)  verdict")
+    for corner in kit.corners:
+        driver, _ = predict.device_fit(fits, corner["name"], "nmos", amplifier["length"])
+        load, _ = predict.device_fit(fits, corner["name"], "pmos", amplifier["length"])
+        first = reference.single_transistor(driver["beta"] * amplifier["driver"]["w"] / fits["width"], driver["vth"])
+        second = reference.single_transistor(load["beta"] * amplifier["load"]["w"] * amplifier["load"]["units"] / fits["width"], load["vth"])
+        try:
+            low, high = predict.invamp_range(corner["name"], folder)
+            verdict = f"linear for VIN of {low:.3f} to {high:.3f} V"
+        except predict.PredictError as error:
+            failed += 1
+            verdict = f"no saturated range ({error})"
+        print(f"invamp  {corner['name']:12s}  {first['V']:.4f}    {second['V']:.4f}    {first['I'] * 1e6:8.3f}  {second['I'] * 1e6:8.3f}  {verdict}")
     return 1 if failed else 0
 
 

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from . import kit as kits
-from . import predict
+from . import elin, predict
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -37,27 +37,75 @@ def model_error_pct(measured, predicted):
     return abs(measured - predicted) / abs(predicted) * 100
 
 
+def range_slope(sweep, values, low, high):
+    """Least-squares slope of values against sweep over low <= sweep <= high; an empty or reversed range is an error."""
+    if not (math.isfinite(low) and math.isfinite(high)) or high <= low:
+        raise FigureError(f"the range {low:g} to {high:g} is empty or reversed")
+    chosen = [(x, y) for x, y in zip(sweep, values) if low - 1e-9 <= x <= high + 1e-9]
+    if len(chosen) < 5:
+        raise FigureError(f"only {len(chosen)} points of the sweep lie in {low:g} to {high:g}")
+    if not all(math.isfinite(y) for _, y in chosen):
+        raise FigureError("the sweep holds values that are not finite")
+    return elin.slope([x for x, _ in chosen], [y for _, y in chosen])
+
+
+def read_columns(path):
+    """The columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        lines = Path(path).read_text(errors="replace").strip().split("\n")
+    except FileNotFoundError:
+        raise FigureError(f"{path} is missing") from None
+    rows = []
+    for line in lines[1:]:
+        words = line.split()
+        if len(words) != 2 or not all(re.fullmatch(NUMBER, word) for word in words):
+            raise FigureError(f"{path}: the line {line!r} is not two numbers")
+        rows.append((float(words[0]), float(words[1])))
+    if len(rows) < 2:
+        raise FigureError(f"{path} holds no sweep")
+    return [row[0] for row in rows], [row[1] for row in rows]
+
+
+def measured_gain(block, folder, corner, run_folder):
+    if block == "mirror":
+        log = run_folder / "run.log"
+        if not log.is_file():
+            raise FigureError(f"{log} is missing")
+        return printed_value(log.read_text(errors="replace"), "gain"), {}
+    if block == "invamp":
+        low, high = predict.invamp_range(corner, folder)
+        sweep, values = read_columns(run_folder / "invamp_dc.txt")
+        return range_slope(sweep, values, low, high), {"vin_low": low, "vin_high": high}
+    raise FigureError(f"no bench figures for block {block!r}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m bodweigh.figures",
                                      description="print dc.model_error_pct from a bench run's log")
     parser.add_argument("--kit", required=True)
     parser.add_argument("--block", required=True)
-    parser.add_argument("--log", default=None, help="default: $SIGNOFF_DIR/run.log")
+    parser.add_argument("--run", default=None, help="the run's folder, default: $SIGNOFF_DIR")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     arguments = parser.parse_args(argv)
     try:
         if not arguments.corner:
             raise FigureError("no corner given and SIGNOFF_CORNER is not set")
-        log = Path(arguments.log) if arguments.log else Path(os.environ.get("SIGNOFF_DIR", "")) / "run.log"
-        if not log.is_file():
-            raise FigureError(f"{log} is missing")
-        measured = printed_value(log.read_text(errors="replace"), "gain")
+        run_folder = Path(arguments.run or os.environ.get("SIGNOFF_DIR") or "")
+        if not str(arguments.run or os.environ.get("SIGNOFF_DIR") or ""):
+            raise FigureError("no run folder given and SIGNOFF_DIR is not set")
         kit = kits.load(arguments.kit)
-        predicted = predict.gain(kit, arguments.block, arguments.corner, Path("build") / kit.name)
+        folder = Path("build") / kit.name
+        kit.corner(arguments.corner)
+        measured, extra = measured_gain(arguments.block, folder, arguments.corner, run_folder)
+        predicted = predict.gain(kit, arguments.block, arguments.corner, folder)
         error = model_error_pct(measured, predicted)
     except (FigureError, kits.KitError, predict.PredictError) as error:
         print(f"bodweigh.figures: {error}", file=sys.stderr)
         return 2
+    for name, value in extra.items():
+        print(f"{name} = {value:.6g}")
+    if arguments.block != "mirror":
+        print(f"gain = {measured:.6g}")
     print(f"predicted_gain = {predicted:.6g}")
     print(f"model_error_pct = {error:.6g}")
     return 0

@@ -7,14 +7,14 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import curve_fit
 
 DEVICES = ("nmos", "pmos")
 BODY_BIASES = (0.0, 0.2, 0.4)
 GATE_STEP = 0.01
 DRAIN_STEP = 0.05
-# current density window (I_D L / W) in which the blocks' devices run
-WINDOW = (0.2e-6, 4e-6)
+# current density window (I_D L / W), from weak inversion to the strongest that the blocks use
+WINDOW = (0.01e-6, 20e-6)
+BOLTZMANN_OVER_CHARGE = 8.617333e-5
 # start and bounds of the surface potential 2 phi_F in the body-effect fit
 SURFACE_POTENTIAL = (0.8, 0.4, 1.4)
 TIMEOUT_SECONDS = 600
@@ -111,12 +111,29 @@ def read_sweeps(kit, folder):
     return gates, drains, result
 
 
-def fit_device(currents, gates, drains, vdd, width, length):
-    """Square-law fit with a drain term: I_D = beta/2 (V_GS - V_Th)^2 (1 + lambda (V_DS)), lambda linear in overdrive.
+def ekv(gate, beta, threshold, slope_factor, thermal, degradation=0.0):
+    """Drain current without the drain term, the array twin of elin.channel_current."""
+    scale = 2 * slope_factor * thermal
+    softplus = np.logaddexp(0, (gate - threshold) / scale)
+    return 2 * beta * (slope_factor * thermal) ** 2 * softplus ** 2 / (1 + degradation * scale * softplus)
+
+
+def thermal_voltage(temp):
+    return BOLTZMANN_OVER_CHARGE * (temp + 273.15)
+
+
+def fit_device(currents, gates, drains, vdd, width, length, temp=27.0):
+    """Fit of one device to elin.drain_current: an EKV-style interpolation that tends to beta/2 (V_GS - V_Th)^2 in
+    strong inversion, times a drain term 1 + lambda V_DS with lambda linear in overdrive.
 
     currents is array[bias, drain, gate] of one device."""
+    from scipy.optimize import curve_fit
+
     if not np.all(np.isfinite(currents)):
         raise FitError("the sweep holds values that are not finite")
+    if currents.shape[0] < 3:
+        raise FitError("the body effect needs three source-bulk voltages")
+    thermal = thermal_voltage(temp)
     reference = int(np.argmin(np.abs(drains - vdd / 2)))
     density = currents[0, reference] * length / width
     inside = np.flatnonzero((density >= WINDOW[0]) & (density <= WINDOW[1]))
@@ -132,30 +149,37 @@ def fit_device(currents, gates, drains, vdd, width, length):
             raise FitError("too few saturated drain points for the drain term")
         slope, intercept = np.polyfit(drains[chosen], currents[0, chosen, gate], 1)
         slopes.append(slope / intercept)
-    slopes = np.array(slopes)
+    lambda_fit = np.polyfit(gates[inside] - gates[inside[0]], np.array(slopes), 2)
+    drain_term = 1 + np.polyval(lambda_fit, gates[inside] - gates[inside[0]]) * drains[reference]
 
-    # beta and V_Th from the current with the drain term taken out
-    lambda_fit = np.polyfit(gates[inside], slopes, 1)
-    bare = currents[0, reference, inside] / (1 + np.polyval(lambda_fit, gates[inside]) * drains[reference])
-    root_slope, root_intercept = np.polyfit(gates[inside], np.sqrt(bare), 1)
+    # beta, V_Th and slope factor in the log domain, started from a square law on the upper half of the window
+    upper = inside[len(inside) // 2:]
+    root_slope, root_intercept = np.polyfit(gates[upper], np.sqrt(currents[0, reference, upper]), 1)
     if root_slope <= 0:
         raise FitError("sqrt(I_D) does not rise with V_GS")
-    beta = 2 * root_slope ** 2
-    threshold = -root_intercept / root_slope
-    lambda_a = float(np.polyval(lambda_fit, threshold))
-    lambda_b = float(lambda_fit[0])
 
-    model = beta / 2 * (gates[inside] - threshold) ** 2 * (1 + (lambda_a + lambda_b * (gates[inside] - threshold)) * drains[reference])
+    def log_current(gate, log_beta, threshold, slope_factor, degradation):
+        return np.log(ekv(gate, np.exp(log_beta), threshold, slope_factor, thermal, degradation))
+
+    try:
+        (log_beta, threshold, slope_factor, degradation), _ = curve_fit(
+            log_current, gates[inside], np.log(currents[0, reference, inside] / drain_term),
+            p0=(np.log(2 * root_slope ** 2), -root_intercept / root_slope, 1.3, 0.1), bounds=([-30, -1, 1, 0], [0, vdd, 3, 10]))
+    except (RuntimeError, ValueError) as error:
+        raise FitError(f"no fit of the inversion curve: {error}") from None
+    beta = float(np.exp(log_beta))
+    model = ekv(gates[inside], beta, threshold, slope_factor, thermal, degradation) * drain_term
     residual = float(np.sqrt(np.mean((model / currents[0, reference, inside] - 1) ** 2)))
 
-    # body effect from the threshold at each bias
-    thresholds = []
-    for bias in range(currents.shape[0]):
-        root = np.sqrt(currents[bias, reference, inside] / (1 + np.polyval(lambda_fit, gates[inside]) * drains[reference]))
-        slope, intercept = np.polyfit(gates[inside], root, 1)
-        thresholds.append(-intercept / slope)
-    if currents.shape[0] < 3:
-        raise FitError("the body effect needs three source-bulk voltages")
+    # body effect from the threshold at each bias, beta and slope factor held
+    thresholds = [float(threshold)]
+    for bias in range(1, currents.shape[0]):
+        try:
+            (shifted,), _ = curve_fit(lambda gate, value: log_current(gate, log_beta, value, slope_factor, degradation), gates[inside],
+                                      np.log(np.maximum(currents[bias, reference, inside], 1e-30) / drain_term), p0=(threshold,))
+        except (RuntimeError, ValueError) as error:
+            raise FitError(f"no threshold at the body bias: {error}") from None
+        thresholds.append(float(shifted))
     biases = np.array(BODY_BIASES[:currents.shape[0]])
 
     def body(bias, gamma, potential):
@@ -166,8 +190,11 @@ def fit_device(currents, gates, drains, vdd, width, length):
         (gamma, potential), _ = curve_fit(body, biases, np.array(thresholds), p0=(0.2, start), bounds=([0, low], [3, high]))
     except (RuntimeError, ValueError) as error:
         raise FitError(f"body effect: {error}") from None
+    # lambda = lambda_a + lambda_b x + lambda_c x^2 in the overdrive x = V_GS - V_Th
+    shifted_fit = np.polyfit(gates[inside] - threshold, np.polyval(lambda_fit, gates[inside] - gates[inside[0]]), 2)
+    lambda_c, lambda_b, lambda_a = (float(value) for value in shifted_fit)
 
-    values = {"beta": float(beta), "vth": float(threshold), "lambda_a": lambda_a, "lambda_b": lambda_b,
+    values = {"beta": beta, "vth": float(threshold), "n": float(slope_factor), "theta": float(degradation), "ut": thermal, "lambda_a": lambda_a, "lambda_b": lambda_b, "lambda_c": lambda_c,
               "gamma": float(gamma), "phi": float(potential), "residual": residual,
               "window_vgs": [float(gates[inside[0]]), float(gates[inside[-1]])]}
     if not all(math.isfinite(value) for value in values.values() if isinstance(value, float)):
@@ -181,7 +208,7 @@ def fit_corner(kit, corner, folder):
     for device in DEVICES:
         for position, length in enumerate(kit.fit["lengths"]):
             try:
-                values = fit_device(currents[device][:, position], gates, drains, corner["vdd"], kit.fit["width"], length)
+                values = fit_device(currents[device][:, position], gates, drains, corner["vdd"], kit.fit["width"], length, corner["temp"])
             except FitError as error:
                 raise FitError(f"{kit.name} {corner['name']} {device} l={length:g}: {error}") from None
             fits.setdefault(device, {})[f"{length:g}"] = values

@@ -9,9 +9,10 @@ REQUIRED_RULES = (
     "diff_width", "diff_space", "poly_width", "poly_space", "poly_diff_extension", "poly_endcap",
     "implant_width", "implant_diff_enclosure", "contact_size", "contact_space", "diff_contact_enclosure",
     "tap_contact_enclosure", "poly_contact_enclosure", "poly_contact_enclosure_end", "contact_gate_space",
-    "poly_contact_diff_space", "met1_width", "met1_space", "met1_area", "via1_size", "via1_space",
+    "poly_contact_diff_space", "poly_contact_pdiff_space", "met1_width", "met1_space", "met1_area", "via1_size", "via1_space",
     "met1_via1_enclosure", "met1_via1_enclosure_end", "met2_width", "met2_space", "met2_via1_enclosure",
-    "met2_via1_enclosure_end", "met2_area", "latchup_tap_distance",
+    "met2_via1_enclosure_end", "met2_area", "latchup_tap_distance", "implant_gate_enclosure", "nwell_width",
+    "nwell_diff_enclosure", "nwell_tap_enclosure", "nwell_ndiff_space", "nwell_ptap_space",
 )
 DIRECT_RULES = ("met1_contact_enclosure", "met1_contact_enclosure_end")
 LOCAL_RULES = (
@@ -37,6 +38,7 @@ class Kit:
     layers: dict
     stack: dict
     rules: dict
+    taps: dict
     models: dict
     corners: list
     fit: dict
@@ -88,7 +90,7 @@ def load(name, folder=KIT_FOLDER):
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise KitError(f"kit file {path} can't be read: {error}") from None
 
-    for key in ("name", "signoff_kit", "dbu", "grid", "vdd", "size_unit", "devices", "layers", "stack", "rules", "models", "corners", "fit"):
+    for key in ("name", "signoff_kit", "dbu", "grid", "vdd", "size_unit", "devices", "layers", "stack", "rules", "taps", "models", "corners", "fit"):
         if key not in data:
             raise KitError(f"kit file {path} has no {key}")
     if data["name"] != name:
@@ -117,4 +119,4 @@ def load(name, folder=KIT_FOLDER):
 
     return Kit(data["name"], data["signoff_kit"], float(data["dbu"]), float(data["grid"]), float(data["vdd"]),
                str(data["size_unit"]), data["devices"], data["layers"], data["stack"], rules,
-               data["models"], data["corners"], data["fit"], path)
+               data["taps"], data["models"], data["corners"], data["fit"], path)

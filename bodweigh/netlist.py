@@ -29,3 +29,20 @@ def write(text, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path
+
+
+def invamp(kit, sizing):
+    """bw_invamp: NMOS driver M1 and diode-connected PMOS load M2, each dummy tied to its own rail."""
+    length = _size(kit, sizing["length"])
+    driver, load = sizing["driver"], sizing["load"]
+    nmos, pmos = kit.model("nmos"), kit.model("pmos")
+    driver_size = f"w={_size(kit, driver['w'])} l={length}"
+    load_size = f"w={_size(kit, load['w'])} l={length}"
+    lines = [f"* {sizing['cell']} for {kit.name}, written by bodweigh netlist from sizing.json",
+             f".subckt {sizing['cell']} VIN VOUT VDD VSS"]
+    lines += [f"XM1_{index} VOUT VIN VSS VSS {nmos} {driver_size}" for index in range(1, driver["units"] + 1)]
+    lines += [f"XM2_{index} VOUT VOUT VDD VDD {pmos} {load_size}" for index in range(1, load["units"] + 1)]
+    lines += [f"XDUMMYN{index} VSS VSS VSS VSS {nmos} {driver_size}" for index in (1, 2)]
+    lines += [f"XDUMMYP{index} VDD VDD VDD VDD {pmos} {load_size}" for index in (1, 2)]
+    lines += [".ends", ""]
+    return "\n".join(lines)

@@ -38,9 +38,58 @@ def mirror_gain(kit, corner, folder):
         raise PredictError(f"mirror at {corner}: {error}") from None
 
 
+INPUT_STEP = 0.005
+# the driver keeps this much drain voltage beyond the edge of saturation
+SATURATION_MARGIN = 0.1
+
+
+def _invamp_parts(corner, folder):
+    try:
+        sizes = sizing.read(folder, "invamp")
+        fits = fit.read(folder)
+    except (sizing.SizingError, fit.FitError) as error:
+        raise PredictError(str(error)) from None
+    driver, entry = device_fit(fits, corner, "nmos", sizes["length"])
+    load, _ = device_fit(fits, corner, "pmos", sizes["length"])
+    beta_1 = driver["beta"] * sizes["driver"]["w"] / fits["width"] * sizes["driver"]["units"]
+    beta_2 = load["beta"] * sizes["load"]["w"] / fits["width"] * sizes["load"]["units"]
+    return driver, load, beta_1, beta_2, entry["vdd"]
+
+
+def invamp_transfer(corner, folder):
+    """The predicted (V_in, V_out) points over the saturated range: the driver from the lower edge of its fitted window
+    up to its upper edge or to SATURATION_MARGIN before it leaves saturation, whichever comes first."""
+    driver, load, beta_1, beta_2, supply = _invamp_parts(corner, folder)
+    low, high = driver["window_vgs"]
+    points = []
+    for step in range(int(round((high - low) / INPUT_STEP)) + 1):
+        voltage = round(low + step * INPUT_STEP, 6)
+        output = elin.amplifier_output(driver, load, beta_1, beta_2, voltage, supply)
+        if voltage <= driver["vth"] or output < voltage - driver["vth"] + SATURATION_MARGIN:
+            if points:
+                break
+            continue
+        points.append((voltage, output))
+    if len(points) < 5:
+        raise PredictError(f"amplifier at {corner}: no saturated input range")
+    return points
+
+
+def invamp_range(corner, folder):
+    points = invamp_transfer(corner, folder)
+    return points[0][0], points[-1][0]
+
+
+def invamp_gain(corner, folder):
+    points = invamp_transfer(corner, folder)
+    return elin.slope([point[0] for point in points], [point[1] for point in points])
+
+
 def gain(kit, block, corner, folder):
     """The tool's gain of a block at a corner, from the fits and the sizing in folder."""
     kit.corner(corner)
     if block == "mirror":
         return mirror_gain(kit, corner, folder)
+    if block == "invamp":
+        return invamp_gain(corner, folder)
     raise PredictError(f"no prediction for block {block!r}")

@@ -26,8 +26,37 @@ def mirror(kit):
     }
 
 
-def size(kit):
-    return {"kit": kit.name, "blocks": {"mirror": mirror(kit)}}
+def unity_ratios(fits, length):
+    """K_n/K_p = beta_n/beta_p at equal W and L, for every fitted corner."""
+    key = f"{length:g}"
+    try:
+        return {corner: entry["devices"]["nmos"][key]["beta"] / entry["devices"]["pmos"][key]["beta"]
+                for corner, entry in fits["corners"].items()}
+    except KeyError:
+        raise SizingError(f"no fit at l={key} for the unity ratio") from None
+
+
+def invamp(kit, fits):
+    blocks = tomllib.loads(BLOCKS.read_text())
+    try:
+        entry = blocks["invamp"][kit.name]
+    except KeyError:
+        raise SizingError(f"no amplifier sizing for kit {kit.name}") from None
+    ratios = unity_ratios(fits, entry["length"])
+    fingers = entry["load_fingers"]
+    finger_w = kit.snap_up(entry["driver_w"] * ratios["tt"] / fingers)
+    return {
+        "cell": "bw_invamp",
+        "length": float(entry["length"]),
+        "driver": {"w": float(entry["driver_w"]), "units": 1},
+        "load": {"w": finger_w, "units": fingers},
+        "unity_ratio_tt": ratios["tt"],
+        "unity_ratios": ratios,
+    }
+
+
+def size(kit, fits):
+    return {"kit": kit.name, "blocks": {"mirror": mirror(kit), "invamp": invamp(kit, fits)}}
 
 
 def write(sizing, folder):

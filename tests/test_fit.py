@@ -18,22 +18,28 @@ def typical(request, tmp_path_factory):
 
 
 def test_beta_against_two_points(typical):
+    """Two points near the top of the window, in strong inversion. There I_D = beta/2 x^2 / (1 + theta x) with x the
+    overdrive, so the slope of sqrt(I_D) squared gives 2 beta (1 + theta x/2)^2 / (1 + theta x)^3. The drain term is
+    taken out by hand from two drain voltages."""
     kit, corner, fits, gates, drains, currents, _ = typical
     position = kit.fit["lengths"].index(1.0)
     values = fits["nmos"]["1"]
     data = currents["nmos"][0, position]
-    low, high = values["window_vgs"]
-    first, second = (int(np.argmin(np.abs(gates - (low + (high - low) * share)))) for share in (0.25, 0.75))
-    middle = int(np.argmin(np.abs(gates - (low + high) / 2)))
+    top = values["window_vgs"][1]
+    second = int(np.argmin(np.abs(gates - top)))
+    first = int(np.argmin(np.abs(gates - (top - 0.1))))
 
-    # lambda from two drain voltages at one gate voltage, then beta from two gate voltages
     near, far = (int(np.argmin(np.abs(drains - volts))) for volts in (0.4 * corner["vdd"], 0.7 * corner["vdd"]))
-    current_near, current_far = data[near, middle], data[far, middle]
+    current_near, current_far = data[near, second], data[far, second]
     drain_term = (current_far - current_near) / (current_near * drains[far] - current_far * drains[near])
     reference = int(np.argmin(np.abs(drains - corner["vdd"] / 2)))
     bare = data[reference, [first, second]] / (1 + drain_term * drains[reference])
     hand = 2 * ((np.sqrt(bare[1]) - np.sqrt(bare[0])) / (gates[second] - gates[first])) ** 2
-    assert values["beta"] == pytest.approx(hand, rel=0.25)
+
+    overdrive = (gates[first] + gates[second]) / 2 - values["vth"]
+    degraded = values["theta"] * overdrive
+    effective = values["beta"] * (1 + degraded / 2) ** 2 / (1 + degraded) ** 3
+    assert effective == pytest.approx(hand, rel=0.15)
 
 
 def test_threshold_against_ngspice(typical, tmp_path):
@@ -75,12 +81,15 @@ GATES = np.round(np.arange(0, 121) * 0.01, 6)
 DRAINS = np.round(np.arange(1, 25) * 0.05, 6)
 
 
-def test_square_law_sweep_is_recovered():
-    currents = _sweep(GATES, DRAINS, lambda gate, drain: 200e-6 / 2 * max(gate - 0.4, 0) ** 2 * (1 + 0.1 * drain))
-    values = fit.fit_device(currents, GATES, DRAINS, 1.2, 2.0, 1.0)
-    assert values["beta"] == pytest.approx(200e-6, rel=1e-3)
-    assert values["vth"] == pytest.approx(0.4, abs=1e-3)
-    assert values["lambda_a"] == pytest.approx(0.1, rel=1e-3)
+def test_known_device_is_recovered():
+    thermal = fit.thermal_voltage(27)
+    currents = _sweep(GATES, DRAINS, lambda gate, drain: fit.ekv(gate, 200e-6, 0.4, 1.3, thermal, 0.2) * (1 + 0.1 * drain))
+    values = fit.fit_device(currents, GATES, DRAINS, 1.2, 2.0, 1.0, 27)
+    assert values["beta"] == pytest.approx(200e-6, rel=0.01)
+    assert values["vth"] == pytest.approx(0.4, abs=2e-3)
+    assert values["n"] == pytest.approx(1.3, rel=0.01)
+    assert values["theta"] == pytest.approx(0.2, rel=0.05)
+    assert values["lambda_a"] == pytest.approx(0.1, rel=0.01)
     assert values["gamma"] == pytest.approx(0.2, rel=0.02)
     assert values["phi"] == pytest.approx(0.8, rel=0.05)
 

@@ -63,6 +63,35 @@ def test_prediction_needs_its_inputs(tmp_path):
         predict.gain(kit, "mirror", "hot", tmp_path)
     with pytest.raises(predict.PredictError, match="sizing.json is missing"):
         predict.gain(kit, "mirror", "tt", tmp_path)
-    sizing.write(sizing.size(kit), tmp_path)
+    sizing.write({"kit": kit.name, "blocks": {"mirror": sizing.mirror(kit)}}, tmp_path)
     with pytest.raises(predict.PredictError, match="fit.json is missing"):
         predict.gain(kit, "mirror", "tt", tmp_path)
+
+
+@pytest.fixture(scope="module", params=["sky130", "sg13g2"])
+def amplifier(tmp_path_factory, request):
+    from bodweigh import fit
+    from bodweigh.layout import invamp
+
+    kit = kits.load(request.param)
+    from bench_deck import ROOT
+    sizes = sizing.invamp(kit, fit.read(ROOT / "build" / kit.name))
+    path = tmp_path_factory.mktemp("gds") / "bw_invamp.gds"
+    invamp.draw(kit, sizes).write(path)
+    layout = db.Layout()
+    layout.read(str(path))
+    return kit, layout, sizes
+
+
+def test_amplifier_gates_and_ports(amplifier):
+    kit, layout, sizes = amplifier
+    gates = (_region(kit, layout, "poly") & _region(kit, layout, "diff")).merged()
+    assert gates.count() == 3 + 4
+    well = _region(kit, layout, "nwell")
+    assert (gates & well).merged().count() == 4
+    found = set()
+    for name in ("met1_label", "met2_label"):
+        for shape in layout.top_cell().shapes(layout.layer(*kit.layer(name))).each():
+            if shape.is_text():
+                found.add(shape.text.string)
+    assert found == {"VIN", "VOUT", "VDD", "VSS"}

@@ -23,3 +23,31 @@ def test_mirror_prediction_against_ngspice(name, corner, tmp_path):
     error = figures.model_error_pct(measured, predicted)
     REPORT.append(f"mirror {name:7s} {corner:13s} predicted {predicted:.4f} schematic {measured:.4f} error {error:.2f} %")
     assert error <= LIMIT_PCT
+
+
+@pytest.mark.parametrize("name, corner", CASES)
+def test_invamp_prediction_against_ngspice(name, corner, tmp_path):
+    kit = kits.load(name)
+    folder = ROOT / "build" / name
+    if not (folder / "fit.json").is_file():
+        pytest.fail(f"{folder / 'fit.json'} is missing: run make first")
+    predicted = predict.gain(kit, "invamp", corner, folder)
+    low, high = predict.invamp_range(corner, folder)
+    run_bench(kit, kit.corner(corner), "benches/invamp_dc.sp", [folder / "spice" / "bw_invamp.spice"], tmp_path)
+    measured = figures.range_slope(*figures.read_columns(tmp_path / "invamp_dc.txt"), low, high)
+    error = figures.model_error_pct(measured, predicted)
+    REPORT.append(f"invamp {name:7s} {corner:13s} predicted {predicted:.4f} schematic {measured:.4f} error {error:.2f} % "
+                  f"(VIN {low:.3f} to {high:.3f} V)")
+    assert predicted < 0 and measured < 0
+    assert error <= LIMIT_PCT
+
+
+@pytest.mark.parametrize("name", KITS)
+def test_check_passes_both_blocks(name, capsys, monkeypatch):
+    from bodweigh import cli
+
+    monkeypatch.chdir(ROOT)
+    assert cli.main(["check", name]) == 0
+    printed = capsys.readouterr().out
+    assert printed.count("linear for VIN") == len(kits.load(name).corners)
+    assert "nonlinear" not in printed

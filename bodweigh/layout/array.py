@@ -29,21 +29,21 @@ def unit_gap(kit):
     return kit.snap_up(max(kit.rule("diff_space"), kit.rule("met1_space") + 2 * overhang))
 
 
-def draw_row(canvas, pattern, w, l, device="nmos", x0=0.0, y0=0.0):
+def draw_row(canvas, pattern, w, l, device="nmos", x0=0.0, y0=0.0, upside_down=False):
     """One row of fingers in the given order, with the implant drawn over the whole row."""
     kit = canvas.kit
     order = row_order(pattern)
     pitch = unit_width(kit, l) + unit_gap(kit)
     units = []
     for index, (group, flipped) in enumerate(zip(order, orientations(order))):
-        unit = draw_unit(canvas, round(x0 + index * pitch, 6), y0, w, l, flipped)
+        unit = draw_unit(canvas, round(x0 + index * pitch, 6), y0, w, l, flipped, upside_down, device)
         units.append((group, unit))
     if not units:
         raise LayoutError("empty row")
     implant_layer = kit.devices[device]["implant"]
     if not implant_layer:
         return units, pitch
-    enclosure = kit.rule("implant_diff_enclosure")
+    enclosure = kit.rule("implant_diff_enclosure") if device == "nmos" else max(kit.rule("implant_diff_enclosure"), kit.rule("implant_gate_enclosure"))
     first, last = units[0][1].diff, units[-1][1].diff
     implant = Rect(first.x0, first.y0, last.x1, last.y1).grown(enclosure)
     if implant.height < kit.rule("implant_width"):

@@ -42,23 +42,27 @@ def unit_width(kit, l):
 class _Mirror:
     """Maps the finger's own x (source on the left) to the canvas, flipped or not."""
 
-    def __init__(self, x0, y0, width, flipped):
-        self.x0, self.y0, self.width, self.flipped = x0, y0, width, flipped
+    def __init__(self, x0, y0, width, flipped, height=None):
+        self.x0, self.y0, self.width, self.flipped, self.height = x0, y0, width, flipped, height
 
     def rect(self, x0, y0, x1, y1):
         if self.flipped:
             x0, x1 = self.width - x1, self.width - x0
+        if self.height is not None:
+            y0, y1 = self.height - y1, self.height - y0
         return Rect(round(self.x0 + x0, 6), round(self.y0 + y0, 6), round(self.x0 + x1, 6), round(self.y0 + y1, 6))
 
 
-def draw_unit(canvas, x0, y0, w, l, flipped=False):
-    """An NMOS or PMOS finger of w by l with its diffusion's lower left corner at x0, y0 (implant drawn by the array)."""
+def draw_unit(canvas, x0, y0, w, l, flipped=False, upside_down=False, device="nmos"):
+    """An NMOS or PMOS finger of w by l with its diffusion's lower left corner at x0, y0 (implant drawn by the array).
+
+    The gate contact is above the diffusion, or below it when upside_down."""
     kit = canvas.kit
     size, space = kit.rule("contact_size"), kit.rule("contact_space")
     enclosure = kit.rule("diff_contact_enclosure")
     extension = source_drain_extension(kit)
     width = 2 * extension + l
-    place = _Mirror(x0, y0, width, flipped)
+    place = _Mirror(x0, y0, width, flipped, w if upside_down else None)
     if w < kit.rule("diff_width") or l < kit.rule("poly_width"):
         raise LayoutError(f"unit w={w} l={l} is below the kit's minimum")
 
@@ -96,7 +100,7 @@ def draw_unit(canvas, x0, y0, w, l, flipped=False):
     # gate with its contacts above the diffusion
     gate_x0, gate_x1 = extension, extension + l
     poly_enclosure = kit.rule("poly_contact_enclosure")
-    bottom = w + kit.rule("poly_contact_diff_space")
+    bottom = w + kit.rule("poly_contact_diff_space" if device == "nmos" else "poly_contact_pdiff_space")
     if kit.local:
         bottom = max(bottom, local_top + kit.rule("local_space"))
     bottom = kit.snap_up(bottom)

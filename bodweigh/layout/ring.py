@@ -33,7 +33,8 @@ def draw_ring(canvas, inner, net, implant="pimplant"):
             band = Rect(x0 + offset, outer.y0 + offset, x0 + offset + size, outer.y1 - offset)
             span = (inner.y0 + offset, inner.y1 - offset)
         canvas.box("tap", tap)
-        canvas.box(implant, tap.grown(kit.rule("implant_diff_enclosure")))
+        if implant:
+            canvas.box(implant, tap.grown(kit.rule("implant_diff_enclosure")))
 
         _cuts(canvas, "contact", band, span, horizontal, size, kit.rule("contact_space"))
         if kit.local:

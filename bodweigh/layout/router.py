@@ -79,6 +79,9 @@ def route(canvas, pins, tracks):
         reach = via / 2 + kit.rule("met2_via1_enclosure_end")
         x0 = min(track.landings) - reach if track.x0 is None else min(track.x0, min(track.landings) - reach)
         x1 = max(track.landings) + reach if track.x1 is None else max(track.x1, max(track.landings) + reach)
+        shortfall = kit.rule("met2_area") / (track.y1 - track.y0) - (x1 - x0)
+        if shortfall > 0:
+            x0, x1 = x0 - shortfall / 2, x1 + shortfall / 2
         track.x0, track.x1 = kit.snap_down(x0), kit.snap_up(x1)
         canvas.box(track.layer, Rect(track.x0, track.y0, track.x1, track.y1))
     return legs

@@ -33,13 +33,13 @@ only the current mirror bw_mirror on SKY130 is built.
        matched cascoded or self-cascode composite. The sizer holds the
        systematic gain error to 1.5 % and stops with an error where it
        cannot. Error figures are printed as magnitudes.
-     - In place for the mirror on both kits: the fit's drain term and the
-       prediction at the bench's drain voltages (test_prediction, within
-       0.8 % of ngspice at seven corners), the model_error row of
-       mirror_sky130 and mirror_sg13g2 after extraction, and the
-       ``beta_swap`` fault caught by that row. Planned: prediction tests of
-       the amplifier and the weighting cell, the cascoded SG13G2 units, and
-       the dc bench's gain error at both ends of the output window.
+     - In place for the mirror and the amplifier on both kits: the fit's
+       drain term and the prediction at the bench's drain voltages
+       (test_prediction, at seven corners), the model_error rows of
+       mirror_* and invamp_* after extraction, and the ``beta_swap`` fault
+       caught by the mirror's row. Planned: prediction tests of the
+       weighting cell, the cascoded SG13G2 units, and the dc bench's gain
+       error at both ends of the output window.
    * - 2
      - SG13G2 at ff, 85 C and 1.08 V (fast-hot crossing), weight 1/4. Seven
        tails switched off at V_GS = 0 each leak 16 nA (W2/L1) to 108 nA
@@ -103,8 +103,9 @@ only the current mirror bw_mirror on SKY130 is built.
        range and I_1 = I_2 sets only its offset, so its check reports that
        range instead.
      - In place: unit tests in which the steered weighting cell passes and a
-       cell with only its tails switched fails. Planned: the verdict of
-       bw_invamp, which reports its saturated range.
+       cell with only its tails switched fails, and a test in which
+       ``bodweigh check`` reports the saturated range of bw_invamp at every
+       corner of both kits.
    * - 7
      - Unselected lines in the benches. Held at +vdd/2 from a 1.34 V node,
        an unselected line rises above VDD and the junction of the off PMOS

@@ -11,12 +11,16 @@ LIMIT_PCT = 5.0
 REPORT = []
 
 
-@pytest.mark.parametrize("name, corner", CASES)
-def test_mirror_prediction_against_ngspice(name, corner, tmp_path):
-    kit = kits.load(name)
+def _built(name):
     folder = ROOT / "build" / name
     if not (folder / "fit.json").is_file():
         pytest.fail(f"{folder / 'fit.json'} is missing: run make first")
+    return kits.load(name), folder
+
+
+@pytest.mark.parametrize("name, corner", CASES)
+def test_mirror_prediction_against_ngspice(name, corner, tmp_path):
+    kit, folder = _built(name)
     predicted = predict.gain(kit, "mirror", corner, folder)
     output = run_bench(kit, kit.corner(corner), "benches/mirror_dc.sp", [folder / "spice" / "bw_mirror.spice"], tmp_path)
     measured = figures.printed_value(output, "gain")
@@ -27,10 +31,7 @@ def test_mirror_prediction_against_ngspice(name, corner, tmp_path):
 
 @pytest.mark.parametrize("name, corner", CASES)
 def test_invamp_prediction_against_ngspice(name, corner, tmp_path):
-    kit = kits.load(name)
-    folder = ROOT / "build" / name
-    if not (folder / "fit.json").is_file():
-        pytest.fail(f"{folder / 'fit.json'} is missing: run make first")
+    kit, folder = _built(name)
     predicted = predict.gain(kit, "invamp", corner, folder)
     low, high = predict.invamp_range(corner, folder)
     run_bench(kit, kit.corner(corner), "benches/invamp_dc.sp", [folder / "spice" / "bw_invamp.spice"], tmp_path)

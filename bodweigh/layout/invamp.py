@@ -1,8 +1,8 @@
-from .array import DUMMY, draw_row
+from .array import draw_row
 from .canvas import Canvas, Rect
 from .mirror import track_rect
 from .ring import draw_ring
-from .router import Pin, Track, route, track_width
+from .router import Track, route, row_pins, track_width
 
 
 def _ring_margin(kit):
@@ -14,14 +14,7 @@ def _driver_block(canvas, sizing):
     kit = canvas.kit
     driver = sizing["driver"]
     units, _ = draw_row(canvas, "A" * driver["units"], driver["w"], sizing["length"], "nmos")
-    signal, supply = [], []
-    for group, finger in units:
-        terminals = finger.terminals
-        if group == DUMMY:
-            supply += [Pin("VSS", terminals["S"], "down"), Pin("VSS", terminals["D"], "down"), Pin("VSS", terminals["G"], "up")]
-            continue
-        signal += [Pin("VIN", terminals["G"], "up"), Pin("VOUT", terminals["D"], "up")]
-        supply.append(Pin("VSS", terminals["S"], "down"))
+    signal, supply = row_pins(units, "VSS", "down", {"A": {"G": ("VIN", "up"), "D": ("VOUT", "up"), "S": ("VSS", "down")}})
 
     row = canvas.bbox()
     row = Rect(kit.snap_down(row.x0), row.y0, kit.snap_up(row.x1), row.y1)
@@ -42,14 +35,7 @@ def _load_block(canvas, sizing, y0):
     load = sizing["load"]
     start = len(canvas.shapes)
     units, _ = draw_row(canvas, "B" * load["units"], load["w"], sizing["length"], "pmos", y0=y0, upside_down=True)
-    signal, supply = [], []
-    for group, finger in units:
-        terminals = finger.terminals
-        if group == DUMMY:
-            supply += [Pin("VDD", terminals["S"], "up"), Pin("VDD", terminals["D"], "up"), Pin("VDD", terminals["G"], "down")]
-            continue
-        signal += [Pin("VOUT", terminals["G"], "down"), Pin("VOUT", terminals["D"], "down")]
-        supply.append(Pin("VDD", terminals["S"], "up"))
+    signal, supply = row_pins(units, "VDD", "up", {"B": {"G": ("VOUT", "down"), "D": ("VOUT", "down"), "S": ("VDD", "up")}})
 
     row = _extent(canvas.shapes[start:])
     gap, width = 2 * kit.rule("met2_space"), track_width(kit)

@@ -1,9 +1,10 @@
-from .array import DUMMY, draw_row
+from .array import draw_row
 from .canvas import Canvas, Rect
 from .ring import draw_ring
-from .router import Pin, Track, route, track_width
+from .router import Track, route, row_pins, track_width
 
-DRAIN_NETS = {"A": ("IIN", "up"), "B": ("IOUT", "down")}
+CONNECTIONS = {"A": {"G": ("IIN", "up"), "D": ("IIN", "up"), "S": ("VSS", "down")},
+               "B": {"G": ("IIN", "up"), "D": ("IOUT", "down"), "S": ("VSS", "down")}}
 
 
 def draw(kit, sizing):
@@ -11,16 +12,8 @@ def draw(kit, sizing):
     unit = sizing["unit"]
     units, _ = draw_row(canvas, sizing["pattern"], unit["w"], unit["l"])
 
-    # pins: gates and input drains up, output drains and sources down
-    signal, supply = [], []
-    for group, finger in units:
-        terminals = finger.terminals
-        if group == DUMMY:
-            supply += [Pin("VSS", terminals["S"], "down"), Pin("VSS", terminals["D"], "down"), Pin("VSS", terminals["G"], "up")]
-            continue
-        net, side = DRAIN_NETS[group]
-        signal += [Pin("IIN", terminals["G"], "up"), Pin(net, terminals["D"], side)]
-        supply.append(Pin("VSS", terminals["S"], "down"))
+    # gates and input drains up, output drains and sources down
+    signal, supply = row_pins(units, "VSS", "down", CONNECTIONS)
 
     # tracks just above and below the row
     row = canvas.bbox()

@@ -1,5 +1,6 @@
 from dataclasses import dataclass, field
 
+from .array import DUMMY
 from .canvas import LayoutError, Rect
 from .device import strip_width
 
@@ -26,6 +27,22 @@ class Pin:
     net: str
     rect: Rect
     side: str
+
+
+def row_pins(units, supply, toward_supply, connections):
+    """Pins of a drawn row. connections maps a group to {terminal: (net, side)}; every dummy ties its source and drain
+    toward the supply track and its gate the other way. Returns the signal pins and the supply pins."""
+    away = "up" if toward_supply == "down" else "down"
+    signal, tied = [], []
+    for group, finger in units:
+        terminals = finger.terminals
+        if group == DUMMY:
+            tied += [Pin(supply, terminals["S"], toward_supply), Pin(supply, terminals["D"], toward_supply),
+                     Pin(supply, terminals["G"], away)]
+            continue
+        for terminal, (net, side) in connections[group].items():
+            (tied if net == supply else signal).append(Pin(net, terminals[terminal], side))
+    return signal, tied
 
 
 def track_width(kit):

@@ -51,6 +51,16 @@ The figures after extraction are printed by each signoff run in CI. The amplifie
 
 `bodweigh check KIT` prints the reference parameters of the paper for each built block and corner. For single transistors V = V_Th and I = beta V_Th^2 / 2. The mirror is a current-mode cell, linear where V_1 and V_2 agree within 1 %. The amplifier is a voltage-mode cell whose square laws make it linear wherever both devices are saturated, whatever V_1 and V_2 are, so its check reports that input range and fails only where the range is empty. The weighting cell's verdict (V = sqrt(I_T / beta), I = I_T) is in `bodweigh/reference.py` and is unit-tested on the steered design and on a design that switches only the tails.
 
+## Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project, as a [[fault]] of every configuration named below. None of them is a switch in the product.
+
+| fault | patch | configurations | caught by |
+|---|---|---|---|
+| beta_swap | `tests/faults/beta_swap.patch` swaps beta_1 and beta_2 in the mirror formula | mirror_sky130, mirror_sg13g2 | spec:model_error |
+| open_leg | `tests/faults/open_leg.patch` leaves the router's last leg of each route call open | all four | lvs |
+| poly_space | `tests/faults/poly_space.patch` widens every gate head until neighbouring heads break the poly spacing | all four | drc |
+
 ## Commands
 
 | command | result |

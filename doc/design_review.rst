@@ -9,7 +9,8 @@ No requirement was eased, and the plan was changed as shown in the table.
 
 In the last column, "in place" marks a test or run that exists now and
 "planned" marks one that will be written with the block it covers. At present
-only the current mirror bw_mirror on SKY130 is built.
+the current mirror bw_mirror and the inverting amplifier bw_invamp are built on
+both kits, and the weighting cell and its mux are not.
 
 .. list-table::
    :header-rows: 1

@@ -17,7 +17,7 @@ The flow needs these tools on the machine, where they are used as installed: the
 
 Sign-off is the machine's `signoff` command, which the project needs and does not provide. Each block and kit has a configuration in `signoff/`, which includes the locked specification file of the same name, and CI runs `signoff run signoff/NAME.toml` whole on what `make` has just built. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`, which CI prints after each run.
 
-`.ci/run` runs the configurations two at a time. On a clean clone with an empty HOME and two cores it took 3 min 5 s in all on 2026-12-23, of which the tests took 73 s, and every configuration ended in SIGNOFF PASS.
+`.ci/run` runs the configurations two at a time. On a clean clone with an empty HOME and two cores it took 3 min 5 s and 3 min 39 s in all in two runs on 2026-12-23, of which the tests took 73 s and 90 s, and every configuration ended in SIGNOFF PASS.
 
 | configuration | cell | bench |
 |---|---|---|

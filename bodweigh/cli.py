@@ -40,14 +40,12 @@ def check_command(arguments):
     folder = BUILD / kit.name
     sizes = sizing.read(folder, "mirror")
     fits = fit.read(folder)
-    unit, groups = sizes["unit"], sizes["groups"]
     failed = 0
     print("block   corner        V_1 (V)   V_2 (V)   I_1 (uA)  I_2 (uA)  gain    verdict")
     for corner in kit.corners:
-        device, _ = predict.device_fit(fits, corner["name"], "nmos", unit["l"])
-        group = device["beta"] * unit["w"] / fits["width"]
-        first = reference.single_transistor(group * groups["A"]["units"], device["vth"])
-        second = reference.single_transistor(group * groups["B"]["units"], device["vth"])
+        device, _, beta_1, beta_2 = predict.mirror_betas(sizes, fits, corner["name"])
+        first = reference.single_transistor(beta_1, device["vth"])
+        second = reference.single_transistor(beta_2, device["vth"])
         result = reference.current_mode(first, second)
         failed += not result["linear"]
         print(f"mirror  {corner['name']:12s}  {result['V_1']:.4f}    {result['V_2']:.4f}    {result['I_1'] * 1e6:8.3f}  "
@@ -57,10 +55,9 @@ def check_command(arguments):
     amplifier = sizing.read(folder, "invamp")
     print("block   corner        V_1 (V)   V_2 (V)   I_1 (uA)  I_2 (uA)  verdict")
     for corner in kit.corners:
-        driver, _ = predict.device_fit(fits, corner["name"], "nmos", amplifier["length"])
-        load, _ = predict.device_fit(fits, corner["name"], "pmos", amplifier["length"])
-        first = reference.single_transistor(driver["beta"] * amplifier["driver"]["w"] / fits["width"], driver["vth"])
-        second = reference.single_transistor(load["beta"] * amplifier["load"]["w"] * amplifier["load"]["units"] / fits["width"], load["vth"])
+        driver, load, beta_1, beta_2, _ = predict.invamp_betas(amplifier, fits, corner["name"])
+        first = reference.single_transistor(beta_1, driver["vth"])
+        second = reference.single_transistor(beta_2, load["vth"])
         try:
             low, high = predict.invamp_range(corner["name"], folder)
             verdict = f"linear for VIN of {low:.3f} to {high:.3f} V"

@@ -90,9 +90,10 @@ def main(argv=None):
     try:
         if not arguments.corner:
             raise FigureError("no corner given and SIGNOFF_CORNER is not set")
-        run_folder = Path(arguments.run or os.environ.get("SIGNOFF_DIR") or "")
-        if not str(arguments.run or os.environ.get("SIGNOFF_DIR") or ""):
+        run_name = arguments.run or os.environ.get("SIGNOFF_DIR")
+        if not run_name:
             raise FigureError("no run folder given and SIGNOFF_DIR is not set")
+        run_folder = Path(run_name)
         kit = kits.load(arguments.kit)
         folder = Path("build") / kit.name
         kit.corner(arguments.corner)

@@ -19,17 +19,30 @@ def device_fit(fits, corner, device, length):
         raise PredictError(f"no {device} fit at l={length:g} for corner {corner}") from None
 
 
+def mirror_betas(sizes, fits, corner):
+    """The fit of the mirror's unit at a corner, and the betas of its input and output groups."""
+    unit, groups = sizes["unit"], sizes["groups"]
+    device, entry = device_fit(fits, corner, "nmos", unit["l"])
+    scale = unit["w"] / fits["width"]
+    return device, entry, device["beta"] * scale * groups["A"]["units"], device["beta"] * scale * groups["B"]["units"]
+
+
+def invamp_betas(sizes, fits, corner):
+    """The fits of the amplifier's driver and load at a corner, their betas and the corner's supply."""
+    driver, entry = device_fit(fits, corner, "nmos", sizes["length"])
+    load, _ = device_fit(fits, corner, "pmos", sizes["length"])
+    beta_1 = driver["beta"] * sizes["driver"]["w"] / fits["width"] * sizes["driver"]["units"]
+    beta_2 = load["beta"] * sizes["load"]["w"] / fits["width"] * sizes["load"]["units"]
+    return driver, load, beta_1, beta_2, entry["vdd"]
+
+
 def mirror_gain(kit, corner, folder):
     try:
         sizes = sizing.read(folder, "mirror")
         fits = fit.read(folder)
     except (sizing.SizingError, fit.FitError) as error:
         raise PredictError(str(error)) from None
-    unit, groups = sizes["unit"], sizes["groups"]
-    device, entry = device_fit(fits, corner, "nmos", unit["l"])
-    scale = unit["w"] / fits["width"]
-    beta_1 = device["beta"] * scale * groups["A"]["units"]
-    beta_2 = device["beta"] * scale * groups["B"]["units"]
+    device, entry, beta_1, beta_2 = mirror_betas(sizes, fits, corner)
     output_voltage = entry["vdd"] / 2
     try:
         outputs = [elin.mirror_output(device, beta_1, beta_2, current, output_voltage) for current in MIRROR_SWEEP]
@@ -49,11 +62,7 @@ def _invamp_parts(corner, folder):
         fits = fit.read(folder)
     except (sizing.SizingError, fit.FitError) as error:
         raise PredictError(str(error)) from None
-    driver, entry = device_fit(fits, corner, "nmos", sizes["length"])
-    load, _ = device_fit(fits, corner, "pmos", sizes["length"])
-    beta_1 = driver["beta"] * sizes["driver"]["w"] / fits["width"] * sizes["driver"]["units"]
-    beta_2 = load["beta"] * sizes["load"]["w"] / fits["width"] * sizes["load"]["units"]
-    return driver, load, beta_1, beta_2, entry["vdd"]
+    return invamp_betas(sizes, fits, corner)
 
 
 def invamp_transfer(corner, folder):

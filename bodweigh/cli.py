@@ -14,7 +14,7 @@ BUILD = Path("build")
 def build(arguments):
     kit = kits.load(arguments.kit)
     folder = BUILD / kit.name
-    sizes = sizing.size(kit, fit.read(folder))
+    sizes = sizing.size(kit, fit.read(folder, kit))
     sizing.write(sizes, folder)
     for name, writer, drawer in (("mirror", netlist.mirror, mirror_layout.draw), ("invamp", netlist.invamp, invamp_layout.draw)):
         block = sizes["blocks"][name]
@@ -39,11 +39,11 @@ def check_command(arguments):
     kit = kits.load(arguments.kit)
     folder = BUILD / kit.name
     sizes = sizing.read(folder, "mirror")
-    fits = fit.read(folder)
+    fits = fit.read(folder, kit)
     failed = 0
     print("block   corner        V_1 (V)   V_2 (V)   I_1 (uA)  I_2 (uA)  gain    verdict")
     for corner in kit.corners:
-        device, _, beta_1, beta_2 = predict.mirror_betas(sizes, fits, corner["name"])
+        device, _, beta_1, beta_2 = predict.mirror_betas(sizes, fits, corner["name"], "hand")
         first = reference.single_transistor(beta_1, device["vth"])
         second = reference.single_transistor(beta_2, device["vth"])
         result = reference.current_mode(first, second)
@@ -55,11 +55,11 @@ def check_command(arguments):
     amplifier = sizing.read(folder, "invamp")
     print("block   corner        V_1 (V)   V_2 (V)   I_1 (uA)  I_2 (uA)  verdict")
     for corner in kit.corners:
-        driver, load, beta_1, beta_2, _ = predict.invamp_betas(amplifier, fits, corner["name"])
+        driver, load, beta_1, beta_2, _ = predict.invamp_betas(amplifier, fits, corner["name"], "hand")
         first = reference.single_transistor(beta_1, driver["vth"])
         second = reference.single_transistor(beta_2, load["vth"])
         try:
-            low, high = predict.invamp_range(corner["name"], folder)
+            low, high = predict.invamp_range(kit, corner["name"], folder)
             verdict = f"linear for VIN of {low:.3f} to {high:.3f} V"
         except predict.PredictError as error:
             failed += 1

@@ -66,14 +66,14 @@ def read_columns(path):
     return [row[0] for row in rows], [row[1] for row in rows]
 
 
-def measured_gain(block, folder, corner, run_folder):
+def measured_gain(kit, block, folder, corner, run_folder):
     if block == "mirror":
         log = run_folder / "run.log"
         if not log.is_file():
             raise FigureError(f"{log} is missing")
         return printed_value(log.read_text(errors="replace"), "gain"), {}
     if block == "invamp":
-        low, high = predict.invamp_range(corner, folder)
+        low, high = predict.invamp_range(kit, corner, folder)
         sweep, values = read_columns(run_folder / "invamp_dc.txt")
         return range_slope(sweep, values, low, high), {"vin_low": low, "vin_high": high}
     raise FigureError(f"no bench figures for block {block!r}")
@@ -97,7 +97,7 @@ def main(argv=None):
         kit = kits.load(arguments.kit)
         folder = Path("build") / kit.name
         kit.corner(arguments.corner)
-        measured, extra = measured_gain(arguments.block, folder, arguments.corner, run_folder)
+        measured, extra = measured_gain(kit, arguments.block, folder, arguments.corner, run_folder)
         predicted = predict.gain(kit, arguments.block, arguments.corner, folder)
         error = model_error_pct(measured, predicted)
     except (FigureError, kits.KitError, predict.PredictError) as error:

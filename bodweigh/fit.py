@@ -8,16 +8,33 @@ from pathlib import Path
 
 import numpy as np
 
+from . import files
+
 DEVICES = ("nmos", "pmos")
 BODY_BIASES = (0.0, 0.2, 0.4)
 GATE_STEP = 0.01
 DRAIN_STEP = 0.05
-# current density window (I_D L / W), from weak inversion to the strongest that the blocks use
+# current density windows (I_D L / W): the curve's, from weak inversion to the strongest that the blocks use, and the
+# square law's, around the units' bias
 WINDOW = (0.01e-6, 20e-6)
+HAND_WINDOW = (0.3e-6, 2.6e-6)
 BOLTZMANN_OVER_CHARGE = 8.617333e-5
 # start and bounds of the surface potential 2 phi_F in the body-effect fit
 SURFACE_POTENTIAL = (0.8, 0.4, 1.4)
 TIMEOUT_SECONDS = 600
+
+# physical range of every fitted figure (low, high, unit); a high of None is the corner's supply
+RANGES = {
+    "beta_per_square": (10e-6, 1000e-6, "A/V^2"),
+    "vth": (0.0, None, "V"),
+    "n": (1.0, 3.0, ""),
+    "theta": (0.0, 2.0, "1/V"),
+    "lambda": (-0.1, 3.0, "1/V"),
+    "gamma": (0.0, 3.0, "V^0.5"),
+    "phi": (SURFACE_POTENTIAL[1], SURFACE_POTENTIAL[2], "V"),
+    "residual": (0.0, 0.05, ""),
+    "hand_error": (0.0, 0.15, ""),
+}
 
 
 class FitError(Exception):
@@ -123,22 +140,44 @@ def thermal_voltage(temp):
 
 
 def fit_device(currents, gates, drains, vdd, width, length, temp=27.0):
-    """Fit of one device to elin.drain_current: an EKV-style interpolation that tends to beta/2 (V_GS - V_Th)^2 in
-    strong inversion, times a drain term 1 + lambda V_DS with lambda linear in overdrive.
-
-    currents is array[bias, drain, gate] of one device."""
-    from scipy.optimize import curve_fit
+    """Fit one device (currents is array[bias, drain, gate]). beta and vth are the plain square law over HAND_WINDOW with
+    the least largest error, for hand calculation. curve is the elin.drain_current model over WINDOW, which the predictions use: an EKV-style
+    interpolation that tends to beta/2 (V_GS - V_Th)^2 / (1 + theta (V_GS - V_Th)) in strong inversion, times a drain
+    term 1 + lambda V_DS with lambda quadratic in overdrive."""
+    from scipy.optimize import curve_fit, least_squares, minimize
 
     if not np.all(np.isfinite(currents)):
         raise FitError("the sweep holds values that are not finite")
     if currents.shape[0] < 3:
         raise FitError("the body effect needs three source-bulk voltages")
     thermal = thermal_voltage(temp)
+    squares = width / length
     reference = int(np.argmin(np.abs(drains - vdd / 2)))
-    density = currents[0, reference] * length / width
+    density = currents[0, reference] / squares
     inside = np.flatnonzero((density >= WINDOW[0]) & (density <= WINDOW[1]))
     if len(inside) < 5 or np.any(np.diff(currents[0, reference, inside]) <= 0):
         raise FitError(f"no rising sweep in the window of {WINDOW[0]:g} to {WINDOW[1]:g} A per square")
+
+    # plain square law around the units' bias, least squares in relative current
+    # the gate step is coarse against weak inversion, so the window's edges are interpolated in log current
+    if density[inside[0]] > HAND_WINDOW[0] or density[inside[-1]] < HAND_WINDOW[1]:
+        raise FitError(f"the sweep does not span the square-law window of {HAND_WINDOW[0]:g} to {HAND_WINDOW[1]:g} A per square")
+    hand_currents = np.geomspace(*HAND_WINDOW, 25) * squares
+    hand_gates = np.interp(np.log(hand_currents), np.log(currents[0, reference, inside]), gates[inside])
+    root_slope, root_intercept = np.polyfit(hand_gates, np.sqrt(hand_currents), 1)
+    if root_slope <= 0:
+        raise FitError("sqrt(I_D) does not rise with V_GS")
+
+    def square_law_error(values):
+        return values[0] / 2 * np.maximum(hand_gates - values[1], 0) ** 2 / hand_currents - 1
+
+    # least squares first, then the largest error made as small as it goes, which suits a hand calculation
+    square = least_squares(square_law_error, (2 * root_slope ** 2, -root_intercept / root_slope))
+    scale = square.x.copy()
+    worst = minimize(lambda values: np.max(np.abs(square_law_error(values * scale))), np.ones(2), method="Nelder-Mead",
+                     options={"xatol": 1e-6, "fatol": 1e-7, "maxiter": 2000})
+    hand_beta, hand_vth = (float(value) for value in worst.x * scale)
+    hand_error = float(np.max(np.abs(square_law_error(worst.x * scale))))
 
     # drain term from saturated drain voltages, at every gate voltage of the window
     slopes = []
@@ -152,19 +191,19 @@ def fit_device(currents, gates, drains, vdd, width, length, temp=27.0):
     lambda_fit = np.polyfit(gates[inside] - gates[inside[0]], np.array(slopes), 2)
     drain_term = 1 + np.polyval(lambda_fit, gates[inside] - gates[inside[0]]) * drains[reference]
 
-    # beta, V_Th and slope factor in the log domain, started from a square law on the upper half of the window
-    upper = inside[len(inside) // 2:]
-    root_slope, root_intercept = np.polyfit(gates[upper], np.sqrt(currents[0, reference, upper]), 1)
-    if root_slope <= 0:
-        raise FitError("sqrt(I_D) does not rise with V_GS")
+    # curve in the log domain inside the stated ranges, started from the square law
+    low_beta, high_beta = (bound * squares for bound in RANGES["beta_per_square"][:2])
+    bounds = ([np.log(low_beta), RANGES["vth"][0], RANGES["n"][0], RANGES["theta"][0]],
+              [np.log(high_beta), vdd, RANGES["n"][1], RANGES["theta"][1]])
+    start = (float(np.clip(np.log(hand_beta), bounds[0][0] + 1e-3, bounds[1][0] - 1e-3)), float(np.clip(hand_vth, 0.01, vdd - 0.01)),
+             1.3, 0.1)
 
     def log_current(gate, log_beta, threshold, slope_factor, degradation):
         return np.log(ekv(gate, np.exp(log_beta), threshold, slope_factor, thermal, degradation))
 
     try:
         (log_beta, threshold, slope_factor, degradation), _ = curve_fit(
-            log_current, gates[inside], np.log(currents[0, reference, inside] / drain_term),
-            p0=(np.log(2 * root_slope ** 2), -root_intercept / root_slope, 1.3, 0.1), bounds=([-30, -1, 1, 0], [0, vdd, 3, 10]))
+            log_current, gates[inside], np.log(currents[0, reference, inside] / drain_term), p0=start, bounds=bounds)
     except (RuntimeError, ValueError) as error:
         raise FitError(f"no fit of the inversion curve: {error}") from None
     beta = float(np.exp(log_beta))
@@ -187,19 +226,79 @@ def fit_device(currents, gates, drains, vdd, width, length, temp=27.0):
 
     start, low, high = SURFACE_POTENTIAL
     try:
-        (gamma, potential), _ = curve_fit(body, biases, np.array(thresholds), p0=(0.2, start), bounds=([0, low], [3, high]))
+        (gamma, potential), _ = curve_fit(body, biases, np.array(thresholds), p0=(0.2, start),
+                                          bounds=([RANGES["gamma"][0], low], [RANGES["gamma"][1], high]))
     except (RuntimeError, ValueError) as error:
         raise FitError(f"body effect: {error}") from None
     # lambda = lambda_a + lambda_b x + lambda_c x^2 in the overdrive x = V_GS - V_Th
     shifted_fit = np.polyfit(gates[inside] - threshold, np.polyval(lambda_fit, gates[inside] - gates[inside[0]]), 2)
     lambda_c, lambda_b, lambda_a = (float(value) for value in shifted_fit)
 
-    values = {"beta": beta, "vth": float(threshold), "n": float(slope_factor), "theta": float(degradation), "ut": thermal, "lambda_a": lambda_a, "lambda_b": lambda_b, "lambda_c": lambda_c,
-              "gamma": float(gamma), "phi": float(potential), "residual": residual,
-              "window_vgs": [float(gates[inside[0]]), float(gates[inside[-1]])]}
-    if not all(math.isfinite(value) for value in values.values() if isinstance(value, float)):
-        raise FitError("the fit gave values that are not finite")
+    curve = {"beta": beta, "vth": float(threshold), "n": float(slope_factor), "theta": float(degradation), "ut": thermal,
+             "lambda_a": lambda_a, "lambda_b": lambda_b, "lambda_c": lambda_c, "gamma": float(gamma), "phi": float(potential),
+             "residual": residual, "window_vgs": [float(gates[inside[0]]), float(gates[inside[-1]])]}
+    values = {"beta": hand_beta, "vth": hand_vth, "hand_error": hand_error,
+              "hand_window_vgs": [float(hand_gates[0]), float(hand_gates[-1])], "curve": curve}
+    problem = device_problem(values, vdd, squares)
+    if problem:
+        raise FitError(f"the fit left its physical range: {problem}")
     return values
+
+
+def lambda_span(curve):
+    """Least and greatest drain coefficient lambda over the curve's window, in 1/V."""
+    low, high = (value - curve["vth"] for value in curve["window_vgs"])
+    overdrives = np.linspace(low, high, 41)
+    values = curve["lambda_a"] + (curve["lambda_b"] + curve["lambda_c"] * overdrives) * overdrives
+    return float(values.min()), float(values.max())
+
+
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def _outside(name, value, vdd):
+    low, high, unit = RANGES[name]
+    high = vdd if high is None else high
+    if not low <= value <= high:
+        return f"is {value:g}, outside {low:g} to {high:g} {unit}".rstrip()
+    return ""
+
+
+def device_problem(values, vdd, squares):
+    """The first entry of one device's fit that is missing or outside its physical range, or an empty string."""
+    if not isinstance(values, dict) or not isinstance(values.get("curve"), dict):
+        return "the entry holds no curve"
+    curve = values["curve"]
+    checks = [("beta", values, "beta_per_square"), ("vth", values, "vth"), ("hand_error", values, "hand_error"),
+              ("curve.beta", curve, "beta_per_square"), ("curve.vth", curve, "vth"), ("curve.n", curve, "n"),
+              ("curve.theta", curve, "theta"), ("curve.gamma", curve, "gamma"), ("curve.phi", curve, "phi"),
+              ("curve.residual", curve, "residual"), ("curve.lambda_a", curve, None), ("curve.lambda_b", curve, None),
+              ("curve.lambda_c", curve, None), ("curve.ut", curve, None)]
+    for key, entry, name in checks:
+        field = key.split(".")[-1]
+        if field not in entry:
+            return f"{key} is missing"
+        if not _number(entry[field]):
+            return f"{key} is {entry[field]!r}, not a finite number"
+        if name == "beta_per_square":
+            problem = _outside(name, entry[field] / squares, vdd)
+            if problem:
+                return f"{key} per square (beta L/W) {problem}"
+        elif name:
+            problem = _outside(name, entry[field], vdd)
+            if problem:
+                return f"{key} {problem}"
+    for key, entry in (("hand_window_vgs", values), ("curve.window_vgs", curve)):
+        window = entry.get(key.split(".")[-1])
+        if not (isinstance(window, list) and len(window) == 2 and all(_number(value) for value in window)
+                and 0 <= window[0] < window[1] <= vdd):
+            return f"{key} is {window!r}, not a rising pair of gate voltages inside 0 to {vdd:g} V"
+    for value in lambda_span(curve):
+        problem = _outside("lambda", value, vdd)
+        if problem:
+            return f"the drain coefficient lambda {problem} inside the curve's window"
+    return ""
 
 
 def fit_corner(kit, corner, folder):
@@ -216,28 +315,68 @@ def fit_corner(kit, corner, folder):
 
 
 def fit_kit(kit, folder, jobs=2):
-    """Fit every device, length and corner of a kit and write folder/fit.json, or nothing if any part fails."""
+    """Fit every device, length and corner of a kit and replace folder/fit.json only once every part has passed."""
     folder = Path(folder)
     target = folder / "fit.json"
-    target.unlink(missing_ok=True)
     model_library(kit)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {corner["name"]: pool.submit(fit_corner, kit, corner, folder / "fit" / corner["name"]) for corner in kit.corners}
         results = {name: future.result() for name, future in futures.items()}
     data = {"kit": kit.name, "width": kit.fit["width"], "lengths": kit.fit["lengths"], "window_a_per_square": list(WINDOW),
+            "hand_window_a_per_square": list(HAND_WINDOW),
             "corners": {corner["name"]: {"process": corner["process"], "vdd": corner["vdd"], "temp": corner["temp"],
                                          "devices": results[corner["name"]]} for corner in kit.corners}}
-    partial = folder / "fit.json.part"
-    partial.write_text(json.dumps(data, indent=1) + "\n")
-    partial.replace(target)
+    files.write_text(target, json.dumps(data, indent=1) + "\n")
     return data
 
 
-def read(folder):
+def data_problem(data, kit):
+    """The first thing in a fit.json's data that does not fit the kit, or an empty string."""
+    if not isinstance(data, dict):
+        return f"holds a {type(data).__name__}, not an object"
+    for key in ("kit", "width", "lengths", "corners"):
+        if key not in data:
+            return f"has no {key}"
+    if data["kit"] != kit.name:
+        return f"was fitted for kit {data['kit']!r}, not {kit.name!r}"
+    if data["width"] != kit.fit["width"] or data["lengths"] != kit.fit["lengths"]:
+        return f"holds W = {data['width']!r} and L = {data['lengths']!r}, not the kit's {kit.fit['width']!r} and {kit.fit['lengths']!r}"
+    if not isinstance(data["corners"], dict):
+        return "has no table of corners"
+    for corner in kit.corners:
+        name = corner["name"]
+        entry = data["corners"].get(name)
+        if not isinstance(entry, dict):
+            return f"has no corner {name}"
+        for key in ("process", "vdd", "temp"):
+            if entry.get(key) != corner[key]:
+                return f"corner {name} has {key} {entry.get(key)!r}, not the kit's {corner[key]!r}"
+        devices = entry.get("devices")
+        for device in DEVICES:
+            if not isinstance(devices, dict) or not isinstance(devices.get(device), dict):
+                return f"corner {name} has no {device}"
+            for length in kit.fit["lengths"]:
+                values = devices[device].get(f"{length:g}")
+                if values is None:
+                    return f"corner {name} has no {device} at l={length:g}"
+                problem = device_problem(values, corner["vdd"], kit.fit["width"] / length)
+                if not problem and abs(values["curve"]["ut"] - thermal_voltage(corner["temp"])) > 1e-6:
+                    problem = f"curve.ut is {values['curve']['ut']:g}, not kT/q at {corner['temp']} C"
+                if problem:
+                    return f"corner {name} {device} l={length:g}: {problem}"
+    return ""
+
+
+def read(folder, kit):
+    """folder/fit.json, checked against the kit: every corner, device and length, every figure inside its range."""
     path = Path(folder) / "fit.json"
     try:
-        return json.loads(path.read_text())
+        data = json.loads(path.read_text())
     except FileNotFoundError:
         raise FitError(f"{path} is missing: run bodweigh fit first") from None
-    except json.JSONDecodeError as error:
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise FitError(f"{path} can't be read: {error}") from None
+    problem = data_problem(data, kit)
+    if problem:
+        raise FitError(f"{path} {problem}")
+    return data

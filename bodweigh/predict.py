@@ -9,6 +9,7 @@ class PredictError(Exception):
 
 
 def device_fit(fits, corner, device, length):
+    """A device's whole fit at a corner (the square law and its curve) and the corner's entry."""
     try:
         entry = fits["corners"][corner]
     except KeyError:
@@ -19,27 +20,34 @@ def device_fit(fits, corner, device, length):
         raise PredictError(f"no {device} fit at l={length:g} for corner {corner}") from None
 
 
-def mirror_betas(sizes, fits, corner):
-    """The fit of the mirror's unit at a corner, and the betas of its input and output groups."""
+def mirror_betas(sizes, fits, corner, part="curve"):
+    """The mirror unit's fit at a corner (part "curve" for predictions, "hand" for the square law), the corner's entry,
+    and the betas of the input and output groups."""
     unit, groups = sizes["unit"], sizes["groups"]
     device, entry = device_fit(fits, corner, "nmos", unit["l"])
+    device = _part(device, part)
     scale = unit["w"] / fits["width"]
     return device, entry, device["beta"] * scale * groups["A"]["units"], device["beta"] * scale * groups["B"]["units"]
 
 
-def invamp_betas(sizes, fits, corner):
-    """The fits of the amplifier's driver and load at a corner, their betas and the corner's supply."""
+def invamp_betas(sizes, fits, corner, part="curve"):
+    """The driver's and load's fits at a corner, their betas and the corner's supply."""
     driver, entry = device_fit(fits, corner, "nmos", sizes["length"])
     load, _ = device_fit(fits, corner, "pmos", sizes["length"])
+    driver, load = _part(driver, part), _part(load, part)
     beta_1 = driver["beta"] * sizes["driver"]["w"] / fits["width"] * sizes["driver"]["units"]
     beta_2 = load["beta"] * sizes["load"]["w"] / fits["width"] * sizes["load"]["units"]
     return driver, load, beta_1, beta_2, entry["vdd"]
 
 
+def _part(device, part):
+    return device["curve"] if part == "curve" else device
+
+
 def mirror_gain(kit, corner, folder):
     try:
         sizes = sizing.read(folder, "mirror")
-        fits = fit.read(folder)
+        fits = fit.read(folder, kit)
     except (sizing.SizingError, fit.FitError) as error:
         raise PredictError(str(error)) from None
     device, entry, beta_1, beta_2 = mirror_betas(sizes, fits, corner)
@@ -56,19 +64,19 @@ INPUT_STEP = 0.005
 SATURATION_MARGIN = 0.1
 
 
-def _invamp_parts(corner, folder):
+def _invamp_parts(kit, corner, folder):
     try:
         sizes = sizing.read(folder, "invamp")
-        fits = fit.read(folder)
+        fits = fit.read(folder, kit)
     except (sizing.SizingError, fit.FitError) as error:
         raise PredictError(str(error)) from None
     return invamp_betas(sizes, fits, corner)
 
 
-def invamp_transfer(corner, folder):
+def invamp_transfer(kit, corner, folder):
     """The predicted (V_in, V_out) points over the saturated range: the driver from the lower edge of its fitted window
     up to its upper edge or to SATURATION_MARGIN before it leaves saturation, whichever comes first."""
-    driver, load, beta_1, beta_2, supply = _invamp_parts(corner, folder)
+    driver, load, beta_1, beta_2, supply = _invamp_parts(kit, corner, folder)
     low, high = driver["window_vgs"]
     points = []
     for step in range(int(round((high - low) / INPUT_STEP)) + 1):
@@ -84,13 +92,13 @@ def invamp_transfer(corner, folder):
     return points
 
 
-def invamp_range(corner, folder):
-    points = invamp_transfer(corner, folder)
+def invamp_range(kit, corner, folder):
+    points = invamp_transfer(kit, corner, folder)
     return points[0][0], points[-1][0]
 
 
-def invamp_gain(corner, folder):
-    points = invamp_transfer(corner, folder)
+def invamp_gain(kit, corner, folder):
+    points = invamp_transfer(kit, corner, folder)
     return elin.slope([point[0] for point in points], [point[1] for point in points])
 
 
@@ -100,5 +108,5 @@ def gain(kit, block, corner, folder):
     if block == "mirror":
         return mirror_gain(kit, corner, folder)
     if block == "invamp":
-        return invamp_gain(corner, folder)
+        return invamp_gain(kit, corner, folder)
     raise PredictError(f"no prediction for block {block!r}")

@@ -30,7 +30,7 @@ def unity_ratios(fits, length):
     """K_n/K_p = beta_n/beta_p at equal W and L, for every fitted corner."""
     key = f"{length:g}"
     try:
-        return {corner: entry["devices"]["nmos"][key]["beta"] / entry["devices"]["pmos"][key]["beta"]
+        return {corner: entry["devices"]["nmos"][key]["curve"]["beta"] / entry["devices"]["pmos"][key]["curve"]["beta"]
                 for corner, entry in fits["corners"].items()}
     except KeyError:
         raise SizingError(f"no fit at l={key} for the unity ratio") from None

@@ -23,7 +23,7 @@ def test_beta_against_two_points(typical):
     taken out by hand from two drain voltages."""
     kit, corner, fits, gates, drains, currents, _ = typical
     position = kit.fit["lengths"].index(1.0)
-    values = fits["nmos"]["1"]
+    values = fits["nmos"]["1"]["curve"]
     data = currents["nmos"][0, position]
     top = values["window_vgs"][1]
     second = int(np.argmin(np.abs(gates - top)))
@@ -44,7 +44,7 @@ def test_beta_against_two_points(typical):
 
 def test_threshold_against_ngspice(typical, tmp_path):
     kit, corner, fits, *_ = typical
-    values = fits["nmos"]["1"]
+    values = fits["nmos"]["1"]["curve"]
     gate = round(sum(values["window_vgs"]) / 2, 3)
     model = kit.model("nmos")
     probe = f"@m.x1.m{model}[vth]" if kit.name == "sky130" else f"@n.x1.n{model}[vth]"
@@ -64,12 +64,13 @@ def test_threshold_against_ngspice(typical, tmp_path):
 def test_fits_are_sane(typical):
     kit, corner, fits, *_ = typical
     for device in fit.DEVICES:
-        betas = [fits[device][f"{length:g}"]["beta"] for length in kit.fit["lengths"]]
-        assert all(first > second for first, second in zip(betas, betas[1:]))
+        for part in ("hand", "curve"):
+            betas = [(values if part == "hand" else values["curve"])["beta"] for values in fits[device].values()]
+            assert all(first > second for first, second in zip(betas, betas[1:]))
         for values in fits[device].values():
             assert 0 < values["vth"] < corner["vdd"]
-            assert values["gamma"] > 0
-            assert values["residual"] < 0.25
+            assert values["curve"]["gamma"] > 0
+            assert values["curve"]["residual"] < 0.05
 
 
 def _sweep(gates, drains, shape):
@@ -84,7 +85,7 @@ DRAINS = np.round(np.arange(1, 25) * 0.05, 6)
 def test_known_device_is_recovered():
     thermal = fit.thermal_voltage(27)
     currents = _sweep(GATES, DRAINS, lambda gate, drain: fit.ekv(gate, 200e-6, 0.4, 1.3, thermal, 0.2) * (1 + 0.1 * drain))
-    values = fit.fit_device(currents, GATES, DRAINS, 1.2, 2.0, 1.0, 27)
+    values = fit.fit_device(currents, GATES, DRAINS, 1.2, 2.0, 1.0, 27)["curve"]
     assert values["beta"] == pytest.approx(200e-6, rel=0.01)
     assert values["vth"] == pytest.approx(0.4, abs=2e-3)
     assert values["n"] == pytest.approx(1.3, rel=0.01)
@@ -125,7 +126,7 @@ def test_missing_model_file(tmp_path):
     (tmp_path / "build" / "fit.json").write_text("{}")
     with pytest.raises(fit.FitError, match="model file .* is missing"):
         fit.fit_kit(kit, tmp_path / "build")
-    assert not (tmp_path / "build" / "fit.json").exists()
+    assert (tmp_path / "build" / "fit.json").read_text() == "{}"
 
 
 def test_failed_ngspice_run(tmp_path):
@@ -141,3 +142,35 @@ def test_unreadable_sweep_file(tmp_path):
         (tmp_path / f"sweep{index}.txt").write_text("v(d) i(vn0)\n0.1 garbage\n")
     with pytest.raises(fit.FitError):
         fit.read_sweeps(kit, tmp_path)
+
+
+SQUARE_LAW_CURRENTS = (0.625e-6, 2.5e-6, 5e-6)
+
+
+@pytest.mark.parametrize("name", ["sky130", "sg13g2"])
+@pytest.mark.parametrize("corner_name", ["tt", "ss_hot_low"])
+def test_square_law_by_hand_against_ngspice(name, corner_name, tmp_path):
+    """A deck of its own sweeps a W = 2 um, L = 1 um device at V_DS = vdd/2. At the V_GS that carries each current there,
+    the table's beta and V_Th in the plain square law must give that current within 10 %."""
+    from bench_deck import ROOT
+
+    kit = kits.load(name)
+    corner = kit.corner(corner_name)
+    fits = fit.read(ROOT / "build" / name, kit)["corners"][corner_name]["devices"]
+    vdd = corner["vdd"]
+    deck = [f"* square law of {name}", f".lib {fit.model_library(kit)} {kit.models['section'].format(process=corner['process'])}",
+            f".temp {corner['temp']}", "vg g 0 0", f"vdn dn 0 {vdd / 2}", f"vdp dp 0 {-vdd / 2}", "egp gp 0 g 0 -1",
+            f"xn dn g 0 0 {kit.model('nmos')} w=2{kit.size_unit} l=1{kit.size_unit}",
+            f"xp dp gp 0 0 {kit.model('pmos')} w=2{kit.size_unit} l=1{kit.size_unit}",
+            ".control", f"dc vg 0 {vdd} 0.002", "set wr_singlescale", "wrdata square.txt -i(vdn) i(vdp)", ".endc", ".end"]
+    (tmp_path / "square.sp").write_text("\n".join(deck) + "\n")
+    (tmp_path / ".spiceinit").write_text("\n".join(["set ng_nomodcheck", *(fit.os.path.expandvars(line) for line in kit.models["init"])]) + "\n")
+    done = subprocess.run(["ngspice", "-b", "square.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout[-1000:]
+    rows = np.loadtxt(tmp_path / "square.txt")
+    for column, device in ((1, "nmos"), (2, "pmos")):
+        values = fits[device]["1"]
+        for current in SQUARE_LAW_CURRENTS:
+            gate = np.interp(np.log(current), np.log(np.abs(rows[:, column])), rows[:, 0])
+            hand = values["beta"] / 2 * (gate - values["vth"]) ** 2
+            assert hand == pytest.approx(current, rel=0.10), f"{device} at {current * 1e6:g} uA"

@@ -75,7 +75,7 @@ def amplifier(tmp_path_factory, request):
 
     kit = kits.load(request.param)
     from bench_deck import ROOT
-    sizes = sizing.invamp(kit, fit.read(ROOT / "build" / kit.name))
+    sizes = sizing.invamp(kit, fit.read(ROOT / "build" / kit.name, kit))
     path = tmp_path_factory.mktemp("gds") / "bw_invamp.gds"
     invamp.draw(kit, sizes).write(path)
     layout = db.Layout()

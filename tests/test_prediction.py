@@ -33,7 +33,7 @@ def test_mirror_prediction_against_ngspice(name, corner, tmp_path):
 def test_invamp_prediction_against_ngspice(name, corner, tmp_path):
     kit, folder = _built(name)
     predicted = predict.gain(kit, "invamp", corner, folder)
-    low, high = predict.invamp_range(corner, folder)
+    low, high = predict.invamp_range(kit, corner, folder)
     run_bench(kit, kit.corner(corner), "benches/invamp_dc.sp", [folder / "spice" / "bw_invamp.spice"], tmp_path)
     measured = figures.range_slope(*figures.read_columns(tmp_path / "invamp_dc.txt"), low, high)
     error = figures.model_error_pct(measured, predicted)

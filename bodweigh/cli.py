@@ -1,5 +1,7 @@
 import argparse
+import signal
 import sys
+import threading
 from pathlib import Path
 
 from . import kit as kits
@@ -15,12 +17,17 @@ def build(arguments):
     kit = kits.load(arguments.kit)
     folder = BUILD / kit.name
     sizes = sizing.size(kit, fit.read(folder, kit))
-    sizing.write(sizes, folder)
+
+    # every cell is netlisted and drawn before any file is replaced, so a failed drawing leaves the old set whole
+    made = []
     for name, writer, drawer in (("mirror", netlist.mirror, mirror_layout.draw), ("invamp", netlist.invamp, invamp_layout.draw)):
         block = sizes["blocks"][name]
-        netlist.write(writer(kit, block), folder / "spice" / f"{block['cell']}.spice")
-        drawer(kit, block).write(folder / "gds" / f"{block['cell']}.gds")
-        print(f"{kit.name}: {block['cell']} built in {folder}")
+        made.append((block["cell"], writer(kit, block), drawer(kit, block)))
+    sizing.write(sizes, folder)
+    for cell, text, canvas in made:
+        netlist.write(text, folder / "spice" / f"{cell}.spice")
+        canvas.write(folder / "gds" / f"{cell}.gds")
+        print(f"{kit.name}: {cell} built in {folder}")
     return 0
 
 
@@ -38,7 +45,7 @@ def fit_command(arguments):
 def check_command(arguments):
     kit = kits.load(arguments.kit)
     folder = BUILD / kit.name
-    sizes = sizing.read(folder, "mirror")
+    sizes = sizing.read(folder, "mirror", kit)
     fits = fit.read(folder, kit)
     failed = 0
     print("block   corner        V_1 (V)   V_2 (V)   I_1 (uA)  I_2 (uA)  gain    verdict")
@@ -52,7 +59,7 @@ def check_command(arguments):
               f"{result['I_2'] * 1e6:8.3f}  {result['gain']:.3f}   {'linear' if result['linear'] else 'nonlinear'}")
 
     # the voltage-mode amplifier is linear wherever both devices are saturated, so its range is reported
-    amplifier = sizing.read(folder, "invamp")
+    amplifier = sizing.read(folder, "invamp", kit)
     print("block   corner        V_1 (V)   V_2 (V)   I_1 (uA)  I_2 (uA)  verdict")
     for corner in kit.corners:
         driver, load, beta_1, beta_2, _ = predict.invamp_betas(amplifier, fits, corner["name"], "hand")
@@ -68,22 +75,52 @@ def check_command(arguments):
     return 1 if failed else 0
 
 
+GAIN_UNITS = {"mirror": "A/A", "invamp": "V/V"}
+
+
 def predict_command(arguments):
     kit = kits.load(arguments.kit)
     gain = predict.gain(kit, arguments.block, arguments.corner, BUILD / kit.name)
-    print(f"predicted_gain = {gain:.6g}")
+    print(f"predicted_gain = {gain:.6g} {GAIN_UNITS[arguments.block]}")
     return 0
 
 
+class Parser(argparse.ArgumentParser):
+    """Usage errors end in one line and exit 2, as every other bad input does."""
+
+    def error(self, message):
+        print(f"{self.prog}: {message}", file=sys.stderr)
+        sys.exit(2)
+
+
+class Stopped(Exception):
+    pass
+
+
+def _stop(number, frame):
+    fit.stop_runs()
+    raise Stopped(signal.Signals(number).name)
+
+
+def _jobs(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"--jobs {text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"--jobs {value} must be 1 or more")
+    return value
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="bodweigh")
+    parser = Parser(prog="bodweigh")
     commands = parser.add_subparsers(dest="command", required=True)
     command = commands.add_parser("build", help="size, netlist and lay out every cell of a kit")
     command.add_argument("kit")
     command.set_defaults(run=build)
     command = commands.add_parser("fit", help="fit beta, V_Th, body and drain terms at every corner of a kit")
     command.add_argument("kit")
-    command.add_argument("--jobs", type=int, default=2)
+    command.add_argument("--jobs", type=_jobs, default=2)
     command.add_argument("--doc", help="also write the fit table and plots into this folder")
     command.set_defaults(run=fit_command)
     command = commands.add_parser("check", help="reference parameters and linearity verdict of every built block")
@@ -91,12 +128,26 @@ def main(argv=None):
     command.set_defaults(run=check_command)
     command = commands.add_parser("predict", help="the tool's gain of a block at a corner")
     command.add_argument("kit")
-    command.add_argument("block")
+    command.add_argument("block", choices=sorted(GAIN_UNITS))
     command.add_argument("--corner", required=True)
     command.set_defaults(run=predict_command)
-    arguments = parser.parse_args(argv)
+    try:
+        arguments = parser.parse_args(argv)
+    except SystemExit as stop:
+        return stop.code
+    previous = signal.signal(signal.SIGTERM, _stop) if threading.current_thread() is threading.main_thread() else None
     try:
         return arguments.run(arguments)
     except (kits.KitError, sizing.SizingError, LayoutError, predict.PredictError, fit.FitError) as error:
         print(f"bodweigh: {error}", file=sys.stderr)
         return 2
+    except OSError as error:
+        print(f"bodweigh: {error.filename or 'a file'} can't be written or read: {error.strerror or error}", file=sys.stderr)
+        return 2
+    except (Stopped, KeyboardInterrupt) as error:
+        fit.stop_runs()
+        print(f"bodweigh: stopped by {error or 'SIGINT'}; the files it had not finished were left as they were", file=sys.stderr)
+        return 130 if isinstance(error, KeyboardInterrupt) else 143
+    finally:
+        if previous is not None:
+            signal.signal(signal.SIGTERM, previous)

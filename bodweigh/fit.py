@@ -3,6 +3,7 @@ import math
 import os
 import shutil
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -39,6 +40,21 @@ RANGES = {
 
 class FitError(Exception):
     pass
+
+
+# the ngspice runs in flight, so that a stopped fit leaves none behind
+_RUNS = set()
+_RUNS_LOCK = threading.Lock()
+
+
+_STOPPING = threading.Event()
+
+
+def stop_runs():
+    _STOPPING.set()
+    with _RUNS_LOCK:
+        for run in _RUNS:
+            run.kill()
 
 
 def model_library(kit):
@@ -83,17 +99,27 @@ def simulate(kit, corner, folder):
     (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", "set ng_nomodcheck",
                                                   *(os.path.expandvars(line) for line in kit.models.get("init", []))]) + "\n")
     (folder / "fit.sp").write_text(deck(kit, corner))
+    if _STOPPING.is_set():
+        raise FitError("the fit was stopped")
     try:
-        done = subprocess.run(["ngspice", "-b", "fit.sp"], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_SECONDS)
+        run = subprocess.Popen(["ngspice", "-b", "fit.sp"], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     except FileNotFoundError:
         raise FitError("ngspice is not installed") from None
+    with _RUNS_LOCK:
+        _RUNS.add(run)
+    try:
+        output, _ = run.communicate(timeout=TIMEOUT_SECONDS)
     except subprocess.TimeoutExpired:
+        run.kill()
+        run.communicate()
         raise FitError(f"ngspice timed out on {folder / 'fit.sp'}") from None
-    (folder / "fit.out").write_text(done.stdout + done.stderr)
-    trouble = [line for line in (done.stdout + done.stderr).split("\n")
-               if line.lower().startswith(("error", "fatal")) or "could not find" in line.lower()]
-    if done.returncode != 0 or trouble:
-        raise FitError(f"ngspice failed on {folder / 'fit.sp'}: {'; '.join(trouble[:3]) or f'exit {done.returncode}'}")
+    finally:
+        with _RUNS_LOCK:
+            _RUNS.discard(run)
+    (folder / "fit.out").write_text(output)
+    trouble = [line for line in output.split("\n") if line.lower().startswith(("error", "fatal")) or "could not find" in line.lower()]
+    if run.returncode != 0 or trouble:
+        raise FitError(f"ngspice failed on {folder / 'fit.sp'}: {'; '.join(trouble[:3]) or f'exit {run.returncode}'}")
 
     return read_sweeps(kit, folder)
 
@@ -319,9 +345,13 @@ def fit_kit(kit, folder, jobs=2):
     folder = Path(folder)
     target = folder / "fit.json"
     model_library(kit)
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
+    _STOPPING.clear()
+    pool = ThreadPoolExecutor(max_workers=jobs)
+    try:
         futures = {corner["name"]: pool.submit(fit_corner, kit, corner, folder / "fit" / corner["name"]) for corner in kit.corners}
         results = {name: future.result() for name, future in futures.items()}
+    finally:
+        pool.shutdown(wait=False, cancel_futures=True)
     data = {"kit": kit.name, "width": kit.fit["width"], "lengths": kit.fit["lengths"], "window_a_per_square": list(WINDOW),
             "hand_window_a_per_square": list(HAND_WINDOW),
             "corners": {corner["name"]: {"process": corner["process"], "vdd": corner["vdd"], "temp": corner["temp"],

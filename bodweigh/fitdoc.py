@@ -38,6 +38,15 @@ def write(kit, data, runs, folder):
                 curve = values["curve"]
                 lines.append(f"| {kit.model(device)} | {corner} | {length} | {curve['beta'] * 1e6:.2f} | {curve['vth']:.4f} | {curve['n']:.3f} | {curve['theta']:.3f} | "
                              f"{curve['lambda_a']:.4f} | {curve['lambda_b']:.4f} | {curve['lambda_c']:.3f} | {curve['gamma']:.4f} | {curve['phi']:.3f} | {curve['residual']:.4f} |")
+    curves = [values["curve"] for entry in data["corners"].values() for device in entry["devices"].values() for values in device.values()]
+    least, greatest = fit.RANGES["theta"][:2]
+    at_top = [curve for curve in curves if curve["theta"] >= greatest - 1e-6]
+    at_bottom = sum(curve["theta"] <= least + 1e-6 for curve in curves)
+    summary = f"theta sits at its upper bound of {greatest:g} 1/V in {len(at_top)} of {len(curves)} curves and at {least:g} in {at_bottom}."
+    if at_top:
+        summary += (" The bound keeps theta from trading against beta, and the residual of the curves held at it is at most "
+                    f"{max(curve['residual'] for curve in at_top):.4f}.")
+    lines += ["", summary]
     lines += ["", "## Physical ranges", "",
               "Every fit is held inside these ranges, and fit.json is refused when it is read with a figure outside them. "
               "beta is compared per square (beta L/W), lambda over the whole of the curve's window.", "",

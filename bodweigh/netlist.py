@@ -1,4 +1,4 @@
-from pathlib import Path
+from . import files
 
 DRAINS = {"A": "IIN", "B": "IOUT"}
 
@@ -25,10 +25,7 @@ def mirror(kit, sizing):
 
 
 def write(text, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    return path
+    return files.write_text(path, text)
 
 
 def invamp(kit, sizing):

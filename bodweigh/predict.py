@@ -1,7 +1,13 @@
+import math
+
 from . import elin, fit, sizing
 
 # the dc bench of the mirror: input swept 2.5 to 7.5 uA in 0.25 uA steps, output at vdd/2
 MIRROR_SWEEP = [2.5e-6 + 0.25e-6 * step for step in range(21)]
+
+
+# a drain term moves a gain by less than this factor from the mirror formula or the amplifier's square law
+REACH = 1.5
 
 
 class PredictError(Exception):
@@ -46,7 +52,7 @@ def _part(device, part):
 
 def mirror_gain(kit, corner, folder):
     try:
-        sizes = sizing.read(folder, "mirror")
+        sizes = sizing.read(folder, "mirror", kit)
         fits = fit.read(folder, kit)
     except (sizing.SizingError, fit.FitError) as error:
         raise PredictError(str(error)) from None
@@ -54,9 +60,11 @@ def mirror_gain(kit, corner, folder):
     output_voltage = entry["vdd"] / 2
     try:
         outputs = [elin.mirror_output(device, beta_1, beta_2, current, output_voltage) for current in MIRROR_SWEEP]
-        return elin.slope(MIRROR_SWEEP, outputs)
-    except ValueError as error:
+        value = elin.slope(MIRROR_SWEEP, outputs)
+    except (ValueError, OverflowError, ZeroDivisionError) as error:
         raise PredictError(f"mirror at {corner}: {error}") from None
+    nominal = elin.mirror_gain(beta_1, beta_2)
+    return _reachable("mirror", corner, value, nominal / REACH, nominal * REACH)
 
 
 INPUT_STEP = 0.005
@@ -66,7 +74,7 @@ SATURATION_MARGIN = 0.1
 
 def _invamp_parts(kit, corner, folder):
     try:
-        sizes = sizing.read(folder, "invamp")
+        sizes = sizing.read(folder, "invamp", kit)
         fits = fit.read(folder, kit)
     except (sizing.SizingError, fit.FitError) as error:
         raise PredictError(str(error)) from None
@@ -81,7 +89,10 @@ def invamp_transfer(kit, corner, folder):
     points = []
     for step in range(int(round((high - low) / INPUT_STEP)) + 1):
         voltage = round(low + step * INPUT_STEP, 6)
-        output = elin.amplifier_output(driver, load, beta_1, beta_2, voltage, supply)
+        try:
+            output = elin.amplifier_output(driver, load, beta_1, beta_2, voltage, supply)
+        except (ValueError, OverflowError, ZeroDivisionError) as error:
+            raise PredictError(f"amplifier at {corner}: {error}") from None
         if voltage <= driver["vth"] or output < voltage - driver["vth"] + SATURATION_MARGIN:
             if points:
                 break
@@ -99,7 +110,21 @@ def invamp_range(kit, corner, folder):
 
 def invamp_gain(kit, corner, folder):
     points = invamp_transfer(kit, corner, folder)
-    return elin.slope([point[0] for point in points], [point[1] for point in points])
+    try:
+        value = elin.slope([point[0] for point in points], [point[1] for point in points])
+    except (ValueError, OverflowError, ZeroDivisionError) as error:
+        raise PredictError(f"amplifier at {corner}: {error}") from None
+    _, _, beta_1, beta_2, _ = _invamp_parts(kit, corner, folder)
+    square_law = math.sqrt(beta_1 / beta_2)
+    return _reachable("amplifier", corner, value, -square_law * REACH, -square_law / REACH)
+
+
+def _reachable(block, corner, value, low, high):
+    """value where it is finite and inside low to high, which the block's betas and drain terms allow."""
+    if not math.isfinite(value) or not low <= value <= high:
+        raise PredictError(f"{block} at {corner}: the predicted gain {value:.6g} lies outside {low:.4g} to {high:.4g}, "
+                           "which the block can reach")
+    return value
 
 
 def gain(kit, block, corner, folder):

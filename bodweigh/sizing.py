@@ -1,6 +1,9 @@
 import json
+import math
 import tomllib
 from pathlib import Path
+
+from . import files
 
 BLOCKS = Path(__file__).parent / "blocks.toml"
 
@@ -9,25 +12,68 @@ class SizingError(Exception):
     pass
 
 
-def mirror(kit):
-    blocks = tomllib.loads(BLOCKS.read_text())
+def _number(where, key, value, least=0.0, rule=""):
+    """A finite number of at least least; anything else is an error that names where and key."""
+    if not (isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)):
+        raise SizingError(f"{where} {key} is {value!r}, not a finite number")
+    if value < least or value <= 0:
+        floor = f"at least {least:g} um ({rule})" if rule else "more than 0"
+        raise SizingError(f"{where} {key} is {value:g}, but must be {floor}")
+    return float(value)
+
+
+def _count(where, key, value):
+    if not (isinstance(value, int) and not isinstance(value, bool) and value >= 1):
+        raise SizingError(f"{where} {key} is {value!r}, not a whole number of 1 or more")
+    return value
+
+
+def _width(kit, where, key, value):
+    return _number(where, key, value, kit.rule("diff_width"), kit.rule_name("diff_width"))
+
+
+def _length(kit, where, key, value):
+    return _number(where, key, value, kit.rule("poly_width"), kit.rule_name("poly_width"))
+
+
+def _entry(block, kit):
     try:
-        entry = blocks["mirror"][kit.name]
-    except KeyError:
-        raise SizingError(f"no mirror sizing for kit {kit.name}") from None
-    pattern = entry["pattern"]
-    if pattern.count("A") != entry["input_units"] or pattern.count("B") != entry["output_units"]:
-        raise SizingError(f"mirror pattern {pattern} does not hold {entry['input_units']} A and {entry['output_units']} B units")
+        blocks = tomllib.loads(BLOCKS.read_text())
+    except (OSError, tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SizingError(f"{BLOCKS} can't be read: {error}") from None
+    entry = blocks.get(block, {}).get(kit.name)
+    if not isinstance(entry, dict):
+        raise SizingError(f"{BLOCKS} has no [{block}.{kit.name}] table")
+    return entry, f"{BLOCKS} [{block}.{kit.name}]"
+
+
+def _field(entry, where, key):
+    if key not in entry:
+        raise SizingError(f"{where} has no {key}")
+    return entry[key]
+
+
+def mirror(kit):
+    entry, where = _entry("mirror", kit)
+    unit_w = _width(kit, where, "unit_w", _field(entry, where, "unit_w"))
+    unit_l = _length(kit, where, "unit_l", _field(entry, where, "unit_l"))
+    inputs = _count(where, "input_units", _field(entry, where, "input_units"))
+    outputs = _count(where, "output_units", _field(entry, where, "output_units"))
+    pattern = _field(entry, where, "pattern")
+    if not isinstance(pattern, str) or set(pattern) - {"A", "B"}:
+        raise SizingError(f"{where} pattern is {pattern!r}, not a string of A and B")
+    if pattern.count("A") != inputs or pattern.count("B") != outputs:
+        raise SizingError(f"{where} pattern {pattern} does not hold {inputs} A and {outputs} B units")
     return {
         "cell": "bw_mirror",
-        "unit": {"w": float(entry["unit_w"]), "l": float(entry["unit_l"])},
-        "groups": {"A": {"device": "MI", "units": entry["input_units"]}, "B": {"device": "MO", "units": entry["output_units"]}},
+        "unit": {"w": unit_w, "l": unit_l},
+        "groups": {"A": {"device": "MI", "units": inputs}, "B": {"device": "MO", "units": outputs}},
         "pattern": pattern,
     }
 
 
 def unity_ratios(fits, length):
-    """K_n/K_p = beta_n/beta_p at equal W and L, for every fitted corner."""
+    """K_n/K_p = beta_n/beta_p of the curves at equal W and L, for every fitted corner."""
     key = f"{length:g}"
     try:
         return {corner: entry["devices"]["nmos"][key]["curve"]["beta"] / entry["devices"]["pmos"][key]["curve"]["beta"]
@@ -37,18 +83,16 @@ def unity_ratios(fits, length):
 
 
 def invamp(kit, fits):
-    blocks = tomllib.loads(BLOCKS.read_text())
-    try:
-        entry = blocks["invamp"][kit.name]
-    except KeyError:
-        raise SizingError(f"no amplifier sizing for kit {kit.name}") from None
-    ratios = unity_ratios(fits, entry["length"])
-    fingers = entry["load_fingers"]
-    finger_w = kit.snap_up(entry["driver_w"] * ratios["tt"] / fingers)
+    entry, where = _entry("invamp", kit)
+    driver_w = _width(kit, where, "driver_w", _field(entry, where, "driver_w"))
+    length = _length(kit, where, "length", _field(entry, where, "length"))
+    fingers = _count(where, "load_fingers", _field(entry, where, "load_fingers"))
+    ratios = unity_ratios(fits, length)
+    finger_w = kit.snap_up(driver_w * ratios["tt"] / fingers)
     return {
         "cell": "bw_invamp",
-        "length": float(entry["length"]),
-        "driver": {"w": float(entry["driver_w"]), "units": 1},
+        "length": length,
+        "driver": {"w": driver_w, "units": 1},
         "load": {"w": finger_w, "units": fingers},
         "unity_ratio_tt": ratios["tt"],
         "unity_ratios": ratios,
@@ -60,22 +104,52 @@ def size(kit, fits):
 
 
 def write(sizing, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "sizing.json"
-    path.write_text(json.dumps(sizing, indent=2) + "\n")
-    return path
+    return files.write_text(Path(folder) / "sizing.json", json.dumps(sizing, indent=2) + "\n")
 
 
-def read(folder, block):
+def _check(kit, block, entry, where):
+    """The sizes that the netlist, the drawing and the prediction read, each checked against the kit."""
+    if not isinstance(entry, dict):
+        raise SizingError(f"{where} is not a table")
+    if block == "mirror":
+        unit = _field(entry, where, "unit")
+        groups = _field(entry, where, "groups")
+        if not isinstance(unit, dict) or not isinstance(groups, dict):
+            raise SizingError(f"{where} unit and groups must be tables")
+        _width(kit, where, "unit.w", unit.get("w"))
+        _length(kit, where, "unit.l", unit.get("l"))
+        for group in ("A", "B"):
+            found = groups.get(group)
+            if not isinstance(found, dict):
+                raise SizingError(f"{where} has no group {group}")
+            _count(where, f"groups.{group}.units", found.get("units"))
+        pattern = _field(entry, where, "pattern")
+        if not isinstance(pattern, str) or pattern.count("A") != groups["A"]["units"] or pattern.count("B") != groups["B"]["units"]:
+            raise SizingError(f"{where} pattern {pattern!r} does not hold the units of groups A and B")
+    elif block == "invamp":
+        _length(kit, where, "length", _field(entry, where, "length"))
+        for part in ("driver", "load"):
+            found = _field(entry, where, part)
+            if not isinstance(found, dict):
+                raise SizingError(f"{where} {part} is not a table")
+            _width(kit, where, f"{part}.w", found.get("w"))
+            _count(where, f"{part}.units", found.get("units"))
+    return entry
+
+
+def read(folder, block, kit):
     path = Path(folder) / "sizing.json"
     try:
         data = json.loads(path.read_text())
     except FileNotFoundError:
         raise SizingError(f"{path} is missing: run bodweigh build first") from None
-    except json.JSONDecodeError as error:
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise SizingError(f"{path} can't be read: {error}") from None
-    try:
-        return data["blocks"][block]
-    except (KeyError, TypeError):
-        raise SizingError(f"{path} holds no {block} sizing") from None
+    if not isinstance(data, dict):
+        raise SizingError(f"{path} holds a {type(data).__name__}, not an object")
+    if data.get("kit") != kit.name:
+        raise SizingError(f"{path} was sized for kit {data.get('kit')!r}, not {kit.name!r}")
+    blocks = data.get("blocks")
+    if not isinstance(blocks, dict) or block not in blocks:
+        raise SizingError(f"{path} holds no {block} sizing")
+    return _check(kit, block, blocks[block], f"{path} {block}")

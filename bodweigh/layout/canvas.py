@@ -1,4 +1,6 @@
+import os
 from dataclasses import dataclass
+from pathlib import Path
 
 import klayout.db as db
 
@@ -78,5 +80,10 @@ class Canvas:
         return Rect(box.left * scale, box.bottom * scale, box.right * scale, box.top * scale)
 
     def write(self, path):
+        # klayout picks the format from the suffix, so the temporary file keeps it
+        path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
-        self.layout.write(str(path))
+        partial = path.with_name(f".{path.stem}.part{path.suffix}")
+        self.layout.write(str(partial))
+        os.replace(partial, path)
+        return path

@@ -1,0 +1,149 @@
+import hashlib
+import json
+import os
+import shlex
+import signal
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+
+import pytest
+
+from bench_deck import ROOT
+from bodweigh import cli, sizing
+
+CASES = tomllib.loads((ROOT / "tests" / "cases" / "bad_inputs.toml").read_text())["case"]
+# listed misses: cases that still fail, by name, with the reason; none at present
+MISSES = {}
+
+
+def _walk(data, path, value=None, delete=False):
+    for key in path[:-1]:
+        data = data[key]
+    assert path[-1] in data, f"the case names no entry {path}"
+    if delete:
+        del data[path[-1]]
+    else:
+        data[path[-1]] = value
+
+
+def _toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, str):
+        return json.dumps(value)
+    return repr(value) if isinstance(value, float) else str(value)
+
+
+def _toml(data, prefix=()):
+    """Enough of a TOML writer for blocks.toml: tables of tables of plain values."""
+    lines = []
+    plain = {key: value for key, value in data.items() if not isinstance(value, dict)}
+    if plain and prefix:
+        lines.append(f"[{'.'.join(prefix)}]")
+    lines += [f"{key} = {_toml_value(value)}" for key, value in plain.items()]
+    for key, value in data.items():
+        if isinstance(value, dict):
+            lines += _toml(value, prefix + (key,))
+    return lines
+
+
+def _snapshot(folder):
+    return {str(path.relative_to(folder)): hashlib.sha256(path.read_bytes()).hexdigest()
+            for path in sorted(folder.rglob("*")) if path.is_file() and "fit/" not in str(path.relative_to(folder)) + "/"}
+
+
+@pytest.fixture()
+def checkout(tmp_path, monkeypatch):
+    """A copy of the built sky130 and sg13g2 folders, with the command line run from its root."""
+    for name in ("sky130", "sg13g2"):
+        source = ROOT / "build" / name
+        if not (source / "fit.json").is_file():
+            pytest.fail(f"{source / 'fit.json'} is missing: run make first")
+        target = tmp_path / "build" / name
+        target.mkdir(parents=True)
+        for part in ("fit.json", "sizing.json"):
+            shutil.copy(source / part, target / part)
+        for part in ("spice", "gds"):
+            shutil.copytree(source / part, target / part)
+    monkeypatch.chdir(tmp_path)
+    return tmp_path
+
+
+def _plant(case, root, monkeypatch):
+    if "file" not in case:
+        return
+    if case["file"] == "blocks.toml":
+        path = root / "blocks.toml"
+        data = tomllib.loads(sizing.BLOCKS.read_text())
+        _walk(data, case["path"], json.loads(case.get("value", "null")), case.get("delete", False))
+        path.write_text("\n".join(_toml(data)) + "\n")
+        monkeypatch.setattr(sizing, "BLOCKS", path)
+        return
+    path = root / "build" / "sky130" / case["file"]
+    if "whole" in case:
+        path.write_text(case["whole"])
+    elif "copy_from" in case:
+        shutil.copy(root / "build" / case["copy_from"] / case["file"], path)
+    else:
+        data = json.loads(path.read_text())
+        _walk(data, case["path"], json.loads(case.get("value", "null")), case.get("delete", False))
+        path.write_text(json.dumps(data))
+
+
+def _run_process(case, root):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    if case["process"] == "without_ngspice":
+        environment["PATH"] = str(root / "empty")
+        (root / "empty").mkdir()
+    command = [sys.executable, "-m", "bodweigh", *shlex.split(case["run"])]
+    if case["process"] == "without_ngspice":
+        done = subprocess.run(command, cwd=root, env=environment, capture_output=True, text=True, timeout=120)
+        return done.returncode, done.stdout, done.stderr
+    running = subprocess.Popen(command, cwd=root, env=environment, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    # stop it once its first ngspice run has started
+    deck = root / "build" / "sky130" / "fit" / "tt" / "fit.sp"
+    for _ in range(600):
+        if deck.is_file() or running.poll() is not None:
+            break
+        time.sleep(0.05)
+    assert deck.is_file(), "the fit never started an ngspice run"
+    running.send_signal(signal.SIGTERM)
+    output, errors = running.communicate(timeout=60)
+    left = [entry for entry in os.listdir("/proc") if entry.isdigit() and int(entry) != os.getpid() and _in(entry, root)]
+    assert not left, f"processes still run in the checkout: {left}"
+    return running.returncode, output, errors
+
+
+def _in(process, root):
+    try:
+        return os.readlink(f"/proc/{process}/cwd").startswith(str(root))
+    except OSError:
+        return False
+
+
+@pytest.mark.parametrize("case", CASES, ids=[case["name"] for case in CASES])
+def test_bad_input_is_named_and_changes_nothing(case, checkout, monkeypatch, capsys):
+    _plant(case, checkout, monkeypatch)
+    before = _snapshot(checkout / "build")
+    if "process" in case:
+        status, output, errors = _run_process(case, checkout)
+    else:
+        status = cli.main(shlex.split(case["run"]))
+        output, errors = capsys.readouterr()
+    failures = []
+    if status != case.get("exit", 2):
+        failures.append(f"exit {status}, not {case.get('exit', 2)}")
+    if len(errors.strip().split("\n")) != 1 or "Traceback" in errors:
+        failures.append(f"stderr is not one line: {errors!r}")
+    if case["says"] not in errors:
+        failures.append(f"stderr {errors!r} does not say {case['says']!r}")
+    if output:
+        failures.append(f"stdout is not empty: {output!r}")
+    if _snapshot(checkout / "build") != before:
+        failures.append("the build's files changed")
+    if failures and case["name"] in MISSES:
+        pytest.xfail(f"listed miss: {MISSES[case['name']]}")
+    assert not failures, "; ".join(failures)

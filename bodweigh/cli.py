@@ -5,7 +5,7 @@ import threading
 from pathlib import Path
 
 from . import kit as kits
-from . import fit, netlist, predict, reference, sizing
+from . import files, fit, netlist, predict, reference, sizing
 from .layout import invamp as invamp_layout
 from .layout import mirror as mirror_layout
 from .layout.canvas import LayoutError
@@ -23,6 +23,10 @@ def build(arguments):
     for name, writer, drawer in (("mirror", netlist.mirror, mirror_layout.draw), ("invamp", netlist.invamp, invamp_layout.draw)):
         block = sizes["blocks"][name]
         made.append((block["cell"], writer(kit, block), drawer(kit, block)))
+    targets = [folder / "sizing.json"]
+    for cell, _, _ in made:
+        targets += [folder / "spice" / f"{cell}.spice", folder / "gds" / f"{cell}.gds"]
+    files.writable(*targets)
     sizing.write(sizes, folder)
     for cell, text, canvas in made:
         netlist.write(text, folder / "spice" / f"{cell}.spice")
@@ -33,6 +37,8 @@ def build(arguments):
 
 def fit_command(arguments):
     kit = kits.load(arguments.kit)
+    documents = [Path(arguments.doc) / f"fits_{kit.name}.{suffix}" for suffix in ("md", "png")] if arguments.doc else []
+    files.writable(BUILD / kit.name / "fit.json", *documents)
     data = fit.fit_kit(kit, BUILD / kit.name, jobs=arguments.jobs)
     count = sum(len(lengths) for corner in data["corners"].values() for lengths in corner["devices"].values())
     print(f"{kit.name}: {count} fits at {len(data['corners'])} corners in {BUILD / kit.name / 'fit.json'}")
@@ -45,8 +51,9 @@ def fit_command(arguments):
 def check_command(arguments):
     kit = kits.load(arguments.kit)
     folder = BUILD / kit.name
-    sizes = sizing.read(folder, "mirror", kit)
     fits = fit.read(folder, kit)
+    sizes = sizing.read(folder, "mirror", kit, fits)
+    amplifier = sizing.read(folder, "invamp", kit, fits)
     failed = 0
     print("block   corner        V_1 (V)   V_2 (V)   I_1 (uA)  I_2 (uA)  gain    verdict")
     for corner in kit.corners:
@@ -59,7 +66,6 @@ def check_command(arguments):
               f"{result['I_2'] * 1e6:8.3f}  {result['gain']:.3f}   {'linear' if result['linear'] else 'nonlinear'}")
 
     # the voltage-mode amplifier is linear wherever both devices are saturated, so its range is reported
-    amplifier = sizing.read(folder, "invamp", kit)
     print("block   corner        V_1 (V)   V_2 (V)   I_1 (uA)  I_2 (uA)  verdict")
     for corner in kit.corners:
         driver, load, beta_1, beta_2, _ = predict.invamp_betas(amplifier, fits, corner["name"], "hand")
@@ -85,21 +91,23 @@ def predict_command(arguments):
     return 0
 
 
-class Parser(argparse.ArgumentParser):
-    """Usage errors end in one line and exit 2, as every other bad input does."""
-
-    def error(self, message):
-        print(f"{self.prog}: {message}", file=sys.stderr)
-        sys.exit(2)
-
-
 class Stopped(Exception):
     pass
+
+
+# a stop ends the ngspice runs in flight and replaces no output; a signal the caller ignores stays ignored
+STOPS = {signal.SIGTERM: 143, signal.SIGHUP: 129, signal.SIGINT: 130}
 
 
 def _stop(number, frame):
     fit.stop_runs()
     raise Stopped(signal.Signals(number).name)
+
+
+def _folder(text):
+    if not text:
+        raise argparse.ArgumentTypeError("--doc names no folder")
+    return text
 
 
 def _jobs(text):
@@ -113,7 +121,7 @@ def _jobs(text):
 
 
 def main(argv=None):
-    parser = Parser(prog="bodweigh")
+    parser = files.Parser(prog="bodweigh")
     commands = parser.add_subparsers(dest="command", required=True)
     command = commands.add_parser("build", help="size, netlist and lay out every cell of a kit")
     command.add_argument("kit")
@@ -121,7 +129,7 @@ def main(argv=None):
     command = commands.add_parser("fit", help="fit beta, V_Th, body and drain terms at every corner of a kit")
     command.add_argument("kit")
     command.add_argument("--jobs", type=_jobs, default=2)
-    command.add_argument("--doc", help="also write the fit table and plots into this folder")
+    command.add_argument("--doc", type=_folder, help="also write the fit table and plots into this folder")
     command.set_defaults(run=fit_command)
     command = commands.add_parser("check", help="reference parameters and linearity verdict of every built block")
     command.add_argument("kit")
@@ -135,19 +143,23 @@ def main(argv=None):
         arguments = parser.parse_args(argv)
     except SystemExit as stop:
         return stop.code
-    previous = signal.signal(signal.SIGTERM, _stop) if threading.current_thread() is threading.main_thread() else None
+    previous = {}
+    if threading.current_thread() is threading.main_thread():
+        previous = {number: signal.signal(number, _stop) for number in STOPS
+                    if signal.getsignal(number) is not signal.SIG_IGN}
     try:
         return arguments.run(arguments)
     except (kits.KitError, sizing.SizingError, LayoutError, predict.PredictError, fit.FitError) as error:
         print(f"bodweigh: {error}", file=sys.stderr)
         return 2
     except OSError as error:
-        print(f"bodweigh: {error.filename or 'a file'} can't be written or read: {error.strerror or error}", file=sys.stderr)
+        print(f"bodweigh: {files.os_problem(error)}", file=sys.stderr)
         return 2
     except (Stopped, KeyboardInterrupt) as error:
         fit.stop_runs()
-        print(f"bodweigh: stopped by {error or 'SIGINT'}; the files it had not finished were left as they were", file=sys.stderr)
-        return 130 if isinstance(error, KeyboardInterrupt) else 143
+        name = str(error) if isinstance(error, Stopped) else "SIGINT"
+        print(f"bodweigh: stopped by {name}; the files it had not finished were left as they were", file=sys.stderr)
+        return STOPS[getattr(signal, name)]
     finally:
-        if previous is not None:
-            signal.signal(signal.SIGTERM, previous)
+        for number, handler in previous.items():
+            signal.signal(number, handler)

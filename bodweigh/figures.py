@@ -1,4 +1,3 @@
-import argparse
 import math
 import os
 import re
@@ -6,7 +5,7 @@ import sys
 from pathlib import Path
 
 from . import kit as kits
-from . import elin, predict
+from . import elin, files, predict
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -34,7 +33,10 @@ def model_error_pct(measured, predicted):
     """Magnitude of measured less predicted gain, in % of the predicted gain."""
     if not (math.isfinite(measured) and math.isfinite(predicted)) or predicted == 0:
         raise FigureError(f"no model error from measured {measured} and predicted {predicted}")
-    return abs(measured - predicted) / abs(predicted) * 100
+    error = abs(measured - predicted) / abs(predicted) * 100
+    if not math.isfinite(error):
+        raise FigureError(f"the model error of measured {measured:g} against predicted {predicted:g} is not finite")
+    return error
 
 
 def range_slope(sweep, values, low, high):
@@ -63,6 +65,8 @@ def read_columns(path):
         rows.append((float(words[0]), float(words[1])))
     if len(rows) < 2:
         raise FigureError(f"{path} holds no sweep")
+    if not all(math.isfinite(value) for row in rows for value in row):
+        raise FigureError(f"{path} holds values that are not finite")
     return [row[0] for row in rows], [row[1] for row in rows]
 
 
@@ -71,7 +75,11 @@ def measured_gain(kit, block, folder, corner, run_folder):
         log = run_folder / "run.log"
         if not log.is_file():
             raise FigureError(f"{log} is missing")
-        return printed_value(log.read_text(errors="replace"), "gain"), {}
+        text = log.read_text(errors="replace")
+        errors = [line for line in text.split("\n") if line.lower().startswith("error")]
+        if errors:
+            raise FigureError(f"{log} reports an ngspice error: {errors[0].strip()}")
+        return printed_value(text, "gain"), {}
     if block == "invamp":
         low, high = predict.invamp_range(kit, corner, folder)
         sweep, values = read_columns(run_folder / "invamp_dc.txt")
@@ -79,29 +87,43 @@ def measured_gain(kit, block, folder, corner, run_folder):
     raise FigureError(f"no bench figures for block {block!r}")
 
 
+def _given(value, option, variable):
+    """An option's value, or the environment's where the option is left out; empty either way is an error."""
+    if value is None:
+        value = os.environ.get(variable)
+        if not value:
+            raise FigureError(f"no {option} given and {variable} is not set")
+    if not value:
+        raise FigureError(f"{option} is empty")
+    return value
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m bodweigh.figures",
-                                     description="print dc.model_error_pct from a bench run's log")
+    parser = files.Parser(prog="python3 -m bodweigh.figures",
+                          description="print dc.model_error_pct from a bench run's log")
     parser.add_argument("--kit", required=True)
     parser.add_argument("--block", required=True)
     parser.add_argument("--run", default=None, help="the run's folder, default: $SIGNOFF_DIR")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
-    arguments = parser.parse_args(argv)
+    parser.add_argument("--corner", default=None, help="default: $SIGNOFF_CORNER")
     try:
-        if not arguments.corner:
-            raise FigureError("no corner given and SIGNOFF_CORNER is not set")
-        run_name = arguments.run or os.environ.get("SIGNOFF_DIR")
-        if not run_name:
-            raise FigureError("no run folder given and SIGNOFF_DIR is not set")
+        arguments = parser.parse_args(argv)
+    except SystemExit as stop:
+        return stop.code
+    try:
+        corner = _given(arguments.corner, "--corner", "SIGNOFF_CORNER")
+        run_name = _given(arguments.run, "--run", "SIGNOFF_DIR")
         run_folder = Path(run_name)
         kit = kits.load(arguments.kit)
         folder = Path("build") / kit.name
-        kit.corner(arguments.corner)
-        measured, extra = measured_gain(kit, arguments.block, folder, arguments.corner, run_folder)
-        predicted = predict.gain(kit, arguments.block, arguments.corner, folder)
+        kit.corner(corner)
+        measured, extra = measured_gain(kit, arguments.block, folder, corner, run_folder)
+        predicted = predict.gain(kit, arguments.block, corner, folder)
         error = model_error_pct(measured, predicted)
     except (FigureError, kits.KitError, predict.PredictError) as error:
         print(f"bodweigh.figures: {error}", file=sys.stderr)
+        return 2
+    except OSError as error:
+        print(f"bodweigh.figures: {files.os_problem(error)}", file=sys.stderr)
         return 2
     for name, value in extra.items():
         print(f"{name} = {value:.6g}")

@@ -1,12 +1,71 @@
+import argparse
+import json
+import math
 import os
+import sys
 from pathlib import Path
 
 
-def write_text(path, text):
-    """Write path whole or not at all: a temporary file beside it is renamed over it once complete."""
+class Parser(argparse.ArgumentParser):
+    """Usage errors end in one line and exit 2, as every other bad input does."""
+
+    def error(self, message):
+        print(f"{self.prog}: {message}", file=sys.stderr)
+        sys.exit(2)
+
+
+def os_problem(error):
+    """One line for an OSError: the file and what is wrong."""
+    return f"{error.filename or 'a file'} can't be written or read: {error.strerror or error}"
+
+
+def read_json(path, error, remedy):
+    """The data of a JSON file; a missing, unreadable or garbled file raises error with one line that names it."""
+    path = Path(path)
+    if not path.exists():
+        raise error(f"{path} is missing: {remedy}")
+    try:
+        return json.loads(path.read_text())
+    except (OSError, ValueError, RecursionError) as problem:
+        said = str(problem).splitlines()[0] if str(problem) else type(problem).__name__
+        raise error(f"{path} can't be read: {said}") from None
+
+
+def writable(*paths):
+    """Refuses, before anything is written, a target that exists and is not a plain file."""
+    for path in paths:
+        path = Path(path)
+        if path.exists() and not path.is_file():
+            raise IsADirectoryError(21, "it is not a plain file", str(path))
+        parent = path.parent
+        while not parent.exists():
+            parent = parent.parent
+        if not parent.is_dir():
+            raise NotADirectoryError(20, "a folder above it is a file", str(path))
+
+
+def replace(path, write):
+    """Write path whole or not at all: write(partial) fills a temporary file beside it, which then replaces it."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(f".{path.name}.part")
-    partial.write_text(text)
-    os.replace(partial, path)
+    partial = path.with_name(f".{path.stem}.part{path.suffix}")
+    try:
+        write(partial)
+        os.replace(partial, path)
+    finally:
+        partial.unlink(missing_ok=True)
     return path
+
+
+def write_text(path, text):
+    return replace(path, lambda partial: partial.write_text(text))
+
+
+def finite(value):
+    """A plain int or float that is finite; a bool, a string or an int past float's range is not."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        return False
+    try:
+        return math.isfinite(float(value))
+    except OverflowError:
+        return False

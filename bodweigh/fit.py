@@ -1,5 +1,4 @@
 import json
-import math
 import os
 import shutil
 import subprocess
@@ -27,7 +26,7 @@ TIMEOUT_SECONDS = 600
 # physical range of every fitted figure (low, high, unit); a high of None is the corner's supply
 RANGES = {
     "beta_per_square": (10e-6, 1000e-6, "A/V^2"),
-    "vth": (0.0, None, "V"),
+    "vth": (0.01, None, "V"),
     "n": (1.0, 3.0, ""),
     "theta": (0.0, 2.0, "1/V"),
     "lambda": (-0.1, 3.0, "1/V"),
@@ -279,10 +278,6 @@ def lambda_span(curve):
     return float(values.min()), float(values.max())
 
 
-def _number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-
-
 def _outside(name, value, vdd):
     low, high, unit = RANGES[name]
     high = vdd if high is None else high
@@ -305,7 +300,7 @@ def device_problem(values, vdd, squares):
         field = key.split(".")[-1]
         if field not in entry:
             return f"{key} is missing"
-        if not _number(entry[field]):
+        if not files.finite(entry[field]):
             return f"{key} is {entry[field]!r}, not a finite number"
         if name == "beta_per_square":
             problem = _outside(name, entry[field] / squares, vdd)
@@ -317,7 +312,7 @@ def device_problem(values, vdd, squares):
                 return f"{key} {problem}"
     for key, entry in (("hand_window_vgs", values), ("curve.window_vgs", curve)):
         window = entry.get(key.split(".")[-1])
-        if not (isinstance(window, list) and len(window) == 2 and all(_number(value) for value in window)
+        if not (isinstance(window, list) and len(window) == 2 and all(files.finite(value) for value in window)
                 and 0 <= window[0] < window[1] <= vdd):
             return f"{key} is {window!r}, not a rising pair of gate voltages inside 0 to {vdd:g} V"
     for value in lambda_span(curve):
@@ -400,12 +395,7 @@ def data_problem(data, kit):
 def read(folder, kit):
     """folder/fit.json, checked against the kit: every corner, device and length, every figure inside its range."""
     path = Path(folder) / "fit.json"
-    try:
-        data = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise FitError(f"{path} is missing: run bodweigh fit first") from None
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise FitError(f"{path} can't be read: {error}") from None
+    data = files.read_json(path, FitError, "run bodweigh fit first")
     problem = data_problem(data, kit)
     if problem:
         raise FitError(f"{path} {problem}")

@@ -92,7 +92,7 @@ def _plot(kit, data, run, path):
         axis.legend()
         axis.grid(True)
     figure.tight_layout()
-    partial = path.with_name(f".{path.stem}.part{path.suffix}")
-    figure.savefig(partial, dpi=80)
-    plt.close(figure)
-    partial.replace(path)
+    try:
+        files.replace(path, lambda partial: figure.savefig(partial, dpi=80))
+    finally:
+        plt.close(figure)

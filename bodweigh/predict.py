@@ -52,8 +52,8 @@ def _part(device, part):
 
 def mirror_gain(kit, corner, folder):
     try:
-        sizes = sizing.read(folder, "mirror", kit)
         fits = fit.read(folder, kit)
+        sizes = sizing.read(folder, "mirror", kit, fits)
     except (sizing.SizingError, fit.FitError) as error:
         raise PredictError(str(error)) from None
     device, entry, beta_1, beta_2 = mirror_betas(sizes, fits, corner)
@@ -74,8 +74,8 @@ SATURATION_MARGIN = 0.1
 
 def _invamp_parts(kit, corner, folder):
     try:
-        sizes = sizing.read(folder, "invamp", kit)
         fits = fit.read(folder, kit)
+        sizes = sizing.read(folder, "invamp", kit, fits)
     except (sizing.SizingError, fit.FitError) as error:
         raise PredictError(str(error)) from None
     return invamp_betas(sizes, fits, corner)

@@ -1,5 +1,4 @@
 import json
-import math
 import tomllib
 from pathlib import Path
 
@@ -12,28 +11,40 @@ class SizingError(Exception):
     pass
 
 
-def _number(where, key, value, least=0.0, rule=""):
-    """A finite number of at least least; anything else is an error that names where and key."""
-    if not (isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)):
+# widest unit and most units of a group that the drawing takes
+MAX_WIDTH = 100.0
+MAX_UNITS = 64
+
+
+def _number(kit, where, key, value, least, rule):
+    """A size in um on the kit's grid, from least up to MAX_WIDTH; anything else is an error naming where and key."""
+    if not files.finite(value):
         raise SizingError(f"{where} {key} is {value!r}, not a finite number")
-    if value < least or value <= 0:
-        floor = f"at least {least:g} um ({rule})" if rule else "more than 0"
-        raise SizingError(f"{where} {key} is {value:g}, but must be {floor}")
+    if not least <= value <= MAX_WIDTH:
+        raise SizingError(f"{where} {key} is {value:g}, but must be at least {least:g} um ({rule})"
+                          f" and at most {MAX_WIDTH:g} um")
+    if abs(value / kit.grid - round(value / kit.grid)) > 1e-6:
+        raise SizingError(f"{where} {key} is {value:g}, which is off the kit's {kit.grid:g} um grid")
     return float(value)
 
 
 def _count(where, key, value):
-    if not (isinstance(value, int) and not isinstance(value, bool) and value >= 1):
-        raise SizingError(f"{where} {key} is {value!r}, not a whole number of 1 or more")
+    if not (isinstance(value, int) and not isinstance(value, bool) and 1 <= value <= MAX_UNITS):
+        raise SizingError(f"{where} {key} is {value!r}, not a whole number of 1 to {MAX_UNITS}")
     return value
 
 
 def _width(kit, where, key, value):
-    return _number(where, key, value, kit.rule("diff_width"), kit.rule_name("diff_width"))
+    return _number(kit, where, key, value, kit.rule("diff_width"), kit.rule_name("diff_width"))
 
 
 def _length(kit, where, key, value):
-    return _number(where, key, value, kit.rule("poly_width"), kit.rule_name("poly_width"))
+    """A unit length, which must be one that the fits hold, since every prediction reads them."""
+    length = _number(kit, where, key, value, kit.rule("poly_width"), kit.rule_name("poly_width"))
+    if length not in kit.fit["lengths"]:
+        fitted = ", ".join(f"{item:g}" for item in kit.fit["lengths"])
+        raise SizingError(f"{where} {key} is {length:g}, not a fitted length ({fitted} um)")
+    return length
 
 
 def _entry(block, kit):
@@ -41,7 +52,10 @@ def _entry(block, kit):
         blocks = tomllib.loads(BLOCKS.read_text())
     except (OSError, tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise SizingError(f"{BLOCKS} can't be read: {error}") from None
-    entry = blocks.get(block, {}).get(kit.name)
+    kits = blocks.get(block)
+    if kits is not None and not isinstance(kits, dict):
+        raise SizingError(f"{BLOCKS} [{block}] is {kits!r}, not a table")
+    entry = kits.get(kit.name) if isinstance(kits, dict) else None
     if not isinstance(entry, dict):
         raise SizingError(f"{BLOCKS} has no [{block}.{kit.name}] table")
     return entry, f"{BLOCKS} [{block}.{kit.name}]"
@@ -89,6 +103,9 @@ def invamp(kit, fits):
     fingers = _count(where, "load_fingers", _field(entry, where, "load_fingers"))
     ratios = unity_ratios(fits, length)
     finger_w = kit.snap_up(driver_w * ratios["tt"] / fingers)
+    if finger_w < kit.rule("diff_width"):
+        raise SizingError(f"{where} load_fingers is {fingers}, which leaves each finger {finger_w:g} um wide, under "
+                          f"{kit.rule('diff_width'):g} um ({kit.rule_name('diff_width')})")
     return {
         "cell": "bw_invamp",
         "length": length,
@@ -124,7 +141,8 @@ def _check(kit, block, entry, where):
                 raise SizingError(f"{where} has no group {group}")
             _count(where, f"groups.{group}.units", found.get("units"))
         pattern = _field(entry, where, "pattern")
-        if not isinstance(pattern, str) or pattern.count("A") != groups["A"]["units"] or pattern.count("B") != groups["B"]["units"]:
+        if (not isinstance(pattern, str) or set(pattern) - {"A", "B"} or pattern.count("A") != groups["A"]["units"]
+                or pattern.count("B") != groups["B"]["units"]):
             raise SizingError(f"{where} pattern {pattern!r} does not hold the units of groups A and B")
     elif block == "invamp":
         _length(kit, where, "length", _field(entry, where, "length"))
@@ -137,14 +155,10 @@ def _check(kit, block, entry, where):
     return entry
 
 
-def read(folder, block, kit):
+def read(folder, block, kit, fits):
+    """The block's sizes as built, which must be what blocks.toml and the fits give now."""
     path = Path(folder) / "sizing.json"
-    try:
-        data = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise SizingError(f"{path} is missing: run bodweigh build first") from None
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise SizingError(f"{path} can't be read: {error}") from None
+    data = files.read_json(path, SizingError, "run bodweigh build first")
     if not isinstance(data, dict):
         raise SizingError(f"{path} holds a {type(data).__name__}, not an object")
     if data.get("kit") != kit.name:
@@ -152,4 +166,7 @@ def read(folder, block, kit):
     blocks = data.get("blocks")
     if not isinstance(blocks, dict) or block not in blocks:
         raise SizingError(f"{path} holds no {block} sizing")
-    return _check(kit, block, blocks[block], f"{path} {block}")
+    entry = _check(kit, block, blocks[block], f"{path} {block}")
+    if entry != size(kit, fits)["blocks"][block]:
+        raise SizingError(f"{path} {block} is not what {BLOCKS.name} and fit.json give now: run bodweigh build again")
+    return entry

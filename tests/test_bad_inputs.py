@@ -12,7 +12,8 @@ import tomllib
 import pytest
 
 from bench_deck import ROOT
-from bodweigh import cli, sizing
+from bodweigh import cli, figures, sizing
+from bodweigh import kit as kits
 
 CASES = tomllib.loads((ROOT / "tests" / "cases" / "bad_inputs.toml").read_text())["case"]
 # listed misses: cases that still fail, by name, with the reason; none at present
@@ -73,6 +74,24 @@ def checkout(tmp_path, monkeypatch):
 
 
 def _plant(case, root, monkeypatch):
+    if "kit" in case:
+        shutil.copytree(kits.KIT_FOLDER, root / "kits")
+        path = root / "kits" / case["kit"]
+        text = path.read_text()
+        for old, new in case["replace"]:
+            assert old in text, f"the case's text {old!r} is not in {case['kit']}"
+            text = text.replace(old, new)
+        path.write_text(text)
+        monkeypatch.setattr(kits, "KIT_FOLDER", root / "kits")
+    if "log" in case:
+        (root / "run").mkdir()
+        (root / "run" / "run.log").write_text(case["log"])
+    for name, value in case.get("env", {}).items():
+        monkeypatch.setenv(name, value)
+    if "folder" in case:
+        target = root / "build" / "sky130" / case["folder"]
+        target.unlink(missing_ok=True)
+        target.mkdir(parents=True)
     if "file" not in case:
         return
     if case["file"] == "blocks.toml":
@@ -85,12 +104,18 @@ def _plant(case, root, monkeypatch):
     path = root / "build" / "sky130" / case["file"]
     if "whole" in case:
         path.write_text(case["whole"])
+    elif "nest" in case:
+        path.write_text("[" * case["nest"] + "]" * case["nest"])
     elif "copy_from" in case:
         shutil.copy(root / "build" / case["copy_from"] / case["file"], path)
     else:
         data = json.loads(path.read_text())
-        _walk(data, case["path"], json.loads(case.get("value", "null")), case.get("delete", False))
-        path.write_text(json.dumps(data))
+        value = "@digits@" if "digits" in case else json.loads(case.get("value", "null"))
+        _walk(data, case["path"], value, case.get("delete", False))
+        path.write_text(json.dumps(data).replace('"@digits@"', "1" + "0" * (case.get("digits", 1) - 1)))
+
+
+STOPS = {"stopped": signal.SIGTERM, "hangup": signal.SIGHUP, "interrupted": signal.SIGINT}
 
 
 def _run_process(case, root):
@@ -102,7 +127,9 @@ def _run_process(case, root):
     if case["process"] == "without_ngspice":
         done = subprocess.run(command, cwd=root, env=environment, capture_output=True, text=True, timeout=120)
         return done.returncode, done.stdout, done.stderr
-    running = subprocess.Popen(command, cwd=root, env=environment, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    # a shell's background job starts with SIGINT ignored; the case wants it as a terminal would send it
+    running = subprocess.Popen(command, cwd=root, env=environment, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                               text=True, preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
     # stop it once its first ngspice run has started
     deck = root / "build" / "sky130" / "fit" / "tt" / "fit.sp"
     for _ in range(600):
@@ -110,7 +137,7 @@ def _run_process(case, root):
             break
         time.sleep(0.05)
     assert deck.is_file(), "the fit never started an ngspice run"
-    running.send_signal(signal.SIGTERM)
+    running.send_signal(STOPS[case["process"]])
     output, errors = running.communicate(timeout=60)
     left = [entry for entry in os.listdir("/proc") if entry.isdigit() and int(entry) != os.getpid() and _in(entry, root)]
     assert not left, f"processes still run in the checkout: {left}"
@@ -131,7 +158,8 @@ def test_bad_input_is_named_and_changes_nothing(case, checkout, monkeypatch, cap
     if "process" in case:
         status, output, errors = _run_process(case, checkout)
     else:
-        status = cli.main(shlex.split(case["run"]))
+        main = figures.main if case.get("tool") == "figures" else cli.main
+        status = main(shlex.split(case["run"]))
         output, errors = capsys.readouterr()
     failures = []
     if status != case.get("exit", 2):

@@ -83,3 +83,17 @@ def test_kit_named_for_another_file(tmp_path):
     shutil.copy(kits.KIT_FOLDER / "sky130.toml", tmp_path / "nokit.toml")
     with pytest.raises(kits.KitError, match="names itself 'sky130'"):
         kits.load("nokit", folder=tmp_path)
+
+
+def test_kit_file_that_is_a_folder(tmp_path):
+    (tmp_path / "sky130.toml").mkdir()
+    with pytest.raises(kits.KitError, match="sky130.toml is not a file"):
+        kits.load("sky130", folder=tmp_path)
+
+
+def test_rule_past_float_range(tmp_path):
+    text = (kits.KIT_FOLDER / "sky130.toml").read_text().replace('poly_space = ["poly.2", 0.21]',
+                                                                 f'poly_space = ["poly.2", 1{"0" * 400}]')
+    (tmp_path / "sky130.toml").write_text(text)
+    with pytest.raises(kits.KitError, match="poly_space"):
+        kits.load("sky130", folder=tmp_path)

@@ -1,3 +1,5 @@
+import shutil
+
 import klayout.db as db
 import pytest
 
@@ -61,10 +63,11 @@ def test_prediction_needs_its_inputs(tmp_path):
     kit = kits.load("sky130")
     with pytest.raises(kits.KitError, match="unknown corner"):
         predict.gain(kit, "mirror", "hot", tmp_path)
-    with pytest.raises(predict.PredictError, match="sizing.json is missing"):
-        predict.gain(kit, "mirror", "tt", tmp_path)
-    sizing.write({"kit": kit.name, "blocks": {"mirror": sizing.mirror(kit)}}, tmp_path)
     with pytest.raises(predict.PredictError, match="fit.json is missing"):
+        predict.gain(kit, "mirror", "tt", tmp_path)
+    from bench_deck import ROOT
+    shutil.copy(ROOT / "build" / kit.name / "fit.json", tmp_path / "fit.json")
+    with pytest.raises(predict.PredictError, match="sizing.json is missing"):
         predict.gain(kit, "mirror", "tt", tmp_path)
 
 

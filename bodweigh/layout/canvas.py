@@ -1,8 +1,8 @@
-import os
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
+
+from .. import files
 
 
 class LayoutError(Exception):
@@ -80,10 +80,5 @@ class Canvas:
         return Rect(box.left * scale, box.bottom * scale, box.right * scale, box.top * scale)
 
     def write(self, path):
-        # klayout picks the format from the suffix, so the temporary file keeps it
-        path = Path(path)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        partial = path.with_name(f".{path.stem}.part{path.suffix}")
-        self.layout.write(str(partial))
-        os.replace(partial, path)
-        return path
+        # klayout picks the format from the suffix, which the temporary file keeps
+        return files.replace(path, lambda partial: self.layout.write(str(partial)))

@@ -1,7 +1,10 @@
 # Each case edits one input of a built checkout (a copy of build/KIT, or bodweigh/blocks.toml) and runs one command.
 # The command must exit 2 with one line on stderr that holds says, and leave every file of the build as it was.
-# path walks into the JSON or TOML, value is read as JSON, delete drops the entry, whole replaces the file's text,
-# and copy_from puts the other kit's file in its place.
+# path walks into the JSON or TOML, value is read as JSON, digits writes a whole number that long there,
+# delete drops the entry, whole replaces the file's text, and copy_from puts the other kit's file in its place.
+# kit copies the kits folder and makes each replace = [old, new] in the named kit file, nest writes that many nested
+# brackets, folder puts an empty folder where the build has a file, tool = "figures" runs the bench post instead,
+# with log written as run/run.log and env set in the environment.
 
 [[case]]
 name = "fit_holds_a_list"
@@ -110,7 +113,7 @@ file = "fit.json"
 path = ["corners", "tt", "devices", "pmos", "1", "vth"]
 value = "2.5"
 run = "check sky130"
-says = "corner tt pmos l=1: vth is 2.5, outside 0 to 1.8 V"
+says = "corner tt pmos l=1: vth is 2.5, outside 0.01 to 1.8 V"
 
 [[case]]
 name = "window_reversed"
@@ -156,7 +159,7 @@ file = "sizing.json"
 path = ["blocks", "invamp", "load", "units"]
 value = "0"
 run = "predict sky130 invamp --corner tt"
-says = "sizing.json invamp load.units is 0, not a whole number of 1 or more"
+says = "sizing.json invamp load.units is 0, not a whole number of 1 to 64"
 
 [[case]]
 name = "blocks_width_negative"
@@ -188,7 +191,7 @@ file = "blocks.toml"
 path = ["invamp", "sky130", "load_fingers"]
 value = "0"
 run = "build sky130"
-says = "[invamp.sky130] load_fingers is 0, not a whole number of 1 or more"
+says = "[invamp.sky130] load_fingers is 0, not a whole number of 1 to 64"
 
 [[case]]
 name = "blocks_table_missing"
@@ -198,14 +201,22 @@ delete = true
 run = "build sky130"
 says = "has no [invamp.sky130] table"
 
-# a unit that passes every size rule but cannot hold a gate contact, so the drawing fails after the netlist is made
+# a unit that passes every size rule but cannot hold a contact, so the drawing fails after the netlist is made
 [[case]]
 name = "drawing_fails"
+file = "blocks.toml"
+path = ["mirror", "sky130", "unit_w"]
+value = "0.2"
+run = "build sky130"
+says = "unit w=0.2 holds no contact"
+
+[[case]]
+name = "blocks_length_not_fitted"
 file = "blocks.toml"
 path = ["mirror", "sky130", "unit_l"]
 value = "0.15"
 run = "build sky130"
-says = "unit l=0.15 is too short for a gate contact"
+says = "[mirror.sky130] unit_l is 0.15, not a fitted length (0.5, 1, 2, 4 um)"
 
 [[case]]
 name = "unknown_corner"
@@ -240,3 +251,307 @@ run = "fit sky130 --jobs 1"
 process = "stopped"
 exit = 143
 says = "stopped by SIGTERM"
+
+[[case]]
+name = "fit_number_of_5000_digits"
+file = "fit.json"
+path = ["corners", "tt", "devices", "nmos", "2", "curve", "theta"]
+digits = 5000
+run = "predict sky130 mirror --corner tt"
+says = "fit.json can't be read"
+
+[[case]]
+name = "fit_nested_deep"
+file = "fit.json"
+nest = 100000
+run = "predict sky130 mirror --corner tt"
+says = "fit.json can't be read"
+
+[[case]]
+name = "sizing_nested_deep"
+file = "sizing.json"
+nest = 100000
+run = "predict sky130 mirror --corner tt"
+says = "sizing.json can't be read"
+
+[[case]]
+name = "beta_past_float"
+file = "fit.json"
+path = ["corners", "tt", "devices", "nmos", "1", "beta"]
+digits = 401
+run = "check sky130"
+says = "beta"
+
+[[case]]
+name = "threshold_zero"
+file = "fit.json"
+path = ["corners", "tt", "devices", "nmos", "1", "vth"]
+value = "0.0"
+run = "check sky130"
+says = "corner tt nmos l=1: vth is 0, outside 0.01 to 1.8 V"
+
+[[case]]
+name = "sizing_unit_width_huge"
+file = "sizing.json"
+path = ["blocks", "mirror", "unit", "w"]
+value = "1e300"
+run = "predict sky130 mirror --corner tt"
+says = "sizing.json mirror unit.w is 1e+300"
+
+[[case]]
+name = "sizing_pattern_foreign_letter"
+file = "sizing.json"
+path = ["blocks", "mirror", "pattern"]
+value = "\"BAxBBAB\""
+run = "predict sky130 mirror --corner tt"
+says = "BAxBBAB"
+
+[[case]]
+name = "blocks_block_a_string"
+file = "blocks.toml"
+path = ["mirror"]
+value = "\"x\""
+run = "build sky130"
+says = "[mirror] is 'x', not a table"
+
+[[case]]
+name = "blocks_width_off_grid"
+file = "blocks.toml"
+path = ["mirror", "sky130", "unit_w"]
+value = "2.0001"
+run = "build sky130"
+says = "[mirror.sky130] unit_w is 2.0001"
+
+[[case]]
+name = "blocks_width_huge"
+file = "blocks.toml"
+path = ["mirror", "sky130", "unit_w"]
+value = "1e300"
+run = "build sky130"
+says = "[mirror.sky130] unit_w is 1e+300"
+
+[[case]]
+name = "blocks_fingers_many"
+file = "blocks.toml"
+path = ["invamp", "sky130", "load_fingers"]
+value = "100000"
+run = "build sky130"
+says = "[invamp.sky130] load_fingers is 100000, not a whole number of 1 to 64"
+
+[[case]]
+name = "kit_corners_a_string"
+kit = "sky130.toml"
+replace = [["[[corners]]", "[[unused]]"], ["name = \"sky130\"\n", "name = \"sky130\"\ncorners = \"tt\"\n"]]
+run = "check sky130"
+says = "corners"
+
+[[case]]
+name = "kit_corner_name_a_number"
+kit = "sky130.toml"
+replace = [["name = \"sf\"", "name = 7"]]
+run = "check sky130"
+says = "name is 7"
+
+[[case]]
+name = "kit_supply_a_string"
+kit = "sky130.toml"
+replace = [["vdd = 1.8\n# sizes", "vdd = \"x\"\n# sizes"]]
+run = "check sky130"
+says = "vdd is 'x'"
+
+[[case]]
+name = "kit_supply_negative"
+kit = "sky130.toml"
+replace = [["vdd = 1.8\n# sizes", "vdd = -1.8\n# sizes"]]
+run = "check sky130"
+says = "vdd is -1.8"
+
+[[case]]
+name = "kit_database_unit_zero"
+kit = "sky130.toml"
+replace = [["dbu = 0.001", "dbu = 0"]]
+run = "build sky130"
+says = "dbu is 0"
+
+[[case]]
+name = "kit_grid_negative"
+kit = "sky130.toml"
+replace = [["grid = 0.005", "grid = -0.005"]]
+run = "build sky130"
+says = "grid is -0.005"
+
+[[case]]
+name = "kit_size_unit_unknown"
+kit = "sky130.toml"
+replace = [["size_unit = \"\"", "size_unit = \"furlong\""]]
+run = "build sky130"
+says = "size_unit is 'furlong'"
+
+[[case]]
+name = "kit_fit_width_missing"
+kit = "sky130.toml"
+replace = [["width = 2.0\n", ""]]
+run = "check sky130"
+says = "width is missing"
+
+[[case]]
+name = "kit_fit_lengths_empty"
+kit = "sky130.toml"
+replace = [["lengths = [0.5, 1.0, 2.0, 4.0]", "lengths = []"]]
+run = "check sky130"
+says = "lengths"
+
+[[case]]
+name = "kit_pmos_model_missing"
+kit = "sky130.toml"
+replace = [["model = \"sky130_fd_pr__pfet_01v8\"\n", ""]]
+run = "check sky130"
+says = "model is missing"
+
+[[case]]
+name = "kit_nmos_implant_missing"
+kit = "sky130.toml"
+replace = [["implant = \"nimplant\"\n", ""]]
+run = "check sky130"
+says = "implant is missing"
+
+[[case]]
+name = "kit_devices_a_string"
+kit = "sky130.toml"
+replace = [["[devices.", "[unused."], ["name = \"sky130\"\n", "name = \"sky130\"\ndevices = \"x\"\n"]]
+run = "check sky130"
+says = "devices is 'x', not a table"
+
+[[case]]
+name = "kit_well_tap_missing"
+kit = "sky130.toml"
+replace = [["well = \"nimplant\"\n", ""]]
+run = "build sky130"
+says = "well is missing"
+
+[[case]]
+name = "kit_layer_number_huge"
+kit = "sky130.toml"
+replace = [["diff = [65, 20]", "diff = [6500000, 20]"]]
+run = "build sky130"
+says = "diff"
+
+[[case]]
+name = "kit_init_a_string"
+kit = "sky130.toml"
+replace = [["init = [\"set ngbehavior=hsa\"]", "init = \"set ngbehavior=hsa\""]]
+run = "check sky130"
+says = "init"
+
+[[case]]
+name = "kit_section_unknown_field"
+kit = "sky130.toml"
+replace = [["section = \"{process}\"", "section = \"{proc}\""]]
+run = "check sky130"
+says = "{proc}"
+
+[[case]]
+name = "kit_library_missing"
+kit = "sky130.toml"
+replace = [["library = \"$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice\"\n", ""]]
+run = "check sky130"
+says = "library is missing"
+
+[[case]]
+name = "kit_contact_size_zero"
+kit = "sky130.toml"
+replace = [["contact_size = [\"licon.1\", 0.17]", "contact_size = [\"licon.1\", 0]"]]
+run = "build sky130"
+says = "contact_size"
+
+[[case]]
+name = "kit_rule_a_boolean"
+kit = "sky130.toml"
+replace = [["diff_width = [\"difftap.1\", 0.15]", "diff_width = [\"difftap.1\", true]"]]
+run = "build sky130"
+says = "diff_width"
+
+[[case]]
+name = "kit_rule_infinite"
+kit = "sky130.toml"
+replace = [["poly_space = [\"poly.2\", 0.21]", "poly_space = [\"poly.2\", inf]"]]
+run = "build sky130"
+says = "poly_space"
+
+[[case]]
+name = "build_target_a_folder"
+folder = "spice/bw_invamp.spice"
+run = "build sky130"
+says = "bw_invamp.spice"
+
+[[case]]
+name = "doc_folder_empty"
+run = "fit sky130 --doc \"\""
+says = "--doc names no folder"
+
+[[case]]
+name = "figures_corner_empty"
+tool = "figures"
+log = "gain = 1.0\n"
+run = "--kit sky130 --block mirror --run run --corner \"\""
+says = "--corner is empty"
+
+[[case]]
+name = "figures_run_empty"
+tool = "figures"
+env = { SIGNOFF_CORNER = "tt" }
+log = "gain = 1.0\n"
+run = "--kit sky130 --block mirror --run \"\""
+says = "--run is empty"
+
+[[case]]
+name = "figures_gain_past_float"
+tool = "figures"
+log = "gain = 1e309\n"
+run = "--kit sky130 --block mirror --run run --corner tt"
+says = "gain = 1e309 is not finite"
+
+[[case]]
+name = "figures_log_reports_error"
+tool = "figures"
+log = "Error: unknown subckt: x1 a b bw_mirror\ngain = 1.0\n"
+run = "--kit sky130 --block mirror --run run --corner tt"
+says = "reports an ngspice error"
+
+[[case]]
+name = "figures_kit_missing"
+tool = "figures"
+log = "gain = 1.0\n"
+run = "--block mirror --run run --corner tt"
+says = "the following arguments are required: --kit"
+
+[[case]]
+name = "fit_hangup"
+run = "fit sky130 --jobs 1"
+process = "hangup"
+exit = 129
+says = "stopped by SIGHUP"
+
+[[case]]
+name = "fit_interrupted"
+run = "fit sky130 --jobs 1"
+process = "interrupted"
+exit = 130
+says = "stopped by SIGINT"
+
+# sizes that pass every rule but are not what the cell was built with
+[[case]]
+name = "sizing_edited_after_build"
+file = "sizing.json"
+path = ["blocks", "mirror", "unit", "w"]
+value = "4.0"
+run = "predict sky130 mirror --corner tt"
+says = "sizing.json mirror is not what blocks.toml and fit.json give now: run bodweigh build again"
+
+[[case]]
+name = "blocks_changed_after_build"
+file = "blocks.toml"
+path = ["invamp", "sky130", "driver_w"]
+value = "3.0"
+run = "check sky130"
+says = "sizing.json invamp is not what blocks.toml and fit.json give now: run bodweigh build again"

@@ -98,6 +98,6 @@ KIT is `sky130` or `sg13g2`, and C is a corner of the kit file (tt, ss_hot_low, 
 | 0 | done |
 | 1 | `check` found a block that is not linear, or an amplifier with no saturated range |
 | 2 | a bad or missing input: one line on stderr names the file, entry or argument and what is wrong with it |
-| 130, 143 | stopped by SIGINT or SIGTERM; ngspice runs in flight are ended, and no output file is replaced |
+| 129, 130, 143 | stopped by SIGHUP, SIGINT or SIGTERM; ngspice runs in flight are ended, and no output file is replaced |
 
-A fit.json or sizing.json is read against its kit: the kit's name, every corner with its supply and temperature, every device and length, and every figure finite and inside its range. A predicted gain that is not finite, or that lies more than a factor of 1.5 from the block's gain formula without drain terms (beta_2/beta_1 for the mirror, -sqrt(beta_1/beta_2) for the amplifier), is an error. The cases that `make test` runs are in `tests/cases/bad_inputs.toml`.
+A kit file is read whole before use: every layer, rule, device, corner and fit entry is checked for its type and range. A fit.json or sizing.json is read against its kit: the kit's name, every corner with its supply and temperature, every device and length, and every figure finite and inside its range; sizing.json must also be what `bodweigh/blocks.toml` and fit.json give now, so a change to either after `build` asks for `build` again. A predicted gain that is not finite, or that lies more than a factor of 1.5 from the block's gain formula without drain terms (beta_2/beta_1 for the mirror, -sqrt(beta_1/beta_2) for the amplifier), is an error. The cases that `make test` runs are in `tests/cases/bad_inputs.toml`: edited fits, sizings, block tables and kit files, bench logs for the post script, a folder where an output file should be, and a fit stopped by each of the three signals. A target that is a folder, or that lies under a file, is refused before any file is replaced. Write permission is not checked ahead: a read-only target fails when it is reached, leaving the earlier outputs of that command written, and no case covers it, since the tests run as root here.

@@ -137,7 +137,7 @@ Every fit is held inside these ranges, and fit.json is refused when it is read w
 | figure | least | greatest | unit |
 |---|---|---|---|
 | beta_per_square | 10 | 1000 | uA/V^2 |
-| vth | 0 | the corner's supply | V |
+| vth | 0.01 | the corner's supply | V |
 | n | 1 | 3 |  |
 | theta | 0 | 2 | 1/V |
 | lambda | -0.1 | 3 | 1/V |

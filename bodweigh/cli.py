@@ -5,9 +5,8 @@ import threading
 from pathlib import Path
 
 from . import kit as kits
-from . import files, fit, netlist, predict, reference, sizing
-from .layout import invamp as invamp_layout
-from .layout import mirror as mirror_layout
+from . import cells, files, fit, netlist, predict, sizing
+from .circuit import CircuitError
 from .layout.canvas import LayoutError
 
 BUILD = Path("build")
@@ -20,9 +19,9 @@ def build(arguments):
 
     # every cell is netlisted and drawn before any file is replaced, so a failed drawing leaves the old set whole
     made = []
-    for name, writer, drawer in (("mirror", netlist.mirror, mirror_layout.draw), ("invamp", netlist.invamp, invamp_layout.draw)):
-        block = sizes["blocks"][name]
-        made.append((block["cell"], writer(kit, block), drawer(kit, block)))
+    for name, entry in cells.BLOCKS.items():
+        block = entry.describe(sizes["blocks"][name])
+        made.append((block.cell, netlist.subcircuit(kit, block), entry.draw(kit, block)))
     targets = [folder / "sizing.json"]
     for cell, _, _ in made:
         targets += [folder / "spice" / f"{cell}.spice", folder / "gds" / f"{cell}.gds"]
@@ -52,42 +51,22 @@ def check_command(arguments):
     kit = kits.load(arguments.kit)
     folder = BUILD / kit.name
     fits = fit.read(folder, kit)
-    sizes = sizing.read(folder, "mirror", kit, fits)
-    amplifier = sizing.read(folder, "invamp", kit, fits)
+    # every sizing is read before the first row, so a bad one prints nothing
+    sizes = {name: sizing.read(folder, name, kit, fits) for name in cells.BLOCKS}
     failed = 0
     print("block   corner        V_1 (V)   V_2 (V)   I_1 (uA)  I_2 (uA)  gain    verdict")
-    for corner in kit.corners:
-        device, _, beta_1, beta_2 = predict.mirror_betas(sizes, fits, corner["name"], "hand")
-        first = reference.single_transistor(beta_1, device["vth"])
-        second = reference.single_transistor(beta_2, device["vth"])
-        result = reference.current_mode(first, second)
-        failed += not result["linear"]
-        print(f"mirror  {corner['name']:12s}  {result['V_1']:.4f}    {result['V_2']:.4f}    {result['I_1'] * 1e6:8.3f}  "
-              f"{result['I_2'] * 1e6:8.3f}  {result['gain']:.3f}   {'linear' if result['linear'] else 'nonlinear'}")
-
-    # the voltage-mode amplifier is linear wherever both devices are saturated, so its range is reported
-    print("block   corner        V_1 (V)   V_2 (V)   I_1 (uA)  I_2 (uA)  verdict")
-    for corner in kit.corners:
-        driver, load, beta_1, beta_2, _ = predict.invamp_betas(amplifier, fits, corner["name"], "hand")
-        first = reference.single_transistor(beta_1, driver["vth"])
-        second = reference.single_transistor(beta_2, load["vth"])
-        try:
-            low, high = predict.invamp_range(kit, corner["name"], folder)
-            verdict = f"linear for VIN of {low:.3f} to {high:.3f} V"
-        except predict.PredictError as error:
-            failed += 1
-            verdict = f"no saturated range ({error})"
-        print(f"invamp  {corner['name']:12s}  {first['V']:.4f}    {second['V']:.4f}    {first['I'] * 1e6:8.3f}  {second['I'] * 1e6:8.3f}  {verdict}")
+    for name, entry in cells.BLOCKS.items():
+        for corner in kit.corners:
+            linear, row = entry.check(kit, folder, fits, sizes[name], corner["name"])
+            failed += not linear
+            print(f"{name:7s} {corner['name']:12s}  {row}")
     return 1 if failed else 0
-
-
-GAIN_UNITS = {"mirror": "A/A", "invamp": "V/V"}
 
 
 def predict_command(arguments):
     kit = kits.load(arguments.kit)
-    gain = predict.gain(kit, arguments.block, arguments.corner, BUILD / kit.name)
-    print(f"predicted_gain = {gain:.6g} {GAIN_UNITS[arguments.block]}")
+    gain = cells.gain(kit, arguments.block, arguments.corner, BUILD / kit.name)
+    print(f"predicted_gain = {gain:.6g} {cells.BLOCKS[arguments.block].unit}")
     return 0
 
 
@@ -136,7 +115,7 @@ def main(argv=None):
     command.set_defaults(run=check_command)
     command = commands.add_parser("predict", help="the tool's gain of a block at a corner")
     command.add_argument("kit")
-    command.add_argument("block", choices=sorted(GAIN_UNITS))
+    command.add_argument("block", choices=list(cells.BLOCKS))
     command.add_argument("--corner", required=True)
     command.set_defaults(run=predict_command)
     try:
@@ -149,7 +128,7 @@ def main(argv=None):
                     if signal.getsignal(number) is not signal.SIG_IGN}
     try:
         return arguments.run(arguments)
-    except (kits.KitError, sizing.SizingError, LayoutError, predict.PredictError, fit.FitError) as error:
+    except (kits.KitError, sizing.SizingError, LayoutError, CircuitError, predict.PredictError, fit.FitError) as error:
         print(f"bodweigh: {error}", file=sys.stderr)
         return 2
     except OSError as error:

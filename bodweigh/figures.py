@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from . import kit as kits
-from . import elin, files, predict
+from . import cells, elin, files, predict
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -71,7 +71,8 @@ def read_columns(path):
 
 
 def measured_gain(kit, block, folder, corner, run_folder):
-    if block == "mirror":
+    bench = cells.entry(block).bench
+    if bench == "printed":
         log = run_folder / "run.log"
         if not log.is_file():
             raise FigureError(f"{log} is missing")
@@ -80,11 +81,9 @@ def measured_gain(kit, block, folder, corner, run_folder):
         if errors:
             raise FigureError(f"{log} reports an ngspice error: {errors[0].strip()}")
         return printed_value(text, "gain"), {}
-    if block == "invamp":
-        low, high = predict.invamp_range(kit, corner, folder)
-        sweep, values = read_columns(run_folder / "invamp_dc.txt")
-        return range_slope(sweep, values, low, high), {"vin_low": low, "vin_high": high}
-    raise FigureError(f"no bench figures for block {block!r}")
+    low, high = predict.invamp_range(kit, corner, folder)
+    sweep, values = read_columns(run_folder / "invamp_dc.txt")
+    return range_slope(sweep, values, low, high), {"vin_low": low, "vin_high": high}
 
 
 def _given(value, option, variable):
@@ -117,7 +116,7 @@ def main(argv=None):
         folder = Path("build") / kit.name
         kit.corner(corner)
         measured, extra = measured_gain(kit, arguments.block, folder, corner, run_folder)
-        predicted = predict.gain(kit, arguments.block, corner, folder)
+        predicted = cells.gain(kit, arguments.block, corner, folder)
         error = model_error_pct(measured, predicted)
     except (FigureError, kits.KitError, predict.PredictError) as error:
         print(f"bodweigh.figures: {error}", file=sys.stderr)
@@ -127,7 +126,7 @@ def main(argv=None):
         return 2
     for name, value in extra.items():
         print(f"{name} = {value:.6g}")
-    if arguments.block != "mirror":
+    if cells.entry(arguments.block).bench != "printed":
         print(f"gain = {measured:.6g}")
     print(f"predicted_gain = {predicted:.6g}")
     print(f"model_error_pct = {error:.6g}")

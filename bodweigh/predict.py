@@ -125,13 +125,3 @@ def _reachable(block, corner, value, low, high):
         raise PredictError(f"{block} at {corner}: the predicted gain {value:.6g} lies outside {low:.4g} to {high:.4g}, "
                            "which the block can reach")
     return value
-
-
-def gain(kit, block, corner, folder):
-    """The tool's gain of a block at a corner, from the fits and the sizing in folder."""
-    kit.corner(corner)
-    if block == "mirror":
-        return mirror_gain(kit, corner, folder)
-    if block == "invamp":
-        return invamp_gain(kit, corner, folder)
-    raise PredictError(f"no prediction for block {block!r}")

@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from bodweigh import kit as kits
-from bodweigh import predict, sizing
+from bodweigh import cells, predict, sizing
 from bodweigh.layout import mirror
 from bodweigh.layout.canvas import LayoutError
 from bodweigh.layout.device import draw_unit
@@ -15,7 +15,7 @@ from bodweigh.layout.canvas import Canvas
 def built(tmp_path_factory, request):
     kit = kits.load(request.param)
     path = tmp_path_factory.mktemp("gds") / "bw_mirror.gds"
-    mirror.draw(kit, sizing.mirror(kit)).write(path)
+    mirror.draw(kit, cells.mirror(sizing.mirror(kit))).write(path)
     layout = db.Layout()
     layout.read(str(path))
     return kit, layout
@@ -62,13 +62,13 @@ def test_short_gate_is_refused():
 def test_prediction_needs_its_inputs(tmp_path):
     kit = kits.load("sky130")
     with pytest.raises(kits.KitError, match="unknown corner"):
-        predict.gain(kit, "mirror", "hot", tmp_path)
+        cells.gain(kit, "mirror", "hot", tmp_path)
     with pytest.raises(predict.PredictError, match="fit.json is missing"):
-        predict.gain(kit, "mirror", "tt", tmp_path)
+        cells.gain(kit, "mirror", "tt", tmp_path)
     from bench_deck import ROOT
     shutil.copy(ROOT / "build" / kit.name / "fit.json", tmp_path / "fit.json")
     with pytest.raises(predict.PredictError, match="sizing.json is missing"):
-        predict.gain(kit, "mirror", "tt", tmp_path)
+        cells.gain(kit, "mirror", "tt", tmp_path)
 
 
 @pytest.fixture(scope="module", params=["sky130", "sg13g2"])
@@ -80,7 +80,7 @@ def amplifier(tmp_path_factory, request):
     from bench_deck import ROOT
     sizes = sizing.invamp(kit, fit.read(ROOT / "build" / kit.name, kit))
     path = tmp_path_factory.mktemp("gds") / "bw_invamp.gds"
-    invamp.draw(kit, sizes).write(path)
+    invamp.draw(kit, cells.invamp(sizes)).write(path)
     layout = db.Layout()
     layout.read(str(path))
     return kit, layout, sizes

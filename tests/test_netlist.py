@@ -1,12 +1,12 @@
 import re
 
 from bodweigh import kit as kits
-from bodweigh import netlist, sizing
+from bodweigh import cells, netlist, sizing
 
 
 def _mirror_text():
     kit = kits.load("sky130")
-    return netlist.mirror(kit, sizing.mirror(kit))
+    return netlist.subcircuit(kit, cells.mirror(sizing.mirror(kit)))
 
 
 def test_mirror_device_count():

@@ -3,7 +3,7 @@ import pytest
 from bench_deck import ROOT, run_bench
 from bodweigh import figures
 from bodweigh import kit as kits
-from bodweigh import predict
+from bodweigh import cells, predict
 
 KITS = ("sky130", "sg13g2")
 CASES = [(name, corner["name"]) for name in KITS for corner in kits.load(name).corners]
@@ -21,7 +21,7 @@ def _built(name):
 @pytest.mark.parametrize("name, corner", CASES)
 def test_mirror_prediction_against_ngspice(name, corner, tmp_path):
     kit, folder = _built(name)
-    predicted = predict.gain(kit, "mirror", corner, folder)
+    predicted = cells.gain(kit, "mirror", corner, folder)
     output = run_bench(kit, kit.corner(corner), "benches/mirror_dc.sp", [folder / "spice" / "bw_mirror.spice"], tmp_path)
     measured = figures.printed_value(output, "gain")
     error = figures.model_error_pct(measured, predicted)
@@ -32,7 +32,7 @@ def test_mirror_prediction_against_ngspice(name, corner, tmp_path):
 @pytest.mark.parametrize("name, corner", CASES)
 def test_invamp_prediction_against_ngspice(name, corner, tmp_path):
     kit, folder = _built(name)
-    predicted = predict.gain(kit, "invamp", corner, folder)
+    predicted = cells.gain(kit, "invamp", corner, folder)
     low, high = predict.invamp_range(kit, corner, folder)
     run_bench(kit, kit.corner(corner), "benches/invamp_dc.sp", [folder / "spice" / "bw_invamp.spice"], tmp_path)
     measured = figures.range_slope(*figures.read_columns(tmp_path / "invamp_dc.txt"), low, high)

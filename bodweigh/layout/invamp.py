@@ -1,5 +1,5 @@
 from .array import draw_row
-from .canvas import Canvas, Rect
+from .canvas import Canvas, LayoutError, Rect
 from .mirror import track_rect
 from .ring import draw_ring
 from .router import Track, route, row_pins, track_width
@@ -9,12 +9,26 @@ def _ring_margin(kit):
     return kit.snap_up(max(kit.rule("diff_space"), kit.rule("met1_space")) + kit.rule("implant_diff_enclosure"))
 
 
-def _driver_block(canvas, sizing):
+# each row's side of every net: the driver's tracks and the load's gates face each other, each ring is its rail
+DRIVER_SIDES = {"VIN": "up", "VOUT": "up", "VSS": "down"}
+LOAD_SIDES = {"VOUT": "down", "VDD": "up"}
+
+
+def _row(canvas, block, part, sides, supply, toward_supply, **place):
+    pattern = block.placement[part]
+    (group,) = set(pattern)
+    if len(block.group(group)) != len(pattern):
+        raise LayoutError(f"{block.cell}: the {part} row places {len(pattern)} units of group {group}, not"
+                          f" its {len(block.group(group))}")
+    size = block.sizes[part]
+    units, _ = draw_row(canvas, pattern, size["w"], size["l"], block.group(group)[0].kind, **place)
+    return row_pins(units, supply, toward_supply, {group: block.connections(group, sides, supply)})
+
+
+def _driver_block(canvas, block):
     """NMOS driver row, VIN and VOUT tracks above it, all inside the substrate ring."""
     kit = canvas.kit
-    driver = sizing["driver"]
-    units, _ = draw_row(canvas, "A" * driver["units"], driver["w"], sizing["length"], "nmos")
-    signal, supply = row_pins(units, "VSS", "down", {"A": {"G": ("VIN", "up"), "D": ("VOUT", "up"), "S": ("VSS", "down")}})
+    signal, supply = _row(canvas, block, "driver", DRIVER_SIDES, "VSS", "down")
 
     row = canvas.bbox()
     row = Rect(kit.snap_down(row.x0), row.y0, kit.snap_up(row.x1), row.y1)
@@ -29,13 +43,11 @@ def _driver_block(canvas, sizing):
     return outer, tracks, ring
 
 
-def _load_block(canvas, sizing, y0):
+def _load_block(canvas, block, y0):
     """PMOS load row with its gates below, the VOUT track below it, all inside the N-well ring."""
     kit = canvas.kit
-    load = sizing["load"]
     start = len(canvas.shapes)
-    units, _ = draw_row(canvas, "B" * load["units"], load["w"], sizing["length"], "pmos", y0=y0, upside_down=True)
-    signal, supply = row_pins(units, "VDD", "up", {"B": {"G": ("VOUT", "down"), "D": ("VOUT", "down"), "S": ("VDD", "up")}})
+    signal, supply = _row(canvas, block, "load", LOAD_SIDES, "VDD", "up", y0=y0, upside_down=True)
 
     row = _extent(canvas.shapes[start:])
     gap, width = 2 * kit.rule("met2_space"), track_width(kit)
@@ -57,16 +69,20 @@ def _extent(shapes):
     return result
 
 
-def draw(kit, sizing):
+def draw(kit, block):
+    for supply, kind in (("VSS", "nmos"), ("VDD", "pmos")):
+        if len(block.tied(supply, kind)) != 2:
+            raise LayoutError(f"{block.cell}: each row draws a dummy at each end, not"
+                              f" {len(block.tied(supply, kind))} {kind} dummies")
     # the load block is drawn once aside to learn how far it reaches below its row
     trial = Canvas(kit, "trial")
-    trial_outer, _, _ = _load_block(trial, sizing, 0.0)
+    trial_outer, _, _ = _load_block(trial, block, 0.0)
     reach = -trial_outer.y0 + kit.rule("nwell_tap_enclosure")
 
-    canvas = Canvas(kit, sizing["cell"])
-    driver_outer, driver_tracks, driver_ring = _driver_block(canvas, sizing)
+    canvas = Canvas(kit, block.cell)
+    driver_outer, driver_tracks, driver_ring = _driver_block(canvas, block)
     clearance = kit.snap_up(kit.rule("nwell_ptap_space") + 2 * kit.rule("met1_space"))
-    load_outer, load_track, load_ring = _load_block(canvas, sizing, kit.snap_up(driver_outer.y1 + clearance + reach))
+    load_outer, load_track, load_ring = _load_block(canvas, block, kit.snap_up(driver_outer.y1 + clearance + reach))
 
     # VOUT joins the two blocks on metal 2, over both rings
     lower = driver_tracks[1]

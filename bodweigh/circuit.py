@@ -1,0 +1,109 @@
+from dataclasses import dataclass, field
+
+TERMINALS = ("D", "G", "S", "B")
+KINDS = ("nmos", "pmos")
+DUMMY = "D"
+
+
+class CircuitError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    """One unit instance: its name without the X, its kind, the sizes it takes and the net on each terminal."""
+    name: str
+    kind: str
+    size: str
+    nets: dict
+    group: str = ""
+
+    @property
+    def dummy(self):
+        return self.group == DUMMY
+
+
+@dataclass
+class Block:
+    """A block described once, for the netlist writer and the drawing alike."""
+    cell: str
+    ports: tuple
+    nets: tuple
+    sizes: dict
+    devices: list = field(default_factory=list)
+    partners: dict = field(default_factory=dict)
+    # the order of the units in a row, read by the drawing only
+    placement: dict = field(default_factory=dict)
+
+    def add(self, name, kind, size, drain, gate, source, bulk, group=""):
+        self.devices.append(Device(name, kind, size, dict(zip(TERMINALS, (drain, gate, source, bulk))), group))
+
+    def connections(self, group, sides, bulk):
+        """{terminal: (net, side)} of a group for the router; the bulk must be the net of the group's ring."""
+        nets = self.terminal_nets(group)
+        if nets["B"] != bulk:
+            raise CircuitError(f"{self.cell}: group {group} has its bulk on {nets['B']}, but the drawing ties"
+                               f" it to {bulk}")
+        return {terminal: (net, sides[net]) for terminal, net in nets.items() if terminal != "B"}
+
+    def tied(self, supply, kind=None):
+        """The dummies (of one kind where given), each of which must have every terminal on the supply."""
+        dummies = [device for device in self.group(DUMMY) if kind in (None, device.kind)]
+        for device in dummies:
+            if set(device.nets.values()) != {supply}:
+                raise CircuitError(f"{self.cell}: dummy {device.name} is not tied to {supply} on every terminal")
+        return dummies
+
+    def group(self, name):
+        return [device for device in self.devices if device.group == name]
+
+    def groups(self):
+        return sorted({device.group for device in self.devices if device.group and not device.dummy})
+
+    def terminal_nets(self, group):
+        """The net on each terminal of a group, which every device of the group shares."""
+        members = self.group(group)
+        if not members:
+            raise CircuitError(f"{self.cell}: no device is in group {group}")
+        nets = members[0].nets
+        for device in members[1:]:
+            if device.nets != nets:
+                raise CircuitError(f"{self.cell}: {device.name} of group {group} has nets {device.nets}, not"
+                                   f" the group's {nets}")
+        return dict(nets)
+
+    def check(self):
+        """Refuses, naming the entry, a terminal on an undeclared net, a port that is not a net, a group without its
+        partner, a repeated name, an unknown kind or size."""
+        declared = set(self.nets)
+        for port in self.ports:
+            if port not in declared:
+                raise CircuitError(f"{self.cell}: port {port} is not among the nets {', '.join(self.nets)}")
+        names = set()
+        for device in self.devices:
+            if device.name in names:
+                raise CircuitError(f"{self.cell}: device {device.name} is described twice")
+            names.add(device.name)
+            if device.kind not in KINDS:
+                raise CircuitError(f"{self.cell}: device {device.name} is of kind {device.kind!r}, not nmos or pmos")
+            if device.size not in self.sizes:
+                raise CircuitError(f"{self.cell}: device {device.name} takes sizes {device.size!r}, which the"
+                                   " block has not")
+            if set(device.nets) != set(TERMINALS):
+                raise CircuitError(f"{self.cell}: device {device.name} has terminals {sorted(device.nets)},"
+                                   " not D, G, S and B")
+            for terminal, net in device.nets.items():
+                if net not in declared:
+                    raise CircuitError(f"{self.cell}: terminal {terminal} of {device.name} is on {net}, which"
+                                       " is not a declared net")
+        groups = set(self.groups())
+        for group, partner in self.partners.items():
+            for name in (group, partner):
+                if name not in groups:
+                    raise CircuitError(f"{self.cell}: matched group {name} has no device")
+            if self.partners.get(partner) != group:
+                raise CircuitError(f"{self.cell}: group {group} names {partner} as its partner, but {partner}"
+                                   f" does not name {group}")
+        for group in groups:
+            self.terminal_nets(group)
+        return self

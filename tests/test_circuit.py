@@ -1,0 +1,106 @@
+import klayout.db as db
+import pytest
+
+from bench_deck import ROOT
+from bodweigh import cells, fit, netlist, sizing
+from bodweigh import kit as kits
+from bodweigh.circuit import Block, CircuitError
+
+KITS = ("sky130", "sg13g2")
+
+
+def _blocks(kit):
+    fits = fit.read(ROOT / "build" / kit.name, kit)
+    sizes = {"mirror": sizing.mirror(kit), "invamp": sizing.invamp(kit, fits)}
+    return {name: entry.describe(sizes[name]) for name, entry in cells.BLOCKS.items()}
+
+
+@pytest.mark.parametrize("name", KITS)
+def test_netlists_equal_the_copies_taken_before_the_description(name):
+    kit = kits.load(name)
+    for block in _blocks(kit).values():
+        committed = (ROOT / "tests" / "cases" / "netlists" / f"{block.cell}_{name}.spice").read_text()
+        assert netlist.subcircuit(kit, block) == committed
+
+
+@pytest.mark.parametrize("name", KITS)
+def test_netlist_and_drawing_hold_the_same_devices(name, tmp_path):
+    kit = kits.load(name)
+    for block_name, block in _blocks(kit).items():
+        text = netlist.subcircuit(kit, block)
+        instances = [line for line in text.split("\n") if line.startswith("X")]
+        path = tmp_path / f"{block.cell}.gds"
+        cells.BLOCKS[block_name].draw(kit, block).write(path)
+        layout = db.Layout()
+        layout.read(str(path))
+        poly, diff = (db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*kit.layer(layer))))
+                      for layer in ("poly", "diff"))
+        gates = (poly & diff).merged().count()
+        assert len(instances) == len(block.devices) == gates, block.cell
+
+
+def _small():
+    block = Block("bw_test", ("IN", "OUT", "VSS"), ("IN", "OUT", "VSS"), {"unit": {"w": 2.0, "l": 1.0}},
+                  partners={"A": "B", "B": "A"})
+    block.add("MA1", "nmos", "unit", "IN", "IN", "VSS", "VSS", "A")
+    block.add("MB1", "nmos", "unit", "OUT", "IN", "VSS", "VSS", "B")
+    return block
+
+
+def test_a_good_description_passes():
+    assert _small().check().groups() == ["A", "B"]
+
+
+def test_terminal_on_an_undeclared_net():
+    block = _small()
+    block.add("MB2", "nmos", "unit", "OUTX", "IN", "VSS", "VSS", "B")
+    with pytest.raises(CircuitError, match="terminal D of MB2 is on OUTX, which is not a declared net"):
+        block.check()
+
+
+def test_group_without_its_partner():
+    block = _small()
+    block.partners["C"] = "D2"
+    block.add("MC1", "nmos", "unit", "OUT", "IN", "VSS", "VSS", "C")
+    with pytest.raises(CircuitError, match="matched group D2 has no device"):
+        block.check()
+
+
+def test_partner_that_does_not_answer():
+    block = _small()
+    block.partners["B"] = "C"
+    block.add("MC1", "nmos", "unit", "OUT", "IN", "VSS", "VSS", "C")
+    with pytest.raises(CircuitError, match="group A names B as its partner, but B does not name A"):
+        block.check()
+
+
+def test_port_missing_from_the_nets():
+    block = Block("bw_test", ("IN", "OUT", "VDD"), ("IN", "OUT", "VSS"), {"unit": {"w": 2.0, "l": 1.0}})
+    with pytest.raises(CircuitError, match="port VDD is not among the nets IN, OUT, VSS"):
+        block.check()
+
+
+def test_group_with_two_connections():
+    block = _small()
+    block.add("MB2", "nmos", "unit", "IN", "IN", "VSS", "VSS", "B")
+    with pytest.raises(CircuitError, match="MB2 of group B has nets"):
+        block.check()
+
+
+def test_device_described_twice():
+    block = _small()
+    block.add("MB1", "nmos", "unit", "OUT", "IN", "VSS", "VSS", "B")
+    with pytest.raises(CircuitError, match="device MB1 is described twice"):
+        block.check()
+
+
+def test_drawing_refuses_a_bulk_off_its_ring():
+    kit = kits.load("sky130")
+    block = cells.mirror(sizing.mirror(kit))
+    moved = Block(block.cell, block.ports, block.nets + ("VSUB",), block.sizes, partners=block.partners,
+                  placement=block.placement)
+    for device in block.devices:
+        nets = dict(device.nets, B="VSUB") if device.group == "B" else device.nets
+        moved.add(device.name, device.kind, device.size, nets["D"], nets["G"], nets["S"], nets["B"], device.group)
+    with pytest.raises(CircuitError, match="group B has its bulk on VSUB, but the drawing ties it to VSS"):
+        cells.BLOCKS["mirror"].draw(kit, moved.check())

@@ -37,6 +37,22 @@ The specification asks for LVS with netgen on SKY130 and with the kit's own KLay
 
 Both kits are drawn by the same generator from their rule tables. The load's width of bw_invamp is the driver's times the kit's own unity-gain ratio K_n/K_p at tt (3.77 on SKY130 and 3.63 on SG13G2 in `doc/fits_*.md`), in place of the 3.5 of the reference paper, which belongs to another process. The mirror's unit is W = 2 um, L = 2 um on SKY130 and W = 2 um, L = 1 um on SG13G2 (`bodweigh/blocks.toml`) until the sizer writes its own sizing. The ports are labelled on metal in the top cell (IIN, IOUT and VSS of the mirror, VIN, VOUT, VDD and VSS of the amplifier).
 
+## Modules
+
+Each block is described once, in `bodweigh/cells.py`, as its devices (kind, sizes, the net on every terminal), its matched groups and their partners, its dummies and its ports. The netlist writer and the drawing both read that description, and the table `cells.BLOCKS` gives each block's description, drawing, prediction, check and bench, so no command dispatches on a block's name.
+
+| module | holds |
+|---|---|
+| `bodweigh/circuit.py` | the description of a block and its checks (undeclared nets, ports, partners, shared terminal nets) |
+| `bodweigh/cells.py` | the description of every block and the table of blocks |
+| `bodweigh/netlist.py` | the SPICE subcircuit of a description, one instance a device |
+| `bodweigh/layout/` | the drawing: unit device, row, ring, router, and one module a block that places its rows and tracks |
+| `bodweigh/fit.py`, `bodweigh/fitdoc.py` | the device sweeps and fits, and their document |
+| `bodweigh/elin.py`, `bodweigh/predict.py`, `bodweigh/reference.py` | the model, the predicted gains and the reference parameters |
+| `bodweigh/sizing.py` | the sizes of every block, read from `bodweigh/blocks.toml` and written to sizing.json |
+| `bodweigh/figures.py` | the bench post script that prints dc.model_error_pct |
+| `bodweigh/kit.py`, `bodweigh/kits/` | the kit tables |
+
 ## Model and prediction
 
 `bodweigh fit KIT` sweeps I_D against V_GS, V_DS and V_SB in ngspice for the kit's NMOS and PMOS at W = 2 um and L of 0.5, 1, 2 and 4 um, at the five locked corners and the two crossings (ss at -40 C and ff at 85 C, both at the lowest supply). All devices of a corner share one deck, and each corner runs in its own folder under `build/KIT/fit/`. Each device gets two fits.

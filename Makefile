@@ -15,12 +15,22 @@ FITS := $(KITS:%=build/%/fit.json)
 build/%/fit.json: bodweigh/kits/%.toml bodweigh/fit.py $(VENV)/installed
 	$(PY) -m bodweigh fit $* --jobs 2
 
-cells: $(FITS)
+build/%/match.json: bodweigh/kits/%.toml bodweigh/match.py $(VENV)/installed
+	$(PY) -m bodweigh match $* --jobs 2
+
+SIZINGS := $(KITS:%=build/%/sizing.json)
+
+build/%/sizing.json: build/%/fit.json build/%/match.json bodweigh/blocks.toml bodweigh/targets.toml \
+		bodweigh/sizer.py bodweigh/weight.py bodweigh/gates.py bodweigh/sizing.py
+	$(PY) -m bodweigh size $* --jobs 2
+
+cells: $(SIZINGS)
 	for kit in $(KITS); do $(PY) -m bodweigh build $$kit || exit 1; done
 
-# the committed fit tables and plots in doc/ come from here
+# the committed fit and mismatch tables and plots in doc/ come from here
 doc: $(VENV)/installed
 	for kit in $(KITS); do $(PY) -m bodweigh fit $$kit --jobs 2 --doc doc || exit 1; done
+	for kit in $(KITS); do $(PY) -m bodweigh match $$kit --jobs 2 --doc doc || exit 1; done
 
 test: cells
 	$(PY) -m pytest -q

@@ -5,7 +5,7 @@ import threading
 from pathlib import Path
 
 from . import kit as kits
-from . import cells, files, fit, netlist, predict, sizing
+from . import cells, files, fit, gates, match, netlist, predict, sizer, sizing, spice, weight
 from .circuit import CircuitError
 from .layout.canvas import LayoutError
 
@@ -15,22 +15,58 @@ BUILD = Path("build")
 def build(arguments):
     kit = kits.load(arguments.kit)
     folder = BUILD / kit.name
-    sizes = sizing.size(kit, fit.read(folder, kit))
+    sizes = sizing.read_all(folder, kit)
 
     # every cell is netlisted and drawn before any file is replaced, so a failed drawing leaves the old set whole
     made = []
     for name, entry in cells.BLOCKS.items():
         block = entry.describe(sizes["blocks"][name])
         made.append((block.cell, netlist.subcircuit(kit, block), entry.draw(kit, block)))
-    targets = [folder / "sizing.json"]
+    targets = []
     for cell, _, _ in made:
         targets += [folder / "spice" / f"{cell}.spice", folder / "gds" / f"{cell}.gds"]
     files.writable(*targets)
-    sizing.write(sizes, folder)
     for cell, text, canvas in made:
         netlist.write(text, folder / "spice" / f"{cell}.spice")
         canvas.write(folder / "gds" / f"{cell}.gds")
         print(f"{kit.name}: {cell} built in {folder}")
+    return 0
+
+
+def match_command(arguments):
+    kit = kits.load(arguments.kit)
+    documents = []
+    if arguments.doc:
+        documents = [Path(arguments.doc) / f"match_{kit.name}.{suffix}" for suffix in ("md", "png")]
+    files.writable(BUILD / kit.name / "match.json", *documents)
+    spice.start()
+    data = match.measure_kit(kit, BUILD / kit.name, jobs=arguments.jobs)
+    match.write(data, BUILD / kit.name)
+    print(f"{kit.name}: mismatch slopes of {', '.join(data['devices'])} in {BUILD / kit.name / 'match.json'}")
+    if arguments.doc:
+        from . import matchdoc
+        matchdoc.write(kit, data, Path(arguments.doc))
+    return 0
+
+
+def size_command(arguments):
+    kit = kits.load(arguments.kit)
+    folder = BUILD / kit.name
+    fits = fit.read(folder, kit)
+    matching = match.read(folder, kit)
+    targets, search = sizer.read_targets(kit, arguments.targets)
+    files.writable(folder / "sizing.json")
+    blocks = {"mirror": sizing.mirror(kit), "invamp": sizing.invamp(kit, fits)}
+    sources = sizing.sources(folder / "fit.json", folder / "match.json", sizing.BLOCKS, arguments.targets)
+    spice.start()
+    tables = sizer.Corners(kit, search, sizer.pair_candidates(search), folder / "size", jobs=arguments.jobs)
+    wcell = sizer.size_cell(kit, fits, matching, targets, search, tables, sizer.Areas(kit), folder / "size",
+                            jobs=arguments.jobs)
+    data = sizing.size(kit, dict(blocks, wcell=wcell), sources)
+    sizing.write(data, folder)
+    predicted = wcell["predicted"]
+    print(f"{kit.name}: bw_wcell sized in {folder / 'sizing.json'}, {predicted['area_um2']:.0f} um2 and "
+          f"{predicted['gain_sigma_pct']:.2f} % gain sigma")
     return 0
 
 
@@ -52,7 +88,7 @@ def check_command(arguments):
     folder = BUILD / kit.name
     fits = fit.read(folder, kit)
     # every sizing is read before the first row, so a bad one prints nothing
-    sizes = {name: sizing.read(folder, name, kit, fits) for name in cells.BLOCKS}
+    sizes = {name: sizing.read(folder, name, kit) for name in cells.BLOCKS}
     failed = 0
     print("block   corner        V_1 (V)   V_2 (V)   I_1 (uA)  I_2 (uA)  gain    verdict")
     for name, entry in cells.BLOCKS.items():
@@ -79,14 +115,16 @@ STOPS = {signal.SIGTERM: 143, signal.SIGHUP: 129, signal.SIGINT: 130}
 
 
 def _stop(number, frame):
-    fit.stop_runs()
+    spice.stop_runs()
     raise Stopped(signal.Signals(number).name)
 
 
-def _folder(text):
-    if not text:
-        raise argparse.ArgumentTypeError("--doc names no folder")
-    return text
+def _named(option):
+    def given(text):
+        if not text:
+            raise argparse.ArgumentTypeError(f"{option} names no file or folder")
+        return text
+    return given
 
 
 def _jobs(text):
@@ -102,14 +140,25 @@ def _jobs(text):
 def main(argv=None):
     parser = files.Parser(prog="bodweigh")
     commands = parser.add_subparsers(dest="command", required=True)
-    command = commands.add_parser("build", help="size, netlist and lay out every cell of a kit")
+    command = commands.add_parser("build", help="netlist and lay out every cell of a kit from its sizing.json")
     command.add_argument("kit")
     command.set_defaults(run=build)
     command = commands.add_parser("fit", help="fit beta, V_Th, body and drain terms at every corner of a kit")
     command.add_argument("kit")
     command.add_argument("--jobs", type=_jobs, default=2)
-    command.add_argument("--doc", type=_folder, help="also write the fit table and plots into this folder")
+    command.add_argument("--doc", type=_named("--doc"), help="also write the fit table and plots into this folder")
     command.set_defaults(run=fit_command)
+    command = commands.add_parser("match", help="fit the mismatch slopes A_VT and A_beta of the kit's devices")
+    command.add_argument("kit")
+    command.add_argument("--jobs", type=_jobs, default=2)
+    command.add_argument("--doc", type=_named("--doc"), help="also write the slope table and plot into this folder")
+    command.set_defaults(run=match_command)
+    command = commands.add_parser("size", help="least-area units of bw_wcell that meet the design targets")
+    command.add_argument("kit")
+    command.add_argument("--jobs", type=_jobs, default=2)
+    command.add_argument("--targets", type=_named("--targets"), default=str(sizer.TARGETS),
+                         help="the design-target file")
+    command.set_defaults(run=size_command)
     command = commands.add_parser("check", help="reference parameters and linearity verdict of every built block")
     command.add_argument("kit")
     command.set_defaults(run=check_command)
@@ -128,14 +177,15 @@ def main(argv=None):
                     if signal.getsignal(number) is not signal.SIG_IGN}
     try:
         return arguments.run(arguments)
-    except (kits.KitError, sizing.SizingError, LayoutError, CircuitError, predict.PredictError, fit.FitError) as error:
+    except (kits.KitError, sizing.SizingError, LayoutError, CircuitError, predict.PredictError, fit.FitError,
+            match.MatchError, sizer.SizerError, gates.GateError, weight.ModelError, spice.SpiceError) as error:
         print(f"bodweigh: {error}", file=sys.stderr)
         return 2
     except OSError as error:
         print(f"bodweigh: {files.os_problem(error)}", file=sys.stderr)
         return 2
     except (Stopped, KeyboardInterrupt) as error:
-        fit.stop_runs()
+        spice.stop_runs()
         name = str(error) if isinstance(error, Stopped) else "SIGINT"
         print(f"bodweigh: stopped by {name}; the files it had not finished were left as they were", file=sys.stderr)
         return STOPS[getattr(signal, name)]

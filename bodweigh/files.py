@@ -69,3 +69,14 @@ def finite(value):
         return math.isfinite(float(value))
     except OverflowError:
         return False
+
+
+def save_figure(figure, path):
+    """Writes a matplotlib figure whole, as replace does, and closes it either way."""
+    import matplotlib.pyplot as plt
+
+    figure.tight_layout()
+    try:
+        replace(path, lambda partial: figure.savefig(partial, dpi=80))
+    finally:
+        plt.close(figure)

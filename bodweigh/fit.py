@@ -1,14 +1,10 @@
 import json
-import os
-import shutil
-import subprocess
-import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from . import files
+from . import files, spice
 
 DEVICES = ("nmos", "pmos")
 BODY_BIASES = (0.0, 0.2, 0.4)
@@ -21,7 +17,6 @@ HAND_WINDOW = (0.3e-6, 2.6e-6)
 BOLTZMANN_OVER_CHARGE = 8.617333e-5
 # start and bounds of the surface potential 2 phi_F in the body-effect fit
 SURFACE_POTENTIAL = (0.8, 0.4, 1.4)
-TIMEOUT_SECONDS = 600
 
 # physical range of every fitted figure (low, high, unit); a high of None is the corner's supply
 RANGES = {
@@ -41,26 +36,12 @@ class FitError(Exception):
     pass
 
 
-# the ngspice runs in flight, so that a stopped fit leaves none behind
-_RUNS = set()
-_RUNS_LOCK = threading.Lock()
-
-
-_STOPPING = threading.Event()
-
-
 def stop_runs():
-    _STOPPING.set()
-    with _RUNS_LOCK:
-        for run in _RUNS:
-            run.kill()
+    spice.stop_runs()
 
 
 def model_library(kit):
-    library = Path(os.path.expandvars(kit.models["library"]))
-    if "$" in str(library) or not library.is_file():
-        raise FitError(f"kit {kit.name}: model file {library} is missing")
-    return library
+    return spice.model_library(kit, FitError)
 
 
 def deck(kit, corner):
@@ -91,35 +72,7 @@ def deck(kit, corner):
 
 def simulate(kit, corner, folder):
     """Run one corner's deck. Returns the gate and drain grids and {device: array[bias, length, drain, gate]} of current magnitudes."""
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", "set ng_nomodcheck",
-                                                  *(os.path.expandvars(line) for line in kit.models.get("init", []))]) + "\n")
-    (folder / "fit.sp").write_text(deck(kit, corner))
-    if _STOPPING.is_set():
-        raise FitError("the fit was stopped")
-    try:
-        run = subprocess.Popen(["ngspice", "-b", "fit.sp"], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    except FileNotFoundError:
-        raise FitError("ngspice is not installed") from None
-    with _RUNS_LOCK:
-        _RUNS.add(run)
-    try:
-        output, _ = run.communicate(timeout=TIMEOUT_SECONDS)
-    except subprocess.TimeoutExpired:
-        run.kill()
-        run.communicate()
-        raise FitError(f"ngspice timed out on {folder / 'fit.sp'}") from None
-    finally:
-        with _RUNS_LOCK:
-            _RUNS.discard(run)
-    (folder / "fit.out").write_text(output)
-    trouble = [line for line in output.split("\n") if line.lower().startswith(("error", "fatal")) or "could not find" in line.lower()]
-    if run.returncode != 0 or trouble:
-        raise FitError(f"ngspice failed on {folder / 'fit.sp'}: {'; '.join(trouble[:3]) or f'exit {run.returncode}'}")
-
+    spice.run(kit, folder, "fit.sp", deck(kit, corner), FitError)
     return read_sweeps(kit, folder)
 
 
@@ -129,15 +82,8 @@ def read_sweeps(kit, folder):
     result, gates, drains = {}, None, None
     for index in range(len(BODY_BIASES)):
         path = folder / f"sweep{index}.txt"
-        if not path.is_file():
-            raise FitError(f"ngspice wrote no {path}")
-        try:
-            rows = np.loadtxt(path, skiprows=1, ndmin=2)
-        except ValueError as error:
-            raise FitError(f"{path} can't be read: {error}") from None
+        rows = spice.read_table(path, 2 + 2 * count, FitError)
         # the gate sweep restarts at every drain step
-        if rows.shape[1] != 2 + 2 * count:
-            raise FitError(f"{path} holds {rows.shape[1]} columns, not {2 + 2 * count}")
         steps = int(np.argmax(np.diff(rows[:, 0]) < 0)) + 1
         if steps < 2 or len(rows) % steps:
             raise FitError(f"{path} does not hold a whole two-way sweep")
@@ -340,7 +286,7 @@ def fit_kit(kit, folder, jobs=2):
     folder = Path(folder)
     target = folder / "fit.json"
     model_library(kit)
-    _STOPPING.clear()
+    spice.start()
     pool = ThreadPoolExecutor(max_workers=jobs)
     try:
         futures = {corner["name"]: pool.submit(fit_corner, kit, corner, folder / "fit" / corner["name"]) for corner in kit.corners}

@@ -1,6 +1,6 @@
 import numpy as np
 
-from . import elin, files, fit
+from . import elin, files, fit, sizing
 
 
 def write(kit, data, runs, folder):
@@ -55,14 +55,20 @@ def write(kit, data, runs, folder):
         scale, unit = (1e6, "uA/V^2") if name == "beta_per_square" else (1, unit)
         shown = "the corner's supply" if greatest is None else f"{greatest * scale:g}"
         lines.append(f"| {name} | {least * scale:g} | {shown} | {unit} |")
-    length = 1.0
+    amplifier = sizing.invamp(kit, data)
     lines += ["", "## Unity-gain width ratio", "",
-              f"The inverting amplifier has unit gain where W_p/W_n = K_n/K_p at equal L. The ratio below is beta_n/beta_p "
-              f"of the curves at L = {length:g} um, and bw_invamp is drawn at the tt value.", "",
-              "| corner | K_n/K_p |", "|---|---|"]
+              "The inverting amplifier has unit gain where the load's width over the driver's takes the ratio below. "
+              "It is solved from the tool's own predicted gain, with the drain and body terms, for a gain of -1 at "
+              f"each corner, at L = {amplifier['length']:g} um and {amplifier['load']['units']} load fingers. "
+              "beta_n/beta_p of the curves at that length is given beside it for comparison. bw_invamp is drawn at "
+              f"the tt ratio snapped to the grid ({amplifier['load']['units']} fingers of W = {amplifier['load']['w']:g} um "
+              f"against W = {amplifier['driver']['w']:g} um).", "",
+              "| corner | W_p/W_n for a gain of -1 | K_n/K_p |", "|---|---|---|"]
+    key = f"{amplifier['length']:g}"
     for corner, entry in data["corners"].items():
         devices = entry["devices"]
-        lines.append(f"| {corner} | {devices['nmos'][f'{length:g}']['curve']['beta'] / devices['pmos'][f'{length:g}']['curve']['beta']:.3f} |")
+        plain = devices["nmos"][key]["curve"]["beta"] / devices["pmos"][key]["curve"]["beta"]
+        lines.append(f"| {corner} | {amplifier['unity_ratios'][corner]:.3f} | {plain:.3f} |")
     files.write_text(folder / f"fits_{kit.name}.md", "\n".join(lines) + "\n")
     _plot(kit, data, runs / "tt", folder / f"fits_{kit.name}.png")
 
@@ -91,8 +97,4 @@ def _plot(kit, data, run, path):
         axis.set_ylim(0, None)
         axis.legend()
         axis.grid(True)
-    figure.tight_layout()
-    try:
-        files.replace(path, lambda partial: figure.savefig(partial, dpi=80))
-    finally:
-        plt.close(figure)
+    files.save_figure(figure, path)

@@ -182,11 +182,12 @@ def load(name, folder=None):
 
     models = data["models"]
     _text(path, "models.library", models.get("library"))
-    section = _text(path, "models.section", models.get("section"))
-    try:
-        section.format(process="tt")
-    except (KeyError, IndexError, ValueError):
-        raise KitError(f"kit file {path}: models.section {section!r} may name no field but {{process}}") from None
+    for key in ("section", "mismatch_section"):
+        section = _text(path, f"models.{key}", models.get(key))
+        try:
+            section.format(process="tt")
+        except (KeyError, IndexError, ValueError):
+            raise KitError(f"kit file {path}: models.{key} {section!r} may name no field but {{process}}") from None
     init = models.get("init", [])
     if not (isinstance(init, list) and all(isinstance(line, str) for line in init)):
         raise KitError(f"kit file {path}: models.init is {init!r}, not a list of strings")

@@ -53,7 +53,7 @@ def _part(device, part):
 def mirror_gain(kit, corner, folder):
     try:
         fits = fit.read(folder, kit)
-        sizes = sizing.read(folder, "mirror", kit, fits)
+        sizes = sizing.read(folder, "mirror", kit)
     except (sizing.SizingError, fit.FitError) as error:
         raise PredictError(str(error)) from None
     device, entry, beta_1, beta_2 = mirror_betas(sizes, fits, corner)
@@ -72,19 +72,19 @@ INPUT_STEP = 0.005
 SATURATION_MARGIN = 0.1
 
 
-def _invamp_parts(kit, corner, folder):
+def _invamp_inputs(kit, corner, folder):
     try:
         fits = fit.read(folder, kit)
-        sizes = sizing.read(folder, "invamp", kit, fits)
+        sizes = sizing.read(folder, "invamp", kit)
     except (sizing.SizingError, fit.FitError) as error:
         raise PredictError(str(error)) from None
-    return invamp_betas(sizes, fits, corner)
+    return sizes, fits, corner
 
 
-def invamp_transfer(kit, corner, folder):
+def invamp_points(sizes, fits, corner):
     """The predicted (V_in, V_out) points over the saturated range: the driver from the lower edge of its fitted window
     up to its upper edge or to SATURATION_MARGIN before it leaves saturation, whichever comes first."""
-    driver, load, beta_1, beta_2, supply = _invamp_parts(kit, corner, folder)
+    driver, load, beta_1, beta_2, supply = invamp_betas(sizes, fits, corner)
     low, high = driver["window_vgs"]
     points = []
     for step in range(int(round((high - low) / INPUT_STEP)) + 1):
@@ -103,20 +103,28 @@ def invamp_transfer(kit, corner, folder):
     return points
 
 
+def invamp_slope(sizes, fits, corner):
+    points = invamp_points(sizes, fits, corner)
+    try:
+        value = elin.slope([point[0] for point in points], [point[1] for point in points])
+    except (ValueError, OverflowError, ZeroDivisionError) as error:
+        raise PredictError(f"amplifier at {corner}: {error}") from None
+    _, _, beta_1, beta_2, _ = invamp_betas(sizes, fits, corner)
+    square_law = math.sqrt(beta_1 / beta_2)
+    return _reachable("amplifier", corner, value, -square_law * REACH, -square_law / REACH)
+
+
+def invamp_transfer(kit, corner, folder):
+    return invamp_points(*_invamp_inputs(kit, corner, folder))
+
+
 def invamp_range(kit, corner, folder):
     points = invamp_transfer(kit, corner, folder)
     return points[0][0], points[-1][0]
 
 
 def invamp_gain(kit, corner, folder):
-    points = invamp_transfer(kit, corner, folder)
-    try:
-        value = elin.slope([point[0] for point in points], [point[1] for point in points])
-    except (ValueError, OverflowError, ZeroDivisionError) as error:
-        raise PredictError(f"amplifier at {corner}: {error}") from None
-    _, _, beta_1, beta_2, _ = _invamp_parts(kit, corner, folder)
-    square_law = math.sqrt(beta_1 / beta_2)
-    return _reachable("amplifier", corner, value, -square_law * REACH, -square_law / REACH)
+    return invamp_slope(*_invamp_inputs(kit, corner, folder))
 
 
 def _reachable(block, corner, value, low, high):

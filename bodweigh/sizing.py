@@ -1,3 +1,4 @@
+import hashlib
 import json
 import tomllib
 from pathlib import Path
@@ -86,14 +87,30 @@ def mirror(kit):
     }
 
 
-def unity_ratios(fits, length):
-    """K_n/K_p = beta_n/beta_p of the curves at equal W and L, for every fitted corner."""
-    key = f"{length:g}"
+def _load_for_unity(kit, fits, corner, driver_w, length, fingers):
+    """Load finger width, on the grid, at which the predicted gain at corner is -1, with drain and body terms."""
+    from . import predict
+
+    def gain(finger_w):
+        sizes = {"length": length, "driver": {"w": driver_w, "units": 1}, "load": {"w": finger_w, "units": fingers}}
+        return predict.invamp_slope(sizes, fits, corner)
+
+    # the gain's magnitude falls as the load widens; the search spans a factor of 2 about the bare beta ratio
+    devices = fits["corners"][corner]["devices"]
+    bare = devices["nmos"][f"{length:g}"]["curve"]["beta"] / devices["pmos"][f"{length:g}"]["curve"]["beta"]
+    low, high = max(kit.rule("diff_width"), bare * driver_w / fingers / 2), bare * driver_w / fingers * 2
     try:
-        return {corner: entry["devices"]["nmos"][key]["curve"]["beta"] / entry["devices"]["pmos"][key]["curve"]["beta"]
-                for corner, entry in fits["corners"].items()}
-    except KeyError:
-        raise SizingError(f"no fit at l={key} for the unity ratio") from None
+        if gain(low) > -1 or gain(high) < -1:
+            raise SizingError(f"no load of {fingers} fingers gives a gain of -1 at {corner}")
+        for _ in range(30):
+            middle = (low + high) / 2
+            if gain(middle) < -1:
+                low = middle
+            else:
+                high = middle
+    except predict.PredictError as error:
+        raise SizingError(f"unity gain at {corner}: {error}") from None
+    return (low + high) / 2
 
 
 def invamp(kit, fits):
@@ -101,8 +118,9 @@ def invamp(kit, fits):
     driver_w = _width(kit, where, "driver_w", _field(entry, where, "driver_w"))
     length = _length(kit, where, "length", _field(entry, where, "length"))
     fingers = _count(where, "load_fingers", _field(entry, where, "load_fingers"))
-    ratios = unity_ratios(fits, length)
-    finger_w = kit.snap_up(driver_w * ratios["tt"] / fingers)
+    ratios = {corner: round(_load_for_unity(kit, fits, corner, driver_w, length, fingers) * fingers / driver_w, 4)
+              for corner in fits["corners"]}
+    finger_w = round(round(ratios["tt"] * driver_w / fingers / kit.grid) * kit.grid, 6)
     if finger_w < kit.rule("diff_width"):
         raise SizingError(f"{where} load_fingers is {fingers}, which leaves each finger {finger_w:g} um wide, under "
                           f"{kit.rule('diff_width'):g} um ({kit.rule_name('diff_width')})")
@@ -116,8 +134,13 @@ def invamp(kit, fits):
     }
 
 
-def size(kit, fits):
-    return {"kit": kit.name, "blocks": {"mirror": mirror(kit), "invamp": invamp(kit, fits)}}
+def digest(blocks):
+    return hashlib.sha256(json.dumps(blocks, sort_keys=True).encode()).hexdigest()
+
+
+def size(kit, blocks, sources):
+    """sizing.json: every block's sizes, the files they came from and a digest of the blocks."""
+    return {"kit": kit.name, "sources": sources, "blocks": blocks, "digest": digest(blocks)}
 
 
 def write(sizing, folder):
@@ -152,21 +175,66 @@ def _check(kit, block, entry, where):
                 raise SizingError(f"{where} {part} is not a table")
             _width(kit, where, f"{part}.w", found.get("w"))
             _count(where, f"{part}.units", found.get("units"))
+    elif block == "wcell":
+        for part in ("pair", "tail"):
+            unit = _field(entry, where, part)
+            if not isinstance(unit, dict):
+                raise SizingError(f"{where} {part} is not a table")
+            devices = {part: unit}
+            if "bottom" in unit:
+                devices = {f"{part}.{key}": unit.get(key) for key in ("bottom", "top")}
+            for name, device in devices.items():
+                if not isinstance(device, dict):
+                    raise SizingError(f"{where} {name} is not a table")
+                _width(kit, where, f"{name}.w", device.get("w"))
+                _length(kit, where, f"{name}.l", device.get("l"))
+    else:
+        raise SizingError(f"{where} is no block that the tool knows")
     return entry
 
 
-def read(folder, block, kit, fits):
-    """The block's sizes as built, which must be what blocks.toml and the fits give now."""
+def sources(*paths):
+    """The path and digest of each file that a sizing comes from."""
+    found = {}
+    for path in paths:
+        try:
+            found[Path(path).name] = {"path": str(path), "sha256": hashlib.sha256(Path(path).read_bytes()).hexdigest()}
+        except OSError as error:
+            raise SizingError(files.os_problem(error)) from None
+    return found
+
+
+def read_all(folder, kit):
+    """The whole sizing.json, which must still come from the files it names and be as the sizer wrote it."""
     path = Path(folder) / "sizing.json"
-    data = files.read_json(path, SizingError, "run bodweigh build first")
+    data = files.read_json(path, SizingError, "run bodweigh size first")
     if not isinstance(data, dict):
         raise SizingError(f"{path} holds a {type(data).__name__}, not an object")
     if data.get("kit") != kit.name:
         raise SizingError(f"{path} was sized for kit {data.get('kit')!r}, not {kit.name!r}")
-    blocks = data.get("blocks")
-    if not isinstance(blocks, dict) or block not in blocks:
-        raise SizingError(f"{path} holds no {block} sizing")
-    entry = _check(kit, block, blocks[block], f"{path} {block}")
-    if entry != size(kit, fits)["blocks"][block]:
-        raise SizingError(f"{path} {block} is not what {BLOCKS.name} and fit.json give now: run bodweigh build again")
-    return entry
+    blocks, named = data.get("blocks"), data.get("sources")
+    if not isinstance(blocks, dict) or not isinstance(named, dict) or not named:
+        raise SizingError(f"{path} holds no blocks or names no sources: run bodweigh size again")
+    for block in blocks:
+        _check(kit, block, blocks[block], f"{path} {block}")
+    if data.get("digest") != digest(blocks):
+        raise SizingError(f"{path} was edited after bodweigh size wrote it: run bodweigh size again")
+    for name, source in named.items():
+        if not (isinstance(source, dict) and isinstance(source.get("path"), str)):
+            raise SizingError(f"{path} names its source {name} without a path")
+        try:
+            now = hashlib.sha256(Path(source["path"]).read_bytes()).hexdigest()
+        except OSError as error:
+            raise SizingError(f"{path} was sized from {source['path']}, which can't be read now: "
+                              f"{files.os_problem(error)}") from None
+        if now != source.get("sha256"):
+            raise SizingError(f"{path} was sized from another {source['path']}: run bodweigh size again")
+    return data
+
+
+def read(folder, block, kit):
+    """One block's sizes from sizing.json."""
+    blocks = read_all(folder, kit)["blocks"]
+    if block not in blocks:
+        raise SizingError(f"{Path(folder) / 'sizing.json'} holds no {block} sizing")
+    return blocks[block]

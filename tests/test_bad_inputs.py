@@ -65,7 +65,7 @@ def checkout(tmp_path, monkeypatch):
             pytest.fail(f"{source / 'fit.json'} is missing: run make first")
         target = tmp_path / "build" / name
         target.mkdir(parents=True)
-        for part in ("fit.json", "sizing.json"):
+        for part in ("fit.json", "match.json", "sizing.json"):
             shutil.copy(source / part, target / part)
         for part in ("spice", "gds"):
             shutil.copytree(source / part, target / part)
@@ -96,13 +96,22 @@ def _plant(case, root, monkeypatch):
         return
     if case["file"] == "blocks.toml":
         path = root / "blocks.toml"
+        shutil.copy(sizing.BLOCKS, path)
+        # the built sizings now name this copy, so an edit of it is a change after bodweigh size
+        for name in ("sky130", "sg13g2"):
+            built = root / "build" / name / "sizing.json"
+            data = json.loads(built.read_text())
+            data["sources"]["blocks.toml"]["path"] = str(path)
+            built.write_text(json.dumps(data))
         data = tomllib.loads(sizing.BLOCKS.read_text())
         _walk(data, case["path"], json.loads(case.get("value", "null")), case.get("delete", False))
         path.write_text("\n".join(_toml(data)) + "\n")
         monkeypatch.setattr(sizing, "BLOCKS", path)
         return
     path = root / "build" / "sky130" / case["file"]
-    if "whole" in case:
+    if case.get("delete_file"):
+        path.unlink()
+    elif "whole" in case:
         path.write_text(case["whole"])
     elif "nest" in case:
         path.write_text("[" * case["nest"] + "]" * case["nest"])
@@ -112,6 +121,8 @@ def _plant(case, root, monkeypatch):
         data = json.loads(path.read_text())
         value = "@digits@" if "digits" in case else json.loads(case.get("value", "null"))
         _walk(data, case["path"], value, case.get("delete", False))
+        if case.get("redigest"):
+            data["digest"] = sizing.digest(data["blocks"])
         path.write_text(json.dumps(data).replace('"@digits@"', "1" + "0" * (case.get("digits", 1) - 1)))
 
 

@@ -16,7 +16,7 @@ def _blocks(kit):
 
 
 @pytest.mark.parametrize("name", KITS)
-def test_netlists_equal_the_copies_taken_before_the_description(name):
+def test_netlists_equal_the_committed_copies(name):
     kit = kits.load(name)
     for block in _blocks(kit).values():
         committed = (ROOT / "tests" / "cases" / "netlists" / f"{block.cell}_{name}.spice").read_text()

@@ -1,9 +1,7 @@
-import subprocess
-
 import numpy as np
 import pytest
 
-from bodweigh import cli, fit
+from bodweigh import cli, fit, spice
 from bodweigh import kit as kits
 
 
@@ -52,11 +50,9 @@ def test_threshold_against_ngspice(typical, tmp_path):
             f".temp {corner['temp']}", f"vg g 0 {gate}", f"vd d 0 {corner['vdd'] / 2}",
             f"x1 d g 0 0 {model} w={kit.fit['width']:g}{kit.size_unit} l=1{kit.size_unit}",
             ".control", "op", f"print {probe}", ".endc", ".end"]
-    (tmp_path / "vth.sp").write_text("\n".join(deck) + "\n")
-    (tmp_path / ".spiceinit").write_text("\n".join(["set ng_nomodcheck", *(fit.os.path.expandvars(line) for line in kit.models["init"])]) + "\n")
-    done = subprocess.run(["ngspice", "-b", "vth.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    printed = [line for line in done.stdout.split("\n") if "[vth]" in line and "=" in line]
-    assert printed, done.stdout[-1000:]
+    output = spice.run(kit, tmp_path, "vth.sp", "\n".join(deck) + "\n")
+    printed = [line for line in output.split("\n") if "[vth]" in line and "=" in line]
+    assert printed, output[-1000:]
     own = float(printed[0].split("=")[1])
     assert values["vth"] == pytest.approx(own, rel=0.3)
 
@@ -163,10 +159,7 @@ def test_square_law_by_hand_against_ngspice(name, corner_name, tmp_path):
             f"xn dn g 0 0 {kit.model('nmos')} w=2{kit.size_unit} l=1{kit.size_unit}",
             f"xp dp gp 0 0 {kit.model('pmos')} w=2{kit.size_unit} l=1{kit.size_unit}",
             ".control", f"dc vg 0 {vdd} 0.002", "set wr_singlescale", "wrdata square.txt -i(vdn) i(vdp)", ".endc", ".end"]
-    (tmp_path / "square.sp").write_text("\n".join(deck) + "\n")
-    (tmp_path / ".spiceinit").write_text("\n".join(["set ng_nomodcheck", *(fit.os.path.expandvars(line) for line in kit.models["init"])]) + "\n")
-    done = subprocess.run(["ngspice", "-b", "square.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    assert done.returncode == 0, done.stdout[-1000:]
+    spice.run(kit, tmp_path, "square.sp", "\n".join(deck) + "\n")
     rows = np.loadtxt(tmp_path / "square.txt")
     for column, device in ((1, "nmos"), (2, "pmos")):
         values = fits[device]["1"]

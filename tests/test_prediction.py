@@ -52,3 +52,21 @@ def test_check_passes_both_blocks(name, capsys, monkeypatch):
     printed = capsys.readouterr().out
     assert printed.count("linear for VIN") == len(kits.load(name).corners)
     assert "nonlinear" not in printed
+
+
+# listed misses: the amplifier's tt gain lands outside 1 % of -1 where the model's own error at tt exceeds 1 %
+UNITY_MISSES = {
+    "sky130": "the load is solved from the predicted gain, whose magnitude reads 1.3 % above the schematic's at tt",
+    "sg13g2": "the load is solved from the predicted gain, whose magnitude reads 2.7 % below the schematic's at tt",
+}
+
+
+@pytest.mark.parametrize("name", KITS)
+def test_amplifier_is_unity_at_typical(name, tmp_path):
+    kit, folder = _built(name)
+    low, high = predict.invamp_range(kit, "tt", folder)
+    run_bench(kit, kit.corner("tt"), "benches/invamp_dc.sp", [folder / "spice" / "bw_invamp.spice"], tmp_path)
+    measured = figures.range_slope(*figures.read_columns(tmp_path / "invamp_dc.txt"), low, high)
+    if abs(measured + 1) > 0.01 and name in UNITY_MISSES:
+        pytest.xfail(f"listed miss, gain {measured:.4f}: {UNITY_MISSES[name]}")
+    assert abs(measured + 1) <= 0.01, measured

@@ -2,6 +2,8 @@
 # The command must exit 2 with one line on stderr that holds says, and leave every file of the build as it was.
 # path walks into the JSON or TOML, value is read as JSON, digits writes a whole number that long there,
 # delete drops the entry, whole replaces the file's text, and copy_from puts the other kit's file in its place.
+# redigest writes an edited sizing.json's digest anew, as if bodweigh size had written it, and delete_file drops
+# the file.
 # kit copies the kits folder and makes each replace = [old, new] in the named kit file, nest writes that many nested
 # brackets, folder puts an empty folder where the build has a file, tool = "figures" runs the bench post instead,
 # with log written as run/run.log and env set in the environment.
@@ -88,7 +90,7 @@ name = "curve_beta_deleted"
 file = "fit.json"
 path = ["corners", "tt", "devices", "nmos", "2", "curve", "beta"]
 delete = true
-run = "build sky130"
+run = "size sky130"
 says = "corner tt nmos l=2: curve.beta is missing"
 
 [[case]]
@@ -166,7 +168,7 @@ name = "blocks_width_negative"
 file = "blocks.toml"
 path = ["mirror", "sky130", "unit_w"]
 value = "-2"
-run = "build sky130"
+run = "size sky130"
 says = "[mirror.sky130] unit_w is -2, but must be at least 0.15 um (difftap.1)"
 
 [[case]]
@@ -174,7 +176,7 @@ name = "blocks_length_a_string"
 file = "blocks.toml"
 path = ["invamp", "sky130", "length"]
 value = "\"one\""
-run = "build sky130"
+run = "size sky130"
 says = "[invamp.sky130] length is 'one', not a finite number"
 
 [[case]]
@@ -182,7 +184,7 @@ name = "blocks_pattern_short_of_units"
 file = "blocks.toml"
 path = ["mirror", "sky130", "pattern"]
 value = "\"BABBA\""
-run = "build sky130"
+run = "size sky130"
 says = "[mirror.sky130] pattern BABBA does not hold 2 A and 4 B units"
 
 [[case]]
@@ -190,7 +192,7 @@ name = "blocks_fingers_zero"
 file = "blocks.toml"
 path = ["invamp", "sky130", "load_fingers"]
 value = "0"
-run = "build sky130"
+run = "size sky130"
 says = "[invamp.sky130] load_fingers is 0, not a whole number of 1 to 64"
 
 [[case]]
@@ -198,15 +200,16 @@ name = "blocks_table_missing"
 file = "blocks.toml"
 path = ["invamp", "sky130"]
 delete = true
-run = "build sky130"
+run = "size sky130"
 says = "has no [invamp.sky130] table"
 
 # a unit that passes every size rule but cannot hold a contact, so the drawing fails after the netlist is made
 [[case]]
 name = "drawing_fails"
-file = "blocks.toml"
-path = ["mirror", "sky130", "unit_w"]
+file = "sizing.json"
+path = ["blocks", "mirror", "unit", "w"]
 value = "0.2"
+redigest = true
 run = "build sky130"
 says = "unit w=0.2 holds no contact"
 
@@ -215,8 +218,8 @@ name = "blocks_length_not_fitted"
 file = "blocks.toml"
 path = ["mirror", "sky130", "unit_l"]
 value = "0.15"
-run = "build sky130"
-says = "[mirror.sky130] unit_l is 0.15, not a fitted length (0.5, 1, 2, 4 um)"
+run = "size sky130"
+says = "[mirror.sky130] unit_l is 0.15, not a fitted length (0.5, 1, 2, 4, 8, 16 um)"
 
 [[case]]
 name = "unknown_corner"
@@ -311,7 +314,7 @@ name = "blocks_block_a_string"
 file = "blocks.toml"
 path = ["mirror"]
 value = "\"x\""
-run = "build sky130"
+run = "size sky130"
 says = "[mirror] is 'x', not a table"
 
 [[case]]
@@ -319,7 +322,7 @@ name = "blocks_width_off_grid"
 file = "blocks.toml"
 path = ["mirror", "sky130", "unit_w"]
 value = "2.0001"
-run = "build sky130"
+run = "size sky130"
 says = "[mirror.sky130] unit_w is 2.0001"
 
 [[case]]
@@ -327,7 +330,7 @@ name = "blocks_width_huge"
 file = "blocks.toml"
 path = ["mirror", "sky130", "unit_w"]
 value = "1e300"
-run = "build sky130"
+run = "size sky130"
 says = "[mirror.sky130] unit_w is 1e+300"
 
 [[case]]
@@ -335,7 +338,7 @@ name = "blocks_fingers_many"
 file = "blocks.toml"
 path = ["invamp", "sky130", "load_fingers"]
 value = "100000"
-run = "build sky130"
+run = "size sky130"
 says = "[invamp.sky130] load_fingers is 100000, not a whole number of 1 to 64"
 
 [[case]]
@@ -397,7 +400,7 @@ says = "width is missing"
 [[case]]
 name = "kit_fit_lengths_empty"
 kit = "sky130.toml"
-replace = [["lengths = [0.5, 1.0, 2.0, 4.0]", "lengths = []"]]
+replace = [["lengths = [0.5, 1.0, 2.0, 4.0, 8.0, 16.0]", "lengths = []"]]
 run = "check sky130"
 says = "lengths"
 
@@ -487,7 +490,7 @@ says = "bw_invamp.spice"
 [[case]]
 name = "doc_folder_empty"
 run = "fit sky130 --doc \"\""
-says = "--doc names no folder"
+says = "--doc names no file or folder"
 
 [[case]]
 name = "figures_corner_empty"
@@ -539,14 +542,14 @@ process = "interrupted"
 exit = 130
 says = "stopped by SIGINT"
 
-# sizes that pass every rule but are not what the cell was built with
+# sizes that pass every rule but are not what bodweigh size wrote, or that came from files changed since
 [[case]]
 name = "sizing_edited_after_build"
 file = "sizing.json"
 path = ["blocks", "mirror", "unit", "w"]
 value = "4.0"
 run = "predict sky130 mirror --corner tt"
-says = "sizing.json mirror is not what blocks.toml and fit.json give now: run bodweigh build again"
+says = "sizing.json was edited after bodweigh size wrote it: run bodweigh size again"
 
 [[case]]
 name = "blocks_changed_after_build"
@@ -554,4 +557,43 @@ file = "blocks.toml"
 path = ["invamp", "sky130", "driver_w"]
 value = "3.0"
 run = "check sky130"
-says = "sizing.json invamp is not what blocks.toml and fit.json give now: run bodweigh build again"
+says = "blocks.toml: run bodweigh size again"
+
+[[case]]
+name = "fit_changed_after_size"
+file = "fit.json"
+path = ["corners", "tt", "devices", "nmos", "1", "beta"]
+value = "0.0001"
+run = "build sky130"
+says = "sizing.json was sized from another build/sky130/fit.json: run bodweigh size again"
+
+[[case]]
+name = "match_missing"
+file = "match.json"
+delete_file = true
+run = "size sky130"
+says = "match.json is missing"
+
+[[case]]
+name = "match_garbled"
+file = "match.json"
+whole = "{\"kit\": \"sky130\", \"devices\": "
+run = "size sky130"
+says = "match.json can't be read"
+
+[[case]]
+name = "match_of_the_other_kit"
+file = "match.json"
+copy_from = "sg13g2"
+run = "size sky130"
+says = "match.json was measured for kit 'sg13g2', not 'sky130'"
+
+[[case]]
+name = "targets_missing"
+run = "size sky130 --targets nothere.toml"
+says = "nothere.toml can't be read"
+
+[[case]]
+name = "targets_empty"
+run = "size sky130 --targets \"\""
+says = "--targets names no file or folder"

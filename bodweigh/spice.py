@@ -1,0 +1,95 @@
+import os
+import shutil
+import subprocess
+import threading
+from pathlib import Path
+
+# a hung ngspice ends the step as an error, never as a result
+TIMEOUT_SECONDS = 600
+
+# the ngspice runs in flight, so that a stopped step leaves none behind
+_RUNS = set()
+_RUNS_LOCK = threading.Lock()
+_STOPPING = threading.Event()
+
+
+class SpiceError(Exception):
+    pass
+
+
+def stop_runs():
+    _STOPPING.set()
+    with _RUNS_LOCK:
+        for run in _RUNS:
+            run.kill()
+
+
+def start():
+    """Clears an earlier stop before a step starts its runs."""
+    _STOPPING.clear()
+
+
+def model_library(kit, error=SpiceError):
+    library = Path(os.path.expandvars(kit.models["library"]))
+    if "$" in str(library) or not library.is_file():
+        raise error(f"kit {kit.name}: model file {library} is missing")
+    return library
+
+
+def lib_line(kit, process, mismatch=False, error=SpiceError):
+    section = kit.models["mismatch_section" if mismatch else "section"].format(process=process)
+    return f".lib {model_library(kit, error)} {section}"
+
+
+def run(kit, folder, name, deck, error=SpiceError):
+    """Runs deck as folder/name in a fresh folder with one thread and returns ngspice's output."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    init = ["set num_threads=1", "set ng_nomodcheck",
+            *(os.path.expandvars(line) for line in kit.models.get("init", []))]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    (folder / name).write_text(deck)
+    if _STOPPING.is_set():
+        raise error("the step was stopped")
+    try:
+        process = subprocess.Popen(["ngspice", "-b", name], cwd=folder, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True)
+    except FileNotFoundError:
+        raise error("ngspice is not installed") from None
+    with _RUNS_LOCK:
+        _RUNS.add(process)
+    try:
+        output, _ = process.communicate(timeout=TIMEOUT_SECONDS)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        process.communicate()
+        raise error(f"ngspice timed out on {folder / name}") from None
+    finally:
+        with _RUNS_LOCK:
+            _RUNS.discard(process)
+    (folder / (Path(name).stem + ".out")).write_text(output)
+    trouble = [line for line in output.split("\n")
+               if line.lower().startswith(("error", "fatal")) or "could not find" in line.lower()]
+    if process.returncode != 0 or trouble:
+        raise error(f"ngspice failed on {folder / name}: {'; '.join(trouble[:3]) or f'exit {process.returncode}'}")
+    return output
+
+
+def read_table(path, columns, error=SpiceError):
+    """The rows of a wrdata file with its header line, which must hold columns finite numbers each."""
+    import numpy as np
+
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"ngspice wrote no {path}")
+    try:
+        rows = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as problem:
+        raise error(f"{path} can't be read: {problem}") from None
+    if rows.shape[1] != columns:
+        raise error(f"{path} holds {rows.shape[1]} columns, not {columns}")
+    if not np.all(np.isfinite(rows)):
+        raise error(f"{path} holds values that are not finite")
+    return rows

@@ -8,7 +8,7 @@ Two commands, run from a fresh clone:
 
 | command | what it does |
 |---|---|
-| `make` | makes a virtual environment in `.venv`, installs the Python dependencies (numpy, scipy, klayout, matplotlib, pytest), fits the device models of both kits and builds the GDS and SPICE netlist of every cell of every kit into `build/` |
+| `make` | makes a virtual environment in `.venv`, installs the Python dependencies (numpy, scipy, klayout, matplotlib, pytest), fits the device models and the mismatch slopes of both kits, sizes every block and builds the GDS and SPICE netlist of every cell of every kit into `build/` |
 | `make test` | runs the unit tests and the bench cross-checks with pytest |
 
 The flow needs these tools on the machine, where they are used as installed: the `signoff` command, ngspice, Magic, Netgen and KLayout, with the SKY130 and IHP SG13G2 kits under `$PDK_ROOT`.
@@ -35,7 +35,7 @@ The specification asks for LVS with netgen on SKY130 and with the kit's own KLay
 | bw_mirror | SKY130, SG13G2 | NMOS beta-ratio mirror, diode MI of 2 units feeding MO of 4 units, placed BABBAB with a dummy at each row end inside a P+ substrate ring tied to VSS |
 | bw_invamp | SKY130, SG13G2 | inverting amplifier of the reference paper (Fig. 3a): NMOS driver M1 (W = 2 um, L = 1 um) in a P+ ring tied to VSS, diode-connected PMOS load M2 of two fingers in an N-well with an N+ ring tied to VDD, each row with a dummy at each end |
 
-Both kits are drawn by the same generator from their rule tables. The load's width of bw_invamp is the driver's times the kit's own unity-gain ratio K_n/K_p at tt (3.77 on SKY130 and 3.63 on SG13G2 in `doc/fits_*.md`), in place of the 3.5 of the reference paper, which belongs to another process. The mirror's unit is W = 2 um, L = 2 um on SKY130 and W = 2 um, L = 1 um on SG13G2 (`bodweigh/blocks.toml`) until the sizer writes its own sizing. The ports are labelled on metal in the top cell (IIN, IOUT and VSS of the mirror, VIN, VOUT, VDD and VSS of the amplifier).
+Both kits are drawn by the same generator from their rule tables. The load's width of bw_invamp is solved by `bodweigh size` from the tool's own predicted gain, with drain and body terms, for a gain of -1 at tt and snapped to the grid. The ratio W_p/W_n is 3.57 on SKY130 and 3.26 on SG13G2 (`doc/fits_*.md` gives it at every corner beside K_n/K_p), in place of the 3.5 of the reference paper, which belongs to another process. After extraction the signoff runs of this change read -0.987 on SKY130 and -1.028 on SG13G2 at tt, so the gain misses 1 % of -1 on both kits by the model's own error at tt. This miss is listed in test_prediction (test_amplifier_is_unity_at_typical). The mirror's unit is W = 2 um, L = 2 um on SKY130 and W = 2 um, L = 1 um on SG13G2, from `bodweigh/blocks.toml` through sizing.json. The ports are labelled on metal in the top cell (IIN, IOUT and VSS of the mirror, VIN, VOUT, VDD and VSS of the amplifier).
 
 ## Modules
 
@@ -49,13 +49,18 @@ Each block is described once, in `bodweigh/cells.py`, as its devices (kind, size
 | `bodweigh/layout/` | the drawing: unit device, row, ring, router, and one module a block that places its rows and tracks |
 | `bodweigh/fit.py`, `bodweigh/fitdoc.py` | the device sweeps and fits, and their document |
 | `bodweigh/elin.py`, `bodweigh/predict.py`, `bodweigh/reference.py` | the model, the predicted gains and the reference parameters |
-| `bodweigh/sizing.py` | the sizes of every block, read from `bodweigh/blocks.toml` and written to sizing.json |
+| `bodweigh/match.py`, `bodweigh/matchdoc.py` | the Monte Carlo pairs, the mismatch slopes and their document |
+| `bodweigh/weight.py` | the dc model of the weighting cell, plain or self-cascode units, with body and drain terms |
+| `bodweigh/gates.py` | simulated mux gate drops and unit gate capacitances |
+| `bodweigh/sizer.py`, `bodweigh/targets.toml` | the least-area search of the weighting cell and its design targets |
+| `bodweigh/sizing.py` | sizing.json: the mirror and amplifier from `bodweigh/blocks.toml`, the weighting cell from the sizer |
+| `bodweigh/spice.py` | one ngspice run in its own folder, ended when a step is stopped |
 | `bodweigh/figures.py` | the bench post script that prints dc.model_error_pct |
 | `bodweigh/kit.py`, `bodweigh/kits/` | the kit tables |
 
 ## Model and prediction
 
-`bodweigh fit KIT` sweeps I_D against V_GS, V_DS and V_SB in ngspice for the kit's NMOS and PMOS at W = 2 um and L of 0.5, 1, 2 and 4 um, at the five locked corners and the two crossings (ss at -40 C and ff at 85 C, both at the lowest supply). All devices of a corner share one deck, and each corner runs in its own folder under `build/KIT/fit/`. Each device gets two fits.
+`bodweigh fit KIT` sweeps I_D against V_GS, V_DS and V_SB in ngspice for the kit's NMOS and PMOS at W = 2 um and L of 0.5, 1, 2, 4, 8 and 16 um, at the five locked corners and the two crossings (ss at -40 C and ff at 85 C, both at the lowest supply). All devices of a corner share one deck, and each corner runs in its own folder under `build/KIT/fit/`. Each device gets two fits.
 
 | fit | window | use |
 |---|---|---|
@@ -69,12 +74,44 @@ Gains are predicted at the bench's own bias. For the mirror, the diode's V_GS is
 | check | result |
 |---|---|
 | mirror prediction against ngspice on the schematic netlist (`make test`, test_prediction) | within 1.8 % on both kits at all seven corners |
-| amplifier prediction against ngspice on the schematic netlist (`make test`, test_prediction) | within 3.4 % on SKY130 and 3.9 % on SG13G2 at all seven corners |
+| amplifier prediction against ngspice on the schematic netlist (`make test`, test_prediction) | within 2.8 % on SKY130 and 3.6 % on SG13G2 at all seven corners, with the load solved for unity gain |
 | beta_swap fault (`tests/faults/beta_swap.patch`) | caught by spec:model_error of both mirror configurations |
 
 The figures after extraction are printed by each signoff run in CI. The amplifier meets the 5 % limit but not the 1 % aim, and its worst corners are ss_hot_low on SKY130 and ff_cold_high on SG13G2.
 
 `bodweigh check KIT` prints the reference parameters of the paper for each built block and corner. For single transistors V = V_Th and I = beta V_Th^2 / 2. The mirror is a current-mode cell, linear where V_1 and V_2 agree within 1 %. The amplifier is a voltage-mode cell whose square laws make it linear wherever both devices are saturated, whatever V_1 and V_2 are, so its check reports that input range and fails only where the range is empty. The weighting cell's verdict (V = sqrt(I_T / beta), I = I_T) is in `bodweigh/reference.py` and is unit-tested on the steered design and on a design that switches only the tails.
+
+## Matching and sizing
+
+`bodweigh match KIT` draws 100 pairs of each of five geometries (W/L of 1/0.5, 2/2, 8/1, 2/16 and 8/16 um) in one deck per device, under the kit's mismatch section at tt with a fixed seed, so that every instance takes its own mismatch sample. Each instance's V_Th and beta come from the square law at two gate voltages 0.12 V apart about the steepest point of sqrt(I_D), with the drain at vdd. sigma(delta V_Th) and sigma(delta beta/beta) of the pairs are fitted against 1/sqrt(WL) through the origin. The slopes are pair figures, so one device carries 1/sqrt(2) of them. The tables and plots are in `doc/match_sky130.md` and `doc/match_sg13g2.md`, generated by `make doc`.
+
+| kit | device | A_VT (mV um) | residual | A_beta (% um) | residual |
+|---|---|---|---|---|---|
+| SKY130 | NMOS | 5.48 | 0.14 | 0.175 | 0.31 |
+| SKY130 | PMOS | 8.36 | 0.09 | 0.263 | 0.21 |
+| SG13G2 | NMOS | 5.69 | 0.06 | 1.10 | 0.19 |
+| SG13G2 | PMOS | 3.24 | 0.06 | 0.96 | 0.23 |
+
+The SKY130 models carry almost no beta mismatch, so their A_beta is what the square law leaves over. The current sigma of a pair at its own bias is (gm/I_D A_VT, A_beta) added in quadrature over sqrt(W L). test_match holds it against a direct Monte Carlo of 200 W = 4 um, L = 4 um pairs at 0.625 uA, a geometry kept out of the fit, within 15 % (2.48 % simulated against 2.52 % predicted on SKY130, 2.67 % against 3.01 % on SG13G2), and the mirror's gain sigma against 100 copies of the built bw_mirror at 1.25 uA within 20 % (2.81 % against 3.09 % on SKY130, 5.73 % against 5.89 % on SG13G2). These figures are from the test runs of this change.
+
+`bodweigh size KIT` picks the least-area pair unit, tail unit and mux gate of bw_wcell that meet the design targets of `bodweigh/targets.toml`: a weight-1 gain sigma of 1.0 %, a systematic gain error of 1.5 % at every corner and crossing, a bandwidth of 10 MHz with 100 fF lines, and 0.2 V of line headroom. These are tighter than the specification. The pair units (F^-1 and F) and the tail units are searched apart over the sizes in the target file, plain on SKY130 and self-cascode (a bottom device under a wider top of L = 0.5 um) on SG13G2. Candidates are taken in order of area, and the first that meets every target wins.
+
+| figure | how the sizer gets it |
+|---|---|
+| area | the drawn bounding box of a row of 8 units with its two dummies, over 8, times 48 pair units, 24 tail units and 8 mux gates; a unit that the generator can't draw is no candidate, and a mux gate shorter than the generator draws is counted at the shortest length it does draw |
+| gain sigma | the ratio of the 8 output tails of weight 1 to the 8 input tails at the unit current, with half the beta mismatch of the 16 F^-1 against the 16 F units |
+| systematic gain error | the cell's dc model at every corner (`bodweigh/weight.py`): the diodes solved at each input current, each slice's source node balanced against its tail, drain and body terms at every device's own voltages, and the least-squares slope over +-0.5 I_T1 at both ends of the lowest 0.2 V output window that meets the target |
+| bandwidth | the F^-1 diode's conductance over the line capacitance and the simulated gate capacitance of the 24 units on each input node |
+| line headroom | vdd less INP at +0.5 I_T1 less the simulated drop of the mux gate at 3.75 uA at that node voltage; a point that meets every target by the model has its input stack simulated at every corner, and the simulated headroom must meet it too |
+
+Where no point meets every target, `size` stops with exit 2 and names each target that no point reached, with the best figure among the points that met the targets checked before it (gain sigma first, then headroom, bandwidth and systematic error). The output window of the dc model leaves out the steering switches, so it is kept in sizing.json as `model_window` and is not the cell's window. In the runs of this change the sizer chose these points.
+
+| kit | pair unit (um) | tail unit (um) | mux gate W_n/W_p/L (um) | area (um2) | gain sigma | least headroom (simulated) | least bandwidth | worst systematic error |
+|---|---|---|---|---|---|---|---|---|
+| SKY130 | 4/1 | 6/4 | 1.68/1.68/0.15 | 1547 | 0.78 % | 0.224 V at ss_cold_low | 14.5 MHz | 1.31 % |
+| SG13G2 | 1/1 under 2/0.5 | 1/8 | 1.2/1.2/0.13 | 846 | 0.78 % | 0.203 V at ss_cold_low | 21.7 MHz | 1.49 % |
+
+The model's INP at +0.5 I_T1 and ss_cold_low lay 17 mV above ngspice's on SKY130 and 20 mV below it on SG13G2 (test_sizer, which holds it within 3 %), which is why the headroom is taken from the simulation. The systematic error and the bandwidth are the model's until the cell's benches simulate them.
 
 ## Planted faults
 
@@ -93,7 +130,9 @@ After `make`, the commands run from the root of the checkout through the virtual
 | command | result |
 |---|---|
 | `.venv/bin/bodweigh fit KIT [--jobs N] [--doc doc]` | `build/KIT/fit.json`, with the tables and plot in doc/ when asked |
-| `.venv/bin/bodweigh build KIT` | `build/KIT/sizing.json`, `build/KIT/spice/CELL.spice` and `build/KIT/gds/CELL.gds` |
+| `.venv/bin/bodweigh match KIT [--jobs N] [--doc doc]` | `build/KIT/match.json`, with the table and plot in doc/ when asked |
+| `.venv/bin/bodweigh size KIT [--jobs N] [--targets FILE]` | `build/KIT/sizing.json`, from fit.json, match.json, `bodweigh/blocks.toml` and the target file (`bodweigh/targets.toml` unless named) |
+| `.venv/bin/bodweigh build KIT` | `build/KIT/spice/CELL.spice` and `build/KIT/gds/CELL.gds` from sizing.json |
 | `.venv/bin/bodweigh check KIT` | the reference parameters and linearity verdict of every built block at every corner |
 | `.venv/bin/bodweigh predict KIT BLOCK --corner C` | the tool's gain of `mirror` or `invamp` at a corner, from the fits |
 
@@ -113,7 +152,7 @@ KIT is `sky130` or `sg13g2`, and C is a corner of the kit file (tt, ss_hot_low, 
 |---|---|
 | 0 | done |
 | 1 | `check` found a block that is not linear, or an amplifier with no saturated range |
-| 2 | a bad or missing input: one line on stderr names the file, entry or argument and what is wrong with it |
+| 2 | a bad or missing input, or `size` found no point that meets every target: one line on stderr names the file, entry, argument or targets and what is wrong |
 | 129, 130, 143 | stopped by SIGHUP, SIGINT or SIGTERM; ngspice runs in flight are ended, and no output file is replaced |
 
-A kit file is read whole before use: every layer, rule, device, corner and fit entry is checked for its type and range. A fit.json or sizing.json is read against its kit: the kit's name, every corner with its supply and temperature, every device and length, and every figure finite and inside its range; sizing.json must also be what `bodweigh/blocks.toml` and fit.json give now, so a change to either after `build` asks for `build` again. A predicted gain that is not finite, or that lies more than a factor of 1.5 from the block's gain formula without drain terms (beta_2/beta_1 for the mirror, -sqrt(beta_1/beta_2) for the amplifier), is an error. The cases that `make test` runs are in `tests/cases/bad_inputs.toml`: edited fits, sizings, block tables and kit files, bench logs for the post script, a folder where an output file should be, and a fit stopped by each of the three signals. A target that is a folder, or that lies under a file, is refused before any file is replaced. Write permission is not checked ahead: a read-only target fails when it is reached, leaving the earlier outputs of that command written, and no case covers it, since the tests run as root here.
+A kit file is read whole before use: every layer, rule, device, corner and fit entry is checked for its type and range. A fit.json, match.json or sizing.json is read against its kit: the kit's name, every corner with its supply and temperature, every device and length, and every figure finite and inside its range. sizing.json names the fit, match, block and target files it came from with their digests, and carries a digest of its own blocks, so a change to any of them after `size`, or an edit of sizing.json itself, asks for `size` again. A predicted gain that is not finite, or that lies more than a factor of 1.5 from the block's gain formula without drain terms (beta_2/beta_1 for the mirror, -sqrt(beta_1/beta_2) for the amplifier), is an error. The cases that `make test` runs are in `tests/cases/bad_inputs.toml`: edited fits, sizings, block tables and kit files, bench logs for the post script, a folder where an output file should be, and a fit stopped by each of the three signals. `match` and `size` run ngspice through the same runner, but no case stops them. A target that is a folder, or that lies under a file, is refused before any file is replaced. Write permission is not checked ahead: a read-only target fails when it is reached, leaving the earlier outputs of that command written, and no case covers it, since the tests run as root here.

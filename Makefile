@@ -36,3 +36,5 @@ test: cells
 	$(PY) -m pytest -q
 
 .PHONY: all cells doc test
+# fit.json and match.json are reached only through pattern rules, and make must not delete them
+.SECONDARY:

@@ -24,13 +24,23 @@ build/%/sizing.json: build/%/fit.json build/%/match.json bodweigh/blocks.toml bo
 		bodweigh/sizer.py bodweigh/weight.py bodweigh/gates.py bodweigh/sizing.py
 	$(PY) -m bodweigh size $* --jobs 2
 
-cells: $(SIZINGS)
+WINDOWS := $(KITS:%=build/%/window.json)
+
+# the window is simulated on the netlists, so they are built first
+build/%/window.json: build/%/sizing.json bodweigh/cells.py bodweigh/netlist.py benches/weight_dc.sp \
+		bodweigh/weightbench.py bodweigh/window.py
+	$(PY) -m bodweigh build $*
+	$(PY) -m bodweigh window $* --jobs 2
+
+cells: $(WINDOWS)
 	for kit in $(KITS); do $(PY) -m bodweigh build $$kit || exit 1; done
 
-# the committed fit and mismatch tables and plots in doc/ come from here
+# the committed fit and mismatch tables, their plots and the datasheet of bw_wcell come from here; the datasheet
+# reads the windows of the last make
 doc: $(VENV)/installed
 	for kit in $(KITS); do $(PY) -m bodweigh fit $$kit --jobs 2 --doc doc || exit 1; done
 	for kit in $(KITS); do $(PY) -m bodweigh match $$kit --jobs 2 --doc doc || exit 1; done
+	$(PY) -m bodweigh.weightdoc doc
 
 test: cells
 	$(PY) -m pytest -q

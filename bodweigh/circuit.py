@@ -23,6 +23,14 @@ class Device:
         return self.group == DUMMY
 
 
+@dataclass(frozen=True)
+class Instance:
+    """One instance of another block, with the net on each of its ports in their order."""
+    name: str
+    cell: str
+    nets: tuple
+
+
 @dataclass
 class Block:
     """A block described once, for the netlist writer and the drawing alike."""
@@ -34,9 +42,17 @@ class Block:
     partners: dict = field(default_factory=dict)
     # the order of the units in a row, read by the drawing only
     placement: dict = field(default_factory=dict)
+    instances: list = field(default_factory=list)
 
     def add(self, name, kind, size, drain, gate, source, bulk, group=""):
         self.devices.append(Device(name, kind, size, dict(zip(TERMINALS, (drain, gate, source, bulk))), group))
+
+    def place(self, name, block, nets):
+        """An instance of block with {port: net}, which must name every port of block once."""
+        if set(nets) != set(block.ports):
+            raise CircuitError(f"{self.cell}: instance {name} of {block.cell} connects {sorted(nets)}, not its ports"
+                               f" {', '.join(block.ports)}")
+        self.instances.append(Instance(name, block.cell, tuple(nets[port] for port in block.ports)))
 
     def connections(self, group, sides, bulk):
         """{terminal: (net, side)} of a group for the router; the bulk must be the net of the group's ring."""
@@ -96,6 +112,14 @@ class Block:
                 if net not in declared:
                     raise CircuitError(f"{self.cell}: terminal {terminal} of {device.name} is on {net}, which"
                                        " is not a declared net")
+        for instance in self.instances:
+            if instance.name in names:
+                raise CircuitError(f"{self.cell}: {instance.name} is described twice")
+            names.add(instance.name)
+            for net in instance.nets:
+                if net not in declared:
+                    raise CircuitError(f"{self.cell}: instance {instance.name} is on {net}, which is not a"
+                                       " declared net")
         groups = set(self.groups())
         for group, partner in self.partners.items():
             for name in (group, partner):

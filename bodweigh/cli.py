@@ -5,7 +5,7 @@ import threading
 from pathlib import Path
 
 from . import kit as kits
-from . import cells, files, fit, gates, match, netlist, predict, sizer, sizing, spice, weight
+from . import cells, files, fit, gates, match, netlist, predict, sizer, sizing, spice, weight, weightbench, window
 from .circuit import CircuitError
 from .layout.canvas import LayoutError
 
@@ -19,17 +19,18 @@ def build(arguments):
 
     # every cell is netlisted and drawn before any file is replaced, so a failed drawing leaves the old set whole
     made = []
-    for name, entry in cells.BLOCKS.items():
-        block = entry.describe(sizes["blocks"][name])
-        made.append((block.cell, netlist.subcircuit(kit, block), entry.draw(kit, block)))
+    for entry in cells.BLOCKS.values():
+        block = entry.describe(sizes["blocks"])
+        made.append((block.cell, netlist.subcircuit(kit, block), entry.draw(kit, block) if entry.draw else None))
     targets = []
-    for cell, _, _ in made:
-        targets += [folder / "spice" / f"{cell}.spice", folder / "gds" / f"{cell}.gds"]
+    for cell, _, canvas in made:
+        targets += [folder / "spice" / f"{cell}.spice"] + ([folder / "gds" / f"{cell}.gds"] if canvas else [])
     files.writable(*targets)
     for cell, text, canvas in made:
         netlist.write(text, folder / "spice" / f"{cell}.spice")
-        canvas.write(folder / "gds" / f"{cell}.gds")
-        print(f"{kit.name}: {cell} built in {folder}")
+        if canvas:
+            canvas.write(folder / "gds" / f"{cell}.gds")
+        print(f"{kit.name}: {cell} {'built' if canvas else 'netlisted'} in {folder}")
     return 0
 
 
@@ -57,12 +58,15 @@ def size_command(arguments):
     targets, search = sizer.read_targets(kit, arguments.targets)
     files.writable(folder / "sizing.json")
     blocks = {"mirror": sizing.mirror(kit), "invamp": sizing.invamp(kit, fits)}
+    sizing.fixed_parts(kit)
     sources = sizing.sources(folder / "fit.json", folder / "match.json", sizing.BLOCKS, arguments.targets)
     spice.start()
     tables = sizer.Corners(kit, search, sizer.pair_candidates(search), folder / "size", jobs=arguments.jobs)
+    # the last bench run's window is read back, but is no source of the sizing, since it follows from it
+    bench_window = window.read(folder, kit)["window"] if (folder / "window.json").exists() else None
     wcell = sizer.size_cell(kit, fits, matching, targets, search, tables, sizer.Areas(kit), folder / "size",
-                            jobs=arguments.jobs)
-    data = sizing.size(kit, dict(blocks, wcell=wcell), sources)
+                            jobs=arguments.jobs, bench_window=bench_window)
+    data = sizing.size(kit, dict(blocks, **sizing.weight_blocks(kit, wcell)), sources)
     sizing.write(data, folder)
     predicted = wcell["predicted"]
     print(f"{kit.name}: bw_wcell sized in {folder / 'sizing.json'}, {predicted['area_um2']:.0f} um2 and "
@@ -83,15 +87,29 @@ def fit_command(arguments):
     return 0
 
 
+def window_command(arguments):
+    kit = kits.load(arguments.kit)
+    folder = BUILD / kit.name
+    sizing.read_all(folder, kit)
+    files.writable(folder / "window.json")
+    spice.start()
+    data = window.measure(kit, folder, folder / "window", jobs=arguments.jobs)
+    window.write(data, folder)
+    low, high = data["window"]
+    print(f"{kit.name}: output window {low:g} to {high:g} V in {folder / 'window.json'}")
+    return 0
+
+
 def check_command(arguments):
     kit = kits.load(arguments.kit)
     folder = BUILD / kit.name
     fits = fit.read(folder, kit)
     # every sizing is read before the first row, so a bad one prints nothing
-    sizes = {name: sizing.read(folder, name, kit) for name in cells.BLOCKS}
+    checked = {name: entry for name, entry in cells.BLOCKS.items() if entry.check}
+    sizes = {name: sizing.read(folder, name, kit) for name in checked}
     failed = 0
     print("block   corner        V_1 (V)   V_2 (V)   I_1 (uA)  I_2 (uA)  gain    verdict")
-    for name, entry in cells.BLOCKS.items():
+    for name, entry in checked.items():
         for corner in kit.corners:
             linear, row = entry.check(kit, folder, fits, sizes[name], corner["name"])
             failed += not linear
@@ -101,7 +119,7 @@ def check_command(arguments):
 
 def predict_command(arguments):
     kit = kits.load(arguments.kit)
-    gain = cells.gain(kit, arguments.block, arguments.corner, BUILD / kit.name)
+    gain = cells.gain(kit, arguments.block, arguments.corner, BUILD / kit.name, arguments.weight)
     print(f"predicted_gain = {gain:.6g} {cells.BLOCKS[arguments.block].unit}")
     return 0
 
@@ -159,13 +177,18 @@ def main(argv=None):
     command.add_argument("--targets", type=_named("--targets"), default=str(sizer.TARGETS),
                          help="the design-target file")
     command.set_defaults(run=size_command)
+    command = commands.add_parser("window", help="the output window of bw_wcell from its dc bench at every corner")
+    command.add_argument("kit")
+    command.add_argument("--jobs", type=_jobs, default=2)
+    command.set_defaults(run=window_command)
     command = commands.add_parser("check", help="reference parameters and linearity verdict of every built block")
     command.add_argument("kit")
     command.set_defaults(run=check_command)
     command = commands.add_parser("predict", help="the tool's gain of a block at a corner")
     command.add_argument("kit")
-    command.add_argument("block", choices=list(cells.BLOCKS))
+    command.add_argument("block", choices=[name for name, entry in cells.BLOCKS.items() if entry.gain])
     command.add_argument("--corner", required=True)
+    command.add_argument("--weight", choices=list(weight.WEIGHTS), help="the weight code of the weighting cell")
     command.set_defaults(run=predict_command)
     try:
         arguments = parser.parse_args(argv)
@@ -178,7 +201,8 @@ def main(argv=None):
     try:
         return arguments.run(arguments)
     except (kits.KitError, sizing.SizingError, LayoutError, CircuitError, predict.PredictError, fit.FitError,
-            match.MatchError, sizer.SizerError, gates.GateError, weight.ModelError, spice.SpiceError) as error:
+            match.MatchError, sizer.SizerError, gates.GateError, weight.ModelError, spice.SpiceError,
+            weightbench.BenchError, window.WindowError) as error:
         print(f"bodweigh: {error}", file=sys.stderr)
         return 2
     except OSError as error:

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from . import kit as kits
-from . import cells, elin, files, predict
+from . import cells, elin, files, predict, window
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -97,9 +97,34 @@ def _given(value, option, variable):
     return value
 
 
+def weight_figures(kit, corner, folder, run_folder, window):
+    """The dc figures of the weight bench at both ends of the output window, each the worst over what it spans."""
+    from . import weightbench
+
+    try:
+        tables = weightbench.read_all(run_folder)
+        ends = [{run: weightbench.at(table, edge) for run, table in tables.items()} for edge in window]
+    except weightbench.BenchError as error:
+        raise FigureError(str(error)) from None
+    vdd = kit.corner(corner)["vdd"]
+    values = {"gain_error_pct": max(end[run]["gain_error_pct"] for end in ends for run in end),
+              "nonlinearity_w1_pct": max(end["w1"]["nonlinearity_pct"] for end in ends),
+              "supply_w2_ua": max(end["w2"]["supply_ua"] for end in ends),
+              "line_headroom_v": min(vdd - end[run]["line_v"] for end in ends for run in end)}
+    errors = []
+    for edge, end in zip(window, ends):
+        for run, (code, line) in weightbench.RUNS.items():
+            if line == 0:
+                predicted = predict.weight_gain(kit, corner, folder, code, output=edge)
+                errors.append(model_error_pct(end[run]["gain"], predicted))
+                values[f"gain_w{code}_{'low' if edge == window[0] else 'high'}"] = end[run]["gain"]
+    values["model_error_pct"] = max(errors)
+    return values
+
+
 def main(argv=None):
     parser = files.Parser(prog="python3 -m bodweigh.figures",
-                          description="print dc.model_error_pct from a bench run's log")
+                          description="print the dc figures of a bench run")
     parser.add_argument("--kit", required=True)
     parser.add_argument("--block", required=True)
     parser.add_argument("--run", default=None, help="the run's folder, default: $SIGNOFF_DIR")
@@ -115,10 +140,15 @@ def main(argv=None):
         kit = kits.load(arguments.kit)
         folder = Path("build") / kit.name
         kit.corner(corner)
+        if arguments.block == "weight":
+            values = weight_figures(kit, corner, folder, run_folder, window.read(folder, kit)["window"])
+            for name, value in values.items():
+                print(f"{name} = {value:.6g}")
+            return 0
         measured, extra = measured_gain(kit, arguments.block, folder, corner, run_folder)
         predicted = cells.gain(kit, arguments.block, corner, folder)
         error = model_error_pct(measured, predicted)
-    except (FigureError, kits.KitError, predict.PredictError) as error:
+    except (FigureError, kits.KitError, predict.PredictError, window.WindowError) as error:
         print(f"bodweigh.figures: {error}", file=sys.stderr)
         return 2
     except OSError as error:

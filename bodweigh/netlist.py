@@ -15,6 +15,8 @@ def subcircuit(kit, block):
         nets = " ".join(device.nets[terminal] for terminal in TERMINALS)
         lines.append(f"X{device.name} {nets} {kit.model(device.kind)}"
                      f" w={_size(kit, size['w'])} l={_size(kit, size['l'])}")
+    for instance in block.instances:
+        lines.append(f"X{instance.name} {' '.join(instance.nets)} {instance.cell}")
     lines += [".ends", ""]
     return "\n".join(lines)
 

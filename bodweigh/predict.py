@@ -1,6 +1,7 @@
 import math
+from pathlib import Path
 
-from . import elin, fit, sizing
+from . import elin, files, fit, sizing, weight
 
 # the dc bench of the mirror: input swept 2.5 to 7.5 uA in 0.25 uA steps, output at vdd/2
 MIRROR_SWEEP = [2.5e-6 + 0.25e-6 * step for step in range(21)]
@@ -133,3 +134,39 @@ def _reachable(block, corner, value, low, high):
         raise PredictError(f"{block} at {corner}: the predicted gain {value:.6g} lies outside {low:.4g} to {high:.4g}, "
                            "which the block can reach")
     return value
+
+
+def output_window(kit, folder):
+    """The cell's output window: the simulated one of window.json where it is built, else the sizer's model window."""
+    path = Path(folder) / "window.json"
+    if path.exists():
+        data = files.read_json(path, PredictError, "run bodweigh window first")
+        edges = data.get("window") if isinstance(data, dict) else None
+        if not (isinstance(edges, list) and len(edges) == 2 and all(files.finite(edge) for edge in edges)
+                and edges[0] < edges[1] and data.get("kit") == kit.name):
+            raise PredictError(f"{path} holds no window of kit {kit.name}")
+        return tuple(edges)
+    try:
+        return tuple(sizing.read(folder, "wcell", kit)["model_window"])
+    except sizing.SizingError as error:
+        raise PredictError(str(error)) from None
+
+
+def weight_gain(kit, corner, folder, code, output=None):
+    """The cell's gain at weight code (a name of weight.WEIGHTS) with both outputs held at output, by default the
+    middle of the output window."""
+    if code not in weight.WEIGHTS:
+        raise PredictError(f"weight {code!r} is not one of {', '.join(weight.WEIGHTS)}")
+    try:
+        fits = fit.read(folder, kit)
+        sizes = sizing.read(folder, "wcell", kit)
+    except (sizing.SizingError, fit.FitError) as error:
+        raise PredictError(str(error)) from None
+    if output is None:
+        output = sum(output_window(kit, folder)) / 2
+    try:
+        value = weight.Cell(fits, corner, sizes["pair"], sizes["tail"]).gain(code, output)
+    except (weight.ModelError, ValueError, ArithmeticError) as error:
+        raise PredictError(f"weighting cell at {corner}: {error}") from None
+    nominal = float(code)
+    return _reachable("weighting cell", corner, value, nominal / REACH, nominal * REACH)

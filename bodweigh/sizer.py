@@ -27,6 +27,8 @@ UNIT_CURRENT = weight.TAIL_CURRENT / weight.INPUT_UNITS
 # units of a drawn row, with its two dummies, for the area of a unit
 ROW_UNITS = 8
 WINDOW_STEP = 0.01
+# the window must end this far below the lowest supply, where the dc bench still sweeps it
+WINDOW_CEILING = 0.05
 
 
 class SizerError(Exception):
@@ -250,12 +252,16 @@ def window(cells, target, width):
     start = math.ceil(max(lows) / WINDOW_STEP - 1e-9) * WINDOW_STEP
     edges = (round(start, 6), round(start + width, 6))
     errors = {cell.corner: [cell.gain_error("1", edge) for edge in edges] for cell in cells}
+    if edges[1] > min(cell.supply for cell in cells) - WINDOW_CEILING:
+        return None, errors
     return edges, errors
 
 
-def size_cell(kit, fits, matching, targets, search, tables, areas, folder, jobs=2):
+def size_cell(kit, fits, matching, targets, search, tables, areas, folder, jobs=2, bench_window=None):
     """The least-area pair, tail and mux gate that meet every target, with its predicted figures. A point that meets
-    them by the model has its input stack simulated at every corner, and the simulated headroom must meet it too."""
+    them by the model has its input stack simulated at every corner, and the simulated headroom must meet it too.
+    bench_window is the output window of the last bench run, where there is one, at whose ends the model must meet
+    the systematic target as well."""
     corners = [corner["name"] for corner in kit.corners]
     supplies = {name: kit.corner(name)["vdd"] for name in corners}
     pairs, tails = pair_candidates(search), tail_candidates(search)
@@ -296,6 +302,9 @@ def size_cell(kit, fits, matching, targets, search, tables, areas, folder, jobs=
         if min(speeds.values()) < targets["bandwidth_mhz"]:
             continue
         edges, errors = window(cells, targets["systematic_error_pct"], targets["window_width_v"])
+        if edges is not None and bench_window:
+            for cell in cells:
+                errors[cell.corner] += [cell.gain_error("1", edge) for edge in bench_window]
         worst = max(max(values) for values in errors.values())
         keep("systematic_error_pct", worst)
         if edges is None or worst > targets["systematic_error_pct"]:

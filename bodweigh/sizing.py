@@ -1,5 +1,6 @@
 import hashlib
 import json
+import os
 import tomllib
 from pathlib import Path
 
@@ -134,6 +135,30 @@ def invamp(kit, fits):
     }
 
 
+def _short(kit, where, key, value):
+    """A switch or gate length, which needs no fit: any drawn length from the kit's least."""
+    return _number(kit, where, key, value, kit.rule("poly_width"), kit.rule_name("poly_width"))
+
+
+def fixed_parts(kit):
+    """The steering switch and the decoder gates, which blocks.toml gives and the sizer does not search."""
+    entry, where = _entry("wcell", kit)
+    logic = {"nmos_w": _width(kit, where, "logic_nmos_w", _field(entry, where, "logic_nmos_w")),
+             "pmos_w": _width(kit, where, "logic_pmos_w", _field(entry, where, "logic_pmos_w")),
+             "l": _short(kit, where, "logic_l", _field(entry, where, "logic_l"))}
+    switch = {"w": _width(kit, where, "switch_w", _field(entry, where, "switch_w")),
+              "l": _short(kit, where, "switch_l", _field(entry, where, "switch_l"))}
+    return switch, logic
+
+
+def weight_blocks(kit, cell):
+    """bw_wcell from the sizer with its fixed parts, bw_mux4 around the sizer's gate, and bw_weight of the two."""
+    switch, logic = fixed_parts(kit)
+    wcell = dict(cell, switch=switch, logic=logic)
+    mux = {"cell": "bw_mux4", "gate": dict(cell["mux_gate"]), "logic": logic}
+    return {"wcell": wcell, "mux4": mux, "weight": {"cell": "bw_weight"}}
+
+
 def digest(blocks):
     return hashlib.sha256(json.dumps(blocks, sort_keys=True).encode()).hexdigest()
 
@@ -188,7 +213,17 @@ def _check(kit, block, entry, where):
                     raise SizingError(f"{where} {name} is not a table")
                 _width(kit, where, f"{name}.w", device.get("w"))
                 _length(kit, where, f"{name}.l", device.get("l"))
-    else:
+        for part in ("switch", "logic"):
+            if not isinstance(_field(entry, where, part), dict):
+                raise SizingError(f"{where} {part} is not a table")
+        _width(kit, where, "switch.w", entry["switch"].get("w"))
+    elif block == "mux4":
+        gate = _field(entry, where, "gate")
+        if not isinstance(gate, dict):
+            raise SizingError(f"{where} gate is not a table")
+        for key in ("w_n", "w_p"):
+            _width(kit, where, f"gate.{key}", gate.get(key))
+    elif block != "weight":
         raise SizingError(f"{where} is no block that the tool knows")
     return entry
 
@@ -198,9 +233,12 @@ def sources(*paths):
     found = {}
     for path in paths:
         try:
-            found[Path(path).name] = {"path": str(path), "sha256": hashlib.sha256(Path(path).read_bytes()).hexdigest()}
+            digest = hashlib.sha256(Path(path).read_bytes()).hexdigest()
         except OSError as error:
             raise SizingError(files.os_problem(error)) from None
+        # a file inside the checkout is named from its root, so that a copy of the checkout reads its own
+        inside = os.path.relpath(path)
+        found[Path(path).name] = {"path": str(path) if inside.startswith("..") else inside, "sha256": digest}
     return found
 
 

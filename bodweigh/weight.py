@@ -86,6 +86,7 @@ class Cell:
 
     def __init__(self, fits, corner, pair, tail):
         self.corner = corner
+        self.supply = fits["corners"][corner]["vdd"]
         self.input_tail = Group(fits, corner, "nmos", tail, INPUT_UNITS)
         self.input_pair = Group(fits, corner, "nmos", pair, INPUT_UNITS)
         self.slices = {units: (Group(fits, corner, "nmos", tail, units), Group(fits, corner, "nmos", pair, units))

@@ -10,7 +10,8 @@ No requirement was eased, and the plan was changed as shown in the table.
 In the last column, "in place" marks a test or run that exists now and
 "planned" marks one that will be written with the block it covers. At present
 the current mirror bw_mirror and the inverting amplifier bw_invamp are built on
-both kits, and the weighting cell and its mux are not.
+both kits, and the weighting cell, its mux and the whole weight are netlisted
+and simulated on both kits but not yet drawn.
 
 .. list-table::
    :header-rows: 1
@@ -173,6 +174,77 @@ found the case below. The mux is not built yet, so no run has shown it.
        INkN. The dc bench runs all four codes at weight 1, driving only line
        k at code k, and the signed gain of each code enters
        dc.gain_error_pct.
-     - Planned: the dc bench of weight_sky130 and weight_sg13g2. Listed in
-       ``signoff/pending`` under their gain_error rows until the mux is
-       built.
+     - In place on the schematic netlists: the dc bench of weight_sky130
+       and weight_sg13g2 runs codes 1 to 3 at weight 1 on lines 1 to 3, and
+       their gain errors enter dc.gain_error_pct. Planned: the same after
+       extraction, once the layouts are drawn.
+
+Review of the changed plan
+--------------------------
+
+The changed plan (one circuit description a block, point-symmetric
+placement, pair and tail units sized apart, drain steering, SG13G2
+self-cascode units, the in-cell decoder, the layout engine and the centroid
+check) was reviewed once more with the same material, and each finding was
+confirmed by schematic-level ngspice runs on the installed kits. Finding 14
+comes from a run of the mux switches alone, read at the node voltages of the
+whole-cell runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Steering switches at ss, -40 C and the lowest supply. With a
+       W = 1 um transmission gate on each slice drain, weight 2 read 3.6 to
+       4.8 % gain error on SKY130 for OUTP from 0.8 to 1.1 V and 4.2 to
+       5.6 % on SG13G2 for OUTP from 0.50 to 0.65 V, because V_TN with body
+       effect plus abs(V_TP) exceeds VDD there. The locked corners passed.
+     - high
+     - The switches belong to the output stack. They are PMOS, which
+       conduct near the cell's own input-node voltage, and the output
+       window is placed where they do at every corner and crossing.
+     - In place on the schematic netlists: ``bodweigh window`` runs the dc
+       bench with the switches and the mux as kit devices at the five locked
+       corners and both crossings, all four weights, and the signoff dc
+       bench holds the gain error at both window ends at the locked
+       corners. The switch width is set in ``bodweigh/blocks.toml`` and is
+       not searched.
+   * - 12
+     - A window low end set by V_DSAT at the slowest corner. The output
+       devices' saturation voltage peaks at cold, because SO follows
+       V_GS(MT1). On SKY130 8/1 units a low end at the ss_hot_low V_DSAT
+       read 4.70 % at tt, 9.46 % at fs and 13.3 % at ff_cold_high.
+     - high
+     - The window is derived from the simulated gain error. Its low end is
+       the lowest output voltage at which every weight meets 1.5 % at every
+       corner and both crossings, it is 0.2 V wide, and one window serves
+       every corner. It is written to build/KIT/window.json, which the
+       benches and the sizer read.
+     - In place: test_window (the saturation voltage highest at cold and,
+       in the other order, at hot, a point 25 mV below the picked low end,
+       a missing corner).
+   * - 13
+     - In a point-symmetric array a group and its point image share the
+       centre whatever the row order, so an AABB row with its image BBAA
+       passes a centroid check and the aabb fault would not be caught.
+     - medium
+     - The aabb patch places every row of a pair strip AABB by translation,
+       which moves the pairs' centroids two pitches apart.
+     - Planned with the layout of the cell and the centroid check.
+   * - 14
+     - Mux drop taken as i R_on at 2 kOhm (7.5 mV). One transmission gate at
+       3.75 uA, at the cell's own input-node voltage, dropped 20 to 82 mV
+       (0.60/0.13) on SG13G2 and 10 to 44 mV (1.68/0.15) on SKY130.
+     - medium
+     - The mux gate is sized by ``bodweigh size`` inside the headroom
+       budget, with the drop simulated at the node's own voltage.
+     - In place: the sizer's simulated gate drops at every corner, and the
+       line headroom through the mux printed by the dc bench at every
+       corner and crossing (``bodweigh window``) and held by the signoff dc
+       bench at the locked corners.

@@ -69,6 +69,12 @@ def checkout(tmp_path, monkeypatch):
             shutil.copy(source / part, target / part)
         for part in ("spice", "gds"):
             shutil.copytree(source / part, target / part)
+        # the package's own sources are named from the checkout's root, which this copy is not
+        data = json.loads((target / "sizing.json").read_text())
+        for entry in data["sources"].values():
+            if entry["path"].startswith("bodweigh/"):
+                entry["path"] = str(ROOT / entry["path"])
+        (target / "sizing.json").write_text(json.dumps(data))
     monkeypatch.chdir(tmp_path)
     return tmp_path
 

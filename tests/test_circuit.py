@@ -1,18 +1,19 @@
+import json
+
 import klayout.db as db
 import pytest
 
 from bench_deck import ROOT
-from bodweigh import cells, fit, netlist, sizing
+from bodweigh import cells, netlist, sizing
 from bodweigh import kit as kits
 from bodweigh.circuit import Block, CircuitError
 
 KITS = ("sky130", "sg13g2")
 
 
-def _blocks(kit):
-    fits = fit.read(ROOT / "build" / kit.name, kit)
-    sizes = {"mirror": sizing.mirror(kit), "invamp": sizing.invamp(kit, fits)}
-    return {name: entry.describe(sizes[name]) for name, entry in cells.BLOCKS.items()}
+def _blocks(kit, drawn=True):
+    sizes = json.loads((ROOT / "build" / kit.name / "sizing.json").read_text())["blocks"]
+    return {name: entry.describe(sizes) for name, entry in cells.BLOCKS.items() if entry.draw or not drawn}
 
 
 @pytest.mark.parametrize("name", KITS)
@@ -104,3 +105,18 @@ def test_drawing_refuses_a_bulk_off_its_ring():
         moved.add(device.name, device.kind, device.size, nets["D"], nets["G"], nets["S"], nets["B"], device.group)
     with pytest.raises(CircuitError, match="group B has its bulk on VSUB, but the drawing ties it to VSS"):
         cells.BLOCKS["mirror"].draw(kit, moved.check())
+
+
+@pytest.mark.parametrize("name", KITS)
+def test_weighting_cell_holds_its_units(name):
+    kit = kits.load(name)
+    blocks = _blocks(kit, drawn=False)
+    cell, mux, whole = blocks["wcell"], blocks["mux4"], blocks["weight"]
+    composite = 2 if name == "sg13g2" else 1
+    pairs = [device for device in cell.devices if device.name.startswith(("MA", "MB", "MC", "MD"))]
+    tails = [device for device in cell.devices if device.name.startswith("MT")]
+    switches = [device for device in cell.devices if device.name.startswith(("SO", "SV"))]
+    assert len(pairs) == composite * (16 + 2 * 16) and len(tails) == 24 and len(switches) == 16
+    assert len([device for device in mux.devices if device.name.startswith("TG")]) == 16
+    assert [instance.cell for instance in whole.instances] == ["bw_mux4", "bw_wcell"]
+    assert "m=" not in netlist.subcircuit(kit, cell)

@@ -228,8 +228,13 @@ says = "unknown corner 'hot'"
 
 [[case]]
 name = "unknown_block"
-run = "predict sky130 weight --corner tt"
-says = "invalid choice: 'weight'"
+run = "predict sky130 mux4 --corner tt"
+says = "invalid choice: 'mux4'"
+
+[[case]]
+name = "unknown_weight"
+run = "predict sky130 weight --corner tt --weight 3"
+says = "invalid choice: '3'"
 
 [[case]]
 name = "no_jobs"

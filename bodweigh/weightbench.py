@@ -1,0 +1,80 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+from . import spice
+
+# the dc bench's runs: the four weights on line 0, then weight 1 on lines 1 to 3
+RUNS = {"w0.25": ("0.25", 0), "w0.5": ("0.5", 0), "w1": ("1", 0), "w2": ("2", 0), "s1": ("1", 1), "s2": ("1", 2),
+        "s3": ("1", 3)}
+# columns: sweep (uA/V on each side), output voltage, i(vmp), i(vmn), i(vdd), selected line P
+COLUMNS = 6
+SWEEP_GAIN = 2e-6
+OUTPUT_STEP = 0.025
+FULL_SCALE = 5e-6
+DECK = Path(__file__).resolve().parents[1] / "benches" / "weight_dc.sp"
+CELLS = ("bw_wcell", "bw_mux4", "bw_weight")
+
+
+class BenchError(Exception):
+    pass
+
+
+def read_run(folder, run):
+    """{output voltage: rows at that voltage} of one run's two-way sweep."""
+    path = Path(folder) / f"weight_{run}.txt"
+    rows = spice.read_table(path, COLUMNS, BenchError)
+    steps = int(np.argmax(np.diff(rows[:, 0]) < 0)) + 1
+    if steps < 5 or len(rows) % steps:
+        raise BenchError(f"{path} does not hold a whole two-way sweep")
+    return {round(float(block[0, 1]), 4): block for block in np.split(rows, len(rows) // steps)}
+
+
+def figures_at(block, code):
+    """Gain, gain error and nonlinearity in %, supply current at zero signal and the line voltage at +0.5 I_T1."""
+    signal = SWEEP_GAIN * block[:, 0]
+    # vmp and vmn carry the sunk output currents from vo into the cell, so they read negative
+    output = -(block[:, 2] - block[:, 3])
+    slope, offset = np.polyfit(signal, output, 1)
+    nominal = float(code)
+    residual = np.max(np.abs(output - (slope * signal + offset)))
+    middle = int(np.argmin(np.abs(block[:, 0])))
+    supply = -block[middle, 4] - block[middle, 2] - block[middle, 3]
+    values = {"gain": float(slope), "gain_error_pct": abs(slope / nominal - 1) * 100,
+              "nonlinearity_pct": float(residual / (FULL_SCALE * nominal) * 100), "supply_ua": float(supply * 1e6),
+              "line_v": float(block[int(np.argmax(block[:, 0])), 5])}
+    if not all(math.isfinite(value) for value in values.values()):
+        raise BenchError("the bench's figures are not finite")
+    return values
+
+
+def read_all(folder, runs=RUNS):
+    """{run: {output voltage: figures}} of every run of the bench in folder."""
+    return {run: {voltage: figures_at(block, RUNS[run][0]) for voltage, block in read_run(folder, run).items()}
+            for run in runs}
+
+
+def at(table, voltage):
+    """The figures of a run at an output voltage of the bench's grid; a voltage off the grid is an error."""
+    for key, values in table.items():
+        if abs(key - voltage) < 1e-6:
+            return values
+    raise BenchError(f"the bench swept no output voltage of {voltage:g} V")
+
+
+def deck(kit, corner, netlists):
+    """The bench deck with the kit's models, the corner and the cells' netlists, as signoff assembles it."""
+    lines = DECK.read_text().split("\n")
+    body = [lines[0], spice.lib_line(kit, corner["process"], error=BenchError), f".temp {corner['temp']}"]
+    body += [f".include {Path(folder).resolve()}" for folder in netlists]
+    for line in lines[1:]:
+        body.append(f".param vdd={corner['vdd']}" if line.startswith(".param vdd") else line)
+    return "\n".join(body)
+
+
+def run(kit, corner, build, folder):
+    """Runs the dc bench on the schematic netlists in build at one corner and returns read_all of its folder."""
+    netlists = [Path(build) / "spice" / f"{cell}.spice" for cell in CELLS]
+    spice.run(kit, folder, "weight_dc.sp", deck(kit, corner, netlists), BenchError)
+    return read_all(folder)

@@ -1,0 +1,240 @@
+import json
+import math
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import files, spice, weightbench
+
+TARGET = 1.5
+WIDTH = 0.2
+STEP = weightbench.OUTPUT_STEP
+WEIGHT_RUNS = ("w0.25", "w0.5", "w1", "w2")
+# weight 1 on select codes 0 to 3
+SELECT_RUNS = ("w1", "s1", "s2", "s3")
+FIGURES = ("weight_error_pct", "select_error_pct", "nonlinearity_pct", "supply_ua", "line_headroom_v")
+ENDS = ("low", "high")
+
+
+class WindowError(Exception):
+    pass
+
+
+def _grid(low, width, step):
+    count = round(width / step)
+    if count < 1 or abs(count * step - width) > 1e-9:
+        raise WindowError(f"a window of {width:g} V is not a whole number of {step:g} V steps")
+    return [round(low + index * step, 4) for index in range(count + 1)]
+
+
+def _tables(errors, corners):
+    if not corners:
+        raise WindowError("no corners were given to pick a window for")
+    if not isinstance(errors, dict):
+        raise WindowError(f"the gain errors are a {type(errors).__name__}, not a table of corners")
+    tables = {}
+    for name in corners:
+        if name not in errors:
+            raise WindowError(f"corner {name} has no gain errors")
+        table = errors[name]
+        if not isinstance(table, dict) or not table:
+            raise WindowError(f"corner {name} holds no table of gain errors")
+        tables[name] = {}
+        for voltage, value in table.items():
+            try:
+                key = round(float(voltage), 4)
+            except (TypeError, ValueError, OverflowError):
+                key = math.nan
+            if not math.isfinite(key):
+                raise WindowError(f"corner {name} has a gain error at {voltage!r}, which is not an output voltage")
+            if not files.finite(value) or value < 0:
+                raise WindowError(f"corner {name} has a gain error of {value!r} at {key:g} V")
+            tables[name][key] = float(value)
+    return tables
+
+
+def _worst(tables, low, width, step):
+    worst = (-math.inf, "", low)
+    for voltage in _grid(low, width, step):
+        for name, table in tables.items():
+            value = table.get(voltage, math.inf)
+            if value > worst[0]:
+                worst = (value, name, voltage)
+    return worst
+
+
+def worst(errors, corners, low, width=WIDTH, step=STEP):
+    """(gain error, corner, voltage) of the worst grid point of the window from low; a point not swept counts as
+    infinite."""
+    return _worst(_tables(errors, corners), round(low, 4), width, step)
+
+
+def _clipped(tables, low, width, step, target):
+    """The corner whose sweep ends inside a window that meets the target wherever it was swept, or None."""
+    points = _grid(low, width, step)
+    if any(table.get(voltage, 0.0) > target for table in tables.values() for voltage in points):
+        return None
+    return next((name for name, table in tables.items() if any(voltage not in table for voltage in points)), None)
+
+
+def pick(errors, corners, target=TARGET, width=WIDTH, step=STEP):
+    tables = _tables(errors, corners)
+    best = clipped = None
+    for low in sorted(set().union(*tables.values())):
+        found = _worst(tables, low, width, step)
+        if found[0] <= target:
+            return low, round(low + width, 4)
+        if best is None or found[0] < best[1][0]:
+            best = (low, found)
+        if clipped is None:
+            corner = _clipped(tables, low, width, step, target)
+            clipped = (low, corner) if corner else None
+
+    # name the best window that was swept at every corner, and the first one that only the sweep's end stopped
+    problem = f"no {width:g} V output window meets {target:g} % at every corner"
+    if best is not None and not math.isinf(best[1][0]):
+        low, (value, corner, voltage) = best
+        problem += (f", and the best of them, {low:.3f} to {low + width:.3f} V, reaches {value:.2f} % "
+                    f"at {corner} {voltage:.3f} V")
+    if clipped:
+        low, corner = clipped
+        problem += (f", while the window from {low:.3f} V meets it where it was swept but runs past the sweep of "
+                    f"{corner}, which ends at {max(tables[corner]):.3f} V")
+    elif best is None or math.isinf(best[1][0]):
+        problem += ", as none of them lies inside the swept output voltages of every corner"
+    raise WindowError(problem)
+
+
+def corner_errors(tables):
+    """{output voltage: worst gain error in % over every run} of one corner's bench."""
+    try:
+        return {voltage: max(weightbench.at(tables[run], voltage)["gain_error_pct"] for run in weightbench.RUNS)
+                for voltage in sorted(tables["w1"])}
+    except KeyError as error:
+        raise WindowError(f"the bench holds no run {error}") from None
+    except weightbench.BenchError as error:
+        raise WindowError(str(error)) from None
+
+
+def _end(tables, voltage, vdd):
+    try:
+        figures = {run: weightbench.at(tables[run], voltage) for run in weightbench.RUNS}
+    except weightbench.BenchError as error:
+        raise WindowError(str(error)) from None
+    return {"weight_error_pct": max(figures[run]["gain_error_pct"] for run in WEIGHT_RUNS),
+            "select_error_pct": max(figures[run]["gain_error_pct"] for run in SELECT_RUNS),
+            "nonlinearity_pct": figures["w1"]["nonlinearity_pct"],
+            "supply_ua": figures["w2"]["supply_ua"],
+            "line_headroom_v": vdd - max(entry["line_v"] for entry in figures.values())}
+
+
+def summarize(kit, tables, target=TARGET, width=WIDTH):
+    """The data of window.json from {corner: weightbench tables} of every corner of the kit."""
+    names = [corner["name"] for corner in kit.corners]
+    errors = {name: corner_errors(tables[name]) for name in names if name in tables}
+    low, high = pick(errors, names, target, width)
+    corners = {}
+    for corner in kit.corners:
+        name = corner["name"]
+        entry = {"process": corner["process"], "vdd": corner["vdd"], "temp": corner["temp"],
+                 "worst_error_pct": {f"{voltage:g}": value for voltage, value in errors[name].items()}}
+        for end, voltage in zip(ENDS, (low, high)):
+            entry[end] = _end(tables[name], voltage, corner["vdd"])
+        corners[name] = entry
+    return {"kit": kit.name, "target_pct": target, "width_v": width, "window": [low, high], "corners": corners}
+
+
+def _bench(kit, corner, build, folder):
+    try:
+        return weightbench.run(kit, corner, build, folder)
+    except weightbench.BenchError as error:
+        raise WindowError(f"{kit.name} {corner['name']}: {error}") from None
+
+
+def measure(kit, build, folder, jobs=2):
+    """Runs the dc bench at every corner of the kit, each in folder/CORNER, and returns the data of window.json."""
+    build, folder = Path(build), Path(folder)
+    for cell in weightbench.CELLS:
+        path = build / "spice" / f"{cell}.spice"
+        if not path.is_file():
+            raise WindowError(f"{path} is missing and bodweigh build {kit.name} makes it")
+    spice.model_library(kit, WindowError)
+    spice.start()
+
+    pool = ThreadPoolExecutor(max_workers=jobs)
+    try:
+        futures = {corner["name"]: pool.submit(_bench, kit, corner, build, folder / corner["name"])
+                   for corner in kit.corners}
+        tables = {name: future.result() for name, future in futures.items()}
+    finally:
+        pool.shutdown(wait=False, cancel_futures=True)
+    return summarize(kit, tables)
+
+
+def data_problem(data, kit_name, names):
+    """The first thing in a window.json's data that is missing, garbled or not of the kit and its corners, or an empty
+    string."""
+    if not isinstance(data, dict):
+        return f"holds a {type(data).__name__}, not an object"
+    for key in ("kit", "target_pct", "width_v", "window", "corners"):
+        if key not in data:
+            return f"has no {key}"
+    if data["kit"] != kit_name:
+        return f"was measured for kit {data['kit']!r}, not {kit_name!r}"
+    target, width, window = data["target_pct"], data["width_v"], data["window"]
+    if not files.finite(target) or target <= 0:
+        return f"target_pct is {target!r}, not a number above 0"
+    if not files.finite(width) or width < WIDTH - 1e-9:
+        return f"width_v is {width!r}, not a number of {WIDTH:g} V or more"
+    if not (isinstance(window, list) and len(window) == 2 and all(files.finite(value) for value in window)):
+        return f"window is {window!r}, not a pair of finite numbers"
+    low, high = window
+    if high - low < WIDTH - 1e-9:
+        return f"window {low:g} to {high:g} V does not rise by {WIDTH:g} V or more"
+
+    corners = data["corners"]
+    if not isinstance(corners, dict):
+        return "has no table of corners"
+    for name in names:
+        entry = corners.get(name)
+        if not isinstance(entry, dict):
+            return f"has no corner {name}"
+        for key in ("vdd", "temp"):
+            if not files.finite(entry.get(key)):
+                return f"corner {name} {key} is {entry.get(key)!r}, not a finite number"
+        if not isinstance(entry.get("process"), str):
+            return f"corner {name} names no process"
+        for end in ENDS:
+            figures = entry.get(end)
+            if not isinstance(figures, dict):
+                return f"corner {name} has no figures at the {end} end"
+            for key in FIGURES:
+                if not files.finite(figures.get(key)):
+                    return f"corner {name} {key} at the {end} end is {figures.get(key)!r}, not a finite number"
+
+    # the stored window must be the one its own gain errors give
+    try:
+        picked = pick({name: corners[name].get("worst_error_pct") for name in names}, names, target, width)
+    except WindowError as error:
+        return f"fails its own check, since {error}"
+    if abs(picked[0] - low) > 1e-6 or abs(picked[1] - high) > 1e-6:
+        return f"holds window {low:g} to {high:g} V, but its gain errors give {picked[0]:g} to {picked[1]:g} V"
+    return ""
+
+
+def write(data, build):
+    """Writes build/window.json whole, after the same checks as read."""
+    corners = data.get("corners") if isinstance(data, dict) else None
+    problem = data_problem(data, data.get("kit"), list(corners)) if isinstance(corners, dict) else "has no corners"
+    if problem:
+        raise WindowError(f"the window data {problem}")
+    return files.write_text(Path(build) / "window.json", json.dumps(data, indent=1) + "\n")
+
+
+def read(build, kit):
+    """build/window.json, checked against the kit: its name, a window of 0.2 V or more, every corner."""
+    path = Path(build) / "window.json"
+    data = files.read_json(path, WindowError, f"run bodweigh window {kit.name} first")
+    problem = data_problem(data, kit.name, [corner["name"] for corner in kit.corners])
+    if problem:
+        raise WindowError(f"{path} {problem}")
+    return data

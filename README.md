@@ -8,7 +8,7 @@ Two commands, run from a fresh clone:
 
 | command | what it does |
 |---|---|
-| `make` | makes a virtual environment in `.venv`, installs the Python dependencies (numpy, scipy, klayout, matplotlib, pytest), fits the device models and the mismatch slopes of both kits, sizes every block and builds the GDS and SPICE netlist of every cell of every kit into `build/` |
+| `make` | makes a virtual environment in `.venv`, installs the Python dependencies (numpy, scipy, klayout, matplotlib, pytest), fits the device models and the mismatch slopes of both kits, sizes every block, builds the SPICE netlist of every cell and the GDS of every drawn cell into `build/`, and simulates the output window of the weighting cell |
 | `make test` | runs the unit tests and the bench cross-checks with pytest |
 
 The flow needs these tools on the machine, where they are used as installed: the `signoff` command, ngspice, Magic, Netgen and KLayout, with the SKY130 and IHP SG13G2 kits under `$PDK_ROOT`.
@@ -25,6 +25,10 @@ Sign-off is the machine's `signoff` command, which the project needs and does no
 | `signoff/mirror_sg13g2.toml` | bw_mirror | `benches/mirror_dc.sp` (dc.model_error_pct) |
 | `signoff/invamp_sky130.toml` | bw_invamp | `benches/invamp_dc.sp` (dc.model_error_pct) |
 | `signoff/invamp_sg13g2.toml` | bw_invamp | `benches/invamp_dc.sp` (dc.model_error_pct) |
+| `signoff/weight_sky130.toml` | bw_wcell, bw_mux4, bw_weight | `benches/weight_dc.sp` (dc.gain_error_pct, dc.nonlinearity_w1_pct, dc.supply_w2_ua, dc.model_error_pct, dc.line_headroom_v) |
+| `signoff/weight_sg13g2.toml` | bw_wcell, bw_mux4, bw_weight | `benches/weight_dc.sp`, as on SKY130 |
+
+The weight configurations end in SIGNOFF OPEN. The three cells have no layout yet, so every dc row is met only by its schematic item (ROW/schematic) and stands in `signoff/pending` until the layout is drawn, and the ac, Monte Carlo and mux benches and the area row are not built. Besides the locked rows they hold the project's own row line_headroom, at least 0.2 V at every corner.
 
 The specification asks for LVS with netgen on SKY130 and with the kit's own KLayout LVS deck on SG13G2. The `signoff` command runs Magic extraction and netgen on both kits, so the SG13G2 layouts are compared by Magic and netgen and not by the KLayout deck. The KLayout LVS deck is not run by the project either.
 
@@ -34,6 +38,9 @@ The specification asks for LVS with netgen on SKY130 and with the kit's own KLay
 |---|---|---|
 | bw_mirror | SKY130, SG13G2 | NMOS beta-ratio mirror, diode MI of 2 units feeding MO of 4 units, placed BABBAB with a dummy at each row end inside a P+ substrate ring tied to VSS |
 | bw_invamp | SKY130, SG13G2 | inverting amplifier of the reference paper (Fig. 3a): NMOS driver M1 (W = 2 um, L = 1 um) in a P+ ring tied to VSS, diode-connected PMOS load M2 of two fingers in an N-well with an N+ ring tied to VDD, each row with a dummy at each end |
+| bw_wcell | SKY130, SG13G2 (netlist only) | the F^-1-F weighting cell of the reference paper (Fig. 6): F^-1 pair MA/MB of 8 units a side on SI over 8 diode tails MT1, output slices of 2, 2, 4 and 8 units a side each with its own source node and tail MT2 on SI, PMOS steering switches sending each slice's drains to OUTP/OUTN or to VDD, and a decoder of own static CMOS gates; plain units on SKY130, self-cascode units on SG13G2 |
+| bw_mux4 | SKY130, SG13G2 (netlist only) | 8 transmission gates from the four input line pairs to INP and INN, and a 2-to-4 decoder with complementary outputs |
+| bw_weight | SKY130, SG13G2 (netlist only) | bw_mux4 beside bw_wcell |
 
 Both kits are drawn by the same generator from their rule tables. The load's width of bw_invamp is solved by `bodweigh size` from the tool's own predicted gain, with drain and body terms, for a gain of -1 at tt and snapped to the grid. The ratio W_p/W_n is 3.57 on SKY130 and 3.26 on SG13G2 (`doc/fits_*.md` gives it at every corner beside K_n/K_p), in place of the 3.5 of the reference paper, which belongs to another process. After extraction the signoff runs of this change read -0.987 on SKY130 and -1.028 on SG13G2 at tt, so the gain misses 1 % of -1 on both kits by the model's own error at tt. This miss is listed in test_prediction (test_amplifier_is_unity_at_typical). The mirror's unit is W = 2 um, L = 2 um on SKY130 and W = 2 um, L = 1 um on SG13G2, from `bodweigh/blocks.toml` through sizing.json. The ports are labelled on metal in the top cell (IIN, IOUT and VSS of the mirror, VIN, VOUT, VDD and VSS of the amplifier).
 
@@ -55,6 +62,7 @@ Each block is described once, in `bodweigh/cells.py`, as its devices (kind, size
 | `bodweigh/sizer.py`, `bodweigh/targets.toml` | the least-area search of the weighting cell and its design targets |
 | `bodweigh/sizing.py` | sizing.json: the mirror and amplifier from `bodweigh/blocks.toml`, the weighting cell from the sizer |
 | `bodweigh/spice.py` | one ngspice run in its own folder, ended when a step is stopped |
+| `bodweigh/weightbench.py`, `bodweigh/window.py`, `bodweigh/weightdoc.py` | the dc bench of the weighting cell, its output window and the datasheet `doc/bw_wcell.md` |
 | `bodweigh/figures.py` | the bench post script that prints dc.model_error_pct |
 | `bodweigh/kit.py`, `bodweigh/kits/` | the kit tables |
 
@@ -104,14 +112,29 @@ The SKY130 models carry almost no beta mismatch, so their A_beta is what the squ
 | bandwidth | the F^-1 diode's conductance over the line capacitance and the simulated gate capacitance of the 24 units on each input node |
 | line headroom | vdd less INP at +0.5 I_T1 less the simulated drop of the mux gate at 3.75 uA at that node voltage; a point that meets every target by the model has its input stack simulated at every corner, and the simulated headroom must meet it too |
 
-Where no point meets every target, `size` stops with exit 2 and names each target that no point reached, with the best figure among the points that met the targets checked before it (gain sigma first, then headroom, bandwidth and systematic error). The output window of the dc model leaves out the steering switches, so it is kept in sizing.json as `model_window` and is not the cell's window. In the runs of this change the sizer chose these points.
+Where no point meets every target, `size` stops with exit 2 and names each target that no point reached, with the best figure among the points that met the targets checked before it (gain sigma first, then headroom, bandwidth and systematic error). The output window of the dc model leaves out the steering switches, so it is kept in sizing.json as `model_window` and is not the cell's window. It must end 50 mV below the lowest supply of the kit, where the dc bench still sweeps it. Where `build/KIT/window.json` holds the window of an earlier bench run, the model must also meet the systematic target at its ends; that file is read back but is no source of the sizing, since it follows from it. A first sizing on SG13G2 with a top device of 2/0.5 met every target by the model, but its simulated gain error left no 0.2 V window under the 1.08 V supply, so the model window is now held under the supply and the top device may also be 1 um long. In the runs of this change the sizer chose these points.
 
 | kit | pair unit (um) | tail unit (um) | mux gate W_n/W_p/L (um) | area (um2) | gain sigma | least headroom (simulated) | least bandwidth | worst systematic error |
 |---|---|---|---|---|---|---|---|---|
 | SKY130 | 4/1 | 6/4 | 1.68/1.68/0.15 | 1547 | 0.78 % | 0.224 V at ss_cold_low | 14.5 MHz | 1.31 % |
-| SG13G2 | 1/1 under 2/0.5 | 1/8 | 1.2/1.2/0.13 | 846 | 0.78 % | 0.203 V at ss_cold_low | 21.7 MHz | 1.49 % |
+| SG13G2 | 1/1 under 4/0.5 | 1/8 | 1.2/1.2/0.13 | 1011 | 0.78 % | 0.212 V at ss_cold_low | 17.4 MHz | 1.46 % |
 
 The model's INP at +0.5 I_T1 and ss_cold_low lay 17 mV above ngspice's on SKY130 and 20 mV below it on SG13G2 (test_sizer, which holds it within 3 %), which is why the headroom is taken from the simulation. The systematic error and the bandwidth are the model's until the cell's benches simulate them.
+
+## Weighting cell
+
+bw_wcell is built from sizing.json on the one description in `bodweigh/cells.py`, so that the layout will draw what is simulated now. Every slice is biased at all times, and each side of a slice has two PMOS switches, one to its output and one to VDD, driven by the decoder's complementary outputs (slice 1 for W1 or W0, slice 2 for W1, slice 3 for W1 and W0; slice 0 is always on the outputs). A PMOS switch conducts near the cell's own input-node voltage at every corner, where a transmission gate at slow-cold has a dead band. The switch is W = 1 um a unit of its slice on SKY130 and 0.5 um on SG13G2, at the least length, set in `bodweigh/blocks.toml` and not searched. The mux gates are the sizer's.
+
+The output window comes from simulation. `bodweigh window KIT` runs `benches/weight_dc.sp` on the schematic netlists at the five locked corners and both crossings, all four weights and all four select codes, with the outputs stepped from 0.4 V to 50 mV below VDD in 25 mV steps. The low end is the lowest step from which every gain error stays within 1.5 % over 0.2 V at every corner, and the window is written to `build/KIT/window.json`, which the bench post script, the prediction and the sizer read. The datasheet `doc/bw_wcell.md` (generated by `make doc`) gives every dc figure by corner at both ends.
+
+| kit | output window | worst gain error in it (corner) | least line headroom through the mux (corner) | supply current at weight 2 |
+|---|---|---|---|---|
+| SKY130 | 1.075 to 1.275 V | 1.19 % (ss_cold_low, low end) | 0.224 V (ss_cold_low) | 15.0 to 15.2 uA |
+| SG13G2 | 0.725 to 0.925 V | 1.33 % (ss_cold_low, low end) | 0.211 V (ss_cold_low) | 15.0 uA |
+
+These are the figures of `bodweigh window` in the make of this change. The signoff runs of this change held the schematic items of the locked corners to the rows: gain error 0.80 % (SKY130) and 1.30 % (SG13G2), nonlinearity 0.021 % and 0.044 %, supply 15.0 uA on both, model error 0.43 % and 0.37 %, and line headroom 0.311 V on SG13G2. On SKY130 the low end of the window sits one 25 mV step above an edge (3.4 % at 1.050 V at ss_cold_low), where the PMOS switches stop conducting.
+
+The tool's gain of the cell (`predict KIT weight`) solves the dc model of `bodweigh/weight.py` at the bench's own output voltage. test_weight_prediction holds it within 5 % of the bench at every weight, corner and crossing and at both window ends, reading the runs that `bodweigh window` leaves in `build/KIT/window/`; the worst was 0.60 % on SG13G2 and 0.89 % on SKY130 in its run of this change. One gain error is held against a hand calculation from the fit table: at tt, weight 1 and the upper end of the SKY130 window, the F^-1 diodes' drain term adds lambda I_D/(1 + lambda V_GS) to their conductance, while the F devices' common drain term cancels in their ratio, so the gain falls short by lambda/((1 + lambda V_GS) gm/I_D) = 0.690 %, against 0.686 % from the bench (test_weight_prediction). The tail_x2 fault raised the gain error to 91 to 96 % on SKY130 and 73 to 79 % on SG13G2 in the signoff runs of this change, less than 100 % because a doubled tail raises a pair's transconductance by between sqrt(2) (strong inversion) and 2 (weak inversion).
 
 ## Planted faults
 
@@ -120,8 +143,9 @@ Each fault is a patch that signoff applies to a copy of the project, as a [[faul
 | fault | patch | configurations | caught by |
 |---|---|---|---|
 | beta_swap | `tests/faults/beta_swap.patch` swaps beta_1 and beta_2 in the mirror formula | mirror_sky130, mirror_sg13g2 | spec:model_error |
-| open_leg | `tests/faults/open_leg.patch` leaves the router's last leg of each route call open | all four | lvs |
-| poly_space | `tests/faults/poly_space.patch` widens every gate head until neighbouring heads break the poly spacing | all four | drc |
+| open_leg | `tests/faults/open_leg.patch` leaves the router's last leg of each route call open | mirror and invamp | lvs |
+| poly_space | `tests/faults/poly_space.patch` widens every gate head until neighbouring heads break the poly spacing | mirror and invamp | drc |
+| tail_x2 | `tests/faults/tail_x2.patch` gives every output-slice tail MT2 twice the width of the input tails | weight_sky130, weight_sg13g2 | spec:gain_error (its schematic item) |
 
 ## Commands
 
@@ -132,21 +156,23 @@ After `make`, the commands run from the root of the checkout through the virtual
 | `.venv/bin/bodweigh fit KIT [--jobs N] [--doc doc]` | `build/KIT/fit.json`, with the tables and plot in doc/ when asked |
 | `.venv/bin/bodweigh match KIT [--jobs N] [--doc doc]` | `build/KIT/match.json`, with the table and plot in doc/ when asked |
 | `.venv/bin/bodweigh size KIT [--jobs N] [--targets FILE]` | `build/KIT/sizing.json`, from fit.json, match.json, `bodweigh/blocks.toml` and the target file (`bodweigh/targets.toml` unless named) |
-| `.venv/bin/bodweigh build KIT` | `build/KIT/spice/CELL.spice` and `build/KIT/gds/CELL.gds` from sizing.json |
+| `.venv/bin/bodweigh build KIT` | `build/KIT/spice/CELL.spice` of every cell and `build/KIT/gds/CELL.gds` of every drawn one, from sizing.json |
+| `.venv/bin/bodweigh window KIT [--jobs N]` | `build/KIT/window.json`, the output window of bw_wcell from its dc bench at every corner of the kit |
 | `.venv/bin/bodweigh check KIT` | the reference parameters and linearity verdict of every built block at every corner |
-| `.venv/bin/bodweigh predict KIT BLOCK --corner C` | the tool's gain of `mirror` or `invamp` at a corner, from the fits |
+| `.venv/bin/bodweigh predict KIT BLOCK --corner C [--weight W]` | the tool's gain of `mirror`, `invamp` or `weight` (W of 0.25, 0.5, 1 or 2, default 1, outputs at the middle of the window) at a corner, from the fits |
 
 KIT is `sky130` or `sg13g2`, and C is a corner of the kit file (tt, ss_hot_low, ff_cold_high, sf, fs, ss_cold_low, ff_hot_low).
 
 | printed figure | unit |
 |---|---|
-| `predicted_gain` of `predict` | A/A for the mirror, V/V for the amplifier |
+| `predicted_gain` of `predict` | A/A for the mirror and the weighting cell, V/V for the amplifier |
 | V_1 and V_2 of `check` | V |
 | I_1 and I_2 of `check` | uA |
 | gain of `check` (mirror) | A/A |
 | VIN range of `check` (amplifier) | V |
 | `gain`, `predicted_gain` and `model_error_pct` of the bench post script | A/A or V/V, and % |
 | `vin_low` and `vin_high` of the amplifier's bench post script | V |
+| `gain_error_pct`, `nonlinearity_w1_pct`, `supply_w2_ua`, `line_headroom_v` of the weight bench post script | %, % of 5 uA times the weight, uA, V |
 
 | exit status | meaning |
 |---|---|

@@ -58,14 +58,15 @@ def size_command(arguments):
     targets, search = sizer.read_targets(kit, arguments.targets)
     files.writable(folder / "sizing.json")
     blocks = {"mirror": sizing.mirror(kit), "invamp": sizing.invamp(kit, fits)}
-    sizing.fixed_parts(kit)
+    switch, logic = sizing.fixed_parts(kit)
     sources = sizing.sources(folder / "fit.json", folder / "match.json", sizing.BLOCKS, arguments.targets)
     spice.start()
     tables = sizer.Corners(kit, search, sizer.pair_candidates(search), folder / "size", jobs=arguments.jobs)
     # the last bench run's window is read back, but is no source of the sizing, since it follows from it
     bench_window = window.read(folder, kit)["window"] if (folder / "window.json").exists() else None
-    wcell = sizer.size_cell(kit, fits, matching, targets, search, tables, sizer.Areas(kit), folder / "size",
-                            jobs=arguments.jobs, bench_window=bench_window)
+    areas = sizer.Areas(kit)
+    wcell = sizer.size_cell(kit, fits, matching, targets, search, tables, areas, folder / "size",
+                            jobs=arguments.jobs, bench_window=bench_window, fixed=areas.fixed(switch, logic))
     data = sizing.size(kit, dict(blocks, **sizing.weight_blocks(kit, wcell)), sources)
     sizing.write(data, folder)
     predicted = wcell["predicted"]

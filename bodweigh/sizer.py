@@ -23,6 +23,9 @@ TARGET_NAMES = {
 PAIR_UNITS = 2 * weight.INPUT_UNITS + 2 * sum(weight.SLICES)
 TAIL_UNITS = weight.INPUT_UNITS + sum(weight.SLICES)
 MUX_GATES = 8
+# devices of the decoders: NOR, NAND and four inverters in the cell, two inverters and four NAND and inverter pairs
+CELL_LOGIC = 16
+MUX_LOGIC = 28
 UNIT_CURRENT = weight.TAIL_CURRENT / weight.INPUT_UNITS
 # units of a drawn row, with its two dummies, for the area of a unit
 ROW_UNITS = 8
@@ -117,18 +120,27 @@ class Areas:
     def unit(self, unit, kind="nmos"):
         return sum(self.device(kind, part["w"], part["l"]) for part in parts(unit))
 
-    def gate(self, gate):
-        """A mux gate's two devices; the generator draws no gate this short yet, so the shortest length it draws
-        stands in, which overstates the area."""
-        w_n, w_p, l = gate
+    def short(self, kind, w, l):
+        """A device shorter than the generator draws yet is counted at the shortest length it does draw, which
+        overstates its area."""
         for length in sorted(item for item in self.kit.fit["lengths"] if item >= l):
-            area = self.device("nmos", w_n, length) + self.device("pmos", w_p, length)
+            area = self.device(kind, w, length)
             if math.isfinite(area):
                 return area
         return math.inf
 
-    def total(self, pair, tail, gate):
-        return PAIR_UNITS * self.unit(pair) + TAIL_UNITS * self.unit(tail) + MUX_GATES * self.gate(gate)
+    def gate(self, gate):
+        w_n, w_p, l = gate
+        return self.short("nmos", w_n, l) + self.short("pmos", w_p, l)
+
+    def fixed(self, switch, logic):
+        """The steering switches, two a side of every slice, and the decoders of the cell and the mux."""
+        switches = sum(4 * self.short("pmos", round(switch["w"] * count, 6), switch["l"]) for count in weight.SLICES)
+        gates = self.short("nmos", logic["nmos_w"], logic["l"]) + self.short("pmos", logic["pmos_w"], logic["l"])
+        return switches + (CELL_LOGIC + MUX_LOGIC) * gates / 2
+
+    def total(self, pair, tail, gate, fixed=0.0):
+        return PAIR_UNITS * self.unit(pair) + TAIL_UNITS * self.unit(tail) + MUX_GATES * self.gate(gate) + fixed
 
 
 def least(points):
@@ -257,11 +269,11 @@ def window(cells, target, width):
     return edges, errors
 
 
-def size_cell(kit, fits, matching, targets, search, tables, areas, folder, jobs=2, bench_window=None):
+def size_cell(kit, fits, matching, targets, search, tables, areas, folder, jobs=2, bench_window=None, fixed=0.0):
     """The least-area pair, tail and mux gate that meet every target, with its predicted figures. A point that meets
     them by the model has its input stack simulated at every corner, and the simulated headroom must meet it too.
     bench_window is the output window of the last bench run, where there is one, at whose ends the model must meet
-    the systematic target as well."""
+    the systematic target as well. fixed is the area of the parts that the search does not size."""
     corners = [corner["name"] for corner in kit.corners]
     supplies = {name: kit.corner(name)["vdd"] for name in corners}
     pairs, tails = pair_candidates(search), tail_candidates(search)
@@ -325,7 +337,7 @@ def size_cell(kit, fits, matching, targets, search, tables, areas, folder, jobs=
             "mux_gate": {"w_n": gate[0], "w_p": gate[1], "l": gate[2]},
             "model_window": list(edges),
             "predicted": {
-                "area_um2": round(areas.total(pair, tail, gate), 3),
+                "area_um2": round(areas.total(pair, tail, gate, fixed), 3),
                 "gain_sigma_pct": round(sigma, 4),
                 "corners": {name: {"systematic_error_pct": [round(value, 4) for value in errors[name]],
                                    "headroom_v": round(rooms[name][0], 4),

@@ -17,7 +17,7 @@ The flow needs these tools on the machine, where they are used as installed: the
 
 Sign-off is the machine's `signoff` command, which the project needs and does not provide. Each block and kit has a configuration in `signoff/`, which includes the locked specification file of the same name, and CI runs `signoff run signoff/NAME.toml` whole on what `make` has just built. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`, which CI prints after each run.
 
-`.ci/run` runs the configurations two at a time. On a clean clone with an empty HOME and two cores it took 3 min 5 s and 3 min 39 s in all in two runs on 2026-12-23, of which the tests took 73 s and 90 s, and every configuration ended in SIGNOFF PASS.
+`.ci/run` runs the configurations two at a time and prints how long `make` and `make test` took. On a clean clone with an empty HOME and two cores, its run of 2026-12-24 for the weighting cell's schematics took 13 min 45 s in all, of which `make` took 296 s (the fits, the mismatch slopes, the sizing and the output windows of both kits) and `make test` 199 s. The mirror and amplifier configurations ended in SIGNOFF PASS and the weight configurations in SIGNOFF OPEN, with every open item in `signoff/pending`. The run before it, without the weighting cell's netlists and benches, took 6 min 51 s with `make` at 136 s.
 
 | configuration | cell | bench |
 |---|---|---|
@@ -106,7 +106,7 @@ The SKY130 models carry almost no beta mismatch, so their A_beta is what the squ
 
 | figure | how the sizer gets it |
 |---|---|
-| area | the drawn bounding box of a row of 8 units with its two dummies, over 8, times 48 pair units, 24 tail units and 8 mux gates; a unit that the generator can't draw is no candidate, and a mux gate shorter than the generator draws is counted at the shortest length it does draw |
+| area | the drawn bounding box of a row of 8 units with its two dummies, over 8, times 48 pair units, 24 tail units and 8 mux gates, plus the 16 steering switches and the 44 devices of the two decoders; a pair or tail unit that the generator can't draw is no candidate, and a switch, gate or decoder device shorter than the generator draws is counted at the shortest length it does draw |
 | gain sigma | the ratio of the 8 output tails of weight 1 to the 8 input tails at the unit current, with half the beta mismatch of the 16 F^-1 against the 16 F units |
 | systematic gain error | the cell's dc model at every corner (`bodweigh/weight.py`): the diodes solved at each input current, each slice's source node balanced against its tail, drain and body terms at every device's own voltages, and the least-squares slope over +-0.5 I_T1 at both ends of the lowest 0.2 V output window that meets the target |
 | bandwidth | the F^-1 diode's conductance over the line capacitance and the simulated gate capacitance of the 24 units on each input node |
@@ -116,8 +116,8 @@ Where no point meets every target, `size` stops with exit 2 and names each targe
 
 | kit | pair unit (um) | tail unit (um) | mux gate W_n/W_p/L (um) | area (um2) | gain sigma | least headroom (simulated) | least bandwidth | worst systematic error |
 |---|---|---|---|---|---|---|---|---|
-| SKY130 | 4/1 | 6/4 | 1.68/1.68/0.15 | 1547 | 0.78 % | 0.224 V at ss_cold_low | 14.5 MHz | 1.31 % |
-| SG13G2 | 1/1 under 4/0.5 | 1/8 | 1.2/1.2/0.13 | 1011 | 0.78 % | 0.212 V at ss_cold_low | 17.4 MHz | 1.46 % |
+| SKY130 | 4/1 | 6/4 | 1.68/1.68/0.15 | 1843 | 0.78 % | 0.224 V at ss_cold_low | 14.5 MHz | 1.31 % |
+| SG13G2 | 1/1 under 4/0.5 | 1/8 | 1.2/1.2/0.13 | 1169 | 0.78 % | 0.212 V at ss_cold_low | 17.4 MHz | 1.46 % |
 
 The model's INP at +0.5 I_T1 and ss_cold_low lay 17 mV above ngspice's on SKY130 and 20 mV below it on SG13G2 (test_sizer, which holds it within 3 %), which is why the headroom is taken from the simulation. The systematic error and the bandwidth are the model's until the cell's benches simulate them.
 

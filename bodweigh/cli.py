@@ -1,7 +1,9 @@
 import argparse
+import json
 import signal
 import sys
 import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import kit as kits
@@ -92,12 +94,30 @@ def window_command(arguments):
     kit = kits.load(arguments.kit)
     folder = BUILD / kit.name
     sizing.read_all(folder, kit)
-    files.writable(folder / "window.json")
+    files.writable(folder / "window.json", folder / "window.spice")
     spice.start()
     data = window.measure(kit, folder, folder / "window", jobs=arguments.jobs)
     window.write(data, folder)
+    window.write_params(data, folder)
     low, high = data["window"]
     print(f"{kit.name}: output window {low:g} to {high:g} V in {folder / 'window.json'}")
+    return 0
+
+
+def settle_command(arguments):
+    kit = kits.load(arguments.kit)
+    folder = BUILD / kit.name
+    window.read(folder, kit)
+    files.writable(folder / "settle.json")
+    spice.start()
+
+    def one(corner):
+        return corner["name"], weightbench.settling(kit, corner, folder, folder / "settle" / corner["name"])
+
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        data = {"kit": kit.name, "corners": dict(pool.map(one, kit.corners))}
+    files.write_text(folder / "settle.json", json.dumps(data, indent=2) + "\n")
+    print(f"{kit.name}: settling after a code change at {len(data['corners'])} corners in {folder / 'settle.json'}")
     return 0
 
 
@@ -182,6 +202,10 @@ def main(argv=None):
     command.add_argument("kit")
     command.add_argument("--jobs", type=_jobs, default=2)
     command.set_defaults(run=window_command)
+    command = commands.add_parser("settle", help="settling of bw_weight after a code change at every corner")
+    command.add_argument("kit")
+    command.add_argument("--jobs", type=_jobs, default=2)
+    command.set_defaults(run=settle_command)
     command = commands.add_parser("check", help="reference parameters and linearity verdict of every built block")
     command.add_argument("kit")
     command.set_defaults(run=check_command)

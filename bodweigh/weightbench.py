@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -63,9 +64,9 @@ def at(table, voltage):
     raise BenchError(f"the bench swept no output voltage of {voltage:g} V")
 
 
-def deck(kit, corner, netlists):
-    """The bench deck with the kit's models, the corner and the cells' netlists, as signoff assembles it."""
-    lines = DECK.read_text().split("\n")
+def deck(kit, corner, netlists, path=DECK):
+    """A bench deck with the kit's models, the corner and the cells' netlists, as signoff assembles it."""
+    lines = Path(path).read_text().split("\n")
     body = [lines[0], spice.lib_line(kit, corner["process"], error=BenchError), f".temp {corner['temp']}"]
     body += [f".include {Path(folder).resolve()}" for folder in netlists]
     for line in lines[1:]:
@@ -78,3 +79,25 @@ def run(kit, corner, build, folder):
     netlists = [Path(build) / "spice" / f"{cell}.spice" for cell in CELLS]
     spice.run(kit, folder, "weight_dc.sp", deck(kit, corner, netlists), BenchError)
     return read_all(folder)
+
+
+SETTLING = Path(__file__).resolve().parents[1] / "benches" / "weight_tran.sp"
+SETTLING_FIGURES = ("settle_up_ns", "settle_down_ns", "weight_ratio")
+
+
+def settling(kit, corner, build, folder):
+    """Settling after the code change 10 to 11 and back at one corner, from the transient bench."""
+    netlists = [Path(build) / "spice" / f"{cell}.spice" for cell in CELLS] + [Path(build) / "window.spice"]
+    output = spice.run(kit, folder, "weight_tran.sp", deck(kit, corner, netlists, SETTLING), BenchError)
+    values = {}
+    for name in SETTLING_FIGURES:
+        found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", output)
+        if len(found) != 1:
+            raise BenchError(f"the settling run in {folder} printed {len(found)} values of {name}")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise BenchError(f"the settling run in {folder} printed {name} = {found[0]}") from None
+        if not math.isfinite(values[name]) or values[name] <= 0:
+            raise BenchError(f"the settling run in {folder} printed {name} = {found[0]}")
+    return values

@@ -1,3 +1,6 @@
+import csv
+import json
+import math
 import sys
 from pathlib import Path
 
@@ -89,8 +92,119 @@ def _figure_section(name, data):
     return lines + [""]
 
 
-def write(windows, folder):
-    """folder/bw_wcell.md from {kit name: the data of its window.json}."""
+def read_rows(path):
+    """{row: {corner: value}} from the values.csv that a signoff run leaves; a missing or garbled file is an error."""
+    try:
+        lines = Path(path).read_text().strip().split("\n")
+    except OSError:
+        raise window.WindowError(f"{path} is missing: run signoff on the weight configurations first") from None
+    table = list(csv.reader(lines))
+    if not table or table[0][:3] != ["row", "where", "value"]:
+        raise window.WindowError(f"{path} has no header row,where,value")
+    rows = {}
+    for fields in table[1:]:
+        try:
+            value = float(fields[2])
+        except (IndexError, ValueError):
+            raise window.WindowError(f"{path}: the line {','.join(fields)!r} holds no value") from None
+        if not math.isfinite(value):
+            raise window.WindowError(f"{path}: the line {','.join(fields)!r} holds no finite value")
+        # the Monte Carlo row names its corner with the statistic, as "tt, sigma/mean of 30 samples"
+        rows.setdefault(fields[0], {})[fields[1].split(",")[0]] = value
+    return rows
+
+
+ROWS = [("gain_error", "gain error, worst weight and select code at both window ends", "%", max),
+        ("nonlinearity", "nonlinearity at weight 1", "% of full scale", max),
+        ("supply_current", "supply current at weight 2", "uA", max),
+        ("bandwidth", "-3 dB bandwidth at weight 1", "MHz", min),
+        ("gain_sigma", "Monte Carlo sigma/mean of the gain at weight 1, 30 samples at tt", "fraction", max),
+        ("model_error", "predicted gain against the bench, worst weight", "%", max),
+        ("line_headroom", "line headroom at +0.5 I_T1", "V", min),
+        ("mux_leakage", "mux off leakage (stretch)", "nA", max),
+        ("mux_on_resistance", "mux on-resistance (stretch)", "kOhm", max)]
+
+
+def _rows_section(results):
+    lines = ["## Rows of the specification", "",
+             "The rows below are the schematic items of the last `signoff run` of weight_sky130 and weight_sg13g2, "
+             "at the five locked corners (the Monte Carlo at tt only). The first table gives the worst figure over "
+             "the corners and, in brackets, where it occurred, and the tables after it every corner.", "",
+             "| row | unit | " + " | ".join(name.upper() for name in results) + " |",
+             "|---|---|" + "---|" * len(results)]
+    for row, label, unit, pick in ROWS:
+        cells = []
+        for rows in results.values():
+            values = rows.get(row)
+            if not values:
+                cells.append("not run")
+                continue
+            where = pick(values, key=values.get)
+            cells.append(f"{values[where]:.4g} ({where})")
+        lines.append(f"| {label} | {unit} | " + " | ".join(cells) + " |")
+    lines.append("")
+    for name, rows in results.items():
+        corners = [corner for corner in rows.get("gain_error", {})]
+        lines += [f"### {name.upper()} by corner", "",
+                  "| row | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+        for row, label, unit, _ in ROWS:
+            values = rows.get(row, {})
+            lines.append(f"| {label} ({unit}) | " + " | ".join(
+                f"{values[corner]:.4g}" if corner in values else "-" for corner in corners) + " |")
+        lines.append("")
+    return lines
+
+
+def _sizer_section(results, sizings):
+    lines = ["## Against the sizer", "",
+             "The sizer's figures come from its dc model and tables (`bodweigh size`), the measured ones from the "
+             "signoff run's schematic items and from `bodweigh window`.", "",
+             "| kit | figure | sizer | measured |", "|---|---|---|---|"]
+    for name, rows in results.items():
+        predicted = sizings[name]["predicted"]
+        corners = predicted["corners"].values()
+        pairs = [
+            ("gain sigma at weight 1 (%)", f"{predicted['gain_sigma_pct']:.2f}",
+             f"{max(rows['gain_sigma'].values()) * 100:.2f}" if rows.get("gain_sigma") else "not run"),
+            ("least bandwidth (MHz)", f"{min(corner['bandwidth_mhz'] for corner in corners):.1f}",
+             f"{min(rows['bandwidth'].values()):.1f}" if rows.get("bandwidth") else "not run"),
+            ("least line headroom (V)", f"{min(corner['headroom_v'] for corner in corners):.3f}",
+             f"{min(rows['line_headroom'].values()):.3f}" if rows.get("line_headroom") else "not run"),
+            ("worst gain error (%)", f"{max(max(corner['systematic_error_pct']) for corner in corners):.2f}",
+             f"{max(rows['gain_error'].values()):.2f}" if rows.get("gain_error") else "not run")]
+        lines += [f"| {name.upper()} | {figure} | {sizer} | {measured} |" for figure, sizer, measured in pairs]
+    lines += ["", "The sizer's gain error is that of its model window without the switches, at every corner and "
+              "crossing, while the bench holds the outputs at the simulated window. The sizer's bandwidth takes the "
+              "input node alone, and the bench reads about a fifth higher at every corner of both kits. The least "
+              "headroom of the sizer is at the crossing ss_cold_low, which the signoff corners do not include.", ""]
+    return lines
+
+
+def _settling_section(settling):
+    lines = ["## Settling after a code change", "",
+             "`benches/weight_tran.sp` holds the input at +0.5 I_T1 and the outputs at the middle of the window, and "
+             "steps the weight code from 10 to 11 and back with 2 ns edges. The settling time runs from the middle of "
+             "the edge to the last moment the differential output lies more than 1 % of the step from its final "
+             "value. The figures come from `bodweigh settle KIT` on the schematic netlists, run by `make doc`.", "",
+             "| corner | " + " | ".join(f"{name.upper()} up (ns) | {name.upper()} down (ns)" for name in settling)
+             + " |", "|---|" + "---|---|" * len(settling)]
+    corners = next(iter(settling.values()))["corners"]
+    for corner in corners:
+        cells = []
+        for data in settling.values():
+            entry = data["corners"].get(corner)
+            if entry is None:
+                raise window.WindowError(f"the settling of {data['kit']} holds no corner {corner}")
+            cells += [f"{entry['settle_up_ns']:.1f}", f"{entry['settle_down_ns']:.1f}"]
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    return lines + ["", "The output overshoots after the up step and comes back above its final value after the down "
+                    "step, near 1 % of the step about 50 ns after the edge, so the down figure lands either near 15 "
+                    "ns or near 53 ns depending on whether that return clears 1 %.", ""]
+
+
+def write(windows, folder, results=None, sizings=None, settling=None):
+    """folder/bw_wcell.md from {kit name: the data of its window.json}, and where given the rows of the last signoff
+    runs ({kit name: read_rows}) and the sizings ({kit name: the wcell entry of sizing.json})."""
     if not windows:
         raise window.WindowError("no kit's window was given for the datasheet")
     for name, data in windows.items():
@@ -100,7 +214,11 @@ def write(windows, folder):
             raise window.WindowError(f"the window of {name} {problem}")
 
     sources = " and ".join(f"`build/{name}/window.json`" for name in windows)
-    lines = DESIGN + [f"This page is generated by `make doc` from {sources}.", ""] + PORTS + _window_section(windows)
+    note = f"This page is generated by `make doc` from {sources}"
+    if results:
+        note += (" and from `build/signoff/weight_KIT/spec/values.csv`, which the last `signoff run` of each weight"
+                 " configuration left")
+    lines = DESIGN + [note + ".", ""] + PORTS + _window_section(windows)
     lines += [
         "## DC figures", "",
         "Each table gives the dc figures at both ends of the window at every corner. The weight error is the worst "
@@ -111,18 +229,31 @@ def write(windows, folder):
         "for the source that drives the lines.", ""]
     for name, data in windows.items():
         lines += _figure_section(name, data)
+    if results:
+        lines += _rows_section(results)
+    if results and sizings:
+        lines += _sizer_section(results, sizings)
+    if settling:
+        lines += _settling_section(settling)
     lines += [
-        "## After extraction", "",
-        "The figures after extraction are not yet given, because the layout of bw_wcell is not drawn.", ""]
+        "## Not run yet", "",
+        "The layouts of bw_wcell, bw_mux4 and bw_weight are not drawn, so there is no DRC, LVS, extraction or area, "
+        "and every figure above is of the schematic netlists.", ""]
     return files.write_text(Path(folder) / "bw_wcell.md", "\n".join(lines))
 
 
 def main(argv=None):
     folder = Path((argv or sys.argv[1:] or ["doc"])[0])
     try:
-        windows = {name: window.read(Path("build") / name, kits.load(name)) for name in ("sky130", "sg13g2")}
-        write(windows, folder)
-    except (window.WindowError, kits.KitError) as error:
+        names = ("sky130", "sg13g2")
+        windows = {name: window.read(Path("build") / name, kits.load(name)) for name in names}
+        results = {name: read_rows(Path("build") / "signoff" / f"weight_{name}" / "spec" / "values.csv")
+                   for name in names}
+        sizings = {name: json.loads((Path("build") / name / "sizing.json").read_text())["blocks"]["wcell"]
+                   for name in names}
+        settling = {name: json.loads((Path("build") / name / "settle.json").read_text()) for name in names}
+        write(windows, folder, results, sizings, settling)
+    except (window.WindowError, kits.KitError, OSError, ValueError, KeyError) as error:
         print(f"bodweigh.weightdoc: {error}", file=sys.stderr)
         return 2
     print(f"bw_wcell datasheet in {folder / 'bw_wcell.md'}")

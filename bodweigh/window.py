@@ -238,3 +238,11 @@ def read(build, kit):
     if problem:
         raise WindowError(f"{path} {problem}")
     return data
+
+
+def write_params(data, build):
+    """build/window.spice: the window as .param lines (vwin_low, vwin_high, vwin_mid) for the benches to include."""
+    low, high = data["window"]
+    lines = [f"* output window of bw_wcell on {data['kit']}, written by bodweigh window",
+             f".param vwin_low={low:g} vwin_high={high:g} vwin_mid={round((low + high) / 2, 6):g}", ""]
+    return files.write_text(Path(build) / "window.spice", "\n".join(lines))

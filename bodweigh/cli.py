@@ -69,7 +69,7 @@ def size_command(arguments):
     areas = sizer.Areas(kit)
     wcell = sizer.size_cell(kit, fits, matching, targets, search, tables, areas, folder / "size",
                             jobs=arguments.jobs, bench_window=bench_window, fixed=areas.fixed(switch, logic))
-    data = sizing.size(kit, dict(blocks, **sizing.weight_blocks(kit, wcell)), sources)
+    data = sizing.size(kit, dict(blocks, **sizing.weight_blocks(wcell, switch, logic)), sources)
     sizing.write(data, folder)
     predicted = wcell["predicted"]
     print(f"{kit.name}: bw_wcell sized in {folder / 'sizing.json'}, {predicted['area_um2']:.0f} um2 and "

@@ -1,4 +1,3 @@
-import hashlib
 import itertools
 import math
 import re
@@ -36,13 +35,6 @@ WINDOW_CEILING = 0.05
 
 class SizerError(Exception):
     pass
-
-
-def digest(path):
-    try:
-        return hashlib.sha256(Path(path).read_bytes()).hexdigest()
-    except OSError as error:
-        raise SizerError(files.os_problem(error)) from None
 
 
 def read_targets(kit, path=TARGETS):

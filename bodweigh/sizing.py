@@ -151,12 +151,15 @@ def fixed_parts(kit):
     return switch, logic
 
 
-def weight_blocks(kit, cell):
+def weight_blocks(cell, switch, logic):
     """bw_wcell from the sizer with its fixed parts, bw_mux4 around the sizer's gate, and bw_weight of the two."""
-    switch, logic = fixed_parts(kit)
     wcell = dict(cell, switch=switch, logic=logic)
     mux = {"cell": "bw_mux4", "gate": dict(cell["mux_gate"]), "logic": logic}
     return {"wcell": wcell, "mux4": mux, "weight": {"cell": "bw_weight"}}
+
+
+def _file_digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
 def digest(blocks):
@@ -233,12 +236,12 @@ def sources(*paths):
     found = {}
     for path in paths:
         try:
-            digest = hashlib.sha256(Path(path).read_bytes()).hexdigest()
+            value = _file_digest(path)
         except OSError as error:
             raise SizingError(files.os_problem(error)) from None
         # a file inside the checkout is named from its root, so that a copy of the checkout reads its own
         inside = os.path.relpath(path)
-        found[Path(path).name] = {"path": str(path) if inside.startswith("..") else inside, "sha256": digest}
+        found[Path(path).name] = {"path": str(path) if inside.startswith("..") else inside, "sha256": value}
     return found
 
 
@@ -261,7 +264,7 @@ def read_all(folder, kit):
         if not (isinstance(source, dict) and isinstance(source.get("path"), str)):
             raise SizingError(f"{path} names its source {name} without a path")
         try:
-            now = hashlib.sha256(Path(source["path"]).read_bytes()).hexdigest()
+            now = _file_digest(source["path"])
         except OSError as error:
             raise SizingError(f"{path} was sized from {source['path']}, which can't be read now: "
                               f"{files.os_problem(error)}") from None

@@ -4,6 +4,7 @@ from . import predict, reference, weight as weight_model
 from .circuit import DUMMY, Block
 from .layout import invamp as invamp_layout
 from .layout import mirror as mirror_layout
+from .layout import wcell as wcell_layout
 
 
 def mirror(sizes):
@@ -214,6 +215,7 @@ def wcell_check(kit, folder, fits, sizes, corner):
 class Entry:
     # describe takes sizing.json's blocks, so a block can hold the blocks it instantiates
     describe: object
+    # draw returns None on a kit the block is not drawn on yet
     draw: object
     gain: object
     unit: str
@@ -227,7 +229,7 @@ BLOCKS = {
                     mirror_check, "printed"),
     "invamp": Entry(lambda blocks: invamp(blocks["invamp"]), invamp_layout.draw, predict.invamp_gain, "V/V",
                     invamp_check, "transfer"),
-    "wcell": Entry(lambda blocks: wcell(blocks["wcell"]), None, None, "", wcell_check, ""),
+    "wcell": Entry(lambda blocks: wcell(blocks["wcell"]), wcell_layout.draw, None, "", wcell_check, ""),
     "mux4": Entry(lambda blocks: mux4(blocks["mux4"]), None, None, "", None, ""),
     "weight": Entry(weight, None, predict.weight_gain, "A/A", None, "weight"),
 }

@@ -1,0 +1,357 @@
+from dataclasses import dataclass, field
+
+from .board import Board, nm
+from .canvas import LayoutError, Rect
+from .strip import DOWN, UP, draw_row, row_reach, row_width
+from .device import contact_row
+
+
+@dataclass
+class Region:
+    """Rows stacked bottom to top inside one tap ring. Rows first..last of mirror are a point-symmetric array, whose
+    channels are drawn as high as their mirror images; a channel in taps holds a tap strip between its halves."""
+    kind: str
+    net: str
+    rows: list
+    mirror: tuple = ()
+    taps: tuple = ()
+    inner: Rect = None
+    outer: Rect = None
+    channels: list = field(default_factory=list)
+    channel_y: list = field(default_factory=list)
+
+
+@dataclass
+class Half:
+    """The tracks of one channel that serve one row: its legs come up from below or down from above."""
+    region: int
+    channel: int
+    side: str
+    nets: dict = field(default_factory=dict)
+    tracks: list = field(default_factory=list)
+    y: dict = field(default_factory=dict)
+
+
+class Sizes:
+    """The router's widths and spaces in database units."""
+
+    def __init__(self, kit):
+        via1, via2 = nm(kit, "via1_size"), nm(kit, "via2_size")
+        self.via1, self.via2 = via1, via2
+        self.track = _even(kit, max(via1 + 2 * nm(kit, "met2_via1_enclosure"), via2 + 2 * nm(kit, "met2_via2_enclosure"),
+                                    nm(kit, "met2_width")))
+        self.met2_space = nm(kit, "met2_space")
+        self.pitch = self.track + self.met2_space
+        self.met1_space = nm(kit, "met1_space")
+        # how far a leg runs past its track, so that it holds its via1
+        self.overshoot = max(0, via1 // 2 + nm(kit, "met1_via1_enclosure_end") - self.track // 2)
+        self.reach = max(via1 // 2 + nm(kit, "met2_via1_enclosure_end"), via2 // 2 + nm(kit, "met2_via2_enclosure_end"))
+        self.spine = _even(kit, max(nm(kit, "met3_width"), via2 + 2 * nm(kit, "met3_via2_enclosure")))
+        self.spine_pitch = self.spine + nm(kit, "met3_space")
+        self.margin = self.met1_space + self.overshoot
+        self.ring_margin = max(self.margin, 2 * nm(kit, "implant_diff_enclosure") + nm(kit, "diff_space"))
+        self.tap = _even(kit, nm(kit, "contact_size") + 2 * nm(kit, "tap_contact_enclosure"))
+
+
+def _even(kit, value):
+    step = 2 * round(kit.grid / kit.dbu)
+    return -(-value // step) * step
+
+
+def _snap(kit, value):
+    step = round(kit.grid / kit.dbu)
+    return value - value % step
+
+
+def _scratch_pins(kit, row, x0):
+    scratch = Board(kit, "scratch")
+    row.pins = []
+    draw_row(scratch, row, x0, 0)
+    pins, row.pins, row.places = row.pins, [], []
+    return pins
+
+
+def _sort_pins(halves, r, k, pins):
+    for pin in pins:
+        half = halves[r, k + 1, UP] if pin.side == UP else halves[r, k, DOWN]
+        half.nets.setdefault(pin.net, []).append(pin)
+
+
+def left_edge(intervals, space):
+    """Packs (net, lo, hi) intervals into tracks, lowest start first; each track keeps space between its nets."""
+    tracks = []
+    for net, lo, hi in sorted(intervals, key=lambda item: (item[1], item[2], item[0])):
+        for track in tracks:
+            if track[-1][2] + space <= lo:
+                track.append((net, lo, hi))
+                break
+        else:
+            tracks.append([(net, lo, hi)])
+    return tracks
+
+
+def draw_stack(board, regions, ports, gap):
+    """Draws the regions bottom to top, each row centred on x = 0, routes every net and labels the ports."""
+    kit = board.kit
+    sizes = Sizes(kit)
+
+    # where each row sits in x, and its pins there
+    row_pins = {}
+    for r, region in enumerate(regions):
+        for k, row in enumerate(region.rows):
+            x0 = _snap(kit, -row_width(kit, row) // 2)
+            row_pins[r, k] = (x0, _scratch_pins(kit, row, x0))
+
+    # the halves each net's pins fall in
+    halves = {}
+    for r, region in enumerate(regions):
+        for c in range(len(region.rows) + 1):
+            halves[r, c, UP] = Half(r, c, UP)
+            halves[r, c, DOWN] = Half(r, c, DOWN)
+    for (r, k), (_, pins) in row_pins.items():
+        _sort_pins(halves, r, k, pins)
+    found = {}
+    for key, half in halves.items():
+        for net, pins in half.nets.items():
+            found.setdefault(net, []).append((key, len(pins)))
+    supplies = {region.net: r for r, region in enumerate(regions)}
+    spined = sorted(net for net, where in found.items() if len(where) > 1 or net in supplies)
+    lone = {net for net, where in found.items() if net not in spined and where[0][1] == 1 and net not in ports}
+    for port in ports:
+        if port not in found and port not in supplies:
+            raise LayoutError(f"port {port} has no pin in the drawing")
+
+    # spine columns over the narrowest region, in the order of their nets' mean x
+    half_width = min(max(row_width(kit, row) for row in region.rows) for region in regions) // 2
+    slots = list(range(-half_width + sizes.spine, half_width - sizes.spine + 1, sizes.spine_pitch))
+    if len(slots) < len(spined):
+        raise LayoutError(f"{len(spined)} nets need a metal 3 spine, but the narrowest region has room for "
+                          f"{len(slots)}")
+    means = {}
+    for net in spined:
+        xs = [(pin.rect.x0 + pin.rect.x1) / 2 for half in halves.values() for pin in half.nets.get(net, [])]
+        means[net] = sum(xs) / len(xs) if xs else 0
+    order = sorted(spined, key=lambda net: (means[net], net))
+    spread = (len(slots) - 1) / max(1, len(order) - 1)
+    spine_x = {net: _snap(kit, slots[round(index * spread)]) for index, net in enumerate(order)}
+
+    # tracks of every half
+    for half in halves.values():
+        intervals = []
+        for net, pins in half.nets.items():
+            if net in lone:
+                continue
+            xs = [(pin.rect.x0 + pin.rect.x1) // 2 for pin in pins]
+            if net in spine_x:
+                xs.append(spine_x[net])
+            intervals.append((net, _snap(kit, min(xs) - sizes.reach), -_snap(kit, -(max(xs) + sizes.reach))))
+        half.tracks = left_edge(intervals, sizes.met2_space)
+
+    # channel heights, the mirrored ones made equal
+    for r, region in enumerate(regions):
+        heights = []
+        for c in range(len(region.rows) + 1):
+            edge = sizes.ring_margin if c in (0, len(region.rows)) else sizes.margin
+            lower, upper = len(halves[r, c, UP].tracks), len(halves[r, c, DOWN].tracks)
+            height = 2 * edge + (lower + upper) * sizes.pitch + sizes.margin + sizes.overshoot
+            if c in region.taps:
+                height += sizes.tap + 2 * sizes.margin
+            heights.append(_even(kit, height))
+        if region.mirror:
+            first, last = region.mirror
+            for c in range(first + 1, last + 1):
+                image = first + last + 1 - c
+                heights[c] = heights[image] = max(heights[c], heights[image])
+        region.channels = heights
+
+    # stacking
+    y = 0
+    for r, region in enumerate(regions):
+        side = sizes.ring_margin + max(nm(kit, "implant_gate_enclosure"), nm(kit, "implant_diff_enclosure"))
+        inner_x0 = _snap(kit, min(row_pins[r, k][0] for k in range(len(region.rows))) - side)
+        inner_x1 = -inner_x0
+        if r:
+            y += gap
+        region.outer = Rect(inner_x0 - sizes.tap, y, inner_x1 + sizes.tap, 0)
+        y += sizes.tap
+        bottom = y
+        channel_y = []
+        for k, row in enumerate(region.rows):
+            channel_y.append(y)
+            below, above = row_reach(board, row)
+            y += region.channels[k] + below
+            row.y = y
+            y += row.w + above
+        channel_y.append(y)
+        y += region.channels[-1]
+        region.inner = Rect(inner_x0, bottom, inner_x1, y)
+        region.outer = Rect(region.outer.x0, region.outer.y0, region.outer.x1, y + sizes.tap)
+        y = region.outer.y1
+        region.channel_y = channel_y
+
+    # track positions
+    for (r, c, side), half in halves.items():
+        region = regions[r]
+        low = region.channel_y[c]
+        high = low + region.channels[c]
+        edge = sizes.ring_margin if c in (0, len(region.rows)) else sizes.margin
+        for index, track in enumerate(half.tracks):
+            if side == UP:
+                y0 = low + edge + index * sizes.pitch
+            else:
+                y0 = high - edge - (index + 1) * sizes.pitch + sizes.met2_space
+            for net, _, _ in track:
+                half.y[net] = y0
+
+    # rows, legs and tracks
+    for half in halves.values():
+        half.nets = {}
+    for r, region in enumerate(regions):
+        for k, row in enumerate(region.rows):
+            row.pins, row.places = [], []
+            draw_row(board, row, row_pins[r, k][0], row.y)
+            _sort_pins(halves, r, k, row.pins)
+    for r, region in enumerate(regions):
+        _ring(board, sizes, region)
+        for c in region.taps:
+            _tap_strip(board, sizes, region, c, len(halves[r, c, UP].tracks))
+    for (r, c, side), half in halves.items():
+        for net, pins in half.nets.items():
+            if net in lone:
+                continue
+            y0 = half.y[net]
+            for pin in pins:
+                _leg(board, sizes, pin, y0)
+        for track in half.tracks:
+            for net, lo, hi in track:
+                board.box("met2", Rect(lo, half.y[net], hi, half.y[net] + sizes.track), net)
+    spines = {}
+    for net, x in spine_x.items():
+        centres = [half.y[net] + sizes.track // 2 for half in halves.values() if net in half.y]
+        if net in supplies:
+            region = regions[supplies[net]]
+            ring_y = region.outer.y1 - sizes.tap // 2 if not centres or max(centres) > region.inner.y1 \
+                else region.outer.y0 + sizes.tap // 2
+            _ring_drop(board, sizes, x, _snap(kit, ring_y), net)
+            centres.append(_snap(kit, ring_y))
+        grow = sizes.via2 // 2 + nm(kit, "met3_via2_enclosure")
+        half_width = sizes.spine // 2
+        spine = Rect(x - half_width, min(centres) - grow, x + half_width, max(centres) + grow)
+        if spine.height * spine.width * kit.dbu ** 2 < kit.rule("met3_area"):
+            middle = (spine.y0 + spine.y1) // 2
+            reach = _even(kit, -(-round(kit.rule("met3_area") / kit.dbu ** 2) // spine.width)) // 2
+            spine = Rect(spine.x0, middle - reach, spine.x1, middle + reach)
+        spines[net] = board.box("met3", spine, net)
+        for centre in centres:
+            board.box("via2", Rect(x - sizes.via2 // 2, centre - sizes.via2 // 2, x + sizes.via2 // 2,
+                                   centre + sizes.via2 // 2), net)
+
+    # ports on their spine, or on their track where they have none
+    for port in ports:
+        if port in supplies:
+            region = regions[supplies[port]]
+            middle = region.outer.y0 + sizes.tap // 2
+            board.label("met1", port, Rect(region.outer.x0 + sizes.tap, middle - sizes.via1 // 2,
+                                           region.outer.x1 - sizes.tap, middle + sizes.via1 // 2))
+        elif port in spines:
+            board.label("met3", port, spines[port])
+        else:
+            half = next(half for half in halves.values() if port in half.y)
+            lo, hi = next((lo, hi) for track in half.tracks for net, lo, hi in track if net == port)
+            board.label("met2", port, Rect(lo, half.y[port], hi, half.y[port] + sizes.track))
+    return halves, spine_x
+
+
+def _leg(board, sizes, pin, track_y):
+    kit = board.kit
+    x = _snap(kit, (pin.rect.x0 + pin.rect.x1) // 2)
+    centre = track_y + sizes.track // 2
+    cut = Rect(x - sizes.via1 // 2, centre - sizes.via1 // 2, x + sizes.via1 // 2, centre + sizes.via1 // 2)
+    end = nm(kit, "met1_via1_enclosure_end")
+    if pin.side == UP:
+        if cut.y1 + end < pin.rect.y1:
+            raise LayoutError(f"the {pin.net} track at y = {track_y * kit.dbu:.3f} um lies below its pin")
+        leg = Rect(pin.rect.x0, pin.rect.y0, pin.rect.x1, cut.y1 + end)
+    else:
+        if cut.y0 - end > pin.rect.y0:
+            raise LayoutError(f"the {pin.net} track at y = {track_y * kit.dbu:.3f} um lies above its pin")
+        leg = Rect(pin.rect.x0, cut.y0 - end, pin.rect.x1, pin.rect.y1)
+    board.box("met1", leg, pin.net)
+    board.box("via1", cut, pin.net)
+
+
+def _ring_drop(board, sizes, x, y, net):
+    """A via1, a metal 2 pad and a via2 from a ring's metal 1 up to a spine."""
+    kit = board.kit
+    pad = _even(kit, max(sizes.via1 + 2 * nm(kit, "met2_via1_enclosure_end"),
+                         sizes.via2 + 2 * nm(kit, "met2_via2_enclosure_end"))) // 2
+    board.box("via1", Rect(x - sizes.via1 // 2, y - sizes.via1 // 2, x + sizes.via1 // 2, y + sizes.via1 // 2), net)
+    board.box("met2", Rect(x - pad, y - pad, x + pad, y + pad), net)
+
+
+def _contacts(board, layer, band, horizontal, size, space, net=""):
+    kit = board.kit
+    start, stop = (band.x0, band.x1) if horizontal else (band.y0, band.y1)
+    scale = kit.dbu
+    for value in contact_row(kit, start * scale, stop * scale, size * scale, space * scale):
+        position = round(value / scale)
+        if horizontal:
+            rect = Rect(position, band.y0, position + size, band.y0 + size)
+        else:
+            rect = Rect(band.x0, position, band.x0 + size, position + size)
+        board.box(layer, rect, net)
+
+
+def _tap_band(board, sizes, tap, horizontal, net, implant, span, reach):
+    """A contacted tap of width sizes.tap along tap, its contacts over span and its straps over reach."""
+    kit = board.kit
+    size = nm(kit, "contact_size")
+    offset = (sizes.tap - size) // 2
+    end = max(nm(kit, "local_contact_enclosure_end"), nm(kit, "met1_local_cut_enclosure_end"))
+    span = (max(span[0], reach[0] + end), min(span[1], reach[1] - end))
+    board.box("tap", tap)
+    if implant:
+        board.box(implant, tap.grown(nm(kit, "implant_diff_enclosure")))
+    if horizontal:
+        band = Rect(span[0], tap.y0 + offset, span[1], tap.y0 + offset + size)
+        strap = Rect(reach[0], band.y0, reach[1], band.y1)
+    else:
+        band = Rect(tap.x0 + offset, span[0], tap.x0 + offset + size, span[1])
+        strap = Rect(band.x0, reach[0], band.x1, reach[1])
+    _contacts(board, "contact", band, horizontal, size, nm(kit, "contact_space"))
+    board.box(kit.local, strap, net)
+    cut = nm(kit, "local_cut_size")
+    _contacts(board, kit.stack["local_cut"], band, horizontal, cut, nm(kit, "local_cut_space"))
+    grow = max(nm(kit, "met1_local_cut_enclosure"), (nm(kit, "met1_width") - cut + 1) // 2,
+               _even(kit, sizes.via1 + 2 * nm(kit, "met1_via1_enclosure") - cut) // 2)
+    board.box("met1", strap.grown(0, grow) if horizontal else strap.grown(grow, 0), net)
+
+
+def _ring(board, sizes, region):
+    kit = board.kit
+    implant = kit.taps["substrate" if region.kind == "nmos" else "well"]
+    inner, outer = region.inner, region.outer
+    margin = nm(kit, "tap_contact_enclosure")
+    middle = (sizes.tap - nm(kit, "contact_size")) // 2
+    # the straps run through the corners, so each side's metal meets the next
+    for y0 in (outer.y0, inner.y1):
+        _tap_band(board, sizes, Rect(outer.x0, y0, outer.x1, y0 + sizes.tap), True, region.net, implant,
+                  (outer.x0 + margin, outer.x1 - margin), (outer.x0 + middle, outer.x1 - middle))
+    for x0 in (outer.x0, inner.x1):
+        _tap_band(board, sizes, Rect(x0, inner.y0, x0 + sizes.tap, inner.y1), False, region.net, implant,
+                  (inner.y0 + margin, inner.y1 - margin), (outer.y0 + middle, outer.y1 - middle))
+    if region.kind == "pmos":
+        board.box("nwell", outer.grown(nm(kit, "nwell_tap_enclosure")))
+
+
+def _tap_strip(board, sizes, region, c, lower):
+    """A tap across the region between a channel's two halves, joined to the ring at both ends."""
+    kit = board.kit
+    edge = sizes.ring_margin if c in (0, len(region.rows)) else sizes.margin
+    low = region.channel_y[c] + edge + lower * sizes.pitch - sizes.met2_space + sizes.margin
+    implant = kit.taps["substrate" if region.kind == "nmos" else "well"]
+    tap = Rect(region.inner.x0, low, region.inner.x1, low + sizes.tap)
+    enclosure = nm(kit, "tap_contact_enclosure")
+    middle = (sizes.tap - nm(kit, "contact_size")) // 2
+    _tap_band(board, sizes, tap, True, region.net, implant, (region.inner.x0 + enclosure, region.inner.x1 - enclosure),
+              (region.outer.x0 + middle, region.outer.x1 - middle))

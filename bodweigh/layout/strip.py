@@ -1,0 +1,228 @@
+from dataclasses import dataclass, field
+
+from .board import nm
+from .canvas import LayoutError, Rect
+from .device import contact_row
+
+UP, DOWN = "up", "down"
+
+
+@dataclass
+class Finger:
+    """One gate of a strip: the device it belongs to (with its group), its nets and the side of its gate contact."""
+    device: str
+    group: str
+    nets: dict
+    gate_side: str = UP
+
+
+@dataclass
+class Pin:
+    """A terminal on metal 1 that a leg joins to its net's track on the given side."""
+    net: str
+    rect: Rect
+    side: str
+
+
+@dataclass
+class Row:
+    """A row of strips drawn at y = 0 (diffusion bottom); x positions are from the row's left edge."""
+    kind: str
+    w: int
+    l: int
+    fingers: list
+    sides: dict
+    column: int = 0
+    y: int = 0
+    pins: list = field(default_factory=list)
+    # (finger, x and y of its gate's centre) once drawn
+    places: list = field(default_factory=list)
+
+
+def _units(kit, value):
+    return round(value / kit.dbu)
+
+
+def _up(kit, value):
+    grid = round(kit.grid / kit.dbu)
+    return -(-value // grid) * grid
+
+
+def column_width(kit, l):
+    """Width of a source or drain column: the contact with its gate spacing, widened where a short gate's pad and a
+    column's metal 1 would come too close."""
+    size = nm(kit, "contact_size")
+    columns = size + 2 * nm(kit, "contact_gate_space")
+    strip = _strip(kit)
+    metal = 2 * (strip // 2 + nm(kit, "met1_space") + strip // 2) - l
+    local = 2 * (size // 2 + nm(kit, "local_space") + size // 2) - l if kit.local else 0
+    width = max(columns, metal, local)
+    return -(-width // (2 * round(kit.grid / kit.dbu))) * 2 * round(kit.grid / kit.dbu)
+
+
+def _strip(kit):
+    around_cut = nm(kit, "local_cut_size") + 2 * nm(kit, "met1_local_cut_enclosure")
+    around_via = nm(kit, "via1_size") + 2 * nm(kit, "met1_via1_enclosure")
+    width = max(around_cut, around_via, nm(kit, "met1_width"))
+    return _up(kit, width + width % 2)
+
+
+def _cuts(kit, start, stop, size, space):
+    scale = kit.dbu
+    return [_units(kit, value) for value in contact_row(kit, start * scale, stop * scale, size * scale, space * scale)]
+
+
+def draw_column(cell, kit, w, width):
+    """A contacted source or drain column of height w, its metal 1 strip the terminal 'c'."""
+    size = nm(kit, "contact_size")
+    cell.box("diff", Rect(0, 0, width, w))
+    x0 = (width - size) // 2
+    enclosure = max(nm(kit, "diff_contact_enclosure"), nm(kit, "tap_contact_enclosure") // 2)
+    rows = _cuts(kit, enclosure, w - enclosure, size, nm(kit, "contact_space"))
+    if not rows:
+        raise LayoutError(f"a column {w * kit.dbu:.3f} um high holds no contact")
+    for y in rows:
+        cell.box("contact", Rect(x0, y, x0 + size, y + size))
+    end = nm(kit, "local_contact_enclosure_end")
+    local = Rect(x0, rows[0] - end, x0 + size, rows[-1] + size + end)
+    cell.box(kit.local, local, "c")
+    cut, cut_space = nm(kit, "local_cut_size"), nm(kit, "local_cut_space")
+    cuts = _cuts(kit, local.y0, local.y1, cut, cut_space)
+    for y in cuts:
+        cell.box(kit.stack["local_cut"], Rect(x0, y, x0 + cut, y + cut))
+    strip, metal_end = _strip(kit), nm(kit, "met1_local_cut_enclosure_end")
+    middle = width // 2
+    low, high = cuts[0] - metal_end, cuts[-1] + cut + metal_end
+    short = _up(kit, round(kit.rule("met1_area") / kit.dbu ** 2) // strip + 1) - (high - low)
+    if short > 0:
+        low, high = low - _up(kit, short // 2), high + _up(kit, short // 2)
+    cell.box("met1", Rect(middle - strip // 2, low, middle + strip // 2, high), "c")
+
+
+def draw_finger(cell, kit, w, l, kind):
+    """A gate of length l over diffusion w high, its contact above the diffusion; poly, pad and metal are 'g'."""
+    size = nm(kit, "contact_size")
+    cell.box("diff", Rect(0, 0, l, w))
+    space = nm(kit, "poly_contact_diff_space" if kind == "nmos" else "poly_contact_pdiff_space")
+    bottom = _up(kit, w + space)
+    x0 = _up(kit, (l - size) // 2)
+    contact = Rect(x0, bottom, x0 + size, bottom + size)
+    cell.box("contact", contact)
+    enclosure, end = nm(kit, "poly_contact_enclosure"), nm(kit, "poly_contact_enclosure_end")
+    top = contact.y1 + end
+    head = Rect(min(0, contact.x0 - enclosure), contact.y0 - end, max(l, contact.x1 + enclosure), top)
+    cell.box("poly", Rect(0, -nm(kit, "poly_endcap"), l, head.y0), "g")
+    cell.box("poly", head, "g")
+    if "npc" in kit.layers:
+        grow = nm(kit, "npc_contact_enclosure")
+        cell.box("npc", Rect(contact.x0 - grow, contact.y0 - grow, contact.x1 + grow, contact.y1 + grow))
+    # local interconnect and metal 1 reach past the cut along the gate, so the pad stays narrow across it
+    area_end = _up(kit, _units(kit, (kit.rule("local_area") / kit.rule("contact_size") - kit.rule("contact_size")) / 2))
+    local_end = max(nm(kit, "local_contact_enclosure_end"), area_end + round(kit.grid / kit.dbu))
+    cell.box(kit.local, Rect(contact.x0, contact.y0 - local_end, contact.x1, contact.y1 + local_end), "g")
+    cell.box(kit.stack["local_cut"], contact)
+    strip, metal_end = _strip(kit), nm(kit, "met1_local_cut_enclosure_end")
+    middle = (contact.x0 + contact.x1) // 2
+    cell.box("met1", Rect(middle - strip // 2, contact.y0 - metal_end, middle + strip // 2, contact.y1 + metal_end), "g")
+
+
+def _orient(previous, finger, following):
+    """(left net, right net) of a finger; the left shares the previous right where it can."""
+    source, drain = finger.nets["S"], finger.nets["D"]
+    if previous is not None and previous in (source, drain):
+        return (source, drain) if previous == source else (drain, source)
+    if following is not None:
+        ahead = {following.nets["S"], following.nets["D"]}
+        if source in ahead and drain not in ahead:
+            return drain, source
+    return source, drain
+
+
+def resolve(fingers):
+    """The net left and right of every finger, and whether it shares its left column: [(finger, left, right, shares)]."""
+    if not fingers:
+        raise LayoutError("a row holds no finger")
+    result = []
+    previous = None
+    for index, finger in enumerate(fingers):
+        following = fingers[index + 1] if index + 1 < len(fingers) else None
+        left, right = _orient(previous, finger, following)
+        result.append((finger, left, right, previous == left))
+        previous = right
+    return result
+
+
+def row_width(kit, row):
+    """Width of a row's diffusion from its first column to its last."""
+    width = row.column or column_width(kit, row.l)
+    total = 0
+    for index, (_, _, _, shared) in enumerate(resolve(row.fingers)):
+        if not shared:
+            total += width + (nm(kit, "diff_space") if index else 0)
+        total += row.l + width
+    return total
+
+
+def row_cells(board, row):
+    kit = board.kit
+    row.column = row.column or column_width(kit, row.l)
+    column = board.cell(f"column_{row.kind}_{row.w}_{row.column}",
+                        lambda cell: draw_column(cell, kit, row.w, row.column))
+    finger = board.cell(f"finger_{row.kind}_{row.w}_{row.l}",
+                        lambda cell: draw_finger(cell, kit, row.w, row.l, row.kind))
+    return column, finger
+
+
+def row_reach(board, row):
+    """How far a row's shapes reach below and above its diffusion, (below, above), from its gates' sides."""
+    column, finger = row_cells(board, row)
+    cell, strip = finger.extent(), column.extent()
+    below, above = -cell.y0, cell.y1 - row.w
+    sides = {finger.gate_side for finger in row.fingers}
+    return (max(above if DOWN in sides else 0, below if UP in sides else 0, -strip.y0),
+            max(above if UP in sides else 0, below if DOWN in sides else 0, strip.y1 - row.w))
+
+
+def draw_row(board, row, x0, y0):
+    """Draws a row with its diffusion's lower left corner at x0, y0, sharing diffusion where nets allow."""
+    kit = board.kit
+    column, finger_cell = row_cells(board, row)
+    w, l, width = row.w, row.l, row.column
+    pad = [rect for layer, rect, _ in finger_cell.shapes if layer == "met1"][0]
+    x = x0
+    segments = []
+    start = None
+    for finger, left, right, shared in resolve(row.fingers):
+        if not shared:
+            if start is not None:
+                segments.append((start, x))
+                x += nm(kit, "diff_space")
+            start = x
+            _column(board, column, x, y0, left, row)
+            x += width
+        gate = finger.nets["G"]
+        down = finger.gate_side == DOWN
+        board.place(finger_cell, x, y0 + (w if down else 0), {"g": gate}, flip=down)
+        where = Rect(pad.x0 + x, y0 + w - pad.y1, pad.x1 + x, y0 + w - pad.y0) if down else pad.moved(x, y0)
+        row.pins.append(Pin(gate, where, finger.gate_side))
+        row.places.append((finger, x + l // 2, y0 + w // 2))
+        x += l
+        _column(board, column, x, y0, right, row)
+        x += width
+    segments.append((start, x))
+    implant = kit.devices[row.kind]["implant"]
+    grow = nm(kit, "implant_diff_enclosure")
+    if row.kind == "pmos":
+        grow = max(grow, nm(kit, "implant_gate_enclosure"))
+    if implant:
+        board.box(implant, Rect(segments[0][0] - grow, y0 - grow, segments[-1][1] + grow, y0 + w + grow))
+    return segments
+
+
+def _column(board, column, x, y, net, row):
+    shapes = board.place(column, x, y, {"c": net})
+    strip = [rect for layer, rect, _ in shapes if layer == "met1"][0]
+    if net not in row.sides:
+        raise LayoutError(f"the {row.kind} row of w = {row.w * board.kit.dbu:.3f} um gives no side for net {net}")
+    if row.sides[net]:
+        row.pins.append(Pin(net, strip, row.sides[net]))

@@ -1,0 +1,160 @@
+from ..circuit import DUMMY
+from .board import Board
+from .canvas import LayoutError
+from .channel import Region, draw_stack
+from .strip import DOWN, UP, Finger, Row
+
+# kits whose rules the drawing of bw_wcell has been run against
+DRAWN = ("sky130",)
+PORTS = ("INP", "INN", "W0", "W1", "OUTP", "OUTN", "VDD", "VSS")
+# height of the dummy rows above and below the array, in um
+DUMMY_W = 1.0
+GAP = 1.0
+
+# the lower half of the array, left to right; the upper half is its image turned about the centre
+TAIL_ROWS = (("MT2_3", "MT2_3", "MT1", "MT1", "MT2_2", "MT2_2"),
+             ("MT1", "MT1", "MT2_0", "MT2_1", "MT2_3", "MT2_3"))
+PAIR_ROW = ("MC3", "MD3", "MD3", "MC3", "MA", "MB", "MB", "MA", "MC2", "MD2", "MD2", "MC2",
+            "MC1", "MD1", "MC0", "MD0", "MA", "MB", "MB", "MA", "MC3", "MD3", "MD3", "MC3")
+SLICE_NETS = tuple(f"{node}{index}" for index in range(4) for node in ("SO", "DP", "DN"))
+TAIL_SIDES = {"VSS": DOWN, "SI": UP, **{f"SO{index}": UP for index in range(4)}}
+PAIR_SIDES = {"VSS": DOWN, "INP": UP, "INN": DOWN, "SI": UP, **{f"SO{index}": UP for index in range(4)},
+              **{f"D{side}{index}": DOWN for side in "PN" for index in range(4)}}
+LOGIC_N = ("INV3N", "DEC3N2", "DEC3N1", "INV1N", "DEC1N1", "DEC1N2", "INV2AN", "INV2BN")
+LOGIC_P = ("INV3P", "DEC3P1", "DEC3P2", "INV1P", "DEC1P2", "DEC1P1", "INV2AP", "INV2BP")
+LOGIC_NETS = ("W0", "W1", "EN1", "EN2", "EN3", "ENB1", "ENB2", "ENB3", "DEC1_M", "DEC3_M")
+
+
+def _um(kit, value):
+    return round(round(value / kit.grid) * kit.grid / kit.dbu)
+
+
+class _Pool:
+    """Hands out the devices of each group in order, and refuses a group that runs short or has some left."""
+
+    def __init__(self, block):
+        self.block = block
+        self.left = {}
+        for device in block.devices:
+            self.left.setdefault(device.group or device.name, []).append(device)
+
+    def take(self, group):
+        if not self.left.get(group):
+            raise LayoutError(f"{self.block.cell}: the floorplan places more units of {group} than the block has")
+        return self.left[group].pop(0)
+
+    def check(self):
+        rest = {group: len(devices) for group, devices in self.left.items() if devices}
+        if rest:
+            raise LayoutError(f"{self.block.cell}: the floorplan leaves units unplaced: {rest}")
+
+
+def _finger(device, gate_side):
+    nets = device.nets
+    return Finger(device.name, device.group, {"D": nets["D"], "G": nets["G"], "S": nets["S"]}, gate_side)
+
+
+def _turned(sides):
+    return {net: (UP if side == DOWN else DOWN) for net, side in sides.items()}
+
+
+def _array_row(kit, pool, pattern, size, sides, turned, gate_sides):
+    fingers = []
+    for group in (reversed(pattern) if turned else pattern):
+        device = pool.take(group)
+        side = gate_sides(device)
+        fingers.append(_finger(device, (UP if side == DOWN else DOWN) if turned else side))
+    # a dummy at each end, tied to VSS on every terminal so that LVS drops it
+    dummy = [Finger("", DUMMY, {"D": "VSS", "G": "VSS", "S": "VSS"}, DOWN if turned else UP)]
+    return Row("nmos", _um(kit, size["w"]), _um(kit, size["l"]), dummy + fingers + dummy,
+               _turned(sides) if turned else sides)
+
+
+def _dummy_row(kit, size, count, turned):
+    fingers = [Finger("", DUMMY, {"D": "VSS", "G": "VSS", "S": "VSS"}, DOWN if turned else UP)
+               for _ in range(count)]
+    return Row("nmos", _um(kit, DUMMY_W), _um(kit, size["l"]), fingers, {"VSS": UP if turned else DOWN})
+
+
+def _switch_row(kit, block, pool):
+    sizes = [block.sizes[f"switch{index}"] for index in range(4)]
+    unit = min(size["w"] for size in sizes)
+    fingers, end = [], "VDD"
+    for side in "PN":
+        for index, size in enumerate(sizes):
+            count = size["w"] / unit
+            if abs(count - round(count)) > 1e-9:
+                raise LayoutError(f"switch {index} of w = {size['w']} um is no whole number of {unit} um fingers")
+            on, off = pool.take(f"SO{side}{index}"), pool.take(f"SV{side}{index}")
+            # each pair of fingers shares its drain, and each slice starts on the net the last one ended on
+            first, second = (off, on) if end == "VDD" else (on, off)
+            for finger in range(round(count)):
+                pair = (first, second) if finger % 2 == 0 else (second, first)
+                fingers += [_finger(device, UP) for device in pair]
+            end = fingers[-1].nets["S"]
+    nets = {"VDD": DOWN, "OUTP": DOWN, "OUTN": DOWN, **{f"D{side}{index}": DOWN for side in "PN" for index in range(4)}}
+    return Row("pmos", _um(kit, unit), _um(kit, sizes[0]["l"]), fingers, nets)
+
+
+def _logic_row(kit, block, pool, names, kind, sides):
+    size = block.sizes["logic_n" if kind == "nmos" else "logic_p"]
+    fingers = [_finger(pool.take(name), sides["gate"]) for name in names]
+    nets = {net: sides["column"] for net in LOGIC_NETS + ("VSS", "VDD")}
+    return Row(kind, _um(kit, size["w"]), _um(kit, size["l"]), fingers, nets)
+
+
+def centroids(rows):
+    """The mean gate centre of every matched group, from the drawn rows."""
+    found = {}
+    for row in rows:
+        for finger, x, y in row.places:
+            if finger.group and finger.group != DUMMY:
+                found.setdefault(finger.group, []).append((x, y))
+    return {group: (sum(x for x, _ in places) / len(places), sum(y for _, y in places) / len(places))
+            for group, places in found.items()}
+
+
+def draw(kit, block):
+    """bw_wcell from its description: the matched array in a substrate ring with a tap strip across its centre, the
+    decoder's NMOS above it, and the decoder's PMOS and the steering switches in an N-well ring on top."""
+    if kit.name not in DRAWN:
+        return None
+    if "pair" not in block.sizes:
+        raise LayoutError(f"{block.cell}: self-cascode pair units are not drawn yet")
+    pool = _Pool(block)
+    pair, tail = block.sizes["pair"], block.sizes["tail"]
+
+    def pair_gate(device):
+        return UP if device.nets["G"] == "INP" else DOWN
+
+    def tail_gate(device):
+        return UP
+
+    lower = [_array_row(kit, pool, pattern, tail, TAIL_SIDES, False, tail_gate) for pattern in TAIL_ROWS]
+    middle = [_array_row(kit, pool, PAIR_ROW, pair, PAIR_SIDES, False, pair_gate),
+              _array_row(kit, pool, PAIR_ROW, pair, PAIR_SIDES, True, pair_gate)]
+    upper = [_array_row(kit, pool, pattern, tail, TAIL_SIDES, True, tail_gate) for pattern in reversed(TAIL_ROWS)]
+    count = max(len(row.fingers) for row in lower)
+    array = [_dummy_row(kit, tail, count, False), *lower, *middle, *upper, _dummy_row(kit, tail, count, True)]
+    logic_n = _logic_row(kit, block, pool, LOGIC_N, "nmos", {"gate": UP, "column": UP})
+    logic_n.sides["VSS"] = DOWN
+    logic_p = _logic_row(kit, block, pool, LOGIC_P, "pmos", {"gate": DOWN, "column": DOWN})
+    switches = _switch_row(kit, block, pool)
+    pool.check()
+
+    board = Board(kit, block.cell)
+    centre = len(array) // 2
+    # tap strips across the array's centre and between its tail rows keep every diffusion near a tap
+    taps = (centre - 2, centre, centre + 2)
+    regions = [Region("nmos", "VSS", [*array, logic_n], mirror=(0, len(array) - 1), taps=taps),
+               Region("pmos", "VDD", [logic_p, switches])]
+    draw_stack(board, regions, PORTS, _um(kit, GAP))
+
+    found = centroids(array)
+    middle_point = found["MA"]
+    step = round(kit.grid / kit.dbu)
+    for group, point in found.items():
+        if abs(point[0] - middle_point[0]) > step or abs(point[1] - middle_point[1]) > step:
+            raise LayoutError(f"{block.cell}: group {group} has its centroid at {point}, not at the array's centre"
+                              f" {middle_point}")
+    return board

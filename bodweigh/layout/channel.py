@@ -49,7 +49,10 @@ class Sizes:
         self.spine = _even(kit, max(nm(kit, "met3_width"), via2 + 2 * nm(kit, "met3_via2_enclosure")))
         self.spine_pitch = self.spine + nm(kit, "met3_space")
         self.margin = self.met1_space + self.overshoot
-        self.ring_margin = max(self.margin, 2 * nm(kit, "implant_diff_enclosure") + nm(kit, "diff_space"))
+        # rows keep clear of the ring's tap by the diffusion space, with both implants around them
+        self.ring_margin = max(self.margin, 2 * nm(kit, "implant_diff_enclosure"))
+        self.side = max(nm(kit, "diff_space"), 2 * max(nm(kit, "implant_diff_enclosure"),
+                                                       nm(kit, "implant_gate_enclosure")))
         self.tap = _even(kit, nm(kit, "contact_size") + 2 * nm(kit, "tap_contact_enclosure"))
 
 
@@ -71,10 +74,17 @@ def _scratch_pins(kit, row, x0):
     return pins
 
 
-def _sort_pins(halves, r, k, pins):
+def _sort_pins(halves, straps, regions, r, k, pins):
+    """Puts each pin in the half of the channel it faces, or among the straps where it is its region's supply and
+    that channel holds a tap strip or is the ring's own side."""
+    region = regions[r]
     for pin in pins:
-        half = halves[r, k + 1, UP] if pin.side == UP else halves[r, k, DOWN]
-        half.nets.setdefault(pin.net, []).append(pin)
+        c, side = (k + 1, UP) if pin.side == UP else (k, DOWN)
+        if pin.net == region.net and (c in region.taps or c == 0 and side == DOWN or
+                                      c == len(region.rows) and side == UP):
+            straps.setdefault((r, c), []).append(pin)
+        else:
+            halves[r, c, side].nets.setdefault(pin.net, []).append(pin)
 
 
 def left_edge(intervals, space):
@@ -103,13 +113,13 @@ def draw_stack(board, regions, ports, gap):
             row_pins[r, k] = (x0, _scratch_pins(kit, row, x0))
 
     # the halves each net's pins fall in
-    halves = {}
+    halves, straps = {}, {}
     for r, region in enumerate(regions):
         for c in range(len(region.rows) + 1):
             halves[r, c, UP] = Half(r, c, UP)
             halves[r, c, DOWN] = Half(r, c, DOWN)
     for (r, k), (_, pins) in row_pins.items():
-        _sort_pins(halves, r, k, pins)
+        _sort_pins(halves, straps, regions, r, k, pins)
     found = {}
     for key, half in halves.items():
         for net, pins in half.nets.items():
@@ -167,27 +177,25 @@ def draw_stack(board, regions, ports, gap):
     # stacking
     y = 0
     for r, region in enumerate(regions):
-        side = sizes.ring_margin + max(nm(kit, "implant_gate_enclosure"), nm(kit, "implant_diff_enclosure"))
-        inner_x0 = _snap(kit, min(row_pins[r, k][0] for k in range(len(region.rows))) - side)
+        inner_x0 = _snap(kit, min(row_pins[r, k][0] for k in range(len(region.rows))) - sizes.side)
         inner_x1 = -inner_x0
         if r:
             y += gap
-        region.outer = Rect(inner_x0 - sizes.tap, y, inner_x1 + sizes.tap, 0)
+        outer_y0 = y
         y += sizes.tap
         bottom = y
-        channel_y = []
+        region.channel_y = []
         for k, row in enumerate(region.rows):
-            channel_y.append(y)
+            region.channel_y.append(y)
             below, above = row_reach(board, row)
             y += region.channels[k] + below
             row.y = y
             y += row.w + above
-        channel_y.append(y)
+        region.channel_y.append(y)
         y += region.channels[-1]
         region.inner = Rect(inner_x0, bottom, inner_x1, y)
-        region.outer = Rect(region.outer.x0, region.outer.y0, region.outer.x1, y + sizes.tap)
+        region.outer = Rect(inner_x0 - sizes.tap, outer_y0, inner_x1 + sizes.tap, y + sizes.tap)
         y = region.outer.y1
-        region.channel_y = channel_y
 
     # track positions
     for (r, c, side), half in halves.items():
@@ -203,18 +211,24 @@ def draw_stack(board, regions, ports, gap):
             for net, _, _ in track:
                 half.y[net] = y0
 
-    # rows, legs and tracks
+    # rows, rings, tap strips, legs and tracks
     for half in halves.values():
         half.nets = {}
+    straps = {}
     for r, region in enumerate(regions):
         for k, row in enumerate(region.rows):
             row.pins, row.places = [], []
             draw_row(board, row, row_pins[r, k][0], row.y)
-            _sort_pins(halves, r, k, row.pins)
+            _sort_pins(halves, straps, regions, r, k, row.pins)
+    metal = {}
     for r, region in enumerate(regions):
-        _ring(board, sizes, region)
+        bottom, top = _ring(board, sizes, region)
+        metal[r, 0], metal[r, len(region.rows)] = bottom, top
         for c in region.taps:
-            _tap_strip(board, sizes, region, c, len(halves[r, c, UP].tracks))
+            metal[r, c] = _tap_strip(board, sizes, region, c, len(halves[r, c, UP].tracks))
+    for (r, c), pins in straps.items():
+        for pin in pins:
+            _strap(board, pin, metal[r, c])
     for (r, c, side), half in halves.items():
         for net, pins in half.nets.items():
             if net in lone:
@@ -225,21 +239,24 @@ def draw_stack(board, regions, ports, gap):
         for track in half.tracks:
             for net, lo, hi in track:
                 board.box("met2", Rect(lo, half.y[net], hi, half.y[net] + sizes.track), net)
+
+    # spines, each dropping onto its ring where its net is a supply
     spines = {}
     for net, x in spine_x.items():
         centres = [half.y[net] + sizes.track // 2 for half in halves.values() if net in half.y]
         if net in supplies:
-            region = regions[supplies[net]]
-            ring_y = region.outer.y1 - sizes.tap // 2 if not centres or max(centres) > region.inner.y1 \
-                else region.outer.y0 + sizes.tap // 2
-            _ring_drop(board, sizes, x, _snap(kit, ring_y), net)
-            centres.append(_snap(kit, ring_y))
+            r = supplies[net]
+            region = regions[r]
+            ring = metal[r, len(region.rows)] if centres and max(centres) > region.inner.y1 else metal[r, 0]
+            ring_y = _snap(kit, (ring.y0 + ring.y1) // 2)
+            _ring_drop(board, sizes, x, ring_y, net)
+            centres.append(ring_y)
         grow = sizes.via2 // 2 + nm(kit, "met3_via2_enclosure")
-        half_width = sizes.spine // 2
-        spine = Rect(x - half_width, min(centres) - grow, x + half_width, max(centres) + grow)
-        if spine.height * spine.width * kit.dbu ** 2 < kit.rule("met3_area"):
+        spine = Rect(x - sizes.spine // 2, min(centres) - grow, x + sizes.spine // 2, max(centres) + grow)
+        area = round(kit.rule("met3_area") / kit.dbu ** 2)
+        if spine.height * spine.width < area:
             middle = (spine.y0 + spine.y1) // 2
-            reach = _even(kit, -(-round(kit.rule("met3_area") / kit.dbu ** 2) // spine.width)) // 2
+            reach = _even(kit, -(-area // spine.width)) // 2
             spine = Rect(spine.x0, middle - reach, spine.x1, middle + reach)
         spines[net] = board.box("met3", spine, net)
         for centre in centres:
@@ -249,10 +266,7 @@ def draw_stack(board, regions, ports, gap):
     # ports on their spine, or on their track where they have none
     for port in ports:
         if port in supplies:
-            region = regions[supplies[port]]
-            middle = region.outer.y0 + sizes.tap // 2
-            board.label("met1", port, Rect(region.outer.x0 + sizes.tap, middle - sizes.via1 // 2,
-                                           region.outer.x1 - sizes.tap, middle + sizes.via1 // 2))
+            board.label("met1", port, metal[supplies[port], 0])
         elif port in spines:
             board.label("met3", port, spines[port])
         else:
@@ -260,6 +274,19 @@ def draw_stack(board, regions, ports, gap):
             lo, hi = next((lo, hi) for track in half.tracks for net, lo, hi in track if net == port)
             board.label("met2", port, Rect(lo, half.y[port], hi, half.y[port] + sizes.track))
     return halves, spine_x
+
+
+def _strap(board, pin, metal):
+    """A metal 1 leg from a supply pin onto the ring side or tap strip of its channel."""
+    if pin.side == UP:
+        if metal.y0 < pin.rect.y1:
+            raise LayoutError(f"the {pin.net} strap at y = {metal.y0} lies below its pin")
+        leg = Rect(pin.rect.x0, pin.rect.y0, pin.rect.x1, metal.y1)
+    else:
+        if metal.y1 > pin.rect.y0:
+            raise LayoutError(f"the {pin.net} strap at y = {metal.y1} lies above its pin")
+        leg = Rect(pin.rect.x0, metal.y0, pin.rect.x1, pin.rect.y1)
+    board.box("met1", leg, pin.net)
 
 
 def _leg(board, sizes, pin, track_y):
@@ -324,7 +351,7 @@ def _tap_band(board, sizes, tap, horizontal, net, implant, span, reach):
     _contacts(board, kit.stack["local_cut"], band, horizontal, cut, nm(kit, "local_cut_space"))
     grow = max(nm(kit, "met1_local_cut_enclosure"), (nm(kit, "met1_width") - cut + 1) // 2,
                _even(kit, sizes.via1 + 2 * nm(kit, "met1_via1_enclosure") - cut) // 2)
-    board.box("met1", strap.grown(0, grow) if horizontal else strap.grown(grow, 0), net)
+    return board.box("met1", strap.grown(0, grow) if horizontal else strap.grown(grow, 0), net)
 
 
 def _ring(board, sizes, region):
@@ -334,14 +361,16 @@ def _ring(board, sizes, region):
     margin = nm(kit, "tap_contact_enclosure")
     middle = (sizes.tap - nm(kit, "contact_size")) // 2
     # the straps run through the corners, so each side's metal meets the next
+    sides = []
     for y0 in (outer.y0, inner.y1):
-        _tap_band(board, sizes, Rect(outer.x0, y0, outer.x1, y0 + sizes.tap), True, region.net, implant,
-                  (outer.x0 + margin, outer.x1 - margin), (outer.x0 + middle, outer.x1 - middle))
+        sides.append(_tap_band(board, sizes, Rect(outer.x0, y0, outer.x1, y0 + sizes.tap), True, region.net, implant,
+                  (outer.x0 + margin, outer.x1 - margin), (outer.x0 + middle, outer.x1 - middle)))
     for x0 in (outer.x0, inner.x1):
         _tap_band(board, sizes, Rect(x0, inner.y0, x0 + sizes.tap, inner.y1), False, region.net, implant,
                   (inner.y0 + margin, inner.y1 - margin), (outer.y0 + middle, outer.y1 - middle))
     if region.kind == "pmos":
         board.box("nwell", outer.grown(nm(kit, "nwell_tap_enclosure")))
+    return sides
 
 
 def _tap_strip(board, sizes, region, c, lower):
@@ -353,5 +382,5 @@ def _tap_strip(board, sizes, region, c, lower):
     tap = Rect(region.inner.x0, low, region.inner.x1, low + sizes.tap)
     enclosure = nm(kit, "tap_contact_enclosure")
     middle = (sizes.tap - nm(kit, "contact_size")) // 2
-    _tap_band(board, sizes, tap, True, region.net, implant, (region.inner.x0 + enclosure, region.inner.x1 - enclosure),
+    return _tap_band(board, sizes, tap, True, region.net, implant, (region.inner.x0 + enclosure, region.inner.x1 - enclosure),
               (region.outer.x0 + middle, region.outer.x1 - middle))

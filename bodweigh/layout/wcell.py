@@ -12,13 +12,13 @@ DUMMY_W = 1.0
 GAP = 1.0
 
 # the lower half of the array, left to right; the upper half is its image turned about the centre
-TAIL_ROWS = (("MT2_3", "MT2_3", "MT1", "MT1", "MT2_2", "MT2_2"),
-             ("MT1", "MT1", "MT2_0", "MT2_1", "MT2_3", "MT2_3"))
-PAIR_ROW = ("MC3", "MD3", "MD3", "MC3", "MA", "MB", "MB", "MA", "MC2", "MD2", "MD2", "MC2",
-            "MC1", "MD1", "MC0", "MD0", "MA", "MB", "MB", "MA", "MC3", "MD3", "MD3", "MC3")
-SLICE_NETS = tuple(f"{node}{index}" for index in range(4) for node in ("SO", "DP", "DN"))
-TAIL_SIDES = {"VSS": DOWN, "SI": UP, **{f"SO{index}": UP for index in range(4)}}
-PAIR_SIDES = {"VSS": DOWN, "INP": UP, "INN": DOWN, "SI": UP, **{f"SO{index}": UP for index in range(4)},
+# (the lower row's pins all face up, the next row's all down, so both meet the tap strip between them)
+TAIL_ROWS = ((("MT2_3", "MT2_3", "MT1", "MT1", "MT2_2", "MT2_2"), UP),
+             (("MT1", "MT1", "MT2_0", "MT2_1", "MT2_3", "MT2_3"), DOWN))
+PAIR_ROW = ("MC3", "MD3", "MD3", "MC3", "MC3", "MD3", "MD3", "MC3", "MA", "MB", "MB", "MA", "MA", "MB", "MB", "MA",
+            "MC2", "MD2", "MD2", "MC2", "MC1", "MD1", "MC0", "MD0")
+TAIL_NETS = ("VSS", "SI", "SO0", "SO1", "SO2", "SO3")
+PAIR_SIDES = {"VSS": UP, "INP": UP, "INN": DOWN, "SI": UP, **{f"SO{index}": UP for index in range(4)},
               **{f"D{side}{index}": DOWN for side in "PN" for index in range(4)}}
 LOGIC_N = ("INV3N", "DEC3N2", "DEC3N1", "INV1N", "DEC1N1", "DEC1N2", "INV2AN", "INV2BN")
 LOGIC_P = ("INV3P", "DEC3P1", "DEC3P2", "INV1P", "DEC1P2", "DEC1P1", "INV2AP", "INV2BP")
@@ -65,15 +65,17 @@ def _array_row(kit, pool, pattern, size, sides, turned, gate_sides):
         side = gate_sides(device)
         fingers.append(_finger(device, (UP if side == DOWN else DOWN) if turned else side))
     # a dummy at each end, tied to VSS on every terminal so that LVS drops it
-    dummy = [Finger("", DUMMY, {"D": "VSS", "G": "VSS", "S": "VSS"}, DOWN if turned else UP)]
+    side = UP if sides["VSS"] == UP else DOWN
+    dummy = [Finger("", DUMMY, {"D": "VSS", "G": "VSS", "S": "VSS"}, (DOWN if side == UP else UP) if turned else side)]
     return Row("nmos", _um(kit, size["w"]), _um(kit, size["l"]), dummy + fingers + dummy,
                _turned(sides) if turned else sides)
 
 
 def _dummy_row(kit, size, count, turned):
-    fingers = [Finger("", DUMMY, {"D": "VSS", "G": "VSS", "S": "VSS"}, DOWN if turned else UP)
-               for _ in range(count)]
-    return Row("nmos", _um(kit, DUMMY_W), _um(kit, size["l"]), fingers, {"VSS": UP if turned else DOWN})
+    """A row of dummies of the tail's length, every pin facing the ring."""
+    side = UP if turned else DOWN
+    fingers = [Finger("", DUMMY, {"D": "VSS", "G": "VSS", "S": "VSS"}, side) for _ in range(count)]
+    return Row("nmos", _um(kit, DUMMY_W), _um(kit, size["l"]), fingers, {"VSS": side})
 
 
 def _switch_row(kit, block, pool):
@@ -92,7 +94,7 @@ def _switch_row(kit, block, pool):
                 pair = (first, second) if finger % 2 == 0 else (second, first)
                 fingers += [_finger(device, UP) for device in pair]
             end = fingers[-1].nets["S"]
-    nets = {"VDD": DOWN, "OUTP": DOWN, "OUTN": DOWN, **{f"D{side}{index}": DOWN for side in "PN" for index in range(4)}}
+    nets = {"VDD": UP, "OUTP": DOWN, "OUTN": DOWN, **{f"D{side}{index}": DOWN for side in "PN" for index in range(4)}}
     return Row("pmos", _um(kit, unit), _um(kit, sizes[0]["l"]), fingers, nets)
 
 
@@ -127,13 +129,13 @@ def draw(kit, block):
     def pair_gate(device):
         return UP if device.nets["G"] == "INP" else DOWN
 
-    def tail_gate(device):
-        return UP
+    def tail_row(pattern, side, turned):
+        return _array_row(kit, pool, pattern, tail, {net: side for net in TAIL_NETS}, turned, lambda device: side)
 
-    lower = [_array_row(kit, pool, pattern, tail, TAIL_SIDES, False, tail_gate) for pattern in TAIL_ROWS]
+    lower = [tail_row(pattern, side, False) for pattern, side in TAIL_ROWS]
     middle = [_array_row(kit, pool, PAIR_ROW, pair, PAIR_SIDES, False, pair_gate),
               _array_row(kit, pool, PAIR_ROW, pair, PAIR_SIDES, True, pair_gate)]
-    upper = [_array_row(kit, pool, pattern, tail, TAIL_SIDES, True, tail_gate) for pattern in reversed(TAIL_ROWS)]
+    upper = [tail_row(pattern, side, True) for pattern, side in reversed(TAIL_ROWS)]
     count = max(len(row.fingers) for row in lower)
     array = [_dummy_row(kit, tail, count, False), *lower, *middle, *upper, _dummy_row(kit, tail, count, True)]
     logic_n = _logic_row(kit, block, pool, LOGIC_N, "nmos", {"gate": UP, "column": UP})
@@ -144,8 +146,9 @@ def draw(kit, block):
 
     board = Board(kit, block.cell)
     centre = len(array) // 2
-    # tap strips across the array's centre and between its tail rows keep every diffusion near a tap
-    taps = (centre - 2, centre, centre + 2)
+    # tap strips across the array's centre, between its tail rows and below the decoder keep every diffusion near a
+    # tap, and its rows' VSS pins land on them
+    taps = (centre - 2, centre, centre + 2, len(array))
     regions = [Region("nmos", "VSS", [*array, logic_n], mirror=(0, len(array) - 1), taps=taps),
                Region("pmos", "VDD", [logic_p, switches])]
     draw_stack(board, regions, PORTS, _um(kit, GAP))

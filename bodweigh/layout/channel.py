@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 from .board import Board, nm
 from .canvas import LayoutError, Rect
-from .strip import DOWN, UP, draw_row, row_reach, row_width
+from .strip import DOWN, UP, draw_row, row_cells, row_reach, row_width, widths
 from .device import contact_row
 
 
@@ -21,9 +21,13 @@ class Region:
     channel_y: list = field(default_factory=list)
 
 
+OVER = "over"
+
+
 @dataclass
 class Half:
-    """The tracks of one channel that serve one row: its legs come up from below or down from above."""
+    """The tracks of one channel that serve one row, its legs coming up from below or down from above; or, where
+    side is OVER, the metal 2 tracks that run over a row and meet its source and drain strips by a via1 each."""
     region: int
     channel: int
     side: str
@@ -74,17 +78,38 @@ def _scratch_pins(kit, row, x0):
     return pins
 
 
-def _sort_pins(halves, straps, regions, r, k, pins):
-    """Puts each pin in the half of the channel it faces, or among the straps where it is its region's supply and
-    that channel holds a tap strip or is the ring's own side."""
+def _sort_pins(halves, straps, regions, r, k, pins, demoted, tall):
+    """Puts each pin among the straps where it is its region's supply and the channel it faces holds a tap strip or
+    is the ring's own side; over its row where it is a source or drain strip that the row has tracks for; else in the
+    half of the channel it faces."""
     region = regions[r]
     for pin in pins:
         c, side = (k + 1, UP) if pin.side == UP else (k, DOWN)
         if pin.net == region.net and (c in region.taps or c == 0 and side == DOWN or
                                       c == len(region.rows) and side == UP):
             straps.setdefault((r, c), []).append(pin)
+        elif (pin.kind == "column" and (r, k) in tall and pin.rect.height >= tall[r, k]
+              and pin.net not in demoted.get((r, k), ())):
+            halves[r, k, OVER].nets.setdefault(pin.net, []).append(pin)
         else:
             halves[r, c, side].nets.setdefault(pin.net, []).append(pin)
+
+
+def _over_rows(board, sizes, regions):
+    """{(r, k): (lowest track y above the row's diffusion bottom, how many tracks fit, strip height)} of every row
+    whose widest source and drain strips hold at least one track; only strips of that height meet the tracks."""
+    kit = board.kit
+    found = {}
+    for r, region in enumerate(regions):
+        for k, row in enumerate(region.rows):
+            column, _ = row_cells(board, row, max(widths(row)))
+            strip = next(rect for layer, rect, _ in column.shapes if layer == "met1")
+            inset = max(0, nm(kit, "met1_via1_enclosure_end") - (sizes.track - sizes.via1) // 2)
+            low, high = strip.y0 + inset, strip.y1 - inset
+            count = (high - low + sizes.met2_space) // sizes.pitch
+            if count > 0:
+                found[r, k] = (_even(kit, low), count, strip.height)
+    return found
 
 
 def left_edge(intervals, space):
@@ -100,31 +125,13 @@ def left_edge(intervals, space):
     return tracks
 
 
-def draw_stack(board, regions, ports, gap):
-    """Draws the regions bottom to top, each row centred on x = 0, routes every net and labels the ports."""
-    kit = board.kit
-    sizes = Sizes(kit)
-
-    # where each row sits in x, and its pins there
-    row_pins = {}
-    for r, region in enumerate(regions):
-        for k, row in enumerate(region.rows):
-            x0 = _snap(kit, -row_width(kit, row) // 2)
-            row_pins[r, k] = (x0, _scratch_pins(kit, row, x0))
-
-    # the halves each net's pins fall in
-    halves, straps = {}, {}
-    for r, region in enumerate(regions):
-        for c in range(len(region.rows) + 1):
-            halves[r, c, UP] = Half(r, c, UP)
-            halves[r, c, DOWN] = Half(r, c, DOWN)
-    for (r, k), (_, pins) in row_pins.items():
-        _sort_pins(halves, straps, regions, r, k, pins)
+def _spines(kit, sizes, regions, halves, supplies, ports):
+    """A metal 3 spine for every net found in more than one half, and for every supply; {net: x} and the nets with
+    a single pin and no other use, which are left unrouted."""
     found = {}
     for key, half in halves.items():
         for net, pins in half.nets.items():
             found.setdefault(net, []).append((key, len(pins)))
-    supplies = {region.net: r for r, region in enumerate(regions)}
     spined = sorted(net for net, where in found.items() if len(where) > 1 or net in supplies)
     lone = {net for net, where in found.items() if net not in spined and where[0][1] == 1 and net not in ports}
     for port in ports:
@@ -143,9 +150,11 @@ def draw_stack(board, regions, ports, gap):
         means[net] = sum(xs) / len(xs) if xs else 0
     order = sorted(spined, key=lambda net: (means[net], net))
     spread = (len(slots) - 1) / max(1, len(order) - 1)
-    spine_x = {net: _snap(kit, slots[round(index * spread)]) for index, net in enumerate(order)}
+    return {net: _snap(kit, slots[round(index * spread)]) for index, net in enumerate(order)}, lone
 
-    # tracks of every half
+
+def _pack(kit, sizes, halves, spine_x, lone):
+    """The tracks of every half, each net's reaching from its first pin or spine to its last."""
     for half in halves.values():
         intervals = []
         for net, pins in half.nets.items():
@@ -156,6 +165,47 @@ def draw_stack(board, regions, ports, gap):
                 xs.append(spine_x[net])
             intervals.append((net, _snap(kit, min(xs) - sizes.reach), -_snap(kit, -(max(xs) + sizes.reach))))
         half.tracks = left_edge(intervals, sizes.met2_space)
+
+
+def draw_stack(board, regions, ports, gap):
+    """Draws the regions bottom to top, each row centred on x = 0, routes every net and labels the ports."""
+    kit = board.kit
+    sizes = Sizes(kit)
+
+    # where each row sits in x, and its pins there
+    row_pins = {}
+    for r, region in enumerate(regions):
+        for k, row in enumerate(region.rows):
+            x0 = _snap(kit, -row_width(kit, row) // 2)
+            row_pins[r, k] = (x0, _scratch_pins(kit, row, x0))
+
+    # the halves each net's pins fall in; nets that overflow the tracks over a row go back to its channels
+    overs = _over_rows(board, sizes, regions)
+    tall = {key: height for key, (_, _, height) in overs.items()}
+    supplies = {region.net: r for r, region in enumerate(regions)}
+    demoted = {}
+    for _ in range(1 + sum(len(region.rows) for region in regions)):
+        halves, straps = {}, {}
+        for r, region in enumerate(regions):
+            for c in range(len(region.rows) + 1):
+                halves[r, c, UP] = Half(r, c, UP)
+                halves[r, c, DOWN] = Half(r, c, DOWN)
+        for r, k in overs:
+            halves[r, k, OVER] = Half(r, k, OVER)
+        for (r, k), (_, pins) in row_pins.items():
+            _sort_pins(halves, straps, regions, r, k, pins, demoted, tall)
+        spine_x, lone = _spines(kit, sizes, regions, halves, supplies, ports)
+        _pack(kit, sizes, halves, spine_x, lone)
+        overflow = False
+        for (r, k), (_, count, _) in overs.items():
+            tracks = halves[r, k, OVER].tracks
+            if len(tracks) > count:
+                demoted.setdefault((r, k), set()).update(net for track in tracks[count:] for net, _, _ in track)
+                overflow = True
+        if not overflow:
+            break
+    else:
+        raise LayoutError("the nets over the rows did not settle into their tracks")
 
     # channel heights, the mirrored ones made equal
     for r, region in enumerate(regions):
@@ -200,6 +250,12 @@ def draw_stack(board, regions, ports, gap):
     # track positions
     for (r, c, side), half in halves.items():
         region = regions[r]
+        if side == OVER:
+            base, _, _ = overs[r, c]
+            for index, track in enumerate(half.tracks):
+                for net, _, _ in track:
+                    half.y[net] = region.rows[c].y + base + index * sizes.pitch
+            continue
         low = region.channel_y[c]
         high = low + region.channels[c]
         edge = sizes.ring_margin if c in (0, len(region.rows)) else sizes.margin
@@ -219,7 +275,7 @@ def draw_stack(board, regions, ports, gap):
         for k, row in enumerate(region.rows):
             row.pins, row.places = [], []
             draw_row(board, row, row_pins[r, k][0], row.y)
-            _sort_pins(halves, straps, regions, r, k, row.pins)
+            _sort_pins(halves, straps, regions, r, k, row.pins, demoted, tall)
     metal = {}
     for r, region in enumerate(regions):
         bottom, top = _ring(board, sizes, region)
@@ -235,7 +291,10 @@ def draw_stack(board, regions, ports, gap):
                 continue
             y0 = half.y[net]
             for pin in pins:
-                _leg(board, sizes, pin, y0)
+                if side == OVER:
+                    _via(board, sizes, pin, y0)
+                else:
+                    _leg(board, sizes, pin, y0)
         for track in half.tracks:
             for net, lo, hi in track:
                 board.box("met2", Rect(lo, half.y[net], hi, half.y[net] + sizes.track), net)
@@ -287,6 +346,18 @@ def _strap(board, pin, metal):
             raise LayoutError(f"the {pin.net} strap at y = {metal.y1} lies above its pin")
         leg = Rect(pin.rect.x0, metal.y0, pin.rect.x1, pin.rect.y1)
     board.box("met1", leg, pin.net)
+
+
+def _via(board, sizes, pin, track_y):
+    """A via1 from a source or drain strip up to the track that runs over it."""
+    kit = board.kit
+    x = _snap(kit, (pin.rect.x0 + pin.rect.x1) // 2)
+    centre = track_y + sizes.track // 2
+    cut = Rect(x - sizes.via1 // 2, centre - sizes.via1 // 2, x + sizes.via1 // 2, centre + sizes.via1 // 2)
+    end = nm(kit, "met1_via1_enclosure_end")
+    if cut.y0 - end < pin.rect.y0 or cut.y1 + end > pin.rect.y1:
+        raise LayoutError(f"the {pin.net} track at y = {track_y * kit.dbu:.3f} um runs past its strip")
+    board.box("via1", cut, pin.net)
 
 
 def _leg(board, sizes, pin, track_y):

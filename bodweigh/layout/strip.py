@@ -9,11 +9,13 @@ UP, DOWN = "up", "down"
 
 @dataclass
 class Finger:
-    """One gate of a strip: the device it belongs to (with its group), its nets and the side of its gate contact."""
+    """One gate of a strip: the device it belongs to (with its group), its nets, the side of its gate contact, and
+    its width where it is not the row's."""
     device: str
     group: str
     nets: dict
     gate_side: str = UP
+    w: int = 0
 
 
 @dataclass
@@ -22,6 +24,7 @@ class Pin:
     net: str
     rect: Rect
     side: str
+    kind: str = "column"
 
 
 @dataclass
@@ -33,6 +36,7 @@ class Row:
     fingers: list
     sides: dict
     column: int = 0
+    x: int = 0
     y: int = 0
     pins: list = field(default_factory=list)
     # (finger, x and y of its gate's centre) once drawn
@@ -139,60 +143,88 @@ def _orient(previous, finger, following):
 
 
 def resolve(fingers):
-    """The net left and right of every finger, and whether it shares its left column: [(finger, left, right, shares)]."""
+    """The net left and right of every finger, and whether it shares its left column: [(finger, left, right, shares)].
+    Fingers of unequal width share no diffusion."""
     if not fingers:
         raise LayoutError("a row holds no finger")
     result = []
     previous = None
     for index, finger in enumerate(fingers):
         following = fingers[index + 1] if index + 1 < len(fingers) else None
+        if following is not None and following.w != finger.w:
+            following = None
+        if index and fingers[index - 1].w != finger.w:
+            previous = None
         left, right = _orient(previous, finger, following)
         result.append((finger, left, right, previous == left))
         previous = right
     return result
 
 
+def widths(row):
+    """Every finger width of a row; a finger of width 0 takes the row's."""
+    for finger in row.fingers:
+        if not finger.w:
+            finger.w = row.w
+    return sorted({finger.w for finger in row.fingers})
+
+
+def finger_spans(kit, row):
+    """The width each finger takes in the row: its gate and the column after it, with the first column and the
+    diffusion break before it where it starts a strip."""
+    width = row.column or column_width(kit, row.l)
+    spans = []
+    for index, (finger, _, _, shared) in enumerate(resolve(row.fingers)):
+        span = row.l + width
+        if not shared:
+            span += width + (nm(kit, "diff_space") if index else 0)
+        spans.append((finger, span))
+    return spans
+
+
 def row_width(kit, row):
     """Width of a row's diffusion from its first column to its last."""
-    width = row.column or column_width(kit, row.l)
-    total = 0
-    for index, (_, _, _, shared) in enumerate(resolve(row.fingers)):
-        if not shared:
-            total += width + (nm(kit, "diff_space") if index else 0)
-        total += row.l + width
-    return total
+    widths(row)
+    return sum(span for _, span in finger_spans(kit, row))
 
 
-def row_cells(board, row):
+def row_cells(board, row, w):
     kit = board.kit
     row.column = row.column or column_width(kit, row.l)
-    column = board.cell(f"column_{row.kind}_{row.w}_{row.column}",
-                        lambda cell: draw_column(cell, kit, row.w, row.column))
-    finger = board.cell(f"finger_{row.kind}_{row.w}_{row.l}",
-                        lambda cell: draw_finger(cell, kit, row.w, row.l, row.kind))
+    column = board.cell(f"column_{row.kind}_{w}_{row.column}", lambda cell: draw_column(cell, kit, w, row.column))
+    finger = board.cell(f"finger_{row.kind}_{w}_{row.l}", lambda cell: draw_finger(cell, kit, w, row.l, row.kind))
     return column, finger
 
 
 def row_reach(board, row):
-    """How far a row's shapes reach below and above its diffusion, (below, above), from its gates' sides."""
-    column, finger = row_cells(board, row)
-    cell, strip = finger.extent(), column.extent()
-    below, above = -cell.y0, cell.y1 - row.w
-    sides = {finger.gate_side for finger in row.fingers}
-    return (max(above if DOWN in sides else 0, below if UP in sides else 0, -strip.y0),
-            max(above if UP in sides else 0, below if DOWN in sides else 0, strip.y1 - row.w))
+    """How far a row's shapes reach below its diffusion and above its widest finger, (below, above)."""
+    below = above = 0
+    top = max(widths(row))
+    for w in widths(row):
+        column, finger = row_cells(board, row, w)
+        cell, strip = finger.extent(), column.extent()
+        head_below, head_above = -cell.y0, cell.y1 - w
+        sides = {finger.gate_side for finger in row.fingers if finger.w == w}
+        below = max(below, head_above if DOWN in sides else 0, head_below if UP in sides else 0, -strip.y0)
+        above = max(above, w - top + (head_above if UP in sides else 0), w - top + (head_below if DOWN in sides else 0),
+                    strip.y1 - top)
+    return below, above
 
 
 def draw_row(board, row, x0, y0):
     """Draws a row with its diffusion's lower left corner at x0, y0, sharing diffusion where nets allow."""
     kit = board.kit
-    column, finger_cell = row_cells(board, row)
-    w, l, width = row.w, row.l, row.column
-    pad = [rect for layer, rect, _ in finger_cell.shapes if layer == "met1"][0]
+    row.w = max(widths(row))
+    row.x = x0
+    l = row.l
     x = x0
     segments = []
     start = None
     for finger, left, right, shared in resolve(row.fingers):
+        w = finger.w
+        column, finger_cell = row_cells(board, row, w)
+        width = row.column
+        pad = [rect for layer, rect, _ in finger_cell.shapes if layer == "met1"][0]
         if not shared:
             if start is not None:
                 segments.append((start, x))
@@ -204,7 +236,7 @@ def draw_row(board, row, x0, y0):
         down = finger.gate_side == DOWN
         board.place(finger_cell, x, y0 + (w if down else 0), {"g": gate}, flip=down)
         where = Rect(pad.x0 + x, y0 + w - pad.y1, pad.x1 + x, y0 + w - pad.y0) if down else pad.moved(x, y0)
-        row.pins.append(Pin(gate, where, finger.gate_side))
+        row.pins.append(Pin(gate, where, finger.gate_side, "gate"))
         row.places.append((finger, x + l // 2, y0 + w // 2))
         x += l
         _column(board, column, x, y0, right, row)
@@ -215,7 +247,7 @@ def draw_row(board, row, x0, y0):
     if row.kind == "pmos":
         grow = max(grow, nm(kit, "implant_gate_enclosure"))
     if implant:
-        board.box(implant, Rect(segments[0][0] - grow, y0 - grow, segments[-1][1] + grow, y0 + w + grow))
+        board.box(implant, Rect(segments[0][0] - grow, y0 - grow, segments[-1][1] + grow, y0 + row.w + grow))
     return segments
 
 

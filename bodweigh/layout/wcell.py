@@ -1,14 +1,14 @@
 from ..circuit import DUMMY
 from .board import Board
 from .canvas import LayoutError
-from .channel import Region, draw_stack
-from .strip import DOWN, UP, Finger, Row
+from .channel import Region, Sizes, draw_stack
+from .strip import DOWN, UP, Finger, Row, finger_spans, row_reach
 
 # kits whose rules the drawing of bw_wcell has been run against
 DRAWN = ("sky130",)
 PORTS = ("INP", "INN", "W0", "W1", "OUTP", "OUTN", "VDD", "VSS")
 # height of the dummy rows above and below the array, in um
-DUMMY_W = 1.0
+DUMMY_W = 0.42
 GAP = 1.0
 
 # the lower half of the array, left to right; the upper half is its image turned about the centre
@@ -100,9 +100,61 @@ def _switch_row(kit, block, pool):
 
 def _logic_row(kit, block, pool, names, kind, sides):
     size = block.sizes["logic_n" if kind == "nmos" else "logic_p"]
+    w = _um(kit, size["w"])
     fingers = [_finger(pool.take(name), sides["gate"]) for name in names]
+    for finger in fingers:
+        finger.w = w
     nets = {net: sides["column"] for net in LOGIC_NETS + ("VSS", "VDD")}
-    return Row(kind, _um(kit, size["w"]), _um(kit, size["l"]), fingers, nets)
+    return Row(kind, w, _um(kit, size["l"]), fingers, nets)
+
+
+AREAS = ("matched units", "dummies", "steering switches", "decoder", "routing channels", "rings and tap strips",
+         "space beside narrower rows")
+
+
+def _role(block, finger):
+    if finger.group == DUMMY:
+        return "dummies"
+    size = next(device.size for device in block.devices if device.name == finger.device)
+    if size.startswith("switch"):
+        return "steering switches"
+    return "decoder" if size.startswith("logic") else "matched units"
+
+
+def areas(board, block, regions):
+    """Where the drawn area of the cell goes, in um2 by AREAS, adding up to its bounding box: each row's band and
+    each channel take the width inside the ring, shared among fingers by the width each takes in its row."""
+    kit = board.kit
+    sizes = Sizes(kit)
+    box = board.extent()
+    found = dict.fromkeys(AREAS, 0)
+    found["space beside narrower rows"] = box.width * box.height
+    for region in regions:
+        inner, outer = region.inner, region.outer
+        found["space beside narrower rows"] -= box.width * outer.height
+        found["space beside narrower rows"] += (box.width - outer.width) * outer.height
+        found["rings and tap strips"] += outer.width * outer.height - inner.width * inner.height
+        for c, height in enumerate(region.channels):
+            taps = sizes.tap * inner.width if c in region.taps else 0
+            found["routing channels"] += height * inner.width - taps
+            found["rings and tap strips"] += taps
+        for row in region.rows:
+            below, above = row_reach(board, row)
+            band = below + row.w + above
+            used = 0
+            for finger, span in finger_spans(kit, row):
+                found[_role(block, finger)] += span * band
+                used += span
+            found["space beside narrower rows"] += (inner.width - used) * band
+    gaps = box.height - sum(region.outer.height for region in regions)
+    found["rings and tap strips"] += gaps * box.width
+    found["space beside narrower rows"] -= gaps * box.width
+    return {name: value * kit.dbu ** 2 for name, value in found.items()}
+
+
+def gate_area(block):
+    """Sum of w l over the block's devices, in um2; the drawing's dummies are not among them."""
+    return sum(block.sizes[device.size]["w"] * block.sizes[device.size]["l"] for device in block.devices)
 
 
 def centroids(rows):
@@ -143,6 +195,11 @@ def draw(kit, block):
     logic_p = _logic_row(kit, block, pool, LOGIC_P, "pmos", {"gate": DOWN, "column": DOWN})
     switches = _switch_row(kit, block, pool)
     pool.check()
+    # the decoder's PMOS stand at the end of the switches' row, their VDD pins on the ring like the switches'
+    if logic_p.l != switches.l:
+        raise LayoutError(f"{block.cell}: the decoder's PMOS and the switches differ in length")
+    switches.fingers += logic_p.fingers
+    switches.sides.update({net: side for net, side in logic_p.sides.items() if net not in switches.sides})
 
     board = Board(kit, block.cell)
     centre = len(array) // 2
@@ -150,8 +207,9 @@ def draw(kit, block):
     # tap, and its rows' VSS pins land on them
     taps = (centre - 2, centre, centre + 2, len(array))
     regions = [Region("nmos", "VSS", [*array, logic_n], mirror=(0, len(array) - 1), taps=taps),
-               Region("pmos", "VDD", [logic_p, switches])]
+               Region("pmos", "VDD", [switches])]
     draw_stack(board, regions, PORTS, _um(kit, GAP))
+    board.areas = areas(board, block, regions)
 
     found = centroids(array)
     middle_point = found["MA"]

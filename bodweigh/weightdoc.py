@@ -2,10 +2,14 @@ import csv
 import json
 import math
 import sys
+import tomllib
 from pathlib import Path
 
-from . import files, window
+from . import cells, files, window
 from . import kit as kits
+from .circuit import CircuitError
+from .layout import wcell as wcell_layout
+from .layout.canvas import LayoutError
 
 DESIGN = [
     "# bw_wcell", "",
@@ -202,7 +206,73 @@ def _settling_section(settling):
                     "ns or near 53 ns depending on whether that return clears 1 %.", ""]
 
 
-def write(windows, folder, results=None, sizings=None, settling=None):
+def area_limit(path):
+    """The bound of the area row in a weight configuration's limits file, in um2."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+        (row,) = [row for row in data["spec"] if row["name"] == "area"]
+        return float(row["max"])
+    except (OSError, tomllib.TOMLDecodeError, KeyError, ValueError, TypeError) as error:
+        raise window.WindowError(f"{path} gives no area row with a max: {error}") from None
+
+
+def read_layout(kit, build, report, limits):
+    """The drawing's figures of bw_wcell on a kit: it is drawn again from sizing.json, and the bounding box is held
+    against the area figure of the last signoff run, which Magic measured on the GDS that make wrote."""
+    sizes = json.loads((Path(build) / "sizing.json").read_text())["blocks"]
+    block = cells.wcell(sizes["wcell"])
+    board = wcell_layout.draw(kit, block)
+    if board is None:
+        return None
+    try:
+        data = json.loads(Path(report).read_text())
+        measured = data["figures"]["bw_wcell.area_um2"]
+        checks = {check: next(item for item in data["checks"][check]["items"] if item["name"] == "bw_wcell")
+                  for check in ("drc", "lvs", "pex")}
+    except (OSError, ValueError, KeyError, TypeError, StopIteration) as error:
+        raise window.WindowError(f"{report} gives no bw_wcell area, DRC, LVS and extraction: {error!r}") from None
+    drawn = sum(board.areas.values())
+    if abs(drawn - measured) > 0.01 * measured:
+        raise window.WindowError(f"bw_wcell is {drawn:.1f} um2 as drawn now but {measured:.1f} um2 in {report}: "
+                                 "run make and signoff again")
+    return {"areas": board.areas, "drawn_um2": drawn, "signoff_um2": measured,
+            "gate_um2": wcell_layout.gate_area(block), "limit_um2": area_limit(limits),
+            "checks": {check: f"{item['status']}, {item['text']}" for check, item in checks.items()}}
+
+
+def _layout_section(layouts):
+    lines = [
+        "## Layout", "",
+        "bw_wcell is drawn by `bodweigh build` from its description and `sizing.json`. The matched units stand in one "
+        "point-symmetric array: two tail rows and a pair row, and above them the same three rows turned through 180 "
+        "degrees about the array's centre, with a dummy at each end of every row and a dummy row below and above the "
+        "array. A substrate ring holds the array and the decoder's NMOS, with tap strips across the array's centre, "
+        "between its tail rows and below the decoder; an N-well ring holds the steering switches and the decoder's "
+        "PMOS in one row. Metal 2 tracks run in the channels between rows and over the rows, where they meet the "
+        "source and drain strips, and metal 3 spines join each net's tracks.", ""]
+    for name, layout in layouts.items():
+        drawn, gates, limit = layout["drawn_um2"], layout["gate_um2"], layout["limit_um2"]
+        left = limit - drawn
+        checks = layout["checks"]
+        lines += [
+            f"The last `signoff run` of weight_{name} gave DRC: {checks['drc']}; LVS: {checks['lvs']}; extraction: "
+            f"{checks['pex']}.", "",
+            f"On {name.upper()} the cell's bounding box is {drawn:.0f} um2 as the drawing counts it and "
+            f"{layout['signoff_um2']:.0f} um2 as the signoff run measured it. Its devices' gates (w l summed over the "
+            f"description, dummies left out) take {gates:.0f} um2, so the drawn area is {drawn / gates:.2f} times "
+            f"the gate area. Of the {limit:.0f} um2 that the area row allows bw_weight, {left:.0f} um2 remain for "
+            "bw_mux4, which is not drawn yet.", "",
+            "| where the area goes | um2 | share |", "|---|---|---|"]
+        for part, value in layout["areas"].items():
+            lines.append(f"| {part} | {value:.0f} | {100 * value / drawn:.1f} % |")
+        lines += ["", "Each row's band, from its lowest to its highest shape, is shared among its fingers by the width "
+                  "each takes; the band beside a row that is narrower than its ring, and the ring beside a narrower "
+                  "region, count as space beside narrower rows. The routing channels are the bands between rows, "
+                  "less the tap strips.", ""]
+    return lines
+
+
+def write(windows, folder, results=None, sizings=None, settling=None, layouts=None):
     """folder/bw_wcell.md from {kit name: the data of its window.json}, and where given the rows of the last signoff
     runs ({kit name: read_rows}) and the sizings ({kit name: the wcell entry of sizing.json})."""
     if not windows:
@@ -235,10 +305,13 @@ def write(windows, folder, results=None, sizings=None, settling=None):
         lines += _sizer_section(results, sizings)
     if settling:
         lines += _settling_section(settling)
+    if layouts:
+        lines += _layout_section(layouts)
+    drawn = " and ".join(name.upper() for name in layouts) if layouts else "no kit"
     lines += [
         "## Not run yet", "",
-        "The layouts of bw_wcell, bw_mux4 and bw_weight are not drawn, so there is no DRC, LVS, extraction or area, "
-        "and every figure above is of the schematic netlists.", ""]
+        f"bw_wcell is drawn on {drawn} only, and bw_mux4 and bw_weight are not drawn, so no figure above comes from "
+        "an extracted netlist: every figure in the tables is of the schematic netlists.", ""]
     return files.write_text(Path(folder) / "bw_wcell.md", "\n".join(lines))
 
 
@@ -252,8 +325,15 @@ def main(argv=None):
         sizings = {name: json.loads((Path("build") / name / "sizing.json").read_text())["blocks"]["wcell"]
                    for name in names}
         settling = {name: json.loads((Path("build") / name / "settle.json").read_text()) for name in names}
-        write(windows, folder, results, sizings, settling)
-    except (window.WindowError, kits.KitError, OSError, ValueError, KeyError) as error:
+        layouts = {}
+        for name in names:
+            found = read_layout(kits.load(name), Path("build") / name,
+                                Path("build") / "signoff" / f"weight_{name}" / "report.json",
+                                Path("signoff") / f"weight_{name}.limits.toml")
+            if found:
+                layouts[name] = found
+        write(windows, folder, results, sizings, settling, layouts)
+    except (window.WindowError, kits.KitError, LayoutError, CircuitError, OSError, ValueError, KeyError) as error:
         print(f"bodweigh.weightdoc: {error}", file=sys.stderr)
         return 2
     print(f"bw_wcell datasheet in {folder / 'bw_wcell.md'}")

@@ -26,8 +26,11 @@ def test_netlists_equal_the_committed_copies(name):
 
 @pytest.mark.parametrize("name", KITS)
 def test_netlist_and_drawing_hold_the_same_devices(name, tmp_path):
+    # the mirror and the amplifier draw one finger a device, dummies included; bw_wcell has its own test
     kit = kits.load(name)
     for block_name, block in _blocks(kit).items():
+        if block_name not in ("mirror", "invamp"):
+            continue
         text = netlist.subcircuit(kit, block)
         instances = [line for line in text.split("\n") if line.startswith("X")]
         path = tmp_path / f"{block.cell}.gds"

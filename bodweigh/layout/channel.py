@@ -42,8 +42,8 @@ class Sizes:
     def __init__(self, kit):
         via1, via2 = nm(kit, "via1_size"), nm(kit, "via2_size")
         self.via1, self.via2 = via1, via2
-        self.track = _even(kit, max(via1 + 2 * nm(kit, "met2_via1_enclosure"), via2 + 2 * nm(kit, "met2_via2_enclosure"),
-                                    nm(kit, "met2_width")))
+        self.track = _even(kit, max(via1 + 2 * nm(kit, "met2_via1_enclosure"),
+                                    via2 + 2 * nm(kit, "met2_via2_enclosure"), nm(kit, "met2_width")))
         self.met2_space = nm(kit, "met2_space")
         self.pitch = self.track + self.met2_space
         self.met1_space = nm(kit, "met1_space")
@@ -105,10 +105,10 @@ def _over_rows(board, sizes, regions):
             column, _ = row_cells(board, row, max(widths(row)))
             strip = next(rect for layer, rect, _ in column.shapes if layer == "met1")
             inset = max(0, nm(kit, "met1_via1_enclosure_end") - (sizes.track - sizes.via1) // 2)
-            low, high = strip.y0 + inset, strip.y1 - inset
+            low, high = _even(kit, strip.y0 + inset), strip.y1 - inset
             count = (high - low + sizes.met2_space) // sizes.pitch
             if count > 0:
-                found[r, k] = (_even(kit, low), count, strip.height)
+                found[r, k] = (low, count, strip.height)
     return found
 
 
@@ -319,8 +319,7 @@ def draw_stack(board, regions, ports, gap):
             spine = Rect(spine.x0, middle - reach, spine.x1, middle + reach)
         spines[net] = board.box("met3", spine, net)
         for centre in centres:
-            board.box("via2", Rect(x - sizes.via2 // 2, centre - sizes.via2 // 2, x + sizes.via2 // 2,
-                                   centre + sizes.via2 // 2), net)
+            board.box("via2", _square(x, centre, sizes.via2), net)
 
     # ports on their spine, or on their track where they have none
     for port in ports:
@@ -348,12 +347,19 @@ def _strap(board, pin, metal):
     board.box("met1", leg, pin.net)
 
 
+def _square(x, y, size):
+    return Rect(x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+
+
+def _landing(kit, sizes, pin, track_y):
+    """The via1 where a pin's leg or strip meets its track."""
+    return _square(_snap(kit, (pin.rect.x0 + pin.rect.x1) // 2), track_y + sizes.track // 2, sizes.via1)
+
+
 def _via(board, sizes, pin, track_y):
     """A via1 from a source or drain strip up to the track that runs over it."""
     kit = board.kit
-    x = _snap(kit, (pin.rect.x0 + pin.rect.x1) // 2)
-    centre = track_y + sizes.track // 2
-    cut = Rect(x - sizes.via1 // 2, centre - sizes.via1 // 2, x + sizes.via1 // 2, centre + sizes.via1 // 2)
+    cut = _landing(kit, sizes, pin, track_y)
     end = nm(kit, "met1_via1_enclosure_end")
     if cut.y0 - end < pin.rect.y0 or cut.y1 + end > pin.rect.y1:
         raise LayoutError(f"the {pin.net} track at y = {track_y * kit.dbu:.3f} um runs past its strip")
@@ -361,10 +367,9 @@ def _via(board, sizes, pin, track_y):
 
 
 def _leg(board, sizes, pin, track_y):
+    """A metal 1 leg from a pin to its track in the channel, and the via1 on the track."""
     kit = board.kit
-    x = _snap(kit, (pin.rect.x0 + pin.rect.x1) // 2)
-    centre = track_y + sizes.track // 2
-    cut = Rect(x - sizes.via1 // 2, centre - sizes.via1 // 2, x + sizes.via1 // 2, centre + sizes.via1 // 2)
+    cut = _landing(kit, sizes, pin, track_y)
     end = nm(kit, "met1_via1_enclosure_end")
     if pin.side == UP:
         if cut.y1 + end < pin.rect.y1:
@@ -379,12 +384,12 @@ def _leg(board, sizes, pin, track_y):
 
 
 def _ring_drop(board, sizes, x, y, net):
-    """A via1, a metal 2 pad and a via2 from a ring's metal 1 up to a spine."""
+    """A via1 and a metal 2 pad on a ring's metal 1, where a spine's via2 lands."""
     kit = board.kit
     pad = _even(kit, max(sizes.via1 + 2 * nm(kit, "met2_via1_enclosure_end"),
                          sizes.via2 + 2 * nm(kit, "met2_via2_enclosure_end"))) // 2
-    board.box("via1", Rect(x - sizes.via1 // 2, y - sizes.via1 // 2, x + sizes.via1 // 2, y + sizes.via1 // 2), net)
-    board.box("met2", Rect(x - pad, y - pad, x + pad, y + pad), net)
+    board.box("via1", _square(x, y, sizes.via1), net)
+    board.box("met2", _square(x, y, 2 * pad), net)
 
 
 def _contacts(board, layer, band, horizontal, size, space, net=""):
@@ -453,5 +458,6 @@ def _tap_strip(board, sizes, region, c, lower):
     tap = Rect(region.inner.x0, low, region.inner.x1, low + sizes.tap)
     enclosure = nm(kit, "tap_contact_enclosure")
     middle = (sizes.tap - nm(kit, "contact_size")) // 2
-    return _tap_band(board, sizes, tap, True, region.net, implant, (region.inner.x0 + enclosure, region.inner.x1 - enclosure),
-              (region.outer.x0 + middle, region.outer.x1 - middle))
+    return _tap_band(board, sizes, tap, True, region.net, implant,
+                     (region.inner.x0 + enclosure, region.inner.x1 - enclosure),
+                     (region.outer.x0 + middle, region.outer.x1 - middle))

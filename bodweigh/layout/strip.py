@@ -127,7 +127,8 @@ def draw_finger(cell, kit, w, l, kind):
     cell.box(kit.stack["local_cut"], contact)
     strip, metal_end = _strip(kit), nm(kit, "met1_local_cut_enclosure_end")
     middle = (contact.x0 + contact.x1) // 2
-    cell.box("met1", Rect(middle - strip // 2, contact.y0 - metal_end, middle + strip // 2, contact.y1 + metal_end), "g")
+    pad = Rect(middle - strip // 2, contact.y0 - metal_end, middle + strip // 2, contact.y1 + metal_end)
+    cell.box("met1", pad, "g")
 
 
 def _orient(previous, finger, following):

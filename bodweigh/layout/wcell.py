@@ -7,12 +7,12 @@ from .strip import DOWN, UP, Finger, Row, finger_spans, row_reach
 # kits whose rules the drawing of bw_wcell has been run against
 DRAWN = ("sky130",)
 PORTS = ("INP", "INN", "W0", "W1", "OUTP", "OUTN", "VDD", "VSS")
-# height of the dummy rows above and below the array, in um
+# width of the dummy rows' fingers, the narrowest that holds a contact, in um
 DUMMY_W = 0.42
+# space between the substrate ring and the N-well ring, in um
 GAP = 1.0
 
-# the lower half of the array, left to right; the upper half is its image turned about the centre
-# (the lower row's pins all face up, the next row's all down, so both meet the tap strip between them)
+# the lower half of the array, left to right, the first tail row's pins facing up and the second's down
 TAIL_ROWS = ((("MT2_3", "MT2_3", "MT1", "MT1", "MT2_2", "MT2_2"), UP),
              (("MT1", "MT1", "MT2_0", "MT2_1", "MT2_3", "MT2_3"), DOWN))
 PAIR_ROW = ("MC3", "MD3", "MD3", "MC3", "MC3", "MD3", "MD3", "MC3", "MA", "MB", "MB", "MA", "MA", "MB", "MB", "MA",
@@ -54,21 +54,21 @@ def _finger(device, gate_side):
     return Finger(device.name, device.group, {"D": nets["D"], "G": nets["G"], "S": nets["S"]}, gate_side)
 
 
-def _turned(sides):
-    return {net: (UP if side == DOWN else DOWN) for net, side in sides.items()}
+def _flip(side):
+    return UP if side == DOWN else DOWN
 
 
 def _array_row(kit, pool, pattern, size, sides, turned, gate_sides):
-    fingers = []
-    for group in (reversed(pattern) if turned else pattern):
-        device = pool.take(group)
-        side = gate_sides(device)
-        fingers.append(_finger(device, (UP if side == DOWN else DOWN) if turned else side))
-    # a dummy at each end, tied to VSS on every terminal so that LVS drops it
-    side = UP if sides["VSS"] == UP else DOWN
-    dummy = [Finger("", DUMMY, {"D": "VSS", "G": "VSS", "S": "VSS"}, (DOWN if side == UP else UP) if turned else side)]
+    """A row of matched units with a dummy at each end; turned, it is the image of the row about the array's centre."""
+    def face(side):
+        return _flip(side) if turned else side
+
+    fingers = [_finger(device, face(gate_sides(device)))
+               for device in (pool.take(group) for group in (reversed(pattern) if turned else pattern))]
+    # each dummy is tied to VSS on every terminal, so that LVS drops it
+    dummy = [Finger("", DUMMY, {"D": "VSS", "G": "VSS", "S": "VSS"}, face(sides["VSS"]))]
     return Row("nmos", _um(kit, size["w"]), _um(kit, size["l"]), dummy + fingers + dummy,
-               _turned(sides) if turned else sides)
+               {net: face(side) for net, side in sides.items()})
 
 
 def _dummy_row(kit, size, count, turned):
@@ -168,9 +168,22 @@ def centroids(rows):
             for group, places in found.items()}
 
 
+def off_centre(rows, step):
+    """Why the matched groups of the rows do not share one centroid within step in x and y, or '' where they do."""
+    found = centroids(rows)
+    if not found:
+        return "the rows hold no matched group"
+    xs = [x for x, _ in found.values()]
+    ys = [y for _, y in found.values()]
+    if max(xs) - min(xs) <= step and max(ys) - min(ys) <= step:
+        return ""
+    spread = ", ".join(f"{group} at ({x}, {y})" for group, (x, y) in sorted(found.items()))
+    return f"the matched groups do not share one centroid: {spread}"
+
+
 def draw(kit, block):
-    """bw_wcell from its description: the matched array in a substrate ring with a tap strip across its centre, the
-    decoder's NMOS above it, and the decoder's PMOS and the steering switches in an N-well ring on top."""
+    """bw_wcell from its description: the matched array and the decoder's NMOS in a substrate ring, and the steering
+    switches and the decoder's PMOS in an N-well ring above it."""
     if kit.name not in DRAWN:
         return None
     if "pair" not in block.sizes:
@@ -203,19 +216,15 @@ def draw(kit, block):
 
     board = Board(kit, block.cell)
     centre = len(array) // 2
-    # tap strips across the array's centre, between its tail rows and below the decoder keep every diffusion near a
-    # tap, and its rows' VSS pins land on them
+    # tap strips keep every N diffusion near a tap, and the rows' VSS pins land on them
     taps = (centre - 2, centre, centre + 2, len(array))
     regions = [Region("nmos", "VSS", [*array, logic_n], mirror=(0, len(array) - 1), taps=taps),
                Region("pmos", "VDD", [switches])]
     draw_stack(board, regions, PORTS, _um(kit, GAP))
     board.areas = areas(board, block, regions)
 
-    found = centroids(array)
-    middle_point = found["MA"]
-    step = round(kit.grid / kit.dbu)
-    for group, point in found.items():
-        if abs(point[0] - middle_point[0]) > step or abs(point[1] - middle_point[1]) > step:
-            raise LayoutError(f"{block.cell}: group {group} has its centroid at {point}, not at the array's centre"
-                              f" {middle_point}")
+    board.array = array
+    wrong = off_centre(array, round(kit.grid / kit.dbu))
+    if wrong:
+        raise LayoutError(f"{block.cell}: {wrong}")
     return board

@@ -1,0 +1,128 @@
+import pytest
+
+from bodweigh import kit as kits
+from bodweigh.layout import channel, strip
+from bodweigh.layout.board import Board, gap
+from bodweigh.layout.canvas import LayoutError, Rect
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return kits.load("sky130")
+
+
+def test_gap_side_by_side_and_at_a_corner():
+    assert gap(Rect(0, 0, 10, 10), Rect(15, 0, 20, 10)) == 5
+    assert gap(Rect(15, 0, 20, 10), Rect(0, 0, 10, 10)) == 5
+    assert gap(Rect(0, 0, 10, 10), Rect(13, 14, 20, 20)) == 5
+    assert gap(Rect(0, 0, 10, 10), Rect(5, 5, 20, 20)) < 0
+
+
+def test_two_nets_just_under_the_space_are_refused_naming_both(kit):
+    board = Board(kit, "test")
+    board.box("met2", Rect(0, 0, 1000, 300), "A")
+    with pytest.raises(LayoutError, match=r"met2 of B .* comes 0.135 um from A .* m2.2 space of 0.14 um"):
+        board.box("met2", Rect(0, 435, 1000, 735), "B")
+
+
+def test_two_nets_at_the_space_pass(kit):
+    board = Board(kit, "test")
+    board.box("met2", Rect(0, 0, 1000, 300), "A")
+    board.box("met2", Rect(0, 440, 1000, 740), "B")
+
+
+def test_overlap_of_two_nets_is_refused(kit):
+    board = Board(kit, "test")
+    board.box("met1", Rect(0, 0, 1000, 300), "A")
+    with pytest.raises(LayoutError, match="met1 of B .* overlaps A"):
+        board.box("met1", Rect(500, 100, 1500, 400), "B")
+
+
+def test_one_net_may_overlap_itself(kit):
+    board = Board(kit, "test")
+    board.box("met1", Rect(0, 0, 1000, 300), "A")
+    board.box("met1", Rect(500, 100, 1500, 400), "A")
+
+
+def test_a_routed_shape_without_a_net_is_refused(kit):
+    board = Board(kit, "test")
+    with pytest.raises(LayoutError, match="has no net"):
+        board.box("met3", Rect(0, 0, 1000, 400))
+
+
+def test_off_grid_and_float_coordinates_are_refused(kit):
+    board = Board(kit, "test")
+    with pytest.raises(LayoutError, match="grid"):
+        board.box("met1", Rect(0, 0, 1002, 300), "A")
+    with pytest.raises(LayoutError, match="grid"):
+        board.box("met1", Rect(0.0, 0, 1000, 300), "A")
+
+
+def test_left_edge_packs_disjoint_nets_on_one_track():
+    tracks = channel.left_edge([("B", 500, 900), ("A", 0, 300)], 140)
+    assert tracks == [[("A", 0, 300), ("B", 500, 900)]]
+
+
+def test_left_edge_keeps_nets_closer_than_the_space_apart_both_orders():
+    for intervals in ([("A", 0, 300), ("B", 430, 900)], [("B", 430, 900), ("A", 0, 300)]):
+        assert channel.left_edge(intervals, 140) == [[("A", 0, 300)], [("B", 430, 900)]]
+    assert channel.left_edge([("A", 0, 300), ("B", 440, 900)], 140) == [[("A", 0, 300), ("B", 440, 900)]]
+
+
+def _finger(name, drain, gate, source, w=0):
+    return strip.Finger(name, "", {"D": drain, "G": gate, "S": source}, strip.UP, w)
+
+
+def test_fingers_share_where_nets_meet_and_break_where_not():
+    fingers = [_finger("M1", "X", "G", "S"), _finger("M2", "Y", "G", "S"), _finger("M3", "Z", "G", "T")]
+    resolved = strip.resolve(fingers)
+    assert [(left, right, shares) for _, left, right, shares in resolved] == [
+        ("X", "S", False), ("S", "Y", True), ("T", "Z", False)]
+
+
+def test_source_and_drain_swap_finger_by_finger():
+    fingers = [_finger(f"M{index}", "D", "G", "S") for index in range(4)]
+    resolved = strip.resolve(fingers)
+    assert [left for _, left, _, _ in resolved] == ["S", "D", "S", "D"]
+    assert all(shares for _, _, _, shares in resolved[1:])
+
+
+def test_fingers_of_unequal_width_share_nothing():
+    fingers = [_finger("M1", "X", "G", "S", 1000), _finger("M2", "Y", "G", "S", 2000)]
+    assert [shares for _, _, _, shares in strip.resolve(fingers)] == [False, False]
+
+
+def test_an_empty_row_is_refused():
+    with pytest.raises(LayoutError, match="no finger"):
+        strip.resolve([])
+
+
+def test_short_gates_get_wider_columns(kit):
+    # at l = 0.15 the gate's pad and a column's metal 1 need 0.8 um between their centres
+    assert strip.column_width(kit, 150) == 650
+    assert strip.column_width(kit, 1000) == 280
+
+
+def test_a_row_without_a_side_for_a_net_is_refused(kit):
+    row = strip.Row("nmos", 1000, 500, [_finger("M1", "X", "G", "S")], {"X": strip.UP, "G": strip.UP})
+    with pytest.raises(LayoutError, match="gives no side for net S"):
+        strip.draw_row(Board(kit, "test"), row, 0, 0)
+
+
+def test_a_strip_draws_one_gate_a_finger_and_shares_its_columns(kit):
+    import klayout.db as db
+
+    fingers = [_finger("M1", "X", "G", "S"), _finger("M2", "Y", "G", "S"), _finger("M3", "Y", "G", "T")]
+    row = strip.Row("nmos", 1000, 500, fingers, {"X": strip.UP, "Y": strip.UP, "S": strip.DOWN, "T": strip.DOWN,
+                                                 "G": strip.UP})
+    board = Board(kit, "test")
+    strip.draw_row(board, row, 0, 0)
+    layer = board.layout.layer(*kit.layer("diff"))
+    poly = board.layout.layer(*kit.layer("poly"))
+    diffusion = db.Region(board.top.begin_shapes_rec(layer)).merged()
+    gates = (db.Region(board.top.begin_shapes_rec(poly)) & diffusion).merged()
+    assert gates.count() == 3
+    # four columns in one strip: X, S, Y and T
+    assert diffusion.count() == 1
+    assert [pin.net for pin in row.pins if pin.kind == "column"] == ["X", "S", "Y", "T"]
+    assert strip.row_width(kit, row) == diffusion.bbox().width()

@@ -164,6 +164,26 @@ The sizer's gain error is that of its model window without the switches, at ever
 
 The output overshoots after the up step and comes back above its final value after the down step, near 1 % of the step about 50 ns after the edge, so the down figure lands either near 15 ns or near 53 ns depending on whether that return clears 1 %.
 
+## Layout
+
+bw_wcell is drawn by `bodweigh build` from its description and `sizing.json`. The matched units stand in one point-symmetric array: two tail rows and a pair row, and above them the same three rows turned through 180 degrees about the array's centre, with a dummy at each end of every row and a dummy row below and above the array. A substrate ring holds the array and the decoder's NMOS, with tap strips across the array's centre, between its tail rows and below the decoder; an N-well ring holds the steering switches and the decoder's PMOS in one row. Metal 2 tracks run in the channels between rows and over the rows, where they meet the source and drain strips, and metal 3 spines join each net's tracks.
+
+The last `signoff run` of weight_sky130 gave DRC: pass, no violation; LVS: pass, 104 devices and 8 ports match; extraction: pass, 368.2 fF and 0 resistors of wiring in build/signoff/weight_sky130/netlists/bw_wcell.spice.
+
+On SKY130 the cell's bounding box is 2594 um2 as the drawing counts it and 2594 um2 as the signoff run measured it. Its devices' gates (w l summed over the description, dummies left out) take 779 um2, so the drawn area is 3.33 times the gate area. Of the 3000 um2 that the area row allows bw_weight, 406 um2 remain for bw_mux4, which is not drawn yet.
+
+| where the area goes | um2 | share |
+|---|---|---|
+| matched units | 1014 | 39.1 % |
+| dummies | 336 | 13.0 % |
+| steering switches | 79 | 3.0 % |
+| decoder | 37 | 1.4 % |
+| routing channels | 761 | 29.3 % |
+| rings and tap strips | 226 | 8.7 % |
+| space beside narrower rows | 142 | 5.5 % |
+
+Each row's band, from its lowest to its highest shape, is shared among its fingers by the width each takes; the band beside a row that is narrower than its ring, and the ring beside a narrower region, count as space beside narrower rows. The routing channels are the bands between rows, less the tap strips.
+
 ## Not run yet
 
-The layouts of bw_wcell, bw_mux4 and bw_weight are not drawn, so there is no DRC, LVS, extraction or area, and every figure above is of the schematic netlists.
+bw_wcell is drawn on SKY130 only, and bw_mux4 and bw_weight are not drawn, so no figure above comes from an extracted netlist: every figure in the tables is of the schematic netlists.

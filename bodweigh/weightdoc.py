@@ -218,7 +218,7 @@ def area_limit(path):
 
 def read_layout(kit, build, report, limits):
     """The drawing's figures of bw_wcell on a kit: it is drawn again from sizing.json, and the bounding box is held
-    against the area figure of the last signoff run, which Magic measured on the GDS that make wrote."""
+    against the area figure that the last signoff run measured on the GDS that make wrote."""
     sizes = json.loads((Path(build) / "sizing.json").read_text())["blocks"]
     block = cells.wcell(sizes["wcell"])
     board = wcell_layout.draw(kit, block)

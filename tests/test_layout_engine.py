@@ -126,3 +126,33 @@ def test_a_strip_draws_one_gate_a_finger_and_shares_its_columns(kit):
     assert diffusion.count() == 1
     assert [pin.net for pin in row.pins if pin.kind == "column"] == ["X", "S", "Y", "T"]
     assert strip.row_width(kit, row) == diffusion.bbox().width()
+
+
+def test_a_track_past_its_strip_is_refused(kit):
+    board = Board(kit, "test")
+    sizes = channel.Sizes(kit)
+    pin = strip.Pin("A", Rect(0, 0, 260, 1000), strip.UP)
+    # the via1 needs 0.085 um of strip beyond it: a track whose via ends 0.085 um from the strip's top passes
+    top = 1000 - 85 - sizes.via1 // 2 - sizes.track // 2
+    channel._via(board, sizes, pin, top)
+    with pytest.raises(LayoutError, match="runs past its strip"):
+        channel._via(board, sizes, pin, top + 5)
+
+
+def test_a_leg_to_a_track_on_the_wrong_side_is_refused(kit):
+    sizes = channel.Sizes(kit)
+    up = strip.Pin("A", Rect(0, 0, 260, 1000), strip.UP)
+    down = strip.Pin("A", Rect(0, 0, 260, 1000), strip.DOWN)
+    with pytest.raises(LayoutError, match="lies below its pin"):
+        channel._leg(Board(kit, "test"), sizes, up, -2000)
+    with pytest.raises(LayoutError, match="lies above its pin"):
+        channel._leg(Board(kit, "test"), sizes, down, 3000)
+    channel._leg(Board(kit, "test"), sizes, up, 3000)
+    channel._leg(Board(kit, "test"), sizes, down, -2000)
+
+
+def test_a_strap_on_the_wrong_side_is_refused(kit):
+    up = strip.Pin("VSS", Rect(0, 0, 260, 1000), strip.UP)
+    with pytest.raises(LayoutError, match="lies below its pin"):
+        channel._strap(Board(kit, "test"), up, Rect(-1000, 900, 1000, 1200))
+    channel._strap(Board(kit, "test"), up, Rect(-1000, 1000, 1000, 1300))

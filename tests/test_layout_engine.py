@@ -1,6 +1,9 @@
+from dataclasses import replace
+
 import pytest
 
 from bodweigh import kit as kits
+from bodweigh.kit import KitError
 from bodweigh.layout import channel, strip
 from bodweigh.layout.board import Board, gap
 from bodweigh.layout.canvas import LayoutError, Rect
@@ -156,3 +159,10 @@ def test_a_strap_on_the_wrong_side_is_refused(kit):
     with pytest.raises(LayoutError, match="lies below its pin"):
         channel._strap(Board(kit, "test"), up, Rect(-1000, 900, 1000, 1200))
     channel._strap(Board(kit, "test"), up, Rect(-1000, 1000, 1000, 1300))
+
+
+def test_a_kit_without_the_space_of_a_routed_layer_stops_the_drawing(kit):
+    rules = {role: rule for role, rule in kit.rules.items() if role != "met3_space"}
+    board = Board(replace(kit, rules=rules), "test")
+    with pytest.raises(KitError, match="no rule for met3_space"):
+        board.box("met3", Rect(0, 0, 1000, 400), "A")

@@ -5,9 +5,9 @@ import klayout.db as db
 from .. import files
 from .canvas import LayoutError, Rect
 
-# layers whose shapes carry a net, with the kit rule that keeps two nets apart on them
-SPACED = {"poly": "poly_space", "li": "local_space", "met1": "met1_space", "via1": "via1_space",
-          "met2": "met2_space", "via2": "via2_space", "met3": "met3_space"}
+# layers whose shapes carry a net, with the rule that keeps two nets apart (local interconnect: local_space)
+SPACED = {"poly": "poly_space", "met1": "met1_space", "via1": "via1_space", "met2": "met2_space",
+          "via2": "via2_space", "met3": "met3_space"}
 BUCKET = 4000
 
 
@@ -33,7 +33,8 @@ class Record:
 
     def __init__(self, kit):
         self.kit = kit
-        self.spaces = {layer: nm(kit, role) for layer, role in SPACED.items() if role in kit.rules}
+        self.roles = dict(SPACED, **({kit.local: "local_space"} if kit.local else {}))
+        self.spaces = {}
         self.buckets = {}
 
     def _keys(self, layer, rect, margin=0):
@@ -50,10 +51,13 @@ class Record:
                     yield entry
 
     def add(self, layer, rect, net):
-        if layer not in self.spaces:
+        if layer not in self.roles:
             return
         if not net:
             raise LayoutError(f"a {layer} shape at {self.where(rect)} has no net")
+        if layer not in self.spaces:
+            # a kit without the rule stops the drawing here, with the kit's error
+            self.spaces[layer] = nm(self.kit, self.roles[layer])
         space = self.spaces[layer]
         for other_net, other in self.near(layer, rect, space):
             if other_net == net:
@@ -62,7 +66,8 @@ class Record:
             if distance < space:
                 told = "overlaps" if distance < 0 else f"comes {distance * self.kit.dbu:.3f} um from"
                 raise LayoutError(f"{layer} of {net} at {self.where(rect)} {told} {other_net} at {self.where(other)},"
-                                  f" under the {self.kit.rule_name(SPACED[layer])} space of {space * self.kit.dbu} um")
+                                  f" under the {self.kit.rule_name(self.roles[layer])} space of"
+                                  f" {space * self.kit.dbu} um")
         entry = (net, rect)
         for key in self._keys(layer, rect):
             self.buckets.setdefault(key, []).append(entry)
@@ -148,8 +153,7 @@ class Board:
     def box(self, layer, rect, net=""):
         self.check_grid(rect)
         self.top.shapes(self.index(layer)).insert(db.Box(rect.x0, rect.y0, rect.x1, rect.y1))
-        if layer in self.record.spaces:
-            self.record.add(layer, rect, net)
+        self.record.add(layer, rect, net)
         self.drawn.append((layer, rect, net))
         return rect
 

@@ -27,7 +27,8 @@ OVER = "over"
 @dataclass
 class Half:
     """The tracks of one channel that serve one row, its legs coming up from below or down from above; or, where
-    side is OVER, the metal 2 tracks that run over a row and meet its source and drain strips by a via1 each."""
+    side is OVER, the metal 2 tracks that run over a row (channel is then the row's index) and meet its source and
+    drain strips by a via1 each."""
     region: int
     channel: int
     side: str
@@ -70,7 +71,13 @@ def _snap(kit, value):
     return value - value % step
 
 
+def _edge(sizes, region, c):
+    """Space between a channel's outer tracks and the row or ring beside them."""
+    return sizes.ring_margin if c in (0, len(region.rows)) else sizes.margin
+
+
 def _scratch_pins(kit, row, x0):
+    """A row's pins where it stands at x0, drawn on a board of its own before the rows' heights are known."""
     scratch = Board(kit, "scratch")
     row.pins = []
     draw_row(scratch, row, x0, 0)
@@ -211,7 +218,7 @@ def draw_stack(board, regions, ports, gap):
     for r, region in enumerate(regions):
         heights = []
         for c in range(len(region.rows) + 1):
-            edge = sizes.ring_margin if c in (0, len(region.rows)) else sizes.margin
+            edge = _edge(sizes, region, c)
             lower, upper = len(halves[r, c, UP].tracks), len(halves[r, c, DOWN].tracks)
             height = 2 * edge + (lower + upper) * sizes.pitch + sizes.margin + sizes.overshoot
             if c in region.taps:
@@ -258,7 +265,7 @@ def draw_stack(board, regions, ports, gap):
             continue
         low = region.channel_y[c]
         high = low + region.channels[c]
-        edge = sizes.ring_margin if c in (0, len(region.rows)) else sizes.margin
+        edge = _edge(sizes, region, c)
         for index, track in enumerate(half.tracks):
             if side == UP:
                 y0 = low + edge + index * sizes.pitch
@@ -452,7 +459,7 @@ def _ring(board, sizes, region):
 def _tap_strip(board, sizes, region, c, lower):
     """A tap across the region between a channel's two halves, joined to the ring at both ends."""
     kit = board.kit
-    edge = sizes.ring_margin if c in (0, len(region.rows)) else sizes.margin
+    edge = _edge(sizes, region, c)
     low = region.channel_y[c] + edge + lower * sizes.pitch - sizes.met2_space + sizes.margin
     implant = kit.taps["substrate" if region.kind == "nmos" else "well"]
     tap = Rect(region.inner.x0, low, region.inner.x1, low + sizes.tap)

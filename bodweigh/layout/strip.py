@@ -29,7 +29,8 @@ class Pin:
 
 @dataclass
 class Row:
-    """A row of strips drawn at y = 0 (diffusion bottom); x positions are from the row's left edge."""
+    """A row of fingers of one length; sides gives the side each net's pins face, and x, y the lower left corner of
+    its diffusion once drawn."""
     kind: str
     w: int
     l: int
@@ -81,7 +82,7 @@ def draw_column(cell, kit, w, width):
     size = nm(kit, "contact_size")
     cell.box("diff", Rect(0, 0, width, w))
     x0 = (width - size) // 2
-    enclosure = max(nm(kit, "diff_contact_enclosure"), nm(kit, "tap_contact_enclosure") // 2)
+    enclosure = nm(kit, "diff_contact_enclosure")
     rows = _cuts(kit, enclosure, w - enclosure, size, nm(kit, "contact_space"))
     if not rows:
         raise LayoutError(f"a column {w * kit.dbu:.3f} um high holds no contact")

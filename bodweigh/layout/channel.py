@@ -437,17 +437,21 @@ def _tap_band(board, sizes, tap, horizontal, net, implant, span, reach):
     return board.box("met1", strap.grown(0, grow) if horizontal else strap.grown(grow, 0), net)
 
 
+def _tap_implant(kit, region):
+    return kit.taps["substrate" if region.kind == "nmos" else "well"]
+
+
 def _ring(board, sizes, region):
     kit = board.kit
-    implant = kit.taps["substrate" if region.kind == "nmos" else "well"]
+    implant = _tap_implant(kit, region)
     inner, outer = region.inner, region.outer
     margin = nm(kit, "tap_contact_enclosure")
     middle = (sizes.tap - nm(kit, "contact_size")) // 2
     # the straps run through the corners, so each side's metal meets the next
     sides = []
     for y0 in (outer.y0, inner.y1):
-        sides.append(_tap_band(board, sizes, Rect(outer.x0, y0, outer.x1, y0 + sizes.tap), True, region.net, implant,
-                  (outer.x0 + margin, outer.x1 - margin), (outer.x0 + middle, outer.x1 - middle)))
+        sides.append(_tap_band(board, sizes, Rect(outer.x0, y0, outer.x1, y0 + sizes.tap), True, region.net,
+                               implant, (outer.x0 + margin, outer.x1 - margin), (outer.x0 + middle, outer.x1 - middle)))
     for x0 in (outer.x0, inner.x1):
         _tap_band(board, sizes, Rect(x0, inner.y0, x0 + sizes.tap, inner.y1), False, region.net, implant,
                   (inner.y0 + margin, inner.y1 - margin), (outer.y0 + middle, outer.y1 - middle))
@@ -461,7 +465,7 @@ def _tap_strip(board, sizes, region, c, lower):
     kit = board.kit
     edge = _edge(sizes, region, c)
     low = region.channel_y[c] + edge + lower * sizes.pitch - sizes.met2_space + sizes.margin
-    implant = kit.taps["substrate" if region.kind == "nmos" else "well"]
+    implant = _tap_implant(kit, region)
     tap = Rect(region.inner.x0, low, region.inner.x1, low + sizes.tap)
     enclosure = nm(kit, "tap_contact_enclosure")
     middle = (sizes.tap - nm(kit, "contact_size")) // 2

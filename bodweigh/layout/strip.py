@@ -203,8 +203,8 @@ def row_reach(board, row):
     below = above = 0
     top = max(widths(row))
     for w in widths(row):
-        column, finger = row_cells(board, row, w)
-        cell, strip = finger.extent(), column.extent()
+        column, finger_cell = row_cells(board, row, w)
+        cell, strip = finger_cell.extent(), column.extent()
         head_below, head_above = -cell.y0, cell.y1 - w
         sides = {finger.gate_side for finger in row.fingers if finger.w == w}
         below = max(below, head_above if DOWN in sides else 0, head_below if UP in sides else 0, -strip.y0)

@@ -84,8 +84,8 @@ def wcell(sizes):
         units.update(pair_bottom=pair["bottom"], pair_top=pair["top"])
     else:
         units["pair"] = pair
-    for index, count in enumerate(SLICES):
-        units[f"switch{index}"] = {"w": round(switch["w"] * count, 6), "l": switch["l"]}
+    # every switch is drawn as fingers of the narrowest slice's width, and is described finger by finger
+    units["switch"] = {"w": round(switch["w"] * min(SLICES), 6), "l": switch["l"]}
     nets = ["INP", "INN", "W0", "W1", "OUTP", "OUTN", "VDD", "VSS", "SI", "EN1", "EN2", "EN3", "ENB1", "ENB2",
             "ENB3", "DEC1_M", "DEC3_M"]
     groups = ["MA", "MB", *(f"{side}{index}" for index in range(len(SLICES)) for side in ("MC", "MD"))]
@@ -117,8 +117,9 @@ def wcell(sizes):
         on, off = ("VSS", "VDD") if slice_index == 0 else (f"ENB{slice_index}", f"EN{slice_index}")
         for side, output in (("P", "OUTP"), ("N", "OUTN")):
             drain = f"D{side}{slice_index}"
-            block.add(f"SO{side}{slice_index}", "pmos", f"switch{slice_index}", drain, on, output, "VDD")
-            block.add(f"SV{side}{slice_index}", "pmos", f"switch{slice_index}", drain, off, "VDD", "VDD")
+            for finger in range(1, SLICES[slice_index] // min(SLICES) + 1):
+                block.add(f"SO{side}{slice_index}_{finger}", "pmos", "switch", drain, on, output, "VDD")
+                block.add(f"SV{side}{slice_index}_{finger}", "pmos", "switch", drain, off, "VDD", "VDD")
 
     # decoder: slice 1 for W1 or W0, slice 2 for W1, slice 3 for W1 and W0
     _logic(block, "DEC1", "nor", "ENB1", ("W1", "W0"))
@@ -162,7 +163,7 @@ def mux4(sizes):
 
 
 def weight(blocks):
-    """bw_weight: bw_mux4 beside bw_wcell, joined at INP and INN."""
+    """bw_weight: bw_mux4 and bw_wcell, joined at INP and INN and drawn as one layout."""
     mux, cell = mux4(blocks["mux4"]), wcell(blocks["wcell"])
     lines = [f"IN{index}{side}" for index in range(4) for side in ("P", "N")]
     ports = (*lines, "S0", "S1", "W0", "W1", "OUTP", "OUTN", "VDD", "VSS")
@@ -230,8 +231,8 @@ BLOCKS = {
     "invamp": Entry(lambda blocks: invamp(blocks["invamp"]), invamp_layout.draw, predict.invamp_gain, "V/V",
                     invamp_check, "transfer"),
     "wcell": Entry(lambda blocks: wcell(blocks["wcell"]), wcell_layout.draw, None, "", wcell_check, ""),
-    "mux4": Entry(lambda blocks: mux4(blocks["mux4"]), None, None, "", None, ""),
-    "weight": Entry(weight, None, predict.weight_gain, "A/A", None, "weight"),
+    "mux4": Entry(lambda blocks: mux4(blocks["mux4"]), wcell_layout.draw_mux, None, "", None, ""),
+    "weight": Entry(weight, wcell_layout.draw_weight, predict.weight_gain, "A/A", None, "weight"),
 }
 
 

@@ -43,6 +43,8 @@ class Block:
     # the order of the units in a row, read by the drawing only
     placement: dict = field(default_factory=dict)
     instances: list = field(default_factory=list)
+    # the block of each instance, by the instance's name
+    children: dict = field(default_factory=dict)
 
     def add(self, name, kind, size, drain, gate, source, bulk, group=""):
         self.devices.append(Device(name, kind, size, dict(zip(TERMINALS, (drain, gate, source, bulk))), group))
@@ -53,6 +55,34 @@ class Block:
             raise CircuitError(f"{self.cell}: instance {name} of {block.cell} connects {sorted(nets)}, not its ports"
                                f" {', '.join(block.ports)}")
         self.instances.append(Instance(name, block.cell, tuple(nets[port] for port in block.ports)))
+        self.children[name] = block
+
+    def flattened(self):
+        """The block with every instance's devices in place of the instance, for a drawing of it whole; an inner net
+        keeps its name, so two instances may not share one."""
+        flat = Block(self.cell, self.ports, tuple(self.nets), dict(self.sizes), list(self.devices),
+                     dict(self.partners), dict(self.placement))
+        owners = {}
+        for instance in self.instances:
+            child = self.children[instance.name].flattened()
+            ports = dict(zip(child.ports, instance.nets))
+            for net in child.nets:
+                if net in ports:
+                    continue
+                if net in flat.nets or net in owners:
+                    raise CircuitError(f"{self.cell}: inner net {net} of {instance.name} is also a net of"
+                                       f" {owners.get(net, self.cell)}")
+                owners[net] = instance.name
+            flat.nets += tuple(net for net in child.nets if net not in ports)
+            for name, size in child.sizes.items():
+                if flat.sizes.setdefault(name, size) != size:
+                    raise CircuitError(f"{self.cell}: sizes {name} of {instance.name} differ from another"
+                                       " instance's")
+            for device in child.devices:
+                nets = {terminal: ports.get(net, net) for terminal, net in device.nets.items()}
+                flat.devices.append(Device(device.name, device.kind, device.size, nets, device.group))
+            flat.partners.update(child.partners)
+        return flat.check()
 
     def connections(self, group, sides, bulk):
         """{terminal: (net, side)} of a group for the router; the bulk must be the net of the group's ring."""

@@ -8,10 +8,39 @@ SKY130 and IHP SG13G2 kits (kit models, ideal bench sources, no extraction).
 No requirement was eased, and the plan was changed as shown in the table.
 
 In the last column, "in place" marks a test or run that exists now and
-"planned" marks one that will be written with the block it covers. At present
-the current mirror bw_mirror and the inverting amplifier bw_invamp are built on
-both kits, and the weighting cell, its mux and the whole weight are netlisted
-and simulated on both kits but not yet drawn.
+"planned" marks one that will be written with the block it covers. The
+current mirror bw_mirror and the inverting amplifier bw_invamp are signed off
+on both kits. The weighting cell bw_wcell, its mux bw_mux4 and the whole weight
+bw_weight are netlisted and simulated on both kits. On SKY130 all three are
+drawn. bw_weight is one drawing with the mux rows inside the cell's rings, and
+bw_mux4 is also drawn alone with its own rings. The signoff run of
+weight_sky130 passed DRC and LVS on all three cells and met every binding row
+on the extracted bw_weight at the five locked corners (tt, ss_hot_low,
+ff_cold_high, sf and fs) and over 30 Monte Carlo samples at tt. The SG13G2
+cells are netlisted only, so their rows are still held on the schematic.
+
+.. list-table:: Worst figure of each row, extracted bw_weight on SKY130
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - Figure
+     - Result
+     - Corner
+   * - Gain error
+     - 0.78 %
+     - ff_cold_high
+   * - Bandwidth
+     - 14.8 MHz
+     - ss_hot_low
+   * - Gain sigma (30 samples)
+     - 0.86 %
+     - tt
+   * - Area (3000 um2 row)
+     - 2829.7 um2
+     - \-
+   * - Line headroom
+     - 0.412 V
+     - ss_hot_low
 
 .. list-table::
    :header-rows: 1
@@ -152,7 +181,7 @@ Second review
 -------------
 
 A second reading of the plan and the specification, without simulation,
-found the case below. The mux is not built yet, so no run has shown it.
+found the case below. The mux was not built then, so no run had shown it.
 
 .. list-table::
    :header-rows: 1
@@ -174,10 +203,9 @@ found the case below. The mux is not built yet, so no run has shown it.
        INkN. The dc bench runs all four codes at weight 1, driving only line
        k at code k, and the signed gain of each code enters
        dc.gain_error_pct.
-     - In place on the schematic netlists: the dc bench of weight_sky130
-       and weight_sg13g2 runs codes 1 to 3 at weight 1 on lines 1 to 3, and
-       their gain errors enter dc.gain_error_pct. Planned: the same after
-       extraction, once the layouts are drawn.
+     - In place: the dc bench runs all four select codes at weight 1 and
+       enters the gain of each in dc.gain_error_pct. On SKY130 it runs on
+       the extracted bw_weight, and on SG13G2 on the schematic netlist.
 
 Review of the changed plan
 --------------------------
@@ -209,12 +237,12 @@ whole-cell runs.
      - The switches belong to the output stack. They are PMOS, which
        conduct near the cell's own input-node voltage, and the output
        window is placed where they do at every corner and crossing.
-     - In place on the schematic netlists: ``bodweigh window`` runs the dc
-       bench with the switches and the mux as kit devices at the five locked
-       corners and both crossings, all four weights, and the signoff dc
-       bench holds the gain error at both window ends at the locked
-       corners. The switch width is set in ``bodweigh/blocks.toml`` and is
-       not searched.
+     - In place: the dc bench at both window ends at every locked corner
+       (after extraction on SKY130), and ``bodweigh window``, which picks the
+       window by running the dc bench at the five locked corners and both
+       crossings (ss_cold_low, ff_hot_low) on the schematic netlists with
+       the drawn switches, all four weights. Planned: the crossings on the
+       extracted cell.
    * - 12
      - A window low end set by V_DSAT at the slowest corner. The output
        devices' saturation voltage peaks at cold, because SO follows
@@ -226,9 +254,11 @@ whole-cell runs.
        corner and both crossings, it is 0.2 V wide, and one window serves
        every corner. It is written to build/KIT/window.json, which the
        benches and the sizer read.
-     - In place: test_window (the saturation voltage highest at cold and,
-       in the other order, at hot, a point 25 mV below the picked low end,
-       a missing corner).
+     - In place: ``bodweigh window``, which sets the window from the
+       simulated gain error at every locked corner and both crossings, and
+       test_window (the saturation voltage highest at cold and, in the
+       other order, at hot, a point 25 mV below the picked low end that
+       must fail, and a missing corner).
    * - 13
      - In a point-symmetric array a group and its point image share the
        centre whatever the row order, so an AABB row with its image BBAA
@@ -236,7 +266,10 @@ whole-cell runs.
      - medium
      - The aabb patch places every row of a pair strip AABB by translation,
        which moves the pairs' centroids two pitches apart.
-     - Planned with the layout of the cell and the centroid check.
+     - Planned: the centroid check on the built GDS and the aabb patch by
+       translation. The drawing itself no longer refuses an off-centre
+       array. test_wcell_layout holds that the matched groups of the clean
+       drawing share one centre.
    * - 14
      - Mux drop taken as i R_on at 2 kOhm (7.5 mV). One transmission gate at
        3.75 uA, at the cell's own input-node voltage, dropped 20 to 82 mV
@@ -244,7 +277,95 @@ whole-cell runs.
      - medium
      - The mux gate is sized by ``bodweigh size`` inside the headroom
        budget, with the drop simulated at the node's own voltage.
-     - In place: the sizer's simulated gate drops at every corner, and the
-       line headroom through the mux printed by the dc bench at every
-       corner and crossing (``bodweigh window``) and held by the signoff dc
-       bench at the locked corners.
+     - In place on SKY130: the line headroom through the drawn mux after
+       extraction at every locked corner, held to at least 0.2 V by the
+       project's line_headroom row of weight_sky130 (least 0.412 V at
+       ss_hot_low), and the sizer's headroom, which subtracts the simulated
+       gate drop and whose line node test_sizer checks against ngspice at
+       ss_cold_low. Planned: the same after extraction on SG13G2.
+
+Review of the layout plan
+-------------------------
+
+The plan for the layout of the whole weight (bw_mux4 and bw_weight, one
+layout engine for every block, the sizer's area from the drawing, diffusion
+areas in the netlists, the SG13G2 self-cascode units, the centroid check on
+the built GDS and the SG13G2 LVS stand-in) was reviewed with the same
+material and the built project. Findings 15, 16 and 18 rest on runs of the
+project's layout engine and KLayout. Findings 17 and 19 rest on the netlists
+of the time and one KLayout device extraction. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The poly_space patch, moved into the layout engine, widened gate
+       heads until they came within the poly.2 space of another net. The
+       engine's shape record refused that and stopped the build, and
+       signoff counts a patched build that crashes as no catch.
+     - high
+     - The patch cuts the spacing where the shape record does not judge
+       it, so the patched build completes and only DRC fails.
+     - In place: the poly_space fault of weight_sky130, a loose poly bar on
+       the gate's own net 0.1 um beyond the end cap, caught by DRC (poly.2)
+       in the signoff run of weight_sky130. The weight's open_leg fault
+       leaves out a decoder gate leg on W0 or S0 and was caught by LVS in
+       the same run. test_faults holds that the patched build of each fault
+       completes and writes its GDS.
+   * - 16
+     - tail_x2 changed only the circuit description. The drawing gave every
+       finger of a matched row the row's size, so the patched bw_wcell GDS
+       equalled the clean one while the netlist read w = 12. On the
+       extracted bw_weight the gain row would judge the clean circuit.
+     - high
+     - The drawing takes each finger's width and length from its own device
+       in the description.
+     - In place: test_wcell_layout
+       (test_each_finger_takes_its_own_device_size), test_faults (tail_x2
+       changes the GDS of bw_wcell and bw_weight), and the signoff run of
+       weight_sky130, in which spec:gain_error caught tail_x2 on the
+       extracted cell.
+   * - 17
+     - SG13G2 composite units. The netlist gave the 8 units of a group one
+       shared middle net, while a drawing of two strips joined per unit has
+       one middle node per unit. LVS then sees 8 series chains in the
+       layout against one parallel pair in the schematic.
+     - high
+     - Every composite unit has its own middle net in the circuit
+       description. Both LVS tools are proved on a two-unit composite test
+       cell before the whole cell is drawn.
+     - Planned: LVS of the test cell and of bw_wcell on SG13G2 with netgen
+       and with the kit's KLayout deck.
+   * - 18
+     - A separately ringed bw_mux4 drawn from the SKY130 sizing measured
+       31.0 by 20.3 um (one row a region) or 17.3 by 20.9 um (two rows).
+       Above or beside bw_wcell (38.5 by 67.4 um) it gave a bw_weight box of
+       at least 3376 or 3757 um2 before the joins. The plan had compared
+       leftover area, but the row measures the bounding box.
+     - high
+     - bw_weight is one drawing in which the mux rows sit inside the cell's
+       own rings and channels. bw_mux4 is drawn alone from the same rows for
+       its own signoff. The sizer ranks candidates by the drawn box of
+       bw_weight.
+     - In place on SKY130: the area row of weight_sky130, met at 2829.7 um2
+       (38.47 by 73.56 um) for bw_weight, with bw_mux4 alone at 477 um2.
+       Planned: the sizer's area from the drawing, and the area row on
+       SG13G2.
+   * - 19
+     - The centroid check as planned found groups by literal terminal roles
+       and compared each group with its partner only. An extraction names
+       source and drain by geometry, so half of each SKY130 group is lost,
+       and on SG13G2 MA and MB are never found. A slice moved off-centre as
+       a whole passes a check against its partner.
+     - medium
+     - Groups are found by topology, with source and drain interchangeable.
+       Composite units are chained through their middle net, and every
+       group is compared with one common centre in x and y.
+     - Planned: centroid cases on the clean SG13G2 build, a slice moved as a
+       whole, translated top devices, and the aabb patch on both kits.

@@ -119,7 +119,42 @@ def test_weighting_cell_holds_its_units(name):
     pairs = [device for device in cell.devices if device.name.startswith(("MA", "MB", "MC", "MD"))]
     tails = [device for device in cell.devices if device.name.startswith("MT")]
     switches = [device for device in cell.devices if device.name.startswith(("SO", "SV"))]
-    assert len(pairs) == composite * (16 + 2 * 16) and len(tails) == 24 and len(switches) == 16
+    assert len(pairs) == composite * (16 + 2 * 16) and len(tails) == 24 and len(switches) == 32
     assert len([device for device in mux.devices if device.name.startswith("TG")]) == 16
     assert [instance.cell for instance in whole.instances] == ["bw_mux4", "bw_wcell"]
     assert "m=" not in netlist.subcircuit(kit, cell)
+
+
+def _two_instances(inner_a="M", inner_b="N", size_b=1.0):
+    first = Block("bw_a", ("IN", "VSS"), ("IN", "VSS", inner_a), {"unit": {"w": 1.0, "l": 1.0}})
+    first.add("MA1", "nmos", "unit", inner_a, "IN", "VSS", "VSS")
+    second = Block("bw_b", ("IN", "VSS"), ("IN", "VSS", inner_b), {"unit": {"w": size_b, "l": 1.0}})
+    second.add("MB1", "nmos", "unit", inner_b, "IN", "VSS", "VSS")
+    top = Block("bw_top", ("X", "VSS"), ("X", "VSS"), {})
+    top.place("A", first, {"IN": "X", "VSS": "VSS"})
+    top.place("B", second, {"IN": "X", "VSS": "VSS"})
+    return top.check()
+
+
+def test_a_flattened_block_holds_every_device_on_the_top_nets():
+    flat = _two_instances().flattened()
+    assert [(device.name, device.nets["G"], device.nets["D"]) for device in flat.devices] == [("MA1", "X", "M"),
+                                                                                              ("MB1", "X", "N")]
+    assert not flat.instances and set(flat.nets) == {"X", "VSS", "M", "N"}
+
+
+def test_two_instances_sharing_an_inner_net_are_refused():
+    with pytest.raises(CircuitError, match="inner net M of B is also a net of A"):
+        _two_instances(inner_b="M").flattened()
+
+
+def test_two_instances_with_unequal_sizes_of_one_name_are_refused():
+    with pytest.raises(CircuitError, match="sizes unit of B differ"):
+        _two_instances(size_b=2.0).flattened()
+
+
+def test_the_whole_weight_flattens_to_the_cell_and_the_mux():
+    kit = kits.load("sky130")
+    blocks = _blocks(kit, drawn=False)
+    flat = blocks["weight"].flattened()
+    assert len(flat.devices) == len(blocks["wcell"].devices) + len(blocks["mux4"].devices)

@@ -12,21 +12,33 @@ from bodweigh.layout.canvas import LayoutError
 from bodweigh.layout.strip import Finger, Row
 
 
+def _sizes(name="sky130"):
+    return json.loads((ROOT / "build" / name / "sizing.json").read_text())["blocks"]
+
+
 def _block(name="sky130"):
-    sizes = json.loads((ROOT / "build" / name / "sizing.json").read_text())["blocks"]
-    return cells.wcell(sizes["wcell"])
+    return cells.wcell(_sizes(name)["wcell"])
 
 
-@pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
+def _drawn(tmp_path, entry):
     kit = kits.load("sky130")
-    block = _block()
-    board = wcell.draw(kit, block)
-    path = tmp_path_factory.mktemp("gds") / "bw_wcell.gds"
+    block = cells.BLOCKS[entry].describe(_sizes())
+    board = cells.BLOCKS[entry].draw(kit, block)
+    path = tmp_path / f"{block.cell}.gds"
     board.write(path)
     layout = db.Layout()
     layout.read(str(path))
     return kit, block, board, layout
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    return _drawn(tmp_path_factory.mktemp("gds"), "wcell")
+
+
+@pytest.fixture(scope="module", params=("wcell", "mux4", "weight"))
+def every(request, tmp_path_factory):
+    return _drawn(tmp_path_factory.mktemp("gds"), request.param)
 
 
 def _region(kit, layout, name):
@@ -41,10 +53,44 @@ def test_every_gate_of_the_description_and_the_dummies_is_drawn(drawn):
         box = polygon.bbox()
         sizes[box.width(), box.height()] = sizes.get((box.width(), box.height()), 0) + 1
     # SKY130 sizing: 48 pair units and 2 dummies in each of 2 pair rows; 24 tail units and 2 dummies in each of 4 tail
-    # rows; 8 dummies 0.42 um wide in each dummy row; 4 switches a slice of 2, 2, 4, 8 fingers of 2 um on 2 sides
-    # (16 a side, two devices a finger pair: 32); 8 decoder NMOS and 8 decoder PMOS
+    # rows; 8 dummies 0.42 um wide in each dummy row; 2 switches a slice side of 1, 1, 2 and 4 fingers of 2 um on
+    # 2 sides (32); 8 decoder NMOS and 8 decoder PMOS
     assert sizes == {(1000, 4000): 52, (4000, 6000): 32, (4000, 420): 16, (150, 2000): 32, (150, 420): 8,
                      (150, 840): 8}
+
+
+def _gates(kit, layout):
+    gates = (_region(kit, layout, "poly") & _region(kit, layout, "diff")).merged()
+    sizes = {}
+    for polygon in gates.each():
+        box = polygon.bbox()
+        sizes[box.width(), box.height()] = sizes.get((box.width(), box.height()), 0) + 1
+    return sizes
+
+
+def test_the_mux_and_the_whole_weight_draw_every_gate(tmp_path):
+    kit, _, _, mux = _drawn(tmp_path, "mux4")
+    # 8 gates of 1.68 um of each kind; 14 decoder NMOS of 0.42 um and 14 PMOS of 0.84 um
+    assert _gates(kit, mux) == {(150, 1680): 16, (150, 420): 14, (150, 840): 14}
+    kit, _, _, whole = _drawn(tmp_path, "weight")
+    assert _gates(kit, whole) == {(1000, 4000): 52, (4000, 6000): 32, (4000, 420): 16, (150, 2000): 32,
+                                  (150, 420): 22, (150, 840): 22, (150, 1680): 16}
+
+
+def test_each_finger_takes_its_own_device_size(tmp_path):
+    kit = kits.load("sky130")
+    block = _block()
+    tail = block.sizes["tail"]
+    block.sizes["wide_tail"] = {"w": tail["w"] * 2, "l": tail["l"]}
+    block.devices = [replace(device, size="wide_tail") if device.group.startswith("MT2") else device
+                     for device in block.devices]
+    path = tmp_path / "bw_wcell.gds"
+    wcell.draw(kit, block).write(path)
+    layout = db.Layout()
+    layout.read(str(path))
+    gates = _gates(kit, layout)
+    # the 16 output tails of the array in 2 rows, 4 times drawn at 12 um; the input tails and the dummies stay at 6 um
+    assert gates[4000, 12000] == 16 and gates[4000, 6000] == 16
 
 
 def test_the_matched_groups_share_the_array_centre(drawn):
@@ -70,17 +116,17 @@ def test_a_group_off_the_centre_is_named_in_either_order():
     assert wcell.off_centre([], 5) == "the rows hold no matched group"
 
 
-def test_ports_are_labelled_on_metal(drawn):
-    kit, _, _, layout = drawn
+def test_ports_are_labelled_on_metal(every):
+    kit, block, _, layout = every
     found = set()
     for metal in ("met1", "met2", "met3"):
         shapes = layout.top_cell().shapes(layout.layer(*kit.layer(f"{metal}_label")))
         found |= {shape.text.string for shape in shapes.each() if shape.is_text()}
-    assert found == set(wcell.PORTS)
+    assert found == set(block.ports)
 
 
-def test_the_area_parts_add_up_to_the_bounding_box_of_the_gds(drawn):
-    kit, _, board, layout = drawn
+def test_the_area_parts_add_up_to_the_bounding_box_of_the_gds(every):
+    kit, _, board, layout = every
     box = layout.top_cell().bbox()
     assert sum(board.areas.values()) == pytest.approx(box.width() * box.height() * kit.dbu ** 2, abs=1e-6)
     assert set(board.areas) == set(wcell.AREAS)

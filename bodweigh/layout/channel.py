@@ -96,7 +96,7 @@ def _sort_pins(halves, straps, regions, r, k, pins, demoted, tall):
                                       c == len(region.rows) and side == UP):
             straps.setdefault((r, c), []).append(pin)
         elif (pin.kind == "column" and (r, k) in tall and pin.rect.height >= tall[r, k]
-              and pin.net not in demoted.get((r, k), ())):
+              and pin.net not in demoted.get((r, k), ()) and pin.net not in region.rows[k].channelled):
             halves[r, k, OVER].nets.setdefault(pin.net, []).append(pin)
         else:
             halves[r, c, side].nets.setdefault(pin.net, []).append(pin)

@@ -10,12 +10,13 @@ UP, DOWN = "up", "down"
 @dataclass
 class Finger:
     """One gate of a strip: the device it belongs to (with its group), its nets, the side of its gate contact, and
-    its width where it is not the row's."""
+    its width and length where they are not the row's."""
     device: str
     group: str
     nets: dict
     gate_side: str = UP
     w: int = 0
+    l: int = 0
 
 
 @dataclass
@@ -29,14 +30,16 @@ class Pin:
 
 @dataclass
 class Row:
-    """A row of fingers of one length; sides gives the side each net's pins face, and x, y the lower left corner of
-    its diffusion once drawn."""
+    """A row of fingers, which take the row's w and l unless they have their own; sides gives the side each net's
+    pins face, and x, y the lower left corner of its diffusion once drawn."""
     kind: str
     w: int
     l: int
     fingers: list
     sides: dict
     column: int = 0
+    # nets whose source and drain pins go to the channel, never to the tracks over the row
+    channelled: tuple = ()
     x: int = 0
     y: int = 0
     pins: list = field(default_factory=list)
@@ -164,20 +167,28 @@ def resolve(fingers):
 
 
 def widths(row):
-    """Every finger width of a row; a finger of width 0 takes the row's."""
+    """Every finger width of a row; a finger of width or length 0 takes the row's."""
     for finger in row.fingers:
         if not finger.w:
             finger.w = row.w
+        if not finger.l:
+            finger.l = row.l
     return sorted({finger.w for finger in row.fingers})
+
+
+def _column_width(kit, row):
+    """The row's column width, wide enough beside its shortest gate."""
+    widths(row)
+    return row.column or column_width(kit, min(finger.l for finger in row.fingers))
 
 
 def finger_spans(kit, row):
     """The width each finger takes in the row: its gate and the column after it, with the first column and the
     diffusion break before it where it starts a strip."""
-    width = row.column or column_width(kit, row.l)
+    width = _column_width(kit, row)
     spans = []
     for index, (finger, _, _, shared) in enumerate(resolve(row.fingers)):
-        span = row.l + width
+        span = finger.l + width
         if not shared:
             span += width + (nm(kit, "diff_space") if index else 0)
         spans.append((finger, span))
@@ -190,11 +201,13 @@ def row_width(kit, row):
     return sum(span for _, span in finger_spans(kit, row))
 
 
-def row_cells(board, row, w):
+def row_cells(board, row, w, l=None):
+    """The column cell of height w and the finger cell of width w and length l (the row's unless given)."""
     kit = board.kit
-    row.column = row.column or column_width(kit, row.l)
+    row.column = _column_width(kit, row)
+    l = l or row.l
     column = board.cell(f"column_{row.kind}_{w}_{row.column}", lambda cell: draw_column(cell, kit, w, row.column))
-    finger = board.cell(f"finger_{row.kind}_{w}_{row.l}", lambda cell: draw_finger(cell, kit, w, row.l, row.kind))
+    finger = board.cell(f"finger_{row.kind}_{w}_{l}", lambda cell: draw_finger(cell, kit, w, l, row.kind))
     return column, finger
 
 
@@ -202,11 +215,11 @@ def row_reach(board, row):
     """How far a row's shapes reach below its diffusion and above its widest finger, (below, above)."""
     below = above = 0
     top = max(widths(row))
-    for w in widths(row):
-        column, finger_cell = row_cells(board, row, w)
+    for w, l in sorted({(finger.w, finger.l) for finger in row.fingers}):
+        column, finger_cell = row_cells(board, row, w, l)
         cell, strip = finger_cell.extent(), column.extent()
         head_below, head_above = -cell.y0, cell.y1 - w
-        sides = {finger.gate_side for finger in row.fingers if finger.w == w}
+        sides = {finger.gate_side for finger in row.fingers if (finger.w, finger.l) == (w, l)}
         below = max(below, head_above if DOWN in sides else 0, head_below if UP in sides else 0, -strip.y0)
         above = max(above, w - top + (head_above if UP in sides else 0), w - top + (head_below if DOWN in sides else 0),
                     strip.y1 - top)
@@ -218,13 +231,12 @@ def draw_row(board, row, x0, y0):
     kit = board.kit
     row.w = max(widths(row))
     row.x = x0
-    l = row.l
     x = x0
     segments = []
     start = None
     for finger, left, right, shared in resolve(row.fingers):
-        w = finger.w
-        column, finger_cell = row_cells(board, row, w)
+        w, l = finger.w, finger.l
+        column, finger_cell = row_cells(board, row, w, l)
         width = row.column
         pad = [rect for layer, rect, _ in finger_cell.shapes if layer == "met1"][0]
         if not shared:

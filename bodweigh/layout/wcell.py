@@ -1,16 +1,13 @@
 from ..circuit import DUMMY
-from .board import Board
+from .board import Board, nm
 from .canvas import LayoutError
 from .channel import Region, Sizes, draw_stack
 from .strip import DOWN, UP, Finger, Row, finger_spans, row_reach
 
 # kits whose rules the drawing of bw_wcell has been run against
 DRAWN = ("sky130",)
-PORTS = ("INP", "INN", "W0", "W1", "OUTP", "OUTN", "VDD", "VSS")
 # width of the dummy rows' fingers, the narrowest that holds a contact, in um
 DUMMY_W = 0.42
-# space between the substrate ring and the N-well ring, in um
-GAP = 1.0
 
 # the lower half of the array, left to right, the first tail row's pins facing up and the second's down
 TAIL_ROWS = ((("MT2_3", "MT2_3", "MT1", "MT1", "MT2_2", "MT2_2"), UP),
@@ -18,11 +15,23 @@ TAIL_ROWS = ((("MT2_3", "MT2_3", "MT1", "MT1", "MT2_2", "MT2_2"), UP),
 PAIR_ROW = ("MC3", "MD3", "MD3", "MC3", "MC3", "MD3", "MD3", "MC3", "MA", "MB", "MB", "MA", "MA", "MB", "MB", "MA",
             "MC2", "MD2", "MD2", "MC2", "MC1", "MD1", "MC0", "MD0")
 TAIL_NETS = ("VSS", "SI", "SO0", "SO1", "SO2", "SO3")
-PAIR_SIDES = {"VSS": UP, "INP": UP, "INN": DOWN, "SI": UP, **{f"SO{index}": UP for index in range(4)},
+PAIR_SIDES = {"VSS": UP, "INP": UP, "INN": UP, "SI": UP, **{f"SO{index}": UP for index in range(4)},
               **{f"D{side}{index}": DOWN for side in "PN" for index in range(4)}}
 LOGIC_N = ("INV3N", "DEC3N2", "DEC3N1", "INV1N", "DEC1N1", "DEC1N2", "INV2AN", "INV2BN")
 LOGIC_P = ("INV3P", "DEC3P1", "DEC3P2", "INV1P", "DEC1P2", "DEC1P1", "INV2AP", "INV2BP")
 LOGIC_NETS = ("W0", "W1", "EN1", "EN2", "EN3", "ENB1", "ENB2", "ENB3", "DEC1_M", "DEC3_M")
+SLICES = (2, 2, 4, 8)
+
+# the mux's gates in strips that share INP or INN, strips of the two sides alternating
+MUX_GATES_N = ("TG0PN", "TG1PN", "TG0NN", "TG1NN", "TG2PN", "TG3PN", "TG2NN", "TG3NN")
+MUX_GATES_P = tuple(name[:-1] + "P" for name in MUX_GATES_N)
+MUX_LOGIC_N = ("INVS0N", "INVS1N", "INVSEL0N", "INVSEL1N", "NAND0N1", "NAND0N2", "NAND1N2", "NAND1N1",
+               "INVSEL2N", "INVSEL3N", "NAND2N1", "NAND2N2", "NAND3N2", "NAND3N1")
+MUX_LOGIC_P = ("INVS0P", "INVS1P", "INVSEL0P", "NAND0P1", "NAND0P2", "NAND1P2", "NAND1P1", "INVSEL1P",
+               "INVSEL2P", "NAND2P1", "NAND2P2", "NAND3P2", "NAND3P1", "INVSEL3P")
+MUX_NETS = (*(f"IN{index}{side}" for index in range(4) for side in "PN"), "INP", "INN", "S0", "S1", "S0B", "S1B",
+            *(f"SEL{index}" for index in range(4)), *(f"SELB{index}" for index in range(4)),
+            *(f"NAND{index}_M" for index in range(4)), "VSS", "VDD")
 
 
 def _um(kit, value):
@@ -49,21 +58,24 @@ class _Pool:
             raise LayoutError(f"{self.block.cell}: the floorplan leaves units unplaced: {rest}")
 
 
-def _finger(device, gate_side):
-    nets = device.nets
-    return Finger(device.name, device.group, {"D": nets["D"], "G": nets["G"], "S": nets["S"]}, gate_side)
+def _finger(kit, block, device, gate_side):
+    """A finger drawn at its own device's width and length."""
+    nets, size = device.nets, block.sizes[device.size]
+    return Finger(device.name, device.group, {"D": nets["D"], "G": nets["G"], "S": nets["S"]}, gate_side,
+                  _um(kit, size["w"]), _um(kit, size["l"]))
 
 
 def _flip(side):
     return UP if side == DOWN else DOWN
 
 
-def _array_row(kit, pool, pattern, size, sides, turned, gate_sides):
-    """A row of matched units with a dummy at each end; turned, it is the image of the row about the array's centre."""
+def _array_row(kit, block, pool, pattern, size, sides, turned, gate_sides):
+    """A row of matched units with a dummy at each end; turned, it is the image of the row about the array's centre.
+    The dummies take the row's size, the units their own."""
     def face(side):
         return _flip(side) if turned else side
 
-    fingers = [_finger(device, face(gate_sides(device)))
+    fingers = [_finger(kit, block, device, face(gate_sides(device)))
                for device in (pool.take(group) for group in (reversed(pattern) if turned else pattern))]
     # each dummy is tied to VSS on every terminal, so that LVS drops it
     dummy = [Finger("", DUMMY, {"D": "VSS", "G": "VSS", "S": "VSS"}, face(sides["VSS"]))]
@@ -79,37 +91,146 @@ def _dummy_row(kit, size, count, turned):
 
 
 def _switch_row(kit, block, pool):
-    sizes = [block.sizes[f"switch{index}"] for index in range(4)]
-    unit = min(size["w"] for size in sizes)
+    size = block.sizes["switch"]
     fingers, end = [], "VDD"
     for side in "PN":
-        for index, size in enumerate(sizes):
-            count = size["w"] / unit
-            if abs(count - round(count)) > 1e-9:
-                raise LayoutError(f"switch {index} of w = {size['w']} um is no whole number of {unit} um fingers")
-            on, off = pool.take(f"SO{side}{index}"), pool.take(f"SV{side}{index}")
+        for index, count in enumerate(SLICES):
+            names = range(1, count // min(SLICES) + 1)
+            ons = [pool.take(f"SO{side}{index}_{finger}") for finger in names]
+            offs = [pool.take(f"SV{side}{index}_{finger}") for finger in names]
             # each pair of fingers shares its drain, and each slice starts on the net the last one ended on
-            first, second = (off, on) if end == "VDD" else (on, off)
-            for finger in range(round(count)):
-                pair = (first, second) if finger % 2 == 0 else (second, first)
-                fingers += [_finger(device, UP) for device in pair]
+            for finger, (on, off) in enumerate(zip(ons, offs)):
+                pair = (off, on) if end == "VDD" else (on, off)
+                if finger % 2:
+                    pair = pair[::-1]
+                fingers += [_finger(kit, block, device, DOWN) for device in pair]
             end = fingers[-1].nets["S"]
     nets = {"VDD": UP, "OUTP": DOWN, "OUTN": DOWN, **{f"D{side}{index}": DOWN for side in "PN" for index in range(4)}}
-    return Row("pmos", _um(kit, unit), _um(kit, sizes[0]["l"]), fingers, nets)
+    return Row("pmos", _um(kit, size["w"]), _um(kit, size["l"]), fingers, nets)
 
 
-def _logic_row(kit, block, pool, names, kind, sides):
-    size = block.sizes["logic_n" if kind == "nmos" else "logic_p"]
-    w = _um(kit, size["w"])
-    fingers = [_finger(pool.take(name), sides["gate"]) for name in names]
-    for finger in fingers:
-        finger.w = w
-    nets = {net: sides["column"] for net in LOGIC_NETS + ("VSS", "VDD")}
-    return Row(kind, w, _um(kit, size["l"]), fingers, nets)
+def _logic_row(kit, block, pool, names, kind, sides, nets):
+    """A row of the named devices, gates and columns on the sides given, each finger at its own device's size."""
+    fingers = [_finger(kit, block, pool.take(name), sides["gate"]) for name in names]
+    return Row(kind, max(finger.w for finger in fingers), min(finger.l for finger in fingers), fingers,
+               {net: sides["column"] for net in nets})
 
 
-AREAS = ("matched units", "dummies", "steering switches", "decoder", "routing channels", "rings and tap strips",
-         "space beside narrower rows")
+def _joined(first, second):
+    """One row of first's fingers followed by second's."""
+    if first.kind != second.kind:
+        raise LayoutError(f"a {first.kind} row and a {second.kind} row cannot be joined")
+    fingers = first.fingers + second.fingers
+    sides = dict(second.sides, **first.sides)
+    return Row(first.kind, max(first.w, second.w), min(first.l, second.l), fingers, sides)
+
+
+def _cell_rows(kit, block, pool):
+    """The matched array, the decoder's NMOS row, and the steering switches with the decoder's PMOS in one row."""
+    pair, tail = block.sizes["pair"], block.sizes["tail"]
+
+    def tail_row(pattern, side, turned):
+        return _array_row(kit, block, pool, pattern, tail, {net: side for net in TAIL_NETS}, turned,
+                          lambda device: side)
+
+    lower = [tail_row(pattern, side, False) for pattern, side in TAIL_ROWS]
+    # INP and INN face the centre channel alike, so that their wiring matches
+    middle = [_array_row(kit, block, pool, PAIR_ROW, pair, PAIR_SIDES, turned, lambda device: UP)
+              for turned in (False, True)]
+    for row in middle:
+        row.channelled = ("INP", "INN")
+    upper = [tail_row(pattern, side, True) for pattern, side in reversed(TAIL_ROWS)]
+    count = max(len(row.fingers) for row in lower)
+    array = [_dummy_row(kit, tail, count, False), *lower, *middle, *upper, _dummy_row(kit, tail, count, True)]
+    logic_n = _logic_row(kit, block, pool, LOGIC_N, "nmos", {"gate": UP, "column": UP}, LOGIC_NETS + ("VSS",))
+    logic_n.sides["VSS"] = DOWN
+    logic_p = _logic_row(kit, block, pool, LOGIC_P, "pmos", {"gate": DOWN, "column": DOWN}, LOGIC_NETS + ("VDD",))
+    switches = _switch_row(kit, block, pool)
+    # the decoder's PMOS stand at the end of the switches' row, their VDD pins on the ring like the switches'
+    if logic_p.l != switches.l:
+        raise LayoutError(f"{block.cell}: the decoder's PMOS and the switches differ in length")
+    return array, logic_n, _joined(switches, logic_p)
+
+
+def _mux_rows(kit, block, pool):
+    """The mux's NMOS and PMOS rows: its transmission gates, then its decoder, every pin but the supply's facing up."""
+    rows = []
+    for kind, gates, logic, supply in (("nmos", MUX_GATES_N, MUX_LOGIC_N, "VSS"),
+                                       ("pmos", MUX_GATES_P, MUX_LOGIC_P, "VDD")):
+        gate_row = _logic_row(kit, block, pool, gates, kind, {"gate": UP, "column": UP}, MUX_NETS)
+        logic_row = _logic_row(kit, block, pool, logic, kind, {"gate": UP, "column": UP}, MUX_NETS)
+        row = _joined(gate_row, logic_row)
+        row.sides[supply] = DOWN
+        rows.append(row)
+    return rows
+
+
+def _ring_gap(kit):
+    """Space between the substrate ring's tap and the N-well ring's tap: the well's enclosure of its own tap and
+    its space to a P+ tap, or both implants' enclosures where they are wider."""
+    step = 2 * round(kit.grid / kit.dbu)
+    space = max(nm(kit, "nwell_tap_enclosure") + nm(kit, "nwell_ptap_space"), 2 * nm(kit, "implant_diff_enclosure"))
+    return -(-space // step) * step
+
+
+def _draw(kit, block, regions, array):
+    board = Board(kit, block.cell)
+    draw_stack(board, regions, block.ports, _ring_gap(kit))
+    board.areas = areas(board, block, regions)
+    board.regions = regions
+    # an off-centre array is drawn, not refused, so that a misplaced array is built and its centroids can be judged
+    board.array = array
+    return board
+
+
+def _cell_regions(array, logic_n, switches):
+    centre = len(array) // 2
+    # tap strips keep every N diffusion near a tap, and the rows' VSS pins land on them
+    taps = (centre - 2, centre, centre + 2, len(array))
+    return [Region("nmos", "VSS", [*array, logic_n], mirror=(0, len(array) - 1), taps=taps),
+            Region("pmos", "VDD", switches)]
+
+
+def draw(kit, block):
+    """bw_wcell from its description: the matched array and the decoder's NMOS in a substrate ring, and the steering
+    switches and the decoder's PMOS in an N-well ring above it."""
+    if kit.name not in DRAWN:
+        return None
+    if "pair" not in block.sizes:
+        raise LayoutError(f"{block.cell}: self-cascode pair units are not drawn yet")
+    pool = _Pool(block)
+    array, logic_n, switches = _cell_rows(kit, block, pool)
+    pool.check()
+    return _draw(kit, block, _cell_regions(array, logic_n, [switches]), array)
+
+
+def draw_mux(kit, block):
+    """bw_mux4 alone: its NMOS row in a substrate ring and its PMOS row in an N-well ring above it."""
+    if kit.name not in DRAWN:
+        return None
+    pool = _Pool(block)
+    rows = _mux_rows(kit, block, pool)
+    pool.check()
+    return _draw(kit, block, [Region("nmos", "VSS", [rows[0]]), Region("pmos", "VDD", [rows[1]])], [])
+
+
+def draw_weight(kit, block):
+    """bw_weight whole: the mux's NMOS beside the cell's decoder in the substrate ring, and its PMOS row under the
+    steering switches in the N-well ring."""
+    if kit.name not in DRAWN:
+        return None
+    flat = block.flattened()
+    if "pair" not in flat.sizes:
+        raise LayoutError(f"{block.cell}: self-cascode pair units are not drawn yet")
+    pool = _Pool(flat)
+    array, logic_n, switches = _cell_rows(kit, flat, pool)
+    mux_n, mux_p = _mux_rows(kit, flat, pool)
+    pool.check()
+    return _draw(kit, flat, _cell_regions(array, _joined(logic_n, mux_n), [mux_p, switches]), array)
+
+
+AREAS = ("matched units", "dummies", "steering switches", "mux gates", "decoders", "routing channels",
+         "rings and tap strips", "space beside narrower rows")
 
 
 def _role(block, finger):
@@ -118,7 +239,9 @@ def _role(block, finger):
     size = next(device.size for device in block.devices if device.name == finger.device)
     if size.startswith("switch"):
         return "steering switches"
-    return "decoder" if size.startswith("logic") else "matched units"
+    if size.startswith("gate"):
+        return "mux gates"
+    return "decoders" if size.startswith("logic") else "matched units"
 
 
 def areas(board, block, regions):
@@ -179,52 +302,3 @@ def off_centre(rows, step):
         return ""
     spread = ", ".join(f"{group} at ({x}, {y})" for group, (x, y) in sorted(found.items()))
     return f"the matched groups do not share one centroid: {spread}"
-
-
-def draw(kit, block):
-    """bw_wcell from its description: the matched array and the decoder's NMOS in a substrate ring, and the steering
-    switches and the decoder's PMOS in an N-well ring above it."""
-    if kit.name not in DRAWN:
-        return None
-    if "pair" not in block.sizes:
-        raise LayoutError(f"{block.cell}: self-cascode pair units are not drawn yet")
-    pool = _Pool(block)
-    pair, tail = block.sizes["pair"], block.sizes["tail"]
-
-    def pair_gate(device):
-        return UP if device.nets["G"] == "INP" else DOWN
-
-    def tail_row(pattern, side, turned):
-        return _array_row(kit, pool, pattern, tail, {net: side for net in TAIL_NETS}, turned, lambda device: side)
-
-    lower = [tail_row(pattern, side, False) for pattern, side in TAIL_ROWS]
-    middle = [_array_row(kit, pool, PAIR_ROW, pair, PAIR_SIDES, False, pair_gate),
-              _array_row(kit, pool, PAIR_ROW, pair, PAIR_SIDES, True, pair_gate)]
-    upper = [tail_row(pattern, side, True) for pattern, side in reversed(TAIL_ROWS)]
-    count = max(len(row.fingers) for row in lower)
-    array = [_dummy_row(kit, tail, count, False), *lower, *middle, *upper, _dummy_row(kit, tail, count, True)]
-    logic_n = _logic_row(kit, block, pool, LOGIC_N, "nmos", {"gate": UP, "column": UP})
-    logic_n.sides["VSS"] = DOWN
-    logic_p = _logic_row(kit, block, pool, LOGIC_P, "pmos", {"gate": DOWN, "column": DOWN})
-    switches = _switch_row(kit, block, pool)
-    pool.check()
-    # the decoder's PMOS stand at the end of the switches' row, their VDD pins on the ring like the switches'
-    if logic_p.l != switches.l:
-        raise LayoutError(f"{block.cell}: the decoder's PMOS and the switches differ in length")
-    switches.fingers += logic_p.fingers
-    switches.sides.update({net: side for net, side in logic_p.sides.items() if net not in switches.sides})
-
-    board = Board(kit, block.cell)
-    centre = len(array) // 2
-    # tap strips keep every N diffusion near a tap, and the rows' VSS pins land on them
-    taps = (centre - 2, centre, centre + 2, len(array))
-    regions = [Region("nmos", "VSS", [*array, logic_n], mirror=(0, len(array) - 1), taps=taps),
-               Region("pmos", "VDD", [switches])]
-    draw_stack(board, regions, PORTS, _um(kit, GAP))
-    board.areas = areas(board, block, regions)
-
-    board.array = array
-    wrong = off_centre(array, round(kit.grid / kit.dbu))
-    if wrong:
-        raise LayoutError(f"{block.cell}: {wrong}")
-    return board

@@ -120,22 +120,38 @@ XMT2_3_5 SO3 SI VSS VSS sg13_lv_nmos w=1u l=8u
 XMT2_3_6 SO3 SI VSS VSS sg13_lv_nmos w=1u l=8u
 XMT2_3_7 SO3 SI VSS VSS sg13_lv_nmos w=1u l=8u
 XMT2_3_8 SO3 SI VSS VSS sg13_lv_nmos w=1u l=8u
-XSOP0 DP0 VSS OUTP VDD sg13_lv_pmos w=1u l=0.13u
-XSVP0 DP0 VDD VDD VDD sg13_lv_pmos w=1u l=0.13u
-XSON0 DN0 VSS OUTN VDD sg13_lv_pmos w=1u l=0.13u
-XSVN0 DN0 VDD VDD VDD sg13_lv_pmos w=1u l=0.13u
-XSOP1 DP1 ENB1 OUTP VDD sg13_lv_pmos w=1u l=0.13u
-XSVP1 DP1 EN1 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XSON1 DN1 ENB1 OUTN VDD sg13_lv_pmos w=1u l=0.13u
-XSVN1 DN1 EN1 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XSOP2 DP2 ENB2 OUTP VDD sg13_lv_pmos w=2u l=0.13u
-XSVP2 DP2 EN2 VDD VDD sg13_lv_pmos w=2u l=0.13u
-XSON2 DN2 ENB2 OUTN VDD sg13_lv_pmos w=2u l=0.13u
-XSVN2 DN2 EN2 VDD VDD sg13_lv_pmos w=2u l=0.13u
-XSOP3 DP3 ENB3 OUTP VDD sg13_lv_pmos w=4u l=0.13u
-XSVP3 DP3 EN3 VDD VDD sg13_lv_pmos w=4u l=0.13u
-XSON3 DN3 ENB3 OUTN VDD sg13_lv_pmos w=4u l=0.13u
-XSVN3 DN3 EN3 VDD VDD sg13_lv_pmos w=4u l=0.13u
+XSOP0_1 DP0 VSS OUTP VDD sg13_lv_pmos w=1u l=0.13u
+XSVP0_1 DP0 VDD VDD VDD sg13_lv_pmos w=1u l=0.13u
+XSON0_1 DN0 VSS OUTN VDD sg13_lv_pmos w=1u l=0.13u
+XSVN0_1 DN0 VDD VDD VDD sg13_lv_pmos w=1u l=0.13u
+XSOP1_1 DP1 ENB1 OUTP VDD sg13_lv_pmos w=1u l=0.13u
+XSVP1_1 DP1 EN1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XSON1_1 DN1 ENB1 OUTN VDD sg13_lv_pmos w=1u l=0.13u
+XSVN1_1 DN1 EN1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XSOP2_1 DP2 ENB2 OUTP VDD sg13_lv_pmos w=1u l=0.13u
+XSVP2_1 DP2 EN2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XSOP2_2 DP2 ENB2 OUTP VDD sg13_lv_pmos w=1u l=0.13u
+XSVP2_2 DP2 EN2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XSON2_1 DN2 ENB2 OUTN VDD sg13_lv_pmos w=1u l=0.13u
+XSVN2_1 DN2 EN2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XSON2_2 DN2 ENB2 OUTN VDD sg13_lv_pmos w=1u l=0.13u
+XSVN2_2 DN2 EN2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XSOP3_1 DP3 ENB3 OUTP VDD sg13_lv_pmos w=1u l=0.13u
+XSVP3_1 DP3 EN3 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XSOP3_2 DP3 ENB3 OUTP VDD sg13_lv_pmos w=1u l=0.13u
+XSVP3_2 DP3 EN3 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XSOP3_3 DP3 ENB3 OUTP VDD sg13_lv_pmos w=1u l=0.13u
+XSVP3_3 DP3 EN3 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XSOP3_4 DP3 ENB3 OUTP VDD sg13_lv_pmos w=1u l=0.13u
+XSVP3_4 DP3 EN3 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XSON3_1 DN3 ENB3 OUTN VDD sg13_lv_pmos w=1u l=0.13u
+XSVN3_1 DN3 EN3 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XSON3_2 DN3 ENB3 OUTN VDD sg13_lv_pmos w=1u l=0.13u
+XSVN3_2 DN3 EN3 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XSON3_3 DN3 ENB3 OUTN VDD sg13_lv_pmos w=1u l=0.13u
+XSVN3_3 DN3 EN3 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XSON3_4 DN3 ENB3 OUTN VDD sg13_lv_pmos w=1u l=0.13u
+XSVN3_4 DN3 EN3 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XDEC1P1 ENB1 W1 DEC1_M VDD sg13_lv_pmos w=0.6u l=0.13u
 XDEC1P2 DEC1_M W0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XDEC1N1 ENB1 W1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u

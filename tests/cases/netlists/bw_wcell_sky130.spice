@@ -72,22 +72,38 @@ XMT2_3_5 SO3 SI VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4
 XMT2_3_6 SO3 SI VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4
 XMT2_3_7 SO3 SI VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4
 XMT2_3_8 SO3 SI VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4
-XSOP0 DP0 VSS OUTP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XSVP0 DP0 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XSON0 DN0 VSS OUTN VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XSVN0 DN0 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XSOP1 DP1 ENB1 OUTP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XSVP1 DP1 EN1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XSON1 DN1 ENB1 OUTN VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XSVN1 DN1 EN1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XSOP2 DP2 ENB2 OUTP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
-XSVP2 DP2 EN2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
-XSON2 DN2 ENB2 OUTN VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
-XSVN2 DN2 EN2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
-XSOP3 DP3 ENB3 OUTP VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15
-XSVP3 DP3 EN3 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15
-XSON3 DN3 ENB3 OUTN VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15
-XSVN3 DN3 EN3 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15
+XSOP0_1 DP0 VSS OUTP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XSVP0_1 DP0 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XSON0_1 DN0 VSS OUTN VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XSVN0_1 DN0 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XSOP1_1 DP1 ENB1 OUTP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XSVP1_1 DP1 EN1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XSON1_1 DN1 ENB1 OUTN VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XSVN1_1 DN1 EN1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XSOP2_1 DP2 ENB2 OUTP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XSVP2_1 DP2 EN2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XSOP2_2 DP2 ENB2 OUTP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XSVP2_2 DP2 EN2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XSON2_1 DN2 ENB2 OUTN VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XSVN2_1 DN2 EN2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XSON2_2 DN2 ENB2 OUTN VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XSVN2_2 DN2 EN2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XSOP3_1 DP3 ENB3 OUTP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XSVP3_1 DP3 EN3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XSOP3_2 DP3 ENB3 OUTP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XSVP3_2 DP3 EN3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XSOP3_3 DP3 ENB3 OUTP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XSVP3_3 DP3 EN3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XSOP3_4 DP3 ENB3 OUTP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XSVP3_4 DP3 EN3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XSON3_1 DN3 ENB3 OUTN VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XSVN3_1 DN3 EN3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XSON3_2 DN3 ENB3 OUTN VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XSVN3_2 DN3 EN3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XSON3_3 DN3 ENB3 OUTN VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XSVN3_3 DN3 EN3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XSON3_4 DN3 ENB3 OUTN VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XSVN3_4 DN3 EN3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
 XDEC1P1 ENB1 W1 DEC1_M VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XDEC1P2 DEC1_M W0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XDEC1N1 ENB1 W1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

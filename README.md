@@ -28,7 +28,7 @@ Sign-off is the machine's `signoff` command, which the project needs and does no
 | `signoff/weight_sky130.toml` | bw_wcell, bw_mux4, bw_weight | `benches/weight_dc.sp` (dc.gain_error_pct, dc.nonlinearity_w1_pct, dc.supply_w2_ua, dc.model_error_pct, dc.line_headroom_v), `benches/weight_ac.sp` (ac.bandwidth_w1_mhz), `benches/weight_mc.sp` (mc.gain_w1, 30 samples at tt), `benches/mux.sp` (mux.off_leakage_na, mux.on_resistance_kohm) |
 | `signoff/weight_sg13g2.toml` | bw_wcell, bw_mux4, bw_weight | the same benches as on SKY130 |
 
-The weight configurations end in SIGNOFF OPEN. bw_wcell is drawn on SKY130, so weight_sky130 runs DRC, LVS and extraction on it; bw_mux4 and bw_weight are not drawn on either kit, nor bw_wcell on SG13G2. Every row is of bw_weight, so each is met only by its schematic item (ROW/schematic) and stands in `signoff/pending` until bw_weight is drawn whole, and the area row has nothing to measure yet. The benches include `build/KIT/window.spice`, which `bodweigh window` writes, for the output window as .param vwin_low, vwin_high and vwin_mid. `benches/weight_tran.sp` is listed too, but signoff runs no bench that no row uses, so its settling figures come from `bodweigh settle KIT` (run by `make doc`) for the datasheet. Besides the locked rows they hold the project's own row line_headroom, at least 0.2 V at every corner.
+weight_sky130 runs DRC, LVS and extraction on bw_wcell, bw_mux4 and bw_weight, and judges every row on the extracted bw_weight at the five locked corners and over 30 fixed-seed mismatch samples at tt. In its run of this change every binding row was met, so none of them stands in `signoff/pending`. weight_sg13g2 ends in SIGNOFF OPEN: its cells are netlisted only, so each row is met only by its schematic item (ROW/schematic) and stands in `signoff/pending` until bw_weight is drawn on that kit, and the area row has nothing to measure there. The benches include `build/KIT/window.spice`, which `bodweigh window` writes, for the output window as .param vwin_low, vwin_high and vwin_mid. `benches/weight_tran.sp` is listed too, but signoff runs no bench that no row uses, so its settling figures come from `bodweigh settle KIT` (run by `make doc`) for the datasheet. Besides the locked rows the weight configurations hold the project's own row line_headroom, at least 0.2 V at every corner.
 
 The specification asks for LVS with netgen on SKY130 and with the kit's own KLayout LVS deck on SG13G2. The `signoff` command runs Magic extraction and netgen on both kits, so the SG13G2 layouts are compared by Magic and netgen and not by the KLayout deck. The KLayout LVS deck is not run by the project either.
 
@@ -39,8 +39,8 @@ The specification asks for LVS with netgen on SKY130 and with the kit's own KLay
 | bw_mirror | SKY130, SG13G2 | NMOS beta-ratio mirror, diode MI of 2 units feeding MO of 4 units, placed BABBAB with a dummy at each row end inside a P+ substrate ring tied to VSS |
 | bw_invamp | SKY130, SG13G2 | inverting amplifier of the reference paper (Fig. 3a): NMOS driver M1 (W = 2 um, L = 1 um) in a P+ ring tied to VSS, diode-connected PMOS load M2 of two fingers in an N-well with an N+ ring tied to VDD, each row with a dummy at each end |
 | bw_wcell | SKY130 (drawn), SG13G2 (netlist only) | the F^-1-F weighting cell of the reference paper (Fig. 6): F^-1 pair MA/MB of 8 units a side on SI over 8 diode tails MT1, output slices of 2, 2, 4 and 8 units a side each with its own source node and tail MT2 on SI, PMOS steering switches sending each slice's drains to OUTP/OUTN or to VDD, and a decoder of own static CMOS gates; plain units on SKY130, self-cascode units on SG13G2 |
-| bw_mux4 | SKY130, SG13G2 (netlist only) | 8 transmission gates from the four input line pairs to INP and INN, and a 2-to-4 decoder with complementary outputs |
-| bw_weight | SKY130, SG13G2 (netlist only) | bw_mux4 beside bw_wcell |
+| bw_mux4 | SKY130 (drawn), SG13G2 (netlist only) | 8 transmission gates from the four input line pairs to INP and INN, and a 2-to-4 decoder with complementary outputs |
+| bw_weight | SKY130 (drawn), SG13G2 (netlist only) | bw_mux4 and bw_wcell joined at INP and INN, drawn as one layout |
 
 Both kits are drawn by the same generator from their rule tables. The load's width of bw_invamp is solved by `bodweigh size` from the tool's own predicted gain, with drain and body terms, for a gain of -1 at tt and snapped to the grid. The ratio W_p/W_n is 3.57 on SKY130 and 3.26 on SG13G2 (`doc/fits_*.md` gives it at every corner beside K_n/K_p), in place of the 3.5 of the reference paper, which belongs to another process. After extraction the signoff runs of this change read -0.987 on SKY130 and -1.028 on SG13G2 at tt, so the gain misses 1 % of -1 on both kits by the model's own error at tt. This miss is listed in test_prediction (test_amplifier_is_unity_at_typical). The mirror's unit is W = 2 um, L = 2 um on SKY130 and W = 2 um, L = 1 um on SG13G2, from `bodweigh/blocks.toml` through sizing.json. The ports are labelled on metal in the top cell (IIN, IOUT and VSS of the mirror, VIN, VOUT, VDD and VSS of the amplifier).
 
@@ -57,7 +57,8 @@ Each block is described once, in `bodweigh/cells.py`, as its devices (kind, size
 | `bodweigh/layout/board.py` | a top cell in integer database units with instanced cells, and the record of every net's shapes that refuses an overlap or a space under the rule between two nets |
 | `bodweigh/layout/strip.py` | finger and column cells, and rows of strips that share diffusion where neighbouring terminals share a net |
 | `bodweigh/layout/channel.py` | rows stacked in tap rings, the channel router (metal 1 legs, metal 2 tracks in the channels and over the rows, metal 3 spines), tap strips and ports |
-| `bodweigh/layout/wcell.py` | the floorplan of bw_wcell, its centroid check and the breakdown of its area |
+| `bodweigh/layout/wcell.py` | the floorplans of bw_wcell, bw_mux4 and bw_weight, the group centroids of the array and the breakdown of the area |
+| `bodweigh/wiring.py` | the wiring capacitance of a net in an extracted netlist, and the balance of INP against INN |
 | `bodweigh/fit.py`, `bodweigh/fitdoc.py` | the device sweeps and fits, and their document |
 | `bodweigh/elin.py`, `bodweigh/predict.py`, `bodweigh/reference.py` | the model, the predicted gains and the reference parameters |
 | `bodweigh/match.py`, `bodweigh/matchdoc.py` | the Monte Carlo pairs, the mismatch slopes and their document |
@@ -127,26 +128,38 @@ The model's INP at +0.5 I_T1 and ss_cold_low lay 17 mV above ngspice's on SKY130
 
 ## Weighting cell
 
-bw_wcell is built from sizing.json on the one description in `bodweigh/cells.py`, so that the layout draws what is simulated. Every slice is biased at all times, and each side of a slice has two PMOS switches, one to its output and one to VDD, driven by the decoder's complementary outputs (slice 1 for W1 or W0, slice 2 for W1, slice 3 for W1 and W0; slice 0 is always on the outputs). A PMOS switch conducts near the cell's own input-node voltage at every corner, where a transmission gate at slow-cold has a dead band. The switch is W = 1 um a unit of its slice on SKY130 and 0.5 um on SG13G2, at the least length, set in `bodweigh/blocks.toml` and not searched. The mux gates are the sizer's.
+bw_wcell is built from sizing.json on the one description in `bodweigh/cells.py`, so that the layout draws what is simulated. Every slice is biased at all times, and each side of a slice has two PMOS switches, one to its output and one to VDD, each described finger by finger as the layout draws it (fingers of 2 um on SKY130), because the kit's models depend on each instance's width, driven by the decoder's complementary outputs (slice 1 for W1 or W0, slice 2 for W1, slice 3 for W1 and W0; slice 0 is always on the outputs). A PMOS switch conducts near the cell's own input-node voltage at every corner, where a transmission gate at slow-cold has a dead band. The switch is W = 1 um a unit of its slice on SKY130 and 0.5 um on SG13G2, at the least length, set in `bodweigh/blocks.toml` and not searched. The mux gates are the sizer's.
 
-The output window comes from simulation. `bodweigh window KIT` runs `benches/weight_dc.sp` on the schematic netlists at the five locked corners and both crossings, all four weights and all four select codes, with the outputs stepped from 0.4 V to 50 mV below VDD in 25 mV steps. The low end is the lowest step from which every gain error stays within 1.5 % over 0.2 V at every corner, and the window is written to `build/KIT/window.json`, which the bench post script, the prediction and the sizer read. The datasheet `doc/bw_wcell.md` (generated by `make doc`, after a `signoff run` of both weight configurations) gives the ports and weight codes, the window, every dc figure by corner at both ends, every row of the specification by corner from the signoff run's schematic items, the settling times, and each figure against the sizer's prediction.
+The output window comes from simulation. `bodweigh window KIT` runs `benches/weight_dc.sp` on the schematic netlists at the five locked corners and both crossings, all four weights and all four select codes, with the outputs stepped from 0.4 V to 50 mV below VDD in 25 mV steps. The low end is the lowest step from which every gain error stays within 1.5 % over 0.2 V at every corner, and the window is written to `build/KIT/window.json`, which the bench post script, the prediction and the sizer read. The datasheet `doc/bw_wcell.md` (generated by `make doc`, after a `signoff run` of both weight configurations) gives the ports and weight codes, the window, every dc figure by corner at both ends, every row of the specification by corner from the signoff runs, the settling times, and each figure against the sizer's prediction.
 
 | kit | output window | worst gain error in it (corner) | least line headroom through the mux (corner) | supply current at weight 2 |
 |---|---|---|---|---|
 | SKY130 | 1.075 to 1.275 V | 1.19 % (ss_cold_low, low end) | 0.224 V (ss_cold_low) | 15.0 to 15.2 uA |
 | SG13G2 | 0.725 to 0.925 V | 1.33 % (ss_cold_low, low end) | 0.211 V (ss_cold_low) | 15.0 uA |
 
-These are the figures of `bodweigh window` in the make of this change. The signoff runs of this change held the schematic items of the locked corners to the rows: gain error 0.80 % (SKY130) and 1.30 % (SG13G2), nonlinearity 0.021 % and 0.044 %, supply 15.0 uA on both, model error 0.43 % and 0.37 %, and line headroom 0.311 V on SG13G2. On SKY130 the low end of the window sits one 25 mV step above an edge (3.4 % at 1.050 V at ss_cold_low), where the PMOS switches stop conducting.
+These are the figures of `bodweigh window` in the make of this change, which run the schematic netlists. The signoff run of weight_sky130 of this change held the extracted bw_weight to the rows at the locked corners: gain error at most 0.78 % (ff_cold_high), nonlinearity 0.021 %, supply 15.0 uA, model error 0.41 %, bandwidth at least 14.8 MHz (ss_hot_low), gain sigma 0.86 % over 30 samples at tt, and line headroom at least 0.412 V (ss_hot_low). On SKY130 the low end of the window sits one 25 mV step above an edge (3.4 % at 1.050 V at ss_cold_low), where the PMOS switches stop conducting.
 
-The tool's gain of the cell (`predict KIT weight`) solves the dc model of `bodweigh/weight.py` at the bench's own output voltage. test_weight_prediction holds it within 5 % of the bench at every weight, corner and crossing and at both window ends, reading the runs that `bodweigh window` leaves in `build/KIT/window/`; the worst was 0.60 % on SG13G2 and 0.89 % on SKY130 in its run of this change. One gain error is held against a hand calculation from the fit table: at tt, weight 1 and the upper end of the SKY130 window, the F^-1 diodes' drain term adds lambda I_D/(1 + lambda V_GS) to their conductance, while the F devices' common drain term cancels in their ratio, so the gain falls short by lambda/((1 + lambda V_GS) gm/I_D) = 0.690 %, against 0.686 % from the bench (test_weight_prediction). The tail_x2 fault raised the gain error to 91 to 96 % on SKY130 and 73 to 79 % on SG13G2 in the signoff runs of this change, less than 100 % because a doubled tail raises a pair's transconductance by between sqrt(2) (strong inversion) and 2 (weak inversion).
+The tool's gain of the cell (`predict KIT weight`) solves the dc model of `bodweigh/weight.py` at the bench's own output voltage. test_weight_prediction holds it within 5 % of the bench at every weight, corner and crossing and at both window ends, reading the runs that `bodweigh window` leaves in `build/KIT/window/`; the worst was 0.60 % on SG13G2 and 0.89 % on SKY130 in its run of this change. One gain error is held against a hand calculation from the fit table: at tt, weight 1 and the upper end of the SKY130 window, the F^-1 diodes' drain term adds lambda I_D/(1 + lambda V_GS) to their conductance, while the F devices' common drain term cancels in their ratio, so the gain falls short by lambda/((1 + lambda V_GS) gm/I_D) = 0.690 %, against 0.686 % from the bench (test_weight_prediction). The tail_x2 fault raised the gain error to 91 to 96 % on the extracted SKY130 cell in the signoff run of this change (and 73 to 79 % on the SG13G2 schematic in an earlier run), less than 100 % because a doubled tail raises a pair's transconductance by between sqrt(2) (strong inversion) and 2 (weak inversion).
 
 ## Layout of the weighting cell
 
-`bodweigh build sky130` draws bw_wcell from its description and sizing.json; on SG13G2 the cell is netlisted only, because its self-cascode units are not drawn yet. Each finger and each source or drain column is a cell drawn once and placed as an instance. A row is a run of fingers that share a column wherever the neighbouring terminals are on one net, source and drain swapping finger by finger, and a column is widened at short gates so that its metal 1 clears the gate pad. The matched units form one array: two tail rows and a pair row, and the same three rows turned through 180 degrees above them, so every unit has its image about one centre and each group (MA, MB, MC and MD of each slice, MT1 and each MT2) has its centroid there. The drawing computes every group's centroid from the placed gates and refuses the layout if they differ by more than a grid step (`wcell.off_centre`); this is the project's own check, since the specification's centroid check is still in `signoff/pending`. Each row has a dummy at each end, tied to VSS on every terminal so that LVS drops it, and a row of dummies of the tail's length and 0.42 um width lies below and above the array. A substrate ring holds the array and the decoder's NMOS, with tap strips across the array's centre, between its tail rows and below the decoder, which keep every N diffusion within the 15 um of Magic's LU.2 rule; an N-well ring holds the 16 steering switches and the decoder's PMOS in one row.
+`bodweigh build sky130` draws bw_wcell, bw_mux4 and bw_weight from their descriptions and sizing.json; on SG13G2 the three are netlisted only, because the self-cascode units are not drawn yet. Each finger and each source or drain column is a cell drawn once and placed as an instance, and each finger takes the width and length of its own device in the description, so that a size change in the description reaches the GDS (test_wcell_layout draws the cell with its output tails at twice their width). A row is a run of fingers that share a column wherever the neighbouring terminals are on one net and the fingers are of one width, source and drain swapping finger by finger, and a column is widened at short gates so that its metal 1 clears the gate pad.
+
+The matched units form one array: two tail rows and a pair row, and the same three rows turned through 180 degrees above them, so every unit has its image about one centre and each group (MA, MB, MC and MD of each slice, MT1 and each MT2) has its centroid there. test_wcell_layout holds that the groups of the clean drawing share one centre (`wcell.centroids`). The drawing does not refuse an off-centre array, so that a misplaced one is built and can be judged on its GDS; the specification's centroid check on the GDS is still in `signoff/pending`. Each row has a dummy at each end, tied to VSS on every terminal so that LVS drops it, and a row of dummies of the tail's length and 0.42 um width lies below and above the array. Both pair rows face INP and INN, their gates and their drain strips, into the centre channel alike, and those two nets never take the tracks over a row, so that their wiring matches.
+
+A substrate ring holds the array and one NMOS row, with tap strips across the array's centre, between its tail rows and below the NMOS row, which keep every N diffusion within the 15 um of Magic's LU.2 rule. An N-well ring above it holds the 16 steering switches and the decoder's PMOS in one row, with their gates and drains facing down. The rings stand apart by the N-well's enclosure of its tap and its space to a P+ tap (0.32 um on SKY130). In bw_wcell the NMOS row holds the decoder. bw_weight is one drawing of the same rows: its NMOS row holds the cell's decoder, then the mux's 8 NMOS gates and its decoder's NMOS, and its N-well ring holds a second row under the switches with the mux's 8 PMOS gates and its decoder's PMOS. bw_mux4 is drawn alone from those two mux rows, each in a ring of its own. In the mux rows the gates of INP and INN alternate in strips of two that share the node.
 
 The router gives every net a named metal 2 track: in the channel a row's pin faces, or over a row, where a via1 meets each source and drain strip under the track. Each half of a channel serves one row, so legs from the rows above and below never meet, and the tracks of a half are packed left edge first. A net with tracks in more than one place, or a supply, gets a metal 3 spine with a via2 on each of its tracks; a supply's spine drops to its ring, and supply pins land on a tap strip or ring side in their own channel. Every shape of the router and of the placed cells is entered in the board's record with its net, and a shape that overlaps another net or comes closer than the kit's space (poly, li, metals 1 to 3, via1, via2) stops the drawing with both nets named. test_layout_engine and test_wcell_layout hold these parts.
 
-In the signoff run of weight_sky130 of this change, bw_wcell passed DRC (KLayout deck and Magic's full rules) and LVS (104 devices and 8 ports), with 368 fF of extracted wiring, and measured 2594 um2 (38.47 by 67.43 um). Its devices' gates take 779 um2, so the drawn area is 3.33 times the gate area, and 406 um2 of the 3000 um2 area row remain for bw_mux4. `doc/bw_wcell.md` splits the area: matched units 1014 um2, dummies 336, routing channels 761, rings and tap strips 226, space beside narrower rows 142, switches 79 and decoder 37. test_wcell_layout holds the parts' sum against the bounding box that KLayout reads from the GDS, and the gate area against a hand sum. The sizer's area model, rows of units with no channels, tap strips or spines, counts 1684 um2 for the same parts of the cell, so it reads about two thirds of the drawn area; it is not yet fitted to the drawing.
+| cell | drawn area (um2) | size (um) | LVS | extracted wiring |
+|---|---|---|---|---|
+| bw_weight | 2829.7 | 38.47 by 73.56 | 164 devices and 16 ports match | 537.5 fF |
+| bw_wcell | 2414.4 | 38.47 by 62.76 | 120 devices and 8 ports match | 346.9 fF |
+| bw_mux4 | 477.4 | 27.22 by 17.54 | 44 devices and 14 ports match | 129.7 fF |
+
+These are the figures of the signoff run of weight_sky130 of this change, in which all three cells passed DRC (the KLayout deck and Magic's full rules). Of bw_weight's box, matched units take 991 um2, dummies 334, steering switches 69, mux gates 46, decoders 113, routing channels 917, rings and tap strips 205 and space beside narrower rows 155 (`wcell.areas`, which test_wcell_layout holds against the bounding box that KLayout reads from the GDS). The area row's 3000 um2 leave 170 um2 of margin. The sizer's area model, rows of units with no channels, tap strips or spines, counts 1843 um2 for the cell and mux, so it reads about two thirds of the drawn box; it is not yet fitted to the drawing.
+
+The wiring of INP and INN must agree within 10 % of the smaller, so that the input pair sees one load (`bodweigh/wiring.py`). test_wiring extracts bw_wcell and bw_weight with `signoff extract` and holds them to it; in the extraction of this change INP carried 52.3 fF and INN 49.0 fF in bw_weight, and 39.5 fF and 37.9 fF in bw_wcell, against 39.6 fF and 31.8 fF in the first drawing of bw_wcell.
 
 ## Benches of the whole weight
 
@@ -169,14 +182,16 @@ The sizer's gain sigma reads high on both kits. A likely cause, not checked, is 
 
 ## Planted faults
 
-Each fault is a patch that signoff applies to a copy of the project, as a [[fault]] of every configuration named below. None of them is a switch in the product.
+Each fault is a patch that signoff applies to a copy of the project, as a [[fault]] of every configuration named below. None of them is a switch in the product. test_faults applies each layout and description patch to a copy, builds it and holds that the build completes and writes a GDS that differs from the clean one, since a patched build that crashes catches nothing.
 
 | fault | patch | configurations | caught by |
 |---|---|---|---|
 | beta_swap | `tests/faults/beta_swap.patch` swaps beta_1 and beta_2 in the mirror formula | mirror_sky130, mirror_sg13g2 | spec:model_error |
 | open_leg | `tests/faults/open_leg.patch` leaves the router's last leg of each route call open | mirror and invamp | lvs |
 | poly_space | `tests/faults/poly_space.patch` widens every gate head until neighbouring heads break the poly spacing | mirror and invamp | drc |
-| tail_x2 | `tests/faults/tail_x2.patch` gives every output-slice tail MT2 twice the width of the input tails | weight_sky130, weight_sg13g2 | spec:gain_error (its schematic item) |
+| tail_x2 | `tests/faults/tail_x2.patch` gives every output-slice tail MT2 twice the width of the input tails | weight_sky130, weight_sg13g2 | spec:gain_error (after extraction on SKY130, its schematic item on SG13G2) |
+| open_leg | `tests/faults/engine_open_leg.patch` leaves out the metal 1 leg and via1 of the first decoder gate on W0 or S0 that the channel router draws in a cell | weight_sky130 | lvs |
+| poly_space | `tests/faults/engine_poly_space.patch` adds a loose poly bar of the gate's own net 0.1 um beyond every gate's end cap, which the shape record does not judge, so the patched build completes | weight_sky130 | drc (poly.2) |
 
 ## Commands
 

@@ -36,11 +36,14 @@ cells: $(WINDOWS)
 	for kit in $(KITS); do $(PY) -m bodweigh build $$kit || exit 1; done
 
 # the committed fit and mismatch tables, their plots and the datasheet of bw_wcell come from here; the datasheet
-# reads the windows of the last make and the rows of the last signoff run of each weight configuration
+# reads the windows of the last make and the rows of the last signoff run of each weight configuration, and sets
+# the extracted rows of the drawn kit beside the schematic runs below
 doc: $(VENV)/installed
 	for kit in $(KITS); do $(PY) -m bodweigh fit $$kit --jobs 2 --doc doc || exit 1; done
 	for kit in $(KITS); do $(PY) -m bodweigh match $$kit --jobs 2 --doc doc || exit 1; done
 	for kit in $(KITS); do $(PY) -m bodweigh settle $$kit --jobs 2 || exit 1; done
+	for bench in dc ac mux mc; do \
+		PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/weight_sky130.toml $$bench --schematic || exit 1; done
 	$(PY) -m bodweigh.weightdoc doc
 
 test: cells

@@ -1,8 +1,10 @@
+import json
+import math
 from pathlib import Path
 
 import numpy as np
 
-from . import files, kit as kits, spice
+from . import files, kit as kits, spice, weight
 
 DROP_CURRENT = 3.75e-6
 # well below any pole, since the gate is driven by an ideal source
@@ -170,3 +172,37 @@ def capacitance_fit(table):
 def capacitance(fit, w, l):
     area, width = fit
     return area * w * l + width * w
+
+
+# the capacitor on each input line of the ac bench
+LINE_CAPACITANCE = 100e-15
+
+
+def input_node(kit, build, corner_name, folder):
+    """gm of the F^-1 group at I_T1/2 and the simulated gate capacitance of every unit on its node, in S and F, from
+    the fit and sizing of a kit's build folder."""
+    try:
+        fits = json.loads((Path(build) / "fit.json").read_text())
+        block = json.loads((Path(build) / "sizing.json").read_text())["blocks"]["wcell"]
+        pair, tail = block["pair"], block["tail"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise GateError(f"{build} holds no fit and wcell sizing to work the input node from: {error!r}") from None
+    common, _, _ = weight.Cell(fits, corner_name, pair, tail).inputs(0.0)
+    conductance = weight.Group(fits, corner_name, "nmos", pair, weight.INPUT_UNITS).transconductance(
+        weight.TAIL_CURRENT / 2, common)
+    parts = [pair["bottom"], pair["top"]] if "bottom" in pair else [pair]
+    unit_current = weight.TAIL_CURRENT / weight.INPUT_UNITS
+    table = gate_capacitance(kit, corner_name, "nmos", [(part["w"], part["l"]) for part in parts], unit_current,
+                             folder)
+    units = weight.INPUT_UNITS + sum(weight.SLICES)
+    return conductance, units * sum(table.values())
+
+
+def hand_bandwidth(conductance, gates, wiring=0.0):
+    """-3 dB bandwidth in MHz of the input node: gm over the line, the gates on the node and any wiring, all in F."""
+    for name, value in (("gm", conductance), ("gate capacitance", gates)):
+        if not files.finite(value) or value <= 0:
+            raise GateError(f"the {name} of the input node is {value!r}, not a value above zero")
+    if not files.finite(wiring) or wiring < 0:
+        raise GateError(f"the wiring of the input node is {wiring!r} F, not a value of zero or more")
+    return conductance / (2 * math.pi * (LINE_CAPACITANCE + gates + wiring)) / 1e6

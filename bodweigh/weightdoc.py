@@ -5,9 +5,10 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import cells, files, window
+from . import cells, files, gates, window, wiring
 from . import kit as kits
 from .circuit import CircuitError
+from .weight import ModelError
 from .layout import wcell as wcell_layout
 from .layout.canvas import LayoutError
 
@@ -96,15 +97,23 @@ def _figure_section(name, data):
     return lines + [""]
 
 
-def read_rows(path):
-    """{row: {corner: value}} from the values.csv that a signoff run leaves; a missing or garbled file is an error."""
+CELLS = ("bw_weight", "bw_wcell", "bw_mux4")
+# the benches that hold the rows, each run again on the schematics by make doc where the kit is drawn
+BENCHES = ("dc", "ac", "mux", "mc")
+NETS = ("INP", "INN", "OUTP", "OUTN")
+HAND_CORNER = "tt"
+
+
+def read_rows(path, netlist):
+    """{row: {corner: value}} from the values.csv that a signoff run leaves, every line of the netlist given
+    ("layout" or "schematic"); a missing or garbled file is an error."""
     try:
         lines = Path(path).read_text().strip().split("\n")
     except OSError:
         raise window.WindowError(f"{path} is missing: run signoff on the weight configurations first") from None
     table = list(csv.reader(lines))
-    if not table or table[0][:3] != ["row", "where", "value"]:
-        raise window.WindowError(f"{path} has no header row,where,value")
+    if not table or table[0][:5] != ["row", "where", "value", "unit", "netlist"]:
+        raise window.WindowError(f"{path} has no header row,where,value,unit,netlist")
     rows = {}
     for fields in table[1:]:
         try:
@@ -113,9 +122,32 @@ def read_rows(path):
             raise window.WindowError(f"{path}: the line {','.join(fields)!r} holds no value") from None
         if not math.isfinite(value):
             raise window.WindowError(f"{path}: the line {','.join(fields)!r} holds no finite value")
+        if fields[4:5] != [netlist]:
+            raise window.WindowError(f"{path}: the line {','.join(fields)!r} is not of the {netlist} netlists")
         # the Monte Carlo row names its corner with the statistic, as "tt, sigma/mean of 30 samples"
         rows.setdefault(fields[0], {})[fields[1].split(",")[0]] = value
     return rows
+
+
+def read_schematic_rows(config, name):
+    """The rows of the schematic runs of each bench, merged."""
+    rows = {}
+    for bench in BENCHES:
+        path = Path("build") / "signoff" / f"weight_{name}.sim.{bench}" / "spec" / "values.csv"
+        if not path.is_file():
+            raise window.WindowError(f"{path} is missing: run signoff sim {config} {bench} --schematic")
+        for row, values in read_rows(path, "schematic").items():
+            rows.setdefault(row, {}).update(values)
+    return rows
+
+
+def drawn_cells(config):
+    """The cells that a weight configuration gives a layout."""
+    try:
+        data = tomllib.loads(Path(config).read_text())
+        return [cell["name"] for cell in data["cell"] if cell.get("layout")]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise window.WindowError(f"{config} gives no list of cells: {error!r}") from None
 
 
 ROWS = [("gain_error", "gain error, worst weight and select code at both window ends", "%", max),
@@ -127,60 +159,135 @@ ROWS = [("gain_error", "gain error, worst weight and select code at both window 
         ("line_headroom", "line headroom at +0.5 I_T1", "V", min),
         ("mux_leakage", "mux off leakage (stretch)", "nA", max),
         ("mux_on_resistance", "mux on-resistance (stretch)", "kOhm", max)]
+MUX_ROWS = ("mux_leakage", "mux_on_resistance")
 
 
-def _rows_section(results):
-    lines = ["## Rows of the specification", "",
-             "The rows below are the schematic items of the last `signoff run` of weight_sky130 and weight_sg13g2, "
-             "at the five locked corners (the Monte Carlo at tt only). The first table gives the worst figure over "
-             "the corners and, in brackets, where it occurred, and the tables after it every corner.", "",
-             "| row | unit | " + " | ".join(name.upper() for name in results) + " |",
-             "|---|---|" + "---|" * len(results)]
+def _columns(results, schematic):
+    """(heading, rows) for each figure set: the extracted and the schematic ones of a drawn kit, the schematic ones
+    of any other."""
+    columns = []
+    for name, rows in results.items():
+        if name in schematic:
+            columns += [(f"{name.upper()} extracted", rows), (f"{name.upper()} schematic", schematic[name])]
+        else:
+            columns.append((f"{name.upper()} schematic", rows))
+    return columns
+
+
+def _worst(values, pick):
+    where = pick(values, key=values.get)
+    return f"{values[where]:.4g} ({where})"
+
+
+def _pairs(name, row, results, schematic):
+    """The figure of each corner of a row, the extracted one then the schematic one where the kit is drawn."""
+    values = results[name].get(row, {})
+    if name not in schematic:
+        return {corner: f"{value:.4g}" for corner, value in values.items()}
+    other = schematic[name].get(row, {})
+    missing = sorted(set(values) ^ set(other))
+    if missing:
+        raise window.WindowError(f"the {row} row of {name} has no extracted and schematic pair at {', '.join(missing)}")
+    return {corner: f"{value:.4g} / {other[corner]:.4g}" for corner, value in values.items()}
+
+
+def _corner_table(name, rows, results, schematic):
+    corners = list(results[name].get("gain_error", {}))
+    lines = ["| row | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+    for row, label, unit, _ in ROWS:
+        if row in rows:
+            pairs = _pairs(name, row, results, schematic)
+            lines.append(f"| {label} ({unit}) | " + " | ".join(pairs.get(corner, "-") for corner in corners) + " |")
+    return lines + [""]
+
+
+def _rows_section(results, schematic=None):
+    schematic = schematic or {}
+    lines = ["## Rows of the specification", ""]
+    for name in results:
+        config = f"signoff/weight_{name}.toml"
+        if name in schematic:
+            lines.append(
+                f"On {name.upper()} the extracted figures come from `signoff run {config}`, which simulates every "
+                "bench on the netlists it extracts from the layouts. The schematic figures come from "
+                f"`signoff sim {config} BENCH --schematic` for the {', '.join(BENCHES[:-1])} and {BENCHES[-1]} "
+                "benches, which `make doc` runs.")
+        else:
+            lines.append(f"{name.upper()} is not drawn, so `signoff run {config}` judges its rows on the schematic "
+                         "netlists.")
+        lines.append("")
+    columns = _columns(results, schematic)
+    lines += ["Every row is simulated at the five locked corners, and the Monte Carlo row at tt only. The first "
+              "table gives the worst figure over the corners and, in brackets, where it occurred.", "",
+              "| row | unit | " + " | ".join(heading for heading, _ in columns) + " |",
+              "|---|---|" + "---|" * len(columns)]
     for row, label, unit, pick in ROWS:
-        cells = []
-        for rows in results.values():
-            values = rows.get(row)
-            if not values:
-                cells.append("not run")
-                continue
-            where = pick(values, key=values.get)
-            cells.append(f"{values[where]:.4g} ({where})")
+        cells = [_worst(rows[row], pick) if rows.get(row) else "not run" for _, rows in columns]
         lines.append(f"| {label} | {unit} | " + " | ".join(cells) + " |")
     lines.append("")
-    for name, rows in results.items():
-        corners = [corner for corner in rows.get("gain_error", {})]
-        lines += [f"### {name.upper()} by corner", "",
-                  "| row | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
-        for row, label, unit, _ in ROWS:
-            values = rows.get(row, {})
-            lines.append(f"| {label} ({unit}) | " + " | ".join(
-                f"{values[corner]:.4g}" if corner in values else "-" for corner in corners) + " |")
-        lines.append("")
+    for name in results:
+        drawn = name in schematic
+        lines += [f"### {name.upper()} by corner", ""]
+        if drawn:
+            lines += ["Each entry gives the extracted figure and then the schematic one.", ""]
+        lines += _corner_table(name, [row for row, *_ in ROWS if row not in MUX_ROWS], results, schematic)
     return lines
 
 
-def _sizer_section(results, sizings):
+def _mux_section(results, schematic, bounds):
+    schematic = schematic or {}
+    lines = ["## Multiplexer", "",
+             "The off leakage and on-resistance of bw_mux4 are stretch rows, so they are printed and gate nothing. "
+             "The leakage is the larger current that the unselected lines drive into an input node when they are "
+             "held at either rail, and the on-resistance that of the worse selected gate about the node's voltage."]
+    for name in results:
+        values = results[name].get("mux_on_resistance", {})
+        bound = bounds.get(name)
+        if values and bound is not None:
+            over = [corner for corner, value in values.items() if value > bound]
+            kind = "extracted" if name in schematic else "schematic"
+            lines[-1] += (f" On {name.upper()} the {kind} on-resistance exceeds the row's {bound:g} kOhm at "
+                          f"{len(over)} of {len(values)} corners.")
+    lines.append("")
+    for name in results:
+        if name in schematic:
+            lines += [f"### {name.upper()}", "", "Each entry gives the extracted figure and then the schematic one.",
+                      ""]
+        else:
+            lines += [f"### {name.upper()}", ""]
+        lines += _corner_table(name, MUX_ROWS, results, schematic)
+    return lines
+
+
+def _sizer_section(schematic, sizings):
     lines = ["## Against the sizer", "",
-             "The sizer's figures come from its dc model and tables (`bodweigh size`), the measured ones from the "
-             "signoff run's schematic items and from `bodweigh window`.", "",
+             "The sizer's figures come from its dc model and tables (`bodweigh size`), and the measured ones from the "
+             "schematic figures of the rows above, so that both leave the wiring out.", "",
              "| kit | figure | sizer | measured |", "|---|---|---|---|"]
-    for name, rows in results.items():
+    ratios = {}
+    for name, rows in schematic.items():
         predicted = sizings[name]["predicted"]
-        corners = predicted["corners"].values()
+        corners = predicted["corners"]
+        bandwidths = rows.get("bandwidth", {})
+        shared = [corner for corner in bandwidths if corner in corners]
+        if shared:
+            ratios[name] = [bandwidths[corner] / corners[corner]["bandwidth_mhz"] for corner in shared]
         pairs = [
             ("gain sigma at weight 1 (%)", f"{predicted['gain_sigma_pct']:.2f}",
              f"{max(rows['gain_sigma'].values()) * 100:.2f}" if rows.get("gain_sigma") else "not run"),
-            ("least bandwidth (MHz)", f"{min(corner['bandwidth_mhz'] for corner in corners):.1f}",
-             f"{min(rows['bandwidth'].values()):.1f}" if rows.get("bandwidth") else "not run"),
-            ("least line headroom (V)", f"{min(corner['headroom_v'] for corner in corners):.3f}",
+            ("least bandwidth (MHz)", f"{min(corner['bandwidth_mhz'] for corner in corners.values()):.1f}",
+             f"{min(bandwidths.values()):.1f}" if bandwidths else "not run"),
+            ("least line headroom (V)", f"{min(corner['headroom_v'] for corner in corners.values()):.3f}",
              f"{min(rows['line_headroom'].values()):.3f}" if rows.get("line_headroom") else "not run"),
-            ("worst gain error (%)", f"{max(max(corner['systematic_error_pct']) for corner in corners):.2f}",
+            ("worst gain error (%)", f"{max(max(corner['systematic_error_pct']) for corner in corners.values()):.2f}",
              f"{max(rows['gain_error'].values()):.2f}" if rows.get("gain_error") else "not run")]
         lines += [f"| {name.upper()} | {figure} | {sizer} | {measured} |" for figure, sizer, measured in pairs]
+    spread = " and ".join(f"{min(values):.2f} to {max(values):.2f} times the sizer's on {name.upper()}"
+                          for name, values in ratios.items())
     lines += ["", "The sizer's gain error is that of its model window without the switches, at every corner and "
               "crossing, while the bench holds the outputs at the simulated window. The sizer's bandwidth takes the "
-              "input node alone, and the bench reads about a fifth higher at every corner of both kits. The least "
-              "headroom of the sizer is at the crossing ss_cold_low, which the signoff corners do not include.", ""]
+              f"input node alone, and the schematic bench reads {spread} at the signoff corners. The least headroom "
+              "of the sizer is at the crossing ss_cold_low, which the signoff corners do not include.", ""]
     return lines
 
 
@@ -206,75 +313,179 @@ def _settling_section(settling):
                     "ns or near 53 ns depending on whether that return clears 1 %.", ""]
 
 
-def area_limit(path):
-    """The bound of the area row in a weight configuration's limits file, in um2."""
+def row_bound(path, name, side="max"):
+    """The bound of a row in a weight configuration's limits file."""
     try:
         data = tomllib.loads(Path(path).read_text())
-        (row,) = [row for row in data["spec"] if row["name"] == "area"]
-        return float(row["max"])
+        (row,) = [row for row in data["spec"] if row["name"] == name]
+        return float(row[side])
     except (OSError, tomllib.TOMLDecodeError, KeyError, ValueError, TypeError) as error:
-        raise window.WindowError(f"{path} gives no area row with a max: {error}") from None
+        raise window.WindowError(f"{path} gives no {name} row with a {side}: {error}") from None
+
+
+def area_limit(path):
+    """The bound of the area row in a weight configuration's limits file, in um2."""
+    return row_bound(path, "area")
+
+
+def _drawings(kit, sizes):
+    return {"bw_weight": (wcell_layout.draw_weight, cells.weight(sizes)),
+            "bw_wcell": (wcell_layout.draw, cells.wcell(sizes["wcell"])),
+            "bw_mux4": (wcell_layout.draw_mux, cells.mux4(sizes["mux4"]))}
 
 
 def read_layout(kit, build, report, limits):
-    """The drawing's figures of bw_wcell on a kit: it is drawn again from sizing.json, and the bounding box is held
-    against the area figure that the last signoff run measured on the GDS that make wrote."""
+    """The drawings' figures of the three cells on a kit: each is drawn again from sizing.json, and its bounding box
+    is held within 1 % of the area that the last signoff run measured on the GDS that make wrote."""
     sizes = json.loads((Path(build) / "sizing.json").read_text())["blocks"]
-    block = cells.wcell(sizes["wcell"])
-    board = wcell_layout.draw(kit, block)
-    if board is None:
-        return None
     try:
         data = json.loads(Path(report).read_text())
-        measured = data["figures"]["bw_wcell.area_um2"]
-        checks = {check: next(item for item in data["checks"][check]["items"] if item["name"] == "bw_wcell")
-                  for check in ("drc", "lvs", "pex")}
+        measured = {cell: data["figures"][f"{cell}.area_um2"] for cell in CELLS}
+        checks = {cell: {check: next(item for item in data["checks"][check]["items"] if item["name"] == cell)
+                         for check in ("drc", "lvs", "pex")} for cell in CELLS}
+        results = {cell: {check: f"{item['status']}, {item['text']}" for check, item in found.items()}
+                   for cell, found in checks.items()}
     except (OSError, ValueError, KeyError, TypeError, StopIteration) as error:
-        raise window.WindowError(f"{report} gives no bw_wcell area, DRC, LVS and extraction: {error!r}") from None
-    drawn = sum(board.areas.values())
-    if abs(drawn - measured) > 0.01 * measured:
-        raise window.WindowError(f"bw_wcell is {drawn:.1f} um2 as drawn now but {measured:.1f} um2 in {report}: "
-                                 "run make and signoff again")
-    return {"areas": board.areas, "drawn_um2": drawn, "signoff_um2": measured,
-            "gate_um2": wcell_layout.gate_area(block), "limit_um2": area_limit(limits),
-            "checks": {check: f"{item['status']}, {item['text']}" for check, item in checks.items()}}
+        raise window.WindowError(f"{report} gives no area, DRC, LVS and extraction of every cell: {error!r}") from None
+    found = {}
+    for cell, (draw, block) in _drawings(kit, sizes).items():
+        board = draw(kit, block)
+        if board is None:
+            raise window.WindowError(f"{kit.name} has layouts in its weight configuration, but {cell} is not drawn on it")
+        if not files.finite(measured[cell]) or measured[cell] <= 0:
+            raise window.WindowError(f"{report} gives {measured[cell]!r} as the area of {cell}")
+        drawn = sum(board.areas.values())
+        if abs(drawn - measured[cell]) > 0.01 * measured[cell]:
+            raise window.WindowError(f"{cell} is {drawn:.1f} um2 as drawn now but {measured[cell]:.1f} um2 in {report}: "
+                                     "run make and signoff again")
+        found[cell] = {"areas": board.areas, "drawn_um2": drawn, "signoff_um2": measured[cell],
+                       "gate_um2": wcell_layout.gate_area(block.flattened() if cell == "bw_weight" else block),
+                       "checks": results[cell]}
+    return {"cells": found, "limit_um2": area_limit(limits), "report": str(report)}
 
 
 def _layout_section(layouts):
     lines = [
         "## Layout", "",
-        "bw_wcell is drawn by `bodweigh build` from its description and `sizing.json`. The matched units stand in one "
-        "point-symmetric array: two tail rows and a pair row, and above them the same three rows turned through 180 "
-        "degrees about the array's centre, with a dummy at each end of every row and a dummy row below and above the "
-        "array. A substrate ring holds the array and the decoder's NMOS, with tap strips across the array's centre, "
-        "between its tail rows and below the decoder; an N-well ring holds the steering switches and the decoder's "
-        "PMOS in one row. Metal 2 tracks run in the channels between rows and over the rows, where they meet the "
-        "source and drain strips, and metal 3 spines join each net's tracks.", ""]
+        "bw_weight is drawn as one layout by `bodweigh build` from its description and `sizing.json`. The matched "
+        "units of bw_wcell stand in one point-symmetric array: two tail rows and a pair row, and above them the same "
+        "three rows turned through 180 degrees about the array's centre, with a dummy at each end of every row and a "
+        "dummy row below and above the array. A substrate ring holds the array and one row of NMOS above it, the "
+        "cell's decoder followed by the mux's transmission gates and decoder, with tap strips across the array's "
+        "centre, between its tail rows and below the NMOS row. The N-well ring above it holds two PMOS rows. The "
+        "lower one contains the mux's gates and decoder, and the upper one the steering switches followed by the "
+        "cell's decoder. Metal 2 tracks run in the channels "
+        "between rows and over the rows, where they meet the source and drain strips, and metal 3 spines join each "
+        "net's tracks.", "",
+        "bw_wcell and bw_mux4 are also drawn alone, each with its own substrate and N-well rings, and are checked "
+        "like bw_weight.", ""]
     for name, layout in layouts.items():
-        drawn, gates, limit = layout["drawn_um2"], layout["gate_um2"], layout["limit_um2"]
-        left = limit - drawn
-        checks = layout["checks"]
+        found, limit = layout["cells"], layout["limit_um2"]
+        whole = found["bw_weight"]
+        drawn = whole["drawn_um2"]
         lines += [
-            f"The last `signoff run` of weight_{name} gave DRC: {checks['drc']}; LVS: {checks['lvs']}; extraction: "
-            f"{checks['pex']}.", "",
-            f"On {name.upper()} the cell's bounding box is {drawn:.0f} um2 as the drawing counts it and "
-            f"{layout['signoff_um2']:.0f} um2 as the signoff run measured it. Its devices' gates (w l summed over the "
-            f"description, dummies left out) take {gates:.0f} um2, so the drawn area is {drawn / gates:.2f} times "
-            f"the gate area. Of the {limit:.0f} um2 that the area row allows bw_weight, {left:.0f} um2 remain for "
-            "bw_mux4, which is not drawn yet.", "",
-            "| where the area goes | um2 | share |", "|---|---|---|"]
-        for part, value in layout["areas"].items():
+            f"### {name.upper()}", "",
+            f"The checks and measured areas are those of `signoff run signoff/weight_{name}.toml`, and the drawn "
+            "areas are those of the drawing that `bodweigh build` makes from the same sizing. Each drawn area must lie "
+            "within 1 % of the measured one.", "",
+            "| cell | DRC | LVS | extraction | drawn (um2) | measured (um2) | gate area (um2) |",
+            "|---|---|---|---|---|---|---|"]
+        for cell, entry in found.items():
+            checks = entry["checks"]
+            lines.append(f"| {cell} | {checks['drc']} | {checks['lvs']} | {checks['pex']} | "
+                         f"{entry['drawn_um2']:.1f} | {entry['signoff_um2']:.1f} | {entry['gate_um2']:.1f} |")
+        lines += [
+            "", f"bw_weight takes {whole['signoff_um2']:.0f} um2 of the {limit:.0f} um2 that the area row allows, "
+            f"leaving {limit - whole['signoff_um2']:.0f} um2. Its drawn area is {drawn / whole['gate_um2']:.2f} times "
+            "the gate area (w l summed over the description, dummies left out). It is "
+            f"{found['bw_wcell']['drawn_um2'] + found['bw_mux4']['drawn_um2'] - drawn:.0f} um2 less than bw_wcell "
+            "and bw_mux4 drawn apart, mostly because the mux shares the cell's rings.", "",
+            "| where the area of bw_weight goes | um2 | share |", "|---|---|---|"]
+        for part, value in whole["areas"].items():
             lines.append(f"| {part} | {value:.0f} | {100 * value / drawn:.1f} % |")
-        lines += ["", "Each row's band, from its lowest to its highest shape, is shared among its fingers by the width "
-                  "each takes; the band beside a row that is narrower than its ring, and the ring beside a narrower "
-                  "region, count as space beside narrower rows. The routing channels are the bands between rows, "
-                  "less the tap strips.", ""]
+        lines += [""]
+    lines += ["Each row's band, from its lowest to its highest shape, is shared among its fingers by the width each "
+              "takes. The band beside a row that is narrower than its ring, and the ring beside a narrower region, "
+              "count as space beside narrower rows. The routing channels are the bands between rows, less the tap "
+              "strips.", ""]
     return lines
 
 
-def write(windows, folder, results=None, sizings=None, settling=None, layouts=None):
+def read_wiring(folder):
+    """{cell: {net: F}} of the inputs and outputs in the run's extracted netlists of bw_weight and bw_wcell; an
+    error where INP and INN differ by more than wiring.BALANCE."""
+    found = {}
+    for cell in CELLS[:2]:
+        path = Path(folder) / f"{cell}.spice"
+        nets = wiring.capacitances(path, NETS)
+        difference = wiring.imbalance(nets["INP"], nets["INN"])
+        if difference > wiring.BALANCE:
+            raise window.WindowError(f"{path}: INP carries {nets['INP'] * 1e15:.2f} fF and INN "
+                                     f"{nets['INN'] * 1e15:.2f} fF, {difference:.1%} apart, more than "
+                                     f"{wiring.BALANCE:.0%}")
+        found[cell] = nets
+    return found
+
+
+def _wiring_section(wirings):
+    lines = ["## Wiring after extraction", "",
+             "The wiring capacitance of a net is the sum of every capacitor in the extracted netlist that touches it, "
+             "to ground or to another net. INP and INN must carry the same wiring within "
+             f"{100 * wiring.BALANCE:.0f} % of the smaller, because a difference unbalances the poles of the two input "
+             "nodes.", "",
+             "| kit | cell | INP (fF) | INN (fF) | OUTP (fF) | OUTN (fF) | INP against INN |",
+             "|---|---|---|---|---|---|---|"]
+    for name, found in wirings.items():
+        for cell, nets in found.items():
+            lines.append(f"| {name.upper()} | {cell} | " + " | ".join(f"{nets[net] * 1e15:.1f}" for net in NETS)
+                         + f" | {100 * wiring.imbalance(nets['INP'], nets['INN']):.1f} % |")
+    lines += ["", "The netlists are those that `signoff run signoff/weight_KIT.toml` extracted and simulated, in "
+              "`build/signoff/weight_KIT/netlists/`.", ""]
+    return lines
+
+
+def hand_figures(kit, build, wires, folder):
+    """gm, gate capacitance and the hand bandwidth without and with the INP wiring of bw_weight, at HAND_CORNER."""
+    conductance, gate_capacitance = gates.input_node(kit, build, HAND_CORNER, folder)
+    line = wires["bw_weight"]["INP"]
+    return {"gm": conductance, "gates": gate_capacitance, "wiring": line,
+            "bare_mhz": gates.hand_bandwidth(conductance, gate_capacitance),
+            "wired_mhz": gates.hand_bandwidth(conductance, gate_capacitance, line)}
+
+
+def _bandwidth_section(hands, results, schematic):
+    lines = ["## Bandwidth by hand", "",
+             "The hand figure takes the bandwidth as the pole of an input node. Its conductance is the gm of the 8 input units of one "
+             "side at half the tail current, from the fitted model of `bodweigh fit`. Its capacitance is the "
+             f"{gates.LINE_CAPACITANCE * 1e15:.0f} fF of the bench's line, the gates of the 24 units on the node "
+             "(8 input units and 16 output units), simulated in saturation at their bias, and the extracted wiring of "
+             "INP in bw_weight. The test suite holds the extracted bench at tt within 30 % of the hand figure with "
+             "wiring.", "",
+             "| figure at " + HAND_CORNER + " | " + " | ".join(name.upper() for name in hands) + " |",
+             "|---|" + "---|" * len(hands)]
+    columns = list(hands)
+
+    def row(label, text):
+        lines.append(f"| {label} | " + " | ".join(text(name) for name in columns) + " |")
+
+    row("gm (uS)", lambda name: f"{hands[name]['gm'] * 1e6:.2f}")
+    row("gates on the node (fF)", lambda name: f"{hands[name]['gates'] * 1e15:.1f}")
+    row("INP wiring (fF)", lambda name: f"{hands[name]['wiring'] * 1e15:.1f}")
+    row("by hand without wiring (MHz)", lambda name: f"{hands[name]['bare_mhz']:.2f}")
+    row("by hand with wiring (MHz)", lambda name: f"{hands[name]['wired_mhz']:.2f}")
+    row("schematic bench (MHz)", lambda name: f"{schematic[name]['bandwidth'][HAND_CORNER]:.2f}")
+    row("extracted bench (MHz)", lambda name: f"{results[name]['bandwidth'][HAND_CORNER]:.2f}")
+    row("extracted against the hand figure with wiring",
+        lambda name: f"{results[name]['bandwidth'][HAND_CORNER] / hands[name]['wired_mhz']:.2f}")
+    lines += ["", "The bench figures at tt are those of the rows above.", ""]
+    return lines
+
+
+def write(windows, folder, results=None, sizings=None, settling=None, layouts=None, schematic=None, wirings=None,
+          hands=None, bounds=None):
     """folder/bw_wcell.md from {kit name: the data of its window.json}, and where given the rows of the last signoff
-    runs ({kit name: read_rows}) and the sizings ({kit name: the wcell entry of sizing.json})."""
+    runs ({kit name: read_rows}), the schematic rows of the drawn kits, the sizings ({kit name: the wcell entry of
+    sizing.json}), the layouts, the wiring and the hand figures of the drawn kits."""
     if not windows:
         raise window.WindowError("no kit's window was given for the datasheet")
     for name, data in windows.items():
@@ -282,12 +493,14 @@ def write(windows, folder, results=None, sizings=None, settling=None, layouts=No
         problem = window.data_problem(data, name, names)
         if problem:
             raise window.WindowError(f"the window of {name} {problem}")
+    schematic = schematic or {}
+    layouts = layouts or {}
 
     sources = " and ".join(f"`build/{name}/window.json`" for name in windows)
-    note = f"This page is generated by `make doc` from {sources}"
+    note = f"This page is generated by `python -m bodweigh.weightdoc`, which `make doc` runs, from {sources}"
     if results:
-        note += (" and from `build/signoff/weight_KIT/spec/values.csv`, which the last `signoff run` of each weight"
-                 " configuration left")
+        note += (", from the last `signoff run` of each weight configuration and, for the drawn kits, from the "
+                 "schematic runs of `signoff sim`")
     lines = DESIGN + [note + ".", ""] + PORTS + _window_section(windows)
     lines += [
         "## DC figures", "",
@@ -300,19 +513,35 @@ def write(windows, folder, results=None, sizings=None, settling=None, layouts=No
     for name, data in windows.items():
         lines += _figure_section(name, data)
     if results:
-        lines += _rows_section(results)
+        lines += _rows_section(results, schematic)
+        lines += _mux_section(results, schematic, bounds or {})
     if results and sizings:
-        lines += _sizer_section(results, sizings)
+        lines += _sizer_section({name: schematic.get(name, rows) for name, rows in results.items()}, sizings)
+    if hands:
+        lines += _bandwidth_section(hands, results, schematic)
+    if wirings:
+        lines += _wiring_section(wirings)
     if settling:
         lines += _settling_section(settling)
     if layouts:
         lines += _layout_section(layouts)
-    drawn = " and ".join(name.upper() for name in layouts) if layouts else "no kit"
-    lines += [
-        "## Not run yet", "",
-        f"bw_wcell is drawn on {drawn} only, and bw_mux4 and bw_weight are not drawn, so no figure above comes from "
-        "an extracted netlist: every figure in the tables is of the schematic netlists.", ""]
+    lines += _not_run(windows, layouts)
     return files.write_text(Path(folder) / "bw_wcell.md", "\n".join(lines))
+
+
+def _not_run(windows, layouts):
+    drawn = [name.upper() for name in windows if name in layouts]
+    bare = [name.upper() for name in windows if name not in layouts]
+    lines = ["## Not run yet", ""]
+    text = ("The output window, the dc figures and the settling times come from the schematic netlists on every "
+            "kit, because `bodweigh window` and `bodweigh settle` simulate those alone.")
+    if drawn:
+        text += (f" On {' and '.join(drawn)} every row of the specification is judged on the extracted netlists, "
+                 "and the schematic figures beside them are for comparison.")
+    if bare:
+        text += (f" Nothing is drawn on {' and '.join(bare)}, so none of its cells is extracted, its area row is not "
+                 "measured and every figure of it is of the schematic netlists.")
+    return lines + [text, ""]
 
 
 def main(argv=None):
@@ -320,20 +549,26 @@ def main(argv=None):
     try:
         names = ("sky130", "sg13g2")
         windows = {name: window.read(Path("build") / name, kits.load(name)) for name in names}
-        results = {name: read_rows(Path("build") / "signoff" / f"weight_{name}" / "spec" / "values.csv")
-                   for name in names}
+        results, schematic, layouts, wirings, hands, bounds = {}, {}, {}, {}, {}, {}
+        for name in names:
+            kit, build = kits.load(name), Path("build") / name
+            config = Path("signoff") / f"weight_{name}.toml"
+            run = Path("build") / "signoff" / f"weight_{name}"
+            limits = Path("signoff") / f"weight_{name}.limits.toml"
+            drawn = bool(drawn_cells(config))
+            results[name] = read_rows(run / "spec" / "values.csv", "layout" if drawn else "schematic")
+            bounds[name] = row_bound(limits, "mux_on_resistance")
+            if drawn:
+                schematic[name] = read_schematic_rows(config, name)
+                layouts[name] = read_layout(kit, build, run / "report.json", limits)
+                wirings[name] = read_wiring(run / "netlists")
+                hands[name] = hand_figures(kit, build, wirings[name], build / "bandwidth")
         sizings = {name: json.loads((Path("build") / name / "sizing.json").read_text())["blocks"]["wcell"]
                    for name in names}
         settling = {name: json.loads((Path("build") / name / "settle.json").read_text()) for name in names}
-        layouts = {}
-        for name in names:
-            found = read_layout(kits.load(name), Path("build") / name,
-                                Path("build") / "signoff" / f"weight_{name}" / "report.json",
-                                Path("signoff") / f"weight_{name}.limits.toml")
-            if found:
-                layouts[name] = found
-        write(windows, folder, results, sizings, settling, layouts)
-    except (window.WindowError, kits.KitError, LayoutError, CircuitError, OSError, ValueError, KeyError) as error:
+        write(windows, folder, results, sizings, settling, layouts, schematic, wirings, hands, bounds)
+    except (window.WindowError, kits.KitError, LayoutError, CircuitError, wiring.WiringError, gates.GateError,
+            ModelError, OSError, ValueError, KeyError) as error:
         print(f"bodweigh.weightdoc: {error}", file=sys.stderr)
         return 2
     print(f"bw_wcell datasheet in {folder / 'bw_wcell.md'}")

@@ -1,19 +1,20 @@
-import json
 import math
+import os
 import re
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from bench_deck import ROOT
-from bodweigh import gates, spice, weight
+from bodweigh import gates, spice, wiring
 from bodweigh import kit as kits
 
 KITS = ("sky130", "sg13g2")
 CORNER = "tt"
 CELLS = ("bw_wcell", "bw_mux4", "bw_weight")
-LINE_CAPACITANCE = 100e-15
-GATES_ON_NODE = weight.INPUT_UNITS + sum(weight.SLICES)
 BANDWIDTH_TOLERANCE = 0.3
 RESISTANCE_TOLERANCE = 0.1
 # the sweep's half-width about the node voltage, and the part of it that the slope is fitted over
@@ -107,23 +108,6 @@ def _figure(output, name):
     return value
 
 
-def _hand_bandwidth(kit, build, folder):
-    """gm of the F^-1 group at I_T1/2 against the line and the gate capacitance of every unit on the node, in MHz."""
-    _needed(build / "fit.json", build / "sizing.json")
-    fits = json.loads((build / "fit.json").read_text())
-    block = json.loads((build / "sizing.json").read_text())["blocks"]["wcell"]
-    pair, tail = block["pair"], block["tail"]
-    common, _, _ = weight.Cell(fits, CORNER, pair, tail).inputs(0.0)
-    conductance = weight.Group(fits, CORNER, "nmos", pair, weight.INPUT_UNITS).transconductance(
-        weight.TAIL_CURRENT / 2, common)
-    parts = [pair["bottom"], pair["top"]] if "bottom" in pair else [pair]
-    unit_current = weight.TAIL_CURRENT / weight.INPUT_UNITS
-    table = gates.gate_capacitance(kit, CORNER, "nmos", [(part["w"], part["l"]) for part in parts], unit_current,
-                                   folder)
-    capacitance = LINE_CAPACITANCE + GATES_ON_NODE * sum(table.values())
-    return conductance / (2 * math.pi * capacitance) / 1e6, conductance, capacitance
-
-
 def _swept_resistance(folder, side, node):
     """1 / slope of the gate's current against the line voltage, fitted within FIT_SPAN of the node voltage."""
     rows = spice.read_table(folder / f"sweep_{side}.txt", 2)
@@ -138,10 +122,49 @@ def _swept_resistance(folder, side, node):
 def test_bandwidth_meets_the_hand_calculation(name, tmp_path):
     kit, _, build = _setup(name)
     simulated = _figure(_bench(name, "weight_ac.sp", tmp_path / "ac"), "bandwidth_w1_mhz")
-    hand, conductance, capacitance = _hand_bandwidth(kit, build, tmp_path / "capacitance")
+    _needed(build / "fit.json", build / "sizing.json")
+    conductance, capacitance = gates.input_node(kit, build, CORNER, tmp_path / "capacitance")
+    hand = gates.hand_bandwidth(conductance, capacitance)
     print(f"{name} {CORNER}: bandwidth {simulated:.3f} MHz simulated, {hand:.3f} MHz by hand "
-          f"(gm {conductance * 1e6:.2f} uS, C {capacitance * 1e15:.1f} fF), ratio {simulated / hand:.3f}")
+          f"(gm {conductance * 1e6:.2f} uS, C {(gates.LINE_CAPACITANCE + capacitance) * 1e15:.1f} fF), "
+          f"ratio {simulated / hand:.3f}")
     assert simulated == pytest.approx(hand, rel=BANDWIDTH_TOLERANCE)
+
+
+def _signoff(*words):
+    # the benches' post scripts call python3, which must be this environment's
+    path = f"{Path(sys.executable).parent}{os.pathsep}{os.environ.get('PATH', '')}"
+    done = subprocess.run(["signoff", *words], cwd=ROOT, capture_output=True, text=True, timeout=1800,
+                          env={**os.environ, "PATH": path})
+    if done.returncode != 0:
+        pytest.fail(f"signoff {' '.join(words)} exited {done.returncode}:\n{done.stdout}{done.stderr}")
+    return done.stdout
+
+
+def test_extracted_bandwidth_meets_the_hand_calculation(tmp_path):
+    kit, _, build = _setup("sky130")
+    config = "signoff/weight_sky130.toml"
+    # a folder of its own, so that the schematic run that make doc leaves in build/signoff is not emptied
+    output = _signoff("sim", config, "ac", "--corner", CORNER, "--out", str(tmp_path / "ac"))
+    found = re.findall(r"bandwidth_w1_mhz\s*=\s*([^\s,]+)", output)
+    if len(found) != 1:
+        pytest.fail(f"signoff sim printed {len(found)} values of bandwidth_w1_mhz, not one")
+    try:
+        extracted = float(found[0])
+    except ValueError:
+        extracted = math.nan
+    if not math.isfinite(extracted) or extracted <= 0:
+        pytest.fail(f"bandwidth_w1_mhz = {found[0]} is not a finite number above zero")
+
+    _signoff("extract", config, "bw_weight")
+    line = wiring.capacitances(ROOT / "build" / "extracted" / "bw_weight.spice", ("INP",))["INP"]
+    _needed(build / "fit.json", build / "sizing.json")
+    conductance, capacitance = gates.input_node(kit, build, CORNER, tmp_path / "capacitance")
+    bare = gates.hand_bandwidth(conductance, capacitance)
+    wired = gates.hand_bandwidth(conductance, capacitance, line)
+    print(f"sky130 {CORNER}: bandwidth {extracted:.3f} MHz extracted, {wired:.3f} MHz by hand with "
+          f"{line * 1e15:.1f} fF of INP wiring and {bare:.3f} MHz without; ratio {extracted / wired:.3f}")
+    assert extracted == pytest.approx(wired, rel=BANDWIDTH_TOLERANCE)
 
 
 @pytest.mark.parametrize("name", KITS)

@@ -1,9 +1,10 @@
 import json
+import math
 
 import pytest
 
 from bench_deck import ROOT
-from bodweigh import cells, weightdoc, window
+from bodweigh import cells, gates, weightdoc, window, wiring
 from bodweigh import kit as kits
 from bodweigh.layout import wcell
 
@@ -16,74 +17,208 @@ def _values(tmp_path, text):
     return path
 
 
+HEADER = "row,where,value,unit,netlist\n"
+
+
 def test_rows_are_read_by_corner(tmp_path):
-    lines = ["row,where,value,unit,netlist", "gain_error,tt,0.9,%,schematic", "gain_error,fs,1.2,%,schematic"]
-    path = _values(tmp_path, "\n".join(lines) + "\n")
-    assert weightdoc.read_rows(path) == {"gain_error": {"tt": 0.9, "fs": 1.2}}
+    lines = ["gain_error,tt,0.9,%,layout", "gain_error,fs,1.2,%,layout",
+             'gain_sigma,"tt, sigma/mean of 30 samples",0.008,,layout']
+    path = _values(tmp_path, HEADER + "\n".join(lines) + "\n")
+    assert weightdoc.read_rows(path, "layout") == {"gain_error": {"tt": 0.9, "fs": 1.2}, "gain_sigma": {"tt": 0.008}}
+
+
+def test_a_figure_of_the_other_netlists_fails(tmp_path):
+    path = _values(tmp_path, HEADER + "gain_error,tt,0.9,%,layout\ngain_error,fs,1.2,%,schematic\n")
+    with pytest.raises(window.WindowError, match="not of the layout netlists"):
+        weightdoc.read_rows(path, "layout")
+
+
+def _rows(tmp_path, order, values, netlist):
+    lines = [f"{row},{corner},{value},,{netlist}" for row, pair in values.items()
+             for corner, value in zip(order, pair)]
+    folder = tmp_path / netlist / "-".join(order)
+    folder.mkdir(parents=True)
+    return weightdoc.read_rows(_values(folder, HEADER + "\n".join(lines) + "\n"), netlist)
 
 
 @pytest.mark.parametrize("order", [("tt", "fs"), ("fs", "tt")])
 def test_worst_corner_in_either_order(tmp_path, order):
-    lines = [f"bandwidth,{order[0]},22.5,MHz,schematic", f"bandwidth,{order[1]},19.0,MHz,schematic",
-             f"gain_error,{order[0]},0.7,%,schematic", f"gain_error,{order[1]},1.3,%,schematic"]
-    rows = weightdoc.read_rows(_values(tmp_path, "row,where,value,unit,netlist\n" + "\n".join(lines) + "\n"))
-    table = "\n".join(weightdoc._rows_section({"sky130": rows}))
+    rows = _rows(tmp_path, order, {"bandwidth": (22.5, 19.0), "gain_error": (0.7, 1.3)}, "schematic")
+    table = "\n".join(weightdoc._rows_section({"sg13g2": rows}))
     assert f"19 ({order[1]})" in table and f"1.3 ({order[1]})" in table
 
 
-@pytest.mark.parametrize("text", ["", "row,where\n", "row,where,value,unit,netlist\ngain_error,tt,x,%,schematic\n",
-                                  "row,where,value,unit,netlist\ngain_error,tt,nan,%,schematic\n"])
+@pytest.mark.parametrize("order", [("tt", "fs"), ("fs", "tt")])
+def test_extracted_and_schematic_worst_corners_in_either_order(tmp_path, order):
+    extracted = _rows(tmp_path, order, {"bandwidth": (16.7, 14.8), "gain_error": (0.6, 0.8)}, "layout")
+    schematic = _rows(tmp_path, order[::-1], {"bandwidth": (19.4, 17.3), "gain_error": (0.7, 0.9)}, "schematic")
+    table = "\n".join(weightdoc._rows_section({"sky130": extracted}, {"sky130": schematic}))
+    assert f"| 14.8 ({order[1]}) | 17.3 ({order[0]}) |" in table
+    assert f"| 0.8 ({order[1]}) | 0.9 ({order[0]}) |" in table
+    assert "| 16.7 / 17.3 | 14.8 / 19.4 |" in table
+
+
+def test_an_extracted_figure_without_its_schematic_pair_fails(tmp_path):
+    extracted = _rows(tmp_path, ("tt", "fs"), {"gain_error": (0.6, 0.8)}, "layout")
+    schematic = _rows(tmp_path, ("tt",), {"gain_error": (0.7,)}, "schematic")
+    with pytest.raises(window.WindowError, match="no extracted and schematic pair at fs"):
+        weightdoc._rows_section({"sky130": extracted}, {"sky130": schematic})
+
+
+@pytest.mark.parametrize("text", ["", "row,where,value\n", HEADER + "gain_error,tt,x,%,layout\n",
+                                  HEADER + "gain_error,tt,nan,%,layout\n", HEADER + "gain_error,tt,0.9,%\n"])
 def test_garbled_values_fail(tmp_path, text):
     with pytest.raises(window.WindowError):
-        weightdoc.read_rows(_values(tmp_path, text))
+        weightdoc.read_rows(_values(tmp_path, text), "layout")
 
 
 def test_missing_values_fail(tmp_path):
     with pytest.raises(window.WindowError, match="run signoff"):
-        weightdoc.read_rows(tmp_path / "values.csv")
+        weightdoc.read_rows(tmp_path / "values.csv", "layout")
 
 
-def _report(tmp_path, area):
+def test_a_missing_schematic_run_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(window.WindowError, match="run signoff sim signoff/weight_sky130.toml dc --schematic"):
+        weightdoc.read_schematic_rows("signoff/weight_sky130.toml", "sky130")
+
+
+@pytest.mark.parametrize("text", ["", "[[cell]]\nlayout = \"x.gds\"\n", "[[cell"])
+def test_a_configuration_without_cells_fails(tmp_path, text):
+    path = tmp_path / "weight.toml"
+    path.write_text(text)
+    with pytest.raises(window.WindowError, match="gives no list of cells"):
+        weightdoc.drawn_cells(path)
+
+
+def test_drawn_cells_are_those_with_a_layout():
+    assert weightdoc.drawn_cells(ROOT / "signoff" / "weight_sky130.toml") == ["bw_wcell", "bw_mux4", "bw_weight"]
+    assert weightdoc.drawn_cells(ROOT / "signoff" / "weight_sg13g2.toml") == []
+
+
+def _report(tmp_path, areas, leave=None):
     def check(text):
-        return {"items": [{"name": "bw_wcell", "status": "pass", "text": text}]}
+        return {"items": [{"name": cell, "status": "pass", "text": text} for cell in areas if (cell, text) != leave]}
 
     path = tmp_path / "report.json"
-    path.write_text(json.dumps({"figures": {"bw_wcell.area_um2": area},
-                                "checks": {"drc": check("no violation"), "lvs": check("104 devices match"),
-                                           "pex": check("368 fF of wiring")}}))
+    path.write_text(json.dumps({"figures": {f"{cell}.area_um2": area for cell, area in areas.items()},
+                                "checks": {"drc": check("no violation"), "lvs": check("164 devices match"),
+                                           "pex": check("537 fF of wiring")}}))
     return path
 
 
-def _drawn_area():
+def _drawn_areas():
     sizes = json.loads((ROOT / "build" / "sky130" / "sizing.json").read_text())["blocks"]
-    return sum(wcell.draw(kits.load("sky130"), cells.wcell(sizes["wcell"])).areas.values())
+    kit = kits.load("sky130")
+    boards = {"bw_weight": wcell.draw_weight(kit, cells.weight(sizes)),
+              "bw_wcell": wcell.draw(kit, cells.wcell(sizes["wcell"])),
+              "bw_mux4": wcell.draw_mux(kit, cells.mux4(sizes["mux4"]))}
+    return {cell: sum(board.areas.values()) for cell, board in boards.items()}
+
+
+def _read_layout(report):
+    return weightdoc.read_layout(kits.load("sky130"), ROOT / "build" / "sky130", report, LIMITS)
 
 
 @pytest.mark.parametrize("scale, ok", [(1.009, True), (0.991, True), (1.011, False), (0.989, False)])
 def test_layout_area_held_against_the_signoff_figure(tmp_path, scale, ok):
-    area = _drawn_area()
-    report = _report(tmp_path, area * scale)
-    limits = LIMITS
+    areas = _drawn_areas()
+    report = _report(tmp_path, {**areas, "bw_weight": areas["bw_weight"] * scale})
     if ok:
-        found = weightdoc.read_layout(kits.load("sky130"), ROOT / "build" / "sky130", report, limits)
-        assert found["drawn_um2"] == pytest.approx(area)
+        found = _read_layout(report)
+        assert found["cells"]["bw_weight"]["drawn_um2"] == pytest.approx(areas["bw_weight"])
         assert found["limit_um2"] == 3000
+        assert set(found["cells"]["bw_weight"]["areas"]) == set(wcell.AREAS)
         text = "\n".join(weightdoc._layout_section({"sky130": found}))
-        assert f"{3000 - area:.0f} um2 remain for bw_mux4" in text
-        assert "DRC: pass, no violation" in text
+        assert f"leaving {3000 - areas['bw_weight'] * scale:.0f} um2" in text
+        assert "| bw_mux4 | pass, no violation |" in text
     else:
-        with pytest.raises(window.WindowError, match="run make and signoff again"):
-            weightdoc.read_layout(kits.load("sky130"), ROOT / "build" / "sky130", report, limits)
+        with pytest.raises(window.WindowError, match="bw_weight is .* run make and signoff again"):
+            _read_layout(report)
 
 
-def test_a_report_without_the_cell_fails(tmp_path):
+@pytest.mark.parametrize("cell", ["bw_wcell", "bw_mux4"])
+def test_each_part_is_held_against_its_signoff_figure(tmp_path, cell):
+    areas = _drawn_areas()
+    with pytest.raises(window.WindowError, match=f"{cell} is .* run make and signoff again"):
+        _read_layout(_report(tmp_path, {**areas, cell: areas[cell] * 1.011}))
+
+
+@pytest.mark.parametrize("leave", [("bw_mux4", "no violation"), ("bw_weight", "537 fF of wiring")])
+def test_a_report_without_a_check_of_a_cell_fails(tmp_path, leave):
+    with pytest.raises(window.WindowError, match="gives no area, DRC, LVS and extraction"):
+        _read_layout(_report(tmp_path, _drawn_areas(), leave))
+
+
+@pytest.mark.parametrize("area", ["2829", None, -1.0, float("nan")])
+def test_a_garbled_area_fails(tmp_path, area):
+    areas = _drawn_areas()
+    with pytest.raises(window.WindowError, match="as the area of bw_weight"):
+        _read_layout(_report(tmp_path, {**areas, "bw_weight": area}))
+
+
+def test_a_report_without_the_cells_fails(tmp_path):
     report = tmp_path / "report.json"
     report.write_text('{"figures": {}, "checks": {}}')
-    limits = LIMITS
-    with pytest.raises(window.WindowError, match="gives no bw_wcell area"):
-        weightdoc.read_layout(kits.load("sky130"), ROOT / "build" / "sky130", report, limits)
-    with pytest.raises(window.WindowError, match="gives no bw_wcell area"):
-        weightdoc.read_layout(kits.load("sky130"), ROOT / "build" / "sky130", tmp_path / "none.json", limits)
+    with pytest.raises(window.WindowError, match="gives no area, DRC, LVS and extraction"):
+        _read_layout(report)
+    with pytest.raises(window.WindowError, match="gives no area, DRC, LVS and extraction"):
+        _read_layout(tmp_path / "none.json")
+
+
+def _netlists(tmp_path, inp, inn, outputs=True):
+    for cell in ("bw_weight", "bw_wcell"):
+        lines = [f".subckt {cell} INP INN OUTP OUTN", f"C1 INP 0 {inp}f", f"C2 INN 0 {inn}f", "C3 INP INN 1f"]
+        if outputs:
+            lines += ["C4 OUTP 0 20f", "C5 OUTN VSS 21f"]
+        (tmp_path / f"{cell}.spice").write_text("\n".join(lines + [".ends", ""]))
+    return tmp_path
+
+
+@pytest.mark.parametrize("inp, inn", [(10.0, 11.09), (11.09, 10.0)])
+def test_inputs_just_inside_the_balance_pass(tmp_path, inp, inn):
+    found = weightdoc.read_wiring(_netlists(tmp_path, inp, inn))
+    assert found["bw_weight"]["INP"] == pytest.approx((inp + 1) * 1e-15)
+    text = "\n".join(weightdoc._wiring_section({"sky130": found}))
+    assert "| SKY130 | bw_wcell | " + f"{inp + 1:.1f} | {inn + 1:.1f} | 20.0 | 21.0 | 9.9 % |" in text
+
+
+@pytest.mark.parametrize("inp, inn", [(10.0, 11.11), (11.11, 10.0)])
+def test_inputs_just_past_the_balance_fail(tmp_path, inp, inn):
+    with pytest.raises(window.WindowError, match="10.1% apart, more than 10%"):
+        weightdoc.read_wiring(_netlists(tmp_path, inp, inn))
+
+
+def test_a_netlist_without_outputs_or_missing_fails(tmp_path):
+    with pytest.raises(wiring.WiringError, match="no capacitance on OUTP, OUTN"):
+        weightdoc.read_wiring(_netlists(tmp_path, 10, 10, outputs=False))
+    with pytest.raises(wiring.WiringError, match="can't be read"):
+        weightdoc.read_wiring(tmp_path / "none")
+
+
+def test_hand_bandwidth_takes_the_wiring():
+    bare = gates.hand_bandwidth(58e-6, 474.8e-15)
+    assert bare == pytest.approx(58e-6 / (2 * math.pi * 574.8e-15) / 1e6)
+    assert gates.hand_bandwidth(58e-6, 474.8e-15, 52e-15) == pytest.approx(58e-6 / (2 * math.pi * 626.8e-15) / 1e6)
+
+
+@pytest.mark.parametrize("conductance, capacitance, line", [(0.0, 4e-13, 0.0), (58e-6, float("nan"), 0.0),
+                                                              (58e-6, 4e-13, -1e-15), (58e-6, 4e-13, None)])
+def test_hand_bandwidth_refuses_garbled_figures(conductance, capacitance, line):
+    with pytest.raises(gates.GateError):
+        gates.hand_bandwidth(conductance, capacitance, line)
+
+
+def test_input_node_without_a_fit_fails(tmp_path):
+    with pytest.raises(gates.GateError, match="holds no fit and wcell sizing"):
+        gates.input_node(kits.load("sky130"), tmp_path, "tt", tmp_path / "run")
+
+
+@pytest.mark.parametrize("values, count", [((2.1, 1.9), 1), ((1.9, 2.1), 1), ((1.9, 2.0), 0)])
+def test_mux_corners_over_the_bound_are_counted(tmp_path, values, count):
+    rows = _rows(tmp_path, ("tt", "fs"), {"gain_error": (0.6, 0.8), "mux_on_resistance": values}, "schematic")
+    text = "\n".join(weightdoc._mux_section({"sg13g2": rows}, {}, {"sg13g2": 2.0}))
+    assert f"exceeds the row's 2 kOhm at {count} of 2 corners" in text
 
 
 @pytest.mark.parametrize("text", ["", "[[spec]]\nname = \"area\"\n", "[[spec]]\nname = \"gain\"\nmax = 1\n", "[[spec"])
@@ -92,3 +227,12 @@ def test_a_limits_file_without_an_area_bound_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(window.WindowError, match="gives no area row"):
         weightdoc.area_limit(path)
+
+
+@pytest.mark.parametrize("order", [("tt", "fs"), ("fs", "tt")])
+def test_sizer_bandwidth_ratio_spans_the_corners_in_either_order(tmp_path, order):
+    rows = _rows(tmp_path, order, {"bandwidth": (24.0, 18.0), "gain_error": (0.7, 1.3)}, "schematic")
+    corner = {"bandwidth_mhz": 20.0, "headroom_v": 0.3, "systematic_error_pct": [1.0]}
+    sizings = {"sg13g2": {"predicted": {"gain_sigma_pct": 0.8, "corners": {"tt": corner, "fs": corner}}}}
+    text = "\n".join(weightdoc._sizer_section({"sg13g2": rows}, sizings))
+    assert "reads 0.90 to 1.20 times the sizer's on SG13G2" in text

@@ -1,4 +1,5 @@
 from ..circuit import DUMMY
+from ..weight import SLICES
 from .board import Board, nm
 from .canvas import LayoutError
 from .channel import Region, Sizes, draw_stack
@@ -20,7 +21,6 @@ PAIR_SIDES = {"VSS": UP, "INP": UP, "INN": UP, "SI": UP, **{f"SO{index}": UP for
 LOGIC_N = ("INV3N", "DEC3N2", "DEC3N1", "INV1N", "DEC1N1", "DEC1N2", "INV2AN", "INV2BN")
 LOGIC_P = ("INV3P", "DEC3P1", "DEC3P2", "INV1P", "DEC1P2", "DEC1P1", "INV2AP", "INV2BP")
 LOGIC_NETS = ("W0", "W1", "EN1", "EN2", "EN3", "ENB1", "ENB2", "ENB3", "DEC1_M", "DEC3_M")
-SLICES = (2, 2, 4, 8)
 
 # the mux's gates in strips that share INP or INN, strips of the two sides alternating
 MUX_GATES_N = ("TG0PN", "TG1PN", "TG0NN", "TG1NN", "TG2PN", "TG3PN", "TG2NN", "TG3NN")
@@ -98,7 +98,8 @@ def _switch_row(kit, block, pool):
             names = range(1, count // min(SLICES) + 1)
             ons = [pool.take(f"SO{side}{index}_{finger}") for finger in names]
             offs = [pool.take(f"SV{side}{index}_{finger}") for finger in names]
-            # each pair of fingers shares its drain, and each slice starts on the net the last one ended on
+            # each pair of fingers shares its drain, and each slice starts on the net the last one ended on; the
+            # gates face down with the drains, so the enable nets share the tracks of the decoder's PMOS
             for finger, (on, off) in enumerate(zip(ons, offs)):
                 pair = (off, on) if end == "VDD" else (on, off)
                 if finger % 2:

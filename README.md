@@ -17,7 +17,7 @@ The flow needs these tools on the machine, where they are used as installed: the
 
 Sign-off is the machine's `signoff` command, which the project needs and does not provide. Each block and kit has a configuration in `signoff/`, which includes the locked specification file of the same name, and CI runs `signoff run signoff/NAME.toml` whole on what `make` has just built. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`, which CI prints after each run.
 
-`.ci/run` runs the configurations two at a time and prints how long `make` and `make test` took. On a clean clone with an empty HOME and two cores, its run of 2026-12-24 of the SKY130 drawing of bw_wcell (commit b6c6bce) took 22 min 50 s in all, of which `make` took 320 s (the fits, the mismatch slopes, the sizing, the drawings and the output windows of both kits) and `make test` 675 s (test_mc_tran, with its 400-copy Monte Carlo of each kit, took 211 s on four cores when run alone in an earlier session). The mirror and amplifier configurations ended in SIGNOFF PASS and the weight configurations in SIGNOFF OPEN, with every open item in `signoff/pending`. Earlier runs of the same day took 23 min 33 s with the weighting cell's benches and no drawing of it, 14 min 26 s with the dc bench alone and 6 min 51 s before the weighting cell.
+`.ci/run` runs the configurations two at a time and prints how long `make` and `make test` took. On a clean clone with an empty HOME and two cores, its run of 2026-12-24 of bw_weight drawn on SKY130 (commit cea2499) took 29 min 3 s in all, of which `make` took 368 s (the fits, the mismatch slopes, the sizing, the drawings and the output windows of both kits) and `make test` 740 s (385 passed, 3 listed misses). The mirror, amplifier and weight_sky130 configurations ended in SIGNOFF PASS, weight_sky130 with its spec stage at 255 s and its three faults at 302 s, and weight_sg13g2 in SIGNOFF OPEN, with every open item in `signoff/pending`. The run of the same day with bw_wcell alone drawn took 22 min 50 s.
 
 | configuration | cell | bench |
 |---|---|---|

@@ -10,6 +10,8 @@ DROP_CURRENT = 3.75e-6
 # well below any pole, since the gate is driven by an ideal source
 CAPACITANCE_FREQUENCY = 1e6
 DEVICES = ("nmos", "pmos")
+# the capacitor on each input line of the ac bench
+LINE_CAPACITANCE = 100e-15
 
 
 class GateError(Exception):
@@ -172,10 +174,6 @@ def capacitance_fit(table):
 def capacitance(fit, w, l):
     area, width = fit
     return area * w * l + width * w
-
-
-# the capacitor on each input line of the ac bench
-LINE_CAPACITANCE = 100e-15
 
 
 def input_node(kit, build, corner_name, folder):

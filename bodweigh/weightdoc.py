@@ -328,10 +328,13 @@ def area_limit(path):
     return row_bound(path, "area")
 
 
-def _drawings(kit, sizes):
-    return {"bw_weight": (wcell_layout.draw_weight, cells.weight(sizes)),
-            "bw_wcell": (wcell_layout.draw, cells.wcell(sizes["wcell"])),
-            "bw_mux4": (wcell_layout.draw_mux, cells.mux4(sizes["mux4"]))}
+def _drawings(sizes):
+    """{cell: (its drawing, its description)} of the three cells, from the table of blocks."""
+    found = {}
+    for entry in (cells.BLOCKS[name] for name in ("weight", "wcell", "mux4")):
+        block = entry.describe(sizes)
+        found[block.cell] = (entry.draw, block)
+    return found
 
 
 def read_layout(kit, build, report, limits):
@@ -348,7 +351,7 @@ def read_layout(kit, build, report, limits):
     except (OSError, ValueError, KeyError, TypeError, StopIteration) as error:
         raise window.WindowError(f"{report} gives no area, DRC, LVS and extraction of every cell: {error!r}") from None
     found = {}
-    for cell, (draw, block) in _drawings(kit, sizes).items():
+    for cell, (draw, block) in _drawings(sizes).items():
         board = draw(kit, block)
         if board is None:
             raise window.WindowError(f"{kit.name} has layouts in its weight configuration, but {cell} is not drawn on it")
@@ -418,11 +421,9 @@ def read_wiring(folder):
     for cell in CELLS[:2]:
         path = Path(folder) / f"{cell}.spice"
         nets = wiring.capacitances(path, NETS)
-        difference = wiring.imbalance(nets["INP"], nets["INN"])
-        if difference > wiring.BALANCE:
-            raise window.WindowError(f"{path}: INP carries {nets['INP'] * 1e15:.2f} fF and INN "
-                                     f"{nets['INN'] * 1e15:.2f} fF, {difference:.1%} apart, more than "
-                                     f"{wiring.BALANCE:.0%}")
+        problem = wiring.balance_problem(path, nets)
+        if problem:
+            raise window.WindowError(problem)
         found[cell] = nets
     return found
 

@@ -43,11 +43,19 @@ def imbalance(first, second):
     return abs(first - second) / min(first, second)
 
 
+def balance_problem(path, found):
+    """Why the wiring of INP and INN in found ({net: F}) breaks the balance, or '' where it holds."""
+    difference = imbalance(found["INP"], found["INN"])
+    if difference <= BALANCE:
+        return ""
+    return (f"{path}: INP carries {found['INP'] * 1e15:.2f} fF and INN {found['INN'] * 1e15:.2f} fF,"
+            f" {difference:.1%} apart, more than {BALANCE:.0%}")
+
+
 def check_inputs(path):
     """The wiring of INP and INN in fF and their imbalance; an error where they differ by more than BALANCE."""
     found = capacitances(path, ("INP", "INN"))
-    difference = imbalance(found["INP"], found["INN"])
-    if difference > BALANCE:
-        raise WiringError(f"{path}: INP carries {found['INP'] * 1e15:.2f} fF and INN {found['INN'] * 1e15:.2f} fF,"
-                          f" {difference:.1%} apart, more than {BALANCE:.0%}")
-    return found["INP"] * 1e15, found["INN"] * 1e15, difference
+    problem = balance_problem(path, found)
+    if problem:
+        raise WiringError(problem)
+    return found["INP"] * 1e15, found["INN"] * 1e15, imbalance(found["INP"], found["INN"])

@@ -32,8 +32,9 @@ build/%/window.json: build/%/sizing.json bodweigh/cells.py bodweigh/netlist.py b
 	$(PY) -m bodweigh build $*
 	$(PY) -m bodweigh window $* --jobs 2
 
+# every kit's matched groups are judged on the GDS just built, since a misplaced array is drawn, not refused
 cells: $(WINDOWS)
-	for kit in $(KITS); do $(PY) -m bodweigh build $$kit || exit 1; done
+	for kit in $(KITS); do $(PY) -m bodweigh build $$kit && $(PY) -m bodweigh centroid $$kit || exit 1; done
 
 # the committed fit and mismatch tables, their plots and the datasheet of bw_wcell come from here; the datasheet
 # reads the windows of the last make and the rows of the last signoff run of each weight configuration, and sets

@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import kit as kits
-from . import cells, files, fit, gates, match, netlist, predict, sizer, sizing, spice, weight, weightbench, window
+from . import cells, centroid, files, fit, gates, match, netlist, predict, sizer, sizing, spice, weight, weightbench, window
 from .circuit import CircuitError
 from .layout.canvas import LayoutError
 
@@ -33,6 +33,30 @@ def build(arguments):
         if canvas:
             canvas.write(folder / "gds" / f"{cell}.gds")
         print(f"{kit.name}: {cell} {'built' if canvas else 'netlisted'} in {folder}")
+    return 0
+
+
+def centroid_command(arguments):
+    kit = kits.load(arguments.kit)
+    if arguments.gds:
+        targets = [(Path(arguments.gds), None)]
+    else:
+        folder = BUILD / kit.name
+        sizes = sizing.read_all(folder, kit)
+        blocks = {block.cell: block for block in (entry.describe(sizes["blocks"]) for entry in cells.BLOCKS.values())}
+        targets = [(folder / "gds" / f"{cell}.gds", centroid.expected(blocks[cell].flattened()))
+                   for cell in centroid.drawn(kit)]
+
+    # every GDS is judged before the first line, so one that can't be read prints only its error
+    verdicts = [centroid.judge(kit, path, wanted) for path, wanted in targets]
+    for verdict in verdicts:
+        print("\n".join(verdict.lines()))
+    failed = [verdict.cell for verdict in verdicts if not verdict.passed]
+    if failed:
+        print(f"{kit.name}: the matched groups of {', '.join(failed)} do not share their array's centre")
+        return 1
+    print(f"{kit.name}: every matched group of {', '.join(verdict.cell for verdict in verdicts)} lies on its "
+          f"array's centre")
     return 0
 
 
@@ -182,6 +206,10 @@ def main(argv=None):
     command = commands.add_parser("build", help="netlist and lay out every cell of a kit from its sizing.json")
     command.add_argument("kit")
     command.set_defaults(run=build)
+    command = commands.add_parser("centroid", help="the gate centroids of the matched groups on the built GDS")
+    command.add_argument("kit")
+    command.add_argument("--gds", type=_named("--gds"), help="judge this GDS alone, against no description")
+    command.set_defaults(run=centroid_command)
     command = commands.add_parser("fit", help="fit beta, V_Th, body and drain terms at every corner of a kit")
     command.add_argument("kit")
     command.add_argument("--jobs", type=_jobs, default=2)
@@ -227,7 +255,7 @@ def main(argv=None):
         return arguments.run(arguments)
     except (kits.KitError, sizing.SizingError, LayoutError, CircuitError, predict.PredictError, fit.FitError,
             match.MatchError, sizer.SizerError, gates.GateError, weight.ModelError, spice.SpiceError,
-            weightbench.BenchError, window.WindowError) as error:
+            weightbench.BenchError, window.WindowError, centroid.CentroidError) as error:
         print(f"bodweigh: {error}", file=sys.stderr)
         return 2
     except OSError as error:

@@ -91,9 +91,11 @@ cells are netlisted only, so their rows are still held on the schematic.
        MT1 of 8, slices of 2, 2, 4 and 8). Every group then has an even
        count and can share its centroid with its partner.
      - In place: unit tests of the placement pattern (group centroids equal
-       for BABBAB, different for AABB). Planned: the centroid check on the
-       built GDS, which must pass the clean build and fail the ``aabb``
-       fault.
+       for BABBAB, different for AABB), and ``bodweigh centroid``, which
+       ``make`` runs on every built GDS. It passes bw_mirror on both kits
+       and bw_wcell and bw_weight on SKY130, where every one of the 15
+       groups lies on the array's centre to 0.1 nm against a limit of
+       12.8 nm, and it fails the ``aabb`` fault of weight_sky130.
    * - 4
      - SKY130 gain sigma, headroom and area. With the tails in moderate
        inversion, a gain sigma of 1.0 % takes about 128 um2 per tail unit
@@ -266,10 +268,14 @@ whole-cell runs.
      - medium
      - The aabb patch places every row of a pair strip AABB by translation,
        which moves the pairs' centroids two pitches apart.
-     - Planned: the centroid check on the built GDS and the aabb patch by
-       translation. The drawing itself no longer refuses an off-centre
-       array. test_wcell_layout holds that the matched groups of the clean
-       drawing share one centre.
+     - In place on SKY130: the ``aabb`` fault of weight_sky130, whose patch
+       places both pair rows AABB by translation and which the centroid
+       check catches. On the patched build the check prints MA 1.830 um
+       left and MB 0.730 um right of the centre, 2.56 um apart, as the hand
+       calculation from the drawn finger pitch (1.28 um) and the spacing
+       between runs (1.83 um) gives, and test_faults holds the two within
+       one grid step. The drawing no longer refuses an off-centre array, so
+       the patched build completes. Planned on SG13G2 with its drawing.
    * - 14
      - Mux drop taken as i R_on at 2 kOhm (7.5 mV). One transmission gate at
        3.75 uA, at the cell's own input-node voltage, dropped 20 to 82 mV
@@ -367,5 +373,13 @@ of the time and one KLayout device extraction. No requirement was eased.
      - Groups are found by topology, with source and drain interchangeable.
        Composite units are chained through their middle net, and every
        group is compared with one common centre in x and y.
-     - Planned: centroid cases on the clean SG13G2 build, a slice moved as a
-       whole, translated top devices, and the aabb patch on both kits.
+     - In place: ``bodweigh centroid`` extracts the transistors of the GDS
+       with KLayout's MOS device extractor on a deck of the kit table's
+       layers and names only the labelled ports. test_centroid draws small
+       cells from tests/cases/centroid: a group 1 % of the pitch from the
+       centre plus and minus one grid step, to either side in x and in y,
+       a slice moved as a whole, the output pairs moved away from MA and
+       MB, a unit missing, no port labels, a self-cascode cell on SG13G2
+       with its tops translated, and a missing or unreadable GDS. Planned:
+       the clean SG13G2 weight cells and the aabb patch on SG13G2, with
+       their drawing.

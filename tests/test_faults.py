@@ -1,3 +1,4 @@
+import json
 import os
 import shutil
 import subprocess
@@ -13,6 +14,7 @@ FAULTS = {
     "engine_open_leg": ("bw_wcell", "bw_mux4", "bw_weight"),
     "engine_poly_space": ("bw_wcell", "bw_mux4", "bw_weight"),
     "tail_x2": ("bw_wcell", "bw_weight"),
+    "aabb": ("bw_wcell", "bw_weight"),
     "open_leg": ("bw_mirror", "bw_invamp"),
     "poly_space": ("bw_mirror", "bw_invamp"),
 }
@@ -56,17 +58,68 @@ def clean(tmp_path_factory):
     return _build(_copy(tmp_path_factory.mktemp("clean")))
 
 
-@pytest.mark.parametrize("name", FAULTS)
-def test_fault_builds_and_changes_its_cells(name, clean, tmp_path):
-    root = _copy(tmp_path)
-    patch = ROOT / "tests" / "faults" / f"{name}.patch"
-    done = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(patch)], cwd=root,
-                          capture_output=True, text=True)
-    if done.returncode:
-        pytest.fail(f"{patch.name} does not apply to the work tree:\n{done.stdout}{done.stderr}")
+@pytest.fixture(scope="module")
+def patched(tmp_path_factory):
+    """The GDS folder of a copy with the named fault applied, built once a module."""
+    built = {}
 
-    gds = _build(root)
+    def build(name):
+        if name not in built:
+            root = _copy(tmp_path_factory.mktemp(name))
+            patch = ROOT / "tests" / "faults" / f"{name}.patch"
+            done = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(patch)], cwd=root,
+                                  capture_output=True, text=True)
+            if done.returncode:
+                pytest.fail(f"{patch.name} does not apply to the work tree:\n{done.stdout}{done.stderr}")
+            built[name] = _build(root)
+        return built[name]
+    return build
+
+
+@pytest.mark.parametrize("name", FAULTS)
+def test_fault_builds_and_changes_its_cells(name, clean, patched):
+    gds = patched(name)
     for written in sorted(clean.glob("*.gds")):
         assert (gds / written.name).is_file(), f"{name}: {written.name} was not written"
     same = [cell for cell in FAULTS[name] if not _differs(clean / f"{cell}.gds", gds / f"{cell}.gds")]
     assert not same, f"{name} leaves the layout of {', '.join(same)} as it was"
+
+
+def _pair_row_spacings(path, width, length):
+    """Gate-to-gate spacings of a row of pair units in the drawn cell, from its poly and diffusion alone."""
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    poly, diff = (db.Region(top.begin_shapes_rec(layout.find_layer(*layer))) for layer in ((66, 20), (65, 20)))
+    rows = {}
+    for gate in (poly & diff).each():
+        box = gate.bbox()
+        if (box.width(), box.height()) == (round(length / layout.dbu), round(width / layout.dbu)):
+            rows.setdefault(box.center().y, []).append(box.center().x)
+    row = sorted(max(rows.values(), key=len))
+    return [(second - first) * layout.dbu for first, second in zip(row, row[1:])]
+
+
+def test_aabb_is_caught_at_the_hand_calculated_distance(clean, patched):
+    """In the patched row the runs between the dummies hold 8, 8, 4, 2 and 2 units, with the finger pitch p inside a
+    run and the wider spacing b between runs. The MA and MB run then starts 2b + 7p from the left dummy and ends
+    4b + 5p from the right one, so its centre lies p - b from the array's centre. MA takes slots 0, 1, 4 and 5 of
+    the run and MB slots 2, 3, 6 and 7, one pitch either side of the run's centre, so MA lies b to the left of the
+    array's centre and MB 2p - b to the right."""
+    pair = json.loads((ROOT / "build" / "sky130" / "sizing.json").read_text())["blocks"]["wcell"]["pair"]
+    spacings = _pair_row_spacings(clean / "bw_wcell.gds", pair["w"], pair["l"])
+    pitch, run_space = min(spacings), max(spacings)
+    assert len(spacings) == 25 and spacings.count(run_space) == 6
+    root = patched("aabb").parent.parent.parent
+    done = subprocess.run([sys.executable, "-m", "bodweigh", "centroid", "sky130"], cwd=root, capture_output=True,
+                          text=True, timeout=120, env=dict(os.environ, PYTHONPATH=str(root)))
+    assert done.returncode == 1, done.stdout + done.stderr
+    printed = {}
+    for line in done.stdout.splitlines():
+        words = line.split()
+        if line.startswith("  M") and len(words) == 6:
+            printed.setdefault(words[0], float(words[4]))
+    grid = 0.005
+    assert abs(printed["MA"] - -run_space) <= grid, printed
+    assert abs(printed["MB"] - (2 * pitch - run_space)) <= grid, printed
+    assert "bw_weight: MA is off the common centre" in done.stdout

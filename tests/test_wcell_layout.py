@@ -93,29 +93,6 @@ def test_each_finger_takes_its_own_device_size(tmp_path):
     assert gates[4000, 12000] == 16 and gates[4000, 6000] == 16
 
 
-def test_the_matched_groups_share_the_array_centre(drawn):
-    kit, _, board, _ = drawn
-    found = wcell.centroids(board.array)
-    assert set(found) == {"MA", "MB", "MT1", *(f"M{side}{index}" for side in "CD" for index in range(4)),
-                          *(f"MT2_{index}" for index in range(4))}
-    assert len({point for point in found.values()}) == 1
-
-
-def _placed(group, x, y):
-    row = Row("nmos", 1000, 1000, [], {})
-    row.places = [(Finger("M", group, {}), x, y)]
-    return row
-
-
-def test_a_group_off_the_centre_is_named_in_either_order():
-    rows = [_placed("A", 0, 0), _placed("B", 10, 0)]
-    assert "A at (0.0, 0.0), B at (10.0, 0.0)" in wcell.off_centre(rows, 5)
-    assert "A at (0.0, 0.0), B at (10.0, 0.0)" in wcell.off_centre(list(reversed(rows)), 5)
-    assert wcell.off_centre([_placed("A", 0, 0), _placed("B", 5, 5)], 5) == ""
-    assert wcell.off_centre([_placed("A", 0, 0), _placed("B", 0, 6)], 5) != ""
-    assert wcell.off_centre([], 5) == "the rows hold no matched group"
-
-
 def test_ports_are_labelled_on_metal(every):
     kit, block, _, layout = every
     found = set()

@@ -81,7 +81,7 @@ def _scratch_pins(kit, row, x0):
     scratch = Board(kit, "scratch")
     row.pins = []
     draw_row(scratch, row, x0, 0)
-    pins, row.pins, row.places = row.pins, [], []
+    pins, row.pins = row.pins, []
     return pins
 
 
@@ -280,7 +280,7 @@ def draw_stack(board, regions, ports, gap):
     straps = {}
     for r, region in enumerate(regions):
         for k, row in enumerate(region.rows):
-            row.pins, row.places = [], []
+            row.pins = []
             draw_row(board, row, row_pins[r, k][0], row.y)
             _sort_pins(halves, straps, regions, r, k, row.pins, demoted, tall)
     metal = {}

@@ -43,8 +43,6 @@ class Row:
     x: int = 0
     y: int = 0
     pins: list = field(default_factory=list)
-    # (finger, x and y of its gate's centre) once drawn
-    places: list = field(default_factory=list)
 
 
 def _units(kit, value):
@@ -251,7 +249,6 @@ def draw_row(board, row, x0, y0):
         board.place(finger_cell, x, y0 + (w if down else 0), {"g": gate}, flip=down)
         where = Rect(pad.x0 + x, y0 + w - pad.y1, pad.x1 + x, y0 + w - pad.y0) if down else pad.moved(x, y0)
         row.pins.append(Pin(gate, where, finger.gate_side, "gate"))
-        row.places.append((finger, x + l // 2, y0 + w // 2))
         x += l
         _column(board, column, x, y0, right, row)
         x += width

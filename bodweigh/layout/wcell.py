@@ -174,13 +174,11 @@ def _ring_gap(kit):
     return -(-space // step) * step
 
 
-def _draw(kit, block, regions, array):
+def _draw(kit, block, regions):
     board = Board(kit, block.cell)
     draw_stack(board, regions, block.ports, _ring_gap(kit))
     board.areas = areas(board, block, regions)
     board.regions = regions
-    # an off-centre array is drawn, not refused, so that a misplaced array is built and its centroids can be judged
-    board.array = array
     return board
 
 
@@ -202,7 +200,7 @@ def draw(kit, block):
     pool = _Pool(block)
     array, logic_n, switches = _cell_rows(kit, block, pool)
     pool.check()
-    return _draw(kit, block, _cell_regions(array, logic_n, [switches]), array)
+    return _draw(kit, block, _cell_regions(array, logic_n, [switches]))
 
 
 def draw_mux(kit, block):
@@ -212,7 +210,7 @@ def draw_mux(kit, block):
     pool = _Pool(block)
     rows = _mux_rows(kit, block, pool)
     pool.check()
-    return _draw(kit, block, [Region("nmos", "VSS", [rows[0]]), Region("pmos", "VDD", [rows[1]])], [])
+    return _draw(kit, block, [Region("nmos", "VSS", [rows[0]]), Region("pmos", "VDD", [rows[1]])])
 
 
 def draw_weight(kit, block):
@@ -227,7 +225,7 @@ def draw_weight(kit, block):
     array, logic_n, switches = _cell_rows(kit, flat, pool)
     mux_n, mux_p = _mux_rows(kit, flat, pool)
     pool.check()
-    return _draw(kit, flat, _cell_regions(array, _joined(logic_n, mux_n), [mux_p, switches]), array)
+    return _draw(kit, flat, _cell_regions(array, _joined(logic_n, mux_n), [mux_p, switches]))
 
 
 AREAS = ("matched units", "dummies", "steering switches", "mux gates", "decoders", "routing channels",
@@ -280,26 +278,3 @@ def gate_area(block):
     """Sum of w l over the block's devices, in um2; the drawing's dummies are not among them."""
     return sum(block.sizes[device.size]["w"] * block.sizes[device.size]["l"] for device in block.devices)
 
-
-def centroids(rows):
-    """The mean gate centre of every matched group, from the drawn rows."""
-    found = {}
-    for row in rows:
-        for finger, x, y in row.places:
-            if finger.group and finger.group != DUMMY:
-                found.setdefault(finger.group, []).append((x, y))
-    return {group: (sum(x for x, _ in places) / len(places), sum(y for _, y in places) / len(places))
-            for group, places in found.items()}
-
-
-def off_centre(rows, step):
-    """Why the matched groups of the rows do not share one centroid within step in x and y, or '' where they do."""
-    found = centroids(rows)
-    if not found:
-        return "the rows hold no matched group"
-    xs = [x for x, _ in found.values()]
-    ys = [y for _, y in found.values()]
-    if max(xs) - min(xs) <= step and max(ys) - min(ys) <= step:
-        return ""
-    spread = ", ".join(f"{group} at ({x}, {y})" for group, (x, y) in sorted(found.items()))
-    return f"the matched groups do not share one centroid: {spread}"

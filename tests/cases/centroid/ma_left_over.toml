@@ -1,0 +1,9 @@
+# MA one grid step more than 1 % of the 2 um pitch to the left of the centre
+base = "wcell.toml"
+expect = "off"
+says = "MA is off the common centre by 0.0250 um in x"
+
+[[move]]
+token = "MA"
+dx = -0.025
+dy = 0.0

@@ -1,0 +1,87 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from bench_deck import ROOT
+from bodweigh import cells, centroid, sizing
+from bodweigh import kit as kits
+from centroid_cells import CASES, draw, load
+
+CASE_NAMES = sorted(path.name for path in CASES.glob("*.toml"))
+
+
+def _run(*arguments):
+    return subprocess.run([sys.executable, "-m", "bodweigh", "centroid", *arguments], cwd=ROOT,
+                          capture_output=True, text=True, timeout=120)
+
+
+@pytest.mark.parametrize("name", CASE_NAMES)
+def test_case(name, tmp_path):
+    case = load(name)
+    path = draw(case, tmp_path / f"{Path(name).stem}.gds")
+    kit = kits.load(case["kit"])
+    if case["expect"] == "error":
+        with pytest.raises(centroid.CentroidError, match=case["says"]):
+            centroid.judge(kit, path)
+        return
+    verdict = centroid.judge(kit, path)
+    text = "\n".join(verdict.lines())
+    assert verdict.passed == (case["expect"] == "pass"), text
+    assert case.get("says", "") in text
+
+
+def test_counts_are_held_to_the_description(tmp_path):
+    kit = kits.load("sky130")
+    path = draw(load("wcell.toml"), tmp_path / "bw_wcell.gds")
+    counts = {"MA": 4, "MB": 4, "MT1": 8, "MC0": 2, "MD0": 2, "MT2_0": 4, "MC1": 2, "MD1": 2, "MT2_1": 4}
+    assert centroid.judge(kit, path, counts).passed
+    verdict = centroid.judge(kit, path, dict(counts, MA=5, MC2=2))
+    assert "MA has 4 units where the description has 5" in verdict.problems
+    assert "MC2 has 0 units where the description has 2" in verdict.problems
+
+
+def test_groups_of_the_descriptions_are_named_as_the_check_names_them():
+    kit = kits.load("sky130")
+    blocks = sizing.read_all(ROOT / "build" / "sky130", kit)["blocks"]
+    assert centroid.expected(cells.BLOCKS["mirror"].describe(blocks)) == {"MI": 2, "MO": 4}
+    found = centroid.expected(cells.BLOCKS["weight"].describe(blocks).flattened())
+    assert found == {"MA": 8, "MB": 8, "MT1": 8, "MC0": 2, "MD0": 2, "MT2_0": 2, "MC1": 2, "MD1": 2, "MT2_1": 2,
+                     "MC2": 4, "MD2": 4, "MT2_2": 4, "MC3": 8, "MD3": 8, "MT2_3": 8}
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_the_built_cells_pass(kit):
+    done = _run(kit)
+    assert done.returncode == 0, done.stdout + done.stderr
+    cells_checked = {"sky130": ("bw_mirror", "bw_wcell", "bw_weight"), "sg13g2": ("bw_mirror",)}[kit]
+    for cell in cells_checked:
+        assert f"{cell}: array centre at" in done.stdout
+
+
+def test_exit_codes_of_a_judged_gds(tmp_path):
+    good = draw(load("wcell.toml"), tmp_path / "good.gds")
+    bad = draw(load("ma_right_over.toml"), tmp_path / "bad.gds")
+    assert _run("sky130", "--gds", str(good)).returncode == 0
+    done = _run("sky130", "--gds", str(bad))
+    assert done.returncode == 1
+    assert "the matched groups of bw_wcell do not share their array's centre" in done.stdout
+
+
+@pytest.mark.parametrize("content", [None, b"", b"\x00\x06\x00\x02garbled" * 8])
+def test_a_missing_or_unreadable_gds_fails_in_one_line(content, tmp_path):
+    path = tmp_path / "bw_wcell.gds"
+    if content is not None:
+        path.write_bytes(content)
+    done = _run("sky130", "--gds", str(path))
+    assert done.returncode == 2
+    assert done.stdout == ""
+    assert len(done.stderr.strip().splitlines()) == 1, done.stderr
+    assert str(path) in done.stderr
+
+
+def test_an_unknown_top_cell_fails(tmp_path):
+    case = dict(load("wcell.toml"), cell="bw_other")
+    with pytest.raises(centroid.CentroidError, match="bw_other has no matched groups"):
+        centroid.judge(kits.load("sky130"), draw(case, tmp_path / "other.gds"))

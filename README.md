@@ -8,7 +8,7 @@ Two commands, run from a fresh clone:
 
 | command | what it does |
 |---|---|
-| `make` | makes a virtual environment in `.venv`, installs the Python dependencies (numpy, scipy, klayout, matplotlib, pytest), fits the device models and the mismatch slopes of both kits, sizes every block, builds the SPICE netlist of every cell and the GDS of every drawn cell into `build/`, and simulates the output window of the weighting cell |
+| `make` | makes a virtual environment in `.venv`, installs the Python dependencies (numpy, scipy, klayout, matplotlib, pytest), fits the device models and the mismatch slopes of both kits, sizes every block, builds the SPICE netlist of every cell and the GDS of every drawn cell into `build/`, runs the centroid check on those GDS, and simulates the output window of the weighting cell |
 | `make test` | runs the unit tests and the bench cross-checks with pytest |
 
 The flow needs these tools on the machine, where they are used as installed: the `signoff` command, ngspice, Magic, Netgen and KLayout, with the SKY130 and IHP SG13G2 kits under `$PDK_ROOT`.
@@ -57,7 +57,8 @@ Each block is described once, in `bodweigh/cells.py`, as its devices (kind, size
 | `bodweigh/layout/board.py` | a top cell in integer database units with instanced cells, and the record of every net's shapes that refuses an overlap or a space under the rule between two nets |
 | `bodweigh/layout/strip.py` | finger and column cells, and rows of strips that share diffusion where neighbouring terminals share a net |
 | `bodweigh/layout/channel.py` | rows stacked in tap rings, the channel router (metal 1 legs, metal 2 tracks in the channels and over the rows, metal 3 spines), tap strips and ports |
-| `bodweigh/layout/wcell.py` | the floorplans of bw_wcell, bw_mux4 and bw_weight, the group centroids of the array and the breakdown of the area |
+| `bodweigh/layout/wcell.py` | the floorplans of bw_wcell, bw_mux4 and bw_weight and the breakdown of the area |
+| `bodweigh/centroid.py` | the centroid check of the matched groups on a built GDS |
 | `bodweigh/wiring.py` | the wiring capacitance of a net in an extracted netlist, and the balance of INP against INN |
 | `bodweigh/fit.py`, `bodweigh/fitdoc.py` | the device sweeps and fits, and their document |
 | `bodweigh/elin.py`, `bodweigh/predict.py`, `bodweigh/reference.py` | the model, the predicted gains and the reference parameters |
@@ -145,7 +146,7 @@ The tool's gain of the cell (`predict KIT weight`) solves the dc model of `bodwe
 
 `bodweigh build sky130` draws bw_wcell, bw_mux4 and bw_weight from their descriptions and sizing.json; on SG13G2 the three are netlisted only, because the self-cascode units are not drawn yet. Each finger and each source or drain column is a cell drawn once and placed as an instance, and each finger takes the width and length of its own device in the description, so that a size change in the description reaches the GDS (test_wcell_layout draws the cell with its output tails at twice their width). A row is a run of fingers that share a column wherever the neighbouring terminals are on one net and the fingers are of one width, source and drain swapping finger by finger, and a column is widened at short gates so that its metal 1 clears the gate pad.
 
-The matched units form one array: two tail rows and a pair row, and the same three rows turned through 180 degrees above them, so every unit has its image about one centre and each group (MA, MB, MC and MD of each slice, MT1 and each MT2) has its centroid there. test_wcell_layout holds that the groups of the clean drawing share one centre (`wcell.centroids`). The drawing does not refuse an off-centre array, so that a misplaced one is built and can be judged on its GDS; the specification's centroid check on the GDS is still in `signoff/pending`. Each row has a dummy at each end, tied to VSS on every terminal so that LVS drops it, and a row of dummies of the tail's length and 0.42 um width lies below and above the array. Both pair rows face INP and INN, their gates and their drain strips, into the centre channel alike, and those two nets never take the tracks over a row, so that their wiring matches.
+The matched units form one array: two tail rows and a pair row, and the same three rows turned through 180 degrees above them, so every unit has its image about one centre and each group (MA, MB, MC and MD of each slice, MT1 and each MT2) has its centroid there. The drawing does not refuse an off-centre array, so that a misplaced one is built and then judged on its GDS by the centroid check below. Each row has a dummy at each end, tied to VSS on every terminal so that LVS drops it, and a row of dummies of the tail's length and 0.42 um width lies below and above the array. Both pair rows face INP and INN, their gates and their drain strips, into the centre channel alike, and those two nets never take the tracks over a row, so that their wiring matches.
 
 A substrate ring holds the array and one NMOS row, with tap strips across the array's centre, between its tail rows and below the NMOS row, which keep every N diffusion within the 15 um of Magic's LU.2 rule. An N-well ring above it holds the 16 steering switches and the decoder's PMOS in one row, with their gates and drains facing down. The rings stand apart by the N-well's enclosure of its tap and its space to a P+ tap (0.32 um on SKY130). In bw_wcell the NMOS row holds the decoder. bw_weight is one drawing of the same rows: its NMOS row holds the cell's decoder, then the mux's 8 NMOS gates and its decoder's NMOS, and its N-well ring holds a second row under the switches with the mux's 8 PMOS gates and its decoder's PMOS. bw_mux4 is drawn alone from those two mux rows, each in a ring of its own. In the mux rows the gates of INP and INN alternate in strips of two that share the node.
 
@@ -160,6 +161,19 @@ The router gives every net a named metal 2 track: in the channel a row's pin fac
 These are the figures of the signoff run of weight_sky130 of this change, in which all three cells passed DRC (the KLayout deck and Magic's full rules). Of bw_weight's box, matched units take 991 um2, dummies 334, steering switches 69, mux gates 46, decoders 113, routing channels 917, rings and tap strips 205 and space beside narrower rows 155 (`wcell.areas`, which test_wcell_layout holds against the bounding box that KLayout reads from the GDS). The area row's 3000 um2 leave 170 um2 of margin. The sizer's area model, rows of units with no channels, tap strips or spines, counts 1843 um2 for the cell and mux, so it reads about two thirds of the drawn box; it is not yet fitted to the drawing.
 
 The wiring of INP and INN must agree within 10 % of the smaller, so that the input pair sees one load (`bodweigh/wiring.py`). test_wiring extracts bw_wcell and bw_weight with `signoff extract` and holds them to it; in the extraction of this change INP carried 52.3 fF and INN 49.0 fF in bw_weight, and 39.5 fF and 37.9 fF in bw_wcell, against 39.6 fF and 31.8 fF in the first drawing of bw_wcell.
+
+### Centroid check
+
+Extraction sees no gradient, so `bodweigh centroid KIT` judges the placement on the built GDS; `make` runs it after `bodweigh build` on both kits. It flattens the cell, extracts its transistors with KLayout's MOS device extractor on a small deck of the kit table's layers (diffusion inside and outside the N-well, poly, contacts and the metal stack), and names only the nets that carry a port label. The extractor assigns source and drain by geometry, so the groups are found by their connections with the two ends of a transistor interchangeable:
+
+| group | found as |
+|---|---|
+| MA, MB | the diode-connected units off VSS, on two gate nets that share one other node (SI); MA's side is the one whose slices reach OUTP through one transistor |
+| MC k, MD k | the units gated by MA's or MB's net that share a source node other than SI with the other side; slices are numbered by unit count, and the two slices of 2 units, which the GDS cannot tell apart, by the place of their leftmost gate |
+| MT1, MT2_k | the units from SI or slice k's source node to VSS |
+| MI, MO | in bw_mirror, the units gated by IIN from IIN or IOUT to VSS |
+
+A composite unit is two transistors of one kind and one gate net in series through a net that only they reach, and its bottoms (on the group's source node) and tops are judged as groups of their own. The array's centre is the middle of the box around the gates of every group and of the dummies (tied to VSS at gate and source or drain), and the pitch is the commonest gate spacing in the row of the first group's lowest gate (1.28 um on SKY130's bw_wcell and bw_weight, 2.84 um in its bw_mirror, 1.89 um in SG13G2's bw_mirror). A group fails where its gate-area centroid lies more than 1 % of that pitch from the centre in x or in y, where its unit count differs from its partner's, or where it differs from the description. On the clean build every group lies on the centre to 0.1 nm. test_centroid draws small cells from `tests/cases/centroid` (a group one grid step either side of 1 % of the pitch, in both directions in x and in y, a slice moved as a whole, the output pairs moved away from MA and MB, a unit missing, no port labels, a self-cascode cell on SG13G2 with its tops translated) and holds that a missing or unreadable GDS ends with exit 2 and one line.
 
 ## Benches of the whole weight
 
@@ -191,6 +205,7 @@ Each fault is a patch that signoff applies to a copy of the project, as a [[faul
 | poly_space | `tests/faults/poly_space.patch` widens every gate head until neighbouring heads break the poly spacing | mirror and invamp | drc |
 | tail_x2 | `tests/faults/tail_x2.patch` gives every output-slice tail MT2 twice the width of the input tails | weight_sky130, weight_sg13g2 | spec:gain_error (after extraction on SKY130, its schematic item on SG13G2) |
 | open_leg | `tests/faults/engine_open_leg.patch` leaves out the metal 1 leg and via1 of the first decoder gate on W0 or S0 that the channel router draws in a cell | weight_sky130 | lvs |
+| aabb | `tests/faults/aabb.patch` places both pair rows AABB by translation: each run reads A A B B, and the second row takes the first row's order instead of its point image's | weight_sky130 | the centroid check (`bodweigh centroid sky130`, which names MA) |
 | poly_space | `tests/faults/engine_poly_space.patch` adds a loose poly bar of the gate's own net 0.1 um beyond every gate's end cap, which the shape record does not judge, so the patched build completes | weight_sky130 | drc (poly.2) |
 
 ## Commands
@@ -205,6 +220,7 @@ After `make`, the commands run from the root of the checkout through the virtual
 | `.venv/bin/bodweigh build KIT` | `build/KIT/spice/CELL.spice` of every cell and `build/KIT/gds/CELL.gds` of every drawn one, from sizing.json |
 | `.venv/bin/bodweigh window KIT [--jobs N]` | `build/KIT/window.json`, the output window of bw_wcell from its dc bench at every corner of the kit |
 | `.venv/bin/bodweigh settle KIT [--jobs N]` | `build/KIT/settle.json`, the settling of bw_weight after a code change at every corner, for the datasheet |
+| `.venv/bin/bodweigh centroid KIT [--gds FILE]` | the gate centroid of every matched group of the kit's drawn bw_mirror, bw_wcell and bw_weight against the centre of its array, or of one GDS alone; exit 1 where a group lies off the centre, 2 where a GDS can't be read or its groups can't be found |
 | `.venv/bin/bodweigh check KIT` | the reference parameters and linearity verdict of every built block at every corner |
 | `.venv/bin/bodweigh predict KIT BLOCK --corner C [--weight W]` | the tool's gain of `mirror`, `invamp` or `weight` (W of 0.25, 0.5, 1 or 2, default 1, outputs at the middle of the window) at a corner, from the fits |
 

@@ -65,9 +65,9 @@ def _logic_sizes(logic):
 
 
 def _unit(block, name, size, drain, gate, source, group, composite):
-    """One F or F^-1 unit: a plain device, or a self-cascode whose middle node the group shares."""
+    """One F or F^-1 unit: a plain device, or a self-cascode with a middle node of its own."""
     if composite:
-        middle = f"{group}_M"
+        middle = f"{name}_M"
         block.add(f"{name}B", "nmos", f"{size}_bottom", middle, gate, source, "VSS", f"{group}_BOTTOM")
         block.add(f"{name}T", "nmos", f"{size}_top", drain, gate, middle, "VSS", f"{group}_TOP")
     else:
@@ -88,9 +88,10 @@ def wcell(sizes):
     units["switch"] = {"w": round(switch["w"] * min(SLICES), 6), "l": switch["l"]}
     nets = ["INP", "INN", "W0", "W1", "OUTP", "OUTN", "VDD", "VSS", "SI", "EN1", "EN2", "EN3", "ENB1", "ENB2",
             "ENB3", "DEC1_M", "DEC3_M"]
-    groups = ["MA", "MB", *(f"{side}{index}" for index in range(len(SLICES)) for side in ("MC", "MD"))]
     if composite:
-        nets += [f"{group}_M" for group in groups]
+        nets += [f"{side}{index}_M" for index in range(1, INPUT_UNITS + 1) for side in ("MA", "MB")]
+        nets += [f"{side}{slice_index}_{index}_M" for slice_index, count in enumerate(SLICES)
+                 for index in range(1, count + 1) for side in ("MC", "MD")]
     nets += [f"{node}{index}" for index in range(len(SLICES)) for node in ("SO", "DP", "DN")]
     block = Block("bw_wcell", ("INP", "INN", "W0", "W1", "OUTP", "OUTN", "VDD", "VSS"), tuple(nets), units)
 
@@ -132,6 +133,22 @@ def wcell(sizes):
     for first, second in pairs:
         for suffix in ("_BOTTOM", "_TOP") if composite else ("",):
             block.partners.update({first + suffix: second + suffix, second + suffix: first + suffix})
+    return block.check()
+
+
+def cascode2(sizes):
+    """bw_cascode2: one MA and one MB unit of the cell's pair on SI, the test cell of the composite unit's drawing
+    and LVS; None where the pair units are plain."""
+    pair = sizes["pair"]
+    if "bottom" not in pair:
+        return None
+    units = {"pair_bottom": pair["bottom"], "pair_top": pair["top"], "dummy": pair["top"]}
+    block = Block("bw_cascode2", ("INP", "INN", "SI", "VSS"), ("INP", "INN", "SI", "VSS", "MA1_M", "MB1_M"), units)
+    _unit(block, "MA1", "pair", "INP", "INP", "SI", "MA", True)
+    _unit(block, "MB1", "pair", "INN", "INN", "SI", "MB", True)
+    for index in (1, 2):
+        block.add(f"DUMMY{index}", "nmos", "dummy", "VSS", "VSS", "VSS", "VSS", DUMMY)
+    block.partners.update({"MA_BOTTOM": "MB_BOTTOM", "MB_BOTTOM": "MA_BOTTOM", "MA_TOP": "MB_TOP", "MB_TOP": "MA_TOP"})
     return block.check()
 
 
@@ -231,6 +248,7 @@ BLOCKS = {
     "invamp": Entry(lambda blocks: invamp(blocks["invamp"]), invamp_layout.draw, predict.invamp_gain, "V/V",
                     invamp_check, "transfer"),
     "wcell": Entry(lambda blocks: wcell(blocks["wcell"]), wcell_layout.draw, None, "", wcell_check, ""),
+    "cascode2": Entry(lambda blocks: cascode2(blocks["wcell"]), wcell_layout.draw_cascode2, None, "", None, ""),
     "mux4": Entry(lambda blocks: mux4(blocks["mux4"]), wcell_layout.draw_mux, None, "", None, ""),
     "weight": Entry(weight, wcell_layout.draw_weight, predict.weight_gain, "A/A", None, "weight"),
 }

@@ -5,7 +5,6 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .layout import wcell
 
 # a group's gate centroid may lie this share of the array pitch from the array's centre, in x and in y
 LIMIT = 0.01
@@ -320,7 +319,7 @@ def _weight_groups(cell, units, ports):
     return groups, named, partners, _dummies(units, "nmos")
 
 
-# how the groups of each matched cell are found
+# how the groups of each matched cell are found; the build draws every one on every kit
 CELLS = {"bw_mirror": _mirror_groups, "bw_wcell": _weight_groups, "bw_weight": _weight_groups}
 
 
@@ -399,11 +398,8 @@ def judge(kit, path, expected=None):
 
 
 def expected(block):
-    """Units of every matched group of a description, named as the check names them."""
-    return dict(Counter(re.sub(r"_?\d+$", "", device.name) for device in block.devices
-                        if device.group and not device.dummy))
+    """Units of every matched group of a description, named as the check names them; a composite unit counts
+    once, by its bottom device."""
+    return dict(Counter(re.sub(r"_?\d+B?$", "", device.name) for device in block.devices
+                        if device.group and not device.dummy and not device.group.endswith("_TOP")))
 
-
-def drawn(kit):
-    """The matched cells that the kit's build draws."""
-    return ("bw_mirror",) + (("bw_wcell", "bw_weight") if kit.name in wcell.DRAWN else ())

@@ -106,17 +106,28 @@ class Block:
     def groups(self):
         return sorted({device.group for device in self.devices if device.group and not device.dummy})
 
+    def middle(self, net):
+        """Whether the net joins the two devices of one composite unit and nothing else."""
+        reached = [device for device in self.devices for terminal in ("D", "S") if device.nets[terminal] == net]
+        gated = any(device.nets["G"] == net for device in self.devices)
+        return len(reached) == 2 and reached[0] is not reached[1] and not gated and net not in self.ports
+
     def terminal_nets(self, group):
-        """The net on each terminal of a group, which every device of the group shares."""
+        """The net on each terminal of a group, which every device of the group shares; a terminal on the middle
+        net of each device's own composite unit is None."""
         members = self.group(group)
         if not members:
             raise CircuitError(f"{self.cell}: no device is in group {group}")
-        nets = members[0].nets
-        for device in members[1:]:
-            if device.nets != nets:
+        nets = dict(members[0].nets)
+        for terminal in nets:
+            if any(device.nets[terminal] != nets[terminal] for device in members[1:]):
+                if all(self.middle(device.nets[terminal]) for device in members):
+                    nets[terminal] = None
+                    continue
+                device = next(device for device in members[1:] if device.nets[terminal] != nets[terminal])
                 raise CircuitError(f"{self.cell}: {device.name} of group {group} has nets {device.nets}, not"
-                                   f" the group's {nets}")
-        return dict(nets)
+                                   f" the group's {members[0].nets}")
+        return nets
 
     def check(self):
         """Refuses, naming the entry, a terminal on an undeclared net, a port that is not a net, a group without its

@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import kit as kits
-from . import cells, centroid, files, fit, gates, match, netlist, predict, sizer, sizing, spice, weight, weightbench, window
+from . import cells, centroid, files, fit, gates, klvs, match, netlist, predict, sizer, sizing, spice, weight, weightbench, window
 from .circuit import CircuitError
 from .layout.canvas import LayoutError
 
@@ -23,6 +23,8 @@ def build(arguments):
     made = []
     for entry in cells.BLOCKS.values():
         block = entry.describe(sizes["blocks"])
+        if block is None:
+            continue
         made.append((block.cell, netlist.subcircuit(kit, block), entry.draw(kit, block) if entry.draw else None))
     targets = []
     for cell, _, canvas in made:
@@ -43,9 +45,10 @@ def centroid_command(arguments):
     else:
         folder = BUILD / kit.name
         sizes = sizing.read_all(folder, kit)
-        blocks = {block.cell: block for block in (entry.describe(sizes["blocks"]) for entry in cells.BLOCKS.values())}
+        blocks = {block.cell: block for block in (entry.describe(sizes["blocks"]) for entry in cells.BLOCKS.values())
+                  if block is not None}
         targets = [(folder / "gds" / f"{cell}.gds", centroid.expected(blocks[cell].flattened()))
-                   for cell in centroid.drawn(kit)]
+                   for cell in centroid.CELLS]
 
     # every GDS is judged before the first line, so one that can't be read prints only its error
     verdicts = [centroid.judge(kit, path, wanted) for path, wanted in targets]
@@ -57,6 +60,27 @@ def centroid_command(arguments):
         return 1
     print(f"{kit.name}: every matched group of {', '.join(verdict.cell for verdict in verdicts)} lies on its "
           f"array's centre")
+    return 0
+
+
+def lvs_command(arguments):
+    kit = kits.load(arguments.kit)
+    if kit.lvs_deck is None:
+        print(f"{kit.name}: the kit table names no KLayout LVS deck, so none is run")
+        return 0
+    folder = BUILD / kit.name
+    files.writable(folder / "lvs.json")
+
+    # every cell is run before the first line, so a run that can't finish prints only its error
+    results = klvs.check(kit, folder, klvs.drawn(kit, folder))
+    klvs.write(kit, results, folder)
+    for result in results:
+        print(result.line())
+    failed = [result.cell for result in results if not result.matched]
+    if failed:
+        print(f"{kit.name}: {', '.join(failed)} do not match their netlists under the kit's LVS deck")
+        return 1
+    print(f"{kit.name}: {', '.join(result.cell for result in results)} match their netlists under the kit's LVS deck")
     return 0
 
 
@@ -215,6 +239,9 @@ def main(argv=None):
     command.add_argument("--jobs", type=_jobs, default=2)
     command.add_argument("--doc", type=_named("--doc"), help="also write the fit table and plots into this folder")
     command.set_defaults(run=fit_command)
+    command = commands.add_parser("lvs", help="the kit's KLayout LVS deck on every drawn cell against its netlist")
+    command.add_argument("kit")
+    command.set_defaults(run=lvs_command)
     command = commands.add_parser("match", help="fit the mismatch slopes A_VT and A_beta of the kit's devices")
     command.add_argument("kit")
     command.add_argument("--jobs", type=_jobs, default=2)
@@ -255,7 +282,7 @@ def main(argv=None):
         return arguments.run(arguments)
     except (kits.KitError, sizing.SizingError, LayoutError, CircuitError, predict.PredictError, fit.FitError,
             match.MatchError, sizer.SizerError, gates.GateError, weight.ModelError, spice.SpiceError,
-            weightbench.BenchError, window.WindowError, centroid.CentroidError) as error:
+            weightbench.BenchError, window.WindowError, centroid.CentroidError, klvs.LvsError) as error:
         print(f"bodweigh: {error}", file=sys.stderr)
         return 2
     except OSError as error:

@@ -14,7 +14,9 @@ REQUIRED_RULES = (
     "poly_contact_diff_space", "poly_contact_pdiff_space", "met1_width", "met1_space", "met1_area", "via1_size", "via1_space",
     "met1_via1_enclosure", "met1_via1_enclosure_end", "met2_width", "met2_space", "met2_via1_enclosure",
     "met2_via1_enclosure_end", "met2_area", "latchup_tap_distance", "implant_gate_enclosure", "nwell_width",
-    "nwell_diff_enclosure", "nwell_tap_enclosure", "nwell_ndiff_space", "nwell_ptap_space",
+    "nwell_diff_enclosure", "nwell_tap_enclosure", "nwell_ndiff_space", "nwell_ptap_space", "via2_size", "via2_space",
+    "met2_via2_enclosure", "met2_via2_enclosure_end", "met3_width", "met3_space", "met3_via2_enclosure",
+    "met3_via2_enclosure_end", "met3_area",
 )
 DIRECT_RULES = ("met1_contact_enclosure", "met1_contact_enclosure_end")
 LOCAL_RULES = (
@@ -45,6 +47,8 @@ class Kit:
     corners: list
     fit: dict
     source: Path
+    # a KLayout LVS deck, on the kits that have one
+    lvs_deck: str = None
 
     def rule(self, role):
         try:
@@ -217,6 +221,8 @@ def load(name, folder=None):
             and len(set(lengths)) == len(lengths)):
         raise KitError(f"kit file {path}: fit.lengths is {lengths!r}, not a list of distinct lengths above 0 um")
 
+    deck = _text(path, "lvs_deck", data["lvs_deck"]) if "lvs_deck" in data else None
+
     return Kit(data["name"], data["signoff_kit"], dbu, grid, float(data["vdd"]),
                str(data["size_unit"]), data["devices"], data["layers"], data["stack"], rules,
-               data["taps"], data["models"], data["corners"], data["fit"], path)
+               data["taps"], data["models"], data["corners"], data["fit"], path, deck)

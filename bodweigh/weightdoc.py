@@ -367,6 +367,16 @@ def read_layout(kit, build, report, limits):
     return {"cells": found, "limit_um2": area_limit(limits), "report": str(report)}
 
 
+def _joined_text(found, drawn):
+    """How bw_weight's drawn area compares with bw_wcell and bw_mux4 drawn apart."""
+    apart = found["bw_wcell"]["drawn_um2"] + found["bw_mux4"]["drawn_um2"]
+    if apart >= drawn:
+        return (f"It is {apart - drawn:.0f} um2 less than bw_wcell and bw_mux4 drawn apart, mostly because the mux "
+                "shares the cell's rings.")
+    return (f"It is {drawn - apart:.0f} um2 more than bw_wcell and bw_mux4 drawn apart, because the mux's rows and "
+            "their channels add height across the full width of the cell's array.")
+
+
 def _layout_section(layouts):
     lines = [
         "## Layout", "",
@@ -381,7 +391,12 @@ def _layout_section(layouts):
         "between rows and over the rows, where they meet the source and drain strips, and metal 3 spines join each "
         "net's tracks.", "",
         "bw_wcell and bw_mux4 are also drawn alone, each with its own substrate and N-well rings, and are checked "
-        "like bw_weight.", ""]
+        "like bw_weight.", "",
+        "Where the pair units are self-cascode composites (SG13G2), each unit is drawn as its bottom and top devices "
+        "side by side in the pair row, their middle columns joined by a metal 1 strap. Neighbouring units alternate "
+        "the order, so that they share their drain or source columns, and the turned rows align their fingers' tops "
+        "so that they stay the point image of the rows below the centre. bw_cascode2 holds two such units between "
+        "two dummies as the test cell of this drawing.", ""]
     for name, layout in layouts.items():
         found, limit = layout["cells"], layout["limit_um2"]
         whole = found["bw_weight"]
@@ -397,12 +412,15 @@ def _layout_section(layouts):
             checks = entry["checks"]
             lines.append(f"| {cell} | {checks['drc']} | {checks['lvs']} | {checks['pex']} | "
                          f"{entry['drawn_um2']:.1f} | {entry['signoff_um2']:.1f} | {entry['gate_um2']:.1f} |")
+        if whole["signoff_um2"] <= limit:
+            share = (f"bw_weight takes {whole['signoff_um2']:.0f} um2 of the {limit:.0f} um2 that the area row "
+                     f"allows, leaving {limit - whole['signoff_um2']:.0f} um2.")
+        else:
+            share = (f"bw_weight measures {whole['signoff_um2']:.0f} um2, {whole['signoff_um2'] - limit:.0f} um2 over "
+                     f"the {limit:.0f} um2 that the area row allows, so that row is open.")
         lines += [
-            "", f"bw_weight takes {whole['signoff_um2']:.0f} um2 of the {limit:.0f} um2 that the area row allows, "
-            f"leaving {limit - whole['signoff_um2']:.0f} um2. Its drawn area is {drawn / whole['gate_um2']:.2f} times "
-            "the gate area (w l summed over the description, dummies left out). It is "
-            f"{found['bw_wcell']['drawn_um2'] + found['bw_mux4']['drawn_um2'] - drawn:.0f} um2 less than bw_wcell "
-            "and bw_mux4 drawn apart, mostly because the mux shares the cell's rings.", "",
+            "", f"{share} Its drawn area is {drawn / whole['gate_um2']:.2f} times "
+            f"the gate area (w l summed over the description, dummies left out). {_joined_text(found, drawn)}", "",
             "| where the area of bw_weight goes | um2 | share |", "|---|---|---|"]
         for part, value in whole["areas"].items():
             lines.append(f"| {part} | {value:.0f} | {100 * value / drawn:.1f} % |")
@@ -411,6 +429,51 @@ def _layout_section(layouts):
               "takes. The band beside a row that is narrower than its ring, and the ring beside a narrower region, "
               "count as space beside narrower rows. The routing channels are the bands between rows, less the tap "
               "strips.", ""]
+    return lines
+
+
+LVS_CELLS = ("bw_cascode2", "bw_wcell", "bw_mux4", "bw_weight")
+
+
+def read_klayout_lvs(kit, path):
+    """The verdicts of the kit's KLayout LVS deck on the weight cells, from the lvs.json that make wrote; a missing
+    or garbled file, another kit's or one without a weight cell is an error."""
+    data = files.read_json(path, window.WindowError, f"run make, which runs bodweigh lvs {kit.name}")
+    if not isinstance(data, dict) or data.get("kit") != kit.name or not isinstance(data.get("cells"), dict):
+        raise window.WindowError(f"{path} is not the KLayout LVS record of {kit.name}")
+    found = {}
+    for cell in LVS_CELLS:
+        entry = data["cells"].get(cell)
+        if cell == "bw_cascode2" and entry is None:
+            continue
+        try:
+            found[cell] = {"verdict": entry["verdict"], "layout": (entry["layout"]["devices"], entry["layout"]["nets"]),
+                           "schematic": (entry["schematic"]["devices"], entry["schematic"]["nets"]),
+                           "dummies": entry["dummies_left_out"]}
+        except (TypeError, KeyError):
+            raise window.WindowError(f"{path} holds no complete verdict of {cell}") from None
+        if found[cell]["verdict"] not in ("match", "mismatch"):
+            raise window.WindowError(f"{path} gives {cell} the verdict {found[cell]['verdict']!r}")
+    return {"deck": data.get("deck", ""), "klayout": data.get("klayout", ""), "cells": found}
+
+
+def _klayout_lvs_section(records):
+    lines = [
+        "## LVS with the kit's KLayout deck", "",
+        "signoff compares every layout with Magic and netgen. Where the kit has its own KLayout LVS deck, `make` runs "
+        "it too (`bodweigh lvs KIT`), on a copy of each netlist with the kit's transistors as M elements and the "
+        "dummies left out, since the deck drops shorted devices from the layout alone. The deck merges parallel "
+        "devices before it compares, so its counts are lower than netgen's. A cell that the deck does not match "
+        "fails `make`.", ""]
+    for name, record in records.items():
+        lines += [f"### {name.upper()}", "",
+                  f"The deck is `{record['deck']}`, run by KLayout {record['klayout']}.", "",
+                  "| cell | verdict | layout devices and nets | schematic devices and nets | dummies left out |",
+                  "|---|---|---|---|---|"]
+        for cell, entry in record["cells"].items():
+            lines.append(f"| {cell} | {entry['verdict']} | {entry['layout'][0]} and {entry['layout'][1]} | "
+                         f"{entry['schematic'][0]} and {entry['schematic'][1]} | {entry['dummies']} |")
+        lines.append("")
     return lines
 
 
@@ -483,7 +546,7 @@ def _bandwidth_section(hands, results, schematic):
 
 
 def write(windows, folder, results=None, sizings=None, settling=None, layouts=None, schematic=None, wirings=None,
-          hands=None, bounds=None):
+          hands=None, bounds=None, klayout_lvs=None):
     """folder/bw_wcell.md from {kit name: the data of its window.json}, and where given the rows of the last signoff
     runs ({kit name: read_rows}), the schematic rows of the drawn kits, the sizings ({kit name: the wcell entry of
     sizing.json}), the layouts, the wiring and the hand figures of the drawn kits."""
@@ -526,6 +589,8 @@ def write(windows, folder, results=None, sizings=None, settling=None, layouts=No
         lines += _settling_section(settling)
     if layouts:
         lines += _layout_section(layouts)
+    if klayout_lvs:
+        lines += _klayout_lvs_section(klayout_lvs)
     lines += _not_run(windows, layouts)
     return files.write_text(Path(folder) / "bw_wcell.md", "\n".join(lines))
 
@@ -550,7 +615,7 @@ def main(argv=None):
     try:
         names = ("sky130", "sg13g2")
         windows = {name: window.read(Path("build") / name, kits.load(name)) for name in names}
-        results, schematic, layouts, wirings, hands, bounds = {}, {}, {}, {}, {}, {}
+        results, schematic, layouts, wirings, hands, bounds, klayout_lvs = {}, {}, {}, {}, {}, {}, {}
         for name in names:
             kit, build = kits.load(name), Path("build") / name
             config = Path("signoff") / f"weight_{name}.toml"
@@ -564,10 +629,12 @@ def main(argv=None):
                 layouts[name] = read_layout(kit, build, run / "report.json", limits)
                 wirings[name] = read_wiring(run / "netlists")
                 hands[name] = hand_figures(kit, build, wirings[name], build / "bandwidth")
+                if kit.lvs_deck:
+                    klayout_lvs[name] = read_klayout_lvs(kit, build / "lvs.json")
         sizings = {name: json.loads((Path("build") / name / "sizing.json").read_text())["blocks"]["wcell"]
                    for name in names}
         settling = {name: json.loads((Path("build") / name / "settle.json").read_text()) for name in names}
-        write(windows, folder, results, sizings, settling, layouts, schematic, wirings, hands, bounds)
+        write(windows, folder, results, sizings, settling, layouts, schematic, wirings, hands, bounds, klayout_lvs)
     except (window.WindowError, kits.KitError, LayoutError, CircuitError, wiring.WiringError, gates.GateError,
             ModelError, OSError, ValueError, KeyError) as error:
         print(f"bodweigh.weightdoc: {error}", file=sys.stderr)

@@ -11,35 +11,49 @@ In the last column, "in place" marks a test or run that exists now and
 "planned" marks one that will be written with the block it covers. The
 current mirror bw_mirror and the inverting amplifier bw_invamp are signed off
 on both kits. The weighting cell bw_wcell, its mux bw_mux4 and the whole weight
-bw_weight are netlisted and simulated on both kits. On SKY130 all three are
-drawn. bw_weight is one drawing with the mux rows inside the cell's rings, and
-bw_mux4 is also drawn alone with its own rings. The signoff run of
-weight_sky130 passed DRC and LVS on all three cells and met every binding row
+bw_weight are drawn on both kits. bw_weight is one drawing with the mux rows
+inside the cell's rings, and bw_mux4 is also drawn alone with its own rings.
+On SG13G2 the F and F^-1 units are self-cascode composites, each drawn as a
+bottom and a top device joined by a metal 1 strap, and bw_cascode2 holds two
+of them as the test cell of that drawing. The signoff runs of weight_sky130
+and weight_sg13g2 passed DRC and LVS on every cell and met every binding row
 on the extracted bw_weight at the five locked corners (tt, ss_hot_low,
-ff_cold_high, sf and fs) and over 30 Monte Carlo samples at tt. The SG13G2
-cells are netlisted only, so their rows are still held on the schematic.
+ff_cold_high, sf and fs) and over 30 Monte Carlo samples at tt, except the
+area row of SG13G2 (4367.3 um2 against 3000 um2), which stays open.
 
-.. list-table:: Worst figure of each row, extracted bw_weight on SKY130
+.. list-table:: Worst figure of each row, extracted bw_weight
    :header-rows: 1
-   :widths: 30 20 20
+   :widths: 30 20 20 20 20
 
    * - Figure
-     - Result
+     - SKY130
+     - Corner
+     - SG13G2
      - Corner
    * - Gain error
      - 0.78 %
      - ff_cold_high
+     - 1.30 %
+     - ss_hot_low
    * - Bandwidth
      - 14.8 MHz
+     - ss_hot_low
+     - 18.9 MHz
      - ss_hot_low
    * - Gain sigma (30 samples)
      - 0.86 %
      - tt
+     - 0.59 %
+     - tt
    * - Area (3000 um2 row)
      - 2829.7 um2
      - \-
+     - 4367.3 um2 (open)
+     - \-
    * - Line headroom
      - 0.412 V
+     - ss_hot_low
+     - 0.311 V
      - ss_hot_low
 
 .. list-table::
@@ -108,9 +122,10 @@ cells are netlisted only, so their rows are still held on the schematic.
        device's own bias. The F and F^-1 devices may be placed in an isolated
        p-well tied to SI to regain headroom. The sizer solves sigma, headroom
        and area together.
-     - Planned: the mc row (30 samples) and the area row on both kits, and a
-       sizer test in which an infeasible specification must stop with an
-       error.
+     - In place: the mc row (30 samples) on the extracted bw_weight of both
+       kits (0.86 % on SKY130, 0.59 % on SG13G2), the area row on both
+       (met on SKY130, open on SG13G2, see row 18), and test_sizer, in which
+       a target just past reach stops the sizer with an error.
    * - 5
      - SKY130 at ss, -40 C and 1.62 V, +0.5 I_T1, W2/L1 units. MA has its
        source on SI and gains about 0.14 V of body effect. The line sits at
@@ -206,8 +221,8 @@ found the case below. The mux was not built then, so no run had shown it.
        k at code k, and the signed gain of each code enters
        dc.gain_error_pct.
      - In place: the dc bench runs all four select codes at weight 1 and
-       enters the gain of each in dc.gain_error_pct. On SKY130 it runs on
-       the extracted bw_weight, and on SG13G2 on the schematic netlist.
+       enters the gain of each in dc.gain_error_pct. It runs on the
+       extracted bw_weight of both kits.
 
 Review of the changed plan
 --------------------------
@@ -275,7 +290,9 @@ whole-cell runs.
        calculation from the drawn finger pitch (1.28 um) and the spacing
        between runs (1.83 um) gives, and test_faults holds the two within
        one grid step. The drawing no longer refuses an off-centre array, so
-       the patched build completes. Planned on SG13G2 with its drawing.
+       the patched build completes. On SG13G2 the
+       same patch is a fault of weight_sg13g2, and the check prints MA
+       bottom and top 3.145 um from the centre.
    * - 14
      - Mux drop taken as i R_on at 2 kOhm (7.5 mV). One transmission gate at
        3.75 uA, at the cell's own input-node voltage, dropped 20 to 82 mV
@@ -283,12 +300,12 @@ whole-cell runs.
      - medium
      - The mux gate is sized by ``bodweigh size`` inside the headroom
        budget, with the drop simulated at the node's own voltage.
-     - In place on SKY130: the line headroom through the drawn mux after
-       extraction at every locked corner, held to at least 0.2 V by the
-       project's line_headroom row of weight_sky130 (least 0.412 V at
-       ss_hot_low), and the sizer's headroom, which subtracts the simulated
-       gate drop and whose line node test_sizer checks against ngspice at
-       ss_cold_low. Planned: the same after extraction on SG13G2.
+     - In place: the line headroom through the drawn mux after extraction
+       at every locked corner, held to at least 0.2 V by the project's
+       line_headroom row (least 0.412 V on SKY130 and 0.311 V on SG13G2,
+       both at ss_hot_low), and the sizer's headroom, which subtracts the
+       simulated gate drop and whose line node test_sizer checks against
+       ngspice at ss_cold_low.
 
 Review of the layout plan
 -------------------------
@@ -346,8 +363,15 @@ of the time and one KLayout device extraction. No requirement was eased.
      - Every composite unit has its own middle net in the circuit
        description. Both LVS tools are proved on a two-unit composite test
        cell before the whole cell is drawn.
-     - Planned: LVS of the test cell and of bw_wcell on SG13G2 with netgen
-       and with the kit's KLayout deck.
+     - In place: every composite unit has its own middle net, and the engine
+       draws its bottom and top side by side with their middle columns
+       joined by a metal 1 strap. Neighbouring units alternate the order,
+       so that they share their drain or source columns, and a turned row
+       aligns its fingers' tops, so that it is the point image of the row
+       below the centre. LVS with netgen (signoff run of weight_sg13g2)
+       matched bw_cascode2 (6 devices), bw_wcell (168), bw_mux4 (44) and
+       bw_weight (212), and the kit's KLayout deck, which make runs, matched
+       the same cells.
    * - 18
      - A separately ringed bw_mux4 drawn from the SKY130 sizing measured
        31.0 by 20.3 um (one row a region) or 17.3 by 20.9 um (two rows).
@@ -361,8 +385,12 @@ of the time and one KLayout device extraction. No requirement was eased.
        bw_weight.
      - In place on SKY130: the area row of weight_sky130, met at 2829.7 um2
        (38.47 by 73.56 um) for bw_weight, with bw_mux4 alone at 477 um2.
-       Planned: the sizer's area from the drawing, and the area row on
-       SG13G2.
+       On SG13G2 the row is open: bw_weight measures 4367.3 um2 (75.94 by
+       57.51 um), because its tail rows of 1/8 units are 67 um and its rows
+       of composite units 74 um wide. A trial floorplan with the tails in
+       three rows of four units and the pairs in two rows a half drew
+       53.70 by 78.74 um (4228 um2), so the rows' channels grow as much as
+       the width shrinks. Planned: the sizer's area from the drawing.
    * - 19
      - The centroid check as planned found groups by literal terminal roles
        and compared each group with its partner only. An extraction names
@@ -380,6 +408,7 @@ of the time and one KLayout device extraction. No requirement was eased.
        centre plus and minus one grid step, to either side in x and in y,
        a slice moved as a whole, the output pairs moved away from MA and
        MB, a unit missing, no port labels, a self-cascode cell on SG13G2
-       with its tops translated, and a missing or unreadable GDS. Planned:
-       the clean SG13G2 weight cells and the aabb patch on SG13G2, with
-       their drawing.
+       with its tops translated, and a missing or unreadable GDS. The
+       check passes the clean build of every matched cell on both kits,
+       where the SG13G2 bottoms and tops are groups of their own, and fails
+       the aabb fault on both.

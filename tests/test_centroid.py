@@ -55,8 +55,7 @@ def test_groups_of_the_descriptions_are_named_as_the_check_names_them():
 def test_the_built_cells_pass(kit):
     done = _run(kit)
     assert done.returncode == 0, done.stdout + done.stderr
-    cells_checked = {"sky130": ("bw_mirror", "bw_wcell", "bw_weight"), "sg13g2": ("bw_mirror",)}[kit]
-    for cell in cells_checked:
+    for cell in ("bw_mirror", "bw_wcell", "bw_weight"):
         assert f"{cell}: array centre at" in done.stdout
 
 
@@ -85,3 +84,24 @@ def test_an_unknown_top_cell_fails(tmp_path):
     case = dict(load("wcell.toml"), cell="bw_other")
     with pytest.raises(centroid.CentroidError, match="bw_other has no matched groups"):
         centroid.judge(kits.load("sky130"), draw(case, tmp_path / "other.gds"))
+
+
+def _gate(gate, first, second):
+    return centroid.Gate("nmos", gate, (first, second), 1.0, 0.0, 0.0, (0.0, 0.0, 1.0, 1.0))
+
+
+def test_units_chain_through_a_middle_net_only():
+    chained = centroid._units([_gate("INP", "INP", "$1"), _gate("INP", "$1", "SI")], {"INP", "SI"})
+    assert [len(unit.devices) for unit in chained] == [2] and set(chained[0].ends) == {"INP", "SI"}
+    # two units in parallel on one drain share no middle net
+    parallel = centroid._units([_gate("INP", "$2", "SO0"), _gate("INP", "SO0", "$2")], {"INP"})
+    assert [len(unit.devices) for unit in parallel] == [1, 1]
+    # series devices with unequal gates are a logic stack, not a composite unit
+    stack = centroid._units([_gate("W0", "OUT", "$3"), _gate("W1", "$3", "VSS")], {"W0", "W1", "VSS"})
+    assert [len(unit.devices) for unit in stack] == [1, 1]
+
+
+def test_a_stack_of_three_is_refused():
+    gates = [_gate("INP", "INP", "$1"), _gate("INP", "$1", "$2"), _gate("INP", "$2", "SI")]
+    with pytest.raises(centroid.CentroidError, match="more than two"):
+        centroid._units(gates, {"INP", "SI"})

@@ -13,7 +13,8 @@ KITS = ("sky130", "sg13g2")
 
 def _blocks(kit, drawn=True):
     sizes = json.loads((ROOT / "build" / kit.name / "sizing.json").read_text())["blocks"]
-    return {name: entry.describe(sizes) for name, entry in cells.BLOCKS.items() if entry.draw or not drawn}
+    blocks = {name: entry.describe(sizes) for name, entry in cells.BLOCKS.items() if entry.draw or not drawn}
+    return {name: block for name, block in blocks.items() if block is not None}
 
 
 @pytest.mark.parametrize("name", KITS)

@@ -19,22 +19,26 @@ FAULTS = {
     "poly_space": ("bw_mirror", "bw_invamp"),
 }
 INPUTS = ("sizing.json", "fit.json", "match.json")
+KITS = ("sky130", "sg13g2")
 
 
 def _copy(root):
     shutil.copytree(ROOT / "bodweigh", root / "bodweigh", ignore=shutil.ignore_patterns("__pycache__"))
     shutil.copy(ROOT / "pyproject.toml", root)
-    (root / "build" / "sky130").mkdir(parents=True)
-    for name in INPUTS:
-        shutil.copy(ROOT / "build" / "sky130" / name, root / "build" / "sky130")
+    for kit in KITS:
+        (root / "build" / kit).mkdir(parents=True)
+        for name in INPUTS:
+            shutil.copy(ROOT / "build" / kit / name, root / "build" / kit)
     return root
 
 
 def _build(root):
+    """The GDS folder of the SKY130 build; SG13G2 is built beside it."""
     environment = dict(os.environ, PYTHONPATH=str(root))
-    done = subprocess.run([sys.executable, "-m", "bodweigh", "build", "sky130"], cwd=root, env=environment,
-                          capture_output=True, text=True, timeout=120)
-    assert done.returncode == 0, f"the build failed in {root}:\n{done.stdout}{done.stderr}"
+    for kit in KITS:
+        done = subprocess.run([sys.executable, "-m", "bodweigh", "build", kit], cwd=root, env=environment,
+                              capture_output=True, text=True, timeout=120)
+        assert done.returncode == 0, f"the build failed in {root}:\n{done.stdout}{done.stderr}"
     return root / "build" / "sky130" / "gds"
 
 
@@ -78,11 +82,12 @@ def patched(tmp_path_factory):
 
 @pytest.mark.parametrize("name", FAULTS)
 def test_fault_builds_and_changes_its_cells(name, clean, patched):
-    gds = patched(name)
-    for written in sorted(clean.glob("*.gds")):
-        assert (gds / written.name).is_file(), f"{name}: {written.name} was not written"
-    same = [cell for cell in FAULTS[name] if not _differs(clean / f"{cell}.gds", gds / f"{cell}.gds")]
-    assert not same, f"{name} leaves the layout of {', '.join(same)} as it was"
+    for kit in KITS:
+        gds, reference = patched(name).parent.parent / kit / "gds", clean.parent.parent / kit / "gds"
+        for written in sorted(reference.glob("*.gds")):
+            assert (gds / written.name).is_file(), f"{name}: {kit} {written.name} was not written"
+        same = [cell for cell in FAULTS[name] if not _differs(reference / f"{cell}.gds", gds / f"{cell}.gds")]
+        assert not same, f"{name} leaves the {kit} layout of {', '.join(same)} as it was"
 
 
 def _pair_row_spacings(path, width, length):

@@ -166,3 +166,45 @@ def test_a_kit_without_the_space_of_a_routed_layer_stops_the_drawing(kit):
     board = Board(replace(kit, rules=rules), "test")
     with pytest.raises(KitError, match="no rule for met3_space"):
         board.box("met3", Rect(0, 0, 1000, 400), "A")
+
+
+def _composite_row(strapped):
+    bottom = _finger("MB", "M", "G", "S", 1000)
+    top = _finger("MT", "D", "G", "M", 4000)
+    bottom.left, top.left = "S", "M"
+    row = strip.Row("nmos", 4000, 500, [bottom, top], {"S": strip.UP, "D": strip.UP, "G": strip.UP, "M": None})
+    row.strapped = strapped
+    return row
+
+
+def test_a_forced_left_net_sets_the_finger_order():
+    bottom, top = _composite_row(("M",)).fingers
+    assert [(left, right) for _, left, right, _ in strip.resolve([bottom, top])] == [("S", "M"), ("M", "D")]
+
+
+def test_the_middle_columns_of_a_composite_are_strapped(kit):
+    import klayout.db as db
+
+    board = Board(kit, "test")
+    strip.draw_row(board, _composite_row(("M",)), 0, 0)
+    metal = db.Region(board.top.begin_shapes_rec(board.layout.layer(*kit.layer("met1")))).merged()
+    # the bottom's source strip, the strapped middle strips and the top's drain strip, each apart from the gate pads
+    strips = [polygon for polygon in metal.each() if polygon.bbox().bottom < 1000]
+    assert len(strips) == 3
+
+
+def test_a_strapped_net_with_one_column_is_refused(kit):
+    row = _composite_row(("S",))
+    with pytest.raises(LayoutError, match="1 column of strapped net S"):
+        strip.draw_row(Board(kit, "test"), row, 0, 0)
+
+
+def test_a_turned_row_aligns_its_fingers_tops(kit):
+    import klayout.db as db
+
+    row = _composite_row(("M",))
+    row.turned = True
+    board = Board(kit, "test")
+    strip.draw_row(board, row, 0, 0)
+    diffusion = db.Region(board.top.begin_shapes_rec(board.layout.layer(*kit.layer("diff")))).merged()
+    assert {polygon.bbox().top for polygon in diffusion.each()} == {4000}

@@ -20,9 +20,9 @@ def _block(name="sky130"):
     return cells.wcell(_sizes(name)["wcell"])
 
 
-def _drawn(tmp_path, entry):
-    kit = kits.load("sky130")
-    block = cells.BLOCKS[entry].describe(_sizes())
+def _drawn(tmp_path, entry, name="sky130"):
+    kit = kits.load(name)
+    block = cells.BLOCKS[entry].describe(_sizes(name))
     board = cells.BLOCKS[entry].draw(kit, block)
     path = tmp_path / f"{block.cell}.gds"
     board.write(path)
@@ -36,9 +36,12 @@ def drawn(tmp_path_factory):
     return _drawn(tmp_path_factory.mktemp("gds"), "wcell")
 
 
-@pytest.fixture(scope="module", params=("wcell", "mux4", "weight"))
+@pytest.fixture(scope="module", params=[("sky130", "wcell"), ("sky130", "mux4"), ("sky130", "weight"),
+                                        ("sg13g2", "wcell"), ("sg13g2", "mux4"), ("sg13g2", "weight"),
+                                        ("sg13g2", "cascode2")])
 def every(request, tmp_path_factory):
-    return _drawn(tmp_path_factory.mktemp("gds"), request.param)
+    name, entry = request.param
+    return _drawn(tmp_path_factory.mktemp("gds"), entry, name)
 
 
 def _region(kit, layout, name):
@@ -75,6 +78,20 @@ def test_the_mux_and_the_whole_weight_draw_every_gate(tmp_path):
     kit, _, _, whole = _drawn(tmp_path, "weight")
     assert _gates(kit, whole) == {(1000, 4000): 52, (4000, 6000): 32, (4000, 420): 16, (150, 2000): 32,
                                   (150, 420): 22, (150, 840): 22, (150, 1680): 16}
+
+
+def test_the_composite_units_of_sg13g2_are_drawn_bottom_and_top(tmp_path):
+    kit, _, _, cell = _drawn(tmp_path, "wcell", "sg13g2")
+    # 48 composite units of a 1/1 bottom and a 4/0.5 top, and 2 dummies of the top's size in each of 2 pair rows;
+    # 24 tail units of 1/8 with 8 dummies, 16 dummies 0.42 um wide, 32 switch fingers of 1/0.13 and the decoder
+    assert _gates(kit, cell) == {(130, 300): 8, (130, 600): 8, (130, 1000): 32, (500, 4000): 52,
+                                 (1000, 1000): 48, (8000, 420): 16, (8000, 1000): 32}
+    kit, _, _, pair = _drawn(tmp_path, "cascode2", "sg13g2")
+    assert _gates(kit, pair) == {(500, 4000): 4, (1000, 1000): 2}
+
+
+def test_a_kit_with_plain_pair_units_has_no_composite_test_cell():
+    assert cells.cascode2(_sizes("sky130")["wcell"]) is None
 
 
 def test_each_finger_takes_its_own_device_size(tmp_path):
@@ -131,10 +148,6 @@ def test_a_missing_device_is_refused():
     block.devices = [device for device in block.devices if device.name != "MT2_3_8"]
     with pytest.raises(LayoutError, match="more units of MT2_3 than the block has"):
         wcell.draw(kits.load("sky130"), block)
-
-
-def test_a_kit_the_cell_is_not_drawn_on_gives_no_drawing():
-    assert wcell.draw(kits.load("sg13g2"), _block("sg13g2")) is None
 
 
 def test_the_record_stops_tracks_set_closer_than_the_rule(monkeypatch):

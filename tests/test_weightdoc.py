@@ -91,9 +91,13 @@ def test_a_configuration_without_cells_fails(tmp_path, text):
         weightdoc.drawn_cells(path)
 
 
-def test_drawn_cells_are_those_with_a_layout():
+def test_drawn_cells_are_those_with_a_layout(tmp_path):
     assert weightdoc.drawn_cells(ROOT / "signoff" / "weight_sky130.toml") == ["bw_wcell", "bw_mux4", "bw_weight"]
-    assert weightdoc.drawn_cells(ROOT / "signoff" / "weight_sg13g2.toml") == []
+    assert weightdoc.drawn_cells(ROOT / "signoff" / "weight_sg13g2.toml") == ["bw_wcell", "bw_cascode2", "bw_mux4",
+                                                                              "bw_weight"]
+    path = tmp_path / "weight.toml"
+    path.write_text('[[cell]]\nname = "bw_wcell"\nlayout = ""\n')
+    assert weightdoc.drawn_cells(path) == []
 
 
 def _report(tmp_path, areas, leave=None):
@@ -236,3 +240,47 @@ def test_sizer_bandwidth_ratio_spans_the_corners_in_either_order(tmp_path, order
     sizings = {"sg13g2": {"predicted": {"gain_sigma_pct": 0.8, "corners": {"tt": corner, "fs": corner}}}}
     text = "\n".join(weightdoc._sizer_section({"sg13g2": rows}, sizings))
     assert "reads 0.90 to 1.20 times the sizer's on SG13G2" in text
+
+
+def _lvs_record(tmp_path, **changes):
+    entry = {"verdict": "match", "layout": {"devices": 4, "nets": 6}, "schematic": {"devices": 4, "nets": 6},
+             "dummies_left_out": 2}
+    data = {"kit": "sg13g2", "deck": "sg13g2.lvs", "klayout": "0.30.8",
+            "cells": {cell: dict(entry) for cell in weightdoc.LVS_CELLS}}
+    data.update(changes)
+    path = tmp_path / "lvs.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def test_the_klayout_lvs_record_is_read_and_printed(tmp_path):
+    found = weightdoc.read_klayout_lvs(kits.load("sg13g2"), _lvs_record(tmp_path))
+    assert found["cells"]["bw_weight"]["layout"] == (4, 6)
+    text = "\n".join(weightdoc._klayout_lvs_section({"sg13g2": found}))
+    assert "| bw_weight | match | 4 and 6 | 4 and 6 | 2 |" in text
+
+
+@pytest.mark.parametrize("changes, said", [
+    ({"kit": "sky130"}, "not the KLayout LVS record of sg13g2"),
+    ({"cells": {}}, "no complete verdict of bw_wcell"),
+    ({"cells": {cell: {"verdict": "maybe", "layout": {"devices": 1, "nets": 1}, "schematic": {"devices": 1, "nets": 1},
+                       "dummies_left_out": 0} for cell in weightdoc.LVS_CELLS}}, "the verdict 'maybe'"),
+])
+def test_a_wrong_klayout_lvs_record_fails(tmp_path, changes, said):
+    with pytest.raises(window.WindowError, match=said):
+        weightdoc.read_klayout_lvs(kits.load("sg13g2"), _lvs_record(tmp_path, **changes))
+
+
+def test_a_missing_or_garbled_klayout_lvs_record_fails(tmp_path):
+    kit = kits.load("sg13g2")
+    with pytest.raises(window.WindowError, match="is missing"):
+        weightdoc.read_klayout_lvs(kit, tmp_path / "lvs.json")
+    (tmp_path / "lvs.json").write_text("{garbled")
+    with pytest.raises(window.WindowError, match="can't be read"):
+        weightdoc.read_klayout_lvs(kit, tmp_path / "lvs.json")
+
+
+@pytest.mark.parametrize("weight, said", [(900.0, "100 um2 less than"), (1100.0, "100 um2 more than")])
+def test_the_joined_drawing_is_set_against_the_cells_apart(weight, said):
+    found = {"bw_wcell": {"drawn_um2": 800.0}, "bw_mux4": {"drawn_um2": 200.0}}
+    assert said in weightdoc._joined_text(found, weight)

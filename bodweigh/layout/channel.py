@@ -47,6 +47,7 @@ class Sizes:
                                     via2 + 2 * nm(kit, "met2_via2_enclosure"), nm(kit, "met2_width")))
         self.met2_space = nm(kit, "met2_space")
         self.pitch = self.track + self.met2_space
+        self.track_length = _even(kit, -(-round(kit.rule("met2_area") / kit.dbu ** 2) // self.track))
         self.met1_space = nm(kit, "met1_space")
         # how far a leg runs past its track, so that it holds its via1
         self.overshoot = max(0, via1 // 2 + nm(kit, "met1_via1_enclosure_end") - self.track // 2)
@@ -170,7 +171,12 @@ def _pack(kit, sizes, halves, spine_x, lone):
             xs = [(pin.rect.x0 + pin.rect.x1) // 2 for pin in pins]
             if net in spine_x:
                 xs.append(spine_x[net])
-            intervals.append((net, _snap(kit, min(xs) - sizes.reach), -_snap(kit, -(max(xs) + sizes.reach))))
+            lo, hi = _snap(kit, min(xs) - sizes.reach), -_snap(kit, -(max(xs) + sizes.reach))
+            # a short track is lengthened about its middle to the metal 2 area
+            short = sizes.track_length - (hi - lo)
+            if short > 0:
+                lo, hi = lo - _even(kit, short) // 2, hi + _even(kit, short) // 2
+            intervals.append((net, lo, hi))
         half.tracks = left_edge(intervals, sizes.met2_space)
 
 
@@ -317,7 +323,7 @@ def draw_stack(board, regions, ports, gap):
             ring_y = _snap(kit, (ring.y0 + ring.y1) // 2)
             _ring_drop(board, sizes, x, ring_y, net)
             centres.append(ring_y)
-        grow = sizes.via2 // 2 + nm(kit, "met3_via2_enclosure")
+        grow = sizes.via2 // 2 + nm(kit, "met3_via2_enclosure_end")
         spine = Rect(x - sizes.spine // 2, min(centres) - grow, x + sizes.spine // 2, max(centres) + grow)
         area = round(kit.rule("met3_area") / kit.dbu ** 2)
         if spine.height * spine.width < area:
@@ -396,7 +402,9 @@ def _ring_drop(board, sizes, x, y, net):
     pad = _even(kit, max(sizes.via1 + 2 * nm(kit, "met2_via1_enclosure_end"),
                          sizes.via2 + 2 * nm(kit, "met2_via2_enclosure_end"))) // 2
     board.box("via1", _square(x, y, sizes.via1), net)
-    board.box("met2", _square(x, y, 2 * pad), net)
+    # the pad grows along the spine to the metal 2 area, since its neighbours stand beside it
+    half = max(pad, _even(kit, -(-round(kit.rule("met2_area") / kit.dbu ** 2) // (2 * pad))) // 2)
+    board.box("met2", Rect(x - pad, y - half, x + pad, y + half), net)
 
 
 def _contacts(board, layer, band, horizontal, size, space, net=""):
@@ -417,7 +425,10 @@ def _tap_band(board, sizes, tap, horizontal, net, implant, span, reach):
     kit = board.kit
     size = nm(kit, "contact_size")
     offset = (sizes.tap - size) // 2
-    end = max(nm(kit, "local_contact_enclosure_end"), nm(kit, "met1_local_cut_enclosure_end"))
+    if kit.local:
+        end = max(nm(kit, "local_contact_enclosure_end"), nm(kit, "met1_local_cut_enclosure_end"))
+    else:
+        end = nm(kit, "met1_contact_enclosure_end")
     span = (max(span[0], reach[0] + end), min(span[1], reach[1] - end))
     board.box("tap", tap)
     if implant:
@@ -429,10 +440,14 @@ def _tap_band(board, sizes, tap, horizontal, net, implant, span, reach):
         band = Rect(tap.x0 + offset, span[0], tap.x0 + offset + size, span[1])
         strap = Rect(band.x0, reach[0], band.x1, reach[1])
     _contacts(board, "contact", band, horizontal, size, nm(kit, "contact_space"))
-    board.box(kit.local, strap, net)
-    cut = nm(kit, "local_cut_size")
-    _contacts(board, kit.stack["local_cut"], band, horizontal, cut, nm(kit, "local_cut_space"))
-    grow = max(nm(kit, "met1_local_cut_enclosure"), (nm(kit, "met1_width") - cut + 1) // 2,
+    if kit.local:
+        board.box(kit.local, strap, net)
+        cut = nm(kit, "local_cut_size")
+        _contacts(board, kit.stack["local_cut"], band, horizontal, cut, nm(kit, "local_cut_space"))
+        enclosure = nm(kit, "met1_local_cut_enclosure")
+    else:
+        cut, enclosure = size, nm(kit, "met1_contact_enclosure")
+    grow = max(enclosure, (nm(kit, "met1_width") - cut + 1) // 2,
                _even(kit, sizes.via1 + 2 * nm(kit, "met1_via1_enclosure") - cut) // 2)
     return board.box("met1", strap.grown(0, grow) if horizontal else strap.grown(grow, 0), net)
 
@@ -452,9 +467,11 @@ def _ring(board, sizes, region):
     for y0 in (outer.y0, inner.y1):
         sides.append(_tap_band(board, sizes, Rect(outer.x0, y0, outer.x1, y0 + sizes.tap), True, region.net,
                                implant, (outer.x0 + margin, outer.x1 - margin), (outer.x0 + middle, outer.x1 - middle)))
+    # the side contacts keep the contact space from the corner contacts of the top and bottom sides
+    corner = max(margin, nm(kit, "contact_space") - middle)
     for x0 in (outer.x0, inner.x1):
         _tap_band(board, sizes, Rect(x0, inner.y0, x0 + sizes.tap, inner.y1), False, region.net, implant,
-                  (inner.y0 + margin, inner.y1 - margin), (outer.y0 + middle, outer.y1 - middle))
+                  (inner.y0 + corner, inner.y1 - corner), (outer.y0 + middle, outer.y1 - middle))
     if region.kind == "pmos":
         board.box("nwell", outer.grown(nm(kit, "nwell_tap_enclosure")))
     return sides

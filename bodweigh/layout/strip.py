@@ -17,6 +17,8 @@ class Finger:
     gate_side: str = UP
     w: int = 0
     l: int = 0
+    # the net of the finger's left column where the drawing sets it, such as a composite unit's middle
+    left: str = ""
 
 
 @dataclass
@@ -40,6 +42,10 @@ class Row:
     column: int = 0
     # nets whose source and drain pins go to the channel, never to the tracks over the row
     channelled: tuple = ()
+    # a turned row aligns its fingers' tops, as the point image of a row that aligns their bottoms
+    turned: bool = False
+    # nets whose columns in the row are joined by a metal 1 strap and reach no track
+    strapped: tuple = ()
     x: int = 0
     y: int = 0
     pins: list = field(default_factory=list)
@@ -67,7 +73,10 @@ def column_width(kit, l):
 
 
 def _strip(kit):
-    around_cut = nm(kit, "local_cut_size") + 2 * nm(kit, "met1_local_cut_enclosure")
+    if kit.local:
+        around_cut = nm(kit, "local_cut_size") + 2 * nm(kit, "met1_local_cut_enclosure")
+    else:
+        around_cut = nm(kit, "contact_size") + 2 * nm(kit, "met1_contact_enclosure")
     around_via = nm(kit, "via1_size") + 2 * nm(kit, "met1_via1_enclosure")
     width = max(around_cut, around_via, nm(kit, "met1_width"))
     return _up(kit, width + width % 2)
@@ -89,16 +98,21 @@ def draw_column(cell, kit, w, width):
         raise LayoutError(f"a column {w * kit.dbu:.3f} um high holds no contact")
     for y in rows:
         cell.box("contact", Rect(x0, y, x0 + size, y + size))
-    end = nm(kit, "local_contact_enclosure_end")
-    local = Rect(x0, rows[0] - end, x0 + size, rows[-1] + size + end)
-    cell.box(kit.local, local, "c")
-    cut, cut_space = nm(kit, "local_cut_size"), nm(kit, "local_cut_space")
-    cuts = _cuts(kit, local.y0, local.y1, cut, cut_space)
-    for y in cuts:
-        cell.box(kit.stack["local_cut"], Rect(x0, y, x0 + cut, y + cut))
-    strip, metal_end = _strip(kit), nm(kit, "met1_local_cut_enclosure_end")
+    if kit.local:
+        end = nm(kit, "local_contact_enclosure_end")
+        local = Rect(x0, rows[0] - end, x0 + size, rows[-1] + size + end)
+        cell.box(kit.local, local, "c")
+        cut, cut_space = nm(kit, "local_cut_size"), nm(kit, "local_cut_space")
+        cuts = _cuts(kit, local.y0, local.y1, cut, cut_space)
+        for y in cuts:
+            cell.box(kit.stack["local_cut"], Rect(x0, y, x0 + cut, y + cut))
+        metal_end = nm(kit, "met1_local_cut_enclosure_end")
+        low, high = cuts[0] - metal_end, cuts[-1] + cut + metal_end
+    else:
+        metal_end = nm(kit, "met1_contact_enclosure_end")
+        low, high = rows[0] - metal_end, rows[-1] + size + metal_end
+    strip = _strip(kit)
     middle = width // 2
-    low, high = cuts[0] - metal_end, cuts[-1] + cut + metal_end
     short = _up(kit, round(kit.rule("met1_area") / kit.dbu ** 2) // strip + 1) - (high - low)
     if short > 0:
         low, high = low - _up(kit, short // 2), high + _up(kit, short // 2)
@@ -122,12 +136,17 @@ def draw_finger(cell, kit, w, l, kind):
     if "npc" in kit.layers:
         grow = nm(kit, "npc_contact_enclosure")
         cell.box("npc", Rect(contact.x0 - grow, contact.y0 - grow, contact.x1 + grow, contact.y1 + grow))
-    # local interconnect and metal 1 reach past the cut along the gate, so the pad stays narrow across it
-    area_end = _up(kit, _units(kit, (kit.rule("local_area") / kit.rule("contact_size") - kit.rule("contact_size")) / 2))
-    local_end = max(nm(kit, "local_contact_enclosure_end"), area_end + round(kit.grid / kit.dbu))
-    cell.box(kit.local, Rect(contact.x0, contact.y0 - local_end, contact.x1, contact.y1 + local_end), "g")
-    cell.box(kit.stack["local_cut"], contact)
-    strip, metal_end = _strip(kit), nm(kit, "met1_local_cut_enclosure_end")
+    if kit.local:
+        # local interconnect and metal 1 reach past the cut along the gate, so the pad stays narrow across it
+        area_end = _up(kit, _units(kit, (kit.rule("local_area") / kit.rule("contact_size")
+                                         - kit.rule("contact_size")) / 2))
+        local_end = max(nm(kit, "local_contact_enclosure_end"), area_end + round(kit.grid / kit.dbu))
+        cell.box(kit.local, Rect(contact.x0, contact.y0 - local_end, contact.x1, contact.y1 + local_end), "g")
+        cell.box(kit.stack["local_cut"], contact)
+        metal_end = nm(kit, "met1_local_cut_enclosure_end")
+    else:
+        metal_end = nm(kit, "met1_contact_enclosure_end")
+    strip = _strip(kit)
     middle = (contact.x0 + contact.x1) // 2
     pad = Rect(middle - strip // 2, contact.y0 - metal_end, middle + strip // 2, contact.y1 + metal_end)
     cell.box("met1", pad, "g")
@@ -136,6 +155,8 @@ def draw_finger(cell, kit, w, l, kind):
 def _orient(previous, finger, following):
     """(left net, right net) of a finger; the left shares the previous right where it can."""
     source, drain = finger.nets["S"], finger.nets["D"]
+    if finger.left:
+        return finger.left, (drain if finger.left == source else source)
     if previous is not None and previous in (source, drain):
         return (source, drain) if previous == source else (drain, source)
     if following is not None:
@@ -218,9 +239,11 @@ def row_reach(board, row):
         cell, strip = finger_cell.extent(), column.extent()
         head_below, head_above = -cell.y0, cell.y1 - w
         sides = {finger.gate_side for finger in row.fingers if (finger.w, finger.l) == (w, l)}
-        below = max(below, head_above if DOWN in sides else 0, head_below if UP in sides else 0, -strip.y0)
-        above = max(above, w - top + (head_above if UP in sides else 0), w - top + (head_below if DOWN in sides else 0),
-                    strip.y1 - top)
+        lift = top - w if row.turned else 0
+        below = max(below, (head_above if DOWN in sides else 0) - lift, (head_below if UP in sides else 0) - lift,
+                    -strip.y0 - lift)
+        above = max(above, lift + w - top + (head_above if UP in sides else 0),
+                    lift + w - top + (head_below if DOWN in sides else 0), lift + strip.y1 - top)
     return below, above
 
 
@@ -232,27 +255,40 @@ def draw_row(board, row, x0, y0):
     x = x0
     segments = []
     start = None
+    straps = {}
     for finger, left, right, shared in resolve(row.fingers):
         w, l = finger.w, finger.l
         column, finger_cell = row_cells(board, row, w, l)
         width = row.column
         pad = [rect for layer, rect, _ in finger_cell.shapes if layer == "met1"][0]
+        y = y0 + (row.w - w if row.turned else 0)
         if not shared:
             if start is not None:
                 segments.append((start, x))
                 x += nm(kit, "diff_space")
             start = x
-            _column(board, column, x, y0, left, row)
+            straps.setdefault(left, []).append(_column(board, column, x, y, left, row))
             x += width
         gate = finger.nets["G"]
         down = finger.gate_side == DOWN
-        board.place(finger_cell, x, y0 + (w if down else 0), {"g": gate}, flip=down)
-        where = Rect(pad.x0 + x, y0 + w - pad.y1, pad.x1 + x, y0 + w - pad.y0) if down else pad.moved(x, y0)
+        board.place(finger_cell, x, y + (w if down else 0), {"g": gate}, flip=down)
+        where = Rect(pad.x0 + x, y + w - pad.y1, pad.x1 + x, y + w - pad.y0) if down else pad.moved(x, y)
         row.pins.append(Pin(gate, where, finger.gate_side, "gate"))
         x += l
-        _column(board, column, x, y0, right, row)
+        straps.setdefault(right, []).append(_column(board, column, x, y, right, row))
         x += width
     segments.append((start, x))
+
+    # straps between neighbouring columns of one net, over the height both strips share
+    for net in row.strapped:
+        strips = sorted(straps.get(net, []), key=lambda rect: rect.x0)
+        if len(strips) < 2:
+            raise LayoutError(f"the {row.kind} row has {len(strips)} column of strapped net {net}, not two or more")
+        for first, second in zip(strips, strips[1:]):
+            low, high = max(first.y0, second.y0), min(first.y1, second.y1)
+            if high - low < nm(kit, "met1_width"):
+                raise LayoutError(f"the columns of {net} share too little height for a strap")
+            board.box("met1", Rect(first.x1, low, second.x0, high), net)
     implant = kit.devices[row.kind]["implant"]
     grow = nm(kit, "implant_diff_enclosure")
     if row.kind == "pmos":
@@ -269,3 +305,4 @@ def _column(board, column, x, y, net, row):
         raise LayoutError(f"the {row.kind} row of w = {row.w * board.kit.dbu:.3f} um gives no side for net {net}")
     if row.sides[net]:
         row.pins.append(Pin(net, strip, row.sides[net]))
+    return strip

@@ -5,8 +5,6 @@ from .canvas import LayoutError
 from .channel import Region, Sizes, draw_stack
 from .strip import DOWN, UP, Finger, Row, finger_spans, row_reach
 
-# kits whose rules the drawing of bw_wcell has been run against
-DRAWN = ("sky130",)
 # width of the dummy rows' fingers, the narrowest that holds a contact, in um
 DUMMY_W = 0.42
 
@@ -69,18 +67,48 @@ def _flip(side):
     return UP if side == DOWN else DOWN
 
 
+def _composite(kit, block, pool, group, position, side):
+    """The bottom and top fingers of one self-cascode unit, their middle columns facing each other: top first at
+    an even position of the row and bottom first at an odd one, so that neighbouring units share their drain or
+    source columns. Each finger's left net is set; the middle net comes last."""
+    bottom, top = pool.take(f"{group}_BOTTOM"), pool.take(f"{group}_TOP")
+    middle = bottom.nets["D"]
+    fingers = [_finger(kit, block, bottom, side), _finger(kit, block, top, side)]
+    fingers[0].left, fingers[1].left = bottom.nets["S"], middle
+    if position % 2 == 0:
+        fingers = fingers[::-1]
+        fingers[0].left, fingers[1].left = top.nets["D"], middle
+    return fingers, middle
+
+
 def _array_row(kit, block, pool, pattern, size, sides, turned, gate_sides):
     """A row of matched units with a dummy at each end; turned, it is the image of the row about the array's centre.
-    The dummies take the row's size, the units their own."""
+    The dummies take the row's size, the units their own. A group with bottom and top devices is drawn as
+    composite units."""
     def face(side):
         return _flip(side) if turned else side
 
-    fingers = [_finger(kit, block, device, face(gate_sides(device)))
-               for device in (pool.take(group) for group in (reversed(pattern) if turned else pattern))]
+    fingers, middles = [], []
+    for position, group in enumerate(pattern):
+        if f"{group}_BOTTOM" in pool.left:
+            unit, middle = _composite(kit, block, pool, group, position, face(UP))
+            middles.append(middle)
+            fingers += unit
+        else:
+            device = pool.take(group)
+            fingers.append(_finger(kit, block, device, face(gate_sides(device))))
+    if turned:
+        # the point image: the order reversed and each finger's columns swapped
+        fingers = fingers[::-1]
+        for finger in fingers:
+            if finger.left:
+                finger.left = finger.nets["D"] if finger.left == finger.nets["S"] else finger.nets["S"]
     # each dummy is tied to VSS on every terminal, so that LVS drops it
     dummy = [Finger("", DUMMY, {"D": "VSS", "G": "VSS", "S": "VSS"}, face(sides["VSS"]))]
-    return Row("nmos", _um(kit, size["w"]), _um(kit, size["l"]), dummy + fingers + dummy,
-               {net: face(side) for net, side in sides.items()})
+    row = Row("nmos", _um(kit, size["w"]), _um(kit, size["l"]), dummy + fingers + dummy,
+              {**{net: face(side) for net, side in sides.items()}, **dict.fromkeys(middles)}, turned=turned)
+    row.strapped = tuple(middles)
+    return row
 
 
 def _dummy_row(kit, size, count, turned):
@@ -128,7 +156,8 @@ def _joined(first, second):
 
 def _cell_rows(kit, block, pool):
     """The matched array, the decoder's NMOS row, and the steering switches with the decoder's PMOS in one row."""
-    pair, tail = block.sizes["pair"], block.sizes["tail"]
+    # a row of composite units takes its top devices' size, the widest
+    pair, tail = block.sizes.get("pair", block.sizes.get("pair_top")), block.sizes["tail"]
 
     def tail_row(pattern, side, turned):
         return _array_row(kit, block, pool, pattern, tail, {net: side for net in TAIL_NETS}, turned,
@@ -193,20 +222,25 @@ def _cell_regions(array, logic_n, switches):
 def draw(kit, block):
     """bw_wcell from its description: the matched array and the decoder's NMOS in a substrate ring, and the steering
     switches and the decoder's PMOS in an N-well ring above it."""
-    if kit.name not in DRAWN:
-        return None
-    if "pair" not in block.sizes:
-        raise LayoutError(f"{block.cell}: self-cascode pair units are not drawn yet")
     pool = _Pool(block)
     array, logic_n, switches = _cell_rows(kit, block, pool)
     pool.check()
     return _draw(kit, block, _cell_regions(array, logic_n, [switches]))
 
 
+def draw_cascode2(kit, block):
+    """bw_cascode2: one row of an MA and an MB composite unit between two dummies, in a substrate ring."""
+    pool = _Pool(block)
+    row = _array_row(kit, block, pool, ("MA", "MB"), block.sizes["pair_top"],
+                     {"VSS": DOWN, "INP": UP, "INN": UP, "SI": UP}, False, lambda device: UP)
+    for dummy in (row.fingers[0], row.fingers[-1]):
+        pool.take(DUMMY)
+    pool.check()
+    return _draw(kit, block, [Region("nmos", "VSS", [row])])
+
+
 def draw_mux(kit, block):
     """bw_mux4 alone: its NMOS row in a substrate ring and its PMOS row in an N-well ring above it."""
-    if kit.name not in DRAWN:
-        return None
     pool = _Pool(block)
     rows = _mux_rows(kit, block, pool)
     pool.check()
@@ -216,11 +250,7 @@ def draw_mux(kit, block):
 def draw_weight(kit, block):
     """bw_weight whole: the mux's NMOS beside the cell's decoder in the substrate ring, and its PMOS row under the
     steering switches in the N-well ring."""
-    if kit.name not in DRAWN:
-        return None
     flat = block.flattened()
-    if "pair" not in flat.sizes:
-        raise LayoutError(f"{block.cell}: self-cascode pair units are not drawn yet")
     pool = _Pool(flat)
     array, logic_n, switches = _cell_rows(kit, flat, pool)
     mux_n, mux_p = _mux_rows(kit, flat, pool)

@@ -1,0 +1,4 @@
+* bw_mirror without its .ends
+.subckt bw_mirror IIN IOUT VSS
+XMI1 IIN IIN VSS VSS sg13_lv_nmos w=2u l=1u
+XMO1 IOUT IIN VSS VSS sg13_lv_nmos w=2u l=1u

@@ -26,11 +26,11 @@ Sign-off is the machine's `signoff` command, which the project needs and does no
 | `signoff/invamp_sky130.toml` | bw_invamp | `benches/invamp_dc.sp` (dc.model_error_pct) |
 | `signoff/invamp_sg13g2.toml` | bw_invamp | `benches/invamp_dc.sp` (dc.model_error_pct) |
 | `signoff/weight_sky130.toml` | bw_wcell, bw_mux4, bw_weight | `benches/weight_dc.sp` (dc.gain_error_pct, dc.nonlinearity_w1_pct, dc.supply_w2_ua, dc.model_error_pct, dc.line_headroom_v), `benches/weight_ac.sp` (ac.bandwidth_w1_mhz), `benches/weight_mc.sp` (mc.gain_w1, 30 samples at tt), `benches/mux.sp` (mux.off_leakage_na, mux.on_resistance_kohm) |
-| `signoff/weight_sg13g2.toml` | bw_wcell, bw_mux4, bw_weight | the same benches as on SKY130 |
+| `signoff/weight_sg13g2.toml` | bw_cascode2, bw_wcell, bw_mux4, bw_weight | the same benches as on SKY130 |
 
-weight_sky130 runs DRC, LVS and extraction on bw_wcell, bw_mux4 and bw_weight, and judges every row on the extracted bw_weight at the five locked corners and over 30 fixed-seed mismatch samples at tt. In its run of this change every binding row was met, so none of them stands in `signoff/pending`. weight_sg13g2 ends in SIGNOFF OPEN: its cells are netlisted only, so each row is met only by its schematic item (ROW/schematic) and stands in `signoff/pending` until bw_weight is drawn on that kit, and the area row has nothing to measure there. The benches include `build/KIT/window.spice`, which `bodweigh window` writes, for the output window as .param vwin_low, vwin_high and vwin_mid. `benches/weight_tran.sp` is listed too, but signoff runs no bench that no row uses, so its settling figures come from `bodweigh settle KIT` (run by `make doc`) for the datasheet. Besides the locked rows the weight configurations hold the project's own row line_headroom, at least 0.2 V at every corner.
+Each weight configuration runs DRC, LVS and extraction on bw_wcell, bw_mux4 and bw_weight (and on SG13G2 on the composite test cell bw_cascode2), and judges every row on the extracted bw_weight at the five locked corners and over 30 fixed-seed mismatch samples at tt. In the runs of this change every binding row was met on both kits except the area row of SG13G2, where bw_weight measured 4367.3 um2 against 3000 um2, so weight_sky130 ends in SIGNOFF PASS and weight_sg13g2 in SIGNOFF OPEN with that row in `signoff/pending`. The benches include `build/KIT/window.spice`, which `bodweigh window` writes, for the output window as .param vwin_low, vwin_high and vwin_mid. `benches/weight_tran.sp` is listed too, but signoff runs no bench that no row uses, so its settling figures come from `bodweigh settle KIT` (run by `make doc`) for the datasheet. Besides the locked rows the weight configurations hold the project's own row line_headroom, at least 0.2 V at every corner.
 
-The specification asks for LVS with netgen on SKY130 and with the kit's own KLayout LVS deck on SG13G2. The `signoff` command runs Magic extraction and netgen on both kits, so the SG13G2 layouts are compared by Magic and netgen and not by the KLayout deck. The KLayout LVS deck is not run by the project either.
+The specification asks for LVS with netgen on SKY130 and with the kit's own KLayout LVS deck on SG13G2. The `signoff` command runs Magic extraction and netgen on both kits, so the SG13G2 layouts are compared by Magic and netgen and not by the KLayout deck. `make` therefore runs the KLayout deck on every SG13G2 layout with `bodweigh lvs sg13g2` (see KLayout LVS below) and fails where a cell does not match, and `signoff/pending` keeps a 'tool:' row for it.
 
 ## Cells
 
@@ -38,9 +38,9 @@ The specification asks for LVS with netgen on SKY130 and with the kit's own KLay
 |---|---|---|
 | bw_mirror | SKY130, SG13G2 | NMOS beta-ratio mirror, diode MI of 2 units feeding MO of 4 units, placed BABBAB with a dummy at each row end inside a P+ substrate ring tied to VSS |
 | bw_invamp | SKY130, SG13G2 | inverting amplifier of the reference paper (Fig. 3a): NMOS driver M1 (W = 2 um, L = 1 um) in a P+ ring tied to VSS, diode-connected PMOS load M2 of two fingers in an N-well with an N+ ring tied to VDD, each row with a dummy at each end |
-| bw_wcell | SKY130 (drawn), SG13G2 (netlist only) | the F^-1-F weighting cell of the reference paper (Fig. 6): F^-1 pair MA/MB of 8 units a side on SI over 8 diode tails MT1, output slices of 2, 2, 4 and 8 units a side each with its own source node and tail MT2 on SI, PMOS steering switches sending each slice's drains to OUTP/OUTN or to VDD, and a decoder of own static CMOS gates; plain units on SKY130, self-cascode units on SG13G2 |
-| bw_mux4 | SKY130 (drawn), SG13G2 (netlist only) | 8 transmission gates from the four input line pairs to INP and INN, and a 2-to-4 decoder with complementary outputs |
-| bw_weight | SKY130 (drawn), SG13G2 (netlist only) | bw_mux4 and bw_wcell joined at INP and INN, drawn as one layout |
+| bw_wcell | SKY130, SG13G2 | the F^-1-F weighting cell of the reference paper (Fig. 6): F^-1 pair MA/MB of 8 units a side on SI over 8 diode tails MT1, output slices of 2, 2, 4 and 8 units a side each with its own source node and tail MT2 on SI, PMOS steering switches sending each slice's drains to OUTP/OUTN or to VDD, and a decoder of own static CMOS gates; plain units on SKY130, self-cascode units on SG13G2 |
+| bw_mux4 | SKY130, SG13G2 | 8 transmission gates from the four input line pairs to INP and INN, and a 2-to-4 decoder with complementary outputs |
+| bw_weight | SKY130, SG13G2 | bw_mux4 and bw_wcell joined at INP and INN, drawn as one layout |
 
 Both kits are drawn by the same generator from their rule tables. The load's width of bw_invamp is solved by `bodweigh size` from the tool's own predicted gain, with drain and body terms, for a gain of -1 at tt and snapped to the grid. The ratio W_p/W_n is 3.57 on SKY130 and 3.26 on SG13G2 (`doc/fits_*.md` gives it at every corner beside K_n/K_p), in place of the 3.5 of the reference paper, which belongs to another process. After extraction the signoff runs of this change read -0.987 on SKY130 and -1.028 on SG13G2 at tt, so the gain misses 1 % of -1 on both kits by the model's own error at tt. This miss is listed in test_prediction (test_amplifier_is_unity_at_typical). The mirror's unit is W = 2 um, L = 2 um on SKY130 and W = 2 um, L = 1 um on SG13G2, from `bodweigh/blocks.toml` through sizing.json. The ports are labelled on metal in the top cell (IIN, IOUT and VSS of the mirror, VIN, VOUT, VDD and VSS of the amplifier).
 
@@ -70,6 +70,7 @@ Each block is described once, in `bodweigh/cells.py`, as its devices (kind, size
 | `bodweigh/spice.py` | one ngspice run in its own folder, ended when a step is stopped |
 | `bodweigh/weightbench.py`, `bodweigh/window.py`, `bodweigh/weightdoc.py` | the dc bench of the weighting cell, its output window and the datasheet `doc/bw_wcell.md` |
 | `bodweigh/figures.py` | the bench post script that prints dc.model_error_pct |
+| `bodweigh/klvs.py` | the kit's KLayout LVS deck on every drawn cell, and the reading of its report |
 | `bodweigh/kit.py`, `bodweigh/kits/` | the kit tables |
 
 ## Model and prediction
@@ -140,13 +141,15 @@ The output window comes from simulation. `bodweigh window KIT` runs `benches/wei
 
 These are the figures of `bodweigh window` in the make of this change, which run the schematic netlists. The signoff run of weight_sky130 of this change held the extracted bw_weight to the rows at the locked corners: gain error at most 0.78 % (ff_cold_high), nonlinearity 0.021 %, supply 15.0 uA, model error 0.41 %, bandwidth at least 14.8 MHz (ss_hot_low), gain sigma 0.86 % over 30 samples at tt, and line headroom at least 0.412 V (ss_hot_low). On SKY130 the low end of the window sits one 25 mV step above an edge (3.4 % at 1.050 V at ss_cold_low), where the PMOS switches stop conducting.
 
-The tool's gain of the cell (`predict KIT weight`) solves the dc model of `bodweigh/weight.py` at the bench's own output voltage. test_weight_prediction holds it within 5 % of the bench at every weight, corner and crossing and at both window ends, reading the runs that `bodweigh window` leaves in `build/KIT/window/`; the worst was 0.60 % on SG13G2 and 0.89 % on SKY130 in its run of this change. One gain error is held against a hand calculation from the fit table: at tt, weight 1 and the upper end of the SKY130 window, the F^-1 diodes' drain term adds lambda I_D/(1 + lambda V_GS) to their conductance, while the F devices' common drain term cancels in their ratio, so the gain falls short by lambda/((1 + lambda V_GS) gm/I_D) = 0.690 %, against 0.686 % from the bench (test_weight_prediction). The tail_x2 fault raised the gain error to 91 to 96 % on the extracted SKY130 cell in the signoff run of this change (and 73 to 79 % on the SG13G2 schematic in an earlier run), less than 100 % because a doubled tail raises a pair's transconductance by between sqrt(2) (strong inversion) and 2 (weak inversion).
+The tool's gain of the cell (`predict KIT weight`) solves the dc model of `bodweigh/weight.py` at the bench's own output voltage. test_weight_prediction holds it within 5 % of the bench at every weight, corner and crossing and at both window ends, reading the runs that `bodweigh window` leaves in `build/KIT/window/`; the worst was 0.60 % on SG13G2 and 0.89 % on SKY130 in its run of this change. One gain error is held against a hand calculation from the fit table: at tt, weight 1 and the upper end of the SKY130 window, the F^-1 diodes' drain term adds lambda I_D/(1 + lambda V_GS) to their conductance, while the F devices' common drain term cancels in their ratio, so the gain falls short by lambda/((1 + lambda V_GS) gm/I_D) = 0.690 %, against 0.686 % from the bench (test_weight_prediction). The tail_x2 fault raised the gain error to 91 to 96 % on the extracted SKY130 cell and 73 to 79 % on the extracted SG13G2 cell in the signoff runs of this change, less than 100 % because a doubled tail raises a pair's transconductance by between sqrt(2) (strong inversion) and 2 (weak inversion).
 
 ## Layout of the weighting cell
 
-`bodweigh build sky130` draws bw_wcell, bw_mux4 and bw_weight from their descriptions and sizing.json; on SG13G2 the three are netlisted only, because the self-cascode units are not drawn yet. Each finger and each source or drain column is a cell drawn once and placed as an instance, and each finger takes the width and length of its own device in the description, so that a size change in the description reaches the GDS (test_wcell_layout draws the cell with its output tails at twice their width). A row is a run of fingers that share a column wherever the neighbouring terminals are on one net and the fingers are of one width, source and drain swapping finger by finger, and a column is widened at short gates so that its metal 1 clears the gate pad.
+`bodweigh build KIT` draws bw_wcell, bw_mux4 and bw_weight from their descriptions and sizing.json with one engine on both kits, from each kit's rule table and with no branch on the kit's name. Each finger and each source or drain column is a cell drawn once and placed as an instance, and each finger takes the width and length of its own device in the description, so that a size change in the description reaches the GDS (test_wcell_layout draws the cell with its output tails at twice their width). A row is a run of fingers that share a column wherever the neighbouring terminals are on one net and the fingers are of one width, source and drain swapping finger by finger, and a column is widened at short gates so that its metal 1 clears the gate pad.
 
 The matched units form one array: two tail rows and a pair row, and the same three rows turned through 180 degrees above them, so every unit has its image about one centre and each group (MA, MB, MC and MD of each slice, MT1 and each MT2) has its centroid there. The drawing does not refuse an off-centre array, so that a misplaced one is built and then judged on its GDS by the centroid check below. Each row has a dummy at each end, tied to VSS on every terminal so that LVS drops it, and a row of dummies of the tail's length and 0.42 um width lies below and above the array. Both pair rows face INP and INN, their gates and their drain strips, into the centre channel alike, and those two nets never take the tracks over a row, so that their wiring matches.
+
+On SG13G2 the pair units are self-cascode composites, a 1/1 um bottom device under a 4/0.5 um top device, and every unit has its own middle net in the description. A composite is drawn as its bottom and top side by side in the pair row, their middle columns joined by a metal 1 strap, since fingers of unequal width share no diffusion. Neighbouring units alternate the order (top first at even places of the row, bottom first at odd ones), so that two tops share their drain column and two bottoms their source column. A turned row aligns its fingers' tops, so that a row of unequal widths is still the point image of the row below the centre, and the bottoms and tops of every group share the array's centre. bw_cascode2, an MA and an MB unit between two dummies, is the test cell of this drawing in weight_sg13g2, where netgen and the kit's KLayout deck both match it.
 
 A substrate ring holds the array and one NMOS row, with tap strips across the array's centre, between its tail rows and below the NMOS row, which keep every N diffusion within the 15 um of Magic's LU.2 rule. An N-well ring above it holds the 16 steering switches and the decoder's PMOS in one row, with their gates and drains facing down. The rings stand apart by the N-well's enclosure of its tap and its space to a P+ tap (0.32 um on SKY130). In bw_wcell the NMOS row holds the decoder. bw_weight is one drawing of the same rows: its NMOS row holds the cell's decoder, then the mux's 8 NMOS gates and its decoder's NMOS, and its N-well ring holds a second row under the switches with the mux's 8 PMOS gates and its decoder's PMOS. bw_mux4 is drawn alone from those two mux rows, each in a ring of its own. In the mux rows the gates of INP and INN alternate in strips of two that share the node.
 
@@ -158,7 +161,14 @@ The router gives every net a named metal 2 track: in the channel a row's pin fac
 | bw_wcell | 2414.4 | 38.47 by 62.76 | 120 devices and 8 ports match | 346.9 fF |
 | bw_mux4 | 477.4 | 27.22 by 17.54 | 44 devices and 14 ports match | 129.7 fF |
 
-These are the figures of the signoff run of weight_sky130 of this change, in which all three cells passed DRC (the KLayout deck and Magic's full rules). Of bw_weight's box, matched units take 991 um2, dummies 334, steering switches 69, mux gates 46, decoders 113, routing channels 917, rings and tap strips 205 and space beside narrower rows 155 (`wcell.areas`, which test_wcell_layout holds against the bounding box that KLayout reads from the GDS). The area row's 3000 um2 leave 170 um2 of margin. The sizer's area model, rows of units with no channels, tap strips or spines, counts 1843 um2 for the cell and mux, so it reads about two thirds of the drawn box; it is not yet fitted to the drawing.
+| SG13G2 cell | drawn area (um2) | size (um) | LVS | extracted wiring |
+|---|---|---|---|---|
+| bw_weight | 4367.3 | 75.94 by 57.51 | 212 devices and 16 ports match | 631.3 fF |
+| bw_wcell | 3582.1 | 75.94 by 47.17 | 168 devices and 8 ports match | 450.5 fF |
+| bw_mux4 | 428.0 | 26.55 by 16.12 | 44 devices and 14 ports match | 101.1 fF |
+| bw_cascode2 | 83.3 | 10.88 by 7.66 | 6 devices and 4 ports match | 5.5 fF |
+
+These are the figures of the signoff runs of weight_sky130 and weight_sg13g2 of this change, in which every cell passed DRC (the KLayout deck, and on SKY130 also Magic's full rules). The SKY130 table above is that kit's. Of bw_weight's box, matched units take 991 um2, dummies 334, steering switches 69, mux gates 46, decoders 113, routing channels 917, rings and tap strips 205 and space beside narrower rows 155 (`wcell.areas`, which test_wcell_layout holds against the bounding box that KLayout reads from the GDS). The area row's 3000 um2 leave 170 um2 of margin. The sizer's area model, rows of units with no channels, tap strips or spines, counts 1843 um2 for the cell and mux, so it reads about two thirds of the drawn box; it is not yet fitted to the drawing. On SG13G2 bw_weight is 1367 um2 over the row, so the area row stands open in `signoff/pending`. Its array is 76 um wide, because the tail units of 1/8 um make 67 um rows and the 24 composite units of a pair row 74 um, and routing channels take 2020 um2 of its box. A trial floorplan drawn in this change, not kept, with the tails in three rows of four and the pairs in two rows a half, measured 53.70 by 78.74 um (4228 um2), because the added rows and channels cost as much height as the width saved. The sizer picks the tail unit by its own area model, so the area is planned to come down when it ranks by the drawn box.
 
 The wiring of INP and INN must agree within 10 % of the smaller, so that the input pair sees one load (`bodweigh/wiring.py`). test_wiring extracts bw_wcell and bw_weight with `signoff extract` and holds them to it; in the extraction of this change INP carried 52.3 fF and INN 49.0 fF in bw_weight, and 39.5 fF and 37.9 fF in bw_wcell, against 39.6 fF and 31.8 fF in the first drawing of bw_wcell.
 
@@ -173,7 +183,31 @@ Extraction sees no gradient, so `bodweigh centroid KIT` judges the placement on 
 | MT1, MT2_k | the units from SI or slice k's source node to VSS |
 | MI, MO | in bw_mirror, the units gated by IIN from IIN or IOUT to VSS |
 
-A composite unit is two transistors of one kind and one gate net in series through a net that only they reach, and its bottoms (on the group's source node) and tops are judged as groups of their own. The array's centre is the middle of the box around the gates of every group and of the dummies (tied to VSS at gate and source or drain), and the pitch is the commonest gate spacing in the row of the first group's lowest gate (1.28 um on SKY130's bw_wcell and bw_weight, 2.84 um in its bw_mirror, 1.89 um in SG13G2's bw_mirror). A group fails where its gate-area centroid lies more than 1 % of that pitch from the centre in x or in y, where its unit count differs from its partner's, or where it differs from the description. On the clean build every group lies on the centre to 0.1 nm. test_centroid draws small cells from `tests/cases/centroid` (a group one grid step either side of 1 % of the pitch, in both directions in x and in y, a slice moved as a whole, the output pairs moved away from MA and MB, a unit missing, no port labels, a self-cascode cell on SG13G2 with its tops translated) and holds that a missing or unreadable GDS ends with exit 2 and one line.
+A composite unit is two transistors of one kind and one gate net in series through a net that only they reach, and its bottoms (on the group's source node) and tops are judged as groups of their own. The array's centre is the middle of the box around the gates of every group and of the dummies (tied to VSS at gate and source or drain), and the pitch is the commonest gate spacing in the row of the first group's lowest gate (1.28 um on SKY130's bw_wcell and bw_weight and 1.72 um on SG13G2's, 2.84 and 1.89 um in the two kits' bw_mirror). A group fails where its gate-area centroid lies more than 1 % of that pitch from the centre in x or in y, where its unit count differs from its partner's, or where it differs from the description. On the clean build every group lies on the centre to 0.1 nm. test_centroid draws small cells from `tests/cases/centroid` (a group one grid step either side of 1 % of the pitch, in both directions in x and in y, a slice moved as a whole, the output pairs moved away from MA and MB, a unit missing, no port labels, a self-cascode cell on SG13G2 with its tops translated) and holds that a missing or unreadable GDS ends with exit 2 and one line. On the SKY130 build of the aabb fault the check prints MA 1.830 um left and MB 0.730 um right of the centre. By hand, the AABB run of MA and MB lies p - b from the centre, where p is the finger pitch (1.28 um) and b the spacing between runs (1.83 um), and MA's and MB's units lie one pitch to either side of the run's centre, so MA lies b and MB 2p - b from the centre; test_faults measures p and b on the clean GDS and holds the printed figures to them within one grid step.
+
+## KLayout LVS
+
+`bodweigh lvs KIT` compares every cell that the kit's build draws with its netlist under the kit's own KLayout LVS deck, which the kit table names as `lvs_deck`. Only the SG13G2 table names one (`$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/sg13g2.lvs`). On a kit without a deck the command prints one line and exits 0. The cells are those whose drawing the table of blocks returns for the kit, so a GDS missing under `build/KIT/gds/` stops the command before any run. The cells are run one at a time, each in its own folder `build/KIT/lvs/CELL/`, with the call that the deck's `run_lvs.py` makes and its defaults (flat mode, both netlists simplified, ports compared strictly):
+
+```
+klayout -b -r sg13g2.lvs -rd input=build/sg13g2/gds/CELL.gds -rd topcell=CELL -rd schematic=CELL.spice \
+    -rd report=CELL.lvsdb -rd log=CELL.log -rd target_netlist=CELL_extracted.cir -rd run_mode=flat
+```
+
+`run_lvs.py` itself is not used, because it exits 0 on a mismatch. The deck reads transistors only as M elements and takes an X line as the call of a subcircuit, so the netlist is rewritten into the run folder as `CELL.spice`. Every instance of a kit model becomes an M element, and the netlists of the cells it instantiates are added from `build/KIT/spice/`. A transistor with every terminal on one net is left out, because the deck purges such devices from the layout alone and would otherwise report every dummy as unmatched.
+
+A cell matches where the deck's log ends in its match line and where the cross reference of its report pairs every device, net, port and instance, with each top-level port named alike on both sides. The report is read in a Python process of its own, since KLayout's reader can corrupt the heap of its process on a truncated report. The deck combines parallel units before it compares, so the counts are those of the simplified netlists. The command prints one line a cell with the counts of both sides and, for a mismatch, the first three unmatched items, and writes them to `build/KIT/lvs.json` with the run time of each cell. A deck that does not exist, a missing KLayout or one older than 0.30.2 (the deck's prerequisite), a run that does not finish within 300 s, and a report or log that is missing or can't be read end the command with exit 2.
+
+| cell | layout devices | layout nets | schematic devices | schematic nets | dummies left out | verdict | run time |
+|---|---|---|---|---|---|---|---|
+| bw_mirror | 2 | 3 | 2 | 3 | 2 | match | 3.4 s |
+| bw_invamp | 2 | 4 | 2 | 4 | 4 | match | 3.2 s |
+| bw_wcell | 133 | 77 | 133 | 77 | 0 | match | 5.6 s |
+| bw_cascode2 | 4 | 6 | 4 | 6 | 2 | match | 4.4 s |
+| bw_mux4 | 44 | 28 | 44 | 28 | 0 | match | 3.5 s |
+| bw_weight | 177 | 101 | 177 | 101 | 0 | match | 4.3 s |
+
+These are the figures of `bodweigh lvs sg13g2` in the run of this change, with KLayout 0.30.8 on two cores, which took 28 s in all. test_klvs holds that the built bw_mirror matches and that a schematic without one output unit, with one unit's drain and gate swapped, or a layout without its IOUT label does not, and that a missing GDS, an unreadable or truncated report, a log without the deck's verdict, a deck that does not exist and a run past its time-out all fail.
 
 ## Benches of the whole weight
 
@@ -196,17 +230,17 @@ The sizer's gain sigma reads high on both kits. A likely cause, not checked, is 
 
 ## Planted faults
 
-Each fault is a patch that signoff applies to a copy of the project, as a [[fault]] of every configuration named below. None of them is a switch in the product. test_faults applies each layout and description patch to a copy, builds it and holds that the build completes and writes a GDS that differs from the clean one, since a patched build that crashes catches nothing.
+Each fault is a patch that signoff applies to a copy of the project, as a [[fault]] of every configuration named below. None of them is a switch in the product. test_faults applies each layout and description patch to a copy, builds both kits and holds that the build completes and writes a GDS that differs from the clean one, since a patched build that crashes catches nothing.
 
 | fault | patch | configurations | caught by |
 |---|---|---|---|
 | beta_swap | `tests/faults/beta_swap.patch` swaps beta_1 and beta_2 in the mirror formula | mirror_sky130, mirror_sg13g2 | spec:model_error |
 | open_leg | `tests/faults/open_leg.patch` leaves the router's last leg of each route call open | mirror and invamp | lvs |
 | poly_space | `tests/faults/poly_space.patch` widens every gate head until neighbouring heads break the poly spacing | mirror and invamp | drc |
-| tail_x2 | `tests/faults/tail_x2.patch` gives every output-slice tail MT2 twice the width of the input tails | weight_sky130, weight_sg13g2 | spec:gain_error (after extraction on SKY130, its schematic item on SG13G2) |
-| open_leg | `tests/faults/engine_open_leg.patch` leaves out the metal 1 leg and via1 of the first decoder gate on W0 or S0 that the channel router draws in a cell | weight_sky130 | lvs |
-| aabb | `tests/faults/aabb.patch` places both pair rows AABB by translation: each run reads A A B B, and the second row takes the first row's order instead of its point image's | weight_sky130 | the centroid check (`bodweigh centroid sky130`, which names MA) |
-| poly_space | `tests/faults/engine_poly_space.patch` adds a loose poly bar of the gate's own net 0.1 um beyond every gate's end cap, which the shape record does not judge, so the patched build completes | weight_sky130 | drc (poly.2) |
+| tail_x2 | `tests/faults/tail_x2.patch` gives every output-slice tail MT2 twice the width of the input tails | weight_sky130, weight_sg13g2 | spec:gain_error |
+| open_leg | `tests/faults/engine_open_leg.patch` leaves out the metal 1 leg and via1 of the first decoder gate on W0 or S0 that the channel router draws in a cell | weight_sky130, weight_sg13g2 | lvs |
+| aabb | `tests/faults/aabb.patch` places both pair rows AABB by translation: each run reads A A B B, and the second row takes the first row's order instead of its point image's | weight_sky130, weight_sg13g2 | the centroid check (`bodweigh centroid KIT`, which names MA on SKY130 and MA bottom on SG13G2) |
+| poly_space | `tests/faults/engine_poly_space.patch` adds a loose poly bar of the gate's own net 0.1 um beyond every gate's end cap, which the shape record does not judge, so the patched build completes | weight_sky130, weight_sg13g2 | drc (poly.2 on SKY130, Gat.b and Gat.e on SG13G2) |
 
 ## Commands
 
@@ -221,6 +255,7 @@ After `make`, the commands run from the root of the checkout through the virtual
 | `.venv/bin/bodweigh window KIT [--jobs N]` | `build/KIT/window.json`, the output window of bw_wcell from its dc bench at every corner of the kit |
 | `.venv/bin/bodweigh settle KIT [--jobs N]` | `build/KIT/settle.json`, the settling of bw_weight after a code change at every corner, for the datasheet |
 | `.venv/bin/bodweigh centroid KIT [--gds FILE]` | the gate centroid of every matched group of the kit's drawn bw_mirror, bw_wcell and bw_weight against the centre of its array, or of one GDS alone; exit 1 where a group lies off the centre, 2 where a GDS can't be read or its groups can't be found |
+| `.venv/bin/bodweigh lvs KIT` | `build/KIT/lvs.json` and the run folders `build/KIT/lvs/CELL/`, the kit's KLayout LVS deck on every drawn cell against its netlist; exit 1 where a cell does not match |
 | `.venv/bin/bodweigh check KIT` | the reference parameters and linearity verdict of every built block at every corner |
 | `.venv/bin/bodweigh predict KIT BLOCK --corner C [--weight W]` | the tool's gain of `mirror`, `invamp` or `weight` (W of 0.25, 0.5, 1 or 2, default 1, outputs at the middle of the window) at a corner, from the fits |
 
@@ -240,8 +275,8 @@ KIT is `sky130` or `sg13g2`, and C is a corner of the kit file (tt, ss_hot_low, 
 | exit status | meaning |
 |---|---|
 | 0 | done |
-| 1 | `check` found a block that is not linear, or an amplifier with no saturated range |
-| 2 | a bad or missing input, or `size` found no point that meets every target: one line on stderr names the file, entry, argument or targets and what is wrong |
+| 1 | `check` found a block that is not linear, or an amplifier with no saturated range, or `lvs` a cell that does not match its netlist |
+| 2 | a bad or missing input, `size` found no point that meets every target, or an `lvs` run did not finish: one line on stderr names the file, entry, argument or targets and what is wrong |
 | 129, 130, 143 | stopped by SIGHUP, SIGINT or SIGTERM; ngspice runs in flight are ended, and no output file is replaced |
 
 A kit file is read whole before use: every layer, rule, device, corner and fit entry is checked for its type and range. A fit.json, match.json or sizing.json is read against its kit: the kit's name, every corner with its supply and temperature, every device and length, and every figure finite and inside its range. sizing.json names the fit, match, block and target files it came from with their digests, and carries a digest of its own blocks, so a change to any of them after `size`, or an edit of sizing.json itself, asks for `size` again. A predicted gain that is not finite, or that lies more than a factor of 1.5 from the block's gain formula without drain terms (beta_2/beta_1 for the mirror, -sqrt(beta_1/beta_2) for the amplifier), is an error. The cases that `make test` runs are in `tests/cases/bad_inputs.toml`: edited fits, sizings, block tables and kit files, bench logs for the post script, a folder where an output file should be, and a fit stopped by each of the three signals. `match` and `size` run ngspice through the same runner, but no case stops them. A target that is a folder, or that lies under a file, is refused before any file is replaced. Write permission is not checked ahead: a read-only target fails when it is reached, leaving the earlier outputs of that command written, and no case covers it, since the tests run as root here.

@@ -91,21 +91,21 @@ These figures come from `bodweigh window sg13g2` on the schematic netlists, writ
 
 On SKY130 the extracted figures come from `signoff run signoff/weight_sky130.toml`, which simulates every bench on the netlists it extracts from the layouts. The schematic figures come from `signoff sim signoff/weight_sky130.toml BENCH --schematic` for the dc, ac, mux and mc benches, which `make doc` runs.
 
-SG13G2 is not drawn, so `signoff run signoff/weight_sg13g2.toml` judges its rows on the schematic netlists.
+On SG13G2 the extracted figures come from `signoff run signoff/weight_sg13g2.toml`, which simulates every bench on the netlists it extracts from the layouts. The schematic figures come from `signoff sim signoff/weight_sg13g2.toml BENCH --schematic` for the dc, ac, mux and mc benches, which `make doc` runs.
 
 Every row is simulated at the five locked corners, and the Monte Carlo row at tt only. The first table gives the worst figure over the corners and, in brackets, where it occurred.
 
-| row | unit | SKY130 extracted | SKY130 schematic | SG13G2 schematic |
-|---|---|---|---|---|
-| gain error, worst weight and select code at both window ends | % | 0.7782 (ff_cold_high) | 0.7782 (ff_cold_high) | 1.299 (ss_hot_low) |
-| nonlinearity at weight 1 | % of full scale | 0.02136 (sf) | 0.02136 (sf) | 0.04379 (ss_hot_low) |
-| supply current at weight 2 | uA | 15.01 (fs) | 15.01 (fs) | 15 (ff_cold_high) |
-| -3 dB bandwidth at weight 1 | MHz | 14.78 (ss_hot_low) | 17.28 (ss_hot_low) | 22.59 (ss_hot_low) |
-| Monte Carlo sigma/mean of the gain at weight 1, 30 samples at tt | fraction | 0.008645 (tt) | 0.006392 (tt) | 0.005087 (tt) |
-| predicted gain against the bench, worst weight | % | 0.4098 (ff_cold_high) | 0.4098 (ff_cold_high) | 0.3647 (ff_cold_high) |
-| line headroom at +0.5 I_T1 | V | 0.4123 (ss_hot_low) | 0.4123 (ss_hot_low) | 0.3106 (ss_hot_low) |
-| mux off leakage (stretch) | nA | 0.3029 (ss_hot_low) | 0.3045 (ss_hot_low) | 0.2553 (sf) |
-| mux on-resistance (stretch) | kOhm | 8.912 (sf) | 8.912 (sf) | 7.019 (ss_hot_low) |
+| row | unit | SKY130 extracted | SKY130 schematic | SG13G2 extracted | SG13G2 schematic |
+|---|---|---|---|---|---|
+| gain error, worst weight and select code at both window ends | % | 0.7782 (ff_cold_high) | 0.7782 (ff_cold_high) | 1.299 (ss_hot_low) | 1.299 (ss_hot_low) |
+| nonlinearity at weight 1 | % of full scale | 0.02136 (sf) | 0.02136 (sf) | 0.04379 (ss_hot_low) | 0.04379 (ss_hot_low) |
+| supply current at weight 2 | uA | 15.01 (fs) | 15.01 (fs) | 15 (fs) | 15 (ff_cold_high) |
+| -3 dB bandwidth at weight 1 | MHz | 14.78 (ss_hot_low) | 17.28 (ss_hot_low) | 18.9 (ss_hot_low) | 22.59 (ss_hot_low) |
+| Monte Carlo sigma/mean of the gain at weight 1, 30 samples at tt | fraction | 0.008645 (tt) | 0.006392 (tt) | 0.005864 (tt) | 0.005088 (tt) |
+| predicted gain against the bench, worst weight | % | 0.4098 (ff_cold_high) | 0.4098 (ff_cold_high) | 0.3648 (ff_cold_high) | 0.3647 (ff_cold_high) |
+| line headroom at +0.5 I_T1 | V | 0.4123 (ss_hot_low) | 0.4123 (ss_hot_low) | 0.3106 (ss_hot_low) | 0.3106 (ss_hot_low) |
+| mux off leakage (stretch) | nA | 0.3029 (ss_hot_low) | 0.3045 (ss_hot_low) | 0.2556 (sf) | 0.2553 (sf) |
+| mux on-resistance (stretch) | kOhm | 8.912 (sf) | 8.912 (sf) | 7.019 (ss_hot_low) | 7.019 (ss_hot_low) |
 
 ### SKY130 by corner
 
@@ -123,19 +123,21 @@ Each entry gives the extracted figure and then the schematic one.
 
 ### SG13G2 by corner
 
+Each entry gives the extracted figure and then the schematic one.
+
 | row | tt | ss_hot_low | ff_cold_high | sf | fs |
 |---|---|---|---|---|---|
-| gain error, worst weight and select code at both window ends (%) | 0.9595 | 1.299 | 0.6638 | 1.071 | 0.8559 |
-| nonlinearity at weight 1 (% of full scale) | 0.03261 | 0.04379 | 0.02288 | 0.03658 | 0.02894 |
-| supply current at weight 2 (uA) | 15 | 15 | 15 | 15 | 15 |
-| -3 dB bandwidth at weight 1 (MHz) | 25.67 | 22.59 | 30.58 | 26.21 | 24.74 |
-| Monte Carlo sigma/mean of the gain at weight 1, 30 samples at tt (fraction) | 0.005087 | - | - | - | - |
-| predicted gain against the bench, worst weight (%) | 0.3397 | 0.3358 | 0.3647 | 0.3358 | 0.3609 |
-| line headroom at +0.5 I_T1 (V) | 0.4741 | 0.3106 | 0.6411 | 0.4329 | 0.5163 |
+| gain error, worst weight and select code at both window ends (%) | 0.9595 / 0.9595 | 1.299 / 1.299 | 0.6638 / 0.6638 | 1.071 / 1.071 | 0.8559 / 0.8559 |
+| nonlinearity at weight 1 (% of full scale) | 0.03261 / 0.03261 | 0.04379 / 0.04379 | 0.02288 / 0.02288 | 0.03658 / 0.03658 | 0.02894 / 0.02894 |
+| supply current at weight 2 (uA) | 15 / 15 | 15 / 15 | 15 / 15 | 15 / 15 | 15 / 15 |
+| -3 dB bandwidth at weight 1 (MHz) | 21.6 / 25.67 | 18.9 / 22.59 | 25.88 / 30.58 | 21.96 / 26.21 | 20.93 / 24.74 |
+| Monte Carlo sigma/mean of the gain at weight 1, 30 samples at tt (fraction) | 0.005864 / 0.005088 | - | - | - | - |
+| predicted gain against the bench, worst weight (%) | 0.3398 / 0.3397 | 0.3358 / 0.3358 | 0.3648 / 0.3647 | 0.3358 / 0.3358 | 0.3609 / 0.3609 |
+| line headroom at +0.5 I_T1 (V) | 0.4741 / 0.4741 | 0.3106 / 0.3106 | 0.6411 / 0.6411 | 0.4329 / 0.4329 | 0.5163 / 0.5163 |
 
 ## Multiplexer
 
-The off leakage and on-resistance of bw_mux4 are stretch rows, so they are printed and gate nothing. The leakage is the larger current that the unselected lines drive into an input node when they are held at either rail, and the on-resistance that of the worse selected gate about the node's voltage. On SKY130 the extracted on-resistance exceeds the row's 2 kOhm at 5 of 5 corners. On SG13G2 the schematic on-resistance exceeds the row's 2 kOhm at 5 of 5 corners.
+The off leakage and on-resistance of bw_mux4 are stretch rows, so they are printed and gate nothing. The leakage is the larger current that the unselected lines drive into an input node when they are held at either rail, and the on-resistance that of the worse selected gate about the node's voltage. On SKY130 the extracted on-resistance exceeds the row's 2 kOhm at 5 of 5 corners. On SG13G2 the extracted on-resistance exceeds the row's 2 kOhm at 5 of 5 corners.
 
 ### SKY130
 
@@ -148,10 +150,12 @@ Each entry gives the extracted figure and then the schematic one.
 
 ### SG13G2
 
+Each entry gives the extracted figure and then the schematic one.
+
 | row | tt | ss_hot_low | ff_cold_high | sf | fs |
 |---|---|---|---|---|---|
-| mux off leakage (stretch) (nA) | 0.08171 | 0.1053 | 0.03374 | 0.2553 | 0.1595 |
-| mux on-resistance (stretch) (kOhm) | 6.238 | 7.019 | 2.476 | 4.518 | 6.169 |
+| mux off leakage (stretch) (nA) | 0.08189 / 0.08171 | 0.1054 / 0.1053 | 0.03376 / 0.03374 | 0.2556 / 0.2553 | 0.1593 / 0.1595 |
+| mux on-resistance (stretch) (kOhm) | 6.238 / 6.238 | 7.019 / 7.019 | 2.476 / 2.476 | 4.518 / 4.518 | 6.169 / 6.169 |
 
 ## Against the sizer
 
@@ -174,16 +178,16 @@ The sizer's gain error is that of its model window without the switches, at ever
 
 The hand figure takes the bandwidth as the pole of an input node. Its conductance is the gm of the 8 input units of one side at half the tail current, from the fitted model of `bodweigh fit`. Its capacitance is the 100 fF of the bench's line, the gates of the 24 units on the node (8 input units and 16 output units), simulated in saturation at their bias, and the extracted wiring of INP in bw_weight. The test suite holds the extracted bench at tt within 30 % of the hand figure with wiring.
 
-| figure at tt | SKY130 |
-|---|---|
-| gm (uS) | 57.99 |
-| gates on the node (fF) | 474.8 |
-| INP wiring (fF) | 52.3 |
-| by hand without wiring (MHz) | 16.06 |
-| by hand with wiring (MHz) | 14.72 |
-| schematic bench (MHz) | 19.44 |
-| extracted bench (MHz) | 16.72 |
-| extracted against the hand figure with wiring | 1.14 |
+| figure at tt | SKY130 | SG13G2 |
+|---|---|---|
+| gm (uS) | 57.99 | 58.15 |
+| gates on the node (fF) | 474.8 | 339.7 |
+| INP wiring (fF) | 52.3 | 86.9 |
+| by hand without wiring (MHz) | 16.06 | 21.05 |
+| by hand with wiring (MHz) | 14.72 | 17.57 |
+| schematic bench (MHz) | 19.44 | 25.67 |
+| extracted bench (MHz) | 16.72 | 21.60 |
+| extracted against the hand figure with wiring | 1.14 | 1.23 |
 
 The bench figures at tt are those of the rows above.
 
@@ -195,6 +199,8 @@ The wiring capacitance of a net is the sum of every capacitor in the extracted n
 |---|---|---|---|---|---|---|
 | SKY130 | bw_weight | 52.3 | 49.0 | 4.8 | 5.1 | 6.7 % |
 | SKY130 | bw_wcell | 39.5 | 37.8 | 4.9 | 4.5 | 4.4 % |
+| SG13G2 | bw_weight | 86.9 | 87.2 | 3.0 | 3.3 | 0.3 % |
+| SG13G2 | bw_wcell | 76.4 | 74.0 | 2.9 | 3.2 | 3.2 % |
 
 The netlists are those that `signoff run signoff/weight_KIT.toml` extracted and simulated, in `build/signoff/weight_KIT/netlists/`.
 
@@ -220,6 +226,8 @@ bw_weight is drawn as one layout by `bodweigh build` from its description and `s
 
 bw_wcell and bw_mux4 are also drawn alone, each with its own substrate and N-well rings, and are checked like bw_weight.
 
+Where the pair units are self-cascode composites (SG13G2), each unit is drawn as its bottom and top devices side by side in the pair row, their middle columns joined by a metal 1 strap. Neighbouring units alternate the order, so that they share their drain or source columns, and the turned rows align their fingers' tops so that they stay the point image of the rows below the centre. bw_cascode2 holds two such units between two dummies as the test cell of this drawing.
+
 ### SKY130
 
 The checks and measured areas are those of `signoff run signoff/weight_sky130.toml`, and the drawn areas are those of the drawing that `bodweigh build` makes from the same sizing. Each drawn area must lie within 1 % of the measured one.
@@ -243,8 +251,46 @@ bw_weight takes 2830 um2 of the 3000 um2 that the area row allows, leaving 170 u
 | rings and tap strips | 205 | 7.2 % |
 | space beside narrower rows | 155 | 5.5 % |
 
+### SG13G2
+
+The checks and measured areas are those of `signoff run signoff/weight_sg13g2.toml`, and the drawn areas are those of the drawing that `bodweigh build` makes from the same sizing. Each drawn area must lie within 1 % of the measured one.
+
+| cell | DRC | LVS | extraction | drawn (um2) | measured (um2) | gate area (um2) |
+|---|---|---|---|---|---|---|
+| bw_weight | pass, no violation | pass, 212 devices and 16 ports match | pass, 631.3 fF and 0 resistors of wiring in build/signoff/weight_sg13g2/netlists/bw_weight.spice | 4367.3 | 4367.3 | 345.2 |
+| bw_wcell | pass, no violation | pass, 168 devices and 8 ports match | pass, 450.5 fF and 0 resistors of wiring in build/signoff/weight_sg13g2/netlists/bw_wcell.spice | 3582.1 | 3582.1 | 341.1 |
+| bw_mux4 | pass, no violation | pass, 44 devices and 14 ports match | pass, 101.1 fF and 0 resistors of wiring in build/signoff/weight_sg13g2/netlists/bw_mux4.spice | 428.0 | 428.0 | 4.1 |
+
+bw_weight measures 4367 um2, 1367 um2 over the 3000 um2 that the area row allows, so that row is open. Its drawn area is 12.65 times the gate area (w l summed over the description, dummies left out). It is 357 um2 more than bw_wcell and bw_mux4 drawn apart, because the mux's rows and their channels add height across the full width of the cell's array.
+
+| where the area of bw_weight goes | um2 | share |
+|---|---|---|
+| matched units | 963 | 22.0 % |
+| dummies | 262 | 6.0 % |
+| steering switches | 40 | 0.9 % |
+| mux gates | 34 | 0.8 % |
+| decoders | 79 | 1.8 % |
+| routing channels | 2020 | 46.2 % |
+| rings and tap strips | 248 | 5.7 % |
+| space beside narrower rows | 723 | 16.5 % |
+
 Each row's band, from its lowest to its highest shape, is shared among its fingers by the width each takes. The band beside a row that is narrower than its ring, and the ring beside a narrower region, count as space beside narrower rows. The routing channels are the bands between rows, less the tap strips.
+
+## LVS with the kit's KLayout deck
+
+signoff compares every layout with Magic and netgen. Where the kit has its own KLayout LVS deck, `make` runs it too (`bodweigh lvs KIT`), on a copy of each netlist with the kit's transistors as M elements and the dummies left out, since the deck drops shorted devices from the layout alone. The deck merges parallel devices before it compares, so its counts are lower than netgen's. A cell that the deck does not match fails `make`.
+
+### SG13G2
+
+The deck is `/opt/pdk/ihp-sg13g2/libs.tech/klayout/tech/lvs/sg13g2.lvs`, run by KLayout 0.30.8.
+
+| cell | verdict | layout devices and nets | schematic devices and nets | dummies left out |
+|---|---|---|---|---|
+| bw_cascode2 | match | 4 and 6 | 4 and 6 | 2 |
+| bw_wcell | match | 133 and 77 | 133 and 77 | 0 |
+| bw_mux4 | match | 44 and 28 | 44 and 28 | 0 |
+| bw_weight | match | 177 and 101 | 177 and 101 | 0 |
 
 ## Not run yet
 
-The output window, the dc figures and the settling times come from the schematic netlists on every kit, because `bodweigh window` and `bodweigh settle` simulate those alone. On SKY130 every row of the specification is judged on the extracted netlists, and the schematic figures beside them are for comparison. Nothing is drawn on SG13G2, so none of its cells is extracted, its area row is not measured and every figure of it is of the schematic netlists.
+The output window, the dc figures and the settling times come from the schematic netlists on every kit, because `bodweigh window` and `bodweigh settle` simulate those alone. On SKY130 and SG13G2 every row of the specification is judged on the extracted netlists, and the schematic figures beside them are for comparison.

@@ -91,8 +91,9 @@ def match_command(arguments):
         documents = [Path(arguments.doc) / f"match_{kit.name}.{suffix}" for suffix in ("md", "png")]
     files.writable(BUILD / kit.name / "match.json", *documents)
     spice.start()
-    data = match.measure_kit(kit, BUILD / kit.name, jobs=arguments.jobs)
-    match.write(data, BUILD / kit.name)
+    with spice.kept(BUILD / kit.name / "match") as runs:
+        data = match.measure_kit(kit, runs, jobs=arguments.jobs)
+        match.write(data, BUILD / kit.name)
     print(f"{kit.name}: mismatch slopes of {', '.join(data['devices'])} in {BUILD / kit.name / 'match.json'}")
     if arguments.doc:
         from . import matchdoc
@@ -110,15 +111,22 @@ def size_command(arguments):
     blocks = {"mirror": sizing.mirror(kit), "invamp": sizing.invamp(kit, fits)}
     switch, logic = sizing.fixed_parts(kit)
     sources = sizing.sources(folder / "fit.json", folder / "match.json", sizing.BLOCKS, arguments.targets)
+    # the last bench run's window is read back, but is no source of the sizing, since it follows from it; one that
+    # fails its check is left out, so that size never waits on window
+    bench_window = None
+    if (folder / "window.json").exists():
+        try:
+            bench_window = window.read(folder, kit)["window"]
+        except window.WindowError as error:
+            print(f"{kit.name}: the earlier window is not used, since {error}")
     spice.start()
-    tables = sizer.Corners(kit, search, sizer.pair_candidates(search), folder / "size", jobs=arguments.jobs)
-    # the last bench run's window is read back, but is no source of the sizing, since it follows from it
-    bench_window = window.read(folder, kit)["window"] if (folder / "window.json").exists() else None
-    areas = sizer.Areas(kit)
-    wcell = sizer.size_cell(kit, fits, matching, targets, search, tables, areas, folder / "size",
-                            jobs=arguments.jobs, bench_window=bench_window, fixed=areas.fixed(switch, logic))
-    data = sizing.size(kit, dict(blocks, **sizing.weight_blocks(wcell, switch, logic)), sources)
-    sizing.write(data, folder)
+    with spice.kept(folder / "size") as runs:
+        tables = sizer.Corners(kit, search, sizer.pair_candidates(search), runs, jobs=arguments.jobs)
+        areas = sizer.Areas(kit)
+        wcell = sizer.size_cell(kit, fits, matching, targets, search, tables, areas, runs,
+                                jobs=arguments.jobs, bench_window=bench_window, fixed=areas.fixed(switch, logic))
+        data = sizing.size(kit, dict(blocks, **sizing.weight_blocks(wcell, switch, logic)), sources)
+        sizing.write(data, folder)
     predicted = wcell["predicted"]
     print(f"{kit.name}: bw_wcell sized in {folder / 'sizing.json'}, {predicted['area_um2']:.0f} um2 and "
           f"{predicted['gain_sigma_pct']:.2f} % gain sigma")
@@ -126,15 +134,22 @@ def size_command(arguments):
 
 
 def fit_command(arguments):
+    from . import fitdoc
+
     kit = kits.load(arguments.kit)
-    documents = [Path(arguments.doc) / f"fits_{kit.name}.{suffix}" for suffix in ("md", "png")] if arguments.doc else []
-    files.writable(BUILD / kit.name / "fit.json", *documents)
-    data = fit.fit_kit(kit, BUILD / kit.name, jobs=arguments.jobs)
+    folder = BUILD / kit.name
+    documents = fitdoc.targets(kit, arguments.doc) if arguments.doc else []
+    files.writable(folder / "fit.json", *documents)
+    with spice.kept(folder / "fit") as runs:
+        data = fit.measure_kit(kit, folder, jobs=arguments.jobs, runs=runs)
+
+        # the document is drawn before fit.json is replaced, so one that fails leaves the earlier fit and sizing in step
+        page = fitdoc.render(kit, data, runs) if arguments.doc else None
+        fit.write(data, folder)
     count = sum(len(lengths) for corner in data["corners"].values() for lengths in corner["devices"].values())
-    print(f"{kit.name}: {count} fits at {len(data['corners'])} corners in {BUILD / kit.name / 'fit.json'}")
-    if arguments.doc:
-        from . import fitdoc
-        fitdoc.write(kit, data, BUILD / kit.name / "fit", Path(arguments.doc))
+    print(f"{kit.name}: {count} fits at {len(data['corners'])} corners in {folder / 'fit.json'}")
+    if page:
+        fitdoc.save(kit, page, Path(arguments.doc))
     return 0
 
 
@@ -144,9 +159,10 @@ def window_command(arguments):
     sizing.read_all(folder, kit)
     files.writable(folder / "window.json", folder / "window.spice")
     spice.start()
-    data = window.measure(kit, folder, folder / "window", jobs=arguments.jobs)
-    window.write(data, folder)
-    window.write_params(data, folder)
+    with spice.kept(folder / "window") as runs:
+        data = window.measure(kit, folder, runs, jobs=arguments.jobs)
+        window.write(data, folder)
+        window.write_params(data, folder)
     low, high = data["window"]
     print(f"{kit.name}: output window {low:g} to {high:g} V in {folder / 'window.json'}")
     return 0
@@ -155,16 +171,17 @@ def window_command(arguments):
 def settle_command(arguments):
     kit = kits.load(arguments.kit)
     folder = BUILD / kit.name
-    window.read(folder, kit)
+    window.read(folder, kit, current=True)
     files.writable(folder / "settle.json")
     spice.start()
 
-    def one(corner):
-        return corner["name"], weightbench.settling(kit, corner, folder, folder / "settle" / corner["name"])
+    with spice.kept(folder / "settle") as runs:
+        def one(corner):
+            return corner["name"], weightbench.settling(kit, corner, folder, runs / corner["name"])
 
-    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        data = {"kit": kit.name, "corners": dict(pool.map(one, kit.corners))}
-    files.write_text(folder / "settle.json", json.dumps(data, indent=2) + "\n")
+        with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+            data = {"kit": kit.name, "corners": dict(pool.map(one, kit.corners))}
+        files.write_text(folder / "settle.json", json.dumps(data, indent=2) + "\n")
     print(f"{kit.name}: settling after a code change at {len(data['corners'])} corners in {folder / 'settle.json'}")
     return 0
 
@@ -188,6 +205,8 @@ def check_command(arguments):
 
 def predict_command(arguments):
     kit = kits.load(arguments.kit)
+    if arguments.weight is not None and arguments.block != "weight":
+        raise predict.PredictError(f"--weight sets the code of the weight block, not of {arguments.block}")
     gain = cells.gain(kit, arguments.block, arguments.corner, BUILD / kit.name, arguments.weight)
     print(f"predicted_gain = {gain:.6g} {cells.BLOCKS[arguments.block].unit}")
     return 0

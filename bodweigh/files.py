@@ -20,10 +20,13 @@ def os_problem(error):
 
 
 def read_json(path, error, remedy):
-    """The data of a JSON file; a missing, unreadable or garbled file raises error with one line that names it."""
+    """The data of a JSON file; a missing, unreadable or garbled file raises error with one line that names it. remedy is
+    the command that makes the file, and a relative path adds where to run it."""
     path = Path(path)
     if not path.exists():
-        raise error(f"{path} is missing: {remedy}")
+        # the commands name build/ from the working folder, so one run from a subfolder looks in the wrong place
+        where = "" if path.is_absolute() else " from the checkout's root"
+        raise error(f"{path} is missing: {remedy}{where}")
     try:
         return json.loads(path.read_text())
     except (OSError, ValueError, RecursionError) as problem:
@@ -32,7 +35,8 @@ def read_json(path, error, remedy):
 
 
 def writable(*paths):
-    """Refuses, before anything is written, a target that exists and is not a plain file."""
+    """Refuses, before anything is written, a target that exists and is not a plain file, or whose folder can't take
+    a new file."""
     for path in paths:
         path = Path(path)
         if path.exists() and not path.is_file():
@@ -42,6 +46,9 @@ def writable(*paths):
             parent = parent.parent
         if not parent.is_dir():
             raise NotADirectoryError(20, "a folder above it is a file", str(path))
+        # replace writes beside the target and renames, so the folder's permission counts, not the file's
+        if not os.access(parent, os.W_OK | os.X_OK):
+            raise PermissionError(13, f"{parent} is not writable", str(path))
 
 
 def replace(path, write):
@@ -61,6 +68,10 @@ def write_text(path, text):
     return replace(path, lambda partial: partial.write_text(text))
 
 
+def write_bytes(path, data):
+    return replace(path, lambda partial: partial.write_bytes(data))
+
+
 def finite(value):
     """A plain int or float that is finite; a bool, a string or an int past float's range is not."""
     if isinstance(value, bool) or not isinstance(value, (int, float)):
@@ -73,10 +84,19 @@ def finite(value):
 
 def save_figure(figure, path):
     """Writes a matplotlib figure whole, as replace does, and closes it either way."""
+    return write_bytes(path, figure_png(figure))
+
+
+def figure_png(figure):
+    """A matplotlib figure as PNG bytes, drawn as save_figure draws it; the figure is closed either way."""
+    import io
+
     import matplotlib.pyplot as plt
 
-    figure.tight_layout()
     try:
-        replace(path, lambda partial: figure.savefig(partial, dpi=80))
+        figure.tight_layout()
+        buffer = io.BytesIO()
+        figure.savefig(buffer, format="png", dpi=80)
     finally:
         plt.close(figure)
+    return buffer.getvalue()

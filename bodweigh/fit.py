@@ -269,7 +269,23 @@ def device_problem(values, vdd, squares):
 
 
 def fit_corner(kit, corner, folder):
-    gates, drains, currents = simulate(kit, corner, folder)
+    return fit_sweeps(kit, corner, simulate(kit, corner, folder))
+
+
+def fit_saved(kit, corner, folder):
+    """Fit the sweeps that an earlier run of this corner's deck left in folder."""
+    path = Path(folder) / "fit.sp"
+    try:
+        ran = path.read_text()
+    except OSError:
+        raise FitError(f"{path} is missing: the sweeps of {kit.name} {corner['name']} were never run") from None
+    if ran != deck(kit, corner):
+        raise FitError(f"{path} is not the deck of {kit.name} {corner['name']}, so its sweeps are not this corner's")
+    return fit_sweeps(kit, corner, read_sweeps(kit, folder))
+
+
+def fit_sweeps(kit, corner, sweeps):
+    gates, drains, currents = sweeps
     fits = {}
     for device in DEVICES:
         for position, length in enumerate(kit.fit["lengths"]):
@@ -281,23 +297,34 @@ def fit_corner(kit, corner, folder):
     return fits
 
 
-def fit_kit(kit, folder, jobs=2):
-    """Fit every device, length and corner of a kit and replace folder/fit.json only once every part has passed."""
-    folder = Path(folder)
-    target = folder / "fit.json"
+def measure_kit(kit, folder, jobs=2, saved=False, runs=None):
+    """fit.json's data: every device, length and corner of a kit, each corner run in RUNS/CORNER, folder/fit unless
+    runs is given. With saved, the sweeps that an earlier run left there are fitted again and ngspice is not run."""
+    runs = Path(runs) if runs is not None else Path(folder) / "fit"
     model_library(kit)
     spice.start()
+    fitter = fit_saved if saved else fit_corner
     pool = ThreadPoolExecutor(max_workers=jobs)
     try:
-        futures = {corner["name"]: pool.submit(fit_corner, kit, corner, folder / "fit" / corner["name"]) for corner in kit.corners}
+        futures = {corner["name"]: pool.submit(fitter, kit, corner, runs / corner["name"]) for corner in kit.corners}
         results = {name: future.result() for name, future in futures.items()}
     finally:
-        pool.shutdown(wait=False, cancel_futures=True)
-    data = {"kit": kit.name, "width": kit.fit["width"], "lengths": kit.fit["lengths"], "window_a_per_square": list(WINDOW),
+        # runs in flight end before the step's folder is dropped, so none writes into it afterwards
+        pool.shutdown(wait=True, cancel_futures=True)
+    return {"kit": kit.name, "width": kit.fit["width"], "lengths": kit.fit["lengths"], "window_a_per_square": list(WINDOW),
             "hand_window_a_per_square": list(HAND_WINDOW),
             "corners": {corner["name"]: {"process": corner["process"], "vdd": corner["vdd"], "temp": corner["temp"],
                                          "devices": results[corner["name"]]} for corner in kit.corners}}
-    files.write_text(target, json.dumps(data, indent=1) + "\n")
+
+
+def write(data, folder):
+    return files.write_text(Path(folder) / "fit.json", json.dumps(data, indent=1) + "\n")
+
+
+def fit_kit(kit, folder, jobs=2):
+    """Fit a kit and replace folder/fit.json only once every part has passed."""
+    data = measure_kit(kit, folder, jobs)
+    write(data, folder)
     return data
 
 
@@ -341,7 +368,7 @@ def data_problem(data, kit):
 def read(folder, kit):
     """folder/fit.json, checked against the kit: every corner, device and length, every figure inside its range."""
     path = Path(folder) / "fit.json"
-    data = files.read_json(path, FitError, "run bodweigh fit first")
+    data = files.read_json(path, FitError, f"run bodweigh fit {kit.name}")
     problem = data_problem(data, kit)
     if problem:
         raise FitError(f"{path} {problem}")

@@ -1,10 +1,17 @@
+from pathlib import Path
+
 import numpy as np
 
 from . import elin, files, fit, sizing
 
 
-def write(kit, data, runs, folder):
-    """The fit table (doc/fits_KIT.md) and a plot of the typical corner's fits (doc/fits_KIT.png)."""
+def targets(kit, folder):
+    return [Path(folder) / f"fits_{kit.name}.{suffix}" for suffix in ("md", "png")]
+
+
+def render(kit, data, runs):
+    """The fit table (doc/fits_KIT.md) and a plot of the typical corner's fits (doc/fits_KIT.png), as text and PNG
+    bytes that save writes."""
     hand_low, hand_high = (value * 1e6 for value in data["hand_window_a_per_square"])
     low, high = (value * 1e6 for value in data["window_a_per_square"])
     lines = [f"# Device fits on {kit.name}", "",
@@ -69,11 +76,17 @@ def write(kit, data, runs, folder):
         devices = entry["devices"]
         plain = devices["nmos"][key]["curve"]["beta"] / devices["pmos"][key]["curve"]["beta"]
         lines.append(f"| {corner} | {amplifier['unity_ratios'][corner]:.3f} | {plain:.3f} |")
-    files.write_text(folder / f"fits_{kit.name}.md", "\n".join(lines) + "\n")
-    _plot(kit, data, runs / "tt", folder / f"fits_{kit.name}.png")
+    return "\n".join(lines) + "\n", _plot(kit, data, Path(runs) / "tt")
 
 
-def _plot(kit, data, run, path):
+def save(kit, page, folder):
+    table, plot = page
+    table_path, plot_path = targets(kit, folder)
+    files.write_text(table_path, table)
+    files.write_bytes(plot_path, plot)
+
+
+def _plot(kit, data, run):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -97,4 +110,4 @@ def _plot(kit, data, run, path):
         axis.set_ylim(0, None)
         axis.legend()
         axis.grid(True)
-    files.save_figure(figure, path)
+    return files.figure_png(figure)

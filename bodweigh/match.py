@@ -140,16 +140,17 @@ def measure_device(kit, device, folder):
 
 
 def measure_kit(kit, folder, jobs=2):
-    """Run one Monte Carlo deck per device under folder/match/DEVICE and return the data of match.json."""
+    """Run one Monte Carlo deck per device under folder/DEVICE and return the data of match.json."""
     folder = Path(folder)
     spice.model_library(kit, MatchError)
     spice.start()
     pool = ThreadPoolExecutor(max_workers=jobs)
     try:
-        futures = {device: pool.submit(measure_device, kit, device, folder / "match" / device) for device in DEVICES}
+        futures = {device: pool.submit(measure_device, kit, device, folder / device) for device in DEVICES}
         results = {device: future.result() for device, future in futures.items()}
     finally:
-        pool.shutdown(wait=False, cancel_futures=True)
+        # runs in flight end before the step's folder is dropped, so none writes into it afterwards
+        pool.shutdown(wait=True, cancel_futures=True)
     data = {"kit": kit.name, "corner": CORNER, "seed": SEED, "pairs": PAIRS, "devices": results}
     problem = data_problem(data, kit.name)
     if problem:
@@ -225,7 +226,7 @@ def data_problem(data, kit_name):
 def read(folder, kit):
     """folder/match.json, checked against the kit: both devices, every slope inside its range."""
     path = Path(folder) / "match.json"
-    data = files.read_json(path, MatchError, f"run bodweigh match {kit.name} first")
+    data = files.read_json(path, MatchError, f"run bodweigh match {kit.name}")
     problem = data_problem(data, kit.name)
     if problem:
         raise MatchError(f"{path} {problem}")

@@ -137,18 +137,12 @@ def _reachable(block, corner, value, low, high):
 
 
 def output_window(kit, folder):
-    """The cell's output window: the simulated one of window.json where it is built, else the sizer's model window."""
-    path = Path(folder) / "window.json"
-    if path.exists():
-        data = files.read_json(path, PredictError, "run bodweigh window first")
-        edges = data.get("window") if isinstance(data, dict) else None
-        if not (isinstance(edges, list) and len(edges) == 2 and all(files.finite(edge) for edge in edges)
-                and edges[0] < edges[1] and data.get("kit") == kit.name):
-            raise PredictError(f"{path} holds no window of kit {kit.name}")
-        return tuple(edges)
+    """The cell's output window, simulated by bodweigh window on the netlists that sizing.json gives now."""
+    from . import window
+
     try:
-        return tuple(sizing.read(folder, "wcell", kit)["model_window"])
-    except sizing.SizingError as error:
+        return tuple(window.read(folder, kit, current=True)["window"])
+    except window.WindowError as error:
         raise PredictError(str(error)) from None
 
 

@@ -68,6 +68,14 @@ def read_targets(kit, path=TARGETS):
                                                   and all(files.finite(size) and size > 0 for size in gate)
                                                   for gate in mux)):
         raise SizerError(f"{path} [search.{kit.name}] mux_gates is {mux!r}, not a list of [w_n, w_p, l]")
+    for index, gate in enumerate(mux, 1):
+        for name, value, least in zip(("w_n", "w_p", "l"), gate, ("diff_width", "diff_width", "poly_width")):
+            where = f"{path} [search.{kit.name}] mux_gates entry {index}"
+            if abs(value / kit.grid - round(value / kit.grid)) > 1e-6:
+                raise SizerError(f"{where}: {name} of {value:g} um is off the kit's {kit.grid:g} um grid")
+            if value < kit.rule(least) - 1e-9:
+                raise SizerError(f"{where}: {name} of {value:g} um is under {kit.rule_name(least)} "
+                                 f"({kit.rule(least):g} um)")
     return {key: float(targets[key]) for key in targets}, search
 
 

@@ -175,59 +175,76 @@ def write(sizing, folder):
     return files.write_text(Path(folder) / "sizing.json", json.dumps(sizing, indent=2) + "\n")
 
 
+def _mirror_sizes(kit, entry, where):
+    unit = _field(entry, where, "unit")
+    groups = _field(entry, where, "groups")
+    if not isinstance(unit, dict) or not isinstance(groups, dict):
+        raise SizingError(f"{where} unit and groups must be tables")
+    _width(kit, where, "unit.w", unit.get("w"))
+    _length(kit, where, "unit.l", unit.get("l"))
+    for group in ("A", "B"):
+        found = groups.get(group)
+        if not isinstance(found, dict):
+            raise SizingError(f"{where} has no group {group}")
+        _count(where, f"groups.{group}.units", found.get("units"))
+    pattern = _field(entry, where, "pattern")
+    if (not isinstance(pattern, str) or set(pattern) - {"A", "B"} or pattern.count("A") != groups["A"]["units"]
+            or pattern.count("B") != groups["B"]["units"]):
+        raise SizingError(f"{where} pattern {pattern!r} does not hold the units of groups A and B")
+
+
+def _invamp_sizes(kit, entry, where):
+    _length(kit, where, "length", _field(entry, where, "length"))
+    for part in ("driver", "load"):
+        found = _field(entry, where, part)
+        if not isinstance(found, dict):
+            raise SizingError(f"{where} {part} is not a table")
+        _width(kit, where, f"{part}.w", found.get("w"))
+        _count(where, f"{part}.units", found.get("units"))
+
+
+def _wcell_sizes(kit, entry, where):
+    for part in ("pair", "tail"):
+        unit = _field(entry, where, part)
+        if not isinstance(unit, dict):
+            raise SizingError(f"{where} {part} is not a table")
+        devices = {part: unit}
+        if "bottom" in unit:
+            devices = {f"{part}.{key}": unit.get(key) for key in ("bottom", "top")}
+        for name, device in devices.items():
+            if not isinstance(device, dict):
+                raise SizingError(f"{where} {name} is not a table")
+            _width(kit, where, f"{name}.w", device.get("w"))
+            _length(kit, where, f"{name}.l", device.get("l"))
+    for part in ("switch", "logic"):
+        if not isinstance(_field(entry, where, part), dict):
+            raise SizingError(f"{where} {part} is not a table")
+    _width(kit, where, "switch.w", entry["switch"].get("w"))
+
+
+def _mux4_sizes(kit, entry, where):
+    gate = _field(entry, where, "gate")
+    if not isinstance(gate, dict):
+        raise SizingError(f"{where} gate is not a table")
+    for key in ("w_n", "w_p"):
+        _width(kit, where, f"gate.{key}", gate.get(key))
+
+
+def _weight_sizes(kit, entry, where):
+    """bw_weight takes the sizes of the blocks it instantiates, which are checked in their own entries."""
+
+
+# the sizes that the netlist, the drawing and the prediction read of each block, checked against the kit
+SIZE_CHECKS = {"mirror": _mirror_sizes, "invamp": _invamp_sizes, "wcell": _wcell_sizes, "mux4": _mux4_sizes,
+               "weight": _weight_sizes}
+
+
 def _check(kit, block, entry, where):
-    """The sizes that the netlist, the drawing and the prediction read, each checked against the kit."""
     if not isinstance(entry, dict):
         raise SizingError(f"{where} is not a table")
-    if block == "mirror":
-        unit = _field(entry, where, "unit")
-        groups = _field(entry, where, "groups")
-        if not isinstance(unit, dict) or not isinstance(groups, dict):
-            raise SizingError(f"{where} unit and groups must be tables")
-        _width(kit, where, "unit.w", unit.get("w"))
-        _length(kit, where, "unit.l", unit.get("l"))
-        for group in ("A", "B"):
-            found = groups.get(group)
-            if not isinstance(found, dict):
-                raise SizingError(f"{where} has no group {group}")
-            _count(where, f"groups.{group}.units", found.get("units"))
-        pattern = _field(entry, where, "pattern")
-        if (not isinstance(pattern, str) or set(pattern) - {"A", "B"} or pattern.count("A") != groups["A"]["units"]
-                or pattern.count("B") != groups["B"]["units"]):
-            raise SizingError(f"{where} pattern {pattern!r} does not hold the units of groups A and B")
-    elif block == "invamp":
-        _length(kit, where, "length", _field(entry, where, "length"))
-        for part in ("driver", "load"):
-            found = _field(entry, where, part)
-            if not isinstance(found, dict):
-                raise SizingError(f"{where} {part} is not a table")
-            _width(kit, where, f"{part}.w", found.get("w"))
-            _count(where, f"{part}.units", found.get("units"))
-    elif block == "wcell":
-        for part in ("pair", "tail"):
-            unit = _field(entry, where, part)
-            if not isinstance(unit, dict):
-                raise SizingError(f"{where} {part} is not a table")
-            devices = {part: unit}
-            if "bottom" in unit:
-                devices = {f"{part}.{key}": unit.get(key) for key in ("bottom", "top")}
-            for name, device in devices.items():
-                if not isinstance(device, dict):
-                    raise SizingError(f"{where} {name} is not a table")
-                _width(kit, where, f"{name}.w", device.get("w"))
-                _length(kit, where, f"{name}.l", device.get("l"))
-        for part in ("switch", "logic"):
-            if not isinstance(_field(entry, where, part), dict):
-                raise SizingError(f"{where} {part} is not a table")
-        _width(kit, where, "switch.w", entry["switch"].get("w"))
-    elif block == "mux4":
-        gate = _field(entry, where, "gate")
-        if not isinstance(gate, dict):
-            raise SizingError(f"{where} gate is not a table")
-        for key in ("w_n", "w_p"):
-            _width(kit, where, f"gate.{key}", gate.get(key))
-    elif block != "weight":
+    if block not in SIZE_CHECKS:
         raise SizingError(f"{where} is no block that the tool knows")
+    SIZE_CHECKS[block](kit, entry, where)
     return entry
 
 
@@ -248,18 +265,18 @@ def sources(*paths):
 def read_all(folder, kit):
     """The whole sizing.json, which must still come from the files it names and be as the sizer wrote it."""
     path = Path(folder) / "sizing.json"
-    data = files.read_json(path, SizingError, "run bodweigh size first")
+    data = files.read_json(path, SizingError, f"run bodweigh size {kit.name}")
     if not isinstance(data, dict):
         raise SizingError(f"{path} holds a {type(data).__name__}, not an object")
     if data.get("kit") != kit.name:
         raise SizingError(f"{path} was sized for kit {data.get('kit')!r}, not {kit.name!r}")
     blocks, named = data.get("blocks"), data.get("sources")
     if not isinstance(blocks, dict) or not isinstance(named, dict) or not named:
-        raise SizingError(f"{path} holds no blocks or names no sources: run bodweigh size again")
+        raise SizingError(f"{path} holds no blocks or names no sources: run bodweigh size {kit.name} again")
     for block in blocks:
         _check(kit, block, blocks[block], f"{path} {block}")
     if data.get("digest") != digest(blocks):
-        raise SizingError(f"{path} was edited after bodweigh size wrote it: run bodweigh size again")
+        raise SizingError(f"{path} was edited after bodweigh size wrote it: run bodweigh size {kit.name} again")
     for name, source in named.items():
         if not (isinstance(source, dict) and isinstance(source.get("path"), str)):
             raise SizingError(f"{path} names its source {name} without a path")
@@ -269,7 +286,7 @@ def read_all(folder, kit):
             raise SizingError(f"{path} was sized from {source['path']}, which can't be read now: "
                               f"{files.os_problem(error)}") from None
         if now != source.get("sha256"):
-            raise SizingError(f"{path} was sized from another {source['path']}: run bodweigh size again")
+            raise SizingError(f"{path} was sized from another {source['path']}: run bodweigh size {kit.name} again")
     return data
 
 

@@ -2,6 +2,7 @@ import os
 import shutil
 import subprocess
 import threading
+from contextlib import contextmanager
 from pathlib import Path
 
 # a hung ngspice ends the step as an error, never as a result
@@ -27,6 +28,27 @@ def stop_runs():
 def start():
     """Clears an earlier stop before a step starts its runs."""
     _STOPPING.clear()
+
+
+@contextmanager
+def kept(folder):
+    """A fresh folder beside folder for the runs of one step, which takes folder's place only when the step ends
+    without an error or a stop, so that a failed step leaves the runs of the last good one in place."""
+    folder = Path(folder)
+    partial, old = (folder.with_name(f".{folder.name}.{suffix}") for suffix in ("partial", "old"))
+    for stale in (partial, old):
+        if stale.exists():
+            shutil.rmtree(stale)
+    partial.mkdir(parents=True)
+    try:
+        yield partial
+    except BaseException:
+        shutil.rmtree(partial, ignore_errors=True)
+        raise
+    if folder.exists():
+        folder.rename(old)
+    partial.rename(folder)
+    shutil.rmtree(old, ignore_errors=True)
 
 
 def model_library(kit, error=SpiceError):

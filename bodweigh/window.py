@@ -1,3 +1,4 @@
+import hashlib
 import json
 import math
 from concurrent.futures import ThreadPoolExecutor
@@ -150,13 +151,34 @@ def _bench(kit, corner, build, folder):
         raise WindowError(f"{kit.name} {corner['name']}: {error}") from None
 
 
-def measure(kit, build, folder, jobs=2):
-    """Runs the dc bench at every corner of the kit, each in folder/CORNER, and returns the data of window.json."""
-    build, folder = Path(build), Path(folder)
+def netlist_digest(kit, build):
+    """The digest of the bench's netlists in build, each of which must be what sizing.json gives now."""
+    from . import cells, netlist, sizing
+
+    build = Path(build)
+    try:
+        sizes = sizing.read_all(build, kit)
+    except sizing.SizingError as error:
+        raise WindowError(str(error)) from None
+    blocks = [entry.describe(sizes["blocks"]) for entry in cells.BLOCKS.values()]
+    blocks = {block.cell: block for block in blocks if block is not None}
+    texts = []
     for cell in weightbench.CELLS:
         path = build / "spice" / f"{cell}.spice"
         if not path.is_file():
-            raise WindowError(f"{path} is missing and bodweigh build {kit.name} makes it")
+            raise WindowError(f"{path} is missing: run bodweigh build {kit.name}")
+        text = path.read_text()
+        if text != netlist.subcircuit(kit, blocks[cell]):
+            raise WindowError(f"{path} was not built from {build / 'sizing.json'}: run bodweigh build {kit.name}")
+        texts.append(text)
+    return hashlib.sha256("".join(texts).encode()).hexdigest()
+
+
+def measure(kit, build, folder, jobs=2):
+    """Runs the dc bench at every corner of the kit, each in folder/CORNER, and returns the data of window.json with
+    the digest of the netlists it simulated."""
+    build, folder = Path(build), Path(folder)
+    digest = netlist_digest(kit, build)
     spice.model_library(kit, WindowError)
     spice.start()
 
@@ -166,13 +188,14 @@ def measure(kit, build, folder, jobs=2):
                    for corner in kit.corners}
         tables = {name: future.result() for name, future in futures.items()}
     finally:
-        pool.shutdown(wait=False, cancel_futures=True)
-    return summarize(kit, tables)
+        # runs in flight end before the step's folder is dropped, so none writes into it afterwards
+        pool.shutdown(wait=True, cancel_futures=True)
+    return dict(summarize(kit, tables), netlists=digest)
 
 
-def data_problem(data, kit_name, names):
-    """The first thing in a window.json's data that is missing, garbled or not of the kit and its corners, or an empty
-    string."""
+def data_problem(data, kit_name, names, supplies=None):
+    """The first thing in a window.json's data that is missing, garbled or not of the kit and its corners (with
+    {corner: vdd} where given), or an empty string."""
     if not isinstance(data, dict):
         return f"holds a {type(data).__name__}, not an object"
     for key in ("kit", "target_pct", "width_v", "window", "corners"):
@@ -210,6 +233,13 @@ def data_problem(data, kit_name, names):
             for key in FIGURES:
                 if not files.finite(figures.get(key)):
                     return f"corner {name} {key} at the {end} end is {figures.get(key)!r}, not a finite number"
+        if supplies is not None and abs(entry["vdd"] - supplies[name]) > 1e-9:
+            return f"corner {name} was run at {entry['vdd']:g} V, not at the kit's {supplies[name]:g} V"
+
+    # the window lies inside the rails of every corner
+    lowest = min(corners[name]["vdd"] for name in names)
+    if low <= 0 or high >= lowest:
+        return f"window {low:g} to {high:g} V does not lie between 0 V and the lowest supply of {lowest:g} V"
 
     # the stored window must be the one its own gain errors give
     try:
@@ -230,13 +260,18 @@ def write(data, build):
     return files.write_text(Path(build) / "window.json", json.dumps(data, indent=1) + "\n")
 
 
-def read(build, kit):
-    """build/window.json, checked against the kit: its name, a window of 0.2 V or more, every corner."""
+def read(build, kit, current=False):
+    """build/window.json, checked against the kit: its name, a window of 0.2 V or more inside the rails, every corner
+    at its supply; where current, also measured on the netlists that sizing.json gives now."""
     path = Path(build) / "window.json"
-    data = files.read_json(path, WindowError, f"run bodweigh window {kit.name} first")
-    problem = data_problem(data, kit.name, [corner["name"] for corner in kit.corners])
+    data = files.read_json(path, WindowError, f"run bodweigh window {kit.name}")
+    supplies = {corner["name"]: corner["vdd"] for corner in kit.corners}
+    problem = data_problem(data, kit.name, list(supplies), supplies)
     if problem:
         raise WindowError(f"{path} {problem}")
+    if current and data.get("netlists") != netlist_digest(kit, build):
+        raise WindowError(f"{path} was measured on other netlists than {Path(build) / 'sizing.json'} gives now: "
+                          f"run bodweigh window {kit.name}")
     return data
 
 

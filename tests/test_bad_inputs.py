@@ -147,8 +147,8 @@ def _run_process(case, root):
     # a shell's background job starts with SIGINT ignored; the case wants it as a terminal would send it
     running = subprocess.Popen(command, cwd=root, env=environment, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
                                text=True, preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
-    # stop it once its first ngspice run has started
-    deck = root / "build" / "sky130" / "fit" / "tt" / "fit.sp"
+    # stop it once its first ngspice run has started, in the folder that takes the runs' place only on success
+    deck = root / "build" / "sky130" / ".fit.partial" / "tt" / "fit.sp"
     for _ in range(600):
         if deck.is_file() or running.poll() is not None:
             break

@@ -554,7 +554,7 @@ file = "sizing.json"
 path = ["blocks", "mirror", "unit", "w"]
 value = "4.0"
 run = "predict sky130 mirror --corner tt"
-says = "sizing.json was edited after bodweigh size wrote it: run bodweigh size again"
+says = "sizing.json was edited after bodweigh size wrote it: run bodweigh size sky130 again"
 
 [[case]]
 name = "blocks_changed_after_build"
@@ -562,7 +562,7 @@ file = "blocks.toml"
 path = ["invamp", "sky130", "driver_w"]
 value = "3.0"
 run = "check sky130"
-says = "blocks.toml: run bodweigh size again"
+says = "blocks.toml: run bodweigh size sky130 again"
 
 [[case]]
 name = "fit_changed_after_size"
@@ -570,7 +570,7 @@ file = "fit.json"
 path = ["corners", "tt", "devices", "nmos", "1", "beta"]
 value = "0.0001"
 run = "build sky130"
-says = "sizing.json was sized from another build/sky130/fit.json: run bodweigh size again"
+says = "sizing.json was sized from another build/sky130/fit.json: run bodweigh size sky130 again"
 
 [[case]]
 name = "match_missing"

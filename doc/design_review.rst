@@ -335,12 +335,13 @@ of the time and one KLayout device extraction. No requirement was eased.
      - high
      - The patch cuts the spacing where the shape record does not judge
        it, so the patched build completes and only DRC fails.
-     - In place: the poly_space fault of weight_sky130, a loose poly bar on
-       the gate's own net 0.1 um beyond the end cap, caught by DRC (poly.2)
-       in the signoff run of weight_sky130. The weight's open_leg fault
-       leaves out a decoder gate leg on W0 or S0 and was caught by LVS in
-       the same run. test_faults holds that the patched build of each fault
-       completes and writes its GDS.
+     - In place: every block is drawn by the one engine, and poly_space, a
+       loose poly bar on the gate's own net 0.1 um beyond the end cap, is a
+       fault of all six configurations, caught by DRC (poly.2 on SKY130,
+       Gat.b on SG13G2) in their signoff runs. open_leg leaves out the first
+       gate leg on a signal net in every cell and was caught by LVS in the
+       same runs. test_faults holds that the patched build of each fault
+       completes on both kits and changes the GDS of every drawn cell.
    * - 16
      - tail_x2 changed only the circuit description. The drawing gave every
        finger of a matched row the row's size, so the patched bw_wcell GDS

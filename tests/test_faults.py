@@ -10,13 +10,12 @@ import pytest
 from bench_deck import ROOT
 
 # the faults planted in the layout or the description, and the cells each must change
+DRAWN = ("bw_mirror", "bw_invamp", "bw_wcell", "bw_mux4", "bw_weight")
 FAULTS = {
-    "engine_open_leg": ("bw_wcell", "bw_mux4", "bw_weight"),
-    "engine_poly_space": ("bw_wcell", "bw_mux4", "bw_weight"),
+    "open_leg": DRAWN,
+    "poly_space": DRAWN,
     "tail_x2": ("bw_wcell", "bw_weight"),
     "aabb": ("bw_wcell", "bw_weight"),
-    "open_leg": ("bw_mirror", "bw_invamp"),
-    "poly_space": ("bw_mirror", "bw_invamp"),
 }
 INPUTS = ("sizing.json", "fit.json", "match.json")
 KITS = ("sky130", "sg13g2")

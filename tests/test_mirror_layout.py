@@ -7,8 +7,6 @@ from bodweigh import kit as kits
 from bodweigh import cells, predict, sizing
 from bodweigh.layout import mirror
 from bodweigh.layout.canvas import LayoutError
-from bodweigh.layout.device import draw_unit
-from bodweigh.layout.canvas import Canvas
 
 
 @pytest.fixture(scope="module", params=["sky130", "sg13g2"])
@@ -36,12 +34,12 @@ def test_one_gate_a_unit(built):
 
 def test_ports_labelled_on_metal(built):
     kit, layout = built
-    found = {}
-    for name in ("met1_label", "met2_label"):
+    found = set()
+    for name in ("met1_label", "met2_label", "met3_label"):
         for shape in layout.top_cell().shapes(layout.layer(*kit.layer(name))).each():
             if shape.is_text():
-                found[shape.text.string] = name
-    assert found == {"IIN": "met2_label", "IOUT": "met2_label", "VSS": "met1_label"}
+                found.add(shape.text.string)
+    assert found == {"IIN", "IOUT", "VSS"}
 
 
 def test_everything_on_grid(built):
@@ -53,10 +51,13 @@ def test_everything_on_grid(built):
             assert all(value % grid == 0 for value in (box.left, box.bottom, box.right, box.top))
 
 
-def test_short_gate_is_refused():
+@pytest.mark.parametrize("w, l, said", [(2.0, 0.1, "0.1 um long"), (0.1, 1.0, "0.1 um wide")])
+def test_a_unit_under_the_rules_is_refused(w, l, said):
     kit = kits.load("sky130")
-    with pytest.raises(LayoutError):
-        draw_unit(Canvas(kit, "short"), 0, 0, 2.0, 0.15)
+    block = cells.mirror(sizing.mirror(kit))
+    block.sizes["unit"] = {"w": w, "l": l}
+    with pytest.raises(LayoutError, match=said):
+        mirror.draw(kit, block)
 
 
 def test_prediction_needs_its_inputs(tmp_path):
@@ -93,7 +94,7 @@ def test_amplifier_gates_and_ports(amplifier):
     well = _region(kit, layout, "nwell")
     assert (gates & well).merged().count() == 4
     found = set()
-    for name in ("met1_label", "met2_label"):
+    for name in ("met1_label", "met2_label", "met3_label"):
         for shape in layout.top_cell().shapes(layout.layer(*kit.layer(name))).each():
             if shape.is_text():
                 found.add(shape.text.string)

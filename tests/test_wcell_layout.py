@@ -56,10 +56,16 @@ def test_every_gate_of_the_description_and_the_dummies_is_drawn(drawn):
         box = polygon.bbox()
         sizes[box.width(), box.height()] = sizes.get((box.width(), box.height()), 0) + 1
     # SKY130 sizing: 48 pair units and 2 dummies in each of 2 pair rows; 24 tail units and 2 dummies in each of 4 tail
-    # rows; 8 dummies 0.42 um wide in each dummy row; 2 switches a slice side of 1, 1, 2 and 4 fingers of 2 um on
-    # 2 sides (32); 8 decoder NMOS and 8 decoder PMOS
-    assert sizes == {(1000, 4000): 52, (4000, 6000): 32, (4000, 420): 16, (150, 2000): 32, (150, 420): 8,
-                     (150, 840): 8}
+    # rows; 8 dummies 0.42 um wide and of the tail's length in each dummy row; 2 switches a slice side of 1, 1, 2
+    # and 4 fingers of 2 um on 2 sides (32); 8 decoder NMOS and 8 decoder PMOS
+    pair, tail = _unit_gates(block)
+    assert sizes == {pair: 52, tail: 32, (tail[0], 420): 16, (150, 2000): 32, (150, 420): 8, (150, 840): 8}
+
+
+def _unit_gates(block):
+    """(length, width) in nm of the gates of the pair and tail units of the sizing."""
+    return tuple((round(block.sizes[name]["l"] * 1000), round(block.sizes[name]["w"] * 1000))
+                 for name in ("pair", "tail"))
 
 
 def _gates(kit, layout):
@@ -75,9 +81,10 @@ def test_the_mux_and_the_whole_weight_draw_every_gate(tmp_path):
     kit, _, _, mux = _drawn(tmp_path, "mux4")
     # 8 gates of 1.68 um of each kind; 14 decoder NMOS of 0.42 um and 14 PMOS of 0.84 um
     assert _gates(kit, mux) == {(150, 1680): 16, (150, 420): 14, (150, 840): 14}
-    kit, _, _, whole = _drawn(tmp_path, "weight")
-    assert _gates(kit, whole) == {(1000, 4000): 52, (4000, 6000): 32, (4000, 420): 16, (150, 2000): 32,
-                                  (150, 420): 22, (150, 840): 22, (150, 1680): 16}
+    kit, block, _, whole = _drawn(tmp_path, "weight")
+    pair, tail = _unit_gates(block.flattened())
+    assert _gates(kit, whole) == {pair: 52, tail: 32, (tail[0], 420): 16, (150, 2000): 32, (150, 420): 22,
+                                  (150, 840): 22, (150, 1680): 16}
 
 
 def test_the_composite_units_of_sg13g2_are_drawn_bottom_and_top(tmp_path):
@@ -106,8 +113,10 @@ def test_each_finger_takes_its_own_device_size(tmp_path):
     layout = db.Layout()
     layout.read(str(path))
     gates = _gates(kit, layout)
-    # the 16 output tails of the array in 2 rows, 4 times drawn at 12 um; the input tails and the dummies stay at 6 um
-    assert gates[4000, 12000] == 16 and gates[4000, 6000] == 16
+    # the 16 output tails of the array at twice their width; the 8 input tails and the 8 dummies of the tail rows keep
+    # theirs
+    length, width = round(tail["l"] * 1000), round(tail["w"] * 1000)
+    assert gates[length, 2 * width] == 16 and gates[length, width] == 16
 
 
 def test_ports_are_labelled_on_metal(every):
@@ -129,8 +138,9 @@ def test_the_area_parts_add_up_to_the_bounding_box_of_the_gds(every):
 
 def test_gate_area_against_a_hand_sum(drawn):
     _, block, _, _ = drawn
-    # 48 pairs of 4 x 1, 24 tails of 6 x 4, 4 switches a slice of 2, 2, 4 and 8 um on each side at 0.15, and
-    # 8 decoder NMOS of 0.42 and 8 PMOS of 0.84 at 0.15
+    # the SKY130 sizing: 48 pairs of 4 x 1, 24 tails of 6 x 4, 4 switches a slice of 2, 2, 4 and 8 um on each side at
+    # 0.15, and 8 decoder NMOS of 0.42 and 8 PMOS of 0.84 at 0.15
+    assert (block.sizes["pair"], block.sizes["tail"]) == ({"w": 4.0, "l": 1.0}, {"w": 6.0, "l": 4.0})
     hand = 48 * 4 + 24 * 24 + 4 * 16 * 0.15 + 8 * 0.42 * 0.15 + 8 * 0.84 * 0.15
     assert wcell.gate_area(block) == pytest.approx(hand, rel=1e-9)
 

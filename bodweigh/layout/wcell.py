@@ -1,4 +1,4 @@
-from ..circuit import DUMMY
+from ..circuit import DUMMY, CircuitError
 from ..weight import SLICES
 from .board import Board, nm
 from .canvas import LayoutError
@@ -57,8 +57,12 @@ class _Pool:
 
 
 def _finger(kit, block, device, gate_side):
-    """A finger drawn at its own device's width and length."""
+    """A finger drawn at its own device's width and length, which the kit's least width and length bound."""
     nets, size = device.nets, block.sizes[device.size]
+    for value, rule, what in ((size["w"], "diff_width", "wide"), (size["l"], "poly_width", "long")):
+        if value < kit.rule(rule) - 1e-9:
+            raise LayoutError(f"{block.cell}: {device.name} is {value:g} um {what}, under {kit.rule_name(rule)} "
+                              f"({kit.rule(rule):g} um)")
     return Finger(device.name, device.group, {"D": nets["D"], "G": nets["G"], "S": nets["S"]}, gate_side,
                   _um(kit, size["w"]), _um(kit, size["l"]))
 
@@ -204,6 +208,15 @@ def _ring_gap(kit):
 
 
 def _draw(kit, block, regions):
+    # every device's bulk is the net of the ring around its row
+    bulks = {device.name: device for device in block.devices}
+    for region in regions:
+        for row in region.rows:
+            for finger in row.fingers:
+                device = bulks.get(finger.device)
+                if device is not None and device.nets["B"] != region.net:
+                    raise CircuitError(f"{block.cell}: group {device.group or device.name} has its bulk on "
+                                       f"{device.nets['B']}, but the drawing ties it to {region.net}")
     board = Board(kit, block.cell)
     draw_stack(board, regions, block.ports, _ring_gap(kit))
     board.areas = areas(board, block, regions)

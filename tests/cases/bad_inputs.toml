@@ -211,7 +211,7 @@ path = ["blocks", "mirror", "unit", "w"]
 value = "0.2"
 redigest = true
 run = "build sky130"
-says = "unit w=0.2 holds no contact"
+says = "a column 0.200 um high holds no contact"
 
 [[case]]
 name = "blocks_length_not_fitted"

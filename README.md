@@ -17,7 +17,7 @@ The flow needs Python 3.11 or later and these tools on the machine, where they a
 
 Sign-off is the machine's `signoff` command, which the project needs and does not provide. Each block and kit has a configuration in `signoff/`, which includes the locked specification file of the same name, and CI runs `signoff run signoff/NAME.toml` whole on what `make` has just built. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`, which CI prints after each run.
 
-`.ci/run` runs the configurations two at a time and prints how long `make` and `make test` took. On a clean clone with an empty HOME and two cores, its run of 2026-12-24 of bw_weight drawn on SKY130 (commit cea2499) took 29 min 3 s in all, of which `make` took 368 s (the fits, the mismatch slopes, the sizing, the drawings and the output windows of both kits) and `make test` 740 s (385 passed, 3 listed misses). The mirror, amplifier and weight_sky130 configurations ended in SIGNOFF PASS, weight_sky130 with its spec stage at 255 s and its three faults at 302 s, and weight_sg13g2 in SIGNOFF OPEN, with every open item in `signoff/pending`. The run of the same day with bw_wcell alone drawn took 22 min 50 s.
+`.ci/run` runs the configurations two at a time and prints how long `make` and `make test` took. On a clean clone with an empty HOME and two cores, its run of 2026-12-24 of commit 80dd4aa (both weights drawn, the centroid check and the KLayout LVS deck in `make`) took 39 min 30 s in all, of which `make` took 444 s and `make test` 944 s, while other jobs shared the machine. The mirror, amplifier and weight_sky130 configurations ended in SIGNOFF PASS and weight_sg13g2 in SIGNOFF OPEN, with its area row in `signoff/pending`. The run of commit 44f2bbc took about 37 min (`make` 386 s, `make test` 750 s). In a timed run of the make steps one by one on a clean clone of 80dd4aa, on two cores shared with another sizing run, the fits took 32 s (SKY130) and 11 s (SG13G2), the mismatch slopes 23 and 19 s, the sizing 301 and 76 s, the builds 1 to 3 s each, the output windows 590 and 69 s, the centroid checks 1 s each and the KLayout LVS deck 33 s on SG13G2; the sharing slowed the SKY130 sizing and window most, against `make`'s 444 s for all of them in the CI run.
 
 | configuration | cell | bench |
 |---|---|---|
@@ -42,7 +42,16 @@ The specification asks for LVS with netgen on SKY130 and with the kit's own KLay
 | bw_mux4 | SKY130, SG13G2 | 8 transmission gates from the four input line pairs to INP and INN, and a 2-to-4 decoder with complementary outputs |
 | bw_weight | SKY130, SG13G2 | bw_mux4 and bw_wcell joined at INP and INN, drawn as one layout |
 
-Both kits are drawn by the same generator from their rule tables. The load's width of bw_invamp is solved by `bodweigh size` from the tool's own predicted gain, with drain and body terms, for a gain of -1 at tt and snapped to the grid. The ratio W_p/W_n is 3.57 on SKY130 and 3.26 on SG13G2 (`doc/fits_*.md` gives it at every corner beside K_n/K_p), in place of the 3.5 of the reference paper, which belongs to another process. After extraction the signoff runs of this change read -0.987 on SKY130 and -1.028 on SG13G2 at tt, so the gain misses 1 % of -1 on both kits by the model's own error at tt. This miss is listed in test_prediction (test_amplifier_is_unity_at_typical). The mirror's unit is W = 2 um, L = 2 um on SKY130 and W = 2 um, L = 1 um on SG13G2, from `bodweigh/blocks.toml` through sizing.json. The ports are labelled on metal in the top cell (IIN, IOUT and VSS of the mirror, VIN, VOUT, VDD and VSS of the amplifier).
+Every block on both kits is drawn by one engine (board, strip and channel) from the kit's rule table, the mirror and the amplifier as one row a ring with a dummy at each end. They moved onto it from an older generator of their own in this change, which shrank their bounding boxes as the table below gives (the older figures from the GDS of the commit before, the newer from the signoff runs of this change, all four SIGNOFF PASS with their faults caught).
+
+| cell | kit | older generator (um2) | engine (um2) |
+|---|---|---|---|
+| bw_mirror | SKY130 | 138.76 (24.56 by 5.65 um) | 115.49 (21.23 by 5.44 um) |
+| bw_mirror | SG13G2 | 80.09 (16.05 by 4.99 um) | 73.17 (14.46 by 5.06 um) |
+| bw_invamp | SKY130 | 118.28 (9.31 by 12.71 um) | 89.75 (7.12 by 12.61 um) |
+| bw_invamp | SG13G2 | 112.98 (9.51 by 11.88 um) | 98.24 (8.18 by 12.01 um) |
+
+The load's width of bw_invamp is solved by `bodweigh size` from the tool's own predicted gain, with drain and body terms, for a gain of -1 at tt and snapped to the grid. The ratio W_p/W_n is 3.57 on SKY130 and 3.26 on SG13G2 (`doc/fits_*.md` gives it at every corner beside K_n/K_p), in place of the 3.5 of the reference paper, which belongs to another process. After extraction the signoff runs of this change read -0.987 on SKY130 and -1.028 on SG13G2 at tt, so the gain misses 1 % of -1 on both kits by the model's own error at tt. This miss is listed in test_prediction (test_amplifier_is_unity_at_typical). The mirror's unit is W = 2 um, L = 2 um on SKY130 and W = 2 um, L = 1 um on SG13G2, from `bodweigh/blocks.toml` through sizing.json. The ports are labelled on metal in the top cell (IIN, IOUT and VSS of the mirror, VIN, VOUT, VDD and VSS of the amplifier).
 
 ## Modules
 
@@ -53,7 +62,8 @@ Each block is described once, in `bodweigh/cells.py`, as its devices (kind, size
 | `bodweigh/circuit.py` | the description of a block and its checks (undeclared nets, ports, partners, shared terminal nets) |
 | `bodweigh/cells.py` | the description of every block and the table of blocks |
 | `bodweigh/netlist.py` | the SPICE subcircuit of a description, one instance a device |
-| `bodweigh/layout/` | the drawing: unit device, row, ring and router of the mirror and the amplifier, and one module a block that places its rows and tracks |
+| `bodweigh/layout/` | the one layout engine of every block (board, strip and channel) and one module a block that places its rows; the older row generator (canvas, device and array) is kept only for the sizer's area model, which still draws its rows with it |
+| `bodweigh/layout/mirror.py`, `bodweigh/layout/invamp.py` | the rows of bw_mirror and bw_invamp |
 | `bodweigh/layout/board.py` | a top cell in integer database units with instanced cells, and the record of every net's shapes that refuses an overlap or a space under the rule between two nets |
 | `bodweigh/layout/strip.py` | finger and column cells, and rows of strips that share diffusion where neighbouring terminals share a net |
 | `bodweigh/layout/channel.py` | rows stacked in tap rings, the channel router (metal 1 legs, metal 2 tracks in the channels and over the rows, metal 3 spines), tap strips and ports |
@@ -235,12 +245,10 @@ Each fault is a patch that signoff applies to a copy of the project, as a [[faul
 | fault | patch | configurations | caught by |
 |---|---|---|---|
 | beta_swap | `tests/faults/beta_swap.patch` swaps beta_1 and beta_2 in the mirror formula | mirror_sky130, mirror_sg13g2 | spec:model_error |
-| open_leg | `tests/faults/open_leg.patch` leaves the router's last leg of each route call open | mirror and invamp | lvs |
-| poly_space | `tests/faults/poly_space.patch` widens every gate head until neighbouring heads break the poly spacing | mirror and invamp | drc |
 | tail_x2 | `tests/faults/tail_x2.patch` gives every output-slice tail MT2 twice the width of the input tails | weight_sky130, weight_sg13g2 | spec:gain_error |
-| open_leg | `tests/faults/engine_open_leg.patch` leaves out the metal 1 leg and via1 of the first decoder gate on W0 or S0 that the channel router draws in a cell | weight_sky130, weight_sg13g2 | lvs |
+| open_leg | `tests/faults/open_leg.patch` leaves out the metal 1 leg and via1 of the first gate on a signal net that the channel router draws in a cell | every configuration | lvs |
 | aabb | `tests/faults/aabb.patch` places both pair rows AABB by translation: each run reads A A B B, and the second row takes the first row's order instead of its point image's | weight_sky130, weight_sg13g2 | the centroid check (`bodweigh centroid KIT`, which names MA on SKY130 and MA bottom on SG13G2) |
-| poly_space | `tests/faults/engine_poly_space.patch` adds a loose poly bar of the gate's own net 0.1 um beyond every gate's end cap, which the shape record does not judge, so the patched build completes | weight_sky130, weight_sg13g2 | drc (poly.2 on SKY130, Gat.b and Gat.e on SG13G2) |
+| poly_space | `tests/faults/poly_space.patch` adds a loose poly bar of the gate's own net 0.1 um beyond every gate's end cap, which the shape record does not judge, so the patched build completes | every configuration | drc (poly.2 on SKY130, Gat.b and Gat.e on SG13G2) |
 
 ## Commands
 

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import files
+
 
 # a group's gate centroid may lie this share of the array pitch from the array's centre, in x and in y
 LIMIT = 0.01
@@ -86,13 +88,7 @@ def _layers(kit, layout, l2n):
 def _extract(kit, path):
     """The transistors of the GDS's one top cell, flattened, and its port labels by net."""
     path = Path(path)
-    if not path.is_file():
-        raise CentroidError(f"{path} is missing: run make first")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as problem:
-        raise CentroidError(f"{path} can't be read as GDS: {str(problem).splitlines()[0]}") from None
+    layout = files.read_layout(path, CentroidError)
     tops = layout.top_cells()
     if len(tops) != 1:
         raise CentroidError(f"{path} holds {len(tops)} top cells, not one")

@@ -34,6 +34,21 @@ def read_json(path, error, remedy):
         raise error(f"{path} can't be read: {said}") from None
 
 
+def read_layout(path, error):
+    """The klayout.db.Layout of a GDS; a missing or unreadable file raises error with one line that names it."""
+    import klayout.db as db
+
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path} is missing: run make first")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as problem:
+        raise error(f"{path} can't be read as GDS: {str(problem).splitlines()[0]}") from None
+    return layout
+
+
 def writable(*paths):
     """Refuses, before anything is written, a target that exists and is not a plain file, or whose folder can't take
     a new file."""

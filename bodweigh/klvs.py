@@ -337,15 +337,7 @@ def compare(kit, gds, spice, folder, cell, timeout=TIMEOUT):
 
 
 def _readable(gds, cell):
-    import klayout.db as db
-
-    if not gds.is_file():
-        raise LvsError(f"{gds} is missing: run make first")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as problem:
-        raise LvsError(f"{gds} can't be read as GDS: {str(problem).splitlines()[0]}") from None
+    layout = files.read_layout(gds, LvsError)
     if not layout.has_cell(cell):
         raise LvsError(f"{gds} holds no cell {cell}")
 

@@ -178,7 +178,7 @@ The router gives every net a named metal 2 track: in the channel a row's pin fac
 | bw_mux4 | 428.0 | 26.55 by 16.12 | 44 devices and 14 ports match | 101.1 fF |
 | bw_cascode2 | 83.3 | 10.88 by 7.66 | 6 devices and 4 ports match | 5.5 fF |
 
-These are the figures of the signoff runs of weight_sky130 and weight_sg13g2 of this change, in which every cell passed DRC (the KLayout deck, and on SKY130 also Magic's full rules). The SKY130 table above is that kit's. Of bw_weight's box, matched units take 991 um2, dummies 334, steering switches 69, mux gates 46, decoders 113, routing channels 917, rings and tap strips 205 and space beside narrower rows 155 (`wcell.areas`, which test_wcell_layout holds against the bounding box that KLayout reads from the GDS). The area row's 3000 um2 leave 170 um2 of margin. The sizer's area model, rows of units with no channels, tap strips or spines, counts 1843 um2 for the cell and mux, so it reads about two thirds of the drawn box; it is not yet fitted to the drawing. On SG13G2 bw_weight is 1367 um2 over the row, so the area row stands open in `signoff/pending`. Its array is 76 um wide, because the tail units of 1/8 um make 67 um rows and the 24 composite units of a pair row 74 um, and routing channels take 2020 um2 of its box. A trial floorplan drawn in this change, not kept, with the tails in three rows of four and the pairs in two rows a half, measured 53.70 by 78.74 um (4228 um2), because the added rows and channels cost as much height as the width saved. The sizer picks the tail unit by its own area model, so the area is planned to come down when it ranks by the drawn box.
+These are the figures of the signoff runs of weight_sky130 and weight_sg13g2 of this change, in which every cell passed DRC (the KLayout deck, and on SKY130 also Magic's full rules). The SKY130 table above is that kit's. Of bw_weight's box, matched units take 991 um2, dummies 334, steering switches 69, mux gates 46, decoders 113, routing channels 917, rings and tap strips 205 and space beside narrower rows 155 (`wcell.areas`, which test_wcell_layout holds against the bounding box that KLayout reads from the GDS). The area row's 3000 um2 leave 170 um2 of margin. The sizer's area model, rows of units with no channels, tap strips or spines, counts 1843 um2 for the cell and mux, so it reads about two thirds of the drawn box; it is not yet fitted to the drawing. On SG13G2 bw_weight is 1367 um2 over the row, so the area row stands open in `signoff/pending`. Its array is 76 um wide, because the tail units of 1/8 um make 67 um rows and the 24 composite units of a pair row 74 um, and routing channels take 2020 um2 of its box. A trial floorplan drawn in this change, not kept, with the tails in three rows of four and the pairs in two rows a half, measured 53.70 by 78.74 um (4228 um2), because the added rows and channels cost as much height as the width saved. A trial of a sizer that ranks its points by a model of the drawn box, run in this change and not kept, found 4367.3 um2 to be the least drawn area of any SG13G2 point that meets every target, so only a floorplan change can bring the row's figure down.
 
 The wiring of INP and INN must agree within 10 % of the smaller, so that the input pair sees one load (`bodweigh/wiring.py`). test_wiring extracts bw_wcell and bw_weight with `signoff extract` and holds them to it; in the extraction of this change INP carried 52.3 fF and INN 49.0 fF in bw_weight, and 39.5 fF and 37.9 fF in bw_wcell, against 39.6 fF and 31.8 fF in the first drawing of bw_wcell.
 

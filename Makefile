@@ -19,9 +19,11 @@ build/%/match.json: bodweigh/kits/%.toml bodweigh/match.py $(VENV)/installed
 	$(PY) -m bodweigh match $* --jobs 2
 
 SIZINGS := $(KITS:%=build/%/sizing.json)
+# the sizer ranks its candidates by the box that the layout engine draws
+ENGINE := $(wildcard bodweigh/layout/*.py) bodweigh/cells.py bodweigh/circuit.py
 
 build/%/sizing.json: build/%/fit.json build/%/match.json bodweigh/blocks.toml bodweigh/targets.toml \
-		bodweigh/sizer.py bodweigh/weight.py bodweigh/gates.py bodweigh/sizing.py
+		bodweigh/sizer.py bodweigh/weight.py bodweigh/gates.py bodweigh/sizing.py $(ENGINE)
 	$(PY) -m bodweigh size $* --jobs 2
 
 WINDOWS := $(KITS:%=build/%/window.json)

@@ -10,6 +10,7 @@ from . import kit as kits
 from . import cells, centroid, files, fit, gates, klvs, match, netlist, predict, sizer, sizing, spice, weight, weightbench, window
 from .circuit import CircuitError
 from .layout.canvas import LayoutError
+from .layout.footprint import Footprint
 
 BUILD = Path("build")
 
@@ -122,13 +123,15 @@ def size_command(arguments):
     spice.start()
     with spice.kept(folder / "size") as runs:
         tables = sizer.Corners(kit, search, sizer.pair_candidates(search), runs, jobs=arguments.jobs)
-        areas = sizer.Areas(kit)
-        wcell = sizer.size_cell(kit, fits, matching, targets, search, tables, areas, runs,
-                                jobs=arguments.jobs, bench_window=bench_window, fixed=areas.fixed(switch, logic))
+        footprint = Footprint(kit, switch, logic, sizer.pair_candidates(search), sizer.tail_candidates(search),
+                              tables.gates)
+        wcell = sizer.size_cell(kit, fits, matching, targets, search, tables, footprint, runs,
+                                jobs=arguments.jobs, bench_window=bench_window)
         data = sizing.size(kit, dict(blocks, **sizing.weight_blocks(wcell, switch, logic)), sources)
         sizing.write(data, folder)
     predicted = wcell["predicted"]
-    print(f"{kit.name}: bw_wcell sized in {folder / 'sizing.json'}, {predicted['area_um2']:.0f} um2 and "
+    print(f"{kit.name}: bw_wcell sized in {folder / 'sizing.json'}, bw_weight {predicted['area_um2']:.0f} um2 by "
+          f"the footprint model ({predicted['drawn_area_um2']:.0f} um2 drawn) and "
           f"{predicted['gain_sigma_pct']:.2f} % gain sigma")
     return 0
 

@@ -8,8 +8,7 @@ from pathlib import Path
 from scipy.optimize import brentq
 
 from . import files, gates, match, spice, weight
-from .layout.array import draw_row
-from .layout.canvas import Canvas, LayoutError
+from .layout.canvas import LayoutError
 
 TARGETS = Path(__file__).parent / "targets.toml"
 TARGET_NAMES = {
@@ -18,16 +17,7 @@ TARGET_NAMES = {
     "bandwidth_mhz": ("bandwidth", "MHz", "at least"),
     "headroom_v": ("line headroom", "V", "at least"),
 }
-# pair units: F^-1 (8 a side) and F (2 + 2 + 4 + 8 a side); tail units: MT1 and every MT2
-PAIR_UNITS = 2 * weight.INPUT_UNITS + 2 * sum(weight.SLICES)
-TAIL_UNITS = weight.INPUT_UNITS + sum(weight.SLICES)
-MUX_GATES = 8
-# devices of the decoders: NOR, NAND and four inverters in the cell, two inverters and four NAND and inverter pairs
-CELL_LOGIC = 16
-MUX_LOGIC = 28
 UNIT_CURRENT = weight.TAIL_CURRENT / weight.INPUT_UNITS
-# units of a drawn row, with its two dummies, for the area of a unit
-ROW_UNITS = 8
 WINDOW_STEP = 0.01
 # the window must end this far below the lowest supply, where the dc bench still sweeps it
 WINDOW_CEILING = 0.05
@@ -94,53 +84,6 @@ def tail_candidates(search):
 
 def parts(unit):
     return (unit["bottom"], unit["top"]) if "bottom" in unit else (unit,)
-
-
-class Areas:
-    """Drawn area per unit: the bounding box of a row of ROW_UNITS units and its two dummies, over ROW_UNITS."""
-
-    def __init__(self, kit):
-        self.kit = kit
-        self.known = {}
-
-    def device(self, kind, w, l):
-        key = (kind, w, l)
-        if key not in self.known:
-            canvas = Canvas(self.kit, "area")
-            try:
-                draw_row(canvas, "A" * ROW_UNITS, w, l, kind)
-            except LayoutError:
-                # a unit that the generator can't draw is no candidate
-                self.known[key] = math.inf
-            else:
-                box = canvas.bbox()
-                self.known[key] = box.width * box.height / ROW_UNITS
-        return self.known[key]
-
-    def unit(self, unit, kind="nmos"):
-        return sum(self.device(kind, part["w"], part["l"]) for part in parts(unit))
-
-    def short(self, kind, w, l):
-        """A device shorter than the generator draws yet is counted at the shortest length it does draw, which
-        overstates its area."""
-        for length in sorted(item for item in self.kit.fit["lengths"] if item >= l):
-            area = self.device(kind, w, length)
-            if math.isfinite(area):
-                return area
-        return math.inf
-
-    def gate(self, gate):
-        w_n, w_p, l = gate
-        return self.short("nmos", w_n, l) + self.short("pmos", w_p, l)
-
-    def fixed(self, switch, logic):
-        """The steering switches, two a side of every slice, and the decoders of the cell and the mux."""
-        switches = sum(4 * self.short("pmos", round(switch["w"] * count, 6), switch["l"]) for count in weight.SLICES)
-        gates = self.short("nmos", logic["nmos_w"], logic["l"]) + self.short("pmos", logic["pmos_w"], logic["l"])
-        return switches + (CELL_LOGIC + MUX_LOGIC) * gates / 2
-
-    def total(self, pair, tail, gate, fixed=0.0):
-        return PAIR_UNITS * self.unit(pair) + TAIL_UNITS * self.unit(tail) + MUX_GATES * self.gate(gate) + fixed
 
 
 def least(points):
@@ -269,34 +212,41 @@ def window(cells, target, width):
     return edges, errors
 
 
-def size_cell(kit, fits, matching, targets, search, tables, areas, folder, jobs=2, bench_window=None, fixed=0.0):
-    """The least-area pair, tail and mux gate that meet every target, with its predicted figures. A point that meets
-    them by the model has its input stack simulated at every corner, and the simulated headroom must meet it too.
-    bench_window is the output window of the last bench run, where there is one, at whose ends the model must meet
-    the systematic target as well. fixed is the area of the parts that the search does not size."""
+def size_cell(kit, fits, matching, targets, search, tables, footprint, folder, jobs=2, bench_window=None):
+    """The pair, tail and mux gate of the least drawn area of bw_weight, by its footprint model, that meet every
+    target, with its predicted figures. A point that meets them by the model is drawn, and has its input stack
+    simulated at every corner, where the simulated headroom must meet the target too. bench_window is the output
+    window of the last bench run, where there is one, at whose ends the model must meet the systematic target as
+    well."""
     corners = [corner["name"] for corner in kit.corners]
     supplies = {name: kit.corner(name)["vdd"] for name in corners}
     pairs, tails = pair_candidates(search), tail_candidates(search)
-    def area(index):
-        return areas.total(pairs[index[0]], tails[index[1]], tables.gates[index[2]])
 
-    everything = itertools.product(range(len(pairs)), range(len(tails)), range(len(tables.gates)))
-    points = sorted((index for index in everything if math.isfinite(area(index))), key=area)
+    def area(index):
+        return footprint.area(pairs[index[0]], tails[index[1]], tables.gates[index[2]])
+
     best = {name: None for name in TARGET_NAMES}
     known, simulated = {}, {}
+    undrawn = 0
 
     def keep(name, value):
         worse = (lambda old, new: new < old) if TARGET_NAMES[name][2] == "at most" else (lambda old, new: new > old)
         if value is not None and (best[name] is None or worse(best[name], value)):
             best[name] = value
 
+    # the gain sigma is taken first, so that only units that can meet it are drawn for the footprint
+    sigmas = {}
+    for key in itertools.product(range(len(pairs)), range(len(tails))):
+        sigmas[key] = gain_sigma(matching, fits, pairs[key[0]], tails[key[1]])
+        keep("gain_sigma_pct", sigmas[key])
+    everything = itertools.product(range(len(pairs)), range(len(tails)), range(len(tables.gates)))
+    points = sorted((index for index in everything
+                     if sigmas[index[:2]] <= targets["gain_sigma_pct"] and math.isfinite(area(index))), key=area)
+
     for pair_index, tail_index, gate_index in points:
         pair, tail, gate = pairs[pair_index], tails[tail_index], tables.gates[gate_index]
-        sigma = gain_sigma(matching, fits, pair, tail)
-        keep("gain_sigma_pct", sigma)
-        if sigma > targets["gain_sigma_pct"]:
-            continue
         key = (pair_index, tail_index)
+        sigma = sigmas[key]
         if key not in known:
             known[key] = [weight.Cell(fits, name, pair, tail) for name in corners]
         cells = known[key]
@@ -321,6 +271,13 @@ def size_cell(kit, fits, matching, targets, search, tables, areas, folder, jobs=
         keep("systematic_error_pct", worst)
         if edges is None or worst > targets["systematic_error_pct"]:
             continue
+
+        # the model draws each size apart, so a point can still fail where its sizes meet
+        try:
+            drawn = footprint.drawn(pair, tail, gate)
+        except LayoutError:
+            undrawn += 1
+            continue
         if key not in simulated:
             simulated[key] = simulated_line_nodes(kit, pair, tail, Path(folder) / "stack" / str(len(simulated)), jobs)
         try:
@@ -337,7 +294,8 @@ def size_cell(kit, fits, matching, targets, search, tables, areas, folder, jobs=
             "mux_gate": {"w_n": gate[0], "w_p": gate[1], "l": gate[2]},
             "model_window": list(edges),
             "predicted": {
-                "area_um2": round(areas.total(pair, tail, gate, fixed), 3),
+                "area_um2": round(footprint.area(pair, tail, gate), 3),
+                "drawn_area_um2": round(drawn, 3),
                 "gain_sigma_pct": round(sigma, 4),
                 "corners": {name: {"systematic_error_pct": [round(value, 4) for value in errors[name]],
                                    "headroom_v": round(rooms[name][0], 4),
@@ -353,4 +311,6 @@ def size_cell(kit, fits, matching, targets, search, tables, areas, folder, jobs=
         if not reached:
             shown = "none" if value is None else f"{value:.3g} {unit}"
             missed.append(f"{label} {sense} {targets[name]:g} {unit} (best {shown})")
+    if undrawn:
+        missed.append(f"points that meet the model's targets can't be drawn ({undrawn})")
     raise SizerError("no candidate meets every target: " + "; ".join(missed or ["the targets together"]))

@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 
 from bench_deck import ROOT
-from bodweigh import cells
+from bodweigh import cells, sizing, wiring
 from bodweigh import kit as kits
 from bodweigh.layout import channel, wcell
 from bodweigh.layout.canvas import LayoutError
@@ -138,10 +138,10 @@ def test_the_area_parts_add_up_to_the_bounding_box_of_the_gds(every):
 
 def test_gate_area_against_a_hand_sum(drawn):
     _, block, _, _ = drawn
-    # the SKY130 sizing: 48 pairs of 4 x 1, 24 tails of 6 x 4, 4 switches a slice of 2, 2, 4 and 8 um on each side at
-    # 0.15, and 8 decoder NMOS of 0.42 and 8 PMOS of 0.84 at 0.15
-    assert (block.sizes["pair"], block.sizes["tail"]) == ({"w": 4.0, "l": 1.0}, {"w": 6.0, "l": 4.0})
-    hand = 48 * 4 + 24 * 24 + 4 * 16 * 0.15 + 8 * 0.42 * 0.15 + 8 * 0.84 * 0.15
+    # the SKY130 sizing: 48 pairs of 8 x 0.5, 24 tails of 4 x 4, 4 switches a slice of 2, 2, 4 and 8 um on each side
+    # at 0.15, and 8 decoder NMOS of 0.42 and 8 PMOS of 0.84 at 0.15
+    assert (block.sizes["pair"], block.sizes["tail"]) == ({"w": 8.0, "l": 0.5}, {"w": 4.0, "l": 4.0})
+    hand = 48 * 4 + 24 * 16 + 4 * 16 * 0.15 + 8 * 0.42 * 0.15 + 8 * 0.84 * 0.15
     assert wcell.gate_area(block) == pytest.approx(hand, rel=1e-9)
 
 
@@ -170,3 +170,43 @@ def test_the_record_stops_tracks_set_closer_than_the_rule(monkeypatch):
     monkeypatch.setattr(channel.Sizes, "__init__", crowded)
     with pytest.raises(LayoutError, match=r"met2 of \S+ at .* comes 0.070 um from \S+ .* m2.2 space"):
         wcell.draw(kits.load("sky130"), _block())
+
+
+# conductor layers whose drawn area loads INP and INN; poly is the pair's own gates, alike on both by construction
+WIRES = ("li", "met1", "met2", "met3")
+# wide pair units make the drain columns long: the SKY130 point the drawn-box sizer first chose, and a wide top on
+# SG13G2
+WIDE = {"sky130": ({"w": 8.0, "l": 0.5}, {"w": 4.0, "l": 4.0}),
+        "sg13g2": ({"bottom": {"w": 1.0, "l": 4.0}, "top": {"w": 8.0, "l": 0.5}}, {"w": 4.0, "l": 8.0})}
+
+
+def _input_metal(name, pair=None, tail=None):
+    """The drawn conductor area of INP and INN in bw_weight, in um2, at the build's sizing or at another pair and
+    tail unit."""
+    kit = kits.load(name)
+    blocks = _sizes(name)
+    if pair is not None:
+        switch, logic = sizing.fixed_parts(kit)
+        blocks = dict(blocks, **sizing.weight_blocks(dict(blocks["wcell"], pair=pair, tail=tail), switch, logic))
+    board = wcell.draw_weight(kit, cells.BLOCKS["weight"].describe(blocks))
+    found = {"INP": 0, "INN": 0}
+    for layer, rect, net in board.drawn:
+        if layer in WIRES and net in found:
+            found[net] += rect.width * rect.height * kit.dbu ** 2
+    return found
+
+
+@pytest.mark.parametrize("name", ["sky130", "sg13g2"])
+@pytest.mark.parametrize("wide", [False, True])
+def test_inp_and_inn_carry_alike_drawn_metal(name, wide):
+    """The turned pair row trades MA and MB, so that the two input nets take as many drain columns each; their drawn
+    metal stays within the wiring balance that the extracted netlist is held to."""
+    found = _input_metal(name, *(WIDE[name] if wide else ()))
+    print(name, "wide" if wide else "built", {net: round(value, 2) for net, value in found.items()})
+    assert wiring.imbalance(found["INP"], found["INN"]) <= wiring.BALANCE, found
+
+
+def test_without_the_trade_wide_pair_units_load_inp_more(monkeypatch):
+    monkeypatch.setattr(wcell, "TURNED_PAIRS", {})
+    found = _input_metal("sky130", *WIDE["sky130"])
+    assert found["INP"] > found["INN"] * (1 + wiring.BALANCE), found

@@ -2,8 +2,7 @@ from dataclasses import dataclass, field
 
 from .board import Board, nm
 from .canvas import LayoutError, Rect
-from .strip import DOWN, UP, draw_row, row_cells, row_reach, row_width, widths
-from .device import contact_row
+from .strip import DOWN, UP, contact_row, draw_row, row_cells, row_reach, row_width, widths
 
 
 @dataclass

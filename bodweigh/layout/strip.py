@@ -2,9 +2,18 @@ from dataclasses import dataclass, field
 
 from .board import nm
 from .canvas import LayoutError, Rect
-from .device import contact_row
 
 UP, DOWN = "up", "down"
+
+
+def contact_row(kit, start, stop, size, space):
+    """Contact positions that fit between start and stop, centred, on the grid."""
+    count = int((stop - start + space) / (size + space) + 1e-9)
+    if count < 1:
+        return []
+    span = count * size + (count - 1) * space
+    first = kit.snap_down(start + (stop - start - span) / 2)
+    return [first + index * (size + space) for index in range(count)]
 
 
 @dataclass

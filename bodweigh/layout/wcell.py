@@ -14,6 +14,10 @@ TAIL_ROWS = ((("MT2_3", "MT2_3", "MT1", "MT1", "MT2_2", "MT2_2"), UP),
 PAIR_ROW = ("MC3", "MD3", "MD3", "MC3", "MC3", "MD3", "MD3", "MC3", "MA", "MB", "MB", "MA", "MA", "MB", "MB", "MA",
             "MC2", "MD2", "MD2", "MC2", "MC1", "MD1", "MC0", "MD0")
 TAIL_NETS = ("VSS", "SI", "SO0", "SO1", "SO2", "SO3")
+# in the turned pair row MA and MB trade places: a run A B B A A B B A gives the net of A three drain columns and
+# that of B two, so each row alone loads INP more than INN, and the two rows together give each five; the runs
+# read the same either way round, so every group keeps its centroid
+TURNED_PAIRS = {"MA": "MB", "MB": "MA"}
 PAIR_SIDES = {"VSS": UP, "INP": UP, "INN": UP, "SI": UP, **{f"SO{index}": UP for index in range(4)},
               **{f"D{side}{index}": DOWN for side in "PN" for index in range(4)}}
 LOGIC_N = ("INV3N", "DEC3N2", "DEC3N1", "INV1N", "DEC1N1", "DEC1N2", "INV2AN", "INV2BN")
@@ -169,8 +173,8 @@ def _cell_rows(kit, block, pool):
 
     lower = [tail_row(pattern, side, False) for pattern, side in TAIL_ROWS]
     # INP and INN face the centre channel alike, so that their wiring matches
-    middle = [_array_row(kit, block, pool, PAIR_ROW, pair, PAIR_SIDES, turned, lambda device: UP)
-              for turned in (False, True)]
+    middle = [_array_row(kit, block, pool, pattern, pair, PAIR_SIDES, turned, lambda device: UP)
+              for pattern, turned in ((PAIR_ROW, False), (tuple(TURNED_PAIRS.get(g, g) for g in PAIR_ROW), True))]
     for row in middle:
         row.channelled = ("INP", "INN")
     upper = [tail_row(pattern, side, True) for pattern, side in reversed(TAIL_ROWS)]

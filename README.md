@@ -62,7 +62,7 @@ Each block is described once, in `bodweigh/cells.py`, as its devices (kind, size
 | `bodweigh/circuit.py` | the description of a block and its checks (undeclared nets, ports, partners, shared terminal nets) |
 | `bodweigh/cells.py` | the description of every block and the table of blocks |
 | `bodweigh/netlist.py` | the SPICE subcircuit of a description, one instance a device |
-| `bodweigh/layout/` | the one layout engine of every block (board, strip and channel) and one module a block that places its rows; the older row generator (canvas, device and array) is kept only for the sizer's area model, which still draws its rows with it |
+| `bodweigh/layout/` | the one layout engine of every block (board, strip and channel), one module a block that places its rows, and the footprint of bw_weight by which the sizer ranks its candidates |
 | `bodweigh/layout/mirror.py`, `bodweigh/layout/invamp.py` | the rows of bw_mirror and bw_invamp |
 | `bodweigh/layout/board.py` | a top cell in integer database units with instanced cells, and the record of every net's shapes that refuses an overlap or a space under the rule between two nets |
 | `bodweigh/layout/strip.py` | finger and column cells, and rows of strips that share diffusion where neighbouring terminals share a net |
@@ -119,11 +119,11 @@ The figures after extraction are printed by each signoff run in CI. The amplifie
 
 The SKY130 models carry almost no beta mismatch, so their A_beta is what the square law leaves over. The current sigma of a pair at its own bias is (gm/I_D A_VT, A_beta) added in quadrature over sqrt(W L). test_match holds it against a direct Monte Carlo of 200 W = 4 um, L = 4 um pairs at 0.625 uA, a geometry kept out of the fit, within 15 % (2.48 % simulated against 2.52 % predicted on SKY130, 2.67 % against 3.01 % on SG13G2), and the mirror's gain sigma against 100 copies of the built bw_mirror at 1.25 uA within 20 % (2.81 % against 3.09 % on SKY130, 5.73 % against 5.89 % on SG13G2). These figures are from the test runs of this change.
 
-`bodweigh size KIT` picks the least-area pair unit, tail unit and mux gate of bw_wcell that meet the design targets of `bodweigh/targets.toml`: a weight-1 gain sigma of 1.0 %, a systematic gain error of 1.5 % at every corner and crossing, a bandwidth of 10 MHz with 100 fF lines, and 0.2 V of line headroom. These are tighter than the specification. The pair units (F^-1 and F) and the tail units are searched apart over the sizes in the target file, plain on SKY130 and self-cascode (a bottom device under a wider top of L = 0.5 um) on SG13G2. Candidates are taken in order of area, and the first that meets every target wins.
+`bodweigh size KIT` picks the pair unit, tail unit and mux gate of bw_wcell of the least drawn area of bw_weight that meet the design targets of `bodweigh/targets.toml`: a weight-1 gain sigma of 1.0 %, a systematic gain error of 1.5 % at every corner and crossing, a bandwidth of 10 MHz with 100 fF lines, and 0.2 V of line headroom. These are tighter than the specification. The pair units (F^-1 and F) and the tail units are searched apart over the sizes in the target file, plain on SKY130 and self-cascode (a bottom device under a wider top of L = 0.5 um) on SG13G2. Candidates are taken in order of the footprint model's area, and the first that meets every target and draws wins.
 
 | figure | how the sizer gets it |
 |---|---|
-| area | the drawn bounding box of a row of 8 units with its two dummies, over 8, times 48 pair units, 24 tail units and 8 mux gates, plus the 16 steering switches and the 44 devices of the two decoders; a pair or tail unit that the generator can't draw is no candidate, and a switch, gate or decoder device shorter than the generator draws is counted at the shortest length it does draw |
+| area | the drawn bounding box of bw_weight by its footprint model (`bodweigh/layout/footprint.py`): the width from the widths of the engine's rows, which it gives without routing, each ring around its widest row; the height that of a reference drawing plus the change that each of the pair unit, tail unit and mux gate makes when drawn alone with the other two at the reference. The engine draws each such drawing once (about 0.1 s). A point that meets every target by the model is drawn whole before it is taken, and one that the engine can't draw is no candidate |
 | gain sigma | the ratio of the 8 output tails of weight 1 to the 8 input tails at the unit current, with half the beta mismatch of the 16 F^-1 against the 16 F units |
 | systematic gain error | the cell's dc model at every corner (`bodweigh/weight.py`): the diodes solved at each input current, each slice's source node balanced against its tail, drain and body terms at every device's own voltages, and the least-squares slope over +-0.5 I_T1 at both ends of the lowest 0.2 V output window that meets the target |
 | bandwidth | the F^-1 diode's conductance over the line capacitance and the simulated gate capacitance of the 24 units on each input node |
@@ -131,10 +131,25 @@ The SKY130 models carry almost no beta mismatch, so their A_beta is what the squ
 
 Where no point meets every target, `size` stops with exit 2 and names each target that no point reached, with the best figure among the points that met the targets checked before it (gain sigma first, then headroom, bandwidth and systematic error). The output window of the dc model leaves out the steering switches, so it is kept in sizing.json as `model_window` and is not the cell's window. It must end 50 mV below the lowest supply of the kit, where the dc bench still sweeps it. Where `build/KIT/window.json` holds the window of an earlier bench run, the model must also meet the systematic target at its ends; that file is read back but is no source of the sizing, since it follows from it. A first sizing on SG13G2 with a top device of 2/0.5 met every target by the model, but its simulated gain error left no 0.2 V window under the 1.08 V supply, so the model window is now held under the supply and the top device may also be 1 um long. In the runs of this change the sizer chose these points.
 
-| kit | pair unit (um) | tail unit (um) | mux gate W_n/W_p/L (um) | area (um2) | gain sigma | least headroom (simulated) | least bandwidth | worst systematic error |
+| kit | pair unit (um) | tail unit (um) | mux gate W_n/W_p/L (um) | bw_weight by the model (um2) | gain sigma | least headroom (simulated) | least bandwidth | worst systematic error |
 |---|---|---|---|---|---|---|---|---|
-| SKY130 | 4/1 | 6/4 | 1.68/1.68/0.15 | 1843 | 0.78 % | 0.224 V at ss_cold_low | 14.5 MHz | 1.31 % |
-| SG13G2 | 1/1 under 4/0.5 | 1/8 | 1.2/1.2/0.13 | 1169 | 0.78 % | 0.212 V at ss_cold_low | 17.4 MHz | 1.46 % |
+| SKY130 | 8/0.5 | 4/4 | 1.68/1.68/0.15 | 2684.3 | 0.89 % | 0.228 V at ss_cold_low | 15.0 MHz | 1.30 % |
+| SG13G2 | 1/1 under 4/0.5 | 1/8 | 1.2/1.2/0.13 | 4367.3 | 0.78 % | 0.212 V at ss_cold_low | 17.4 MHz | 1.46 % |
+
+The model's area equalled the drawn box at both chosen points (to the 0.001 um2 that sizing.json keeps). test_sizer holds it within 3 % of the box that the engine draws at the chosen point and at a far one on each kit (a long tail with a narrow pair and the narrowest mux gate that draws), and a helper's trial of this change found it within 0.8 % at every point of both searches that the engine draws. Before the model the sizer ranked points by rows of units alone, which counted 1843 um2 on SKY130 for a box of 2829.7 um2, and chose pair units of 4/1 and tail units of 6/4 um there; by the drawn box, wider and shorter pair units and narrower tails draw smaller, since the rows' widths and the channels between them, not the gate area, set the box. On SG13G2 the chosen units did not change.
+
+| weight_sky130 row (extracted bw_weight) | before: 4/1 pair, 6/4 tail | now: 8/0.5 pair, 4/4 tail |
+|---|---|---|
+| area | 2829.7 um2 | 2684.3 um2 |
+| gain error | 0.78 % (ff_cold_high) | 1.14 % (ff_cold_high) |
+| nonlinearity | 0.021 % | 0.033 % |
+| supply current | 15.0 uA | 15.0 uA |
+| model error | 0.41 % | 0.71 % |
+| bandwidth | 14.8 MHz (ss_hot_low) | 15.3 MHz (ss_hot_low) |
+| gain sigma, 30 samples at tt | 0.86 % | 0.93 % |
+| line headroom | 0.412 V (ss_hot_low) | 0.425 V (ss_hot_low) |
+
+The before column is the signoff run of weight_sky130 that the README recorded when bw_weight was first drawn on SKY130 (commit 2000474), on the same sizing and floorplan as until this change; the now column is the signoff run of this change. Both ended SIGNOFF PASS. The gain error and the model error grew, inside their limits; the shorter pair units' larger channel-length modulation would raise the F^-1 diodes' drain term of the hand calculation below, but no run of this change separated that from the other changes. The output window moved from 1.075 to 1.275 V to 1.1 to 1.3 V (`bodweigh window` in the make of this change).
 
 The model's INP at +0.5 I_T1 and ss_cold_low lay 17 mV above ngspice's on SKY130 and 20 mV below it on SG13G2 (test_sizer, which holds it within 3 %), which is why the headroom is taken from the simulation. The systematic error and the bandwidth are the model's until the cell's benches simulate them.
 
@@ -146,10 +161,10 @@ The output window comes from simulation. `bodweigh window KIT` runs `benches/wei
 
 | kit | output window | worst gain error in it (corner) | least line headroom through the mux (corner) | supply current at weight 2 |
 |---|---|---|---|---|
-| SKY130 | 1.075 to 1.275 V | 1.19 % (ss_cold_low, low end) | 0.224 V (ss_cold_low) | 15.0 to 15.2 uA |
+| SKY130 | 1.1 to 1.3 V | 1.38 % (ss_cold_low, low end) | 0.228 V (ss_cold_low) | 15.0 to 15.2 uA |
 | SG13G2 | 0.725 to 0.925 V | 1.33 % (ss_cold_low, low end) | 0.211 V (ss_cold_low) | 15.0 uA |
 
-These are the figures of `bodweigh window` in the make of this change, which run the schematic netlists. The signoff run of weight_sky130 of this change held the extracted bw_weight to the rows at the locked corners: gain error at most 0.78 % (ff_cold_high), nonlinearity 0.021 %, supply 15.0 uA, model error 0.41 %, bandwidth at least 14.8 MHz (ss_hot_low), gain sigma 0.86 % over 30 samples at tt, and line headroom at least 0.412 V (ss_hot_low). On SKY130 the low end of the window sits one 25 mV step above an edge (3.4 % at 1.050 V at ss_cold_low), where the PMOS switches stop conducting.
+These are the figures of `bodweigh window` in the make of this change, which run the schematic netlists. The signoff run of weight_sky130 of this change held the extracted bw_weight to the rows at the locked corners: gain error at most 1.14 % (ff_cold_high), nonlinearity 0.033 %, supply 15.0 uA, model error 0.71 %, bandwidth at least 15.3 MHz (ss_hot_low), gain sigma 0.93 % over 30 samples at tt, and line headroom at least 0.425 V (ss_hot_low). On SKY130 the low end of the window sits one 25 mV step above an edge (1.67 % over the window from 1.075 V at ss_cold_low). The edge of the earlier sizing, at 1.050 V, was where the PMOS switches stop conducting; the cause of this one was not examined.
 
 The tool's gain of the cell (`predict KIT weight`) solves the dc model of `bodweigh/weight.py` at the bench's own output voltage. test_weight_prediction holds it within 5 % of the bench at every weight, corner and crossing and at both window ends, reading the runs that `bodweigh window` leaves in `build/KIT/window/`; the worst was 0.60 % on SG13G2 and 0.89 % on SKY130 in its run of this change. One gain error is held against a hand calculation from the fit table: at tt, weight 1 and the upper end of the SKY130 window, the F^-1 diodes' drain term adds lambda I_D/(1 + lambda V_GS) to their conductance, while the F devices' common drain term cancels in their ratio, so the gain falls short by lambda/((1 + lambda V_GS) gm/I_D) = 0.690 %, against 0.686 % from the bench (test_weight_prediction). The tail_x2 fault raised the gain error to 91 to 96 % on the extracted SKY130 cell and 73 to 79 % on the extracted SG13G2 cell in the signoff runs of this change, less than 100 % because a doubled tail raises a pair's transconductance by between sqrt(2) (strong inversion) and 2 (weak inversion).
 
@@ -157,7 +172,7 @@ The tool's gain of the cell (`predict KIT weight`) solves the dc model of `bodwe
 
 `bodweigh build KIT` draws bw_wcell, bw_mux4 and bw_weight from their descriptions and sizing.json with one engine on both kits, from each kit's rule table and with no branch on the kit's name. Each finger and each source or drain column is a cell drawn once and placed as an instance, and each finger takes the width and length of its own device in the description, so that a size change in the description reaches the GDS (test_wcell_layout draws the cell with its output tails at twice their width). A row is a run of fingers that share a column wherever the neighbouring terminals are on one net and the fingers are of one width, source and drain swapping finger by finger, and a column is widened at short gates so that its metal 1 clears the gate pad.
 
-The matched units form one array: two tail rows and a pair row, and the same three rows turned through 180 degrees above them, so every unit has its image about one centre and each group (MA, MB, MC and MD of each slice, MT1 and each MT2) has its centroid there. The drawing does not refuse an off-centre array, so that a misplaced one is built and then judged on its GDS by the centroid check below. Each row has a dummy at each end, tied to VSS on every terminal so that LVS drops it, and a row of dummies of the tail's length and 0.42 um width lies below and above the array. Both pair rows face INP and INN, their gates and their drain strips, into the centre channel alike, and those two nets never take the tracks over a row, so that their wiring matches.
+The matched units form one array: two tail rows and a pair row, and the same three rows turned through 180 degrees above them, so every unit has its image about one centre (in the turned pair row MA and MB trade places, for the wiring balance below, and each takes the other's image) and each group (MA, MB, MC and MD of each slice, MT1 and each MT2) has its centroid there. The drawing does not refuse an off-centre array, so that a misplaced one is built and then judged on its GDS by the centroid check below. Each row has a dummy at each end, tied to VSS on every terminal so that LVS drops it, and a row of dummies of the tail's length and 0.42 um width lies below and above the array. Both pair rows face INP and INN, their gates and their drain strips, into the centre channel alike, and those two nets never take the tracks over a row, so that their wiring matches.
 
 On SG13G2 the pair units are self-cascode composites, a 1/1 um bottom device under a 4/0.5 um top device, and every unit has its own middle net in the description. A composite is drawn as its bottom and top side by side in the pair row, their middle columns joined by a metal 1 strap, since fingers of unequal width share no diffusion. Neighbouring units alternate the order (top first at even places of the row, bottom first at odd ones), so that two tops share their drain column and two bottoms their source column. A turned row aligns its fingers' tops, so that a row of unequal widths is still the point image of the row below the centre, and the bottoms and tops of every group share the array's centre. bw_cascode2, an MA and an MB unit between two dummies, is the test cell of this drawing in weight_sg13g2, where netgen and the kit's KLayout deck both match it.
 
@@ -167,20 +182,20 @@ The router gives every net a named metal 2 track: in the channel a row's pin fac
 
 | cell | drawn area (um2) | size (um) | LVS | extracted wiring |
 |---|---|---|---|---|
-| bw_weight | 2829.7 | 38.47 by 73.56 | 164 devices and 16 ports match | 537.5 fF |
-| bw_wcell | 2414.4 | 38.47 by 62.76 | 120 devices and 8 ports match | 346.9 fF |
+| bw_weight | 2684.3 | 37.13 by 72.30 | 164 devices and 16 ports match | 554.1 fF |
+| bw_wcell | 2299.1 | 37.13 by 61.92 | 120 devices and 8 ports match | 361.1 fF |
 | bw_mux4 | 477.4 | 27.22 by 17.54 | 44 devices and 14 ports match | 129.7 fF |
 
 | SG13G2 cell | drawn area (um2) | size (um) | LVS | extracted wiring |
 |---|---|---|---|---|
-| bw_weight | 4367.3 | 75.94 by 57.51 | 212 devices and 16 ports match | 631.3 fF |
-| bw_wcell | 3582.1 | 75.94 by 47.17 | 168 devices and 8 ports match | 450.5 fF |
+| bw_weight | 4367.3 | 75.94 by 57.51 | 212 devices and 16 ports match | 631.4 fF |
+| bw_wcell | 3644.4 | 75.94 by 47.99 | 168 devices and 8 ports match | 450.0 fF |
 | bw_mux4 | 428.0 | 26.55 by 16.12 | 44 devices and 14 ports match | 101.1 fF |
 | bw_cascode2 | 83.3 | 10.88 by 7.66 | 6 devices and 4 ports match | 5.5 fF |
 
-These are the figures of the signoff runs of weight_sky130 and weight_sg13g2 of this change, in which every cell passed DRC (the KLayout deck, and on SKY130 also Magic's full rules). The SKY130 table above is that kit's. Of bw_weight's box, matched units take 991 um2, dummies 334, steering switches 69, mux gates 46, decoders 113, routing channels 917, rings and tap strips 205 and space beside narrower rows 155 (`wcell.areas`, which test_wcell_layout holds against the bounding box that KLayout reads from the GDS). The area row's 3000 um2 leave 170 um2 of margin. The sizer's area model, rows of units with no channels, tap strips or spines, counts 1843 um2 for the cell and mux, so it reads about two thirds of the drawn box; it is not yet fitted to the drawing. On SG13G2 bw_weight is 1367 um2 over the row, so the area row stands open in `signoff/pending`. Its array is 76 um wide, because the tail units of 1/8 um make 67 um rows and the 24 composite units of a pair row 74 um, and routing channels take 2020 um2 of its box. A trial floorplan drawn in this change, not kept, with the tails in three rows of four and the pairs in two rows a half, measured 53.70 by 78.74 um (4228 um2), because the added rows and channels cost as much height as the width saved. A trial of a sizer that ranks its points by a model of the drawn box, run in this change and not kept, found 4367.3 um2 to be the least drawn area of any SG13G2 point that meets every target, so only a floorplan change can bring the row's figure down.
+These are the figures of the signoff runs of weight_sky130 and weight_sg13g2 of this change, in which every cell passed DRC (the KLayout deck, and on SKY130 also Magic's full rules). The SKY130 table above is that kit's. Of bw_weight's box, matched units take 855 um2, dummies 274, steering switches 69, mux gates 46, decoders 113, routing channels 844, rings and tap strips 199 and space beside narrower rows 284 (`wcell.areas`, which test_wcell_layout holds against the bounding box that KLayout reads from the GDS). The area row's 3000 um2 leave 316 um2 of margin. The sizer ranks its points by a footprint model of this box (see the sizer above). On SG13G2 bw_weight is 1367 um2 over the row, so the area row stands open in `signoff/pending`. Its array is 76 um wide, because the tail units of 1/8 um make 67 um rows and the 24 composite units of a pair row 74 um, and routing channels take 2020 um2 of its box. A trial floorplan drawn in this change, not kept, with the tails in three rows of four and the pairs in two rows a half, measured 53.70 by 78.74 um (4228 um2), because the added rows and channels cost as much height as the width saved. The sizer, which ranks its points by a model of the drawn box, finds 4367.3 um2 to be the least drawn area of any SG13G2 point that meets every target, so only a floorplan change can bring the row's figure down. In this change SG13G2's bw_wcell grew from 3582.1 to 3644.4 um2 (47.17 to 47.99 um high) when MA and MB traded places in the turned pair row: the two channels between the pair rows and their tail rows grew from 2.70 to 3.11 um each (a drawing of this change with and without the trade). bw_weight kept its box.
 
-The wiring of INP and INN must agree within 10 % of the smaller, so that the input pair sees one load (`bodweigh/wiring.py`). test_wiring extracts bw_wcell and bw_weight with `signoff extract` and holds them to it; in the extraction of this change INP carried 52.3 fF and INN 49.0 fF in bw_weight, and 39.5 fF and 37.9 fF in bw_wcell, against 39.6 fF and 31.8 fF in the first drawing of bw_wcell.
+The wiring of INP and INN must agree within 10 % of the smaller, so that the input pair sees one load (`bodweigh/wiring.py`). test_wiring extracts bw_wcell and bw_weight with `signoff extract` and holds them to it; in the extraction of this change INP carried 56.6 fF and INN 53.5 fF in bw_weight (5.7 % apart), and 40.1 fF and 41.0 fF in bw_wcell, against 39.6 fF and 31.8 fF in the first drawing of bw_wcell. A run A B B A A B B A of the pair row gives the net of A three drain columns and that of B two, so each pair row alone loads INP more than INN, and the more so the wider the pair units: at the sizer's 8/0.5 um units, with both pair rows alike, the extracted bw_weight carried 59.4 fF on INP and 50.9 fF on INN, 16.8 % apart. The turned pair row now trades MA and MB (B A A B B A A B), which keeps every group's centroid, so that each net takes five drain columns; test_wcell_layout holds the drawn metal of INP and INN within the balance at the built and at a wide pair unit on both kits, and shows that without the trade the wide SKY130 unit loads INP past it.
 
 ### Centroid check
 

@@ -34,7 +34,7 @@ The load must hold OUTP and OUTN inside the output window. Below it the PMOS ste
 
 | kit | window (V) | VDD of the corners (V) | worst gain error at the low end (%) | worst gain error at the high end (%) | least line headroom (V) |
 |---|---|---|---|---|---|
-| SKY130 | 1.075 to 1.275 | 1.62 to 1.98 | 1.04 | 0.77 | 0.224 |
+| SKY130 | 1.100 to 1.300 | 1.62 to 1.98 | 1.38 | 0.89 | 0.228 |
 | SG13G2 | 0.725 to 0.925 | 1.08 to 1.32 | 1.33 | 0.57 | 0.211 |
 
 The window comes from simulation and not from an estimate of V_DSAT. `bodweigh window KIT` runs the dc bench `benches/weight_dc.sp` on the schematic netlists of bw_weight at every corner of the kit, the locked corners and the crossings alike. The bench holds both outputs at one voltage, stepped from 0.4 V to 50 mV below VDD in 25 mV steps. At each step it sweeps the input over plus and minus half the tail current on each side and fits the gain of every weight on line 0 and of weight 1 on lines 1 to 3. The gain error is the distance of that gain from its weight.
@@ -51,20 +51,20 @@ These figures come from `bodweigh window sky130` on the schematic netlists, writ
 
 | corner | process | VDD (V) | temperature (C) | output (V) | weight error (%) | select error (%) | nonlinearity (%) | supply (uA) | line headroom (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | tt | 1.8 | 27 | 1.075 | 0.67 | 0.67 | 0.017 | 15.00 | 0.544 |
-| tt | tt | 1.8 | 27 | 1.275 | 0.69 | 0.69 | 0.019 | 15.00 | 0.544 |
-| ss_hot_low | ss | 1.62 | 85 | 1.075 | 0.68 | 0.68 | 0.017 | 15.01 | 0.412 |
-| ss_hot_low | ss | 1.62 | 85 | 1.275 | 0.72 | 0.72 | 0.021 | 15.01 | 0.412 |
-| ff_cold_high | ff | 1.98 | -40 | 1.075 | 0.78 | 0.78 | 0.017 | 15.00 | 0.655 |
-| ff_cold_high | ff | 1.98 | -40 | 1.275 | 0.69 | 0.69 | 0.018 | 15.00 | 0.655 |
-| sf | sf | 1.8 | 27 | 1.075 | 0.76 | 0.76 | 0.021 | 15.00 | 0.595 |
-| sf | sf | 1.8 | 27 | 1.275 | 0.73 | 0.73 | 0.021 | 15.00 | 0.595 |
-| fs | fs | 1.8 | 27 | 1.075 | 0.62 | 0.62 | 0.014 | 15.01 | 0.487 |
-| fs | fs | 1.8 | 27 | 1.275 | 0.65 | 0.65 | 0.018 | 15.01 | 0.487 |
-| ss_cold_low | ss | 1.62 | -40 | 1.075 | 1.04 | 1.04 | 0.025 | 15.00 | 0.224 |
-| ss_cold_low | ss | 1.62 | -40 | 1.275 | 0.67 | 0.67 | 0.017 | 15.00 | 0.224 |
-| ff_hot_low | ff | 1.62 | 85 | 1.075 | 0.72 | 0.70 | 0.019 | 15.16 | 0.487 |
-| ff_hot_low | ff | 1.62 | 85 | 1.275 | 0.77 | 0.76 | 0.023 | 15.16 | 0.487 |
+| tt | tt | 1.8 | 27 | 1.100 | 0.96 | 0.96 | 0.028 | 15.00 | 0.553 |
+| tt | tt | 1.8 | 27 | 1.300 | 0.82 | 0.82 | 0.024 | 15.00 | 0.553 |
+| ss_hot_low | ss | 1.62 | 85 | 1.100 | 0.95 | 0.95 | 0.027 | 15.01 | 0.425 |
+| ss_hot_low | ss | 1.62 | 85 | 1.300 | 0.85 | 0.85 | 0.025 | 15.01 | 0.425 |
+| ff_cold_high | ff | 1.98 | -40 | 1.100 | 1.14 | 1.14 | 0.033 | 15.00 | 0.661 |
+| ff_cold_high | ff | 1.98 | -40 | 1.300 | 0.82 | 0.82 | 0.024 | 15.00 | 0.661 |
+| sf | sf | 1.8 | 27 | 1.100 | 1.01 | 1.01 | 0.030 | 15.00 | 0.604 |
+| sf | sf | 1.8 | 27 | 1.300 | 0.82 | 0.82 | 0.024 | 15.00 | 0.604 |
+| fs | fs | 1.8 | 27 | 1.100 | 0.95 | 0.95 | 0.027 | 15.01 | 0.495 |
+| fs | fs | 1.8 | 27 | 1.300 | 0.82 | 0.82 | 0.023 | 15.01 | 0.495 |
+| ss_cold_low | ss | 1.62 | -40 | 1.100 | 1.38 | 1.38 | 0.041 | 15.00 | 0.228 |
+| ss_cold_low | ss | 1.62 | -40 | 1.300 | 0.87 | 0.87 | 0.025 | 15.00 | 0.228 |
+| ff_hot_low | ff | 1.62 | 85 | 1.100 | 0.97 | 0.95 | 0.027 | 15.16 | 0.502 |
+| ff_hot_low | ff | 1.62 | 85 | 1.300 | 0.89 | 0.88 | 0.026 | 15.16 | 0.502 |
 
 ### SG13G2
 
@@ -97,15 +97,15 @@ Every row is simulated at the five locked corners, and the Monte Carlo row at tt
 
 | row | unit | SKY130 extracted | SKY130 schematic | SG13G2 extracted | SG13G2 schematic |
 |---|---|---|---|---|---|
-| gain error, worst weight and select code at both window ends | % | 0.7782 (ff_cold_high) | 0.7782 (ff_cold_high) | 1.299 (ss_hot_low) | 1.299 (ss_hot_low) |
-| nonlinearity at weight 1 | % of full scale | 0.02136 (sf) | 0.02136 (sf) | 0.04379 (ss_hot_low) | 0.04379 (ss_hot_low) |
+| gain error, worst weight and select code at both window ends | % | 1.14 (ff_cold_high) | 1.14 (ff_cold_high) | 1.299 (ss_hot_low) | 1.299 (ss_hot_low) |
+| nonlinearity at weight 1 | % of full scale | 0.03289 (ff_cold_high) | 0.03295 (ff_cold_high) | 0.04379 (ss_hot_low) | 0.04379 (ss_hot_low) |
 | supply current at weight 2 | uA | 15.01 (fs) | 15.01 (fs) | 15 (fs) | 15 (ff_cold_high) |
-| -3 dB bandwidth at weight 1 | MHz | 14.78 (ss_hot_low) | 17.28 (ss_hot_low) | 18.9 (ss_hot_low) | 22.59 (ss_hot_low) |
-| Monte Carlo sigma/mean of the gain at weight 1, 30 samples at tt | fraction | 0.008645 (tt) | 0.006392 (tt) | 0.005864 (tt) | 0.005088 (tt) |
-| predicted gain against the bench, worst weight | % | 0.4098 (ff_cold_high) | 0.4098 (ff_cold_high) | 0.3648 (ff_cold_high) | 0.3647 (ff_cold_high) |
-| line headroom at +0.5 I_T1 | V | 0.4123 (ss_hot_low) | 0.4123 (ss_hot_low) | 0.3106 (ss_hot_low) | 0.3106 (ss_hot_low) |
-| mux off leakage (stretch) | nA | 0.3029 (ss_hot_low) | 0.3045 (ss_hot_low) | 0.2556 (sf) | 0.2553 (sf) |
-| mux on-resistance (stretch) | kOhm | 8.912 (sf) | 8.912 (sf) | 7.019 (ss_hot_low) | 7.019 (ss_hot_low) |
+| -3 dB bandwidth at weight 1 | MHz | 15.32 (ss_hot_low) | 18.24 (ss_hot_low) | 18.88 (ss_hot_low) | 22.59 (ss_hot_low) |
+| Monte Carlo sigma/mean of the gain at weight 1, 30 samples at tt | fraction | 0.009286 (tt) | 0.007565 (tt) | 0.005856 (tt) | 0.005088 (tt) |
+| predicted gain against the bench, worst weight | % | 0.7102 (ff_cold_high) | 0.7102 (ff_cold_high) | 0.3648 (ff_cold_high) | 0.3647 (ff_cold_high) |
+| line headroom at +0.5 I_T1 | V | 0.4251 (ss_hot_low) | 0.4251 (ss_hot_low) | 0.3106 (ss_hot_low) | 0.3106 (ss_hot_low) |
+| mux off leakage (stretch) | nA | 0.3109 (ss_hot_low) | 0.3125 (ss_hot_low) | 0.2556 (sf) | 0.2553 (sf) |
+| mux on-resistance (stretch) | kOhm | 9.365 (sf) | 9.365 (sf) | 7.019 (ss_hot_low) | 7.019 (ss_hot_low) |
 
 ### SKY130 by corner
 
@@ -113,13 +113,13 @@ Each entry gives the extracted figure and then the schematic one.
 
 | row | tt | ss_hot_low | ff_cold_high | sf | fs |
 |---|---|---|---|---|---|
-| gain error, worst weight and select code at both window ends (%) | 0.6866 / 0.6865 | 0.7211 / 0.7211 | 0.7782 / 0.7782 | 0.764 / 0.764 | 0.6528 / 0.6528 |
-| nonlinearity at weight 1 (% of full scale) | 0.01934 / 0.01934 | 0.02078 / 0.02073 | 0.01844 / 0.01844 | 0.02136 / 0.02136 | 0.01751 / 0.01751 |
+| gain error, worst weight and select code at both window ends (%) | 0.9636 / 0.9636 | 0.9504 / 0.9505 | 1.14 / 1.14 | 1.014 / 1.014 | 0.9535 / 0.9535 |
+| nonlinearity at weight 1 (% of full scale) | 0.02761 / 0.02761 | 0.02703 / 0.02706 | 0.03289 / 0.03295 | 0.02997 / 0.02998 | 0.02682 / 0.02682 |
 | supply current at weight 2 (uA) | 15 / 15 | 15.01 / 15.01 | 15 / 15 | 15 / 15 | 15.01 / 15.01 |
-| -3 dB bandwidth at weight 1 (MHz) | 16.72 / 19.44 | 14.78 / 17.28 | 18.84 / 21.73 | 16.77 / 19.43 | 16.7 / 19.47 |
-| Monte Carlo sigma/mean of the gain at weight 1, 30 samples at tt (fraction) | 0.008645 / 0.006392 | - | - | - | - |
-| predicted gain against the bench, worst weight (%) | 0.1911 / 0.1911 | 0.1142 / 0.1145 | 0.4098 / 0.4098 | 0.2255 / 0.2255 | 0.1968 / 0.1967 |
-| line headroom at +0.5 I_T1 (V) | 0.5438 / 0.5438 | 0.4123 / 0.4123 | 0.6554 / 0.6554 | 0.5946 / 0.5946 | 0.4867 / 0.4867 |
+| -3 dB bandwidth at weight 1 (MHz) | 17.76 / 20.97 | 15.32 / 18.24 | 21.01 / 24.57 | 17.83 / 20.94 | 17.71 / 21.02 |
+| Monte Carlo sigma/mean of the gain at weight 1, 30 samples at tt (fraction) | 0.009286 / 0.007565 | - | - | - | - |
+| predicted gain against the bench, worst weight (%) | 0.419 / 0.419 | 0.3275 / 0.3277 | 0.7102 / 0.7102 | 0.4057 / 0.4057 | 0.4725 / 0.4725 |
+| line headroom at +0.5 I_T1 (V) | 0.5531 / 0.5531 | 0.4251 / 0.4251 | 0.661 / 0.661 | 0.6042 / 0.6042 | 0.4949 / 0.4949 |
 
 ### SG13G2 by corner
 
@@ -130,8 +130,8 @@ Each entry gives the extracted figure and then the schematic one.
 | gain error, worst weight and select code at both window ends (%) | 0.9595 / 0.9595 | 1.299 / 1.299 | 0.6638 / 0.6638 | 1.071 / 1.071 | 0.8559 / 0.8559 |
 | nonlinearity at weight 1 (% of full scale) | 0.03261 / 0.03261 | 0.04379 / 0.04379 | 0.02288 / 0.02288 | 0.03658 / 0.03658 | 0.02894 / 0.02894 |
 | supply current at weight 2 (uA) | 15 / 15 | 15 / 15 | 15 / 15 | 15 / 15 | 15 / 15 |
-| -3 dB bandwidth at weight 1 (MHz) | 21.6 / 25.67 | 18.9 / 22.59 | 25.88 / 30.58 | 21.96 / 26.21 | 20.93 / 24.74 |
-| Monte Carlo sigma/mean of the gain at weight 1, 30 samples at tt (fraction) | 0.005864 / 0.005088 | - | - | - | - |
+| -3 dB bandwidth at weight 1 (MHz) | 21.59 / 25.67 | 18.88 / 22.59 | 25.86 / 30.58 | 21.95 / 26.21 | 20.91 / 24.74 |
+| Monte Carlo sigma/mean of the gain at weight 1, 30 samples at tt (fraction) | 0.005856 / 0.005088 | - | - | - | - |
 | predicted gain against the bench, worst weight (%) | 0.3398 / 0.3397 | 0.3358 / 0.3358 | 0.3648 / 0.3647 | 0.3358 / 0.3358 | 0.3609 / 0.3609 |
 | line headroom at +0.5 I_T1 (V) | 0.4741 / 0.4741 | 0.3106 / 0.3106 | 0.6411 / 0.6411 | 0.4329 / 0.4329 | 0.5163 / 0.5163 |
 
@@ -145,8 +145,8 @@ Each entry gives the extracted figure and then the schematic one.
 
 | row | tt | ss_hot_low | ff_cold_high | sf | fs |
 |---|---|---|---|---|---|
-| mux off leakage (stretch) (nA) | 0.03657 / 0.03658 | 0.3029 / 0.3045 | 0.002473 / 0.002473 | 0.006575 / 0.006572 | 0.2865 / 0.2865 |
-| mux on-resistance (stretch) (kOhm) | 5.014 / 5.014 | 5.737 / 5.737 | 4.113 / 4.113 | 8.912 / 8.912 | 3.561 / 3.561 |
+| mux off leakage (stretch) (nA) | 0.03772 / 0.03772 | 0.3109 / 0.3125 | 0.002439 / 0.002439 | 0.006451 / 0.006447 | 0.2925 / 0.2925 |
+| mux on-resistance (stretch) (kOhm) | 5.147 / 5.147 | 5.958 / 5.958 | 4.165 / 4.165 | 9.365 / 9.365 | 3.614 / 3.614 |
 
 ### SG13G2
 
@@ -163,16 +163,16 @@ The sizer's figures come from its dc model and tables (`bodweigh size`), and the
 
 | kit | figure | sizer | measured |
 |---|---|---|---|
-| SKY130 | gain sigma at weight 1 (%) | 0.78 | 0.64 |
-| SKY130 | least bandwidth (MHz) | 14.5 | 17.3 |
-| SKY130 | least line headroom (V) | 0.224 | 0.412 |
-| SKY130 | worst gain error (%) | 1.31 | 0.78 |
+| SKY130 | gain sigma at weight 1 (%) | 0.89 | 0.76 |
+| SKY130 | least bandwidth (MHz) | 15.0 | 18.2 |
+| SKY130 | least line headroom (V) | 0.228 | 0.425 |
+| SKY130 | worst gain error (%) | 1.30 | 1.14 |
 | SG13G2 | gain sigma at weight 1 (%) | 0.78 | 0.51 |
 | SG13G2 | least bandwidth (MHz) | 17.4 | 22.6 |
 | SG13G2 | least line headroom (V) | 0.211 | 0.311 |
 | SG13G2 | worst gain error (%) | 1.46 | 1.30 |
 
-The sizer's gain error is that of its model window without the switches, at every corner and crossing, while the bench holds the outputs at the simulated window. The sizer's bandwidth takes the input node alone, and the schematic bench reads 1.19 to 1.22 times the sizer's on SKY130 and 1.19 to 1.24 times the sizer's on SG13G2 at the signoff corners. The least headroom of the sizer is at the crossing ss_cold_low, which the signoff corners do not include.
+The sizer's gain error is that of its model window without the switches, at every corner and crossing, while the bench holds the outputs at the simulated window. The sizer's bandwidth takes the input node alone, and the schematic bench reads 1.21 to 1.27 times the sizer's on SKY130 and 1.19 to 1.24 times the sizer's on SG13G2 at the signoff corners. The least headroom of the sizer is at the crossing ss_cold_low, which the signoff corners do not include.
 
 ## Bandwidth by hand
 
@@ -180,14 +180,14 @@ The hand figure takes the bandwidth as the pole of an input node. Its conductanc
 
 | figure at tt | SKY130 | SG13G2 |
 |---|---|---|
-| gm (uS) | 57.99 | 58.15 |
-| gates on the node (fF) | 474.8 | 339.7 |
-| INP wiring (fF) | 52.3 | 86.9 |
-| by hand without wiring (MHz) | 16.06 | 21.05 |
-| by hand with wiring (MHz) | 14.72 | 17.57 |
-| schematic bench (MHz) | 19.44 | 25.67 |
-| extracted bench (MHz) | 16.72 | 21.60 |
-| extracted against the hand figure with wiring | 1.14 | 1.23 |
+| gm (uS) | 60.48 | 58.15 |
+| gates on the node (fF) | 465.2 | 339.7 |
+| INP wiring (fF) | 56.6 | 86.3 |
+| by hand without wiring (MHz) | 17.03 | 21.05 |
+| by hand with wiring (MHz) | 15.48 | 17.59 |
+| schematic bench (MHz) | 20.97 | 25.67 |
+| extracted bench (MHz) | 17.76 | 21.59 |
+| extracted against the hand figure with wiring | 1.15 | 1.23 |
 
 The bench figures at tt are those of the rows above.
 
@@ -197,10 +197,10 @@ The wiring capacitance of a net is the sum of every capacitor in the extracted n
 
 | kit | cell | INP (fF) | INN (fF) | OUTP (fF) | OUTN (fF) | INP against INN |
 |---|---|---|---|---|---|---|
-| SKY130 | bw_weight | 52.3 | 49.0 | 4.8 | 5.1 | 6.7 % |
-| SKY130 | bw_wcell | 39.5 | 37.8 | 4.9 | 4.5 | 4.4 % |
-| SG13G2 | bw_weight | 86.9 | 87.2 | 3.0 | 3.3 | 0.3 % |
-| SG13G2 | bw_wcell | 76.4 | 74.0 | 2.9 | 3.2 | 3.2 % |
+| SKY130 | bw_weight | 56.6 | 53.5 | 4.8 | 5.0 | 5.7 % |
+| SKY130 | bw_wcell | 40.1 | 41.0 | 4.9 | 4.5 | 2.2 % |
+| SG13G2 | bw_weight | 86.3 | 88.1 | 3.0 | 3.3 | 2.1 % |
+| SG13G2 | bw_wcell | 75.1 | 74.8 | 2.9 | 3.2 | 0.3 % |
 
 The netlists are those that `signoff run signoff/weight_KIT.toml` extracted and simulated, in `build/signoff/weight_KIT/netlists/`.
 
@@ -210,13 +210,13 @@ The netlists are those that `signoff run signoff/weight_KIT.toml` extracted and 
 
 | corner | SKY130 up (ns) | SKY130 down (ns) | SG13G2 up (ns) | SG13G2 down (ns) |
 |---|---|---|---|---|
-| tt | 75.7 | 15.5 | 82.6 | 52.4 |
-| ss_hot_low | 53.2 | 15.4 | 71.5 | 15.3 |
-| ff_cold_high | 80.3 | 53.0 | 85.0 | 59.4 |
-| sf | 75.3 | 15.4 | 82.6 | 52.7 |
-| fs | 76.0 | 15.5 | 83.9 | 53.2 |
-| ss_cold_low | 56.6 | 12.8 | 62.2 | 36.9 |
-| ff_hot_low | 60.2 | 15.7 | 73.5 | 15.7 |
+| tt | 81.4 | 54.1 | 82.6 | 52.4 |
+| ss_hot_low | 69.8 | 15.0 | 71.5 | 15.3 |
+| ff_cold_high | 84.0 | 59.6 | 85.0 | 59.4 |
+| sf | 80.7 | 53.8 | 82.6 | 52.7 |
+| fs | 81.9 | 54.3 | 83.9 | 53.2 |
+| ss_cold_low | 64.4 | 40.2 | 62.2 | 36.9 |
+| ff_hot_low | 71.8 | 15.0 | 73.5 | 15.7 |
 
 The output overshoots after the up step and comes back above its final value after the down step, near 1 % of the step about 50 ns after the edge, so the down figure lands either near 15 ns or near 53 ns depending on whether that return clears 1 %.
 
@@ -234,22 +234,22 @@ The checks and measured areas are those of `signoff run signoff/weight_sky130.to
 
 | cell | DRC | LVS | extraction | drawn (um2) | measured (um2) | gate area (um2) |
 |---|---|---|---|---|---|---|
-| bw_weight | pass, no violation | pass, 164 devices and 16 ports match | pass, 537.5 fF and 0 resistors of wiring in build/signoff/weight_sky130/netlists/bw_weight.spice | 2829.7 | 2829.7 | 785.8 |
-| bw_wcell | pass, no violation | pass, 120 devices and 8 ports match | pass, 346.9 fF and 0 resistors of wiring in build/signoff/weight_sky130/netlists/bw_wcell.spice | 2414.4 | 2414.4 | 779.1 |
+| bw_weight | pass, no violation | pass, 164 devices and 16 ports match | pass, 554.1 fF and 0 resistors of wiring in build/signoff/weight_sky130/netlists/bw_weight.spice | 2684.3 | 2684.3 | 593.8 |
+| bw_wcell | pass, no violation | pass, 120 devices and 8 ports match | pass, 361.1 fF and 0 resistors of wiring in build/signoff/weight_sky130/netlists/bw_wcell.spice | 2299.1 | 2299.1 | 587.1 |
 | bw_mux4 | pass, no violation | pass, 44 devices and 14 ports match | pass, 129.7 fF and 0 resistors of wiring in build/signoff/weight_sky130/netlists/bw_mux4.spice | 477.4 | 477.4 | 6.7 |
 
-bw_weight takes 2830 um2 of the 3000 um2 that the area row allows, leaving 170 um2. Its drawn area is 3.60 times the gate area (w l summed over the description, dummies left out). It is 62 um2 less than bw_wcell and bw_mux4 drawn apart, mostly because the mux shares the cell's rings.
+bw_weight takes 2684 um2 of the 3000 um2 that the area row allows, leaving 316 um2. Its drawn area is 4.52 times the gate area (w l summed over the description, dummies left out). It is 92 um2 less than bw_wcell and bw_mux4 drawn apart, mostly because the mux shares the cell's rings.
 
 | where the area of bw_weight goes | um2 | share |
 |---|---|---|
-| matched units | 991 | 35.0 % |
-| dummies | 334 | 11.8 % |
-| steering switches | 69 | 2.4 % |
-| mux gates | 46 | 1.6 % |
-| decoders | 113 | 4.0 % |
-| routing channels | 917 | 32.4 % |
-| rings and tap strips | 205 | 7.2 % |
-| space beside narrower rows | 155 | 5.5 % |
+| matched units | 855 | 31.9 % |
+| dummies | 274 | 10.2 % |
+| steering switches | 69 | 2.6 % |
+| mux gates | 46 | 1.7 % |
+| decoders | 113 | 4.2 % |
+| routing channels | 844 | 31.4 % |
+| rings and tap strips | 199 | 7.4 % |
+| space beside narrower rows | 284 | 10.6 % |
 
 ### SG13G2
 
@@ -257,11 +257,11 @@ The checks and measured areas are those of `signoff run signoff/weight_sg13g2.to
 
 | cell | DRC | LVS | extraction | drawn (um2) | measured (um2) | gate area (um2) |
 |---|---|---|---|---|---|---|
-| bw_weight | pass, no violation | pass, 212 devices and 16 ports match | pass, 631.3 fF and 0 resistors of wiring in build/signoff/weight_sg13g2/netlists/bw_weight.spice | 4367.3 | 4367.3 | 345.2 |
-| bw_wcell | pass, no violation | pass, 168 devices and 8 ports match | pass, 450.5 fF and 0 resistors of wiring in build/signoff/weight_sg13g2/netlists/bw_wcell.spice | 3582.1 | 3582.1 | 341.1 |
+| bw_weight | pass, no violation | pass, 212 devices and 16 ports match | pass, 631.4 fF and 0 resistors of wiring in build/signoff/weight_sg13g2/netlists/bw_weight.spice | 4367.3 | 4367.3 | 345.2 |
+| bw_wcell | pass, no violation | pass, 168 devices and 8 ports match | pass, 450 fF and 0 resistors of wiring in build/signoff/weight_sg13g2/netlists/bw_wcell.spice | 3644.4 | 3644.4 | 341.1 |
 | bw_mux4 | pass, no violation | pass, 44 devices and 14 ports match | pass, 101.1 fF and 0 resistors of wiring in build/signoff/weight_sg13g2/netlists/bw_mux4.spice | 428.0 | 428.0 | 4.1 |
 
-bw_weight measures 4367 um2, 1367 um2 over the 3000 um2 that the area row allows, so that row is open. Its drawn area is 12.65 times the gate area (w l summed over the description, dummies left out). It is 357 um2 more than bw_wcell and bw_mux4 drawn apart, because the mux's rows and their channels add height across the full width of the cell's array.
+bw_weight measures 4367 um2, 1367 um2 over the 3000 um2 that the area row allows, so that row is open. Its drawn area is 12.65 times the gate area (w l summed over the description, dummies left out). It is 295 um2 more than bw_wcell and bw_mux4 drawn apart, because the mux's rows and their channels add height across the full width of the cell's array.
 
 | where the area of bw_weight goes | um2 | share |
 |---|---|---|

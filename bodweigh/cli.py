@@ -7,7 +7,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import kit as kits
-from . import cells, centroid, files, fit, gates, klvs, match, netlist, predict, sizer, sizing, spice, weight, weightbench, window
+from . import (cells, centroid, files, fit, gates, klvs, match, netlist, predict, sizer, sizing, spice, symbols, weight,
+               weightbench, window)
 from .circuit import CircuitError
 from .layout.canvas import LayoutError
 from .layout.footprint import Footprint
@@ -36,6 +37,13 @@ def build(arguments):
         if canvas:
             canvas.write(folder / "gds" / f"{cell}.gds")
         print(f"{kit.name}: {cell} {'built' if canvas else 'netlisted'} in {folder}")
+    return 0
+
+
+def symbols_command(arguments):
+    written = symbols.write(Path(arguments.out), BUILD)
+    print(f"{', '.join(path.stem for path in written)}: xschem symbols in {arguments.out}, the same on "
+          f"{' and '.join(symbols.KITS)}")
     return 0
 
 
@@ -275,6 +283,9 @@ def main(argv=None):
     command.add_argument("--targets", type=_named("--targets"), default=str(sizer.TARGETS),
                          help="the design-target file")
     command.set_defaults(run=size_command)
+    command = commands.add_parser("symbols", help="xschem symbols of the cells, with the ports of every kit's netlists")
+    command.add_argument("--out", type=_named("--out"), default=str(symbols.FOLDER), help="the folder of the symbols")
+    command.set_defaults(run=symbols_command)
     command = commands.add_parser("window", help="the output window of bw_wcell from its dc bench at every corner")
     command.add_argument("kit")
     command.add_argument("--jobs", type=_jobs, default=2)
@@ -304,7 +315,8 @@ def main(argv=None):
         return arguments.run(arguments)
     except (kits.KitError, sizing.SizingError, LayoutError, CircuitError, predict.PredictError, fit.FitError,
             match.MatchError, sizer.SizerError, gates.GateError, weight.ModelError, spice.SpiceError,
-            weightbench.BenchError, window.WindowError, centroid.CentroidError, klvs.LvsError) as error:
+            weightbench.BenchError, window.WindowError, centroid.CentroidError, klvs.LvsError,
+            symbols.SymbolError) as error:
         print(f"bodweigh: {error}", file=sys.stderr)
         return 2
     except OSError as error:

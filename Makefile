@@ -38,15 +38,16 @@ build/%/window.json: build/%/sizing.json bodweigh/cells.py bodweigh/netlist.py b
 # the kit's own KLayout LVS deck, where its table names one, compares every layout with its netlist
 cells: $(WINDOWS)
 	for kit in $(KITS); do $(PY) -m bodweigh build $$kit && $(PY) -m bodweigh centroid $$kit && \
-		$(PY) -m bodweigh lvs $$kit || exit 1; done
+		$(PY) -m bodweigh lvs $$kit && $(PY) -m bodweigh lef $$kit || exit 1; done
 
-# the committed fit and mismatch tables, their plots and the datasheet of bw_wcell come from here; the datasheet
+# the committed fit and mismatch tables, their plots and the datasheet of bw_weight come from here; the datasheet
 # reads the windows of the last make and the rows of the last signoff run of each weight configuration, and sets
 # the extracted rows of each kit beside the schematic runs below
 doc: $(VENV)/installed
 	for kit in $(KITS); do $(PY) -m bodweigh fit $$kit --jobs 2 --doc doc || exit 1; done
 	for kit in $(KITS); do $(PY) -m bodweigh match $$kit --jobs 2 --doc doc || exit 1; done
-	for kit in $(KITS); do $(PY) -m bodweigh settle $$kit --jobs 2 || exit 1; done
+	for kit in $(KITS); do $(PY) -m bodweigh settle $$kit --jobs 2 \
+		--extracted build/signoff/weight_$$kit/netlists/bw_weight.spice || exit 1; done
 	for kit in $(KITS); do for bench in dc ac mux mc; do \
 		PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/weight_$$kit.toml $$bench --schematic || exit 1; done; done
 	$(PY) -m bodweigh.weightdoc doc

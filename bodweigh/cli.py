@@ -7,8 +7,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import kit as kits
-from . import (cells, centroid, files, fit, gates, klvs, match, netlist, predict, sizer, sizing, spice, symbols, weight,
-               weightbench, window)
+from . import (cells, centroid, files, fit, gates, klvs, lef, match, netlist, predict, sizer, sizing, spice, symbols,
+               weight, weightbench, window)
 from .circuit import CircuitError
 from .layout.canvas import LayoutError
 from .layout.footprint import Footprint
@@ -93,6 +93,14 @@ def lvs_command(arguments):
     return 0
 
 
+def lef_command(arguments):
+    kit = kits.load(arguments.kit)
+    folder = BUILD / kit.name
+    written = lef.write(kit, folder, klvs.drawn(kit, folder))
+    print(f"{kit.name}: LEF views of {', '.join(path.stem for path in written)} in {folder / 'lef'}")
+    return 0
+
+
 def match_command(arguments):
     kit = kits.load(arguments.kit)
     documents = []
@@ -121,11 +129,13 @@ def size_command(arguments):
     switch, logic = sizing.fixed_parts(kit)
     sources = sizing.sources(folder / "fit.json", folder / "match.json", sizing.BLOCKS, arguments.targets)
     # the last bench run's window is read back, but is no source of the sizing, since it follows from it; one that
-    # fails its check is left out, so that size never waits on window
+    # fails its check is left out, so that size never waits on window. Only the target's width above its low end
+    # is held, since the window is as wide as the cell allows
     bench_window = None
     if (folder / "window.json").exists():
         try:
-            bench_window = window.read(folder, kit)["window"]
+            low = window.read(folder, kit)["window"][0]
+            bench_window = [low, round(low + targets["window_width_v"], 4)]
         except window.WindowError as error:
             print(f"{kit.name}: the earlier window is not used, since {error}")
     spice.start()
@@ -190,8 +200,15 @@ def settle_command(arguments):
         def one(corner):
             return corner["name"], weightbench.settling(kit, corner, folder, runs / corner["name"])
 
+        def extracted(corner):
+            return corner["name"], weightbench.settling(kit, corner, folder, runs / f"{corner['name']}_extracted",
+                                                        arguments.extracted)
+
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
             data = {"kit": kit.name, "corners": dict(pool.map(one, kit.corners))}
+            if arguments.extracted:
+                data["extracted"] = str(arguments.extracted)
+                data["extracted_corners"] = dict(pool.map(extracted, kit.corners))
         files.write_text(folder / "settle.json", json.dumps(data, indent=2) + "\n")
     print(f"{kit.name}: settling after a code change at {len(data['corners'])} corners in {folder / 'settle.json'}")
     return 0
@@ -272,6 +289,9 @@ def main(argv=None):
     command = commands.add_parser("lvs", help="the kit's KLayout LVS deck on every drawn cell against its netlist")
     command.add_argument("kit")
     command.set_defaults(run=lvs_command)
+    command = commands.add_parser("lef", help="the LEF view of every drawn cell from its GDS and netlist")
+    command.add_argument("kit")
+    command.set_defaults(run=lef_command)
     command = commands.add_parser("match", help="fit the mismatch slopes A_VT and A_beta of the kit's devices")
     command.add_argument("kit")
     command.add_argument("--jobs", type=_jobs, default=2)
@@ -293,6 +313,8 @@ def main(argv=None):
     command = commands.add_parser("settle", help="settling of bw_weight after a code change at every corner")
     command.add_argument("kit")
     command.add_argument("--jobs", type=_jobs, default=2)
+    command.add_argument("--extracted", type=Path, default=None,
+                         help="an extracted netlist of bw_weight to run at every corner as well")
     command.set_defaults(run=settle_command)
     command = commands.add_parser("check", help="reference parameters and linearity verdict of every built block")
     command.add_argument("kit")

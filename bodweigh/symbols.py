@@ -79,11 +79,13 @@ def draw(cell, pins, outputs):
              + max((_width(port, LABEL) for port in right), default=0) + _width(cell, TITLE) + 40)
     half = 10 * math.ceil(inner / 20)
     bottom = (rows - 1) * PITCH / 2 + PITCH
+    # a primitive, because the cell's netlist comes from bodweigh build: as a subcircuit without a schematic, xschem
+    # would write an empty .subckt of the cell that shadows the real one
     lines = ["v {xschem version=3.4.7 file_version=1.2",
              "* written by bodweigh symbols from the circuit description in bodweigh/cells.py",
              "}",
              "G {}",
-             "K {type=subcircuit",
+             "K {type=primitive",
              'format="@name @pinlist @symname"',
              'template="name=x1"',
              "}",

@@ -33,7 +33,8 @@ def read_run(folder, run):
 
 
 def figures_at(block, code):
-    """Gain, gain error and nonlinearity in %, supply current at zero signal and the line voltage at +0.5 I_T1."""
+    """Gain, gain error and nonlinearity in %, supply current and line voltage at zero signal, and the line voltage
+    at +0.5 I_T1."""
     signal = SWEEP_GAIN * block[:, 0]
     # vmp and vmn carry the sunk output currents from vo into the cell, so they read negative
     output = -(block[:, 2] - block[:, 3])
@@ -44,7 +45,7 @@ def figures_at(block, code):
     supply = -block[middle, 4] - block[middle, 2] - block[middle, 3]
     values = {"gain": float(slope), "gain_error_pct": abs(slope / nominal - 1) * 100,
               "nonlinearity_pct": float(residual / (FULL_SCALE * nominal) * 100), "supply_ua": float(supply * 1e6),
-              "line_v": float(block[int(np.argmax(block[:, 0])), 5])}
+              "line_zero_v": float(block[middle, 5]), "line_v": float(block[int(np.argmax(block[:, 0])), 5])}
     if not all(math.isfinite(value) for value in values.values()):
         raise BenchError("the bench's figures are not finite")
     return values
@@ -85,9 +86,14 @@ SETTLING = Path(__file__).resolve().parents[1] / "benches" / "weight_tran.sp"
 SETTLING_FIGURES = ("settle_up_ns", "settle_down_ns", "weight_ratio")
 
 
-def settling(kit, corner, build, folder):
-    """Settling after the code change 10 to 11 and back at one corner, from the transient bench."""
-    netlists = [Path(build) / "spice" / f"{cell}.spice" for cell in CELLS] + [Path(build) / "window.spice"]
+def settling(kit, corner, build, folder, extracted=None):
+    """Settling after the code change 10 to 11 and back at one corner, from the transient bench, on the schematic
+    netlists in build or on an extracted netlist of bw_weight."""
+    cells = [Path(extracted)] if extracted else [Path(build) / "spice" / f"{cell}.spice" for cell in CELLS]
+    missing = [path for path in cells if not path.is_file()]
+    if missing:
+        raise BenchError(f"{missing[0]} is missing, so the settling can't be simulated on it")
+    netlists = cells + [Path(build) / "window.spice"]
     output = spice.run(kit, folder, "weight_tran.sp", deck(kit, corner, netlists, SETTLING), BenchError)
     values = {}
     for name in SETTLING_FIGURES:

@@ -13,7 +13,10 @@ from .layout import wcell as wcell_layout
 from .layout.canvas import LayoutError
 
 DESIGN = [
-    "# bw_wcell", "",
+    "# bw_weight", "",
+    "bw_weight selects one of four differential input line pairs with bw_mux4 and scales its current by one of "
+    "four weights in bw_wcell. The mux's 8 transmission gates join the line pair chosen by S1 and S0 to the cell's "
+    "inputs INP and INN.", "",
     "bw_wcell scales a differential input current by one of four weights, 1/4, 1/2, 1 and 2, chosen by W1 and W0. "
     "Its input pair MA/MB is the F^-1 half of the ELIN cell. Each side is 8 diode-connected units on the common "
     "source node SI, which sits on 8 diode-connected tail units MT1. The output units share the gates of the pair "
@@ -21,8 +24,8 @@ DESIGN = [
     "biased at all times, and PMOS steering switches send its drains either to OUTP and OUTN or to VDD. A change of "
     "weight thus moves current between the outputs and the supply while every slice keeps its bias. Slice 0 is "
     "always on the outputs.", "",
-    "bw_weight puts bw_mux4 in front of the cell. Its 8 transmission gates join one of four input line pairs to INP "
-    "and INN, chosen by S1 and S0.", "",
+    "| S1 | S0 | line pair on INP and INN |", "|---|---|---|",
+    "| 0 | 0 | IN0P, IN0N |", "| 0 | 1 | IN1P, IN1N |", "| 1 | 0 | IN2P, IN2N |", "| 1 | 1 | IN3P, IN3N |", "",
     "| W1 | W0 | weight | slices on the outputs | output units a side |", "|---|---|---|---|---|",
     "| 0 | 0 | 1/4 | 0 | 2 |", "| 0 | 1 | 1/2 | 0 and 1 | 4 |", "| 1 | 0 | 1 | 0, 1 and 2 | 8 |",
     "| 1 | 1 | 2 | 0 to 3 | 16 |", "",
@@ -53,7 +56,8 @@ def _window_section(windows):
         "## Output window", "",
         "The load must hold OUTP and OUTN inside the output window. Below it the PMOS steering switches stop "
         "conducting and the output units run out of drain voltage, so the gain falls away from the weight. One "
-        "window serves every corner of a kit.", "",
+        "window serves every corner of a kit, and it is the widest range of output voltages that keeps every gain "
+        "error within the design target at every corner and crossing.", "",
         "| kit | window (V) | VDD of the corners (V) | worst gain error at the low end (%) | "
         "worst gain error at the high end (%) | least line headroom (V) |", "|---|---|---|---|---|---|"]
     for name, data in windows.items():
@@ -74,10 +78,50 @@ def _window_section(windows):
         "below VDD in 25 mV steps. At each step it sweeps the input over plus and minus half the tail current on "
         "each side and fits the gain of every weight on line 0 and of weight 1 on lines 1 to 3. The gain error is "
         "the distance of that gain from its weight.", "",
-        f"The low end of the window is the lowest step from which every step up to {first['width_v']:g} V higher "
-        f"keeps every gain error within {first['target_pct']:g} % at every corner. The high end lies "
-        f"{first['width_v']:g} V above it, so a window also has to fit under the sweep of the corners of low "
-        "supply.", ""]
+        f"The window is the widest run of steps at which every gain error stays within {first['target_pct']:g} % "
+        f"at every corner, and it must span {first['width_v']:g} V or more. Of two runs of one width, the lower "
+        "is taken. Its high end can't pass the sweep of the corners of low supply. The benches of the signoff runs "
+        "hold the outputs at both of its ends.", ""]
+    return lines
+
+
+def _line_section(windows, lines_after):
+    """The line input's voltage at zero signal at every corner, from the window runs and where given from the
+    signoff runs of the extracted netlists ({kit name: {corner: V}})."""
+    names = list(windows)
+    lines = ["### Line voltage at zero signal", "",
+             "With no signal, each line of the selected pair carries its half of the input bias (2.5 uA in the "
+             "benches), and its voltage is set by the cell's input stack and the mux gate. A cell that drives these lines must hold its own "
+             "outputs inside its window, so the line voltage of the following cell has to lie in that window too.",
+             ""]
+    heading = []
+    for name in names:
+        heading.append(f"{name.upper()} schematic (V)")
+        if name in lines_after:
+            heading.append(f"{name.upper()} extracted (V)")
+    lines += ["| corner | " + " | ".join(heading) + " |", "|---|" + "---|" * len(heading)]
+    corners = []
+    for data in windows.values():
+        corners += [corner for corner in data["corners"] if corner not in corners]
+    for corner in corners:
+        cells = []
+        for name in names:
+            entry = windows[name]["corners"].get(corner)
+            cells.append(f"{entry['low']['line_zero_v']:.3f}" if entry else "-")
+            if name in lines_after:
+                value = lines_after[name].get(corner)
+                cells.append("not run" if value is None else f"{value:.3f}")
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    inside = []
+    for name in names:
+        low, high = windows[name]["window"]
+        values = [entry["low"]["line_zero_v"] for entry in windows[name]["corners"].values()]
+        values += list(lines_after.get(name, {}).values())
+        verdict = "inside" if low <= min(values) and max(values) <= high else "not inside"
+        inside.append(f"On {name.upper()} the line voltages span {min(values):.3f} to {max(values):.3f} V, "
+                      f"{verdict} the window of {low:.3f} to {high:.3f} V.")
+    lines += ["", "The figure is v(IN0P) at weight 1 with the outputs at the window's low end and the input sweep "
+              "at zero. " + " ".join(inside), ""]
     return lines
 
 
@@ -296,7 +340,9 @@ def _settling_section(settling):
              "`benches/weight_tran.sp` holds the input at +0.5 I_T1 and the outputs at the middle of the window, and "
              "steps the weight code from 10 to 11 and back with 2 ns edges. The settling time runs from the middle of "
              "the edge to the last moment the differential output lies more than 1 % of the step from its final "
-             "value. The figures come from `bodweigh settle KIT` on the schematic netlists, run by `make doc`.", "",
+             "value. The figures come from `bodweigh settle KIT`, run by `make doc` on the schematic netlists and on "
+             "the extracted bw_weight of the last signoff run. Each entry gives the extracted figure and then the "
+             "schematic one, or the schematic one alone where no extracted netlist was given.", "",
              "| corner | " + " | ".join(f"{name.upper()} up (ns) | {name.upper()} down (ns)" for name in settling)
              + " |", "|---|" + "---|---|" * len(settling)]
     corners = next(iter(settling.values()))["corners"]
@@ -304,13 +350,16 @@ def _settling_section(settling):
         cells = []
         for data in settling.values():
             entry = data["corners"].get(corner)
-            if entry is None:
+            after = data.get("extracted_corners", {}).get(corner) if "extracted_corners" in data else None
+            if entry is None or ("extracted_corners" in data and after is None):
                 raise window.WindowError(f"the settling of {data['kit']} holds no corner {corner}")
-            cells += [f"{entry['settle_up_ns']:.1f}", f"{entry['settle_down_ns']:.1f}"]
+            for figure in ("settle_up_ns", "settle_down_ns"):
+                cells.append(f"{after[figure]:.1f} / {entry[figure]:.1f}" if after else f"{entry[figure]:.1f}")
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
     return lines + ["", "The output overshoots after the up step and comes back above its final value after the down "
-                    "step, near 1 % of the step about 50 ns after the edge, so the down figure lands either near 15 "
-                    "ns or near 53 ns depending on whether that return clears 1 %.", ""]
+                    "step, near 1 % of the step about 50 ns after the edge, so each figure lands either under about 25 "
+                    "ns or between about 40 and 90 ns, depending on whether that return clears 1 %. The wiring moves "
+                    "it across that line at some corners.", ""]
 
 
 def row_bound(path, name, side="max"):
@@ -321,6 +370,167 @@ def row_bound(path, name, side="max"):
         return float(row[side])
     except (OSError, tomllib.TOMLDecodeError, KeyError, ValueError, TypeError) as error:
         raise window.WindowError(f"{path} gives no {name} row with a {side}: {error}") from None
+
+
+def row_limits(*paths):
+    """{row: (side, bound)} of every [[spec]] row of the configuration files given, side "max" or "min"."""
+    limits = {}
+    for path in paths:
+        try:
+            rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise window.WindowError(f"{path} can't be read for its rows: {error}") from None
+        for row in rows:
+            sides = [side for side in ("max", "min") if side in row]
+            if len(sides) != 1 or not files.finite(row[sides[0]]):
+                raise window.WindowError(f"{path}: the {row.get('name')} row has no single finite max or min")
+            limits[row["name"]] = (sides[0], float(row[sides[0]]))
+    if not limits:
+        raise window.WindowError(f"{' and '.join(str(path) for path in paths)} hold no rows")
+    return limits
+
+
+def margin(side, bound, value):
+    """How far a figure lies inside its bound, in the row's unit; negative where it misses."""
+    return bound - value if side == "max" else value - bound
+
+
+def _margin_section(results, limits):
+    lines = ["## Margins after extraction", "",
+             "Each entry is the distance of a row's figure from its limit at one corner, in the row's unit, "
+             "positive where the row is met. The figures are those of the extracted netlists in the tables above.",
+             ""]
+    for name, rows in results.items():
+        corners = list(rows.get("gain_error", {}))
+        lines += [f"### {name.upper()}", "", "| row | limit | " + " | ".join(corners) + " |",
+                  "|---|---|" + "---|" * len(corners)]
+        for row, label, unit, _ in ROWS:
+            if row not in rows or row not in limits[name]:
+                continue
+            side, bound = limits[name][row]
+            cells = [f"{margin(side, bound, rows[row][corner]):.4g}" if corner in rows[row] else "-"
+                     for corner in corners]
+            sense = "at most" if side == "max" else "at least"
+            lines.append(f"| {label} | {sense} {bound:g} {unit} | " + " | ".join(cells) + " |")
+        # the area holds at every corner alike
+        if "area" in rows and "area" in limits[name]:
+            side, bound = limits[name]["area"]
+            (value,) = rows["area"].values()
+            sense = "at most" if side == "max" else "at least"
+            lines.append(f"| area, bounding box of bw_weight | {sense} {bound:g} um2 | "
+                         + " | ".join([f"{margin(side, bound, value):.4g}"] * len(corners)) + " |")
+        lines.append("")
+    return lines
+
+
+def _at(table, voltage):
+    from . import weightbench
+
+    try:
+        return weightbench.at(table, voltage)
+    except weightbench.BenchError as error:
+        raise window.WindowError(str(error)) from None
+
+
+def read_dc_runs(folder):
+    """{corner: weightbench tables} of every corner folder of a dc bench's runs; none at all is an error."""
+    from . import weightbench
+
+    folder = Path(folder)
+    corners = sorted(path for path in folder.glob("*") if path.is_dir()) if folder.is_dir() else []
+    if not corners:
+        raise window.WindowError(f"{folder} holds no runs of the dc bench")
+    try:
+        return {path.name: weightbench.read_all(path) for path in corners}
+    except weightbench.BenchError as error:
+        raise window.WindowError(str(error)) from None
+
+
+def read_samples(folder, figure="gain_w1"):
+    """The figure that each Monte Carlo sample's run printed, in the order of the sample's number."""
+    folder = Path(folder)
+    runs = sorted(folder.glob("*_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    if not runs:
+        raise window.WindowError(f"{folder} holds no Monte Carlo samples")
+    values = []
+    for run in runs:
+        try:
+            text = (run / "run.log").read_text()
+        except OSError:
+            raise window.WindowError(f"{run / 'run.log'} is missing") from None
+        found = [line.split("=", 1)[1].strip() for line in text.splitlines()
+                 if line.split("=", 1)[0].strip() == figure]
+        if len(found) != 1:
+            raise window.WindowError(f"{run / 'run.log'} prints {len(found)} values of {figure}, not one")
+        try:
+            value = float(found[0])
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise window.WindowError(f"{run / 'run.log'} prints {figure} = {found[0]}")
+        values.append(value)
+    return values
+
+
+def plot(name, data, after, crossings, samples, typical, path):
+    """The gain error against the output voltage at every corner, the transfer at each weight from the run folder
+    typical, and the Monte Carlo gains, in one PNG."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(1, 3, figsize=(15, 4.2))
+    try:
+        _draw(name, data, after, crossings, samples, typical, axes)
+        figure.tight_layout()
+        files.replace(path, lambda partial: figure.savefig(partial, dpi=80))
+    finally:
+        plt.close(figure)
+    return path
+
+
+def _draw(name, data, after, crossings, samples, typical, axes):
+    from . import weightbench
+
+    low, high = data["window"]
+    errors, transfer, histogram = axes
+
+    # gain error by corner
+    for corner, tables in list(after.items()) + list(crossings.items()):
+        values = window.corner_errors(tables)
+        voltages = sorted(values)
+        style = "-" if corner in after else "--"
+        errors.plot(voltages, [values[voltage] for voltage in voltages], style, label=corner)
+    errors.axvspan(low, high, color="0.9")
+    errors.axhline(data["target_pct"], color="k", linewidth=0.8)
+    errors.set_ylim(0, 3 * data["target_pct"])
+    errors.set_xlabel("output voltage (V)")
+    errors.set_ylabel("worst gain error (%)")
+    errors.set_title(f"{name.upper()}: extracted (solid), crossings on schematic (dashed)")
+    if after or crossings:
+        errors.legend(fontsize=7)
+
+    # transfer at tt
+    for run in window.WEIGHT_RUNS:
+        code = weightbench.RUNS[run][0]
+        try:
+            blocks = weightbench.read_run(typical, run)
+        except weightbench.BenchError as error:
+            raise window.WindowError(str(error)) from None
+        block = blocks[min(blocks, key=lambda voltage: abs(voltage - low))]
+        current = weightbench.SWEEP_GAIN * block[:, 0] * 1e6
+        transfer.plot(current, -(block[:, 2] - block[:, 3]) * 1e6, "o-", markersize=3, label=f"weight {code}")
+    transfer.set_xlabel("differential input (uA)")
+    transfer.set_ylabel("differential output (uA)")
+    transfer.set_title(f"transfer at tt, outputs at {low:.3f} V, extracted")
+    transfer.legend(fontsize=7)
+
+    # monte carlo
+    mean = sum(samples) / len(samples)
+    histogram.hist([value / mean for value in samples], bins=10)
+    histogram.set_xlabel("gain at weight 1 over its mean")
+    histogram.set_ylabel("samples")
+    histogram.set_title(f"Monte Carlo at tt, {len(samples)} samples, extracted")
 
 
 def area_limit(path):
@@ -546,10 +756,11 @@ def _bandwidth_section(hands, results, schematic):
 
 
 def write(windows, folder, results=None, sizings=None, settling=None, layouts=None, schematic=None, wirings=None,
-          hands=None, bounds=None, klayout_lvs=None):
-    """folder/bw_wcell.md from {kit name: the data of its window.json}, and where given the rows of the last signoff
+          hands=None, bounds=None, klayout_lvs=None, limits=None, lines_after=None, plots=None):
+    """folder/bw_weight.md from {kit name: the data of its window.json}, and where given the rows of the last signoff
     runs ({kit name: read_rows}), the schematic rows of the drawn kits, the sizings ({kit name: the wcell entry of
-    sizing.json}), the layouts, the wiring and the hand figures of the drawn kits."""
+    sizing.json}), the layouts, the wiring and the hand figures of the drawn kits, the rows' limits, the line
+    voltages after extraction and the plots ({kit name: file name in folder})."""
     if not windows:
         raise window.WindowError("no kit's window was given for the datasheet")
     for name, data in windows.items():
@@ -565,7 +776,7 @@ def write(windows, folder, results=None, sizings=None, settling=None, layouts=No
     if results:
         note += (", from the last `signoff run` of each weight configuration and, for the drawn kits, from the "
                  "schematic runs of `signoff sim`")
-    lines = DESIGN + [note + ".", ""] + PORTS + _window_section(windows)
+    lines = DESIGN + [note + ".", ""] + PORTS + _window_section(windows) + _line_section(windows, lines_after or {})
     lines += [
         "## DC figures", "",
         "Each table gives the dc figures at both ends of the window at every corner. The weight error is the worst "
@@ -578,7 +789,16 @@ def write(windows, folder, results=None, sizings=None, settling=None, layouts=No
         lines += _figure_section(name, data)
     if results:
         lines += _rows_section(results, schematic)
+        if limits:
+            lines += _margin_section({name: rows for name, rows in results.items() if name in schematic}, limits)
         lines += _mux_section(results, schematic, bounds or {})
+    if plots:
+        lines += ["## Plots", "",
+                  "The gain error is the worst over the weights and select codes at each output voltage, with the "
+                  "window shaded and the design target drawn. The locked corners are the signoff runs of the "
+                  "extracted netlists, and the crossings the window runs of the schematic netlists. The transfer "
+                  "and the Monte Carlo gains are those of the extracted netlists at tt.", ""]
+        lines += [f"![bw_weight on {name.upper()}]({file})" for name, file in plots.items()] + [""]
     if results and sizings:
         lines += _sizer_section({name: schematic.get(name, rows) for name, rows in results.items()}, sizings)
     if hands:
@@ -592,15 +812,16 @@ def write(windows, folder, results=None, sizings=None, settling=None, layouts=No
     if klayout_lvs:
         lines += _klayout_lvs_section(klayout_lvs)
     lines += _not_run(windows, layouts)
-    return files.write_text(Path(folder) / "bw_wcell.md", "\n".join(lines))
+    return files.write_text(Path(folder) / "bw_weight.md", "\n".join(lines))
 
 
 def _not_run(windows, layouts):
     drawn = [name.upper() for name in windows if name in layouts]
     bare = [name.upper() for name in windows if name not in layouts]
     lines = ["## Not run yet", ""]
-    text = ("The output window, the dc figures and the settling times come from the schematic netlists on every "
-            "kit, because `bodweigh window` and `bodweigh settle` simulate those alone.")
+    text = ("The output window and the dc figures of the crossings come from the schematic netlists on every kit, "
+            "because `bodweigh window` simulates those alone. The extraction leaves out wire resistance, so it moves "
+            "no dc figure, but the dc benches of the crossings have not been run on the extracted netlists.")
     if drawn:
         text += (f" On {' and '.join(drawn)} every row of the specification is judged on the extracted netlists, "
                  "and the schematic figures beside them are for comparison.")
@@ -616,30 +837,40 @@ def main(argv=None):
         names = ("sky130", "sg13g2")
         windows = {name: window.read(Path("build") / name, kits.load(name)) for name in names}
         results, schematic, layouts, wirings, hands, bounds, klayout_lvs = {}, {}, {}, {}, {}, {}, {}
+        limits, lines_after, plots = {}, {}, {}
         for name in names:
             kit, build = kits.load(name), Path("build") / name
             config = Path("signoff") / f"weight_{name}.toml"
             run = Path("build") / "signoff" / f"weight_{name}"
-            limits = Path("signoff") / f"weight_{name}.limits.toml"
+            limits_file = Path("signoff") / f"weight_{name}.limits.toml"
             drawn = bool(drawn_cells(config))
             results[name] = read_rows(run / "spec" / "values.csv", "layout" if drawn else "schematic")
-            bounds[name] = row_bound(limits, "mux_on_resistance")
+            bounds[name] = row_bound(limits_file, "mux_on_resistance")
             if drawn:
                 schematic[name] = read_schematic_rows(config, name)
-                layouts[name] = read_layout(kit, build, run / "report.json", limits)
+                layouts[name] = read_layout(kit, build, run / "report.json", limits_file)
                 wirings[name] = read_wiring(run / "netlists")
                 hands[name] = hand_figures(kit, build, wirings[name], build / "bandwidth")
                 if kit.lvs_deck:
                     klayout_lvs[name] = read_klayout_lvs(kit, build / "lvs.json")
+                limits[name] = row_limits(limits_file, config)
+                after = read_dc_runs(run / "spec" / "dc")
+                low = windows[name]["window"][0]
+                lines_after[name] = {corner: _at(tables["w1"], low)["line_zero_v"] for corner, tables in after.items()}
+                schematic_runs = read_dc_runs(build / "window")
+                crossings = {corner: schematic_runs[corner] for corner in windows[name]["corners"] if corner not in after}
+                plots[name] = plot(name, windows[name], after, crossings, read_samples(run / "spec" / "mc"),
+                                   run / "spec" / "dc" / "tt", folder / f"bw_weight_{name}.png").name
         sizings = {name: json.loads((Path("build") / name / "sizing.json").read_text())["blocks"]["wcell"]
                    for name in names}
         settling = {name: json.loads((Path("build") / name / "settle.json").read_text()) for name in names}
-        write(windows, folder, results, sizings, settling, layouts, schematic, wirings, hands, bounds, klayout_lvs)
+        write(windows, folder, results, sizings, settling, layouts, schematic, wirings, hands, bounds, klayout_lvs,
+              limits, lines_after, plots)
     except (window.WindowError, kits.KitError, LayoutError, CircuitError, wiring.WiringError, gates.GateError,
             ModelError, OSError, ValueError, KeyError) as error:
         print(f"bodweigh.weightdoc: {error}", file=sys.stderr)
         return 2
-    print(f"bw_wcell datasheet in {folder / 'bw_wcell.md'}")
+    print(f"bw_weight datasheet in {folder / 'bw_weight.md'}")
     return 0
 
 

@@ -12,7 +12,7 @@ STEP = weightbench.OUTPUT_STEP
 WEIGHT_RUNS = ("w0.25", "w0.5", "w1", "w2")
 # weight 1 on select codes 0 to 3
 SELECT_RUNS = ("w1", "s1", "s2", "s3")
-FIGURES = ("weight_error_pct", "select_error_pct", "nonlinearity_pct", "supply_ua", "line_headroom_v")
+FIGURES = ("weight_error_pct", "select_error_pct", "nonlinearity_pct", "supply_ua", "line_headroom_v", "line_zero_v")
 ENDS = ("low", "high")
 
 
@@ -77,13 +77,33 @@ def _clipped(tables, low, width, step, target):
     return next((name for name, table in tables.items() if any(voltage not in table for voltage in points)), None)
 
 
+def _reach(tables, low, step, target):
+    """The highest grid point from low up to which every corner meets the target, or None where low fails."""
+    high = None
+    voltage = low
+    while all(table.get(voltage, math.inf) <= target for table in tables.values()):
+        high = voltage
+        voltage = round(voltage + step, 4)
+    return high
+
+
 def pick(errors, corners, target=TARGET, width=WIDTH, step=STEP):
+    """The widest window, of width or more, in which every corner meets the target at every grid point; of two
+    alike, the lower."""
     tables = _tables(errors, corners)
+    widest = None
+    for low in sorted(set().union(*tables.values())):
+        high = _reach(tables, low, step, target)
+        if high is None or high - low < width - 1e-9:
+            continue
+        if widest is None or high - low > widest[1] - widest[0] + 1e-9:
+            widest = (low, high)
+    if widest is not None:
+        return widest
+
     best = clipped = None
     for low in sorted(set().union(*tables.values())):
         found = _worst(tables, low, width, step)
-        if found[0] <= target:
-            return low, round(low + width, 4)
         if best is None or found[0] < best[1][0]:
             best = (low, found)
         if clipped is None:
@@ -125,7 +145,8 @@ def _end(tables, voltage, vdd):
             "select_error_pct": max(figures[run]["gain_error_pct"] for run in SELECT_RUNS),
             "nonlinearity_pct": figures["w1"]["nonlinearity_pct"],
             "supply_ua": figures["w2"]["supply_ua"],
-            "line_headroom_v": vdd - max(entry["line_v"] for entry in figures.values())}
+            "line_headroom_v": vdd - max(entry["line_v"] for entry in figures.values()),
+            "line_zero_v": figures["w1"]["line_zero_v"]}
 
 
 def summarize(kit, tables, target=TARGET, width=WIDTH):

@@ -2,7 +2,7 @@ v {xschem version=3.4.7 file_version=1.2
 * written by bodweigh symbols from the circuit description in bodweigh/cells.py
 }
 G {}
-K {type=subcircuit
+K {type=primitive
 format="@name @pinlist @symname"
 template="name=x1"
 }

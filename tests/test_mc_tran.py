@@ -128,3 +128,11 @@ def test_code_change_settles_to_twice_the_output(tmp_path):
         assert math.isfinite(value) and value > 0, f"{figure} = {value}"
     ratio = printed.get("weight_ratio", math.nan)
     assert abs(ratio / 2 - 1) <= RATIO_BOUND, f"weight_ratio = {ratio}"
+
+
+def test_settling_on_a_missing_extracted_netlist_fails(tmp_path):
+    from bodweigh import weightbench
+
+    kit = kits.load("sky130")
+    with pytest.raises(weightbench.BenchError, match="none.spice is missing"):
+        weightbench.settling(kit, kit.corner("tt"), ROOT / "build" / "sky130", tmp_path, tmp_path / "none.spice")

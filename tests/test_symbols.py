@@ -66,6 +66,8 @@ def _netlisted(folder, cell, tmp_path):
         raise NetlistError(f"xschem exited with {run.returncode} on {symbol}: "
                            + "; ".join(refused or log.splitlines()[-3:]))
     spice = (work / "out" / "top.spice").read_text()
+    if re.search(rf"(?mi)^\.subckt\s+{cell}\b", spice):
+        raise NetlistError(f"xschem's netlist of {symbol} defines a subcircuit {cell} of its own")
     instances = [line.split() for line in spice.splitlines() if line.startswith("x1 ")]
     if len(instances) != 1 or instances[0][-1] != cell:
         raise NetlistError(f"xschem's netlist of {symbol} holds no one instance of {cell}")
@@ -138,6 +140,15 @@ def test_two_swapped_pins_disagree(cell, tmp_path):
     swapped = re.sub(r"\{name=(\S+) dir=", lambda found: f"{{name={trade.get(found[1], found[1])} dir=", text)
     (folder / f"{cell}.sym").write_text(swapped)
     assert _disagreements(folder, cell, tmp_path) != []
+
+
+def test_a_subcircuit_symbol_without_a_schematic_is_refused(tmp_path):
+    folder = tmp_path / "symbols"
+    folder.mkdir()
+    text = (FOLDER / "bw_mirror.sym").read_text().replace("K {type=primitive", "K {type=subcircuit")
+    (folder / "bw_mirror.sym").write_text(text)
+    with pytest.raises(NetlistError, match="defines a subcircuit bw_mirror of its own"):
+        _netlisted(folder, "bw_mirror", tmp_path)
 
 
 def test_a_missing_symbol_fails(tmp_path):

@@ -4,7 +4,7 @@ import math
 import pytest
 
 from bench_deck import ROOT
-from bodweigh import cells, gates, weightdoc, window, wiring
+from bodweigh import cells, gates, weightbench, weightdoc, window, wiring
 from bodweigh import kit as kits
 from bodweigh.layout import wcell
 
@@ -284,3 +284,149 @@ def test_a_missing_or_garbled_klayout_lvs_record_fails(tmp_path):
 def test_the_joined_drawing_is_set_against_the_cells_apart(weight, said):
     found = {"bw_wcell": {"drawn_um2": 800.0}, "bw_mux4": {"drawn_um2": 200.0}}
     assert said in weightdoc._joined_text(found, weight)
+
+
+def test_row_limits_read_both_senses_and_the_project_row():
+    limits = weightdoc.row_limits(LIMITS, ROOT / "signoff" / "weight_sky130.toml")
+    assert limits["gain_error"] == ("max", 3.0)
+    assert limits["bandwidth"] == ("min", 5.0)
+    assert limits["line_headroom"] == ("min", 0.2)
+
+
+@pytest.mark.parametrize("text, said", [
+    ('[[spec]]\nname = "gain_error"\nmax = 3\nmin = 0\n', "no single finite max or min"),
+    ('[[spec]]\nname = "gain_error"\n', "no single finite max or min"),
+    ('[[spec]]\nname = "gain_error"\nmax = "3"\n', "no single finite max or min"),
+    ('kind = "analog"\n', "hold no rows"),
+    ('[[spec]\n', "can't be read"),
+])
+def test_garbled_row_limits_fail(tmp_path, text, said):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(window.WindowError, match=said):
+        weightdoc.row_limits(path)
+
+
+@pytest.mark.parametrize("side, bound, value, expected", [
+    ("max", 3.0, 1.14, 1.86), ("max", 3.0, 3.01, -0.01), ("min", 5.0, 15.3, 10.3), ("min", 0.2, 0.19, -0.01)])
+def test_margin_is_positive_inside_and_negative_just_past(side, bound, value, expected):
+    assert weightdoc.margin(side, bound, value) == pytest.approx(expected)
+
+
+def test_margin_table_gives_every_corner():
+    rows = {"gain_error": {"tt": 1.0, "fs": 2.9}, "bandwidth": {"tt": 15.0, "fs": 4.9}}
+    limits = {"sky130": {"gain_error": ("max", 3.0), "bandwidth": ("min", 5.0)}}
+    text = "\n".join(weightdoc._margin_section({"sky130": rows}, limits))
+    assert "| gain error, worst weight and select code at both window ends | at most 3 % | 2 | 0.1 |" in text
+    assert "| -3 dB bandwidth at weight 1 | at least 5 MHz | 10 | -0.1 |" in text
+    rows["area"] = {"the bounding box of bw_weight": 3001.0}
+    limits["sky130"]["area"] = ("max", 3000.0)
+    text = "\n".join(weightdoc._margin_section({"sky130": rows}, limits))
+    assert "| area, bounding box of bw_weight | at most 3000 um2 | -1 | -1 |" in text
+
+
+def _sample(folder, number, text):
+    run = folder / f"tt_sample_{number}"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text(text)
+
+
+def test_samples_are_read_in_the_order_of_their_number(tmp_path):
+    for number, value in ((10, 1.01), (2, 0.99), (1, 1.0)):
+        _sample(tmp_path, number, f"Circuit: bench\ngain_w1 = {value}\n")
+    assert weightdoc.read_samples(tmp_path) == [1.0, 0.99, 1.01]
+
+
+@pytest.mark.parametrize("text, said", [("nothing printed\n", "prints 0 values"),
+                                        ("gain_w1 = 1.0\ngain_w1 = 1.1\n", "prints 2 values"),
+                                        ("gain_w1 = nan\n", "prints gain_w1 = nan"),
+                                        ("gain_w1 = x\n", "prints gain_w1 = x")])
+def test_a_garbled_sample_fails(tmp_path, text, said):
+    _sample(tmp_path, 1, "gain_w1 = 1.0\n")
+    _sample(tmp_path, 2, text)
+    with pytest.raises(window.WindowError, match=said):
+        weightdoc.read_samples(tmp_path)
+
+
+def test_missing_samples_fail(tmp_path):
+    with pytest.raises(window.WindowError, match="holds no Monte Carlo samples"):
+        weightdoc.read_samples(tmp_path)
+    (tmp_path / "tt_sample_1").mkdir()
+    with pytest.raises(window.WindowError, match="run.log is missing"):
+        weightdoc.read_samples(tmp_path)
+
+
+def test_missing_dc_runs_fail(tmp_path):
+    with pytest.raises(window.WindowError, match="holds no runs of the dc bench"):
+        weightdoc.read_dc_runs(tmp_path / "dc")
+    (tmp_path / "dc" / "tt").mkdir(parents=True)
+    with pytest.raises(window.WindowError, match="ngspice wrote no"):
+        weightdoc.read_dc_runs(tmp_path / "dc")
+
+
+def _window_data(line_zero, window_ends=(1.1, 1.55)):
+    corners = {name: {"low": {"line_zero_v": value}} for name, value in line_zero.items()}
+    return {"window": list(window_ends), "corners": corners}
+
+
+@pytest.mark.parametrize("values, verdict", [({"tt": 1.2, "ss_cold_low": 1.5}, "inside"),
+                                             ({"tt": 1.5, "ss_cold_low": 1.2}, "inside"),
+                                             ({"tt": 1.2, "ss_cold_low": 1.56}, "not inside"),
+                                             ({"tt": 1.56, "ss_cold_low": 1.2}, "not inside"),
+                                             ({"tt": 1.09, "ss_cold_low": 1.2}, "not inside")])
+def test_line_voltages_are_held_against_the_window_in_either_order(values, verdict):
+    text = "\n".join(weightdoc._line_section({"sky130": _window_data(values)}, {}))
+    low, high = min(values.values()), max(values.values())
+    assert f"the line voltages span {low:.3f} to {high:.3f} V, {verdict} the window" in text
+
+
+def test_extracted_line_voltages_count_and_a_missing_corner_is_named():
+    data = _window_data({"tt": 1.2, "ss_cold_low": 1.3})
+    text = "\n".join(weightdoc._line_section({"sky130": data}, {"sky130": {"tt": 1.6}}))
+    assert "| tt | 1.200 | 1.600 |" in text
+    assert "| ss_cold_low | 1.300 | not run |" in text
+    assert "not inside the window" in text
+
+
+def _fake_run(folder, voltages=(1.1, 1.125)):
+    folder.mkdir(parents=True)
+    for run in window.WEIGHT_RUNS:
+        code = float(weightbench.RUNS[run][0])
+        rows = []
+        for voltage in voltages:
+            for sweep in [index * 0.25 - 1.25 for index in range(11)]:
+                current = code * weightbench.SWEEP_GAIN * sweep
+                rows.append(f"{sweep} {voltage} {-current / 2 - 5e-6} {current / 2 - 5e-6} -5e-6 1.2")
+        (folder / f"weight_{run}.txt").write_text("sweep vo vmp vmn vdd in0p\n" + "\n".join(rows) + "\n")
+
+
+def test_the_plot_is_written(tmp_path):
+    figures = {voltage: {"gain": 1.0, "gain_error_pct": 0.5, "nonlinearity_pct": 0.02, "supply_ua": 15.0,
+                         "line_zero_v": 1.2, "line_v": 1.3} for voltage in (1.1, 1.125)}
+    tables = {run: figures for run in weightbench.RUNS}
+    _fake_run(tmp_path / "tt")
+    data = {"window": [1.1, 1.125], "target_pct": 1.5}
+    path = weightdoc.plot("sky130", data, {"tt": tables}, {"ss_cold_low": tables}, [1.0, 1.01, 0.99],
+                          tmp_path / "tt", tmp_path / "doc" / "plot.png")
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_a_plot_without_its_transfer_runs_fails(tmp_path):
+    with pytest.raises(window.WindowError, match="ngspice wrote no"):
+        weightdoc.plot("sky130", {"window": [1.1, 1.3], "target_pct": 1.5}, {}, {}, [1.0], tmp_path / "tt",
+                       tmp_path / "plot.png")
+
+
+def _settled(up, down):
+    return {"settle_up_ns": up, "settle_down_ns": down, "weight_ratio": 2.0}
+
+
+def test_settling_sets_the_extracted_figure_before_the_schematic_one():
+    data = {"kit": "sky130", "corners": {"tt": _settled(80.0, 50.0)}, "extracted_corners": {"tt": _settled(90.0, 60.0)}}
+    text = "\n".join(weightdoc._settling_section({"sky130": data}))
+    assert "| tt | 90.0 / 80.0 | 60.0 / 50.0 |" in text
+    data["extracted_corners"] = {}
+    with pytest.raises(window.WindowError, match="holds no corner tt"):
+        weightdoc._settling_section({"sky130": data})
+    del data["extracted_corners"]
+    assert "| tt | 80.0 | 50.0 |" in "\n".join(weightdoc._settling_section({"sky130": data}))

@@ -18,7 +18,7 @@ def _errors(saturation, vdd=1.8, passing=0.7, failing=40.0):
 
 def _tables(errors, vdd):
     figures = {voltage: {"gain": 1.0, "gain_error_pct": value, "nonlinearity_pct": 0.02, "supply_ua": 15.0,
-                         "line_v": vdd - 0.5} for voltage, value in errors.items()}
+                         "line_zero_v": vdd - 0.6, "line_v": vdd - 0.5} for voltage, value in errors.items()}
     return {run: figures for run in weightbench.RUNS}
 
 
@@ -26,7 +26,7 @@ def _tables(errors, vdd):
                                          {"cold": 0.875, "tt": 0.9, "hot": 0.95}])
 def test_window_starts_where_the_last_corner_saturates(saturations):
     errors = {name: _errors(voltage) for name, voltage in saturations.items()}
-    assert window.pick(errors, CORNERS) == (0.95, 1.15)
+    assert window.pick(errors, CORNERS) == (0.95, 1.75)
 
     # a window 25 mV lower fails
     value, corner, voltage = window.worst(errors, CORNERS, 0.95 - 0.025)
@@ -38,7 +38,25 @@ def test_window_starts_where_the_last_corner_saturates(saturations):
 def test_window_skips_a_failing_point_inside_it():
     errors = {name: _errors(0.9) for name in CORNERS}
     errors["tt"][1.0] = 1.6
-    assert window.pick(errors, CORNERS) == (1.025, 1.225)
+    assert window.pick(errors, CORNERS) == (1.025, 1.75)
+
+
+@pytest.mark.parametrize("failing, picked", [(1.3, (1.325, 1.75)), (1.35, (0.9, 1.325)), (1.325, (0.9, 1.3))])
+def test_the_wider_of_two_windows_wins_and_the_lower_of_two_alike(failing, picked):
+    errors = {name: _errors(0.9) for name in CORNERS}
+    errors["hot"][failing] = 1.6
+    assert window.pick(errors, CORNERS) == picked
+
+
+@pytest.mark.parametrize("high, picked", [(1.2, (1.0, 1.2)), (1.175, None)])
+def test_a_window_of_the_least_width_passes_and_one_step_less_fails(high, picked):
+    errors = {name: {voltage: (0.7 if 1.0 - 1e-9 <= voltage <= high + 1e-9 else 1.6) for voltage in _errors(0.9)}
+              for name in CORNERS}
+    if picked:
+        assert window.pick(errors, CORNERS) == picked
+    else:
+        with pytest.raises(window.WindowError, match="no 0.2 V output window meets 1.5 %"):
+            window.pick(errors, CORNERS)
 
 
 def test_missing_corner_is_named():
@@ -80,7 +98,7 @@ def written(tmp_path):
 def test_window_file_reads_back(written):
     kit, data, folder = written
     assert window.read(folder, kit) == data
-    assert data["window"] == [1.05, 1.25]
+    assert data["window"] == [1.05, 1.575]
     assert data["corners"]["tt"]["low"]["line_headroom_v"] == pytest.approx(0.5)
 
 
@@ -88,7 +106,7 @@ def test_window_file_reads_back(written):
     (lambda data: data.update(kit="sg13g2"), "was measured for kit 'sg13g2', not 'sky130'"),
     (lambda data: data.update(window=[1.05, 1.2]), "does not rise by 0.2 V"),
     (lambda data: data.update(window=[1.25, 1.05]), "does not rise by 0.2 V"),
-    (lambda data: data.update(window=[0.9, 1.1]), "but its gain errors give 1.05 to 1.25 V"),
+    (lambda data: data.update(window=[0.9, 1.1]), "but its gain errors give 1.05 to 1.575 V"),
     (lambda data: data.update(window=["1.05", 1.25]), "not a pair of finite numbers"),
     (lambda data: data["corners"].pop("ss_cold_low"), "has no corner ss_cold_low"),
     (lambda data: data["corners"]["tt"]["high"].pop("supply_ua"), "corner tt supply_ua at the high end is None"),
@@ -114,7 +132,7 @@ def test_missing_or_garbled_window_file_fails(written):
 
 def test_datasheet_refuses_a_wrong_window(written, tmp_path):
     _, data, _ = written
-    assert "| SKY130 | 1.050 to 1.250 |" in weightdoc.write({"sky130": data}, tmp_path / "doc").read_text()
+    assert "| SKY130 | 1.050 to 1.575 |" in weightdoc.write({"sky130": data}, tmp_path / "doc").read_text()
     data["corners"].pop("tt")
     with pytest.raises(window.WindowError, match="the window of sky130 has no corner tt"):
         weightdoc.write({"sky130": data}, tmp_path / "doc")

@@ -17,7 +17,7 @@ The flow needs Python 3.11 or later and these tools on the machine, where they a
 
 Sign-off is the machine's `signoff` command, which the project needs and does not provide. Each block and kit has a configuration in `signoff/`, which includes the locked specification file of the same name, and CI runs `signoff run signoff/NAME.toml` whole on what `make` has just built. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`, which CI prints after each run.
 
-`.ci/run` runs the configurations two at a time and prints how long `make` and `make test` took. On a clean clone with an empty HOME and two cores, its run of 2026-12-24 of commit 80dd4aa (both weights drawn, the centroid check and the KLayout LVS deck in `make`) took 39 min 30 s in all, of which `make` took 444 s and `make test` 944 s, while other jobs shared the machine. The mirror, amplifier and weight_sky130 configurations ended in SIGNOFF PASS and weight_sg13g2 in SIGNOFF OPEN, with its area row in `signoff/pending`. The run of commit 44f2bbc took about 37 min (`make` 386 s, `make test` 750 s). In a timed run of the make steps one by one on a clean clone of 80dd4aa, on two cores shared with another sizing run, the fits took 32 s (SKY130) and 11 s (SG13G2), the mismatch slopes 23 and 19 s, the sizing 301 and 76 s, the builds 1 to 3 s each, the output windows 590 and 69 s, the centroid checks 1 s each and the KLayout LVS deck 33 s on SG13G2; the sharing slowed the SKY130 sizing and window most, against `make`'s 444 s for all of them in the CI run.
+`.ci/run` runs the configurations two at a time and prints how long `make` and `make test` took. On a clean clone with an empty HOME and two cores, its run of 2026-12-24 of commit 80dd4aa (both weights drawn, the centroid check and the KLayout LVS deck in `make`) took 39 min 30 s in all, of which `make` took 444 s and `make test` 944 s, while other jobs shared the machine. The mirror, amplifier and weight_sky130 configurations ended in SIGNOFF PASS and weight_sg13g2 in SIGNOFF OPEN, with its area row in `signoff/pending`. The run of commit 44f2bbc took about 37 min (`make` 386 s, `make test` 750 s), and that of commit 8556fe8 (the sizer on the drawn box) 37 min 47 s (`make` 412 s, `make test` 1024 s, 503 tests passed and 3 listed misses), both with an empty HOME on two cores. In a timed run of the make steps one by one on a clean clone of 80dd4aa, on two cores shared with another sizing run, the fits took 32 s (SKY130) and 11 s (SG13G2), the mismatch slopes 23 and 19 s, the sizing 301 and 76 s, the builds 1 to 3 s each, the output windows 590 and 69 s, the centroid checks 1 s each and the KLayout LVS deck 33 s on SG13G2; the sharing slowed the SKY130 sizing and window most, against `make`'s 444 s for all of them in the CI run.
 
 | configuration | cell | bench |
 |---|---|---|
@@ -78,9 +78,11 @@ Each block is described once, in `bodweigh/cells.py`, as its devices (kind, size
 | `bodweigh/sizer.py`, `bodweigh/targets.toml` | the least-area search of the weighting cell and its design targets |
 | `bodweigh/sizing.py` | sizing.json: the mirror and amplifier from `bodweigh/blocks.toml`, the weighting cell from the sizer |
 | `bodweigh/spice.py` | one ngspice run in its own folder, ended when a step is stopped |
-| `bodweigh/weightbench.py`, `bodweigh/window.py`, `bodweigh/weightdoc.py` | the dc bench of the weighting cell, its output window and the datasheet `doc/bw_wcell.md` |
+| `bodweigh/weightbench.py`, `bodweigh/window.py`, `bodweigh/weightdoc.py` | the dc bench of the weighting cell, its output window and the datasheet `doc/bw_weight.md` |
 | `bodweigh/figures.py` | the bench post script that prints dc.model_error_pct |
 | `bodweigh/klvs.py` | the kit's KLayout LVS deck on every drawn cell, and the reading of its report |
+| `bodweigh/symbols.py`, `symbols/` | the xschem symbols of the cells and their generator |
+| `bodweigh/lef.py`, `lef/` | the LEF views of the drawn cells and their generator |
 | `bodweigh/kit.py`, `bodweigh/kits/` | the kit tables |
 
 ## Model and prediction
@@ -149,7 +151,7 @@ The model's area equalled the drawn box at both chosen points (to the 0.001 um2 
 | gain sigma, 30 samples at tt | 0.86 % | 0.93 % |
 | line headroom | 0.412 V (ss_hot_low) | 0.425 V (ss_hot_low) |
 
-The before column is the signoff run of weight_sky130 that the README recorded when bw_weight was first drawn on SKY130 (commit 2000474), on the same sizing and floorplan as until this change; the now column is the signoff run of this change. Both ended SIGNOFF PASS. The gain error and the model error grew, inside their limits; the shorter pair units' larger channel-length modulation would raise the F^-1 diodes' drain term of the hand calculation below, but no run of this change separated that from the other changes. The output window moved from 1.075 to 1.275 V to 1.1 to 1.3 V (`bodweigh window` in the make of this change).
+The before column is the signoff run of weight_sky130 that the README recorded when bw_weight was first drawn on SKY130 (commit 2000474), on the same sizing and floorplan as until this change; the now column is the signoff run of this change. Both ended SIGNOFF PASS. The gain error and the model error grew, inside their limits; the shorter pair units' larger channel-length modulation would raise the F^-1 diodes' drain term of the hand calculation below, but no run of this change separated that from the other changes. The low end of the output window moved from 1.075 to 1.1 V (`bodweigh window` in the make of this change).
 
 The model's INP at +0.5 I_T1 and ss_cold_low lay 17 mV above ngspice's on SKY130 and 20 mV below it on SG13G2 (test_sizer, which holds it within 3 %), which is why the headroom is taken from the simulation. The systematic error and the bandwidth are the model's until the cell's benches simulate them.
 
@@ -157,16 +159,16 @@ The model's INP at +0.5 I_T1 and ss_cold_low lay 17 mV above ngspice's on SKY130
 
 bw_wcell is built from sizing.json on the one description in `bodweigh/cells.py`, so that the layout draws what is simulated. Every slice is biased at all times, and each side of a slice has two PMOS switches, one to its output and one to VDD, each described finger by finger as the layout draws it (fingers of 2 um on SKY130), because the kit's models depend on each instance's width, driven by the decoder's complementary outputs (slice 1 for W1 or W0, slice 2 for W1, slice 3 for W1 and W0; slice 0 is always on the outputs). A PMOS switch conducts near the cell's own input-node voltage at every corner, where a transmission gate at slow-cold has a dead band. The switch is W = 1 um a unit of its slice on SKY130 and 0.5 um on SG13G2, at the least length, set in `bodweigh/blocks.toml` and not searched. The mux gates are the sizer's.
 
-The output window comes from simulation. `bodweigh window KIT` runs `benches/weight_dc.sp` on the schematic netlists at the five locked corners and both crossings, all four weights and all four select codes, with the outputs stepped from 0.4 V to 50 mV below VDD in 25 mV steps. The low end is the lowest step from which every gain error stays within 1.5 % over 0.2 V at every corner, and the window is written to `build/KIT/window.json`, which the bench post script, the prediction and the sizer read. The datasheet `doc/bw_wcell.md` (generated by `make doc`, after a `signoff run` of both weight configurations) gives the ports and weight codes, the window, every dc figure by corner at both ends, every row of the specification by corner from the signoff runs, the settling times, and each figure against the sizer's prediction.
+The output window comes from simulation. `bodweigh window KIT` runs `benches/weight_dc.sp` on the schematic netlists at the five locked corners and both crossings, all four weights and all four select codes, with the outputs stepped from 0.4 V to 50 mV below VDD in 25 mV steps. The window is the widest run of steps at which every gain error stays within 1.5 % at every corner, at least 0.2 V wide (of two alike, the lower), and it is written to `build/KIT/window.json`, which the bench post script, the prediction and the sizer read. The signoff benches hold the outputs at both of its ends. The sizer holds its model only over the 0.2 V of the design target above the window's low end, since the window is as wide as the cell allows. The datasheet `doc/bw_weight.md` (generated by `make doc`, after a `signoff run` of both weight configurations) gives the ports, weight and select codes, the window and the line voltage at zero signal at every corner, every dc figure by corner at both ends, every row of the specification by corner from the signoff runs with its margin after extraction, the mux's leakage and on-resistance, the area and its breakdown, the settling times, each figure against the sizer's prediction, and plots of the gain error against the output voltage, the transfer at each weight and the Monte Carlo gains.
 
 | kit | output window | worst gain error in it (corner) | least line headroom through the mux (corner) | supply current at weight 2 |
 |---|---|---|---|---|
-| SKY130 | 1.1 to 1.3 V | 1.38 % (ss_cold_low, low end) | 0.228 V (ss_cold_low) | 15.0 to 15.2 uA |
-| SG13G2 | 0.725 to 0.925 V | 1.33 % (ss_cold_low, low end) | 0.211 V (ss_cold_low) | 15.0 uA |
+| SKY130 | 1.1 to 1.55 V | 1.38 % (ss_cold_low, low end) | 0.228 V (ss_cold_low) | 15.0 to 15.2 uA |
+| SG13G2 | 0.725 to 1.025 V | 1.33 % (ss_cold_low, low end) | 0.211 V (ss_cold_low) | 15.0 uA |
 
-These are the figures of `bodweigh window` in the make of this change, which run the schematic netlists. The signoff run of weight_sky130 of this change held the extracted bw_weight to the rows at the locked corners: gain error at most 1.14 % (ff_cold_high), nonlinearity 0.033 %, supply 15.0 uA, model error 0.71 %, bandwidth at least 15.3 MHz (ss_hot_low), gain sigma 0.93 % over 30 samples at tt, and line headroom at least 0.425 V (ss_hot_low). On SKY130 the low end of the window sits one 25 mV step above an edge (1.67 % over the window from 1.075 V at ss_cold_low). The edge of the earlier sizing, at 1.050 V, was where the PMOS switches stop conducting; the cause of this one was not examined.
+These are the figures of `bodweigh window` in the make of this change, which run the schematic netlists. With no signal a selected line sits at the cell's input-node voltage plus the mux gate's drop, and a cell that drives bw_weight's lines has to hold its own outputs there. In the same runs that voltage lay between 1.094 V (ff_hot_low) and 1.374 V (ss_cold_low) on SKY130, inside the window except at ff_hot_low, 6 mV under it. On SG13G2 it lay between 0.549 V (ff_hot_low) and 0.850 V (ss_cold_low), under the window's 0.725 V at tt, ff_cold_high, fs and ff_hot_low, so there one bw_weight can't drive the lines of the next without a level shift. The datasheet gives it at every corner. The signoff run of weight_sky130 of this change held the extracted bw_weight to the rows at the locked corners: gain error at most 1.14 % (ff_cold_high), nonlinearity 0.033 %, supply 15.0 uA, model error 0.71 %, bandwidth at least 15.3 MHz (ss_hot_low), gain sigma 0.93 % over 30 samples at tt, and line headroom at least 0.425 V (ss_hot_low). On SKY130 the low end of the window sits one 25 mV step above an edge (1.67 % over the window from 1.075 V at ss_cold_low). The edge of the earlier sizing, at 1.050 V, was where the PMOS switches stop conducting; the cause of this one was not examined.
 
-The tool's gain of the cell (`predict KIT weight`) solves the dc model of `bodweigh/weight.py` at the bench's own output voltage. test_weight_prediction holds it within 5 % of the bench at every weight, corner and crossing and at both window ends, reading the runs that `bodweigh window` leaves in `build/KIT/window/`; the worst was 0.60 % on SG13G2 and 0.89 % on SKY130 in its run of this change. One gain error is held against a hand calculation from the fit table: at tt, weight 1 and the upper end of the SKY130 window, the F^-1 diodes' drain term adds lambda I_D/(1 + lambda V_GS) to their conductance, while the F devices' common drain term cancels in their ratio, so the gain falls short by lambda/((1 + lambda V_GS) gm/I_D) = 0.690 %, against 0.686 % from the bench (test_weight_prediction). The tail_x2 fault raised the gain error to 91 to 96 % on the extracted SKY130 cell and 73 to 79 % on the extracted SG13G2 cell in the signoff runs of this change, less than 100 % because a doubled tail raises a pair's transconductance by between sqrt(2) (strong inversion) and 2 (weak inversion).
+The tool's gain of the cell (`predict KIT weight`) solves the dc model of `bodweigh/weight.py` at the bench's own output voltage. test_weight_prediction holds it within 5 % of the bench at every weight, corner and crossing and at both window ends, reading the runs that `bodweigh window` leaves in `build/KIT/window/`; the worst was 0.64 % on SG13G2 and 1.05 % on SKY130 in its run of this change. One gain error is held against a hand calculation from the fit table, within 25 %: at tt, weight 1 and the upper end of the SKY130 window, the F^-1 diodes' drain term adds lambda I_D/(1 + lambda V_GS) to their conductance, while the F devices' common drain term cancels in their ratio, so the gain falls short by lambda/((1 + lambda V_GS) gm/I_D) = 0.763 % (V_GS 0.510 V, lambda 0.204 /V, gm/I_D 24.25 /V at 1.55 V), against 0.698 % from the bench (test_weight_prediction, run of this change). The tail_x2 fault raised the gain error to 91 to 96 % on the extracted SKY130 cell and 73 to 79 % on the extracted SG13G2 cell in the signoff runs of this change, less than 100 % because a doubled tail raises a pair's transconductance by between sqrt(2) (strong inversion) and 2 (weak inversion).
 
 ## Layout of the weighting cell
 
@@ -253,6 +255,29 @@ Only the selected line pair is driven by ideal current sources. Every other line
 
 The sizer's gain sigma reads high on both kits. A likely cause, not checked, is that it counts half the beta mismatch of the pair groups in full, while the pair units run near weak inversion, where beta matters less. On SG13G2 it lies just outside 20 %, so test_mc_tran lists that kit as a known miss, which stays in and does not fail CI. The mux meets its stretch row for off leakage at every locked corner on both kits and misses the 2 kOhm on-resistance everywhere (3.6 to 8.9 kOhm on SKY130 and 2.5 to 7.0 kOhm on SG13G2 in the signoff runs of this change), as the plan expected; stretch rows gate nothing.
 
+## Hand-over views
+
+### xschem symbols
+
+`bodweigh symbols` writes one xschem symbol a cell into `symbols/` (bw_weight, bw_wcell, bw_mux4, bw_mirror and bw_invamp), from the ports of the circuit description, and stops where the two kits give a cell its ports in different orders. The pins keep the order of the kit's `.subckt` line, which xschem follows for `@pinlist`. Inputs stand on the left and outputs on the right, 20 units apart with their ends on the 10-unit grid, VDD on top and VSS at the bottom. The logic inputs (S0, S1, W0, W1) and the amplifier's VIN are `in`, VOUT is `out`, and every current-mode port is `inout`, since the far side sets its voltage. Each symbol is a primitive, because the cell's netlist comes from `bodweigh build`; a subcircuit symbol without a schematic makes xschem write an empty `.subckt` of the cell that would shadow the real one. test_symbols holds the committed symbols equal to the generator, places each symbol in a schematic with a pin on every port, netlists it with xschem in batch and compares the instance's nets with the `.subckt` line of both kits. A symbol with two pins traded, a subcircuit symbol, and a missing or garbled symbol each fail.
+
+### LEF views
+
+`bodweigh lef KIT` writes the LEF view of every cell that the kit's build draws into `build/KIT/lef/`, and `make` runs it after the KLayout LVS step. Each view is one MACRO of CLASS BLOCK with SYMMETRY X Y. Its SIZE is the cell's bounding box in the GDS, which is also the area row's figure. The geometry keeps the GDS coordinates, ORIGIN moves the box's lower left corner to 0, 0, and FOREIGN names that corner, so that KLayout places the GDS on the LEF geometry. The pins follow the port order of the cell's `.subckt`. Each PORT holds the pin boxes that the drawing puts on the metal's pin layer under the port's label, and OBS holds the rest of the metal of every routing layer (li1 to met3 on SKY130, Metal1 to Metal3 on SG13G2) as rectangles that cover it exactly.
+
+| port | DIRECTION | USE |
+|---|---|---|
+| VDD | INOUT | POWER |
+| VSS | INOUT | GROUND |
+| a signal that reaches only transistor gates (S0, S1, W0, W1, VIN) | INPUT | SIGNAL |
+| every other signal | INOUT | SIGNAL |
+
+The views are committed under `lef/sky130/` and `lef/sg13g2/` as the command writes them. Every signoff configuration names the views of its cells, which signoff's lef check judges against the layouts, and holds them equal to the ones just built as a [[rebuilt]] entry, so a sizing or drawing change must be followed by a new copy of the views. A pin box without a label, a label off every pin box or on a net that is no port, a pin box not covered by its metal, a port without a pin, a coordinate off the kit's grid, and a missing or unreadable GDS or netlist end the command with exit 2 and one line. test_lef holds these cases on small cells, the size and pins of every built view against its GDS and netlist, and the committed views against the current build.
+
+### Datasheet
+
+`doc/bw_weight.md` is the datasheet of bw_weight on both kits, generated by `make doc` after a `signoff run` of both weight configurations (see the weighting cell above). Its rows, margins, transfer and Monte Carlo figures are those of the extracted netlists of that run, its settling times come from `bodweigh settle KIT --extracted` on the same netlist, and its window and the dc figures of the two crossings come from the schematic runs of `bodweigh window`, as the datasheet says where it uses them.
+
 ## Planted faults
 
 Each fault is a patch that signoff applies to a copy of the project, as a [[fault]] of every configuration named below. None of them is a switch in the product. test_faults applies each layout and description patch to a copy, builds both kits and holds that the build completes and writes a GDS that differs from the clean one, since a patched build that crashes catches nothing.
@@ -279,6 +304,8 @@ After `make`, the commands run from the root of the checkout through the virtual
 | `.venv/bin/bodweigh settle KIT [--jobs N]` | `build/KIT/settle.json`, the settling of bw_weight after a code change at every corner, for the datasheet |
 | `.venv/bin/bodweigh centroid KIT [--gds FILE]` | the gate centroid of every matched group of the kit's drawn bw_mirror, bw_wcell and bw_weight against the centre of its array, or of one GDS alone; exit 1 where a group lies off the centre, 2 where a GDS can't be read or its groups can't be found |
 | `.venv/bin/bodweigh lvs KIT` | `build/KIT/lvs.json` and the run folders `build/KIT/lvs/CELL/`, the kit's KLayout LVS deck on every drawn cell against its netlist; exit 1 where a cell does not match |
+| `.venv/bin/bodweigh lef KIT` | `build/KIT/lef/CELL.lef` of every drawn cell, from its GDS and its netlist |
+| `.venv/bin/bodweigh symbols [--out DIR]` | the xschem symbols of every cell, in `symbols/` unless named |
 | `.venv/bin/bodweigh check KIT` | the reference parameters and linearity verdict of every built block at every corner |
 | `.venv/bin/bodweigh predict KIT BLOCK --corner C [--weight W]` | the tool's gain of `mirror`, `invamp` or `weight` (W of 0.25, 0.5, 1 or 2, default 1, outputs at the middle of the window that `bodweigh window` simulated on today's netlists; --weight only with `weight`) at a corner, from the fits |
 | `.venv/bin/python -m bodweigh.figures --kit KIT --block BLOCK [--run FOLDER] [--corner C]` | the dc bench's post script that signoff runs after each corner (run and corner from $SIGNOFF_DIR and $SIGNOFF_CORNER unless given); it prints dc.model_error_pct and, for the weight, the window's figures |

@@ -36,7 +36,7 @@ build/%/window.json: build/%/sizing.json bodweigh/cells.py bodweigh/netlist.py b
 
 # every kit's matched groups are judged on the GDS just built, since a misplaced array is drawn, not refused, and
 # the kit's own KLayout LVS deck, where its table names one, compares every layout with its netlist
-cells: $(WINDOWS)
+cells: $(WINDOWS) build/osdi/bw_weight.osdi
 	for kit in $(KITS); do $(PY) -m bodweigh build $$kit && $(PY) -m bodweigh centroid $$kit && \
 		$(PY) -m bodweigh lvs $$kit && $(PY) -m bodweigh lef $$kit || exit 1; done
 
@@ -51,6 +51,13 @@ doc: $(VENV)/installed
 	for kit in $(KITS); do for bench in dc ac mux mc; do \
 		PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/weight_$$kit.toml $$bench --schematic || exit 1; done; done
 	$(PY) -m bodweigh.weightdoc doc
+
+OPENVAF ?= openvaf
+
+# Verilog-A models as OSDI modules for ngspice
+build/osdi/%.osdi: veriloga/%.va
+	mkdir -p $(@D)
+	$(OPENVAF) $< -o $@
 
 test: cells
 	$(PY) -m pytest -q

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import kit as kits
 from . import (cells, centroid, files, fit, gates, klvs, lef, match, netlist, predict, sizer, sizing, spice, symbols,
-               weight, weightbench, window)
+               vamodel, weight, weightbench, window)
 from .circuit import CircuitError
 from .layout.canvas import LayoutError
 from .layout.footprint import Footprint
@@ -240,6 +240,25 @@ def predict_command(arguments):
     return 0
 
 
+def vamodel_command(arguments):
+    kit = kits.load(arguments.kit)
+    spice.start()
+    runs, path = vamodel.write(kit, jobs=arguments.jobs)
+    print(f"{kit.name}: parameters of veriloga/bw_weight.va in {path}")
+    if not arguments.compare:
+        return 0
+    osdi = vamodel.compile_model(runs.folder / "bw_weight.osdi")
+    points = vamodel.compare(kit, runs.netlist, path, osdi, runs.folder / "compare")
+    print("\n".join(vamodel.HEADER + [point.line() for point in points]))
+    failed = [failure for point in points for failure in point.failures()]
+    if failed:
+        print("\n".join(failed))
+        return 1
+    print(f"{kit.name}: the model holds the extracted bw_weight within {vamodel.GAIN_TOLERANCE * 100:g} % of gain and "
+          f"{vamodel.BANDWIDTH_TOLERANCE * 100:g} % of bandwidth at {len(points)} points")
+    return 0
+
+
 class Stopped(Exception):
     pass
 
@@ -325,6 +344,12 @@ def main(argv=None):
     command.add_argument("--corner", required=True)
     command.add_argument("--weight", choices=list(weight.WEIGHTS), help="the weight code of the weighting cell")
     command.set_defaults(run=predict_command)
+    command = commands.add_parser("vamodel", help="parameters of the Verilog-A model of bw_weight from own runs at tt")
+    command.add_argument("kit")
+    command.add_argument("--jobs", type=_jobs, default=2)
+    command.add_argument("--compare", action="store_true",
+                         help="also run the model beside the extracted bw_weight at tt")
+    command.set_defaults(run=vamodel_command)
     try:
         arguments = parser.parse_args(argv)
     except SystemExit as stop:
@@ -338,7 +363,7 @@ def main(argv=None):
     except (kits.KitError, sizing.SizingError, LayoutError, CircuitError, predict.PredictError, fit.FitError,
             match.MatchError, sizer.SizerError, gates.GateError, weight.ModelError, spice.SpiceError,
             weightbench.BenchError, window.WindowError, centroid.CentroidError, klvs.LvsError,
-            symbols.SymbolError) as error:
+            symbols.SymbolError, vamodel.VaModelError) as error:
         print(f"bodweigh: {error}", file=sys.stderr)
         return 2
     except OSError as error:

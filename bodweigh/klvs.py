@@ -9,7 +9,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cells, files, sizing
+from . import cells, files, netlist, sizing
 
 # a hung deck ends the run as an error; it takes about 4 s on each cell of SG13G2
 TIMEOUT = 300
@@ -95,46 +95,6 @@ def drawn(kit, folder):
     return [block.cell for entry, block in blocks if block is not None]
 
 
-def _statements(path):
-    if not path.is_file():
-        raise LvsError(f"{path} is missing: run make first")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as problem:
-        raise LvsError(f"{path} can't be read: {problem}") from None
-    statements = []
-    for number, line in enumerate(text.splitlines(), 1):
-        line = line.strip()
-        if line.startswith("+"):
-            if not statements:
-                raise LvsError(f"{path} line {number} continues no line")
-            statements[-1] = (statements[-1][0], f"{statements[-1][1]} {line[1:].strip()}")
-        elif line and not line.startswith("*"):
-            statements.append((number, line))
-    return statements
-
-
-def _subcircuits(path):
-    """Every subcircuit of a netlist file as its pins and its instance lines, split into words."""
-    circuits = {}
-    current = None
-    for number, line in _statements(path):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt" and current is None and len(words) >= 2:
-            current = (words[1], words[2:], [])
-        elif keyword == ".ends" and current is not None:
-            circuits[current[0]] = current
-            current = None
-        elif keyword.startswith("x") and len(keyword) > 1 and current is not None and len(words) >= 3:
-            current[2].append((number, words))
-        else:
-            raise LvsError(f"{path} line {number} can't be read: {line[:60]}")
-    if current is not None:
-        raise LvsError(f"{path}: subcircuit {current[0]} has no .ends")
-    return circuits
-
-
 def schematic(kit, folder, cell):
     """The deck's form of a cell's netlist, with the netlists of the cells it instantiates, and the counts of its
     device instances and of the dummies left out."""
@@ -148,10 +108,10 @@ def schematic(kit, folder, cell):
         if name in circuits:
             continue
         path = Path(folder) / f"{name}.spice"
-        circuits.update(_subcircuits(path))
+        circuits.update(netlist.subcircuits(path, LvsError))
         if name not in circuits:
             raise LvsError(f"{path} holds no subcircuit {name}")
-        _, pins, body = circuits[name]
+        pins, body = circuits[name]
         lines.append(f".subckt {name} {' '.join(pins)}")
         for number, words in body:
             parameters = next((index for index, word in enumerate(words) if "=" in word), len(words))

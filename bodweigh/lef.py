@@ -3,7 +3,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import files
+from . import files, netlist
 from .layout.canvas import LayoutError
 
 # the routing layers of each kit table, from the bottom up, by their names in the kit's technology LEF
@@ -35,48 +35,11 @@ def routing(kit):
     return ROUTING[kit.name]
 
 
-def _statements(path):
-    if not path.is_file():
-        raise LefError(f"{path} is missing: run make first")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as problem:
-        raise LefError(f"{path} can't be read: {problem}") from None
-    statements = []
-    for number, line in enumerate(text.splitlines(), 1):
-        line = line.strip()
-        if line.startswith("+") and statements:
-            statements[-1] = (statements[-1][0], f"{statements[-1][1]} {line[1:].strip()}")
-        elif line and not line.startswith("*"):
-            statements.append((number, line))
-    return statements
-
-
-def _subcircuits(path):
-    """{name: (ports, [(line number, words)])} of every subcircuit in a netlist file."""
-    circuits, current = {}, None
-    for number, line in _statements(path):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt" and current is None and len(words) >= 2:
-            current = (words[1], words[2:], [])
-        elif keyword == ".ends" and current is not None:
-            circuits[current[0]] = current[1:]
-            current = None
-        elif keyword.startswith("x") and current is not None and len(words) >= 3:
-            current[2].append((number, words))
-        else:
-            raise LefError(f"{path} line {number} can't be read: {line[:60]}")
-    if current is not None:
-        raise LefError(f"{path}: subcircuit {current[0]} has no .ends")
-    return circuits
-
-
 def _reaches(folder, cell, seen=()):
     """(ports, {port: terminal kinds}) of a cell, through the cells it instantiates: 'gate' for a transistor's gate
     and 'channel' for every other terminal."""
     path = Path(folder) / f"{cell}.spice"
-    circuits = _subcircuits(path)
+    circuits = netlist.subcircuits(path, LefError)
     if cell not in circuits:
         raise LefError(f"{path} holds no subcircuit {cell}")
     if cell in seen:

@@ -59,9 +59,14 @@ build/osdi/%.osdi: veriloga/%.va
 	mkdir -p $(@D)
 	$(OPENVAF) $< -o $@
 
+# the crossings of the extracted bw_weight stand outside CI's gate, since the specification names the locked corners
+crossings: $(VENV)/installed
+	for kit in $(KITS); do PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PY) -m bodweigh crossings $$kit --jobs 2 || exit 1; done
+	$(PY) -m bodweigh.crossings doc
+
 test: cells
 	$(PY) -m pytest -q
 
-.PHONY: all cells doc test
+.PHONY: all cells crossings doc test
 # fit.json and match.json are reached only through pattern rules, and make must not delete them
 .SECONDARY:

@@ -259,6 +259,21 @@ def vamodel_command(arguments):
     return 0
 
 
+def crossings_command(arguments):
+    from . import crossings
+
+    kit = kits.load(arguments.kit)
+    folder = BUILD / kit.name
+    files.writable(folder / "crossings.json")
+    try:
+        data = crossings.measure(kit, folder, jobs=arguments.jobs)
+    except crossings.CrossingError as error:
+        print(f"bodweigh: {error}", file=sys.stderr)
+        return 2
+    print(f"{kit.name}: {len(data['crossings'])} crossings of the extracted bw_weight in {folder / 'crossings.json'}")
+    return 0
+
+
 class Stopped(Exception):
     pass
 
@@ -335,6 +350,10 @@ def main(argv=None):
     command.add_argument("--extracted", type=Path, default=None,
                          help="an extracted netlist of bw_weight to run at every corner as well")
     command.set_defaults(run=settle_command)
+    command = commands.add_parser("crossings", help="the weight benches on the extracted bw_weight at the crossings")
+    command.add_argument("kit")
+    command.add_argument("--jobs", type=_jobs, default=2)
+    command.set_defaults(run=crossings_command)
     command = commands.add_parser("check", help="reference parameters and linearity verdict of every built block")
     command.add_argument("kit")
     command.set_defaults(run=check_command)

@@ -1,6 +1,7 @@
 import os
 import shutil
 import subprocess
+import sys
 import threading
 from contextlib import contextmanager
 from pathlib import Path
@@ -115,3 +116,31 @@ def read_table(path, columns, error=SpiceError):
     if not np.all(np.isfinite(rows)):
         raise error(f"{path} holds values that are not finite")
     return rows
+
+
+EXTRACT_SECONDS = 600
+
+
+def extract(kit, cells, folder, root, error):
+    """{cell: path} of the cells of the kit's weight configuration extracted by signoff from the built layouts into
+    folder; the caller must not run two into one folder at once."""
+    folder = Path(folder).resolve()
+    netlists = {cell: folder / f"{cell}.spice" for cell in cells}
+    for path in netlists.values():
+        path.unlink(missing_ok=True)
+    # signoff's benches call python3, which must be this environment's
+    path = f"{Path(sys.executable).parent}{os.pathsep}{os.environ.get('PATH', '')}"
+    command = ["signoff", "extract", f"signoff/weight_{kit.name}.toml", *cells, "-j", "1",
+               "--out", str(folder / "extract"), "--to", str(folder)]
+    try:
+        done = subprocess.run(command, cwd=root, capture_output=True, text=True, timeout=EXTRACT_SECONDS,
+                              env={**os.environ, "PATH": path})
+    except FileNotFoundError:
+        raise error("signoff is not installed, so bw_weight can't be extracted") from None
+    except subprocess.TimeoutExpired:
+        raise error(f"signoff extract did not finish {', '.join(cells)} within {EXTRACT_SECONDS} s") from None
+    if done.returncode != 0 or not all(path.is_file() for path in netlists.values()):
+        said = [line for line in (done.stderr + done.stdout).split("\n") if line.strip()]
+        raise error(f"signoff extract of {', '.join(cells)} on {kit.name} failed: "
+                    f"{said[-1] if said else f'exit {done.returncode}'}")
+    return netlists

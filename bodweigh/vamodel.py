@@ -1,10 +1,8 @@
 import hashlib
 import math
-import os
 import re
 import shutil
 import subprocess
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -29,7 +27,6 @@ POINTS = ((0, 0), (1, 0), (2, 0), (3, 0), (2, 1), (2, 2), (2, 3))
 GAIN_TOLERANCE = 0.01
 BANDWIDTH_TOLERANCE = 0.10
 COMPILE_SECONDS = 120
-EXTRACT_SECONDS = 600
 DIGEST_CHARACTERS = 16
 
 # The dc bench steps the output over the whole swing, of which the model needs only the window's middle and a step
@@ -98,23 +95,7 @@ def extract(kit, root=Path("."), folder=None):
     not run two into one folder at once."""
     root = Path(root)
     folder = Path(folder) if folder else folder_of(kit, root)
-    netlist = folder / f"{CELL}.spice"
-    netlist.unlink(missing_ok=True)
-    # signoff's benches call python3, which must be this environment's
-    path = f"{Path(sys.executable).parent}{os.pathsep}{os.environ.get('PATH', '')}"
-    command = ["signoff", "extract", f"signoff/weight_{kit.name}.toml", CELL, "-j", "1", "--out",
-               str(folder.resolve() / "extract"), "--to", str(folder.resolve())]
-    try:
-        done = subprocess.run(command, cwd=root, capture_output=True, text=True, timeout=EXTRACT_SECONDS,
-                              env={**os.environ, "PATH": path})
-    except FileNotFoundError:
-        raise VaModelError("signoff is not installed, so bw_weight can't be extracted") from None
-    except subprocess.TimeoutExpired:
-        raise VaModelError(f"signoff extract did not finish {CELL} within {EXTRACT_SECONDS} s") from None
-    if done.returncode != 0 or not netlist.is_file():
-        said = [line for line in (done.stderr + done.stdout).split("\n") if line.strip()]
-        raise VaModelError(f"signoff extract of {CELL} on {kit.name} failed: "
-                           f"{said[-1] if said else f'exit {done.returncode}'}")
+    netlist = spice.extract(kit, (CELL,), folder, root, VaModelError)[CELL]
     header = re.search(rf"(?im)^\.subckt\s+{CELL}\s+(.*)$", netlist.read_text())
     if header is None or header.group(1).split() != PORTS.split():
         raise VaModelError(f"{netlist} holds no subcircuit {CELL} with the ports {PORTS}")

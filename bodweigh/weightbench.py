@@ -22,14 +22,19 @@ class BenchError(Exception):
     pass
 
 
-def read_run(folder, run):
-    """{output voltage: rows at that voltage} of one run's two-way sweep."""
-    path = Path(folder) / f"weight_{run}.txt"
-    rows = spice.read_table(path, COLUMNS, BenchError)
+def read_sweep(path, columns, error=None):
+    """{output voltage: rows at that voltage} of a table of a two-way sweep, the input inside the output voltage."""
+    error = error or BenchError
+    rows = spice.read_table(path, columns, error)
     steps = int(np.argmax(np.diff(rows[:, 0]) < 0)) + 1
     if steps < 5 or len(rows) % steps:
-        raise BenchError(f"{path} does not hold a whole two-way sweep")
+        raise error(f"{path} does not hold a whole two-way sweep")
     return {round(float(block[0, 1]), 4): block for block in np.split(rows, len(rows) // steps)}
+
+
+def read_run(folder, run):
+    """{output voltage: rows at that voltage} of one run's two-way sweep."""
+    return read_sweep(Path(folder) / f"weight_{run}.txt", COLUMNS)
 
 
 def figures_at(block, code):

@@ -230,7 +230,7 @@ def _without_label(path, name):
 @pytest.mark.parametrize("damage, says", [
     (lambda gds: _without_label(gds / "bw_mirror.gds", "IOUT"), r"bw_mirror\.gds: the met2 pin shape at .* no label"),
     (lambda gds: (gds / "bw_invamp.gds").unlink(), r"bw_invamp\.gds is missing"),
-    (lambda gds: shutil.copy(CASES / "garbled.gds", gds / "bw_mux4.gds"), r"bw_mux4\.gds can't be read as GDS"),
+    (lambda gds: shutil.copy(CASES / "garbled_gds.bin", gds / "bw_mux4.gds"), r"bw_mux4\.gds can't be read as GDS"),
     (lambda gds: (gds / "bw_wcell.gds").write_bytes((gds / "bw_wcell.gds").read_bytes()[:5000]),
      r"bw_wcell\.gds can't be read as GDS: Unexpected end-of-file"),
 ])

@@ -1,0 +1,320 @@
+import dataclasses
+import json
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bodweigh import crossings, weightbench
+from bodweigh import kit as kits
+
+CASES = Path(__file__).parent / "cases" / "crossings"
+ROW = {"max": 3}
+FLOOR = {"min": 0.2}
+
+
+def test_a_figure_just_past_a_limit_is_a_miss():
+    assert crossings.judge(3.0, ROW)
+    assert not crossings.judge(3.0001, ROW)
+    assert crossings.judge(0.2, FLOOR)
+    assert not crossings.judge(0.1999, FLOOR)
+
+
+def test_a_figure_that_is_no_number_or_a_limit_without_a_bound_fails():
+    with pytest.raises(crossings.CrossingError, match="can't be judged|not a figure"):
+        crossings.judge(math.nan, ROW)
+    with pytest.raises(crossings.CrossingError, match="neither max nor min"):
+        crossings.judge(1.0, {"name": "gain_error"})
+
+
+def test_worst_picks_the_greatest_or_least_in_either_order():
+    assert crossings.worst({"a": 1.0, "b": 2.0}) == (2.0, "b")
+    assert crossings.worst({"b": 2.0, "a": 1.0}) == (2.0, "b")
+    assert crossings.worst({"a": 0.3, "b": 0.2}, floor=True) == (0.2, "b")
+    assert crossings.worst({"b": 0.2, "a": 0.3}, floor=True) == (0.2, "b")
+    assert crossings.worst_gain({"w1": {"low": 1.0, "high": 2.5}, "w2": {"low": 2.0, "high": 0.1}}) == (2.5, "w1", "high")
+    assert crossings.worst_gain({"w2": {"high": 0.1, "low": 2.0}, "w1": {"high": 2.5, "low": 1.0}}) == (2.5, "w1", "high")
+    with pytest.raises(crossings.CrossingError, match="no figure"):
+        crossings.worst({})
+
+
+def _sweep_file(path, header, blocks):
+    lines = [header]
+    for rows in blocks:
+        lines += ["  ".join(f"{value:.10e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def _known_run(folder, vdd, ends, gains, lines, driver_gain):
+    """A dc run whose gain at each run and end, line voltage at +0.5 I_T1 and driver gain are given."""
+    sweep = np.linspace(-1.25, 1.25, 11)
+    for run, (code, _) in weightbench.RUNS.items():
+        blocks, driver = [], []
+        for end, output in zip(crossings.ENDS, ends):
+            output_current = gains[run][end] * float(code) * weightbench.SWEEP_GAIN * sweep
+            line = lines[run][end] - 0.01 * (1.25 - sweep)
+            blocks.append(np.column_stack([sweep, np.full(11, output), -output_current / 2 - 2e-6,
+                                           output_current / 2 - 2e-6, np.full(11, -11e-6), line]))
+            difference = driver_gain * weightbench.SWEEP_GAIN * sweep
+            driver.append(np.column_stack([sweep, np.full(11, output), 2.5e-6 + difference / 2,
+                                           2.5e-6 - difference / 2]))
+        _sweep_file(folder / f"weight_{run}.txt", "v-sweep v(vo) i(vmp) i(vmn) i(vdd) v(in0p)", blocks)
+        _sweep_file(folder / f"driver_{run}.txt", "v-sweep v(vo) i(vl0p) i(vl0n)", driver)
+
+
+def test_dc_figures_of_a_known_run(tmp_path):
+    ends = (0.725, 1.025)
+    gains = {run: {"low": 1.0, "high": 1.01} for run in weightbench.RUNS}
+    gains["w0.25"]["low"] = 1.0301
+    lines = {run: {"low": 0.85, "high": 0.86} for run in weightbench.RUNS}
+    lines["s2"]["high"] = 1.08 - 0.1999
+    _known_run(tmp_path, 1.08, ends, gains, lines, 0.98)
+
+    values = crossings.dc_figures(tmp_path, 1.08, ends, driver=True)
+    assert values["gain_error_pct"]["w0.25"]["low"] == pytest.approx(3.01, abs=1e-6)
+    assert values["gain_error_pct"]["w2"]["high"] == pytest.approx(1.0, abs=1e-6)
+    assert values["line_headroom_v"] == pytest.approx(0.1999, abs=1e-9)
+    assert values["supply_ua"] == pytest.approx(15.0, abs=1e-6)
+    assert values["driver_error_pct"]["s3"]["high"] == pytest.approx(2.0, abs=1e-6)
+    assert not crossings.judge(values["gain_error_pct"]["w0.25"]["low"], ROW)
+    assert not crossings.judge(values["line_headroom_v"], FLOOR)
+
+
+def test_dc_figures_of_a_real_run_are_finite():
+    values = crossings.dc_figures(CASES / "dc", 1.08, (0.725, 1.025), driver=True)
+    table = values["gain_error_pct"]
+    assert set(table) == set(weightbench.RUNS)
+    assert all(math.isfinite(value) for ends in table.values() for value in ends.values())
+    assert 0.1 < values["line_headroom_v"] < 0.4
+
+
+def test_a_missing_or_garbled_dc_run_fails(tmp_path):
+    with pytest.raises(crossings.CrossingError, match="wrote no"):
+        crossings.dc_figures(tmp_path, 1.08, (0.725, 1.025))
+
+    shutil.copytree(CASES / "dc", tmp_path / "short")
+    path = tmp_path / "short" / "weight_w1.txt"
+    path.write_text("\n".join(path.read_text().split("\n")[:15]) + "\n")
+    with pytest.raises(crossings.CrossingError, match="whole two-way sweep"):
+        crossings.dc_figures(tmp_path / "short", 1.08, (0.725, 1.025))
+
+    shutil.copytree(CASES / "dc", tmp_path / "garbled")
+    path = tmp_path / "garbled" / "driver_s2.txt"
+    path.write_text(path.read_text().replace("e-06", "e-06 x", 1))
+    with pytest.raises(crossings.CrossingError, match="can't be read|columns"):
+        crossings.dc_figures(tmp_path / "garbled", 1.08, (0.725, 1.025), driver=True)
+
+    with pytest.raises(crossings.CrossingError, match="no output voltage of 0.75"):
+        crossings.dc_figures(CASES / "dc", 1.08, (0.75, 1.025))
+
+
+def test_printed_figures_and_their_failures(tmp_path):
+    shutil.copy(CASES / "mux.out", tmp_path / "mux.out")
+    values = crossings.printed_figures("mux", tmp_path)
+    assert values == {"off_leakage_na": pytest.approx(5.73578e-4), "on_resistance_kohm": pytest.approx(4.2100583)}
+    for case, said in (("mux_missing.out", "0 values of on_resistance_kohm"), ("mux_garbled.out", "not a finite")):
+        shutil.copy(CASES / case, tmp_path / "mux.out")
+        with pytest.raises(crossings.CrossingError, match=said):
+            crossings.printed_figures("mux", tmp_path)
+    (tmp_path / "mux.out").write_text((CASES / "mux.out").read_text() * 2)
+    with pytest.raises(crossings.CrossingError, match="2 values"):
+        crossings.printed_figures("mux", tmp_path)
+    with pytest.raises(crossings.CrossingError, match="wrote no"):
+        crossings.printed_figures("ac", tmp_path)
+
+
+def test_hand_headroom_of_a_square_law_device():
+    fits = json.loads((CASES / "fit_square.json").read_text())
+    curve = fits["corners"]["ss_cold_low"]["devices"]["nmos"]["1"]["curve"]
+    unit = {"w": 2.0, "l": 1.0}
+    group_beta = curve["beta"] * 8
+    tail = curve["vth"] + math.sqrt(2 * 5e-6 / group_beta)
+    threshold = curve["vth"] + curve["gamma"] * (math.sqrt(curve["phi"] + tail) - math.sqrt(curve["phi"]))
+    node = tail + threshold + math.sqrt(2 * 3.75e-6 / group_beta)
+    hand = crossings.hand_headroom(fits, "ss_cold_low", unit, unit, 1.5, 4e3)
+    assert hand["tail_v"] == pytest.approx(tail, abs=1e-5)
+    assert hand["mux_drop_v"] == pytest.approx(0.015)
+    assert hand["headroom_v"] == pytest.approx(1.5 - node - 0.015, abs=1e-5)
+    with pytest.raises(crossings.CrossingError, match="can't be worked at ff_hot_low"):
+        crossings.hand_headroom(fits, "ff_hot_low", unit, unit, 1.5, 4e3)
+
+
+def test_a_hand_figure_off_by_a_factor_of_two_either_way_is_caught():
+    assert crossings.hand_check({"headroom_v": 0.21}, 0.2)["within"]
+    assert not crossings.hand_check({"headroom_v": 0.1}, 0.2)["within"]
+    assert not crossings.hand_check({"headroom_v": 0.4}, 0.2)["within"]
+    with pytest.raises(crossings.CrossingError, match="can't be compared"):
+        crossings.hand_check({"headroom_v": 0.2}, -0.1)
+
+
+def test_wiring_is_scaled_and_a_garbled_capacitor_fails():
+    text = (CASES / "netlist.spice").read_text()
+    scaled = crossings.scaled(text, 1.1)
+    assert "Cw0 A VSS 2.2e-15" in scaled and "Cw1 A B 1.65e-16" in scaled
+    assert "X0 A B VSS VSS nfet w=1 l=1" in scaled
+    with pytest.raises(crossings.CrossingError, match="not 'name node node value'"):
+        crossings.scaled(text.replace("2e-15", "2e-15 m=2"), 1.1)
+    with pytest.raises(crossings.CrossingError, match="no wiring capacitance"):
+        crossings.scaled("X0 A B VSS VSS nfet\n", 1.1)
+
+
+def test_the_kits_give_their_own_spread_of_wiring_capacitance():
+    sky130, sg13g2 = kits.load("sky130"), kits.load("sg13g2")
+    assert crossings.wiring_factor(sky130, "high", "high")[0] == pytest.approx(1.214)
+    assert crossings.wiring_factor(sky130, "low", "low")[0] == pytest.approx(0.786)
+    assert crossings.wiring_factor(sg13g2, "wcs", "wcs")[0] == pytest.approx(1.1)
+    assert crossings.wiring_factor(sg13g2, "bcs", "bcs")[0] == pytest.approx(0.9)
+    assert crossings.wiring_factor(sg13g2, "typ", "typ") == (1.0, "typical")
+    with pytest.raises(crossings.CrossingError, match="no section cap_odd"):
+        crossings.wiring_factor(sg13g2, "odd", "odd")
+
+
+def test_every_locked_corner_is_turned_and_the_temperature_crossings_kept():
+    kit = kits.load("sky130")
+    found = crossings.crossings(kit, crossings.locked_corners("sky130"))
+    names = [crossing["name"] for crossing in found]
+    assert names[:2] == ["ss_cold_low", "ff_hot_low"]
+    assert "ss_hot_low_rc_low" in names and "ff_cold_high_rc_high" in names
+    assert {"tt_rc_low", "tt_rc_high", "sf_rc_low", "sf_rc_high", "fs_rc_low", "fs_rc_high"} <= set(names)
+    assert len(names) == 10
+    with pytest.raises(crossings.CrossingError, match="does not turn"):
+        crossings.crossings(kit, [{"name": "ss_hot_low", "process": "ss", "vdd": 1.62, "temp": 85, "res": "wcs",
+                                   "cap": "wcs"}])
+    nokit = dataclasses.replace(kit, name="nokit")
+    with pytest.raises(crossings.CrossingError, match="kit nokit"):
+        crossings.crossings(nokit, [])
+
+
+def test_the_passive_corner_reaches_the_model_lines():
+    kit = kits.load("sky130")
+    typical = {"process": "ss", "res": "typ", "cap": "typ"}
+    assert len(crossings.model_lines(kit, typical)) == 1
+    lines = "\n".join(crossings.model_lines(kit, dict(typical, res="low", cap="low")))
+    assert "res_low__cap_low" in lines and "parameters_cap_low" in lines and "res_typical" not in lines
+    lines = crossings.model_lines(kits.load("sg13g2"), dict(typical, res="bcs", cap="bcs"))
+    assert lines[1].endswith("cornerRES.lib res_bcs") and lines[2].endswith("cornerCAP.lib cap_bcs")
+
+
+def _one():
+    return json.loads((CASES / "one_crossing.json").read_text())
+
+
+def test_a_complete_study_has_no_problem_and_a_missing_or_garbled_one_is_named():
+    assert crossings.data_problem(_one(), "sg13g2", ["ss_cold_low"]) == ""
+    assert "has no crossing ff_hot_low" in crossings.data_problem(_one(), "sg13g2", ["ss_cold_low", "ff_hot_low"])
+    assert "not 'sky130'" in crossings.data_problem(_one(), "sky130", ["ss_cold_low"])
+    data = _one()
+    del data["crossings"]["ss_cold_low"]["figures"]["bandwidth_w1_mhz"]
+    assert "no bandwidth at weight 1 at crossing ss_cold_low" in crossings.data_problem(data, "sg13g2", ["ss_cold_low"])
+    data = _one()
+    data["crossings"]["ss_cold_low"]["figures"]["gain_error_pct"]["s3"]["low"] = "1.2"
+    assert "run s3" in crossings.data_problem(data, "sg13g2", ["ss_cold_low"])
+    data = _one()
+    del data["hand"]["bench_v"]
+    assert "no hand headroom" in crossings.data_problem(data, "sg13g2", ["ss_cold_low"])
+
+
+def test_misses_are_listed_with_the_ideal_figure_beside_them():
+    data = _one()
+    entry = data["crossings"]["ss_cold_low"]
+    table = entry["figures"]["gain_error_pct"]
+    for run in table:
+        for end in table[run]:
+            table[run][end] = 1.0
+    entry["figures"]["off_leakage_na"] = 0.5
+    entry["figures"]["on_resistance_kohm"] = 1.5
+    assert crossings.misses(data) == []
+    table["w0.25"]["low"] = 3.0001
+    table["s1"]["high"] = 3.2
+    found = crossings.misses(data)
+    assert [(miss["figure"], miss["run"], miss["end"]) for miss in found] == [("gain_error_pct", "s1", "high")]
+    assert found[0]["ideal"] == entry["ideal"]["gain_error_pct"]["s1"]["high"]
+    entry["figures"]["line_headroom_v"] = 0.1999
+    assert "line_headroom_v" in [miss["figure"] for miss in crossings.misses(data)]
+    targets = crossings.misses(data, against="target")
+    assert ("gain_error_pct", "s1") in [(miss["figure"], miss.get("run")) for miss in targets]
+
+
+def test_the_document_lists_every_miss_plainly():
+    data = _one()
+    data["crossings"]["ss_cold_low"]["figures"]["gain_error_pct"]["w0.5"]["high"] = 3.5
+    text = crossings.document([data])
+    assert text.startswith("<!-- generated by python -m bodweigh.crossings doc")
+    assert "- SG13G2 ss_cold_low: gain error" in text and "against at most 3 %" in text
+    assert "| ss_cold_low |" in text and "hand over bench" in text
+    assert any(row.startswith("bodweigh:crossings:sg13g2_ss_cold_low_gain_error") for row in
+               crossings.pending_rows([data]))
+
+
+def test_a_missing_or_garbled_study_fails_with_a_sentence(tmp_path):
+    with pytest.raises(crossings.CrossingError, match="crossings.json is missing: run bodweigh crossings sg13g2"):
+        crossings.load("sg13g2", build=tmp_path)
+    (tmp_path / "sg13g2").mkdir()
+    (tmp_path / "sg13g2" / "crossings.json").write_text('{"kit": "sg13g2", ')
+    with pytest.raises(crossings.CrossingError, match="can't be read"):
+        crossings.load("sg13g2", build=tmp_path)
+    (tmp_path / "sg13g2" / "crossings.json").write_text(json.dumps(_one()))
+    with pytest.raises(crossings.CrossingError, match="has no crossing ff_hot_low"):
+        crossings.load("sg13g2", build=tmp_path)
+
+
+DOC = Path(__file__).parents[1] / "doc"
+
+
+def test_the_committed_report_is_its_generators_and_every_miss_stands_in_pending():
+    datas = [crossings.load(kit, path=DOC / "crossings" / f"{kit}.json") for kit in crossings.KITS]
+    assert crossings.document(datas) + "\n" == (DOC / "crossings.md").read_text()
+    pending = (Path(__file__).parents[1] / "signoff" / "pending").read_text().split("\n")
+    listed = {line.split()[0] for line in pending if line.startswith("bodweigh:crossings:")}
+    assert listed == {row.split()[0] for row in crossings.pending_rows(datas)}
+
+
+def test_a_miss_of_its_own_in_the_pending_rows_for_each_crossing():
+    data = _one()
+    entry = data["crossings"]["ss_cold_low"]
+    entry["figures"]["on_resistance_kohm"] = 2.0001
+    entry["figures"]["off_leakage_na"] = 0.5
+    keys = [row.split()[0] for row in crossings.pending_rows([data])]
+    assert "bodweigh:crossings:sg13g2_ss_cold_low_on_resistance" in keys
+    assert "bodweigh:crossings:sg13g2_ss_cold_low_off_leakage" not in keys
+
+
+def _agreeing(data):
+    """Every point of the study with the PMOS gain error equal to the ideal one plus the driver's own."""
+    for entry in data["crossings"].values():
+        for run, ends in entry["figures"]["gain_error_pct"].items():
+            for end in ends:
+                entry["ideal"]["gain_error_pct"][run][end] = 1.0
+                entry["figures"]["driver_error_pct"][run][end] = 0.5
+                ends[end] = 1.5
+    return data
+
+
+def test_the_pmos_run_agrees_with_the_ideal_run_and_the_drivers_own_error():
+    for kit in crossings.KITS:
+        data = crossings.load(kit, path=DOC / "crossings" / f"{kit}.json")
+        assert crossings.driver_agreement(data)[0] <= crossings.DRIVER_AGREEMENT
+    data = _agreeing(_one())
+    assert crossings.driver_agreement(data)[0] == pytest.approx(0)
+    # a driver error that partly cancels the cell's own agrees as well
+    data["crossings"]["ss_cold_low"]["figures"]["gain_error_pct"]["w1"]["low"] = 0.5
+    assert crossings.driver_agreement(data)[0] == pytest.approx(0)
+    # a driver error read twice too large, at a point after or before the others
+    for run, end in (("s3", "high"), ("w0.25", "low")):
+        data = _agreeing(_one())
+        data["crossings"]["ss_cold_low"]["figures"]["driver_error_pct"][run][end] = 1.01
+        difference, name, found_run, found_end = crossings.driver_agreement(data)
+        assert difference > crossings.DRIVER_AGREEMENT and (found_run, found_end) == (run, end)
+
+
+def test_a_missing_or_garbled_driver_error_fails():
+    data = _agreeing(_one())
+    del data["crossings"]["ss_cold_low"]["figures"]["driver_error_pct"]["s2"]["low"]
+    with pytest.raises(crossings.CrossingError, match="run s2 at the low end"):
+        crossings.driver_agreement(data)
+    data = _agreeing(_one())
+    data["crossings"]["ss_cold_low"]["ideal"]["gain_error_pct"]["s2"]["low"] = "1.0"
+    with pytest.raises(crossings.CrossingError, match="no number"):
+        crossings.driver_agreement(data)

@@ -64,8 +64,13 @@ crossings: $(VENV)/installed
 	for kit in $(KITS); do PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PY) -m bodweigh crossings $$kit --jobs 2 || exit 1; done
 	$(PY) -m bodweigh.crossings doc
 
+# the Monte Carlo copies of test_mc_tran keep both cores busy, so the other tests, mostly one process at a time, run
+# beside them, and the copies' report follows the others'
 test: cells
-	$(PY) -m pytest -q
+	mkdir -p build/pytest
+	$(PY) -m pytest -q -p no:cacheprovider tests/test_mc_tran.py > build/pytest/mc.out 2>&1 & \
+	mc=$$!; $(PY) -m pytest -q --ignore=tests/test_mc_tran.py; rest=$$?; \
+	wait $$mc; copies=$$?; cat build/pytest/mc.out; test $$rest -eq 0 && test $$copies -eq 0
 
 .PHONY: all cells crossings doc test
 # fit.json and match.json are reached only through pattern rules, and make must not delete them

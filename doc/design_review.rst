@@ -94,8 +94,14 @@ area row of SG13G2 (4367.3 um2 against 3000 um2), which stays open.
      - high
      - No slice is turned off. The weight code steers the drain currents of
        each slice to the output or to VDD, and every tail stays on SI.
-     - Planned: the crossings bench at ff, 85 C, lowest supply and weight
-       1/4, and the dc bench at every locked corner.
+     - In place: the gain error row of the dc bench at every locked corner
+       in the signoff runs of both weight configurations, and the crossings
+       study (``make crossings``, doc/crossings.md) on the extracted
+       bw_weight. At ff, 85 C and the lowest supply, weight 1/4 read at most
+       0.66 % on SG13G2 and 1.40 % on SKY130 with PMOS line drivers (0.74 %
+       and 0.86 % with ideal sources). The mux's off leakage there, 8.11 nA
+       on SG13G2 and 11.4 nA on SKY130, misses its 1 nA stretch row, which
+       stands in signoff/pending.
    * - 3
      - The centroid check at 1 % tolerance cannot pass the clean cell.
        Slices 0 and 1 held one unit per side and one tail unit, and the
@@ -139,8 +145,14 @@ area row of SG13G2 (4367.3 um2 against 3000 um2), which stays open.
        prints the line headroom, which a project row holds to at least
        0.2 V. The crossings bench drives the lines from a kit PMOS current
        source.
-     - Planned: the dc bench's line headroom row at every corner, and the
-       crossings bench at ss, -40 C and lowest supply.
+     - In place: the line headroom row at every locked corner (see row 14)
+       and the crossings study at ss, -40 C and the lowest supply with PMOS
+       line drivers (doc/crossings.md). The line headroom there is 0.229 V
+       on SKY130 and 0.214 V on SG13G2. SKY130 reads at most 2.86 % of gain
+       error, within the 3 % row and past the 1.5 % target. SG13G2 reads
+       4.05 % and misses the row, against 1.33 % with ideal sources; the
+       driver's own current is 2.79 % off at that headroom. The miss stands
+       in signoff/pending.
    * - 6
      - ``bodweigh check`` on the inverting amplifier compared V_1 = V_Th
        (NMOS) with V_2 = V_Th (PMOS), 0.63 V against 1.11 V on SKY130, and
@@ -258,8 +270,11 @@ whole-cell runs.
        (after extraction on SKY130), and ``bodweigh window``, which picks the
        window by running the dc bench at the five locked corners and both
        crossings (ss_cold_low, ff_hot_low) on the schematic netlists with
-       the drawn switches, all four weights. Planned: the crossings on the
-       extracted cell.
+       the drawn switches, all four weights. The crossings study ran the
+       extracted cell: at ss, -40 C and the lowest supply weight 2 read
+       1.38 % on SKY130 and 1.33 % on SG13G2 at the window's low end with
+       ideal sources, and 2.86 % and 4.04 % with PMOS line drivers
+       (doc/crossings.md, see row 5).
    * - 12
      - A window low end set by V_DSAT at the slowest corner. The output
        devices' saturation voltage peaks at cold, because SO follows

@@ -11,10 +11,11 @@ from bodweigh import spice
 
 KITS = ("sky130", "sg13g2")
 CELLS = ("bw_wcell", "bw_mux4", "bw_weight")
-# 16 decks of 25 copies, four at a time, since one deck of 100 copies takes twice the time of four of 25
+# 16 decks of 25 copies, since one deck of 100 copies takes twice the time of four of 25; two at a time, because a
+# SKY130 deck holds over 3 GB and four of them beside the other tests of make test come near the machine's memory
 DECKS = 16
 COPIES = 25
-JOBS = 4
+JOBS = 2
 SEED = 11
 SIGMA_BOUND = 0.20
 # kits whose simulated spread lies further from the prediction than the bound; the xfail gives the figures

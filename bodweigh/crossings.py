@@ -18,7 +18,7 @@ CELLS = ("bw_weight", "bw_wcell", "bw_mux4")
 
 # bench: deck, the extracted cells it includes, and whether it takes the kit's line driver
 BENCH_DECKS = {"dc": ("crossing_dc.sp", ("bw_weight",), True),
-               "ideal": ("crossing_ideal.sp", ("bw_weight",), False),
+               "ideal": ("weight_dc.sp", ("bw_weight",), False),
                "ac": ("weight_ac.sp", ("bw_weight",), False),
                "tran": ("weight_tran.sp", ("bw_weight",), False),
                "mux": ("mux.sp", ("bw_wcell", "bw_mux4"), False)}
@@ -246,12 +246,20 @@ def scaled(text, factor):
 
 # decks and runs
 
-def deck(kit, crossing, bench, netlists, window_params, driver=None):
-    """A bench deck with the crossing's models, temperature and supply, the netlists and the output window."""
+def deck(kit, crossing, bench, netlists, window_params, driver=None, ends=None):
+    """A bench deck with the crossing's models, temperature and supply, the netlists and the output window; the
+    signoff dc bench has its output sweeps narrowed to the window's ends."""
     try:
-        lines = (BENCHES / bench).read_text().split("\n")
+        text = (BENCHES / bench).read_text()
     except FileNotFoundError:
         raise CrossingError(f"the bench {BENCHES / bench} is missing") from None
+    if BENCHES / bench == weightbench.DECK:
+        if ends is None:
+            raise CrossingError(f"{bench} runs at the crossings only at the window's ends, and none were given")
+        low, high = ends
+        text = weightbench.narrowed(text, f"vo {low:.6g} {high + (high - low) / 2:.6g} {high - low:.6g}",
+                                    CrossingError)
+    lines = text.split("\n")
     supplies = [index for index, line in enumerate(lines) if line.startswith(".param vdd")]
     if len(supplies) != 1:
         raise CrossingError(f"{bench} must hold one .param vdd line")
@@ -414,7 +422,7 @@ def measure(kit, build, jobs=2, root=ROOT):
                 cells = wiring[key]
             for bench, (name, included, driven) in BENCH_DECKS.items():
                 text = deck(kit, crossing, name, [cells[cell] for cell in included], build / "window.spice",
-                            driver_deck(kit) if driven else None)
+                            driver_deck(kit) if driven else None, ends)
                 tasks.append((crossing["name"], bench, runs / crossing["name"] / bench, text))
 
         pool = ThreadPoolExecutor(max_workers=jobs)
@@ -776,7 +784,8 @@ def document(datas):
               "| dc | `benches/crossing_dc.sp` with the kit's `benches/crossing_driver_KIT.sp` | gain error at each "
               "weight on line 0 and at weight 1 on each select code, nonlinearity at weight 1, supply current at "
               "weight 2, line headroom, each at both window ends, and the line current of the selected pair |",
-              "| ideal | `benches/crossing_ideal.sp` | the same dc figures with ideal line sources |",
+              "| ideal | `benches/weight_dc.sp`, its output sweeps narrowed to the window's ends | the same dc "
+              "figures with ideal line sources |",
               "| ac | `benches/weight_ac.sp` | bandwidth at weight 1 |",
               "| tran | `benches/weight_tran.sp` | settling to 1 % after the code change 10 to 11 and back |",
               "| mux | `benches/mux.sp` on the extracted bw_mux4 and bw_wcell | off leakage and on-resistance |", ""]

@@ -32,7 +32,6 @@ DIGEST_CHARACTERS = 16
 # The dc bench steps the output over the whole swing, of which the model needs only the window's middle and a step
 # either side. Each sweep is narrowed to those three points, which cuts the SKY130 run from about a minute to
 # seconds; the end lies half a step past the last point so that rounding can't drop it.
-DC_SWEEP = "vo 0.4 $&top 0.025"
 
 # a stand-in for the mux bench, which needs bw_mux4 and bw_wcell apart and sums the leakage of three gates at one
 # voltage; this one reads the current into each unselected line of the extracted bw_weight held at either rail
@@ -122,11 +121,7 @@ def dc_deck(kit, corner, netlist, middle):
     either side."""
     text = _assemble(kit, corner, weightbench.DECK.read_text(), [netlist], weightbench.DECK)
     step = weightbench.OUTPUT_STEP
-    narrowed = f"vo {middle - step:.6g} {middle + 1.5 * step:.6g} {step:g}"
-    if text.count(DC_SWEEP) != len(weightbench.RUNS):
-        raise VaModelError(f"{weightbench.DECK} does not sweep the output as '{DC_SWEEP}' in each of its "
-                           f"{len(weightbench.RUNS)} runs")
-    return text.replace(DC_SWEEP, narrowed)
+    return weightbench.narrowed(text, f"vo {middle - step:.6g} {middle + 1.5 * step:.6g} {step:g}", VaModelError)
 
 
 def measure(kit, root=Path("."), folder=None, jobs=2):

@@ -32,6 +32,18 @@ def read_sweep(path, columns, error=None):
     return {round(float(block[0, 1]), 4): block for block in np.split(rows, len(rows) // steps)}
 
 
+# the output sweep of each run of DECK, which a bench that needs only some output voltages narrows
+DC_SWEEP = "vo 0.4 $&top 0.025"
+
+
+def narrowed(text, sweep, error=None):
+    """A deck of DECK with the output sweep of each run replaced by sweep."""
+    error = error or BenchError
+    if text.count(DC_SWEEP) != len(RUNS):
+        raise error(f"{DECK} does not sweep the output as '{DC_SWEEP}' in each of its {len(RUNS)} runs")
+    return text.replace(DC_SWEEP, sweep)
+
+
 def read_run(folder, run):
     """{output voltage: rows at that voltage} of one run's two-way sweep."""
     return read_sweep(Path(folder) / f"weight_{run}.txt", COLUMNS)

@@ -156,11 +156,11 @@ def test_dc_bench_is_narrowed_to_the_middle(tmp_path, monkeypatch):
     kit = kits.load("sky130")
     netlist = tmp_path / "bw_weight.spice"
     text = vamodel.dc_deck(kit, kit.corner("tt"), netlist, 1.325)
-    assert text.count("vo 1.3 1.3625 0.025") == 7 and vamodel.DC_SWEEP not in text
+    assert text.count("vo 1.3 1.3625 0.025") == 7 and vamodel.weightbench.DC_SWEEP not in text
 
     # a bench whose output sweep has changed can't be narrowed, and fails
     deck = tmp_path / "weight_dc.sp"
-    deck.write_text(vamodel.weightbench.DECK.read_text().replace(vamodel.DC_SWEEP, "vo 0.4 1.0 0.025", 1))
+    deck.write_text(vamodel.weightbench.DECK.read_text().replace(vamodel.weightbench.DC_SWEEP, "vo 0.4 1.0 0.025", 1))
     monkeypatch.setattr(vamodel.weightbench, "DECK", deck)
     with pytest.raises(vamodel.VaModelError, match="does not sweep the output"):
         vamodel.dc_deck(kit, kit.corner("tt"), netlist, 1.325)

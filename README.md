@@ -291,7 +291,7 @@ The locked corners pair slow devices with heat and fast devices with cold. `make
 | bench | deck | figures |
 |---|---|---|
 | dc | `benches/crossing_dc.sp` with `benches/crossing_driver_KIT.sp` | gain error at each weight on line 0 and at weight 1 on each select code, both window ends; nonlinearity, supply current, line headroom; the driver's own line-current error |
-| ideal | `benches/crossing_ideal.sp` | the same dc figures with ideal line sources |
+| ideal | `benches/weight_dc.sp`, its output sweeps narrowed to the window's ends | the same dc figures with ideal line sources |
 | ac, tran | `benches/weight_ac.sp`, `benches/weight_tran.sp` | bandwidth at weight 1, settling after the code change 10 to 11 and back |
 | mux | `benches/mux.sp` on the extracted bw_mux4 and bw_wcell | off leakage and on-resistance |
 

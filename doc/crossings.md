@@ -9,7 +9,7 @@ The locked corners pair slow devices with heat and fast devices with cold. The w
 | bench | deck | figures |
 |---|---|---|
 | dc | `benches/crossing_dc.sp` with the kit's `benches/crossing_driver_KIT.sp` | gain error at each weight on line 0 and at weight 1 on each select code, nonlinearity at weight 1, supply current at weight 2, line headroom, each at both window ends, and the line current of the selected pair |
-| ideal | `benches/crossing_ideal.sp` | the same dc figures with ideal line sources |
+| ideal | `benches/weight_dc.sp`, its output sweeps narrowed to the window's ends | the same dc figures with ideal line sources |
 | ac | `benches/weight_ac.sp` | bandwidth at weight 1 |
 | tran | `benches/weight_tran.sp` | settling to 1 % after the code change 10 to 11 and back |
 | mux | `benches/mux.sp` on the extracted bw_mux4 and bw_wcell | off leakage and on-resistance |
@@ -51,7 +51,7 @@ The rows and limits are the same on both kits. The line headroom row is the proj
 
 ## SKY130
 
-The output window is 1.1 to 1.55 V. The figures come from `bodweigh crossings sky130 --jobs 2` on the GDS with SHA-256 `dd8e72aa3a633b77c04cf0c4d525c3c9e9530546e04eb879bd85db45eb247616`, extracted by `signoff extract` into `build/sky130/crossings/` (bw_weight.spice with SHA-256 `b7a175aff3f2a404c48457d86a9d281b3d8db5abed5d93f148e1cb2b9648a2e7`). Each crossing's runs are in `build/sky130/crossings/runs/CROSSING/BENCH/`, with BENCH one of dc (PMOS line drivers), ideal, ac, tran and mux.
+The output window is 1.1 to 1.55 V. The figures come from `bodweigh crossings sky130 --jobs 2` on the GDS with SHA-256 `fac07aa323f698ba31edc81cca80f531ebb34a731b83356c2e8217695700df01`, extracted by `signoff extract` into `build/sky130/crossings/` (bw_weight.spice with SHA-256 `b7a175aff3f2a404c48457d86a9d281b3d8db5abed5d93f148e1cb2b9648a2e7`). Each crossing's runs are in `build/sky130/crossings/runs/CROSSING/BENCH/`, with BENCH one of dc (PMOS line drivers), ideal, ac, tran and mux.
 
 | crossing | process | supply (V) | temperature (C) | res, cap | wiring capacitance factor |
 |---|---|---|---|---|---|
@@ -136,7 +136,7 @@ The worst gain error of each crossing with each source, the driver's own line-cu
 
 ## SG13G2
 
-The output window is 0.725 to 1.025 V. The figures come from `bodweigh crossings sg13g2 --jobs 2` on the GDS with SHA-256 `9de3b74da22f41f6b584e0dd0641c66e0355ac36c005d45fec2644b11612d0f3`, extracted by `signoff extract` into `build/sg13g2/crossings/` (bw_weight.spice with SHA-256 `e76bd9734b4d0353472cc6452e4c22b6403c50305e8678fe00bfd49bc70f44ea`). Each crossing's runs are in `build/sg13g2/crossings/runs/CROSSING/BENCH/`, with BENCH one of dc (PMOS line drivers), ideal, ac, tran and mux.
+The output window is 0.725 to 1.025 V. The figures come from `bodweigh crossings sg13g2 --jobs 2` on the GDS with SHA-256 `aa076b3bb914502e65ddda1cc34ac199a89f51b9b47268f04c5cf71b6d428a7b`, extracted by `signoff extract` into `build/sg13g2/crossings/` (bw_weight.spice with SHA-256 `e76bd9734b4d0353472cc6452e4c22b6403c50305e8678fe00bfd49bc70f44ea`). Each crossing's runs are in `build/sg13g2/crossings/runs/CROSSING/BENCH/`, with BENCH one of dc (PMOS line drivers), ideal, ac, tran and mux.
 
 | crossing | process | supply (V) | temperature (C) | res, cap | wiring capacitance factor |
 |---|---|---|---|---|---|

@@ -1,10 +1,26 @@
 import os
 import subprocess
+import time
 from pathlib import Path
 
 from bodweigh import fit
 
 ROOT = Path(__file__).resolve().parents[1]
+
+# A guard against a hung process only, far beyond the longest step that a test runs on two cores (a signoff
+# simulation of minutes). A process that stops answering offers no count to wait on, so this one stays in seconds.
+HANG_SECONDS = 1800
+# polls of a started process for its first run, 0.05 s apart
+POLLS = 12000
+
+
+def first_run(process, folder, pattern):
+    """Whether a file matching pattern appeared under folder before process ended, polled a fixed number of times."""
+    for _ in range(POLLS):
+        if any(Path(folder).glob(pattern)) or process.poll() is not None:
+            break
+        time.sleep(0.05)
+    return any(Path(folder).glob(pattern))
 
 
 def run_bench(kit, corner, deck, cells, folder, extra_control=""):
@@ -25,7 +41,8 @@ def run_bench(kit, corner, deck, cells, folder, extra_control=""):
     init = ["set num_threads=1", "set ng_nomodcheck", *(os.path.expandvars(line) for line in kit.models.get("init", []))]
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
     (folder / "bench.sp").write_text("\n".join(body))
-    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True,
+                          timeout=HANG_SECONDS)
     if done.returncode != 0 or "error" in done.stdout.lower():
         raise RuntimeError(f"ngspice failed in {folder}: {(done.stdout + done.stderr)[-2000:]}")
     return done.stdout

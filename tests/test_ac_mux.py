@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bench_deck import ROOT
+from bench_deck import HANG_SECONDS, ROOT
 from bodweigh import gates, spice, wiring
 from bodweigh import kit as kits
 
@@ -134,7 +134,7 @@ def test_bandwidth_meets_the_hand_calculation(name, tmp_path):
 def _signoff(*words):
     # the benches' post scripts call python3, which must be this environment's
     path = f"{Path(sys.executable).parent}{os.pathsep}{os.environ.get('PATH', '')}"
-    done = subprocess.run(["signoff", *words], cwd=ROOT, capture_output=True, text=True, timeout=1800,
+    done = subprocess.run(["signoff", *words], cwd=ROOT, capture_output=True, text=True, timeout=HANG_SECONDS,
                           env={**os.environ, "PATH": path})
     if done.returncode != 0:
         pytest.fail(f"signoff {' '.join(words)} exited {done.returncode}:\n{done.stdout}{done.stderr}")

@@ -6,12 +6,11 @@ import signal
 import shutil
 import subprocess
 import sys
-import time
 import tomllib
 
 import pytest
 
-from bench_deck import ROOT
+from bench_deck import HANG_SECONDS, ROOT, first_run
 from bodweigh import cli, figures, sizing
 from bodweigh import kit as kits
 
@@ -142,20 +141,16 @@ def _run_process(case, root):
         (root / "empty").mkdir()
     command = [sys.executable, "-m", "bodweigh", *shlex.split(case["run"])]
     if case["process"] == "without_ngspice":
-        done = subprocess.run(command, cwd=root, env=environment, capture_output=True, text=True, timeout=120)
+        done = subprocess.run(command, cwd=root, env=environment, capture_output=True, text=True, timeout=HANG_SECONDS)
         return done.returncode, done.stdout, done.stderr
     # a shell's background job starts with SIGINT ignored; the case wants it as a terminal would send it
     running = subprocess.Popen(command, cwd=root, env=environment, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
                                text=True, preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
     # stop it once its first ngspice run has started, in the folder that takes the runs' place only on success
-    deck = root / "build" / "sky130" / ".fit.partial" / "tt" / "fit.sp"
-    for _ in range(600):
-        if deck.is_file() or running.poll() is not None:
-            break
-        time.sleep(0.05)
-    assert deck.is_file(), "the fit never started an ngspice run"
+    started = first_run(running, root / "build" / "sky130" / ".fit.partial", "tt/fit.sp")
+    assert started, "the fit never started an ngspice run"
     running.send_signal(STOPS[case["process"]])
-    output, errors = running.communicate(timeout=60)
+    output, errors = running.communicate(timeout=HANG_SECONDS)
     left = [entry for entry in os.listdir("/proc") if entry.isdigit() and int(entry) != os.getpid() and _in(entry, root)]
     assert not left, f"processes still run in the checkout: {left}"
     return running.returncode, output, errors

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from bench_deck import ROOT
+from bench_deck import HANG_SECONDS, ROOT
 from bodweigh import cli, files, fit, fitdoc, sizing
 from bodweigh import kit as kits
 
@@ -74,7 +74,8 @@ def test_case_is_named_and_changes_nothing(case, checkout, monkeypatch, capsys):
         if "from" in case:
             environment = dict(os.environ, PYTHONPATH=str(ROOT))
             done = subprocess.run([sys.executable, "-m", "bodweigh", *shlex.split(case["run"])],
-                                  cwd=checkout / case["from"], env=environment, capture_output=True, text=True, timeout=120)
+                                  cwd=checkout / case["from"], env=environment, capture_output=True, text=True,
+                                  timeout=HANG_SECONDS)
             status, output, errors = done.returncode, done.stdout, done.stderr
         else:
             monkeypatch.setattr(fit, "measure_kit", _no_fit)

@@ -5,11 +5,10 @@ import shutil
 import signal
 import subprocess
 import sys
-import time
 
 import pytest
 
-from bench_deck import ROOT
+from bench_deck import HANG_SECONDS, ROOT, first_run
 
 CASES = ROOT / "tests" / "cases" / "repairs"
 KEPT = ("sizing.json", "fit.json", "match.json", "window.json", "window.spice", "settle.json", "spice", "window",
@@ -43,7 +42,7 @@ def _run(root, *arguments, path=None):
     if path is not None:
         environment["PATH"] = path
     return subprocess.run([sys.executable, "-m", "bodweigh", *arguments], cwd=root, env=environment,
-                          capture_output=True, text=True, timeout=300)
+                          capture_output=True, text=True, timeout=HANG_SECONDS)
 
 
 def _one_line(done, *said):
@@ -68,9 +67,9 @@ def test_a_stopped_window_keeps_the_runs_it_had(build):
     environment = dict(os.environ, PYTHONPATH=str(build))
     process = subprocess.Popen([sys.executable, "-m", "bodweigh", "window", "sky130", "--jobs", "1"], cwd=build,
                                env=environment, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-    time.sleep(5)
+    assert first_run(process, build / "build" / "sky130" / ".window.partial", "**/*.sp"), "the window started no run"
     process.send_signal(signal.SIGTERM)
-    _, error = process.communicate(timeout=120)
+    _, error = process.communicate(timeout=HANG_SECONDS)
     assert process.returncode == 143, error
     assert "stopped by SIGTERM" in error
     assert _snapshot(build) == before

@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-from bench_deck import ROOT
+from bench_deck import HANG_SECONDS, ROOT
 from bodweigh import cells, cli, netlist, sizing, symbols
 from bodweigh import kit as kits
 
@@ -59,7 +59,7 @@ def _netlisted(folder, cell, tmp_path):
     environment["HOME"] = str(work)
     run = subprocess.run([xschem, "-n", "-s", "-q", "-x", "-r", "--rcfile", str(work / "xschemrc"),
                           "-o", str(work / "out"), "-N", "top.spice", str(work / "top.sch")],
-                         cwd=work, env=environment, capture_output=True, text=True, errors="replace", timeout=120)
+                         cwd=work, env=environment, capture_output=True, text=True, errors="replace", timeout=HANG_SECONDS)
     log = run.stdout + run.stderr
     refused = [line for line in log.splitlines() if any(word in line for word in REFUSALS)]
     if run.returncode or refused:

@@ -2,7 +2,7 @@ import subprocess
 
 import pytest
 
-from bench_deck import ROOT
+from bench_deck import HANG_SECONDS, ROOT
 from bodweigh import wiring
 
 CASES = ROOT / "tests" / "cases" / "wiring"
@@ -31,6 +31,6 @@ def test_a_bad_netlist_fails(case, message):
 @pytest.mark.parametrize("cell", ["bw_wcell", "bw_weight"])
 def test_the_extracted_inputs_are_balanced(cell):
     done = subprocess.run(["signoff", "extract", "signoff/weight_sky130.toml", cell], cwd=ROOT, capture_output=True,
-                          text=True, timeout=600)
+                          text=True, timeout=HANG_SECONDS)
     assert done.returncode == 0, done.stdout + done.stderr
     wiring.check_inputs(ROOT / "build" / "extracted" / f"{cell}.spice")

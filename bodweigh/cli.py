@@ -337,7 +337,7 @@ def main(argv=None):
     command.add_argument("--targets", type=_named("--targets"), default=str(sizer.TARGETS),
                          help="the design-target file")
     command.set_defaults(run=size_command)
-    command = commands.add_parser("symbols", help="xschem symbols of the cells, with the ports of every kit's netlists")
+    command = commands.add_parser("symbols", help="xschem symbols of the cells, with the ports that both kits' sizing.json give")
     command.add_argument("--out", type=_named("--out"), default=str(symbols.FOLDER), help="the folder of the symbols")
     command.set_defaults(run=symbols_command)
     command = commands.add_parser("window", help="the output window of bw_wcell from its dc bench at every corner")

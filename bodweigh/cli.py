@@ -10,7 +10,7 @@ from . import kit as kits
 from . import (cells, centroid, files, fit, gates, klvs, lef, match, netlist, predict, sizer, sizing, spice, symbols,
                vamodel, weight, weightbench, window)
 from .circuit import CircuitError
-from .layout.canvas import LayoutError
+from .layout.board import LayoutError
 from .layout.footprint import Footprint
 
 BUILD = Path("build")

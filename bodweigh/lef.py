@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import files, netlist
-from .layout.canvas import LayoutError
+from .layout.board import LayoutError
 
 # the routing layers of each kit table, from the bottom up, by their names in the kit's technology LEF
 ROUTING = {

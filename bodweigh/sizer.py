@@ -8,7 +8,7 @@ from pathlib import Path
 from scipy.optimize import brentq
 
 from . import files, gates, match, spice, weight
-from .layout.canvas import LayoutError
+from .layout.board import LayoutError
 
 TARGETS = Path(__file__).parent / "targets.toml"
 TARGET_NAMES = {

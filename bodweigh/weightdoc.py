@@ -10,7 +10,7 @@ from . import kit as kits
 from .circuit import CircuitError
 from .weight import ModelError
 from .layout import wcell as wcell_layout
-from .layout.canvas import LayoutError
+from .layout.board import LayoutError
 
 DESIGN = [
     "# bw_weight", "",

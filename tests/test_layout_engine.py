@@ -5,8 +5,7 @@ import pytest
 from bodweigh import kit as kits
 from bodweigh.kit import KitError
 from bodweigh.layout import channel, strip
-from bodweigh.layout.board import Board, gap
-from bodweigh.layout.canvas import LayoutError, Rect
+from bodweigh.layout.board import Board, LayoutError, Rect, gap
 
 
 @pytest.fixture(scope="module")

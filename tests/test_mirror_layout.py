@@ -6,7 +6,7 @@ import pytest
 from bodweigh import kit as kits
 from bodweigh import cells, predict, sizing
 from bodweigh.layout import mirror
-from bodweigh.layout.canvas import LayoutError
+from bodweigh.layout.board import LayoutError
 
 
 @pytest.fixture(scope="module", params=["sky130", "sg13g2"])

@@ -8,7 +8,7 @@ import pytest
 from bench_deck import ROOT
 from bodweigh import cells, cli, fit, match, sizer, sizing, spice, weight
 from bodweigh import kit as kits
-from bodweigh.layout.canvas import LayoutError
+from bodweigh.layout.board import LayoutError
 from bodweigh.layout.footprint import REFERENCE_TRIES, Footprint
 
 # the second simulation of the input stack: ngspice's line node against the model's, within this fraction

@@ -7,8 +7,8 @@ import pytest
 from bench_deck import ROOT
 from bodweigh import cells, sizing, wiring
 from bodweigh import kit as kits
-from bodweigh.layout import channel, wcell
-from bodweigh.layout.canvas import LayoutError
+from bodweigh.layout import channel, floorplan, wcell
+from bodweigh.layout.board import LayoutError
 from bodweigh.layout.strip import Finger, Row
 
 
@@ -132,7 +132,7 @@ def test_the_area_parts_add_up_to_the_bounding_box_of_the_gds(every):
     kit, _, board, layout = every
     box = layout.top_cell().bbox()
     assert sum(board.areas.values()) == pytest.approx(box.width() * box.height() * kit.dbu ** 2, abs=1e-6)
-    assert set(board.areas) == set(wcell.AREAS)
+    assert set(board.areas) == set(floorplan.AREAS)
     assert all(value >= 0 for value in board.areas.values())
 
 

@@ -6,7 +6,7 @@ import pytest
 from bench_deck import ROOT
 from bodweigh import cells, gates, weightbench, weightdoc, window, wiring
 from bodweigh import kit as kits
-from bodweigh.layout import wcell
+from bodweigh.layout import floorplan, wcell
 
 LIMITS = ROOT / "signoff" / "weight_sky130.limits.toml"
 
@@ -132,7 +132,7 @@ def test_layout_area_held_against_the_signoff_figure(tmp_path, scale, ok):
         found = _read_layout(report)
         assert found["cells"]["bw_weight"]["drawn_um2"] == pytest.approx(areas["bw_weight"])
         assert found["limit_um2"] == 3000
-        assert set(found["cells"]["bw_weight"]["areas"]) == set(wcell.AREAS)
+        assert set(found["cells"]["bw_weight"]["areas"]) == set(floorplan.AREAS)
         text = "\n".join(weightdoc._layout_section({"sky130": found}))
         assert f"leaving {3000 - areas['bw_weight'] * scale:.0f} um2" in text
         assert "| bw_mux4 | pass, no violation |" in text

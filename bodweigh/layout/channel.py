@@ -1,7 +1,6 @@
 from dataclasses import dataclass, field
 
-from .board import Board, nm
-from .canvas import LayoutError, Rect
+from .board import Board, LayoutError, Rect, nm
 from .strip import DOWN, UP, contact_row, draw_row, row_cells, row_reach, row_width, widths
 
 

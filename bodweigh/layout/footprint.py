@@ -4,8 +4,7 @@ import math
 from dataclasses import dataclass
 
 from .. import cells, sizing
-from .board import nm
-from .canvas import LayoutError
+from .board import LayoutError, nm
 from .channel import Sizes
 from .strip import row_width
 

@@ -1,8 +1,8 @@
 from ..circuit import DUMMY
-from .canvas import LayoutError
+from .board import LayoutError
 from .channel import Region
+from .floorplan import Pool, device_finger, draw_regions, grid_units
 from .strip import DOWN, UP, Row
-from .wcell import _Pool, _draw, _finger, _um
 
 # the diode's and the gates' net faces the channel above the row, the output the one below
 SIDES = {"IIN": UP, "IOUT": DOWN, "VSS": DOWN}
@@ -15,13 +15,13 @@ def draw(kit, block):
         if pattern.count(group) != len(block.group(group)):
             raise LayoutError(f"{block.cell}: pattern {pattern} places {pattern.count(group)} units of group {group}, "
                               f"not its {len(block.group(group))}")
-    pool = _Pool(block)
+    pool = Pool(block)
     dummies = [pool.take(DUMMY) for _ in block.group(DUMMY)]
     if len(dummies) != 2:
         raise LayoutError(f"{block.cell}: the row draws a dummy at each end, not {len(dummies)}")
-    fingers = [_finger(kit, block, device, UP) for device in
+    fingers = [device_finger(kit, block, device, UP) for device in
                (dummies[0], *(pool.take(group) for group in pattern), dummies[1])]
     pool.check()
     unit = block.sizes["unit"]
-    row = Row("nmos", _um(kit, unit["w"]), _um(kit, unit["l"]), fingers, dict(SIDES))
-    return _draw(kit, block, [Region("nmos", "VSS", [row])])
+    row = Row("nmos", grid_units(kit, unit["w"]), grid_units(kit, unit["l"]), fingers, dict(SIDES))
+    return draw_regions(kit, block, [Region("nmos", "VSS", [row])])

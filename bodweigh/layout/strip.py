@@ -1,7 +1,6 @@
 from dataclasses import dataclass, field
 
-from .board import nm
-from .canvas import LayoutError, Rect
+from .board import LayoutError, Rect, nm
 
 UP, DOWN = "up", "down"
 

@@ -1,9 +1,9 @@
-from ..circuit import DUMMY, CircuitError
+from ..circuit import DUMMY
 from ..weight import SLICES
-from .board import Board, nm
-from .canvas import LayoutError
-from .channel import Region, Sizes, draw_stack
-from .strip import DOWN, UP, Finger, Row, finger_spans, row_reach
+from .board import LayoutError
+from .channel import Region
+from .floorplan import Pool, device_finger, draw_regions, grid_units
+from .strip import DOWN, UP, Finger, Row
 
 # width of the dummy rows' fingers, the narrowest that holds a contact, in um
 DUMMY_W = 0.42
@@ -36,41 +36,6 @@ MUX_NETS = (*(f"IN{index}{side}" for index in range(4) for side in "PN"), "INP",
             *(f"NAND{index}_M" for index in range(4)), "VSS", "VDD")
 
 
-def _um(kit, value):
-    return round(round(value / kit.grid) * kit.grid / kit.dbu)
-
-
-class _Pool:
-    """Hands out the devices of each group in order, and refuses a group that runs short or has some left."""
-
-    def __init__(self, block):
-        self.block = block
-        self.left = {}
-        for device in block.devices:
-            self.left.setdefault(device.group or device.name, []).append(device)
-
-    def take(self, group):
-        if not self.left.get(group):
-            raise LayoutError(f"{self.block.cell}: the floorplan places more units of {group} than the block has")
-        return self.left[group].pop(0)
-
-    def check(self):
-        rest = {group: len(devices) for group, devices in self.left.items() if devices}
-        if rest:
-            raise LayoutError(f"{self.block.cell}: the floorplan leaves units unplaced: {rest}")
-
-
-def _finger(kit, block, device, gate_side):
-    """A finger drawn at its own device's width and length, which the kit's least width and length bound."""
-    nets, size = device.nets, block.sizes[device.size]
-    for value, rule, what in ((size["w"], "diff_width", "wide"), (size["l"], "poly_width", "long")):
-        if value < kit.rule(rule) - 1e-9:
-            raise LayoutError(f"{block.cell}: {device.name} is {value:g} um {what}, under {kit.rule_name(rule)} "
-                              f"({kit.rule(rule):g} um)")
-    return Finger(device.name, device.group, {"D": nets["D"], "G": nets["G"], "S": nets["S"]}, gate_side,
-                  _um(kit, size["w"]), _um(kit, size["l"]))
-
-
 def _flip(side):
     return UP if side == DOWN else DOWN
 
@@ -81,7 +46,7 @@ def _composite(kit, block, pool, group, position, side):
     source columns. Each finger's left net is set; the middle net comes last."""
     bottom, top = pool.take(f"{group}_BOTTOM"), pool.take(f"{group}_TOP")
     middle = bottom.nets["D"]
-    fingers = [_finger(kit, block, bottom, side), _finger(kit, block, top, side)]
+    fingers = [device_finger(kit, block, bottom, side), device_finger(kit, block, top, side)]
     fingers[0].left, fingers[1].left = bottom.nets["S"], middle
     if position % 2 == 0:
         fingers = fingers[::-1]
@@ -104,7 +69,7 @@ def _array_row(kit, block, pool, pattern, size, sides, turned, gate_sides):
             fingers += unit
         else:
             device = pool.take(group)
-            fingers.append(_finger(kit, block, device, face(gate_sides(device))))
+            fingers.append(device_finger(kit, block, device, face(gate_sides(device))))
     if turned:
         # the point image: the order reversed and each finger's columns swapped
         fingers = fingers[::-1]
@@ -113,7 +78,7 @@ def _array_row(kit, block, pool, pattern, size, sides, turned, gate_sides):
                 finger.left = finger.nets["D"] if finger.left == finger.nets["S"] else finger.nets["S"]
     # each dummy is tied to VSS on every terminal, so that LVS drops it
     dummy = [Finger("", DUMMY, {"D": "VSS", "G": "VSS", "S": "VSS"}, face(sides["VSS"]))]
-    row = Row("nmos", _um(kit, size["w"]), _um(kit, size["l"]), dummy + fingers + dummy,
+    row = Row("nmos", grid_units(kit, size["w"]), grid_units(kit, size["l"]), dummy + fingers + dummy,
               {**{net: face(side) for net, side in sides.items()}, **dict.fromkeys(middles)}, turned=turned)
     row.strapped = tuple(middles)
     return row
@@ -123,7 +88,7 @@ def _dummy_row(kit, size, count, turned):
     """A row of dummies of the tail's length, every pin facing the ring."""
     side = UP if turned else DOWN
     fingers = [Finger("", DUMMY, {"D": "VSS", "G": "VSS", "S": "VSS"}, side) for _ in range(count)]
-    return Row("nmos", _um(kit, DUMMY_W), _um(kit, size["l"]), fingers, {"VSS": side})
+    return Row("nmos", grid_units(kit, DUMMY_W), grid_units(kit, size["l"]), fingers, {"VSS": side})
 
 
 def _switch_row(kit, block, pool):
@@ -140,15 +105,15 @@ def _switch_row(kit, block, pool):
                 pair = (off, on) if end == "VDD" else (on, off)
                 if finger % 2:
                     pair = pair[::-1]
-                fingers += [_finger(kit, block, device, DOWN) for device in pair]
+                fingers += [device_finger(kit, block, device, DOWN) for device in pair]
             end = fingers[-1].nets["S"]
     nets = {"VDD": UP, "OUTP": DOWN, "OUTN": DOWN, **{f"D{side}{index}": DOWN for side in "PN" for index in range(4)}}
-    return Row("pmos", _um(kit, size["w"]), _um(kit, size["l"]), fingers, nets)
+    return Row("pmos", grid_units(kit, size["w"]), grid_units(kit, size["l"]), fingers, nets)
 
 
 def _logic_row(kit, block, pool, names, kind, sides, nets):
     """A row of the named devices, gates and columns on the sides given, each finger at its own device's size."""
-    fingers = [_finger(kit, block, pool.take(name), sides["gate"]) for name in names]
+    fingers = [device_finger(kit, block, pool.take(name), sides["gate"]) for name in names]
     return Row(kind, max(finger.w for finger in fingers), min(finger.l for finger in fingers), fingers,
                {net: sides["column"] for net in nets})
 
@@ -203,31 +168,6 @@ def _mux_rows(kit, block, pool):
     return rows
 
 
-def _ring_gap(kit):
-    """Space between the substrate ring's tap and the N-well ring's tap: the well's enclosure of its own tap and
-    its space to a P+ tap, or both implants' enclosures where they are wider."""
-    step = 2 * round(kit.grid / kit.dbu)
-    space = max(nm(kit, "nwell_tap_enclosure") + nm(kit, "nwell_ptap_space"), 2 * nm(kit, "implant_diff_enclosure"))
-    return -(-space // step) * step
-
-
-def _draw(kit, block, regions):
-    # every device's bulk is the net of the ring around its row
-    bulks = {device.name: device for device in block.devices}
-    for region in regions:
-        for row in region.rows:
-            for finger in row.fingers:
-                device = bulks.get(finger.device)
-                if device is not None and device.nets["B"] != region.net:
-                    raise CircuitError(f"{block.cell}: group {device.group or device.name} has its bulk on "
-                                       f"{device.nets['B']}, but the drawing ties it to {region.net}")
-    board = Board(kit, block.cell)
-    draw_stack(board, regions, block.ports, _ring_gap(kit))
-    board.areas = areas(board, block, regions)
-    board.regions = regions
-    return board
-
-
 def _cell_regions(array, logic_n, switches):
     centre = len(array) // 2
     # tap strips keep every N diffusion near a tap, and the rows' VSS pins land on them
@@ -239,86 +179,40 @@ def _cell_regions(array, logic_n, switches):
 def draw(kit, block):
     """bw_wcell from its description: the matched array and the decoder's NMOS in a substrate ring, and the steering
     switches and the decoder's PMOS in an N-well ring above it."""
-    pool = _Pool(block)
+    pool = Pool(block)
     array, logic_n, switches = _cell_rows(kit, block, pool)
     pool.check()
-    return _draw(kit, block, _cell_regions(array, logic_n, [switches]))
+    return draw_regions(kit, block, _cell_regions(array, logic_n, [switches]))
 
 
 def draw_cascode2(kit, block):
     """bw_cascode2: one row of an MA and an MB composite unit between two dummies, in a substrate ring."""
-    pool = _Pool(block)
+    pool = Pool(block)
     row = _array_row(kit, block, pool, ("MA", "MB"), block.sizes["pair_top"],
                      {"VSS": DOWN, "INP": UP, "INN": UP, "SI": UP}, False, lambda device: UP)
     for dummy in (row.fingers[0], row.fingers[-1]):
         pool.take(DUMMY)
     pool.check()
-    return _draw(kit, block, [Region("nmos", "VSS", [row])])
+    return draw_regions(kit, block, [Region("nmos", "VSS", [row])])
 
 
 def draw_mux(kit, block):
     """bw_mux4 alone: its NMOS row in a substrate ring and its PMOS row in an N-well ring above it."""
-    pool = _Pool(block)
+    pool = Pool(block)
     rows = _mux_rows(kit, block, pool)
     pool.check()
-    return _draw(kit, block, [Region("nmos", "VSS", [rows[0]]), Region("pmos", "VDD", [rows[1]])])
+    return draw_regions(kit, block, [Region("nmos", "VSS", [rows[0]]), Region("pmos", "VDD", [rows[1]])])
 
 
 def draw_weight(kit, block):
     """bw_weight whole: the mux's NMOS beside the cell's decoder in the substrate ring, and its PMOS row under the
     steering switches in the N-well ring."""
     flat = block.flattened()
-    pool = _Pool(flat)
+    pool = Pool(flat)
     array, logic_n, switches = _cell_rows(kit, flat, pool)
     mux_n, mux_p = _mux_rows(kit, flat, pool)
     pool.check()
-    return _draw(kit, flat, _cell_regions(array, _joined(logic_n, mux_n), [mux_p, switches]))
-
-
-AREAS = ("matched units", "dummies", "steering switches", "mux gates", "decoders", "routing channels",
-         "rings and tap strips", "space beside narrower rows")
-
-
-def _role(block, finger):
-    if finger.group == DUMMY:
-        return "dummies"
-    size = next(device.size for device in block.devices if device.name == finger.device)
-    if size.startswith("switch"):
-        return "steering switches"
-    if size.startswith("gate"):
-        return "mux gates"
-    return "decoders" if size.startswith("logic") else "matched units"
-
-
-def areas(board, block, regions):
-    """Where the drawn area of the cell goes, in um2 by AREAS, adding up to its bounding box: each row's band and
-    each channel take the width inside the ring, shared among fingers by the width each takes in its row."""
-    kit = board.kit
-    sizes = Sizes(kit)
-    box = board.extent()
-    found = dict.fromkeys(AREAS, 0)
-    found["space beside narrower rows"] = box.width * box.height
-    for region in regions:
-        inner, outer = region.inner, region.outer
-        found["space beside narrower rows"] -= box.width * outer.height
-        found["space beside narrower rows"] += (box.width - outer.width) * outer.height
-        found["rings and tap strips"] += outer.width * outer.height - inner.width * inner.height
-        for c, height in enumerate(region.channels):
-            taps = sizes.tap * inner.width if c in region.taps else 0
-            found["routing channels"] += height * inner.width - taps
-            found["rings and tap strips"] += taps
-        for row in region.rows:
-            below, above = row_reach(board, row)
-            band = below + row.w + above
-            used = 0
-            for finger, span in finger_spans(kit, row):
-                found[_role(block, finger)] += span * band
-                used += span
-            found["space beside narrower rows"] += (inner.width - used) * band
-    gaps = box.height - sum(region.outer.height for region in regions)
-    found["rings and tap strips"] += gaps * box.width
-    found["space beside narrower rows"] -= gaps * box.width
-    return {name: value * kit.dbu ** 2 for name, value in found.items()}
+    return draw_regions(kit, flat, _cell_regions(array, _joined(logic_n, mux_n), [mux_p, switches]))
 
 
 def gate_area(block):

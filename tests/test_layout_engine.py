@@ -1,7 +1,9 @@
+import ast
 from dataclasses import replace
 
 import pytest
 
+from bench_deck import ROOT
 from bodweigh import kit as kits
 from bodweigh.kit import KitError
 from bodweigh.layout import channel, strip
@@ -207,3 +209,52 @@ def test_a_turned_row_aligns_its_fingers_tops(kit):
     strip.draw_row(board, row, 0, 0)
     diffusion = db.Region(board.top.begin_shapes_rec(board.layout.layer(*kit.layer("diff")))).merged()
     assert {polygon.bbox().top for polygon in diffusion.each()} == {4000}
+
+
+def _private(name):
+    return name.startswith("_") and not name.startswith("__")
+
+
+def _reaches(text):
+    """Private names of other modules that a module's source imports or reads through an imported name."""
+    tree = ast.parse(text)
+    imported, found = set(), []
+    for node in ast.walk(tree):
+        if isinstance(node, ast.ImportFrom):
+            for alias in node.names:
+                if _private(alias.name):
+                    found.append("." * node.level + (f"{node.module}." if node.module else "") + alias.name)
+                imported.add(alias.asname or alias.name)
+        elif isinstance(node, ast.Import):
+            imported.update(alias.asname or alias.name.split(".")[0] for alias in node.names)
+    for node in ast.walk(tree):
+        if (isinstance(node, ast.Attribute) and _private(node.attr) and isinstance(node.value, ast.Name)
+                and node.value.id in imported):
+            found.append(f"{node.value.id}.{node.attr}")
+    return found
+
+
+@pytest.mark.parametrize("text, found", [
+    ("from .wcell import _Pool, draw\n", [".wcell._Pool"]),
+    ("from . import _helpers\n", ["._helpers"]),
+    ("from . import wcell\nwcell._um(kit, 1.0)\n", ["wcell._um"]),
+    ("import bodweigh.layout.board as board\nboard._keys\n", ["board._keys"]),
+    ("from .board import Board\nBoard._keys\n", ["Board._keys"]),
+    ("def _um(kit, value):\n    return value\n\n\n_um(kit, 1.0)\n", []),
+    ("class Pool:\n    def take(self):\n        return self._left\n", []),
+    ("from . import wcell\nwcell.__doc__, wcell.draw\n", []),
+])
+def test_reaches_into_private_names_are_found(text, found):
+    assert _reaches(text) == found
+
+
+def test_a_garbled_module_fails_the_scan():
+    with pytest.raises(SyntaxError):
+        _reaches("from .wcell import (_Pool\n")
+
+
+def test_no_module_of_the_package_reaches_into_another_modules_private_names():
+    sources = sorted((ROOT / "bodweigh").rglob("*.py"))
+    assert len(sources) > 20
+    found = {str(path.relative_to(ROOT)): names for path in sources if (names := _reaches(path.read_text()))}
+    assert not found

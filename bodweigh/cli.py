@@ -265,6 +265,10 @@ def crossings_command(arguments):
     kit = kits.load(arguments.kit)
     folder = BUILD / kit.name
     files.writable(folder / "crossings.json")
+    if (folder / "crossings").exists() and not (folder / "crossings").is_dir():
+        print(f"bodweigh: {folder / 'crossings'} is not a folder, so it can't take the extracted netlists and runs",
+              file=sys.stderr)
+        return 2
     try:
         data = crossings.measure(kit, folder, jobs=arguments.jobs)
     except crossings.CrossingError as error:

@@ -1,10 +1,13 @@
+import argparse
 import hashlib
 import json
 import math
+import os
 import re
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import ExitStack
 from pathlib import Path
 
 import numpy as np
@@ -246,9 +249,10 @@ def scaled(text, factor):
 
 # decks and runs
 
-def deck(kit, crossing, bench, netlists, window_params, driver=None, ends=None):
+def deck(kit, crossing, bench, netlists, window_params, driver=None, ends=None, base=None):
     """A bench deck with the crossing's models, temperature and supply, the netlists and the output window; the
-    signoff dc bench has its output sweeps narrowed to the window's ends."""
+    signoff dc bench has its output sweeps narrowed to the window's ends. Where base is given, the netlists are
+    named from it, the folder that the deck runs in."""
     try:
         text = (BENCHES / bench).read_text()
     except FileNotFoundError:
@@ -264,9 +268,11 @@ def deck(kit, crossing, bench, netlists, window_params, driver=None, ends=None):
     if len(supplies) != 1:
         raise CrossingError(f"{bench} must hold one .param vdd line")
     lines[supplies[0]] = f".param vdd={crossing['vdd']}"
-    includes = [*netlists, window_params] + ([driver] if driver else [])
+    named = [os.path.relpath(Path(path).resolve(), Path(base).resolve()) if base else Path(path).resolve()
+             for path in netlists]
+    includes = [*named, Path(window_params).resolve()] + ([Path(driver).resolve()] if driver else [])
     body = [lines[0], *model_lines(kit, crossing), f".temp {crossing['temp']}"]
-    body += [f".include {Path(path).resolve()}" for path in includes]
+    body += [f".include {path}" for path in includes]
     return "\n".join(body + lines[1:])
 
 
@@ -275,11 +281,6 @@ def driver_deck(kit):
     if not path.is_file():
         raise CrossingError(f"there is no line driver for kit {kit.name} ({path} is missing)")
     return path
-
-
-def extract(kit, root=ROOT):
-    """The extracted bw_weight, bw_wcell and bw_mux4 of the built layouts in build/KIT/crossings/."""
-    return spice.extract(kit, CELLS, root / "build" / kit.name / "crossings", root, CrossingError)
 
 
 def digest(path):
@@ -395,77 +396,93 @@ def _job(kit, task):
 
 
 def measure(kit, build, jobs=2, root=ROOT):
+    """The study of the kit in build/KIT/crossings.json, with the extracted netlists and the runs in
+    build/KIT/crossings/. Every one of them is kept from the last good study until this one is whole."""
     build = Path(build)
+    if build.resolve() != (Path(root) / "build" / kit.name).resolve():
+        raise CrossingError(f"{build} is not the build of kit {kit.name} in the checkout {root}, whose layouts "
+                            f"signoff extracts: run bodweigh crossings from the checkout's root")
     window_data = window.read(build, kit, current=True)
     ends = window_data["window"]
     found_rows, found_targets = rows(kit.name, root), targets(root)
     chosen = crossings(kit, locked_corners(kit.name, root))
     gds = build / "gds" / "bw_weight.gds"
     gds_digest = digest(gds)
-    netlists = extract(kit, root)
+    driver = driver_deck(kit)
+    final = build / "crossings"
     spice.start()
 
-    with spice.kept(build / "crossings" / "runs") as runs:
-        final = build / "crossings" / "runs"
-        texts = {cell: path.read_text() for cell, path in netlists.items()}
-        wiring, tasks = {}, []
-        for crossing in chosen:
-            factor, source = wiring_factor(kit, crossing["res"], crossing["cap"])
-            crossing.update(wiring=factor, wiring_source=source)
-            cells = dict(netlists)
-            if factor != 1.0:
-                key = f"cap_{crossing['cap']}"
-                if key not in wiring:
-                    wiring[key] = {cell: runs / "wiring" / key / f"{cell}.spice" for cell in CELLS}
-                    for cell, path in wiring[key].items():
-                        files.write_text(path, scaled(texts[cell], factor))
-                cells = wiring[key]
-            for bench, (name, included, driven) in BENCH_DECKS.items():
-                text = deck(kit, crossing, name, [cells[cell] for cell in included], build / "window.spice",
-                            driver_deck(kit) if driven else None, ends)
-                tasks.append((crossing["name"], bench, runs / crossing["name"] / bench, text))
+    with ExitStack() as commit:
+        with spice.kept(final) as staged:
+            netlists = spice.extract(kit, CELLS, staged, root, CrossingError)
+            runs = staged / "runs"
+            texts = {cell: path.read_text() for cell, path in netlists.items()}
+            wiring, tasks = {}, []
+            for crossing in chosen:
+                factor, source = wiring_factor(kit, crossing["res"], crossing["cap"])
+                crossing.update(wiring=factor, wiring_source=source)
+                cells = dict(netlists)
+                if factor != 1.0:
+                    key = f"cap_{crossing['cap']}"
+                    if key not in wiring:
+                        wiring[key] = {cell: runs / "wiring" / key / f"{cell}.spice" for cell in CELLS}
+                        for cell, path in wiring[key].items():
+                            files.write_text(path, scaled(texts[cell], factor))
+                    cells = wiring[key]
+                for bench, (name, included, driven) in BENCH_DECKS.items():
+                    folder = runs / crossing["name"] / bench
+                    text = deck(kit, crossing, name, [cells[cell] for cell in included], build / "window.spice",
+                                driver if driven else None, ends, base=folder)
+                    tasks.append((crossing["name"], bench, folder, text))
 
-        pool = ThreadPoolExecutor(max_workers=jobs)
-        try:
-            for future in [pool.submit(_job, kit, task) for task in tasks]:
-                future.result()
-        finally:
-            # runs in flight end before the step's folder is dropped, so none writes into it afterwards
-            pool.shutdown(wait=True, cancel_futures=True)
+            pool = ThreadPoolExecutor(max_workers=jobs)
+            try:
+                for future in [pool.submit(_job, kit, task) for task in tasks]:
+                    future.result()
+            finally:
+                # runs in flight end before the step's folder is dropped, so none writes into it afterwards
+                pool.shutdown(wait=True, cancel_futures=True)
 
-        results = collect(chosen, runs, final, ends)
+            results = collect(chosen, runs, final / "runs", ends)
 
-        if HAND_CROSSING not in results:
-            raise CrossingError(f"kit {kit.name} has no crossing {HAND_CROSSING} for the hand headroom")
-        fits = files.read_json(build / "fit.json", CrossingError, f"run bodweigh fit {kit.name}")
-        sizes = files.read_json(build / "sizing.json", CrossingError, f"run bodweigh size {kit.name}")
-        try:
-            cell = sizes["blocks"]["wcell"]
-            pair, tail = cell["pair"], cell["tail"]
-        except (KeyError, TypeError):
-            raise CrossingError(f"{build / 'sizing.json'} holds no pair and tail of bw_wcell") from None
-        entry = results[HAND_CROSSING]
-        hand = hand_headroom(fits, HAND_CROSSING, pair, tail, entry["vdd"],
-                             entry["figures"]["on_resistance_kohm"] * 1e3)
-        hand = dict(hand_check(hand, entry["figures"]["line_headroom_v"]), crossing=HAND_CROSSING,
-                    run=entry["runs"]["dc"])
+            if HAND_CROSSING not in results:
+                raise CrossingError(f"kit {kit.name} has no crossing {HAND_CROSSING} for the hand headroom")
+            fits = files.read_json(build / "fit.json", CrossingError, f"run bodweigh fit {kit.name}")
+            sizes = files.read_json(build / "sizing.json", CrossingError, f"run bodweigh size {kit.name}")
+            try:
+                cell = sizes["blocks"]["wcell"]
+                pair, tail = cell["pair"], cell["tail"]
+            except (KeyError, TypeError):
+                raise CrossingError(f"{build / 'sizing.json'} holds no pair and tail of bw_wcell") from None
+            entry = results[HAND_CROSSING]
+            hand = hand_headroom(fits, HAND_CROSSING, pair, tail, entry["vdd"],
+                                 entry["figures"]["on_resistance_kohm"] * 1e3)
+            hand = dict(hand_check(hand, entry["figures"]["line_headroom_v"]), crossing=HAND_CROSSING,
+                        run=entry["runs"]["dc"])
 
-        data = {"kit": kit.name, "command": f"bodweigh crossings {kit.name} --jobs {jobs}",
-                "gds": {"path": str(gds), "sha256": gds_digest},
-                "extracted": {cell: {"path": str(path.relative_to(root)), "sha256": digest(path)}
-                              for cell, path in netlists.items()},
-                "window": ends, "rows": found_rows,
-                "targets": {key: found_targets[key] for key in ("systematic_error_pct", "headroom_v",
-                                                                "bandwidth_mhz")},
-                "driver": str(driver_deck(kit).relative_to(ROOT)),
-                "crossings": results, "hand": hand}
-        files.write_text(build / "crossings.json", json.dumps(data, indent=2) + "\n")
+            data = {"kit": kit.name, "command": f"bodweigh crossings {kit.name} --jobs {jobs}",
+                    "gds": {"path": str(gds), "sha256": gds_digest},
+                    "extracted": {cell: {"path": str(final / path.name), "sha256": digest(path)}
+                                  for cell, path in netlists.items()},
+                    "window": ends, "rows": found_rows,
+                    "targets": {key: found_targets[key] for key in ("systematic_error_pct", "headroom_v",
+                                                                    "bandwidth_mhz")},
+                    "driver": str(driver.relative_to(ROOT)),
+                    "crossings": results, "hand": hand}
+            study = json.dumps(data, indent=2) + "\n"
+
+            # the folder and crossings.json take their places under one hold of the stops, so that crossings.json
+            # never names a netlist or run that a stop has just moved away
+            commit.enter_context(spice.stops_held())
+        files.write_text(build / "crossings.json", study)
     return data
 
 
 # the report
 
 KITS = ("sky130", "sg13g2")
+# the copies of the studies that doc writes and the checkout holds
+COMMITTED = ROOT / "doc" / "crossings"
 TITLES = {"sky130": "SKY130", "sg13g2": "SG13G2"}
 RUN_NAMES = {"w0.25": "weight 1/4", "w0.5": "weight 1/2", "w1": "weight 1", "w2": "weight 2", "s1": "code 1",
              "s2": "code 2", "s3": "code 3"}
@@ -537,15 +554,16 @@ def data_problem(data, kit_name, names):
     return ""
 
 
-def load(kit_name, build=Path("build"), root=ROOT, path=None):
+def load(kit_name, build=Path("build"), root=ROOT, path=None, remedy=None):
     """build/KIT/crossings.json, or the study at path, which must hold every crossing of the kit."""
     kit = kits.load(kit_name)
     names = [crossing["name"] for crossing in crossings(kit, locked_corners(kit_name, root))]
     path = Path(path) if path else Path(build) / kit_name / "crossings.json"
-    data = files.read_json(path, CrossingError, f"run bodweigh crossings {kit_name}")
+    remedy = remedy or f"run bodweigh crossings {kit_name}"
+    data = files.read_json(path, CrossingError, remedy)
     problem = data_problem(data, kit_name, names)
     if problem:
-        raise CrossingError(f"{path} {problem}: run bodweigh crossings {kit_name}")
+        raise CrossingError(f"{path} {problem}: {remedy}")
     return data
 
 
@@ -905,26 +923,67 @@ def pending_rows(datas):
     return rows_
 
 
+def _folder(text):
+    if not text:
+        raise argparse.ArgumentTypeError("--out names no folder")
+    return Path(text)
+
+
+def _out_problem(out):
+    """Why the folder --out can't take the document and the copies, or an empty string."""
+    targets = [out / "crossings.md", *(out / "crossings" / f"{kit}.json" for kit in KITS)]
+    if out.exists() and not out.is_dir():
+        return f"--out {out} is not a folder"
+    try:
+        files.writable(*targets)
+    except OSError as error:
+        return f"--out {out} can't take {error.filename}: {error.strerror}"
+    return ""
+
+
 def main(argv=None):
     parser = files.Parser(prog="python -m bodweigh.crossings",
-                          description="write doc/crossings.md and a copy of each kit's study beside it, or print the "
-                                      "pending rows, from build/KIT/crossings.json")
+                          description="write doc/crossings.md and a copy of each kit's study beside it from "
+                                      "build/KIT/crossings.json, or print the pending rows from the committed copies")
     parser.add_argument("action", choices=["doc", "pending"])
-    parser.add_argument("--out", default="doc", help="folder of crossings.md and crossings/KIT.json, default doc")
-    arguments = parser.parse_args(argv)
+    parser.add_argument("--out", type=_folder, default=Path("doc"),
+                        help="folder of crossings.md and crossings/KIT.json, default doc")
+    parser.add_argument("--build", action="store_true",
+                        help="pending: read build/KIT/crossings.json instead of the committed doc/crossings/KIT.json")
     try:
-        datas = [load(kit) for kit in KITS]
+        arguments = parser.parse_args(argv)
+        if arguments.build and arguments.action != "pending":
+            parser.error("--build is an option of pending only")
+    except SystemExit as stop:
+        return stop.code
+    out = arguments.out
+
+    try:
         if arguments.action == "pending":
+            if arguments.build:
+                datas = [load(kit) for kit in KITS]
+            else:
+                datas = [load(kit, path=COMMITTED / f"{kit}.json", remedy="run make crossings") for kit in KITS]
             print("\n".join(pending_rows(datas)))
             return 0
-        for data in datas:
-            copy = dict(generated=f"by python -m bodweigh.crossings doc from build/{data['kit']}/crossings.json; "
-                                  f"do not edit", **data)
-            files.write_text(Path(arguments.out) / "crossings" / f"{data['kit']}.json",
-                             json.dumps(copy, indent=2) + "\n")
-        path = files.write_text(Path(arguments.out) / "crossings.md", document(datas) + "\n")
+
+        problem = _out_problem(out)
+        if problem:
+            print(f"python -m bodweigh.crossings: {problem}", file=sys.stderr)
+            return 2
+        datas = [load(kit) for kit in KITS]
+        report = document(datas) + "\n"
+        copies = {kit: json.dumps({"generated": f"by python -m bodweigh.crossings doc from build/{kit}/crossings.json; "
+                                                f"do not edit", **data}, indent=2) + "\n"
+                  for kit, data in zip(KITS, datas)}
+        for kit, copy in copies.items():
+            files.write_text(out / "crossings" / f"{kit}.json", copy)
+        path = files.write_text(out / "crossings.md", report)
     except (CrossingError, kits.KitError) as error:
         print(f"python -m bodweigh.crossings: {error}", file=sys.stderr)
+        return 2
+    except OSError as error:
+        print(f"python -m bodweigh.crossings: --out {out}: {files.os_problem(error)}", file=sys.stderr)
         return 2
     print(f"{path}: the crossings of both kits")
     return 0

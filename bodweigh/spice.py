@@ -1,5 +1,6 @@
 import os
 import shutil
+import signal
 import subprocess
 import sys
 import threading
@@ -118,29 +119,82 @@ def read_table(path, columns, error=SpiceError):
     return rows
 
 
+# signoff gives no count of its progress, so a hung extraction can only be caught by the clock
 EXTRACT_SECONDS = 600
+# signoff ends its own magic and netgen runs on SIGTERM, and is killed if it has not ended by then
+EXTRACT_STOP_SECONDS = 30
+STOP_SIGNALS = {signal.SIGINT, signal.SIGTERM, signal.SIGHUP}
+
+
+@contextmanager
+def stops_held():
+    """Holds SIGINT, SIGTERM and SIGHUP back in this thread until the block ends, so that a stop can't fall between
+    renames that belong together; a held stop is taken as the block ends."""
+    held = signal.pthread_sigmask(signal.SIG_BLOCK, STOP_SIGNALS)
+    try:
+        yield
+    finally:
+        signal.pthread_sigmask(signal.SIG_SETMASK, held)
+
+
+def _failure(output, code):
+    """The line of signoff's output that says what failed, else its last line."""
+    said = [line.strip() for line in output.split("\n") if line.strip()]
+    failed = [line for line in said if line.startswith(("FAIL", "ERROR", "error"))]
+    if failed:
+        return failed[0]
+    return said[-1] if said else f"exit {code}"
 
 
 def extract(kit, cells, folder, root, error):
     """{cell: path} of the cells of the kit's weight configuration extracted by signoff from the built layouts into
-    folder; the caller must not run two into one folder at once."""
+    folder. signoff writes into a fresh folder beside them, and the netlists and its work folder extract/ are
+    replaced only once every cell is extracted, so a failed or stopped extraction leaves the earlier ones. The
+    caller must not run two into one folder at once."""
     folder = Path(folder).resolve()
     netlists = {cell: folder / f"{cell}.spice" for cell in cells}
-    for path in netlists.values():
-        path.unlink(missing_ok=True)
+    partial = folder / ".extract.partial"
+    if partial.exists():
+        shutil.rmtree(partial)
+    partial.mkdir(parents=True)
+
     # signoff's benches call python3, which must be this environment's
     path = f"{Path(sys.executable).parent}{os.pathsep}{os.environ.get('PATH', '')}"
     command = ["signoff", "extract", f"signoff/weight_{kit.name}.toml", *cells, "-j", "1",
-               "--out", str(folder / "extract"), "--to", str(folder)]
+               "--out", str(partial / "extract"), "--to", str(partial)]
     try:
-        done = subprocess.run(command, cwd=root, capture_output=True, text=True, timeout=EXTRACT_SECONDS,
-                              env={**os.environ, "PATH": path})
-    except FileNotFoundError:
-        raise error("signoff is not installed, so bw_weight can't be extracted") from None
-    except subprocess.TimeoutExpired:
-        raise error(f"signoff extract did not finish {', '.join(cells)} within {EXTRACT_SECONDS} s") from None
-    if done.returncode != 0 or not all(path.is_file() for path in netlists.values()):
-        said = [line for line in (done.stderr + done.stdout).split("\n") if line.strip()]
-        raise error(f"signoff extract of {', '.join(cells)} on {kit.name} failed: "
-                    f"{said[-1] if said else f'exit {done.returncode}'}")
+        try:
+            process = subprocess.Popen(command, cwd=root, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                       text=True, env={**os.environ, "PATH": path})
+        except FileNotFoundError:
+            raise error("signoff is not installed, so bw_weight can't be extracted") from None
+        try:
+            output, _ = process.communicate(timeout=EXTRACT_SECONDS)
+        except BaseException as problem:
+            process.terminate()
+            try:
+                process.communicate(timeout=EXTRACT_STOP_SECONDS)
+            except subprocess.TimeoutExpired:
+                process.kill()
+                process.communicate()
+            if isinstance(problem, subprocess.TimeoutExpired):
+                raise error(f"signoff extract did not finish {', '.join(cells)} within {EXTRACT_SECONDS} s") from None
+            raise
+        made = {cell: partial / f"{cell}.spice" for cell in cells}
+        if process.returncode != 0:
+            raise error(f"signoff extract of {', '.join(cells)} on {kit.name} failed: "
+                        f"{_failure(output, process.returncode)}")
+        missing = [cell for cell, made_path in made.items() if not made_path.is_file() or not made_path.stat().st_size]
+        if missing:
+            raise error(f"signoff extract on {kit.name} wrote no netlist of {', '.join(missing)}")
+
+        with stops_held():
+            for cell, made_path in made.items():
+                os.replace(made_path, netlists[cell])
+            work = folder / "extract"
+            if work.exists():
+                shutil.rmtree(work)
+            (partial / "extract").rename(work)
+    finally:
+        shutil.rmtree(partial, ignore_errors=True)
     return netlists

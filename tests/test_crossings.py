@@ -1,7 +1,15 @@
 import dataclasses
+import hashlib
 import json
 import math
+import os
+import shlex
 import shutil
+import signal
+import subprocess
+import sys
+import time
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -318,3 +326,217 @@ def test_a_missing_or_garbled_driver_error_fails():
     data["crossings"]["ss_cold_low"]["ideal"]["gain_error_pct"]["s2"]["low"] = "1.0"
     with pytest.raises(crossings.CrossingError, match="no number"):
         crossings.driver_agreement(data)
+
+
+# stops, failures and bad targets
+
+ROOT = Path(__file__).parents[1]
+OUTPUT_CASES = tomllib.loads((CASES / "outputs.toml").read_text())["case"]
+# listed misses: cases that still fail, by name, with the reason; none at present
+MISSES = {}
+
+
+def _snapshot(folder):
+    found = {}
+    for path in sorted(Path(folder).rglob("*")):
+        name = str(path.relative_to(folder))
+        found[name] = hashlib.sha256(path.read_bytes()).hexdigest() if path.is_file() else "folder"
+    return found
+
+
+def _study(kit):
+    """The committed study of a kit as the build holds it, without the copy's note."""
+    data = json.loads((DOC / "crossings" / f"{kit}.json").read_text())
+    del data["generated"]
+    return data
+
+
+def _earlier_study(build):
+    """An earlier SG13G2 study in build/sg13g2: netlists, a work folder, a run and a crossings.json naming them."""
+    folder = build / "crossings"
+    (folder / "extract").mkdir(parents=True)
+    (folder / "extract" / "note.txt").write_text("earlier extraction\n")
+    run = folder / "runs" / "ss_cold_low" / "dc"
+    run.mkdir(parents=True)
+    (run / "crossing_dc.sp").write_text("* earlier deck\n.end\n")
+    data = _study("sg13g2")
+    for cell in crossings.CELLS:
+        path = folder / f"{cell}.spice"
+        path.write_text(f"* earlier {cell}\n.subckt {cell} A B\n.ends\n")
+        data["extracted"][cell] = {"path": f"build/sg13g2/crossings/{cell}.spice",
+                                   "sha256": hashlib.sha256(path.read_bytes()).hexdigest()}
+    (build / "crossings.json").write_text(json.dumps(data, indent=2) + "\n")
+
+
+def _named_files_stand(root):
+    data = json.loads((root / "build" / "sg13g2" / "crossings.json").read_text())
+    for entry in data["extracted"].values():
+        path = root / entry["path"]
+        if not path.is_file() or hashlib.sha256(path.read_bytes()).hexdigest() != entry["sha256"]:
+            return False
+    return True
+
+
+def _copy_checkout(root):
+    """A copy of the checkout with the package, the configurations, the benches and the built SG13G2 folder."""
+    for part in ("bodweigh", "signoff", "benches", "lef"):
+        shutil.copytree(ROOT / part, root / part, ignore=shutil.ignore_patterns("__pycache__"))
+    source, build = ROOT / "build" / "sg13g2", root / "build" / "sg13g2"
+    if not (source / "window.json").is_file():
+        pytest.fail(f"{source / 'window.json'} is missing: run make first")
+    build.mkdir(parents=True)
+    for part in ("fit.json", "match.json", "sizing.json", "window.json", "window.spice"):
+        shutil.copy(source / part, build / part)
+    for part in ("spice", "gds"):
+        shutil.copytree(source / part, build / part)
+    _earlier_study(build)
+
+
+def _begun(root, at):
+    staged = root / "build" / "sg13g2" / ".crossings.partial"
+    if at == "extraction":
+        return (staged / ".extract.partial" / "extract" / "cells").is_dir()
+    return any(staged.glob("runs/*/*/*.sp"))
+
+
+def _in(process, root):
+    try:
+        return os.readlink(f"/proc/{process}/cwd").startswith(str(root))
+    except OSError:
+        return False
+
+
+def _run_checkout(case, root):
+    environment = dict(os.environ, PYTHONPATH=str(root))
+    command = [sys.executable, "-m", "bodweigh", *shlex.split(case["run"])]
+    # a shell's background job starts with SIGINT ignored; the case wants it as a terminal would send it
+    running = subprocess.Popen(command, cwd=root, env=environment, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                               text=True, preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
+    if "stop" in case:
+        for _ in range(1200):
+            if _begun(root, case["at"]) or running.poll() is not None:
+                break
+            time.sleep(0.05)
+        if not _begun(root, case["at"]):
+            running.kill()
+            pytest.fail(f"bodweigh crossings never began its {case['at']}: {running.communicate()[1]!r}")
+        running.send_signal(getattr(signal, case["stop"]))
+    # signoff extract and ngspice report no progress that a count could follow, so the guard is in seconds, some 50
+    # times the extraction's 2 s (SG13G2, three cells, one job)
+    output, errors = running.communicate(timeout=300)
+    left = [entry for entry in os.listdir("/proc") if entry.isdigit() and int(entry) != os.getpid() and _in(entry, root)]
+    assert not left, f"processes still run in the checkout: {left}"
+    return running.returncode, output, errors
+
+
+def _read_only(folder):
+    """Makes folder refuse new files; root writes into a folder of mode 555, so there it is made immutable too."""
+    folder.chmod(0o555)
+    if os.access(folder, os.W_OK):
+        done = subprocess.run(["chattr", "+i", str(folder)], capture_output=True, text=True)
+        assert done.returncode == 0 and not os.access(folder, os.W_OK), \
+            f"{folder} can't be made read-only: {done.stderr.strip()}"
+
+
+def _writable_again(folder):
+    if folder.exists():
+        subprocess.run(["chattr", "-i", str(folder)], capture_output=True)
+        folder.chmod(0o755)
+
+
+def _plant_study(case, root, monkeypatch):
+    if not case.get("fresh"):
+        for kit in crossings.KITS:
+            (root / "build" / kit).mkdir(parents=True)
+            (root / "build" / kit / "crossings.json").write_text(json.dumps(_study(kit), indent=2) + "\n")
+    if case.get("committed"):
+        (root / "committed").mkdir()
+        for kit in crossings.KITS:
+            shutil.copy(DOC / "crossings" / f"{kit}.json", root / "committed" / f"{kit}.json")
+        monkeypatch.setattr(crossings, "COMMITTED", root / "committed")
+    if "file" in case:
+        (root / case["file"]).write_text("a plain file\n")
+    if "folder" in case:
+        (root / case["folder"]).mkdir(parents=True)
+    if "read_only" in case:
+        folder = root / case["read_only"]
+        (folder / "crossings").mkdir(parents=True)
+        (folder / "crossings.md").write_text("earlier report\n")
+        for kit in crossings.KITS:
+            (folder / "crossings" / f"{kit}.json").write_text("{}\n")
+        _read_only(folder)
+    if "remove" in case:
+        (root / case["remove"]).unlink()
+    if "garble" in case:
+        path = root / case["garble"]
+        path.write_text(path.read_text()[:200])
+    if "other_kit" in case:
+        shutil.copy(DOC / "crossings" / "sg13g2.json", root / case["other_kit"])
+
+
+@pytest.mark.parametrize("case", OUTPUT_CASES, ids=[case["name"] for case in OUTPUT_CASES])
+def test_a_stop_failure_or_bad_target_keeps_every_earlier_output(case, tmp_path, monkeypatch, capsys):
+    try:
+        if case["where"] == "checkout":
+            _copy_checkout(tmp_path)
+            if "truncate" in case:
+                path = tmp_path / case["truncate"]
+                path.write_bytes(path.read_bytes()[:case["keep_bytes"]])
+            before = _snapshot(tmp_path / "build")
+            status, output, errors = _run_checkout(case, tmp_path)
+            after = _snapshot(tmp_path / "build")
+        else:
+            _plant_study(case, tmp_path, monkeypatch)
+            monkeypatch.chdir(tmp_path)
+            before = _snapshot(tmp_path)
+            status = crossings.main(shlex.split(case["run"]))
+            output, errors = capsys.readouterr()
+            after = _snapshot(tmp_path)
+    finally:
+        if "read_only" in case:
+            _writable_again(tmp_path / case["read_only"])
+
+    failures = []
+    if status != case["exit"]:
+        failures.append(f"exit {status}, not {case['exit']}")
+    if "says" in case:
+        if len(errors.strip().split("\n")) != 1 or "Traceback" in errors:
+            failures.append(f"stderr is not one line: {errors!r}")
+        if case["says"] not in errors:
+            failures.append(f"stderr {errors!r} does not say {case['says']!r}")
+        if output:
+            failures.append(f"stdout is not empty: {output!r}")
+    if case.get("rows"):
+        pending = (ROOT / "signoff" / "pending").read_text().split("\n")
+        listed = [line for line in pending if line.startswith("bodweigh:crossings:")]
+        if output.strip().split("\n") != listed:
+            failures.append(f"the rows printed are not those of signoff/pending: {output!r}")
+    if after != before:
+        changed = sorted(set(after.items()) ^ set(before.items()))
+        failures.append(f"earlier files changed: {changed[:4]}")
+    if case["where"] == "checkout" and not _named_files_stand(tmp_path):
+        failures.append("crossings.json names a netlist that is gone or changed")
+    if failures and case["name"] in MISSES:
+        pytest.xfail(f"listed miss: {MISSES[case['name']]}")
+    assert not failures, "; ".join(failures)
+
+
+def test_the_document_from_the_build_is_the_committed_one(tmp_path, monkeypatch, capsys):
+    _plant_study({}, tmp_path, monkeypatch)
+    monkeypatch.chdir(tmp_path)
+    assert crossings.main(["doc", "--out", "report"]) == 0
+    assert "report/crossings.md: the crossings of both kits" in capsys.readouterr().out
+    assert (tmp_path / "report" / "crossings.md").read_text() == (DOC / "crossings.md").read_text()
+    for kit in crossings.KITS:
+        assert (tmp_path / "report" / "crossings" / f"{kit}.json").read_text() == \
+            (DOC / "crossings" / f"{kit}.json").read_text()
+
+
+def test_a_deck_names_its_netlists_from_its_own_folder(tmp_path):
+    kit = kits.load("sg13g2")
+    crossing = {"process": "ss", "vdd": 1.08, "temp": -40, "res": "typ", "cap": "typ"}
+    netlist = tmp_path / "staged" / "bw_wcell.spice"
+    text = crossings.deck(kit, crossing, "mux.sp", [netlist, tmp_path / "staged" / "bw_mux4.spice"],
+                          tmp_path / "window.spice", base=tmp_path / "staged" / "runs" / "tt" / "mux")
+    assert ".include ../../../bw_wcell.spice" in text and ".include ../../../bw_mux4.spice" in text
+    assert f".include {(tmp_path / 'window.spice').resolve()}" in text

@@ -973,9 +973,10 @@ def main(argv=None):
             return 2
         datas = [load(kit) for kit in KITS]
         report = document(datas) + "\n"
-        copies = {kit: json.dumps({"generated": f"by python -m bodweigh.crossings doc from build/{kit}/crossings.json; "
-                                                f"do not edit", **data}, indent=2) + "\n"
-                  for kit, data in zip(KITS, datas)}
+        copies = {}
+        for kit, data in zip(KITS, datas):
+            note = f"by python -m bodweigh.crossings doc from build/{kit}/crossings.json; do not edit"
+            copies[kit] = json.dumps({"generated": note, **data}, indent=2) + "\n"
         for kit, copy in copies.items():
             files.write_text(out / "crossings" / f"{kit}.json", copy)
         path = files.write_text(out / "crossings.md", report)

@@ -139,7 +139,7 @@ def stops_held():
 
 def _failure(output, code):
     """The line of signoff's output that says what failed, else its last line."""
-    said = [line.strip() for line in output.split("\n") if line.strip()]
+    said = [" ".join(line.split()) for line in output.split("\n") if line.strip()]
     failed = [line for line in said if line.startswith(("FAIL", "ERROR", "error"))]
     if failed:
         return failed[0]
@@ -194,7 +194,8 @@ def extract(kit, cells, folder, root, error):
             work = folder / "extract"
             if work.exists():
                 shutil.rmtree(work)
-            (partial / "extract").rename(work)
+            if (partial / "extract").is_dir():
+                (partial / "extract").rename(work)
     finally:
         shutil.rmtree(partial, ignore_errors=True)
     return netlists

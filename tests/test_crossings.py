@@ -424,7 +424,8 @@ def _run_checkout(case, root):
     # signoff extract and ngspice report no progress that a count could follow, so the guard is in seconds, some 50
     # times the extraction's 2 s (SG13G2, three cells, one job)
     output, errors = running.communicate(timeout=300)
-    left = [entry for entry in os.listdir("/proc") if entry.isdigit() and int(entry) != os.getpid() and _in(entry, root)]
+    left = [entry for entry in os.listdir("/proc")
+            if entry.isdigit() and int(entry) != os.getpid() and _in(entry, root)]
     assert not left, f"processes still run in the checkout: {left}"
     return running.returncode, output, errors
 
@@ -482,6 +483,11 @@ def test_a_stop_failure_or_bad_target_keeps_every_earlier_output(case, tmp_path,
             if "truncate" in case:
                 path = tmp_path / case["truncate"]
                 path.write_bytes(path.read_bytes()[:case["keep_bytes"]])
+            if "edit" in case:
+                path = tmp_path / case["edit"]
+                old, new = case["replace"]
+                assert path.read_text().count(old) == 1, f"{case['edit']} does not hold {old!r} once"
+                path.write_text(path.read_text().replace(old, new))
             before = _snapshot(tmp_path / "build")
             status, output, errors = _run_checkout(case, tmp_path)
             after = _snapshot(tmp_path / "build")

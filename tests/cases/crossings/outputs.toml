@@ -1,9 +1,10 @@
 # Each case runs one command and must end with exit, one line on stderr that holds says (stdout empty where it
 # fails), and every earlier file as it was. where = "checkout" runs bodweigh in a copy of the checkout that holds an
-# earlier SG13G2 study, and sends stop once the extraction or the first ngspice run (at) has begun, or cuts truncate
-# to keep_bytes. where = "study" runs python -m bodweigh.crossings in a folder whose build/ holds both kits' studies
-# (none where fresh), with committed putting copies in place of doc/crossings/; file, folder and read_only plant a
-# target, remove, garble and other_kit spoil a study, and rows asks for exactly the crossings rows of signoff/pending.
+# earlier SG13G2 study. stop is sent once the extraction or the first ngspice run (at) has begun, truncate cuts a
+# file to keep_bytes, and edit names a file of the copy in which replace = [old, new] is made once.
+# where = "study" runs python -m bodweigh.crossings in a folder whose build/ holds both kits' studies (none where
+# fresh), and committed puts copies in place of doc/crossings/. file, folder and read_only plant a target, remove,
+# garble and other_kit spoil a study, and rows asks for exactly the crossings rows of signoff/pending.
 
 [[case]]
 name = "stopped_by_sigterm_during_extraction"
@@ -49,6 +50,15 @@ truncate = "build/sg13g2/gds/bw_weight.gds"
 keep_bytes = 20000
 exit = 2
 says = "build/sg13g2/gds/bw_weight.gds"
+
+[[case]]
+name = "ngspice_fails_at_the_first_run"
+where = "checkout"
+run = "crossings sg13g2"
+edit = "benches/crossing_dc.sp"
+replace = [".param vdd", ".include nowhere.spice\n.param vdd"]
+exit = 2
+says = "ngspice failed on"
 
 [[case]]
 name = "doc_out_is_a_plain_file"

@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bodweigh import crossings, weightbench
+from bodweigh import cli, crossings, spice, weightbench
 from bodweigh import kit as kits
 
 CASES = Path(__file__).parent / "cases" / "crossings"
@@ -421,8 +421,8 @@ def _run_checkout(case, root):
             running.kill()
             pytest.fail(f"bodweigh crossings never began its {case['at']}: {running.communicate()[1]!r}")
         running.send_signal(getattr(signal, case["stop"]))
-    # signoff extract and ngspice report no progress that a count could follow, so the guard is in seconds, some 50
-    # times the extraction's 2 s (SG13G2, three cells, one job)
+    # signoff extract and ngspice report no progress that a count could follow, so the guard is in seconds, far
+    # beyond the 2 s that signoff took to extract the three SG13G2 cells with one job on a shared 8-core machine
     output, errors = running.communicate(timeout=300)
     left = [entry for entry in os.listdir("/proc")
             if entry.isdigit() and int(entry) != os.getpid() and _in(entry, root)]
@@ -546,3 +546,38 @@ def test_a_deck_names_its_netlists_from_its_own_folder(tmp_path):
                           tmp_path / "window.spice", base=tmp_path / "staged" / "runs" / "tt" / "mux")
     assert ".include ../../../bw_wcell.spice" in text and ".include ../../../bw_mux4.spice" in text
     assert f".include {(tmp_path / 'window.spice').resolve()}" in text
+
+
+def test_signoffs_fail_line_names_the_failure_in_either_place():
+    wrote = "wrote o/bw_mux4.spice"
+    failed = "FAIL  bw_weight: build/sg13g2/gds/bw_weight.gds is not a readable layout"
+    assert spice._failure(f"{failed}\n{wrote}\n", 1) == " ".join(failed.split())
+    assert spice._failure(f"{wrote}\n{failed}\n", 1) == " ".join(failed.split())
+    assert spice._failure(f"{wrote}\n", 1) == wrote
+    assert spice._failure("", 3) == "exit 3"
+
+
+def test_a_stop_inside_a_hold_is_taken_as_it_ends():
+    taken = []
+    previous = signal.signal(signal.SIGHUP, lambda number, frame: taken.append(number))
+    try:
+        with spice.stops_held():
+            os.kill(os.getpid(), signal.SIGHUP)
+            inside = list(taken)
+        assert inside == [] and taken == [signal.SIGHUP]
+    finally:
+        signal.signal(signal.SIGHUP, previous)
+
+
+def test_a_build_outside_the_checkout_is_refused(tmp_path):
+    with pytest.raises(crossings.CrossingError, match="run bodweigh crossings from the checkout's root"):
+        crossings.measure(kits.load("sg13g2"), tmp_path / "build" / "sg13g2")
+
+
+def test_a_file_in_place_of_the_crossings_folder_is_refused(tmp_path, monkeypatch, capsys):
+    (tmp_path / "build" / "sg13g2").mkdir(parents=True)
+    (tmp_path / "build" / "sg13g2" / "crossings").write_text("a plain file\n")
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["crossings", "sg13g2"]) == 2
+    said = capsys.readouterr().err.strip().split("\n")
+    assert len(said) == 1 and "build/sg13g2/crossings is not a folder" in said[0], said

@@ -209,4 +209,8 @@ class Board:
                     max(r.y1 for r in rects))
 
     def write(self, path):
-        return files.replace(path, lambda partial: self.layout.write(str(partial)))
+        # GDS without timestamps, so that one drawing is one file byte for byte
+        options = db.SaveLayoutOptions()
+        options.format = "GDS2"
+        options.gds2_write_timestamps = False
+        return files.replace(path, lambda partial: self.layout.write(str(partial), options))

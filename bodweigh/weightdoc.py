@@ -1,11 +1,13 @@
 import csv
+import dataclasses
 import json
 import math
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import cells, files, gates, window, wiring
+from . import cells, files, gates, spice, window, wiring
 from . import kit as kits
 from .circuit import CircuitError
 from .weight import ModelError
@@ -335,26 +337,61 @@ def _sizer_section(schematic, sizings):
     return lines
 
 
+EDGES = ("up", "down")
+
+
+def edge_figures(entry, edge, where):
+    """(settling time in ns, peak excursion in % of the step) of one edge of a corner's settling entry; the peak is
+    read from the edge's own entry or from peak_EDGE_pct beside the settling times."""
+    own = entry.get(edge) if isinstance(entry, dict) else None
+    if isinstance(own, dict):
+        settle, peak = own.get("settle_ns", entry.get(f"settle_{edge}_ns")), own.get("peak_pct")
+    elif isinstance(entry, dict):
+        settle, peak = entry.get(f"settle_{edge}_ns"), entry.get(f"peak_{edge}_pct")
+    else:
+        settle = peak = None
+    if not files.finite(settle) or settle <= 0:
+        raise window.WindowError(f"{where} gives no settling time of the {edge} edge")
+    if peak is None:
+        raise window.WindowError(f"{where} gives no peak_pct of the {edge} edge: run bodweigh settle again")
+    if not files.finite(peak) or peak < 0:
+        raise window.WindowError(f"{where} gives {peak!r} as the peak_pct of the {edge} edge")
+    return float(settle), float(peak)
+
+
 def _settling_section(settling):
     lines = ["## Settling after a code change", "",
              "`benches/weight_tran.sp` holds the input at +0.5 I_T1 and the outputs at the middle of the window, and "
              "steps the weight code from 10 to 11 and back with 2 ns edges. The settling time runs from the middle of "
              "the edge to the last moment the differential output lies more than 1 % of the step from its final "
-             "value. The figures come from `bodweigh settle KIT`, run by `make doc` on the schematic netlists and on "
-             "the extracted bw_weight of the last signoff run. Each entry gives the extracted figure and then the "
-             "schematic one, or the schematic one alone where no extracted netlist was given.", "",
-             "| corner | " + " | ".join(f"{name.upper()} up (ns) | {name.upper()} down (ns)" for name in settling)
-             + " |", "|---|" + "---|---|" * len(settling)]
+             "value. The peak is the largest excursion of the differential output beyond its final value after the "
+             "edge, in % of the step. The figures come from `bodweigh settle KIT`, run by `make doc` on the "
+             "schematic netlists and on the extracted bw_weight of the last signoff run. Each entry gives the "
+             "extracted figure and then the schematic one, or the schematic one alone where no extracted netlist "
+             "was given.", "",
+             "| corner | " + " | ".join(f"{name.upper()} {edge} (ns) | {name.upper()} {edge} peak (%)"
+                                       for name in settling for edge in EDGES) + " |",
+             "|---|" + "---|---|" * len(EDGES) * len(settling)]
+    for name, data in settling.items():
+        if not isinstance(data, dict) or data.get("kit") != name or not isinstance(data.get("corners"), dict) or \
+                not isinstance(data.get("extracted_corners", {}), dict):
+            raise window.WindowError(f"build/{name}/settle.json is not the settling record of {name}")
     corners = next(iter(settling.values()))["corners"]
     for corner in corners:
         cells = []
         for data in settling.values():
+            where = f"build/{data['kit']}/settle.json at {corner}"
             entry = data["corners"].get(corner)
             after = data.get("extracted_corners", {}).get(corner) if "extracted_corners" in data else None
             if entry is None or ("extracted_corners" in data and after is None):
                 raise window.WindowError(f"the settling of {data['kit']} holds no corner {corner}")
-            for figure in ("settle_up_ns", "settle_down_ns"):
-                cells.append(f"{after[figure]:.1f} / {entry[figure]:.1f}" if after else f"{entry[figure]:.1f}")
+            for edge in EDGES:
+                settle, peak = edge_figures(entry, edge, where)
+                if after:
+                    settle_after, peak_after = edge_figures(after, edge, f"{where} extracted")
+                    cells += [f"{settle_after:.1f} / {settle:.1f}", f"{peak_after:.2f} / {peak:.2f}"]
+                else:
+                    cells += [f"{settle:.1f}", f"{peak:.2f}"]
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
     return lines + ["", "The output overshoots after the up step and comes back above its final value after the down "
                     "step, near 1 % of the step about 50 ns after the edge, so each figure lands either under about 25 "
@@ -755,12 +792,280 @@ def _bandwidth_section(hands, results, schematic):
     return lines
 
 
+BIAS_ROWS = [
+    ("tail bias I_T1", "5 uA"),
+    ("each selected line at zero signal", "I_T1/2 = 2.5 uA, sourced from VDD into the line"),
+    ("differential input I(IN0P) less I(IN0N)", "swept from -0.5 I_T1 to +0.5 I_T1 (-2.5 to +2.5 uA) in 11 points"),
+    ("each selected line during the sweep", "I_T1/2 plus or minus half the differential input"),
+    ("line capacitance", "100 fF to ground on every line, selected or not"),
+    ("each unselected line", "held at a fixed voltage inside the rails (VDD/2 through 1 Ohm in the benches)"),
+    ("OUTP and OUTN", "held at one voltage inside the output window through zero-volt sources"),
+    ("S0, S1, W0, W1", "0 V or VDD")]
+
+
+def _setup_section(names, probes):
+    """How a testbench of bw_weight is assembled: netlists, models, ngspice settings, bias and the gain."""
+    lines = [
+        "## Testbench setup", "",
+        "The committed xschem symbols are primitives, so a netlist of a testbench drawn with them holds only the "
+        "instance of bw_weight. Its three subcircuits must be included from the netlists that `bodweigh build KIT` "
+        "writes, because `bw_weight.spice` holds only the instances XMUX of bw_mux4 and XCELL of bw_wcell. The "
+        "extracted bw_weight of a signoff run stands alone.", "",
+        "| netlist | contains |", "|---|---|",
+        "| `build/KIT/spice/bw_weight.spice` | bw_weight, with XMUX and XCELL |",
+        "| `build/KIT/spice/bw_wcell.spice` | bw_wcell |",
+        "| `build/KIT/spice/bw_mux4.spice` | bw_mux4 |",
+        "| `build/KIT/window.spice` | the output window as `.param vwin_low`, `vwin_high` and `vwin_mid` |",
+        "| `build/signoff/weight_KIT/netlists/bw_weight.spice` | the extracted bw_weight, flat |", "",
+        "Every figure on this page assumes the kit's model library and section below, `.temp` at the corner's "
+        "temperature, and the kit's ngspice init lines in the `.spiceinit` of the run folder, together with "
+        "`set num_threads=1` and `set ng_nomodcheck`. The init lines must be in `.spiceinit` rather than in the "
+        "deck, because ngspice reads them before the netlist. The section is that of the corner's process in the "
+        "DC figures below (tt, ss, ff, sf or fs).", "",
+        "| kit | model library | section | ngspice init lines |", "|---|---|---|---|"]
+    for name in names:
+        models = kits.load(name).models
+        init = "<br>".join(f"`{line}`" for line in models.get("init", [])) or "none"
+        lines.append(f"| {name.upper()} | `{models['library']}` | `{models['section']}` | {init} |")
+    lines.append("")
+    if _hsa_text(probes):
+        lines += [" ".join(_hsa_text(probes)), ""]
+    lines += [
+        "### Bias and signal", "",
+        "The benches drive the selected line pair from ideal current sources tied to VDD. A driving cell can take "
+        "their place if it holds the same currents.", "",
+        "| quantity | value |", "|---|---|"]
+    lines += [f"| {quantity} | {value} |" for quantity, value in BIAS_ROWS]
+    lines += [
+        "", "### Gain", "",
+        "The gain of a weight is the least-squares slope of the differential output against the differential input "
+        "over the 11 points of the sweep. The differential output is the current that OUTP sinks less the current "
+        "that OUTN sinks. The gain error is the magnitude of the gain over the nominal weight less 1, in %. The "
+        "nonlinearity is the largest departure of the output from its fitted line, in % of 5 uA times the weight.",
+        ""]
+    return lines
+
+
+def _hsa_text(probes):
+    """The gain error at weight 1 with and without the kit's ngbehavior line, where a kit has one."""
+    texts = []
+    for name, found in probes.items():
+        if "no_hsa" not in found:
+            continue
+        held, bare = found["held"], found["no_hsa"]
+        middle = sorted(held)[1]
+        texts.append(
+            f"Without `set ngbehavior=hsa` the {name.upper()} gain error at weight 1 with the outputs at "
+            f"{middle:.3f} V reads {bare[middle]['gain_error_pct']['w1']:.4f} % against "
+            f"{held[middle]['gain_error_pct']['w1']:.4f} % with it, in the runs `held` and `no_hsa` of "
+            f"`build/{name}/datasheet/` at {PROBE_CORNER}.")
+    return texts
+
+
+PROBE_LABELS = {"held": "held at VDD/2 through 1 Ohm", "ideal": "ideal 2.5 uA sources from VDD",
+                "pmos": "PMOS mirror line drivers at 2.5 uA"}
+
+
+def _unselected_section(probes):
+    lines = [
+        "## Unselected lines", "",
+        "An unselected line must be held at a fixed voltage inside the rails, with its 100 fF. The benches hold "
+        "each at VDD/2 through 1 Ohm. An ideal current source of the line bias on an unselected line has nowhere "
+        "to put its current but the off gates of the mux, so the line rises above VDD until they conduct it. That "
+        "current adds to the selected pair's bias on INP and INN, which raises the output at zero signal and moves "
+        "the gain. A PMOS mirror driver behaves like a held line, because its output stops at VDD and its current "
+        "falls to what the off gates leak.", "",
+        f"These figures come from `python -m bodweigh.weightdoc`, which runs `benches/weight_dc.sp` at "
+        f"{PROBE_CORNER} on the schematic netlists into `build/KIT/datasheet/`. Its sweeps are narrowed to the "
+        "window's ends and middle and it keeps the four weights on line pair 0. The run `held` is the bench as "
+        "committed, `ideal` drives each unselected line from VDD by a 2.5 uA source, and `pmos` drives each by the "
+        "kit's PMOS mirror of `benches/crossing_driver_KIT.sp` with a 2.5 uA reference. The output current and "
+        "the line voltages are at weight 1 and zero signal, and the gain error is the worst of the four weights.", "",
+        "| kit | unselected lines | output (V) | highest unselected line (V) | selected line (V) | "
+        "OUTP sinks (uA) | gain error (%) |", "|---|---|---|---|---|---|---|"]
+    for name, found in probes.items():
+        for probe_name, label in PROBE_LABELS.items():
+            for voltage, figures in found[probe_name].items():
+                lines.append(
+                    f"| {name.upper()} | {label} | {voltage:.3f} | {figures['unselected_v']:.3f} | "
+                    f"{figures['line_zero_v']:.3f} | {figures['output_ua']:.2f} | "
+                    f"{max(figures['gain_error_pct'].values()):.3f} |")
+    lines.append("")
+    sentences = []
+    for name, found in probes.items():
+        vdd = kits.load(name).corner(PROBE_CORNER)["vdd"]
+        ideal = max(figures["unselected_v"] for figures in found["ideal"].values())
+        pmos = max(figures["unselected_v"] for figures in found["pmos"].values())
+        sentences.append(f"On {name.upper()} the ideal sources lift the unselected lines to {ideal:.2f} V, "
+                         f"{ideal - vdd:.2f} V above VDD, and the PMOS drivers stop at {pmos:.2f} V.")
+    lines += [" ".join(sentences), ""]
+    return lines
+
+
+GAIN_RUNS = (("w0.25", "1/4"), ("w0.5", "1/2"), ("w1", "1"), ("w2", "2"), ("s1", "1 on line 1"),
+             ("s2", "1 on line 2"), ("s3", "1 on line 3"))
+
+
+def _gain_section(windows, after):
+    """The gain of every weight and select code at both window ends at every corner of the extracted runs
+    ({kit name: {corner: weightbench tables}})."""
+    lines = ["## Gain by weight", "",
+             "Each entry is the gain and, in brackets, its gain error in %. The figures come from the dc runs of "
+             "the extracted netlists in `build/signoff/weight_KIT/spec/dc/`, left by `signoff run "
+             "signoff/weight_KIT.toml`. The weights are on line pair 0, and the select codes at weight 1.", ""]
+    for name, corners in after.items():
+        lines += [f"### {name.upper()}", "",
+                  "| corner | output (V) | " + " | ".join(label for _, label in GAIN_RUNS) + " |",
+                  "|---|---|" + "---|" * len(GAIN_RUNS)]
+        for corner, tables in corners.items():
+            missing = [run for run, _ in GAIN_RUNS if run not in tables]
+            if missing:
+                raise window.WindowError(f"the dc run of {name} at {corner} holds no run {missing[0]}")
+            for voltage in windows[name]["window"]:
+                cells = []
+                for run, _ in GAIN_RUNS:
+                    figures = _at(tables[run], voltage)
+                    cells.append(f"{figures['gain']:.5f} ({figures['gain_error_pct']:.4f})")
+                lines.append(f"| {corner} | {voltage:.3f} | " + " | ".join(cells) + " |")
+        lines.append("")
+    return lines
+
+
+def _views_section():
+    return [
+        "## Views", "",
+        "| view | file | written by |", "|---|---|---|",
+        "| xschem symbols of bw_weight, bw_wcell and bw_mux4 | `symbols/CELL.sym` | `bodweigh symbols` |",
+        "| LEF abstracts | `lef/KIT/CELL.lef` | `bodweigh lef KIT`, from the GDS of `make` |",
+        "| Verilog-A model of bw_weight | `veriloga/bw_weight.va` | committed source |",
+        "| compiled model for ngspice | `build/osdi/bw_weight.osdi` | OpenVAF, run by `make` |",
+        "| parameters of the model | `build/KIT/va/bw_weight.params` | `bodweigh vamodel KIT` |", "",
+        "One set of symbols serves both kits, since the ports of each cell come in the same order on both. The "
+        "compiled model is loaded with `pre_osdi` and takes its parameters from the kit's `.params` file.", "",
+        "The Verilog-A model holds at tt only. Its parameters are taken from runs on the extracted bw_weight at tt, "
+        "and `bodweigh vamodel KIT --compare` holds it within 1 % of gain and 10 % of -3 dB bandwidth of the "
+        "extracted netlist at tt alone. It has not been compared at any other corner, so a testbench away from tt "
+        "must simulate the netlists.", ""]
+
+
+PROBE_CORNER = "tt"
+PROBES = ("held", "no_hsa", "ideal", "pmos")
+UNSELECTED = ("1p", "1n", "2p", "2n", "3p", "3n")
+LINE_BIAS = "2.5u"
+BENCHES_FOLDER = Path(__file__).resolve().parents[1] / "benches"
+# the probes stop before the select runs, whose alter lines would move the sources of lines 1 to 3
+SELECT_RUNS = "* weight 1 on line 1"
+PROBE_RUNS = ("w0.25", "w0.5", "w1", "w2")
+WEIGHT_RUN = "weight_w1.txt v(vo) i(vmp) i(vmn) i(vdd) v(in0p)"
+
+
+def _replaced(text, old, new):
+    if text.count(old) != 1:
+        raise window.WindowError(f"the dc bench holds {old.strip()!r} {text.count(old)} times, not once")
+    return text.replace(old, new)
+
+
+def probe_deck(kit, corner, build, ends, probe):
+    """The dc bench on the schematic netlists at the window's ends and middle, its unselected lines held as the bench
+    holds them ("held", "no_hsa"), driven by ideal sources of the line bias ("ideal") or by the kit's PMOS mirror
+    line driver ("pmos")."""
+    from . import weightbench
+
+    if probe not in PROBES:
+        raise window.WindowError(f"{probe!r} is not a probe of the unselected lines")
+    netlists = [Path(build) / "spice" / f"{cell}.spice" for cell in weightbench.CELLS]
+    if probe == "pmos":
+        netlists.append(BENCHES_FOLDER / f"crossing_driver_{kit.name}.sp")
+    missing = [path for path in netlists if not path.is_file()]
+    if missing:
+        raise window.WindowError(f"{missing[0]} is missing, so the dc bench can't be set up")
+    try:
+        text = weightbench.deck(kit, corner, netlists)
+    except weightbench.BenchError as error:
+        raise window.WindowError(str(error)) from None
+
+    # three output voltages, the window's ends and middle
+    low, high = ends
+    step = (high - low) / 2
+    text = weightbench.narrowed(text, f"vo {low:.6g} {high + step / 2:.6g} {step:.6g}", window.WindowError)
+
+    # weights on line 0 only
+    text = _replaced(text, SELECT_RUNS, ".endc\n.end\n")
+    text = text[:text.index(".endc\n.end\n") + len(".endc\n.end\n")]
+    voltages = " ".join(f"v(in{line})" for line in UNSELECTED)
+    text = _replaced(text, f"wrdata {WEIGHT_RUN}\n", f"wrdata {WEIGHT_RUN}\nwrdata lines_w1.txt v(vo) {voltages}\n")
+
+    # unselected lines
+    for line in UNSELECTED:
+        if probe in ("ideal", "pmos"):
+            text = _replaced(text, f"\nr{line} in{line} hold{line} 1\n", f"\nr{line} in{line} hold{line} 1e12\n")
+        if probe == "ideal":
+            text = _replaced(text, f"\nic{line} vdd in{line} dc 0\n", f"\nic{line} vdd in{line} dc {LINE_BIAS}\n")
+        elif probe == "pmos":
+            text = _replaced(text, f"\nic{line} vdd in{line} dc 0\n",
+                             f"\nx{line} in{line} ref{line} vdd vdd line_driver\nir{line} ref{line} 0 dc {LINE_BIAS}\n")
+    return text
+
+
+def probe_kit(kit, probe):
+    """The kit as the probe runs it: without its ngbehavior line for "no_hsa"; None where it has none to leave out."""
+    if probe != "no_hsa":
+        return kit
+    init = kit.models.get("init", [])
+    kept = [line for line in init if "ngbehavior" not in line]
+    if len(kept) == len(init):
+        return None
+    return dataclasses.replace(kit, models={**kit.models, "init": kept})
+
+
+def read_probe(folder, ends):
+    """{output voltage: figures} of a probe's runs: the gain error of every weight, and at weight 1 and zero signal
+    the current that OUTP sinks, the selected line and the highest unselected line."""
+    from . import weightbench
+
+    try:
+        tables = weightbench.read_all(folder, PROBE_RUNS)
+        lines = weightbench.read_sweep(Path(folder) / "lines_w1.txt", 1 + len(UNSELECTED) + 1)
+        blocks = weightbench.read_run(folder, "w1")
+    except weightbench.BenchError as error:
+        raise window.WindowError(str(error)) from None
+    low, high = ends
+    found = {}
+    for voltage in (low, (low + high) / 2, high):
+        figures = {run: _at(tables[run], voltage) for run in PROBE_RUNS}
+        block, unselected = _at(blocks, voltage), _at(lines, voltage)
+        middle = int(abs(block[:, 0]).argmin())
+        found[round(voltage, 6)] = {
+            "gain_error_pct": {run: figures[run]["gain_error_pct"] for run in PROBE_RUNS},
+            "output_ua": float(-block[middle, 2] * 1e6), "line_zero_v": figures["w1"]["line_zero_v"],
+            "unselected_v": float(unselected[middle, 2:].max())}
+    return found
+
+
+def probe(kit, build, ends, folder, jobs=2):
+    """{probe: read_probe} of every probe that applies to the kit, run at PROBE_CORNER in folder/PROBE."""
+    corner = kit.corner(PROBE_CORNER)
+    chosen = {name: probe_kit(kit, name) for name in PROBES}
+    chosen = {name: value for name, value in chosen.items() if value is not None}
+
+    def one(name):
+        deck = probe_deck(kit, corner, build, ends, name)
+        spice.run(chosen[name], Path(folder) / name, "weight_dc.sp", deck, window.WindowError)
+        return name, read_probe(Path(folder) / name, ends)
+
+    spice.start()
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return dict(pool.map(one, chosen))
+
+
 def write(windows, folder, results=None, sizings=None, settling=None, layouts=None, schematic=None, wirings=None,
-          hands=None, bounds=None, klayout_lvs=None, limits=None, lines_after=None, plots=None):
+          hands=None, bounds=None, klayout_lvs=None, limits=None, lines_after=None, plots=None, probes=None,
+          gains=None):
     """folder/bw_weight.md from {kit name: the data of its window.json}, and where given the rows of the last signoff
     runs ({kit name: read_rows}), the schematic rows of the drawn kits, the sizings ({kit name: the wcell entry of
     sizing.json}), the layouts, the wiring and the hand figures of the drawn kits, the rows' limits, the line
-    voltages after extraction and the plots ({kit name: file name in folder})."""
+    voltages after extraction, the plots ({kit name: file name in folder}), the probes of the unselected lines
+    ({kit name: probe}) and the extracted dc runs ({kit name: {corner: tables}})."""
     if not windows:
         raise window.WindowError("no kit's window was given for the datasheet")
     for name, data in windows.items():
@@ -776,7 +1081,8 @@ def write(windows, folder, results=None, sizings=None, settling=None, layouts=No
     if results:
         note += (", from the last `signoff run` of each weight configuration and, for the drawn kits, from the "
                  "schematic runs of `signoff sim`")
-    lines = DESIGN + [note + ".", ""] + PORTS + _window_section(windows) + _line_section(windows, lines_after or {})
+    lines = DESIGN + [note + ".", ""] + PORTS + _setup_section(windows, probes or {})
+    lines += _window_section(windows) + _line_section(windows, lines_after or {})
     lines += [
         "## DC figures", "",
         "Each table gives the dc figures at both ends of the window at every corner. The weight error is the worst "
@@ -789,9 +1095,14 @@ def write(windows, folder, results=None, sizings=None, settling=None, layouts=No
         lines += _figure_section(name, data)
     if results:
         lines += _rows_section(results, schematic)
+    if gains:
+        lines += _gain_section(windows, gains)
+    if results:
         if limits:
             lines += _margin_section({name: rows for name, rows in results.items() if name in schematic}, limits)
         lines += _mux_section(results, schematic, bounds or {})
+    if probes:
+        lines += _unselected_section(probes)
     if plots:
         lines += ["## Plots", "",
                   "The gain error is the worst over the weights and select codes at each output voltage, with the "
@@ -807,6 +1118,7 @@ def write(windows, folder, results=None, sizings=None, settling=None, layouts=No
         lines += _wiring_section(wirings)
     if settling:
         lines += _settling_section(settling)
+    lines += _views_section()
     if layouts:
         lines += _layout_section(layouts)
     if klayout_lvs:
@@ -832,12 +1144,40 @@ def _not_run(windows, layouts):
 
 
 def main(argv=None):
+    import signal
+    import threading
+
+    from .cli import STOPS, Stopped, _stop
+
+    previous = {}
+    if threading.current_thread() is threading.main_thread():
+        previous = {number: signal.signal(number, _stop) for number in STOPS
+                    if signal.getsignal(number) is not signal.SIG_IGN}
+    try:
+        return _main(argv)
+    except (Stopped, KeyboardInterrupt) as error:
+        spice.stop_runs()
+        name = str(error) if isinstance(error, Stopped) else "SIGINT"
+        print(f"bodweigh.weightdoc: stopped by {name}; the datasheet was left as it was", file=sys.stderr)
+        return STOPS[getattr(signal, name)]
+    finally:
+        for number, handler in previous.items():
+            signal.signal(number, handler)
+
+
+def _main(argv):
     folder = Path((argv or sys.argv[1:] or ["doc"])[0])
     try:
         names = ("sky130", "sg13g2")
         windows = {name: window.read(Path("build") / name, kits.load(name)) for name in names}
+        settling = {}
+        for name in names:
+            path = Path("build") / name / "settle.json"
+            settling[name] = files.read_json(path, window.WindowError, f"run bodweigh settle {name}")
+            # fail before the probes run, not after
+            _settling_section({name: settling[name]})
         results, schematic, layouts, wirings, hands, bounds, klayout_lvs = {}, {}, {}, {}, {}, {}, {}
-        limits, lines_after, plots = {}, {}, {}
+        limits, lines_after, plots, gains, probes = {}, {}, {}, {}, {}
         for name in names:
             kit, build = kits.load(name), Path("build") / name
             config = Path("signoff") / f"weight_{name}.toml"
@@ -855,17 +1195,19 @@ def main(argv=None):
                     klayout_lvs[name] = read_klayout_lvs(kit, build / "lvs.json")
                 limits[name] = row_limits(limits_file, config)
                 after = read_dc_runs(run / "spec" / "dc")
+                gains[name] = after
                 low = windows[name]["window"][0]
                 lines_after[name] = {corner: _at(tables["w1"], low)["line_zero_v"] for corner, tables in after.items()}
                 schematic_runs = read_dc_runs(build / "window")
                 crossings = {corner: schematic_runs[corner] for corner in windows[name]["corners"] if corner not in after}
                 plots[name] = plot(name, windows[name], after, crossings, read_samples(run / "spec" / "mc"),
                                    run / "spec" / "dc" / "tt", folder / f"bw_weight_{name}.png").name
+            with spice.kept(build / "datasheet") as runs:
+                probes[name] = probe(kit, build, windows[name]["window"], runs)
         sizings = {name: json.loads((Path("build") / name / "sizing.json").read_text())["blocks"]["wcell"]
                    for name in names}
-        settling = {name: json.loads((Path("build") / name / "settle.json").read_text()) for name in names}
         write(windows, folder, results, sizings, settling, layouts, schematic, wirings, hands, bounds, klayout_lvs,
-              limits, lines_after, plots)
+              limits, lines_after, plots, probes, gains)
     except (window.WindowError, kits.KitError, LayoutError, CircuitError, wiring.WiringError, gates.GateError,
             ModelError, OSError, ValueError, KeyError) as error:
         print(f"bodweigh.weightdoc: {error}", file=sys.stderr)

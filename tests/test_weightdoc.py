@@ -417,16 +417,231 @@ def test_a_plot_without_its_transfer_runs_fails(tmp_path):
                        tmp_path / "plot.png")
 
 
-def _settled(up, down):
-    return {"settle_up_ns": up, "settle_down_ns": down, "weight_ratio": 2.0}
+CASES = ROOT / "tests" / "cases" / "weightdoc"
+
+
+def _settle_case(name="settle.json"):
+    return json.loads((CASES / name).read_text())
 
 
 def test_settling_sets_the_extracted_figure_before_the_schematic_one():
-    data = {"kit": "sky130", "corners": {"tt": _settled(80.0, 50.0)}, "extracted_corners": {"tt": _settled(90.0, 60.0)}}
-    text = "\n".join(weightdoc._settling_section({"sky130": data}))
-    assert "| tt | 90.0 / 80.0 | 60.0 / 50.0 |" in text
+    text = "\n".join(weightdoc._settling_section({"sky130": _settle_case()}))
+    assert "| tt | 78.6 / 73.1 | 1.74 / 1.62 | 45.7 / 44.0 | 1.25 / 1.18 |" in text
+    assert "| fs | 79.0 / 18.9 | 1.03 / 0.97 | 45.3 / 13.7 | 0.52 / 0.41 |" in text
+
+
+def test_settling_without_an_extracted_corner_fails_and_without_extraction_prints_the_schematic():
+    data = _settle_case()
     data["extracted_corners"] = {}
     with pytest.raises(window.WindowError, match="holds no corner tt"):
         weightdoc._settling_section({"sky130": data})
-    del data["extracted_corners"]
-    assert "| tt | 80.0 | 50.0 |" in "\n".join(weightdoc._settling_section({"sky130": data}))
+    del data["extracted_corners"], data["extracted"]
+    assert "| tt | 73.1 | 1.62 | 44.0 | 1.18 |" in "\n".join(weightdoc._settling_section({"sky130": data}))
+
+
+def test_settling_reads_the_peak_beside_the_settling_times():
+    text = "\n".join(weightdoc._settling_section({"sg13g2": _settle_case("settle_flat.json")}))
+    assert "| tt | 76.7 | 1.51 | 45.7 | 1.09 |" in text
+
+
+@pytest.mark.parametrize("edge", ["up", "down"])
+def test_settling_without_a_peak_fails(edge):
+    data = _settle_case()
+    del data["extracted_corners"]["fs"][edge]["peak_pct"]
+    with pytest.raises(window.WindowError, match=f"build/sky130/settle.json at fs extracted gives no peak_pct of "
+                                                 f"the {edge} edge: run bodweigh settle again"):
+        weightdoc._settling_section({"sky130": data})
+    flat = _settle_case("settle_flat.json")
+    del flat["corners"]["tt"][f"peak_{edge}_pct"]
+    with pytest.raises(window.WindowError, match=f"gives no peak_pct of the {edge} edge"):
+        weightdoc._settling_section({"sg13g2": flat})
+
+
+@pytest.mark.parametrize("peak", ["1.2", None, -0.01, float("nan"), True])
+def test_a_garbled_peak_fails(peak):
+    data = _settle_case()
+    data["corners"]["tt"]["down"]["peak_pct"] = peak
+    with pytest.raises(window.WindowError, match="peak_pct of the down edge"):
+        weightdoc._settling_section({"sky130": data})
+
+
+def test_a_settling_time_that_is_missing_or_garbled_fails():
+    data = _settle_case()
+    data["corners"]["tt"]["up"] = {"peak_pct": 1.0}
+    with pytest.raises(window.WindowError, match="gives no settling time of the up edge"):
+        weightdoc._settling_section({"sky130": data})
+    data["corners"]["tt"] = "73.1"
+    with pytest.raises(window.WindowError, match="gives no settling time of the up edge"):
+        weightdoc._settling_section({"sky130": data})
+
+
+@pytest.mark.parametrize("data", [[], {"kit": "sg13g2", "corners": {}}, {"kit": "sky130"},
+                                  {"kit": "sky130", "corners": {}, "extracted_corners": []}])
+def test_a_settling_record_of_another_shape_or_kit_fails(data):
+    with pytest.raises(window.WindowError, match="build/sky130/settle.json is not the settling record of sky130"):
+        weightdoc._settling_section({"sky130": data})
+
+
+def test_a_missing_or_garbled_settle_json_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(window, "read", lambda build, kit: {})
+    (tmp_path / "build" / "sky130").mkdir(parents=True)
+    assert weightdoc.main(["doc"]) == 2
+    said = capsys.readouterr().err
+    assert said == "bodweigh.weightdoc: build/sky130/settle.json is missing: run bodweigh settle sky130 from the " \
+                   "checkout's root\n"
+    (tmp_path / "build" / "sky130" / "settle.json").write_text("{garbled")
+    assert weightdoc.main(["doc"]) == 2
+    assert "build/sky130/settle.json can't be read" in capsys.readouterr().err
+    (tmp_path / "build" / "sky130" / "settle.json").write_text((CASES / "settle_flat.json").read_text())
+    assert weightdoc.main(["doc"]) == 2
+    assert "build/sky130/settle.json is not the settling record of sky130" in capsys.readouterr().err
+    assert not (tmp_path / "doc").exists()
+
+
+# unselected lines
+
+def _probe_deck(probe, kit_name="sky130"):
+    kit = kits.load(kit_name)
+    ends = window.read(ROOT / "build" / kit_name, kit)["window"]
+    return weightdoc.probe_deck(kit, kit.corner("tt"), ROOT / "build" / kit_name, ends, probe)
+
+
+@pytest.mark.parametrize("probe", weightdoc.PROBES)
+def test_probe_decks_keep_line_0_and_sweep_the_window(probe):
+    text = _probe_deck(probe)
+    assert text.count("dc vsweep -1.25 1.25 0.25 vo 1.1 1.6625 0.225") == 4
+    assert "weight_s1.txt" not in text and text.rstrip().endswith(".endc\n.end")
+    assert "wrdata lines_w1.txt v(vo) v(in1p) v(in1n) v(in2p) v(in2n) v(in3p) v(in3n)" in text
+    driven = probe in ("ideal", "pmos")
+    assert ("r2n in2n hold2n 1e12\n" in text) == driven and ("r2n in2n hold2n 1\n" in text) != driven
+    assert ("ic3p vdd in3p dc 2.5u" in text) == (probe == "ideal")
+    assert ("x3p in3p ref3p vdd vdd line_driver\nir3p ref3p 0 dc 2.5u" in text) == (probe == "pmos")
+    assert ("crossing_driver_sky130.sp" in text) == (probe == "pmos")
+    assert "ic0p vdd in0p dc 2.5u" in text and "r0p in0p hold0p 1e12" in text
+
+
+def test_an_unknown_probe_or_a_bench_without_its_lines_fails(monkeypatch, tmp_path):
+    with pytest.raises(window.WindowError, match="'nokit' is not a probe"):
+        _probe_deck("nokit")
+    deck = tmp_path / "weight_dc.sp"
+    deck.write_text(weightbench.DECK.read_text().replace("r2n in2n hold2n 1\n", "r2n in2n hold2n 2\n"))
+    monkeypatch.setattr(weightbench, "DECK", deck)
+    monkeypatch.setattr(weightbench.deck, "__defaults__", (deck,))
+    with pytest.raises(window.WindowError, match="holds 'r2n in2n hold2n 1' 0 times, not once"):
+        _probe_deck("ideal")
+
+
+def test_a_probe_without_its_netlists_fails(tmp_path):
+    kit = kits.load("sky130")
+    with pytest.raises(window.WindowError, match="bw_wcell.spice is missing, so the dc bench can't be set up"):
+        weightdoc.probe_deck(kit, kit.corner("tt"), tmp_path, (1.1, 1.55), "held")
+
+
+def test_only_a_kit_with_an_ngbehavior_line_has_a_run_without_it():
+    sky130 = weightdoc.probe_kit(kits.load("sky130"), "no_hsa")
+    assert "set ngbehavior=hsa" not in sky130.models["init"]
+    assert "set ngbehavior=hsa" in kits.load("sky130").models["init"]
+    assert weightdoc.probe_kit(kits.load("sg13g2"), "no_hsa") is None
+    assert weightdoc.probe_kit(kits.load("sg13g2"), "ideal") == kits.load("sg13g2")
+
+
+def _probe_run(folder, lines):
+    _fake_run(folder, (1.1, 1.325, 1.55))
+    rows = []
+    for voltage in (1.1, 1.325, 1.55):
+        for sweep in [index * 0.25 - 1.25 for index in range(11)]:
+            rows.append(f"{sweep} {voltage} " + " ".join(str(value) for value in lines))
+    (folder / "lines_w1.txt").write_text("sweep vo " + " ".join(weightdoc.UNSELECTED) + "\n" + "\n".join(rows) + "\n")
+    return folder
+
+
+@pytest.mark.parametrize("lines", [(2.31, 0.9, 0.9, 0.9, 0.9, 1.2), (1.2, 0.9, 0.9, 0.9, 0.9, 2.31)])
+def test_the_highest_unselected_line_is_read_in_either_order(tmp_path, lines):
+    found = weightdoc.read_probe(_probe_run(tmp_path / "ideal", lines), (1.1, 1.55))
+    assert sorted(found) == [1.1, 1.325, 1.55]
+    assert found[1.325]["unselected_v"] == pytest.approx(2.31)
+    assert found[1.325]["output_ua"] == pytest.approx(5.0)
+    assert found[1.325]["line_zero_v"] == pytest.approx(1.2)
+    assert found[1.1]["gain_error_pct"]["w0.25"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_a_probe_without_its_line_voltages_or_garbled_fails(tmp_path):
+    folder = _probe_run(tmp_path / "held", (0.9,) * 6)
+    text = (folder / "lines_w1.txt").read_text().split("\n")
+    (folder / "lines_w1.txt").write_text("\n".join(text[:5] + [text[5] + " 0.9"] + text[6:]))
+    with pytest.raises(window.WindowError, match="lines_w1.txt can't be read"):
+        weightdoc.read_probe(folder, (1.1, 1.55))
+    (folder / "lines_w1.txt").unlink()
+    with pytest.raises(window.WindowError, match="ngspice wrote no .*lines_w1.txt"):
+        weightdoc.read_probe(folder, (1.1, 1.55))
+    with pytest.raises(window.WindowError, match="ngspice wrote no"):
+        weightdoc.read_probe(tmp_path / "none", (1.1, 1.55))
+
+
+def _probe_figures(unselected, output, error):
+    return {voltage: {"gain_error_pct": {"w0.25": error - 0.01, "w1": error}, "output_ua": output,
+                      "line_zero_v": 1.226, "unselected_v": unselected} for voltage in (1.1, 1.325, 1.55)}
+
+
+def _probes():
+    return {"sky130": {"held": _probe_figures(0.9, 2.5, 0.8016), "no_hsa": _probe_figures(0.9, 2.5, 0.8177),
+                       "ideal": _probe_figures(2.3126, 9.9386, 1.1012), "pmos": _probe_figures(1.8, 2.5, 0.8019)}}
+
+
+def test_the_unselected_lines_are_tabled_by_drive():
+    text = "\n".join(weightdoc._unselected_section(_probes()))
+    assert "| SKY130 | ideal 2.5 uA sources from VDD | 1.325 | 2.313 | 1.226 | 9.94 | 1.101 |" in text
+    assert "| SKY130 | PMOS mirror line drivers at 2.5 uA | 1.550 | 1.800 | 1.226 | 2.50 | 0.802 |" in text
+    assert "lift the unselected lines to 2.31 V, 0.51 V above VDD, and the PMOS drivers stop at 1.80 V" in text
+
+
+def test_the_ngbehavior_figure_is_given_where_the_kit_has_the_line():
+    text = "\n".join(weightdoc._setup_section(["sky130", "sg13g2"], _probes()))
+    assert "reads 0.8177 % against 0.8016 % with it" in text
+    assert "| SKY130 | `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` | `{process}` | " \
+           "`set ngbehavior=hsa` |" in text
+    assert "psp103.osdi" in text
+    probes = _probes()
+    del probes["sky130"]["no_hsa"]
+    assert "ngbehavior=hsa` the" not in "\n".join(weightdoc._setup_section(["sky130"], probes))
+
+
+def test_unselected_lines_on_ideal_sources_rise_past_vdd_and_a_pmos_driver_stops_at_it(tmp_path):
+    kit = kits.load("sky130")
+    ends = window.read(ROOT / "build" / "sky130", kit)["window"]
+    found = weightdoc.probe(kit, ROOT / "build" / "sky130", ends, tmp_path)
+    assert set(found) == set(weightdoc.PROBES)
+    for voltage in found["held"]:
+        assert found["held"][voltage]["output_ua"] == pytest.approx(2.5, abs=0.01)
+        assert found["pmos"][voltage]["unselected_v"] <= 1.8 + 1e-3
+        assert found["pmos"][voltage]["output_ua"] == pytest.approx(2.5, abs=0.01)
+        assert found["ideal"][voltage]["unselected_v"] > 1.8 + 0.3
+        assert found["ideal"][voltage]["output_ua"] > 3 * 2.5
+
+
+# gain by weight
+
+def _gain_tables(gain=1.0, runs=weightdoc.GAIN_RUNS):
+    figures = {voltage: {"gain": gain, "gain_error_pct": abs(gain - 1) * 100} for voltage in (1.1, 1.55)}
+    return {run: figures for run, _ in runs}
+
+
+def test_the_gain_of_every_weight_is_tabled_at_both_ends():
+    windows = {"sky130": {"window": [1.1, 1.55]}}
+    text = "\n".join(weightdoc._gain_section(windows, {"sky130": {"tt": _gain_tables(0.9903648)}}))
+    assert "| corner | output (V) | 1/4 | 1/2 | 1 | 2 | 1 on line 1 | 1 on line 2 | 1 on line 3 |" in text
+    assert "| tt | 1.550 | " + " | ".join(["0.99036 (0.9635)"] * 7) + " |" in text
+
+
+def test_a_gain_table_without_a_run_or_an_end_fails():
+    windows = {"sky130": {"window": [1.1, 1.55]}}
+    with pytest.raises(window.WindowError, match="the dc run of sky130 at fs holds no run s3"):
+        weightdoc._gain_section(windows, {"sky130": {"fs": _gain_tables(runs=weightdoc.GAIN_RUNS[:-1])}})
+    with pytest.raises(window.WindowError, match="swept no output voltage of 1.2 V"):
+        weightdoc._gain_section({"sky130": {"window": [1.1, 1.2]}}, {"sky130": {"tt": _gain_tables()}})
+
+
+def test_the_views_say_the_model_holds_at_tt_only():
+    text = " ".join(weightdoc._views_section())
+    assert "holds at tt only" in text and "has not been compared at any other corner" in text

@@ -822,11 +822,13 @@ def _setup_section(names, probes):
         "`set num_threads=1` and `set ng_nomodcheck`. The init lines must be in `.spiceinit` rather than in the "
         "deck, because ngspice reads them before the netlist. The section is that of the corner's process in the "
         "DC figures below (tt, ss, ff, sf or fs).", "",
-        "| kit | model library | section | ngspice init lines |", "|---|---|---|---|"]
+        "| kit | model library | section | section of the Monte Carlo runs | ngspice init lines |",
+        "|---|---|---|---|---|"]
     for name in names:
         models = kits.load(name).models
         init = "<br>".join(f"`{line}`" for line in models.get("init", [])) or "none"
-        lines.append(f"| {name.upper()} | `{models['library']}` | `{models['section']}` | {init} |")
+        lines.append(f"| {name.upper()} | `{models['library']}` | `{models['section']}` | "
+                     f"`{models['mismatch_section']}` | {init} |")
     lines.append("")
     if _hsa_text(probes):
         lines += [" ".join(_hsa_text(probes)), ""]
@@ -873,8 +875,8 @@ def _unselected_section(probes):
         "each at VDD/2 through 1 Ohm. An ideal current source of the line bias on an unselected line has nowhere "
         "to put its current but the off gates of the mux, so the line rises above VDD until they conduct it. That "
         "current adds to the selected pair's bias on INP and INN, which raises the output at zero signal and moves "
-        "the gain. A PMOS mirror driver behaves like a held line, because its output stops at VDD and its current "
-        "falls to what the off gates leak.", "",
+        "the gain. A PMOS mirror driver can't pull its line above VDD, so its line stops at VDD and the cell reads "
+        "as it does with held lines.", "",
         f"These figures come from `python -m bodweigh.weightdoc`, which runs `benches/weight_dc.sp` at "
         f"{PROBE_CORNER} on the schematic netlists into `build/KIT/datasheet/`. Its sweeps are narrowed to the "
         "window's ends and middle and it keeps the four weights on line pair 0. The run `held` is the bench as "
@@ -917,7 +919,9 @@ def _gain_section(windows, after):
         lines += [f"### {name.upper()}", "",
                   "| corner | output (V) | " + " | ".join(label for _, label in GAIN_RUNS) + " |",
                   "|---|---|" + "---|" * len(GAIN_RUNS)]
-        for corner, tables in corners.items():
+        order = list(windows[name].get("corners", {}))
+        for corner in sorted(corners, key=lambda corner: order.index(corner) if corner in order else len(order)):
+            tables = corners[corner]
             missing = [run for run, _ in GAIN_RUNS if run not in tables]
             if missing:
                 raise window.WindowError(f"the dc run of {name} at {corner} holds no run {missing[0]}")
@@ -931,8 +935,17 @@ def _gain_section(windows, after):
     return lines
 
 
+# The model beside the extracted netlist away from tt: vamodel.deck at each corner's models, supply and temperature,
+# on the parameters, OSDI and netlist of one run of bodweigh vamodel KIT --compare. No step of make repeats it, so
+# the figures are kept here as (least, greatest) bandwidth off in % and the worst gain off in %.
+MODEL_AWAY = {"sky130": {"ss_hot_low": (15.4, 16.1, 0.044), "ff_cold_high": (-15.9, -15.2, -0.007),
+                         "sf": (-0.9, -0.2, -0.001), "fs": (-0.1, 0.5, 0.006)},
+              "sg13g2": {"ss_hot_low": (13.8, 14.9, 0.309), "ff_cold_high": (-17.2, -15.8, -0.308),
+                         "sf": (-2.3, -1.0, 0.102), "fs": (2.6, 3.9, -0.097)}}
+
+
 def _views_section():
-    return [
+    lines = [
         "## Views", "",
         "| view | file | written by |", "|---|---|---|",
         "| xschem symbols of bw_weight, bw_wcell and bw_mux4 | `symbols/CELL.sym` | `bodweigh symbols` |",
@@ -944,8 +957,18 @@ def _views_section():
         "compiled model is loaded with `pre_osdi` and takes its parameters from the kit's `.params` file.", "",
         "The Verilog-A model holds at tt only. Its parameters are taken from runs on the extracted bw_weight at tt, "
         "and `bodweigh vamodel KIT --compare` holds it within 1 % of gain and 10 % of -3 dB bandwidth of the "
-        "extracted netlist at tt alone. It has not been compared at any other corner, so a testbench away from tt "
-        "must simulate the netlists.", ""]
+        "extracted netlist at tt alone. Away from tt its bandwidth stays that of tt while the netlist's moves, so a "
+        "testbench at another corner must simulate the netlists. The table gives one run of the comparison bench "
+        "(`benches/weight_va.sp`, through the deck of `bodweigh.vamodel`) at each other locked corner, with the "
+        "corner's models, supply and temperature and the parameters, compiled model and extracted netlist of "
+        "`bodweigh vamodel KIT --compare`. `make` does not repeat this run, so its figures are fixed in the "
+        "generator of this page.", "",
+        "| kit | corner | model bandwidth against the netlist (%) | worst model gain against the netlist (%) |",
+        "|---|---|---|---|"]
+    for name, corners in MODEL_AWAY.items():
+        for corner, (least, greatest, gain) in corners.items():
+            lines.append(f"| {name.upper()} | {corner} | {least:+.1f} to {greatest:+.1f} | {gain:+.3f} |")
+    return lines + [""]
 
 
 PROBE_CORNER = "tt"
@@ -1081,6 +1104,10 @@ def write(windows, folder, results=None, sizings=None, settling=None, layouts=No
     if results:
         note += (", from the last `signoff run` of each weight configuration and, for the drawn kits, from the "
                  "schematic runs of `signoff sim`")
+    if settling:
+        note += ", from `build/KIT/settle.json`"
+    if probes:
+        note += f" and from its own runs of the dc bench at {PROBE_CORNER} in `build/KIT/datasheet/`"
     lines = DESIGN + [note + ".", ""] + PORTS + _setup_section(windows, probes or {})
     lines += _window_section(windows) + _line_section(windows, lines_after or {})
     lines += [

@@ -599,7 +599,7 @@ def test_the_unselected_lines_are_tabled_by_drive():
 def test_the_ngbehavior_figure_is_given_where_the_kit_has_the_line():
     text = "\n".join(weightdoc._setup_section(["sky130", "sg13g2"], _probes()))
     assert "reads 0.8177 % against 0.8016 % with it" in text
-    assert "| SKY130 | `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` | `{process}` | " \
+    assert "| SKY130 | `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` | `{process}` | `{process}_mm` | " \
            "`set ngbehavior=hsa` |" in text
     assert "psp103.osdi" in text
     probes = _probes()
@@ -634,6 +634,14 @@ def test_the_gain_of_every_weight_is_tabled_at_both_ends():
     assert "| tt | 1.550 | " + " | ".join(["0.99036 (0.9635)"] * 7) + " |" in text
 
 
+@pytest.mark.parametrize("order", [("fs", "tt"), ("tt", "fs")])
+def test_the_gain_table_follows_the_corners_of_the_window(order):
+    windows = {"sky130": {"window": [1.1, 1.55], "corners": {"tt": {}, "fs": {}}}}
+    runs = {corner: _gain_tables(gain) for corner, gain in zip(order, (0.99, 0.98))}
+    text = "\n".join(weightdoc._gain_section(windows, {"sky130": runs}))
+    assert text.index("| tt | 1.100 |") < text.index("| fs | 1.100 |")
+
+
 def test_a_gain_table_without_a_run_or_an_end_fails():
     windows = {"sky130": {"window": [1.1, 1.55]}}
     with pytest.raises(window.WindowError, match="the dc run of sky130 at fs holds no run s3"):
@@ -643,5 +651,7 @@ def test_a_gain_table_without_a_run_or_an_end_fails():
 
 
 def test_the_views_say_the_model_holds_at_tt_only():
-    text = " ".join(weightdoc._views_section())
-    assert "holds at tt only" in text and "has not been compared at any other corner" in text
+    text = "\n".join(weightdoc._views_section())
+    assert "holds at tt only" in text and "`make` does not repeat this run" in text
+    assert "| SKY130 | ss_hot_low | +15.4 to +16.1 | +0.044 |" in text
+    assert "| SG13G2 | ff_cold_high | -17.2 to -15.8 | -0.308 |" in text

@@ -655,3 +655,16 @@ def test_the_views_say_the_model_holds_at_tt_only():
     assert "holds at tt only" in text and "`make` does not repeat this run" in text
     assert "| SKY130 | ss_hot_low | +15.4 to +16.1 | +0.044 |" in text
     assert "| SG13G2 | ff_cold_high | -17.2 to -15.8 | -0.308 |" in text
+
+
+@pytest.mark.parametrize("stop, status", [(KeyboardInterrupt(), 130), ("SIGTERM", 143), ("SIGHUP", 129)])
+def test_a_stop_ends_with_its_status_and_writes_no_datasheet(tmp_path, monkeypatch, capsys, stop, status):
+    from bodweigh import cli
+
+    def stopped(argv):
+        raise stop if isinstance(stop, BaseException) else cli.Stopped(stop)
+
+    monkeypatch.setattr(weightdoc, "_main", stopped)
+    assert weightdoc.main([str(tmp_path / "doc")]) == status
+    assert "the datasheet was left as it was" in capsys.readouterr().err
+    assert not (tmp_path / "doc").exists()

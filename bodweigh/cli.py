@@ -79,10 +79,13 @@ def lvs_command(arguments):
         return 0
     folder = BUILD / kit.name
     files.writable(folder / "lvs.json")
+    names = klvs.drawn(kit, folder)
 
-    # every cell is run before the first line, so a run that can't finish prints only its error
-    results = klvs.check(kit, folder, klvs.drawn(kit, folder))
-    klvs.write(kit, results, folder)
+    # every cell is run before the first line, so a run that can't finish prints only its error, and the runs of
+    # the last good check stay in place until lvs.json names the new ones
+    with spice.kept(folder / "lvs") as runs:
+        results = klvs.check(kit, folder, names, runs)
+        klvs.write(kit, results, folder)
     for result in results:
         print(result.line())
     failed = [result.cell for result in results if not result.matched]

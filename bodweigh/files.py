@@ -34,19 +34,43 @@ def read_json(path, error, remedy):
         raise error(f"{path} can't be read: {said}") from None
 
 
-def read_layout(path, error):
-    """The klayout.db.Layout of a GDS; a missing or unreadable file raises error with one line that names it."""
+def given(path, error, kind, remedy=None):
+    """The path of an input file; a folder, a missing path or anything but a plain file raises error with one line
+    that names it. remedy is the step that makes the file, for a path under the build."""
+    path = Path(path)
+    if path.is_dir():
+        raise error(f"{path} is a folder, not a {kind} file")
+    if not path.exists():
+        raise error(f"{path} is missing: {remedy}" if remedy else f"{path} does not exist")
+    if not path.is_file():
+        raise error(f"{path} is not a plain file")
+    return path
+
+
+def read_layout(path, error, remedy=None):
+    """The klayout.db.Layout of a GDS; a folder, a missing or an unreadable file raises error with one line that
+    names it."""
     import klayout.db as db
 
-    path = Path(path)
-    if not path.is_file():
-        raise error(f"{path} is missing: run make first")
+    path = given(path, error, "GDS", remedy)
     layout = db.Layout()
     try:
         layout.read(str(path))
     except RuntimeError as problem:
         raise error(f"{path} can't be read as GDS: {str(problem).splitlines()[0]}") from None
     return layout
+
+
+def read_top(path, error, cell=None, remedy=None):
+    """(layout, top cell) of a GDS with exactly one top cell, which must be cell where it is given."""
+    layout = read_layout(path, error, remedy)
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        names = ", ".join(top.name for top in tops)
+        raise error(f"{path} holds {len(tops)} top cells, not one" + (f" ({names})" if names else ""))
+    if cell is not None and tops[0].name != cell:
+        raise error(f"{path} holds the top cell {tops[0].name}, not {cell}")
+    return layout, tops[0]
 
 
 def writable(*paths):

@@ -11,7 +11,8 @@ from pathlib import Path
 
 from . import cells, files, netlist, sizing
 
-# a hung deck ends the run as an error; it takes about 4 s on each cell of SG13G2
+# a hung deck or reader ends the run as an error. KLayout reports no progress that a count could bound, so these
+# stay in seconds, far beyond the 4 s of a deck and the 1 s of a reader on one cell of SG13G2 on two cores
 TIMEOUT = 300
 READ_TIMEOUT = 120
 # the deck's README asks for this KLayout or newer
@@ -95,7 +96,7 @@ def drawn(kit, folder):
     return [block.cell for entry, block in blocks if block is not None]
 
 
-def schematic(kit, folder, cell):
+def schematic(kit, folder, cell, remedy=None):
     """The deck's form of a cell's netlist, with the netlists of the cells it instantiates, and the counts of its
     device instances and of the dummies left out."""
     models = {kit.model(kind).lower() for kind in kit.devices}
@@ -107,7 +108,7 @@ def schematic(kit, folder, cell):
         name = wanted.pop(0)
         if name in circuits:
             continue
-        path = Path(folder) / f"{name}.spice"
+        path = files.given(Path(folder) / f"{name}.spice", LvsError, "netlist", remedy)
         circuits.update(netlist.subcircuits(path, LvsError))
         if name not in circuits:
             raise LvsError(f"{path} holds no subcircuit {name}")
@@ -189,8 +190,14 @@ def summary(report, cell):
     top = [pair for pair in pairs
            if any(circuit is not None and circuit.name.lower() == cell.lower()
                   for circuit in (pair.first(), pair.second()))]
+    # a layout with nothing the deck extracts, such as another kit's, leaves both netlists empty
     if len(top) != 1:
-        raise LvsError(f"{report} holds no comparison of {cell}")
+        sides = {}
+        for side, netlist in (("layout", lvs.netlist()), ("schematic", lvs.reference)):
+            name = next((circuit.name for circuit in netlist.each_circuit() if circuit.name.lower() == cell.lower()),
+                        None)
+            sides[side] = _counted(netlist, name) if name else _counted(None)
+        return dict(sides, unmatched=[], compared=False)
     top = top[0]
     if top.first() is None or top.second() is None:
         side = "layout" if top.second() is None else "schematic"
@@ -238,7 +245,7 @@ def _counted(netlist, name=None):
             "ports": circuit.pin_count()}
 
 
-def read(report, log, cell):
+def read(report, log, cell, gds=None):
     """The counts and unmatched items of a report, with the deck's own verdict."""
     report = Path(report).resolve()
     if not report.is_file():
@@ -263,6 +270,10 @@ def read(report, log, cell):
     except (ValueError, KeyError, TypeError):
         raise LvsError(f"{report} can't be read: the reader printed no summary") from None
     matched = verdict(Path(log))
+    if not data.pop("compared", True):
+        if matched:
+            raise LvsError(f"{report} holds no comparison of {cell}, though the deck's log reads a match")
+        data["unmatched"] = [f"the deck extracted no {cell} from {gds or 'the layout'}"]
     if matched and data["unmatched"]:
         matched = False
     if not matched and not data["unmatched"]:
@@ -270,14 +281,15 @@ def read(report, log, cell):
     return matched, data
 
 
-def compare(kit, gds, spice, folder, cell, timeout=TIMEOUT):
+def compare(kit, gds, spice, folder, cell, timeout=TIMEOUT, remedy=None):
     """Runs the kit's deck on one GDS against the cell's netlist in spice, in folder, and reads its report."""
     path = deck(kit)
     if path is None:
         raise LvsError(f"kit {kit.name}: its table names no KLayout LVS deck")
-    gds, folder = Path(gds).resolve(), Path(folder).resolve()
-    _readable(gds, cell)
-    text, instances, dummies = schematic(kit, spice, cell)
+    given, folder = Path(gds), Path(folder).resolve()
+    files.read_top(given, LvsError, cell, remedy)
+    gds = given.resolve()
+    text, instances, dummies = schematic(kit, spice, cell, remedy)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -292,27 +304,23 @@ def compare(kit, gds, spice, folder, cell, timeout=TIMEOUT):
     seconds = time.monotonic() - start
     if code != 0:
         raise LvsError(f"the deck ended with exit {code} on {cell}: {_said(folder / 'klayout.out')}")
-    matched, data = read(report, log, cell)
+    matched, data = read(report, log, cell, given)
     return Result(cell, matched, data["layout"], data["schematic"], data["unmatched"], instances, dummies, seconds)
 
 
-def _readable(gds, cell):
-    layout = files.read_layout(gds, LvsError)
-    if not layout.has_cell(cell):
-        raise LvsError(f"{gds} holds no cell {cell}")
-
-
-def check(kit, folder, names, timeout=TIMEOUT):
-    """Every cell's GDS under folder/gds against its netlist under folder/spice, one run at a time."""
+def check(kit, folder, names, runs, timeout=TIMEOUT):
+    """Every cell's GDS under folder/gds against its netlist under folder/spice, one run at a time, each in a folder
+    of its own under runs."""
     folder = Path(folder)
     deck(kit)
     klayout()
     if not names:
         raise LvsError(f"kit {kit.name}: the build draws no cell")
+    remedy = f"run bodweigh build {kit.name} or make first"
     for cell in names:
-        _readable((folder / "gds" / f"{cell}.gds").resolve(), cell)
-        schematic(kit, folder / "spice", cell)
-    return [compare(kit, folder / "gds" / f"{cell}.gds", folder / "spice", folder / "lvs" / cell, cell, timeout)
+        files.read_top(folder / "gds" / f"{cell}.gds", LvsError, cell, remedy)
+        schematic(kit, folder / "spice", cell, remedy)
+    return [compare(kit, folder / "gds" / f"{cell}.gds", folder / "spice", Path(runs) / cell, cell, timeout, remedy)
             for cell in names]
 
 

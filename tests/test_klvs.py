@@ -1,5 +1,13 @@
+import hashlib
+import json
+import os
 import shutil
+import signal
+import subprocess
+import sys
+import time
 from dataclasses import replace
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -80,9 +88,46 @@ def test_a_missing_gds_fails_before_any_run(kit, tmp_path):
     shutil.copytree(BUILD / "spice", tmp_path / "spice")
     (tmp_path / "gds").mkdir()
     shutil.copy(BUILD / "gds" / "bw_mirror.gds", tmp_path / "gds")
-    with pytest.raises(klvs.LvsError, match=r"bw_invamp\.gds is missing"):
-        klvs.check(kit, tmp_path, ["bw_mirror", "bw_invamp"])
+    with pytest.raises(klvs.LvsError, match=r"bw_invamp\.gds is missing: run bodweigh build sg13g2 or make first"):
+        klvs.check(kit, tmp_path, ["bw_mirror", "bw_invamp"], tmp_path / "lvs")
     assert not (tmp_path / "lvs").exists()
+
+
+def _two_tops(path):
+    layout = db.Layout()
+    layout.read(str(BUILD / "gds" / "bw_mirror.gds"))
+    layout.create_cell("bw_empty")
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("damage, says", [
+    (lambda path: path.mkdir(), r"bw_mirror\.gds is a folder, not a GDS file"),
+    (lambda path: None, r"bw_mirror\.gds does not exist"),
+    (_two_tops, r"bw_mirror\.gds holds 2 top cells, not one \(bw_empty, bw_mirror\)|"
+                r"bw_mirror\.gds holds 2 top cells, not one \(bw_mirror, bw_empty\)"),
+])
+def test_a_gds_that_is_no_single_cell_file_is_named(kit, damage, says, tmp_path):
+    gds = tmp_path / "elsewhere" / "bw_mirror.gds"
+    gds.parent.mkdir()
+    damage(gds)
+    with pytest.raises(klvs.LvsError, match=says):
+        klvs.compare(kit, gds, BUILD / "spice", tmp_path / "run", "bw_mirror")
+    assert not (tmp_path / "run").exists()
+
+
+def test_a_netlist_path_that_is_a_folder_is_named(kit, tmp_path):
+    (tmp_path / "bw_mirror.spice").mkdir()
+    with pytest.raises(klvs.LvsError, match=r"bw_mirror\.spice is a folder, not a netlist file"):
+        klvs.schematic(kit, tmp_path, "bw_mirror")
+
+
+def test_a_gds_of_the_other_kit_is_a_mismatch_that_names_it(kit, tmp_path):
+    gds = ROOT / "build" / "sky130" / "gds" / "bw_mirror.gds"
+    result = klvs.compare(kit, gds, BUILD / "spice", tmp_path / "run", "bw_mirror")
+    assert not result.matched
+    assert result.unmatched == [f"the deck extracted no bw_mirror from {gds}"]
+    assert f"bw_mirror: mismatch, layout 0 devices and 0 nets" in result.line()
 
 
 @pytest.mark.parametrize("content", ["empty", "garbled", "truncated"])
@@ -117,7 +162,9 @@ def test_the_deck_verdict_is_not_overruled_by_a_clean_cross_reference(mirror, tm
     assert data["unmatched"] == ["none in the cross reference, though the deck's log reads a mismatch"]
 
 
-def test_a_run_past_its_time_fails(kit, tmp_path):
+def test_a_run_past_its_time_fails(kit, tmp_path, monkeypatch):
+    # the stand-in klayout sleeps until it is killed, so the guard and not the machine's speed ends the run
+    monkeypatch.setenv("PATH", f"{CASES / 'hung'}{os.pathsep}{os.environ['PATH']}")
     with pytest.raises(klvs.LvsError, match="did not finish in 0.5 s"):
         klvs.compare(kit, BUILD / "gds" / "bw_mirror.gds", BUILD / "spice", tmp_path / "run", "bw_mirror",
                      timeout=0.5)
@@ -195,3 +242,90 @@ def test_a_reader_that_crashes_or_prints_nothing_fails(mirror, reader, says, tmp
     monkeypatch.setattr(klvs.sys, "executable", str(script))
     with pytest.raises(klvs.LvsError, match=says):
         klvs.read(folder / "bw_mirror.lvsdb", folder / "bw_mirror.log", "bw_mirror")
+
+
+def _checkout(root):
+    """A copy of the SG13G2 build with its earlier LVS runs, whose sizing names the package's sources in place."""
+    target = root / "build" / "sg13g2"
+    target.mkdir(parents=True)
+    for part in ("fit.json", "match.json", "lvs.json"):
+        shutil.copy(BUILD / part, target / part)
+    for part in ("spice", "gds", "lvs"):
+        shutil.copytree(BUILD / part, target / part)
+    data = json.loads((BUILD / "sizing.json").read_text())
+    for entry in data["sources"].values():
+        if not Path(entry["path"]).is_absolute():
+            entry["path"] = str(ROOT / entry["path"])
+    (target / "sizing.json").write_text(json.dumps(data))
+    return target
+
+
+def _snapshot(folder):
+    return {str(path.relative_to(folder)): hashlib.sha256(path.read_bytes()).hexdigest()
+            for path in sorted(folder.rglob("*")) if path.is_file()}
+
+
+def _named_reports(folder):
+    """The reports that lvs.json names, a relative path taken from the checkout's root."""
+    data = json.loads((folder / "lvs.json").read_text())
+    return [folder.parent.parent / entry["report"] for entry in data["cells"].values()]
+
+
+def test_a_failed_run_keeps_the_last_good_runs(tmp_path, monkeypatch, capsys):
+    folder = _checkout(tmp_path)
+    before = _snapshot(folder)
+    monkeypatch.setattr(cli, "BUILD", tmp_path / "build")
+    monkeypatch.setenv("PATH", f"{CASES / 'failing'}{os.pathsep}{os.environ['PATH']}")
+    assert cli.main(["lvs", "sg13g2"]) == 2
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert output.err.count("\n") == 1 and "the deck ended with exit 3 on bw_mirror" in output.err, output.err
+    assert _snapshot(folder) == before
+    assert not (folder / ".lvs.partial").exists()
+
+
+def test_a_good_run_replaces_the_runs_that_lvs_json_names(tmp_path, monkeypatch, capsys):
+    folder = _checkout(tmp_path)
+    (folder / "lvs" / "bw_mirror" / "klayout.out").write_text("an earlier run\n")
+    monkeypatch.setattr(cli, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(klvs, "drawn", lambda kit, folder: ["bw_mirror"])
+    assert cli.main(["lvs", "sg13g2"]) == 0
+    assert capsys.readouterr().out.startswith("bw_mirror: match")
+    reports = _named_reports(folder)
+    assert reports == [folder / "lvs" / "bw_mirror" / "bw_mirror.lvsdb"] and reports[0].is_file()
+    assert sorted(path.name for path in folder.glob("*lvs*")) == ["lvs", "lvs.json"]
+    assert (folder / "lvs" / "bw_mirror" / "klayout.out").read_text() != "an earlier run\n"
+
+
+def _in(process, root):
+    try:
+        return os.readlink(f"/proc/{process}/cwd").startswith(str(root))
+    except OSError:
+        return False
+
+
+def test_a_stopped_run_leaves_every_earlier_file(tmp_path):
+    folder = _checkout(tmp_path)
+    before = _snapshot(folder)
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    # a shell's background job starts with SIGINT ignored; the test wants it as a terminal would send it
+    running = subprocess.Popen([sys.executable, "-m", "bodweigh", "lvs", "sg13g2"], cwd=tmp_path, env=environment,
+                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                               preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
+    started = folder / ".lvs.partial" / "bw_mirror" / "klayout.out"
+    for _ in range(1200):
+        if started.is_file() or running.poll() is not None:
+            break
+        time.sleep(0.05)
+    assert started.is_file(), "the check never started a deck"
+    running.send_signal(signal.SIGINT)
+    # the stopped run ends its deck and returns within a second; no count can bound a process that may hang
+    output, errors = running.communicate(timeout=120)
+    assert running.returncode == 130, output + errors
+    assert output == ""
+    assert errors.count("\n") == 1 and "stopped by SIGINT" in errors, errors
+    assert _snapshot(folder) == before
+    assert not (folder / ".lvs.partial").exists()
+    assert all(path.is_file() for path in _named_reports(folder))
+    left = [entry for entry in os.listdir("/proc") if entry.isdigit() and _in(entry, tmp_path)]
+    assert not left, f"processes still run in the copy: {left}"

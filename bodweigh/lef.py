@@ -35,10 +35,10 @@ def routing(kit):
     return ROUTING[kit.name]
 
 
-def _reaches(folder, cell, seen=()):
+def _reaches(folder, cell, seen=(), remedy=None):
     """(ports, {port: terminal kinds}) of a cell, through the cells it instantiates: 'gate' for a transistor's gate
     and 'channel' for every other terminal."""
-    path = Path(folder) / f"{cell}.spice"
+    path = files.given(Path(folder) / f"{cell}.spice", LefError, "netlist", remedy)
     circuits = netlist.subcircuits(path, LefError)
     if cell not in circuits:
         raise LefError(f"{path} holds no subcircuit {cell}")
@@ -64,10 +64,10 @@ def _reaches(folder, cell, seen=()):
     return ports, kinds
 
 
-def pins(folder, cell):
+def pins(folder, cell, remedy=None):
     """The ports of the cell's .subckt in their order, as pins without shapes. A signal that reaches only gates is an
     input, and every other port is INOUT, since current flows both ways at the cells' analog ports."""
-    ports, kinds = _reaches(folder, cell)
+    ports, kinds = _reaches(folder, cell, remedy=remedy)
     found = []
     for port in ports:
         direction = "INPUT" if kinds[port] == {"gate"} and port not in SUPPLIES else "INOUT"
@@ -79,32 +79,28 @@ def _place(box, kit):
     return f"({box.center().x * kit.dbu:g}, {box.center().y * kit.dbu:g}) um"
 
 
-def _rectangles(region, kit):
+def _rectangles(region, kit, gds):
     """A region as rectangles that cover it exactly, in a fixed order."""
     pieces = region.merged().decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids)
     boxes = []
     for piece in pieces.each():
         if not piece.is_box():
-            raise LefError(f"the metal at {_place(piece.bbox(), kit)} is not Manhattan, and only rectangles are "
-                           f"written")
+            raise LefError(f"{gds}: the metal at {_place(piece.bbox(), kit)} is not Manhattan, and only "
+                           f"rectangles are written")
         boxes.append(piece.bbox())
     return sorted(boxes, key=lambda box: (box.bottom, box.left, box.top, box.right))
 
 
-def abstract(kit, gds, spice, cell):
+def abstract(kit, gds, spice, cell, remedy=None):
     """The LEF view of a drawn cell, from its GDS and its netlist."""
     gds = Path(gds)
-    layout = files.read_layout(gds, LefError)
-    if not layout.has_cell(cell):
-        tops = ", ".join(top.name for top in layout.top_cells()) or "none"
-        raise LefError(f"{gds} holds no cell {cell} (its top cells: {tops})")
+    layout, top = files.read_top(gds, LefError, cell, remedy)
     if abs(layout.dbu - kit.dbu) > 1e-12:
         raise LefError(f"{gds} has a database unit of {layout.dbu:g} um, not the kit's {kit.dbu:g} um")
-    top = layout.cell(cell)
     box = top.bbox()
     if box.empty():
         raise LefError(f"{gds}: {cell} is empty")
-    ports = pins(spice, cell)
+    ports = pins(spice, cell, remedy)
     by_name = {pin.name: pin for pin in ports}
     layers = routing(kit)
 
@@ -139,13 +135,13 @@ def abstract(kit, gds, spice, cell):
                                f"{Path(spice) / f'{cell}.spice'}")
             if not (db.Region(piece) - metal).is_empty():
                 raise LefError(f"{gds}: the {name} pin shape of {label} at {where} is not covered by {name} metal")
-            by_name[label].shapes.setdefault(name, []).extend(_rectangles(db.Region(piece), kit))
+            by_name[label].shapes.setdefault(name, []).extend(_rectangles(db.Region(piece), kit, gds))
         for text in texts:
             if not any(piece.inside(text.position()) for piece in pieces):
                 raise LefError(f"{gds}: the label {text.string} on {name} at ({text.x * kit.dbu:g}, "
                                f"{text.y * kit.dbu:g}) um lies on no pin shape")
         if not metal.is_empty():
-            obstructions[name] = _rectangles(metal - pinned, kit)
+            obstructions[name] = _rectangles(metal - pinned, kit, gds)
 
     for pin in ports:
         if not pin.shapes:
@@ -194,7 +190,8 @@ def _text(kit, cell, box, ports, obstructions, gds):
 def write(kit, folder, cells):
     """Writes build/KIT/lef/CELL.lef of every cell; every view is made before the first file is replaced."""
     folder = Path(folder)
-    views = {cell: abstract(kit, folder / "gds" / f"{cell}.gds", folder / "spice", cell) for cell in cells}
+    remedy = f"run bodweigh build {kit.name} or make first"
+    views = {cell: abstract(kit, folder / "gds" / f"{cell}.gds", folder / "spice", cell, remedy) for cell in cells}
     targets = {cell: folder / "lef" / f"{cell}.lef" for cell in views}
     files.writable(*targets.values())
     for cell, text in views.items():

@@ -59,12 +59,14 @@ PINS = [("met1", "VSS", (0, -100, 3000, 200)), ("met1", "VDD", (0, 2700, 3000, 3
         ("met2", "IN", (3000, 1000, 3400, 1280)), ("met3", "OUT", (1000, 2900, 1300, 3200))]
 
 
-def _draw(path, shapes=SHAPES, pins=PINS, texts=(), flip=1, name="bw_pair"):
+def _draw(path, shapes=SHAPES, pins=PINS, texts=(), flip=1, name="bw_pair", extra_top=False):
     """Writes the small cell as a GDS: its metal, a pin box and a label for each of pins, and texts alone."""
     kit = kits.load("sky130")
     layout = db.Layout()
     layout.dbu = kit.dbu
     top = layout.create_cell(name)
+    if extra_top:
+        layout.create_cell("bw_empty")
     leg = layout.create_cell("leg")
     top.insert(db.CellInstArray(leg.cell_index(), db.Trans()))
 
@@ -127,7 +129,8 @@ def _moved(rects, index, rect):
     ({"pins": _moved(PINS, 2, ("met2", "IN", (3000, 1000, 3405, 1280)))}, "IN .* is not covered by met2 metal"),
     ({"pins": _moved(PINS, 2, ("met2", "CLK", (3000, 1000, 3400, 1280)))}, "the label CLK .* is no port of bw_pair"),
     ({"shapes": dict(SHAPES, li=[(-401, 500, -230, 2000)])}, "a coordinate of 0.401 um, off the kit's 0.005 um grid"),
-    ({"name": "bw_other"}, r"holds no cell bw_pair \(its top cells: bw_other\)"),
+    ({"name": "bw_other"}, r"bw_pair\.gds holds the top cell bw_other, not bw_pair"),
+    ({"extra_top": True}, r"bw_pair\.gds holds 2 top cells, not one"),
 ])
 def test_a_cell_that_can_t_be_abstracted_fails(tmp_path, edits, says):
     with pytest.raises(lef.LefError, match=says):
@@ -141,8 +144,21 @@ def test_a_netlist_that_can_t_be_read_fails(tmp_path):
     with pytest.raises(lef.LefError, match="line 3: sky130_fd_pr__nfet_01v8 is no cell of .* and has 3 nets"):
         lef.abstract(kit, gds, tmp_path, "bw_pair")
     (tmp_path / "bw_pair.spice").unlink()
-    with pytest.raises(lef.LefError, match=r"bw_pair\.spice is missing"):
+    with pytest.raises(lef.LefError, match=r"bw_pair\.spice does not exist"):
         lef.abstract(kit, gds, tmp_path, "bw_pair")
+    (tmp_path / "bw_pair.spice").mkdir()
+    with pytest.raises(lef.LefError, match=r"bw_pair\.spice is a folder, not a netlist file"):
+        lef.abstract(kit, gds, tmp_path, "bw_pair")
+
+
+def test_a_gds_path_that_is_a_folder_or_missing_is_named(tmp_path):
+    kit = kits.load("sky130")
+    path = tmp_path / "bw_pair.gds"
+    with pytest.raises(lef.LefError, match=f"^{path} does not exist$"):
+        lef.abstract(kit, path, CASES, "bw_pair")
+    path.mkdir()
+    with pytest.raises(lef.LefError, match=f"^{path} is a folder, not a GDS file$"):
+        lef.abstract(kit, path, CASES, "bw_pair")
 
 
 def test_a_kit_without_lef_layer_names_fails(tmp_path):
@@ -227,9 +243,19 @@ def _without_label(path, name):
     layout.write(str(path))
 
 
+def _with_empty_top(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    layout.create_cell("bw_empty")
+    layout.write(str(path))
+
+
 @pytest.mark.parametrize("damage, says", [
     (lambda gds: _without_label(gds / "bw_mirror.gds", "IOUT"), r"bw_mirror\.gds: the met2 pin shape at .* no label"),
-    (lambda gds: (gds / "bw_invamp.gds").unlink(), r"bw_invamp\.gds is missing"),
+    (lambda gds: (gds / "bw_invamp.gds").unlink(), r"bw_invamp\.gds is missing: run bodweigh build sky130 or make"),
+    (lambda gds: (gds / "bw_invamp.gds").unlink() or (gds / "bw_invamp.gds").mkdir(),
+     r"bw_invamp\.gds is a folder, not a GDS file"),
+    (lambda gds: _with_empty_top(gds / "bw_mirror.gds"), r"bw_mirror\.gds holds 2 top cells, not one"),
     (lambda gds: shutil.copy(CASES / "garbled_gds.bin", gds / "bw_mux4.gds"), r"bw_mux4\.gds can't be read as GDS"),
     (lambda gds: (gds / "bw_wcell.gds").write_bytes((gds / "bw_wcell.gds").read_bytes()[:5000]),
      r"bw_wcell\.gds can't be read as GDS: Unexpected end-of-file"),

@@ -10,6 +10,7 @@ from . import files
 
 # a group's gate centroid may lie this share of the array pitch from the array's centre, in x and in y
 LIMIT = 0.01
+SLICE = re.compile(r"(MC|MD|MT2_)(\d+)")
 
 
 class CentroidError(Exception):
@@ -66,10 +67,10 @@ class Verdict:
         x0, y0 = self.centre
         lines = [f"{self.cell}: array centre at ({x0:.4f}, {y0:.4f}) um, pitch {self.pitch:.4f} um, "
                  f"limit {self.limit:.4f} um in x and in y",
-                 f"  {'group':12s} {'units':>5s} {'x (um)':>10s} {'y (um)':>10s} {'dx (um)':>9s} {'dy (um)':>9s}"]
+                 f"  {'group':16s} {'units':>5s} {'x (um)':>10s} {'y (um)':>10s} {'dx (um)':>9s} {'dy (um)':>9s}"]
         for group in self.groups:
             x, y, dx, dy = (_shown(value) for value in (group.x, group.y, group.x - x0, group.y - y0))
-            lines.append(f"  {group.name:12s} {group.units:5d} {x:10.4f} {y:10.4f} {dx:9.4f} {dy:9.4f}")
+            lines.append(f"  {group.name:16s} {group.units:5d} {x:10.4f} {y:10.4f} {dx:9.4f} {dy:9.4f}")
         return lines + [f"{self.cell}: {problem}" for problem in self.problems]
 
 
@@ -85,14 +86,10 @@ def _layers(kit, layout, l2n):
     return layer
 
 
-def _extract(kit, path):
+def _extract(kit, path, remedy=None):
     """The transistors of the GDS's one top cell, flattened, and its port labels by net."""
     path = Path(path)
-    layout = files.read_layout(path, CentroidError)
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise CentroidError(f"{path} holds {len(tops)} top cells, not one")
-    top = tops[0]
+    layout, top = files.read_top(path, CentroidError, remedy=remedy)
     layout.flatten(top.cell_index(), -1, True)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     layer = _layers(kit, layout, l2n)
@@ -188,7 +185,7 @@ def _centre(polygon):
     return x / (3 * twice), y / (3 * twice)
 
 
-def _units(gates, ports):
+def _units(path, gates, ports):
     """Transistors joined into composite units through middle nets: an unlabelled net that only the source or
     drain of two transistors of one kind and gate reach, whose other ends differ."""
     touches = {}
@@ -210,7 +207,7 @@ def _units(gates, ports):
             continue
         for index in indices:
             if index in middles:
-                raise CentroidError(f"transistor on {gates[index].gate} sits in a stack of more than two")
+                raise CentroidError(f"{path}: a transistor on {gates[index].gate} sits in a stack of more than two")
             middles[index] = (net, indices, outer)
     units, done = [], set()
     for index, gate in enumerate(gates):
@@ -230,19 +227,19 @@ def _other(ends, net):
     return second if first == net else first
 
 
-def _need(cell, ports, *names):
+def _need(path, cell, ports, *names):
     for name in names:
         if name not in ports:
-            raise CentroidError(f"{cell}: the GDS carries no port label {name}")
+            raise CentroidError(f"{path}: {cell} carries no port label {name}")
 
 
 def _dummies(units, kind):
     return [unit for unit in units if unit.kind == kind and unit.gate == "VSS" and "VSS" in unit.ends]
 
 
-def _mirror_groups(cell, units, ports):
+def _mirror_groups(path, cell, units, ports):
     """MI, the diode on IIN, and MO from IOUT, both from VSS."""
-    _need(cell, ports, "IIN", "IOUT", "VSS")
+    _need(path, cell, ports, "IIN", "IOUT", "VSS")
     groups = {"MI": [], "MO": []}
     for unit in units:
         if unit.kind == "nmos" and unit.gate == "IIN" and "VSS" in unit.ends:
@@ -250,24 +247,25 @@ def _mirror_groups(cell, units, ports):
             if other in ("IIN", "IOUT"):
                 groups["MI" if other == "IIN" else "MO"].append(unit)
     sources = {name: "VSS" for name in groups}
-    return groups, sources, [], _dummies(units, "nmos")
+    return groups, sources, [], [], _dummies(units, "nmos")
 
 
-def _weight_groups(cell, units, ports):
+def _weight_groups(path, cell, units, ports):
     """MA and MB, the diodes that share SI; the slices, whose gates sit on MA's or MB's gate net and which share a
     source node other than SI; the tails from SI or a slice's source node to VSS. MA's side is the one whose slices
     reach OUTP through one transistor."""
-    _need(cell, ports, "VSS", "OUTP")
+    _need(path, cell, ports, "VSS", "OUTP")
     nmos = [unit for unit in units if unit.kind == "nmos"]
     inputs = {}
     for unit in nmos:
         if unit.gate in unit.ends and "VSS" not in unit.ends:
             inputs.setdefault(unit.gate, []).append(unit)
     if len(inputs) != 2:
-        raise CentroidError(f"{cell}: {len(inputs)} nets carry diode-connected units off VSS, not two (MA and MB)")
+        raise CentroidError(f"{path}: {len(inputs)} nets of {cell} carry diode-connected units off VSS, not two "
+                            f"(MA and MB)")
     commons = {unit.other(gate) for gate, group in inputs.items() for unit in group}
     if len(commons) != 1:
-        raise CentroidError(f"{cell}: MA and MB share no common node")
+        raise CentroidError(f"{path}: MA and MB of {cell} share no common node")
     common = commons.pop()
 
     # slices by their common source node
@@ -279,7 +277,8 @@ def _weight_groups(cell, units, ports):
         for unit in side:
             source = [end for end in unit.ends if end in sources]
             if len(source) != 1:
-                raise CentroidError(f"{cell}: a unit gated by {gate} shares no source node with the other side")
+                raise CentroidError(f"{path}: a unit of {cell} gated by {gate} shares no source node with the "
+                                    f"other side")
             slices[gate].setdefault(source[0], []).append(unit)
 
     # the side whose drains reach OUTP
@@ -288,38 +287,57 @@ def _weight_groups(cell, units, ports):
         return any("OUTP" in unit.ends and set(unit.ends) & drains for unit in units)
     positive = [gate for gate in inputs if reaches(gate)]
     if len(positive) != 1:
-        raise CentroidError(f"{cell}: the slices of {len(positive)} sides reach OUTP, not one")
+        raise CentroidError(f"{path}: the slices of {len(positive)} sides of {cell} reach OUTP, not one")
     gate_p = positive[0]
     gate_n = next(gate for gate in inputs if gate != gate_p)
 
-    # slices by count, equal counts by the place of their leftmost gate, since the GDS names no slice
+    # slices by count, and slices of equal count by the place of their leftmost gate
+    def count(source):
+        return len(slices[gate_p].get(source, []))
+
     def order(source):
-        group = slices[gate_p].get(source, [])
-        places = [(device.x, device.y) for unit in group for device in unit.devices]
-        return len(group), min(places, default=(0.0, 0.0))
+        places = [(device.x, device.y) for unit in slices[gate_p].get(source, []) for device in unit.devices]
+        return count(source), min(places, default=(0.0, 0.0))
     groups = {"MA": inputs[gate_p], "MB": inputs[gate_n], "MT1": []}
     named = {"MA": common, "MB": common, "MT1": "VSS"}
     partners = [("MA", "MB")]
     tails = {common: "MT1"}
-    for index, source in enumerate(sorted(sources, key=order)):
-        for prefix, gate in (("MC", gate_p), ("MD", gate_n)):
-            groups[f"{prefix}{index}"] = slices[gate].get(source, [])
-            named[f"{prefix}{index}"] = source
-        groups[f"MT2_{index}"] = []
-        named[f"MT2_{index}"] = "VSS"
-        tails[source] = f"MT2_{index}"
-        partners.append((f"MC{index}", f"MD{index}"))
+    ordered = sorted(sources, key=order)
+    counts = Counter(count(source) for source in ordered)
+    taken = Counter()
+    triples = []
+    for index, source in enumerate(ordered):
+        # the GDS names no slice, so slices that share a unit count are named by place, not by a netlist number
+        if counts[count(source)] == 1:
+            triple = (f"MC{index}", f"MD{index}", f"MT2_{index}")
+        else:
+            place = _place(taken[count(source)], counts[count(source)])
+            taken[count(source)] += 1
+            triple = (f"MC {place}", f"MD {place}", f"MT2 {place}")
+        for name, gate in zip(triple, (gate_p, gate_n)):
+            groups[name] = slices[gate].get(source, [])
+            named[name] = source
+        groups[triple[2]] = []
+        named[triple[2]] = "VSS"
+        tails[source] = triple[2]
+        partners.append(triple[:2])
+        triples.append(triple)
     for unit in nmos:
         if "VSS" in unit.ends and unit.other("VSS") in tails and unit.gate != "VSS":
             groups[tails[unit.other("VSS")]].append(unit)
-    return groups, named, partners, _dummies(units, "nmos")
+    return groups, named, partners, triples, _dummies(units, "nmos")
+
+
+def _place(rank, count):
+    """The place of a slice among count slices of one unit count, from the left."""
+    return ("left", "right")[rank] if count == 2 else f"{rank + 1} from the left"
 
 
 # how the groups of each matched cell are found; the build draws every one on every kit
 CELLS = {"bw_mirror": _mirror_groups, "bw_wcell": _weight_groups, "bw_weight": _weight_groups}
 
 
-def _split(name, units, source):
+def _split(path, name, units, source):
     """A group's transistors, or its bottoms (on the source node) and tops where its units are composite."""
     sizes = {len(unit.devices) for unit in units}
     if sizes == {2}:
@@ -331,30 +349,31 @@ def _split(name, units, source):
             tops.append(second if bottom is first else first)
         return {f"{name} bottom": bottoms, f"{name} top": tops}
     if len(sizes) > 1:
-        raise CentroidError(f"{name} mixes composite and single units")
+        raise CentroidError(f"{path}: {name} mixes composite and single units")
     return {name: [unit.devices[0] for unit in units]}
 
 
-def _pitch(cell, reference, array, dbu):
+def _pitch(path, cell, reference, array, dbu):
     """The finger pitch of the row that holds the reference group's lowest gate: the commonest spacing of its gate
     centres, the smaller of two equally common ones, so that a few moved gates do not change it."""
     first = min(reference, key=lambda gate: (gate.y, gate.x))
     row = sorted(round(gate.x / dbu) for gate in array if gate.box[1] <= first.y <= gate.box[3])
     spacings = Counter(second - first for first, second in zip(row, row[1:]))
     if not spacings:
-        raise CentroidError(f"{cell}: the row of the first matched gate holds no other gate, so it has no pitch")
+        raise CentroidError(f"{path}: the row of the first matched gate of {cell} holds no other gate, so it has no "
+                            f"pitch")
     most = max(spacings.values())
     return min(spacing for spacing, count in spacings.items() if count == most) * dbu
 
 
-def judge(kit, path, expected=None):
+def judge(kit, path, expected=None, remedy=None):
     """The centroid of every matched group of the cell in the GDS against the centre of its array, and the unit
     counts of partner groups and, where given, of the description."""
-    cell, gates, ports = _extract(kit, path)
+    cell, gates, ports = _extract(kit, path, remedy)
     if cell not in CELLS:
         raise CentroidError(f"{path}: the top cell {cell} has no matched groups known to the check")
-    units = _units(gates, ports)
-    groups, sources, partners, dummies = CELLS[cell](cell, units, ports)
+    units = _units(path, gates, ports)
+    groups, sources, partners, triples, dummies = CELLS[cell](path, cell, units, ports)
     problems = []
     for name, members in groups.items():
         if not members:
@@ -363,22 +382,19 @@ def judge(kit, path, expected=None):
         if len(groups[first]) != len(groups[second]):
             problems.append(f"{first} has {len(groups[first])} units and its partner {second} {len(groups[second])}")
     if expected is not None:
-        for name in sorted(set(expected) | set(groups)):
-            found, wanted = len(groups.get(name, [])), expected.get(name, 0)
-            if found != wanted:
-                problems.append(f"{name} has {found} units where the description has {wanted}")
+        problems += _against(expected, groups, triples)
     split = {}
     for name, members in groups.items():
         if members:
-            split.update(_split(name, members, sources[name]))
+            split.update(_split(path, name, members, sources[name]))
     if not split:
-        raise CentroidError(f"{cell}: no matched group was found")
+        raise CentroidError(f"{path}: no matched group of {cell} was found")
 
     array = [gate for members in split.values() for gate in members]
     array += [device for unit in dummies for device in unit.devices]
     x0 = (min(gate.box[0] for gate in array) + max(gate.box[2] for gate in array)) / 2
     y0 = (min(gate.box[1] for gate in array) + max(gate.box[3] for gate in array)) / 2
-    pitch = _pitch(cell, next(iter(split.values())), array, kit.dbu)
+    pitch = _pitch(path, cell, next(iter(split.values())), array, kit.dbu)
     limit = LIMIT * pitch
     found = []
     for name, members in split.items():
@@ -391,6 +407,33 @@ def judge(kit, path, expected=None):
                 problems.append(f"{name} is off the common centre by {abs(distance):.4f} um in {axis}, over the "
                                 f"limit of {limit:.4f} um")
     return Verdict(cell, (x0, y0), pitch, limit, found, problems)
+
+
+def _against(expected, groups, triples):
+    """The unit counts that differ from the description. Slices are compared as a set of (MC, MD, MT2) counts,
+    since the check can't tell which netlist slice a slice of a shared count is."""
+    problems = []
+    sliced = {name for triple in triples for name in triple}
+    plain = {name: count for name, count in expected.items() if not SLICE.fullmatch(name)}
+    for name in sorted(set(plain) | (set(groups) - sliced)):
+        found, wanted = len(groups.get(name, [])), plain.get(name, 0)
+        if found != wanted:
+            problems.append(f"{name} has {found} units where the description has {wanted}")
+    described = {}
+    for name, count in expected.items():
+        match = SLICE.fullmatch(name)
+        if match:
+            described.setdefault(int(match[2]), {})[match[1]] = count
+    wanted = sorted(tuple(counts.get(prefix, 0) for prefix in ("MC", "MD", "MT2_")) for counts in described.values())
+    found = sorted(tuple(len(groups[name]) for name in triple) for triple in triples)
+    if found != wanted:
+        problems.append(f"the slices hold {_listed(found)} units of MC, MD and MT2 where the description has "
+                        f"{_listed(wanted)}")
+    return problems
+
+
+def _listed(counts):
+    return ", ".join("/".join(str(count) for count in triple) for triple in counts) or "none"
 
 
 def expected(block):

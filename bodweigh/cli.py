@@ -51,6 +51,7 @@ def centroid_command(arguments):
     kit = kits.load(arguments.kit)
     if arguments.gds:
         targets = [(Path(arguments.gds), None)]
+        remedy = None
     else:
         folder = BUILD / kit.name
         sizes = sizing.read_all(folder, kit)
@@ -58,9 +59,10 @@ def centroid_command(arguments):
                   if block is not None}
         targets = [(folder / "gds" / f"{cell}.gds", centroid.expected(blocks[cell].flattened()))
                    for cell in centroid.CELLS]
+        remedy = f"run bodweigh build {kit.name} or make first"
 
     # every GDS is judged before the first line, so one that can't be read prints only its error
-    verdicts = [centroid.judge(kit, path, wanted) for path, wanted in targets]
+    verdicts = [centroid.judge(kit, path, wanted, remedy) for path, wanted in targets]
     for verdict in verdicts:
         print("\n".join(verdict.lines()))
     failed = [verdict.cell for verdict in verdicts if not verdict.passed]

@@ -1,5 +1,5 @@
 # the cell without its port labels
 base = "wcell.toml"
 expect = "error"
-says = "the GDS carries no port label"
+says = "bw_wcell carries no port label"
 ports = []

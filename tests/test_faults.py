@@ -3,11 +3,13 @@ import os
 import shutil
 import subprocess
 import sys
+import tomllib
 
 import klayout.db as db
 import pytest
 
 from bench_deck import ROOT
+from bodweigh import kit as kits
 
 # the faults planted in the layout or the description, and the cells each must change
 DRAWN = ("bw_mirror", "bw_invamp", "bw_wcell", "bw_mux4", "bw_weight")
@@ -89,12 +91,12 @@ def test_fault_builds_and_changes_its_cells(name, clean, patched):
         assert not same, f"{name} leaves the {kit} layout of {', '.join(same)} as it was"
 
 
-def _pair_row_spacings(path, width, length):
+def _pair_row_spacings(kit, path, width, length):
     """Gate-to-gate spacings of a row of pair units in the drawn cell, from its poly and diffusion alone."""
     layout = db.Layout()
     layout.read(str(path))
     top = layout.top_cell()
-    poly, diff = (db.Region(top.begin_shapes_rec(layout.find_layer(*layer))) for layer in ((66, 20), (65, 20)))
+    poly, diff = (db.Region(top.begin_shapes_rec(layout.find_layer(*kit.layer(name)))) for name in ("poly", "diff"))
     rows = {}
     for gate in (poly & diff).each():
         box = gate.bbox()
@@ -104,26 +106,40 @@ def _pair_row_spacings(path, width, length):
     return [(second - first) * layout.dbu for first, second in zip(row, row[1:])]
 
 
-def test_aabb_is_caught_at_the_hand_calculated_distance(clean, patched):
-    """In the patched row the runs between the dummies hold 8, 8, 4, 2 and 2 units, with the finger pitch p inside a
-    run and the wider spacing b between runs. The MA and MB run then starts 2b + 7p from the left dummy and ends
-    4b + 5p from the right one, so its centre lies p - b from the array's centre. MA takes slots 0, 1, 4 and 5 of
-    the run and MB slots 2, 3, 6 and 7, one pitch either side of the run's centre, so MA lies b to the left of the
-    array's centre and MB 2p - b to the right."""
-    pair = json.loads((ROOT / "build" / "sky130" / "sizing.json").read_text())["blocks"]["wcell"]["pair"]
-    spacings = _pair_row_spacings(clean / "bw_wcell.gds", pair["w"], pair["l"])
-    pitch, run_space = min(spacings), max(spacings)
-    assert len(spacings) == 25 and spacings.count(run_space) == 6
-    root = patched("aabb").parent.parent.parent
-    done = subprocess.run([sys.executable, "-m", "bodweigh", "centroid", "sky130"], cwd=root, capture_output=True,
+def _centroid(root, kit):
+    """Exit status, output and {group: dx} of the centroid check run in a built copy."""
+    done = subprocess.run([sys.executable, "-m", "bodweigh", "centroid", kit], cwd=root, capture_output=True,
                           text=True, timeout=120, env=dict(os.environ, PYTHONPATH=str(root)))
-    assert done.returncode == 1, done.stdout + done.stderr
     printed = {}
     for line in done.stdout.splitlines():
         words = line.split()
-        if line.startswith("  M") and len(words) == 6:
-            printed.setdefault(words[0], float(words[4]))
-    grid = 0.005
+        if line.startswith("  M") and len(words) >= 6:
+            printed.setdefault(" ".join(words[:-5]), float(words[-2]))
+    return done.returncode, done.stdout + done.stderr, printed
+
+
+def test_aabb_is_caught_at_the_hand_calculated_distance(clean, patched):
+    """In the patched SKY130 row the runs between the dummies hold 8, 8, 4, 2 and 2 units, with the finger pitch p
+    inside a run and the wider spacing b between runs. The MA and MB run then starts 2b + 7p from the left dummy and
+    ends 4b + 5p from the right one, so its centre lies p - b from the array's centre. MA takes slots 0, 1, 4 and 5
+    of the run and MB slots 2, 3, 6 and 7, one pitch either side of the run's centre, so MA lies b to the left of
+    the array's centre and MB 2p - b to the right."""
+    kit = kits.load("sky130")
+    pair = json.loads((ROOT / "build" / "sky130" / "sizing.json").read_text())["blocks"]["wcell"]["pair"]
+    spacings = _pair_row_spacings(kit, clean / "bw_wcell.gds", pair["w"], pair["l"])
+    pitch, run_space = min(spacings), max(spacings)
+    assert len(spacings) == 25 and spacings.count(run_space) == 6
+    status, output, printed = _centroid(patched("aabb").parent.parent.parent, "sky130")
+    assert status == 1, output
+    grid = kit.grid
     assert abs(printed["MA"] - -run_space) <= grid, printed
     assert abs(printed["MB"] - (2 * pitch - run_space)) <= grid, printed
-    assert "bw_weight: MA is off the common centre" in done.stdout
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_aabb_is_named_as_its_signoff_fault_says(kit, patched):
+    faults = tomllib.loads((ROOT / "signoff" / f"weight_{kit}.toml").read_text())["fault"]
+    says = next(fault["says"] for fault in faults if fault["name"] == "aabb")
+    status, output, printed = _centroid(patched("aabb").parent.parent.parent, kit)
+    assert status == 1, output
+    assert f"bw_weight: {says}" in output and f"bw_wcell: {says}" in output, output

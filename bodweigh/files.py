@@ -78,6 +78,8 @@ def writable(*paths):
     a new file."""
     for path in paths:
         path = Path(path)
+        if path.is_dir():
+            raise IsADirectoryError(21, "it is a folder, not a file", str(path))
         if path.exists() and not path.is_file():
             raise IsADirectoryError(21, "it is not a plain file", str(path))
         parent = path.parent

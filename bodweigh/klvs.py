@@ -11,10 +11,13 @@ from pathlib import Path
 
 from . import cells, files, netlist, sizing
 
-# a hung deck or reader ends the run as an error. KLayout reports no progress that a count could bound, so these
-# stay in seconds, far beyond the 4 s of a deck and the 1 s of a reader on one cell of SG13G2 on two cores
+# a hung deck ends the run as an error. The deck reports no progress that a count could bound, so the guard is in
+# seconds, far beyond the 3.3 s that the slowest cell of SG13G2 takes on two cores
 TIMEOUT = 300
+# a hung reader of a report ends the run as an error, in seconds for the same reason, against 0.8 s on two cores
 READ_TIMEOUT = 120
+# klayout -b -v answers in 0.3 s and prints nothing until it is done, so its guard is in seconds too
+VERSION_TIMEOUT = 60
 # the deck's README asks for this KLayout or newer
 LEAST_KLAYOUT = (0, 30, 2)
 # the deck's closing line in its log, after compare and flag_missing_ports
@@ -82,10 +85,10 @@ def klayout():
     if shutil.which("klayout") is None:
         raise LvsError("klayout is not on PATH")
     try:
-        done = subprocess.run(["klayout", "-b", "-v"], capture_output=True, text=True, timeout=60,
+        done = subprocess.run(["klayout", "-b", "-v"], capture_output=True, text=True, timeout=VERSION_TIMEOUT,
                               stdin=subprocess.DEVNULL)
     except subprocess.TimeoutExpired:
-        raise LvsError("klayout -b -v did not answer in 60 s") from None
+        raise LvsError(f"klayout -b -v did not answer in {VERSION_TIMEOUT} s") from None
     return version(done.stdout + done.stderr)
 
 

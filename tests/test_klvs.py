@@ -170,6 +170,18 @@ def test_a_run_past_its_time_fails(kit, tmp_path, monkeypatch):
                      timeout=0.5)
 
 
+def test_a_hung_reader_or_version_query_fails(mirror, tmp_path, monkeypatch):
+    _, folder = mirror
+    monkeypatch.setattr(klvs.sys, "executable", str(CASES / "hung" / "klayout"))
+    monkeypatch.setattr(klvs, "READ_TIMEOUT", 0.5)
+    with pytest.raises(klvs.LvsError, match=r"bw_mirror\.lvsdb was not read in 0.5 s"):
+        klvs.read(folder / "bw_mirror.lvsdb", folder / "bw_mirror.log", "bw_mirror")
+    monkeypatch.setenv("PATH", f"{CASES / 'hung'}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setattr(klvs, "VERSION_TIMEOUT", 0.5)
+    with pytest.raises(klvs.LvsError, match="klayout -b -v did not answer in 0.5 s"):
+        klvs.klayout()
+
+
 def test_a_deck_that_does_not_exist_fails(kit, tmp_path, monkeypatch, capsys):
     nodeck = replace(kit, lvs_deck=str(tmp_path / "sg13g2.lvs"))
     with pytest.raises(klvs.LvsError, match="does not exist"):

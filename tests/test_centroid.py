@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -83,12 +84,14 @@ def test_exit_codes_of_a_judged_gds(tmp_path):
 
 
 @pytest.mark.parametrize("content, says", [(None, "does not exist"), ("folder", "is a folder, not a GDS file"),
-                                           (b"", "can't be read as GDS"),
+                                           ("fifo", "is not a plain file"), (b"", "can't be read as GDS"),
                                            (b"\x00\x06\x00\x02garbled" * 8, "can't be read as GDS")])
 def test_a_missing_or_unreadable_gds_fails_in_one_line(content, says, tmp_path):
     path = tmp_path / "bw_wcell.gds"
     if content == "folder":
         path.mkdir()
+    elif content == "fifo":
+        os.mkfifo(path)
     elif content is not None:
         path.write_bytes(content)
     done = _run("sky130", "--gds", str(path))

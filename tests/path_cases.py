@@ -1,0 +1,109 @@
+import hashlib
+import json
+import shlex
+import shutil
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+
+from bench_deck import ROOT
+from bodweigh import cli, klvs
+
+PARTS = ("fit.json", "match.json", "lvs.json", "spice", "gds", "lvs", "lef")
+
+
+def load(path):
+    return tomllib.loads(Path(path).read_text())["case"]
+
+
+def checkout(root):
+    """A copy of both kits' builds under root, whose sizings name the package's sources in place."""
+    for kit in ("sky130", "sg13g2"):
+        source, target = ROOT / "build" / kit, root / "build" / kit
+        target.mkdir(parents=True)
+        for part in PARTS:
+            if (source / part).is_dir():
+                shutil.copytree(source / part, target / part)
+            elif (source / part).is_file():
+                shutil.copy(source / part, target / part)
+        data = json.loads((source / "sizing.json").read_text())
+        for entry in data["sources"].values():
+            if not Path(entry["path"]).is_absolute():
+                entry["path"] = str(ROOT / entry["path"])
+        (target / "sizing.json").write_text(json.dumps(data))
+    return root
+
+
+def _without_labels(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    for index in layout.layer_indexes():
+        for shape in list(top.shapes(index).each()):
+            if shape.is_text():
+                top.shapes(index).erase(shape)
+    layout.write(str(path))
+
+
+def _with_empty_top(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    layout.create_cell("bw_empty")
+    layout.write(str(path))
+
+
+def damage(root, case):
+    path = root / case["file"]
+    kind = case["damage"]
+    if kind in ("folder", "missing"):
+        path.unlink(missing_ok=True)
+        if kind == "folder":
+            path.mkdir(parents=True)
+    elif kind == "second_top":
+        _with_empty_top(path)
+    elif kind == "other_kit":
+        shutil.copy(root / case["file"].replace("sg13g2", "sky130"), path)
+    elif kind == "no_labels":
+        path.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(root / case["source"], path)
+        _without_labels(path)
+    else:
+        raise ValueError(f"the case {case['name']} names no known damage {kind!r}")
+
+
+def snapshot(folder):
+    return {str(path.relative_to(folder)): hashlib.sha256(path.read_bytes()).hexdigest()
+            for path in sorted(folder.rglob("*")) if path.is_file()}
+
+
+def run(case, root, monkeypatch, capsys):
+    """Damages a copy of the builds as the case says, runs its command from the copy's root and returns the list
+    of what differs from the case."""
+    checkout(root)
+    damage(root, case)
+    before = snapshot(root / "build")
+    monkeypatch.chdir(root)
+    if "cells" in case:
+        monkeypatch.setattr(klvs, "drawn", lambda kit, folder: case["cells"])
+    status = cli.main(shlex.split(case["run"]))
+    output, errors = capsys.readouterr()
+    failures = []
+    if status != case["exit"]:
+        failures.append(f"exit {status}, not {case['exit']}")
+    if case["exit"] == 2:
+        if errors.count("\n") != 1 or "Traceback" in errors:
+            failures.append(f"stderr is not one line: {errors!r}")
+        if case["says"] not in errors:
+            failures.append(f"stderr {errors!r} does not say {case['says']!r}")
+        if output:
+            failures.append(f"stdout is not empty: {output!r}")
+        if snapshot(root / "build") != before:
+            failures.append("the build's files changed")
+    elif case["says"] not in output:
+        failures.append(f"stdout {output!r} does not say {case['says']!r}")
+    for record in (root / "build").glob("*/lvs.json"):
+        for cell, entry in json.loads(record.read_text())["cells"].items():
+            if not (root / entry["report"]).is_file():
+                failures.append(f"{record} names the report {entry['report']} of {cell}, which is gone")
+    return failures

@@ -59,7 +59,7 @@ def centroid_command(arguments):
                   if block is not None}
         targets = [(folder / "gds" / f"{cell}.gds", centroid.expected(blocks[cell].flattened()))
                    for cell in centroid.CELLS]
-        remedy = f"run bodweigh build {kit.name} or make first"
+        remedy = files.rebuild(kit)
 
     # every GDS is judged before the first line, so one that can't be read prints only its error
     verdicts = [centroid.judge(kit, path, wanted, remedy) for path, wanted in targets]

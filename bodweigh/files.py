@@ -47,6 +47,11 @@ def given(path, error, kind, remedy=None):
     return path
 
 
+def rebuild(kit):
+    """The remedy of a missing file of the kit's build."""
+    return f"run bodweigh build {kit.name} or make first"
+
+
 def read_layout(path, error, remedy=None):
     """The klayout.db.Layout of a GDS; a folder, a missing or an unreadable file raises error with one line that
     names it."""

@@ -319,7 +319,7 @@ def check(kit, folder, names, runs, timeout=TIMEOUT):
     klayout()
     if not names:
         raise LvsError(f"kit {kit.name}: the build draws no cell")
-    remedy = f"run bodweigh build {kit.name} or make first"
+    remedy = files.rebuild(kit)
     for cell in names:
         files.read_top(folder / "gds" / f"{cell}.gds", LvsError, cell, remedy)
         schematic(kit, folder / "spice", cell, remedy)

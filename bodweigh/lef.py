@@ -190,7 +190,7 @@ def _text(kit, cell, box, ports, obstructions, gds):
 def write(kit, folder, cells):
     """Writes build/KIT/lef/CELL.lef of every cell; every view is made before the first file is replaced."""
     folder = Path(folder)
-    remedy = f"run bodweigh build {kit.name} or make first"
+    remedy = files.rebuild(kit)
     views = {cell: abstract(kit, folder / "gds" / f"{cell}.gds", folder / "spice", cell, remedy) for cell in cells}
     targets = {cell: folder / "lef" / f"{cell}.lef" for cell in views}
     files.writable(*targets.values())

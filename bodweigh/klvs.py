@@ -12,7 +12,7 @@ from pathlib import Path
 from . import cells, files, netlist, sizing
 
 # a hung deck ends the run as an error. The deck reports no progress that a count could bound, so the guard is in
-# seconds, far beyond the 3.3 s that the slowest cell of SG13G2 takes on two cores
+# seconds, far beyond the 3 to 4 s that a cell of SG13G2 takes on two cores
 TIMEOUT = 300
 # a hung reader of a report ends the run as an error, in seconds for the same reason, against 0.8 s on two cores
 READ_TIMEOUT = 120

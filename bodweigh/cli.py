@@ -51,6 +51,7 @@ def centroid_command(arguments):
     kit = kits.load(arguments.kit)
     if arguments.gds:
         targets = [(Path(arguments.gds), None)]
+        remedy = None
     else:
         folder = BUILD / kit.name
         sizes = sizing.read_all(folder, kit)
@@ -58,9 +59,10 @@ def centroid_command(arguments):
                   if block is not None}
         targets = [(folder / "gds" / f"{cell}.gds", centroid.expected(blocks[cell].flattened()))
                    for cell in centroid.CELLS]
+        remedy = files.rebuild(kit)
 
     # every GDS is judged before the first line, so one that can't be read prints only its error
-    verdicts = [centroid.judge(kit, path, wanted) for path, wanted in targets]
+    verdicts = [centroid.judge(kit, path, wanted, remedy) for path, wanted in targets]
     for verdict in verdicts:
         print("\n".join(verdict.lines()))
     failed = [verdict.cell for verdict in verdicts if not verdict.passed]
@@ -79,10 +81,13 @@ def lvs_command(arguments):
         return 0
     folder = BUILD / kit.name
     files.writable(folder / "lvs.json")
+    names = klvs.drawn(kit, folder)
 
-    # every cell is run before the first line, so a run that can't finish prints only its error
-    results = klvs.check(kit, folder, klvs.drawn(kit, folder))
-    klvs.write(kit, results, folder)
+    # every cell is run before the first line, so a run that can't finish prints only its error, and the runs of
+    # the last good check stay in place until lvs.json names the new ones
+    with spice.kept(folder / "lvs") as runs:
+        results = klvs.check(kit, folder, names, runs)
+        klvs.write(kit, results, folder)
     for result in results:
         print(result.line())
     failed = [result.cell for result in results if not result.matched]

@@ -34,13 +34,30 @@ def read_json(path, error, remedy):
         raise error(f"{path} can't be read: {said}") from None
 
 
-def read_layout(path, error):
-    """The klayout.db.Layout of a GDS; a missing or unreadable file raises error with one line that names it."""
+def given(path, error, kind, remedy=None):
+    """The path of an input file; a folder, a missing path or anything but a plain file raises error with one line
+    that names it. remedy is the step that makes the file, for a path under the build."""
+    path = Path(path)
+    if path.is_dir():
+        raise error(f"{path} is a folder, not a {kind} file")
+    if not path.exists():
+        raise error(f"{path} is missing: {remedy}" if remedy else f"{path} does not exist")
+    if not path.is_file():
+        raise error(f"{path} is not a plain file")
+    return path
+
+
+def rebuild(kit):
+    """The remedy of a missing file of the kit's build."""
+    return f"run bodweigh build {kit.name} or make first"
+
+
+def read_layout(path, error, remedy=None):
+    """The klayout.db.Layout of a GDS; a folder, a missing or an unreadable file raises error with one line that
+    names it."""
     import klayout.db as db
 
-    path = Path(path)
-    if not path.is_file():
-        raise error(f"{path} is missing: run make first")
+    path = given(path, error, "GDS", remedy)
     layout = db.Layout()
     try:
         layout.read(str(path))
@@ -49,11 +66,25 @@ def read_layout(path, error):
     return layout
 
 
+def read_top(path, error, cell=None, remedy=None):
+    """(layout, top cell) of a GDS with exactly one top cell, which must be cell where it is given."""
+    layout = read_layout(path, error, remedy)
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        names = ", ".join(top.name for top in tops)
+        raise error(f"{path} holds {len(tops)} top cells, not one" + (f" ({names})" if names else ""))
+    if cell is not None and tops[0].name != cell:
+        raise error(f"{path} holds the top cell {tops[0].name}, not {cell}")
+    return layout, tops[0]
+
+
 def writable(*paths):
     """Refuses, before anything is written, a target that exists and is not a plain file, or whose folder can't take
     a new file."""
     for path in paths:
         path = Path(path)
+        if path.is_dir():
+            raise IsADirectoryError(21, "it is a folder, not a file", str(path))
         if path.exists() and not path.is_file():
             raise IsADirectoryError(21, "it is not a plain file", str(path))
         parent = path.parent

@@ -1,8 +1,6 @@
 import argparse
 import json
-import signal
 import sys
-import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -283,19 +281,6 @@ def crossings_command(arguments):
     return 0
 
 
-class Stopped(Exception):
-    pass
-
-
-# a stop ends the ngspice runs in flight and replaces no output; a signal the caller ignores stays ignored
-STOPS = {signal.SIGTERM: 143, signal.SIGHUP: 129, signal.SIGINT: 130}
-
-
-def _stop(number, frame):
-    spice.stop_runs()
-    raise Stopped(signal.Signals(number).name)
-
-
 def _named(option):
     def given(text):
         if not text:
@@ -382,12 +367,9 @@ def main(argv=None):
         arguments = parser.parse_args(argv)
     except SystemExit as stop:
         return stop.code
-    previous = {}
-    if threading.current_thread() is threading.main_thread():
-        previous = {number: signal.signal(number, _stop) for number in STOPS
-                    if signal.getsignal(number) is not signal.SIG_IGN}
     try:
-        return arguments.run(arguments)
+        with spice.stops_raised():
+            return arguments.run(arguments)
     except (kits.KitError, sizing.SizingError, LayoutError, CircuitError, predict.PredictError, fit.FitError,
             match.MatchError, sizer.SizerError, gates.GateError, weight.ModelError, spice.SpiceError,
             weightbench.BenchError, window.WindowError, centroid.CentroidError, klvs.LvsError,
@@ -397,11 +379,7 @@ def main(argv=None):
     except OSError as error:
         print(f"bodweigh: {files.os_problem(error)}", file=sys.stderr)
         return 2
-    except (Stopped, KeyboardInterrupt) as error:
-        spice.stop_runs()
-        name = str(error) if isinstance(error, Stopped) else "SIGINT"
+    except (spice.Stopped, KeyboardInterrupt) as error:
+        name, status = spice.stop_status(error)
         print(f"bodweigh: stopped by {name}; the files it had not finished were left as they were", file=sys.stderr)
-        return STOPS[getattr(signal, name)]
-    finally:
-        for number, handler in previous.items():
-            signal.signal(number, handler)
+        return status

@@ -27,6 +27,40 @@ def stop_runs():
             run.kill()
 
 
+class Stopped(Exception):
+    pass
+
+
+# the exit status of each stop
+STOPS = {signal.SIGTERM: 143, signal.SIGHUP: 129, signal.SIGINT: 130}
+
+
+@contextmanager
+def stops_raised():
+    """Within the block a stop ends the ngspice runs in flight and raises Stopped in the main thread; a signal that
+    the caller ignores stays ignored."""
+    def stop(number, frame):
+        stop_runs()
+        raise Stopped(signal.Signals(number).name)
+
+    previous = {}
+    if threading.current_thread() is threading.main_thread():
+        previous = {number: signal.signal(number, stop) for number in STOPS
+                    if signal.getsignal(number) is not signal.SIG_IGN}
+    try:
+        yield
+    finally:
+        for number, handler in previous.items():
+            signal.signal(number, handler)
+
+
+def stop_status(error):
+    """The name and exit status of the stop that error stands for, once the runs in flight are ended."""
+    stop_runs()
+    name = str(error) if isinstance(error, Stopped) else "SIGINT"
+    return name, STOPS[getattr(signal, name)]
+
+
 def start():
     """Clears an earlier stop before a step starts its runs."""
     _STOPPING.clear()

@@ -1171,25 +1171,13 @@ def _not_run(windows, layouts):
 
 
 def main(argv=None):
-    import signal
-    import threading
-
-    from .cli import STOPS, Stopped, _stop
-
-    previous = {}
-    if threading.current_thread() is threading.main_thread():
-        previous = {number: signal.signal(number, _stop) for number in STOPS
-                    if signal.getsignal(number) is not signal.SIG_IGN}
     try:
-        return _main(argv)
-    except (Stopped, KeyboardInterrupt) as error:
-        spice.stop_runs()
-        name = str(error) if isinstance(error, Stopped) else "SIGINT"
+        with spice.stops_raised():
+            return _main(argv)
+    except (spice.Stopped, KeyboardInterrupt) as error:
+        name, status = spice.stop_status(error)
         print(f"bodweigh.weightdoc: stopped by {name}; the datasheet was left as it was", file=sys.stderr)
-        return STOPS[getattr(signal, name)]
-    finally:
-        for number, handler in previous.items():
-            signal.signal(number, handler)
+        return status
 
 
 def _main(argv):

@@ -659,10 +659,10 @@ def test_the_views_say_the_model_holds_at_tt_only():
 
 @pytest.mark.parametrize("stop, status", [(KeyboardInterrupt(), 130), ("SIGTERM", 143), ("SIGHUP", 129)])
 def test_a_stop_ends_with_its_status_and_writes_no_datasheet(tmp_path, monkeypatch, capsys, stop, status):
-    from bodweigh import cli
+    from bodweigh import spice
 
     def stopped(argv):
-        raise stop if isinstance(stop, BaseException) else cli.Stopped(stop)
+        raise stop if isinstance(stop, BaseException) else spice.Stopped(stop)
 
     monkeypatch.setattr(weightdoc, "_main", stopped)
     assert weightdoc.main([str(tmp_path / "doc")]) == status

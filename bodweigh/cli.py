@@ -193,6 +193,8 @@ def settle_command(arguments):
     kit = kits.load(arguments.kit)
     folder = BUILD / kit.name
     window.read(folder, kit, current=True)
+    if arguments.extracted:
+        weightbench.extracted_netlist(arguments.extracted, folder / "spice" / "bw_weight.spice")
     files.writable(folder / "settle.json")
     spice.start()
 
@@ -242,13 +244,22 @@ def predict_command(arguments):
 
 def vamodel_command(arguments):
     kit = kits.load(arguments.kit)
+    folder = vamodel.folder_of(kit)
+    path = folder / "bw_weight.params"
+    files.writable(path, folder / "bw_weight.osdi")
+    vamodel.inputs(kit)
     spice.start()
-    runs, path = vamodel.write(kit, jobs=arguments.jobs)
+
+    # the model is compiled ahead of the extraction, so a compiler that fails costs no runs
+    with spice.kept(folder) as staging:
+        osdi = vamodel.compile_model(staging / "bw_weight.osdi") if arguments.compare else None
+        runs, _ = vamodel.write(kit, folder=staging, jobs=arguments.jobs, named=folder)
+        if arguments.compare:
+            points = vamodel.compare(kit, runs.netlist, staging / path.name, osdi, staging / "compare")
     print(f"{kit.name}: parameters of veriloga/bw_weight.va in {path}")
     if not arguments.compare:
         return 0
-    osdi = vamodel.compile_model(runs.folder / "bw_weight.osdi")
-    points = vamodel.compare(kit, runs.netlist, path, osdi, runs.folder / "compare")
+
     print("\n".join(vamodel.HEADER + [point.line() for point in points]))
     failed = [failure for point in points for failure in point.failures()]
     if failed:

@@ -73,12 +73,13 @@ def run(kit, folder, name, deck, error=SpiceError):
     init = ["set num_threads=1", "set ng_nomodcheck",
             *(os.path.expandvars(line) for line in kit.models.get("init", []))]
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-    (folder / name).write_text(deck)
+    (folder / name).write_text(deck, encoding="utf-8")
     if _STOPPING.is_set():
         raise error("the step was stopped")
     try:
+        # a netlist of stray bytes comes back in ngspice's own messages, so bytes that are not UTF-8 are replaced
         process = subprocess.Popen(["ngspice", "-b", name], cwd=folder, stdout=subprocess.PIPE,
-                                   stderr=subprocess.STDOUT, text=True)
+                                   stderr=subprocess.STDOUT, encoding="utf-8", errors="replace")
     except FileNotFoundError:
         raise error("ngspice is not installed") from None
     with _RUNS_LOCK:
@@ -92,7 +93,7 @@ def run(kit, folder, name, deck, error=SpiceError):
     finally:
         with _RUNS_LOCK:
             _RUNS.discard(process)
-    (folder / (Path(name).stem + ".out")).write_text(output)
+    (folder / (Path(name).stem + ".out")).write_text(output, encoding="utf-8")
     trouble = [line for line in output.split("\n")
                if line.lower().startswith(("error", "fatal")) or "could not find" in line.lower()]
     if process.returncode != 0 or trouble:

@@ -1,5 +1,6 @@
 import hashlib
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -52,20 +53,28 @@ class Parameter:
 
 @dataclass
 class Runs:
-    """The run folders of one vamodel and the digests of the layout and extracted netlist they ran on."""
+    """The run folders of one vamodel and the digests of the layout and extracted netlist they ran on. named is the
+    folder that the parameters name, where the runs will lie once the step has succeeded (folder where not given)."""
     folder: Path
     netlist: Path
     layout_digest: str
     netlist_digest: str
+    named: Path = None
 
     def label(self, name, root=Path(".")):
-        where = _shown(self.folder / name, root)
+        where = _shown(Path(self.named or self.folder) / name, root)
         return (f"ngspice -b weight_{name}.sp in {where} ({CORNER}, {CELL}.gds "
                 f"{self.layout_digest[:DIGEST_CHARACTERS]}, {CELL}.spice {self.netlist_digest[:DIGEST_CHARACTERS]})")
 
 
 def _digest(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def _included(path, folder):
+    """path as the deck in folder includes it, relative to folder, so that a deck run in a staging folder still names
+    its netlist once the folder has moved into place."""
+    return os.path.relpath(Path(path).resolve(), Path(folder).resolve())
 
 
 def _shown(path, root):
@@ -94,18 +103,22 @@ def extract(kit, root=Path("."), folder=None):
     not run two into one folder at once."""
     root = Path(root)
     folder = Path(folder) if folder else folder_of(kit, root)
-    netlist = spice.extract(kit, (CELL,), folder, root, VaModelError)[CELL]
-    header = re.search(rf"(?im)^\.subckt\s+{CELL}\s+(.*)$", netlist.read_text())
+    layout = root / "build" / kit.name / "gds" / f"{CELL}.gds"
+    try:
+        netlist = spice.extract(kit, (CELL,), folder, root, VaModelError)[CELL]
+    except VaModelError as error:
+        raise VaModelError(f"{layout} can't be extracted: {error}") from None
+    header = re.search(rf"(?im)^\.subckt\s+{CELL}\s+(.*)$", netlist.read_text(errors="replace"))
     if header is None or header.group(1).split() != PORTS.split():
-        raise VaModelError(f"{netlist} holds no subcircuit {CELL} with the ports {PORTS}")
+        raise VaModelError(f"{layout} extracts to no subcircuit {CELL} with the ports {PORTS}")
     return netlist
 
 
-def _assemble(kit, corner, text, includes, where):
-    """A deck with the kit's models, the corner and includes, as signoff assembles it."""
+def _assemble(kit, corner, text, includes, where, folder):
+    """A deck to run in folder with the kit's models, the corner and includes, as signoff assembles it."""
     lines = text.split("\n")
     body = [lines[0], spice.lib_line(kit, corner["process"], error=VaModelError), f".temp {corner['temp']}"]
-    body += [f".include {Path(name).resolve()}" for name in includes]
+    body += [f".include {_included(name, folder)}" for name in includes]
     replaced = 0
     for line in lines[1:]:
         if line.startswith(".param vdd"):
@@ -116,33 +129,40 @@ def _assemble(kit, corner, text, includes, where):
     return "\n".join(body)
 
 
-def dc_deck(kit, corner, netlist, middle):
-    """benches/weight_dc.sp on the extracted netlist, each output sweep narrowed to the window's middle and a step
-    either side."""
-    text = _assemble(kit, corner, weightbench.DECK.read_text(), [netlist], weightbench.DECK)
+def dc_deck(kit, corner, netlist, middle, folder=Path(".")):
+    """benches/weight_dc.sp to run in folder on the extracted netlist, each output sweep narrowed to the window's
+    middle and a step either side."""
+    text = _assemble(kit, corner, weightbench.DECK.read_text(), [netlist], weightbench.DECK, folder)
     step = weightbench.OUTPUT_STEP
     return weightbench.narrowed(text, f"vo {middle - step:.6g} {middle + 1.5 * step:.6g} {step:g}", VaModelError)
 
 
-def measure(kit, root=Path("."), folder=None, jobs=2):
-    """Extracts bw_weight and runs the dc, ac and off-line benches on it at tt, each in its own folder."""
-    root = Path(root)
-    build = root / "build" / kit.name
-    folder = Path(folder) if folder else folder_of(kit, root)
+def inputs(kit, root=Path(".")):
+    """(middle of the window, window.spice, bw_weight.gds) of the build, each checked before anything runs."""
+    build = Path(root) / "build" / kit.name
     middle = middle_of(kit, build)
     window_params = build / "window.spice"
     layout = build / "gds" / f"{CELL}.gds"
     for path, command in ((window_params, "bodweigh window"), (layout, "bodweigh build")):
         if not path.is_file():
             raise VaModelError(f"{path} is missing: run {command} {kit.name}")
+    return middle, window_params, layout
+
+
+def measure(kit, root=Path("."), folder=None, jobs=2, named=None):
+    """Extracts bw_weight into folder and runs the dc, ac and off-line benches on it at tt, each in its own folder
+    under it; named is the folder that the runs will be named by."""
+    root = Path(root)
+    folder = Path(folder) if folder else folder_of(kit, root)
+    middle, window_params, layout = inputs(kit, root)
     layout_digest = _digest(layout)
     netlist = extract(kit, root, folder)
-    runs = Runs(folder, netlist, layout_digest, _digest(netlist))
+    runs = Runs(folder, netlist, layout_digest, _digest(netlist), named)
 
     corner = kit.corner(CORNER)
-    decks = {"dc": dc_deck(kit, corner, netlist, middle),
-             "ac": _assemble(kit, corner, AC_DECK.read_text(), [netlist, window_params], AC_DECK),
-             "off": _assemble(kit, corner, OFF_DECK.read_text(), [netlist, window_params], OFF_DECK)}
+    decks = {"dc": dc_deck(kit, corner, netlist, middle, folder / "dc"),
+             "ac": _assemble(kit, corner, AC_DECK.read_text(), [netlist, window_params], AC_DECK, folder / "ac"),
+             "off": _assemble(kit, corner, OFF_DECK.read_text(), [netlist, window_params], OFF_DECK, folder / "off")}
     pool = ThreadPoolExecutor(max_workers=jobs)
     try:
         done = [pool.submit(spice.run, kit, folder / name, f"weight_{name}.sp", text, VaModelError)
@@ -302,11 +322,11 @@ def params_text(kit, found):
     return "\n".join(lines) + "\n"
 
 
-def write(kit, root=Path("."), folder=None, jobs=2):
-    """Measures the extracted bw_weight and writes folder/bw_weight.params (folder is build/KIT/va); returns the
-    runs and the path."""
+def write(kit, root=Path("."), folder=None, jobs=2, named=None):
+    """Measures the extracted bw_weight and writes folder/bw_weight.params (folder is build/KIT/va, or a staging
+    folder that will take the place of named); returns the runs and the path."""
     root = Path(root)
-    runs = measure(kit, root, folder, jobs)
+    runs = measure(kit, root, folder, jobs, named)
     text = params_text(kit, parameters(kit, runs, root / "build" / kit.name, root))
     path = runs.folder / f"{CELL}.params"
     files.writable(path)
@@ -315,36 +335,36 @@ def write(kit, root=Path("."), folder=None, jobs=2):
 
 
 def compile_model(target, source=SOURCE, program="openvaf"):
-    """Compiles the Verilog-A source into an OSDI module at target."""
+    """Compiles the Verilog-A source into an OSDI module at target, which a failed compilation leaves as it was."""
     found = shutil.which(program)
     if found is None:
         raise VaModelError(f"{program} is not installed, so {source} can't be compiled")
-    target = Path(target)
-    target.parent.mkdir(parents=True, exist_ok=True)
-    target.unlink(missing_ok=True)
-    try:
-        done = subprocess.run([found, str(source), "-o", str(target)], capture_output=True, text=True,
-                              timeout=COMPILE_SECONDS)
-    except subprocess.TimeoutExpired:
-        raise VaModelError(f"{program} did not finish {source} within {COMPILE_SECONDS} s") from None
-    if done.returncode != 0 or not target.is_file():
-        said = [line for line in (done.stderr + done.stdout).split("\n") if line.strip()]
-        raise VaModelError(f"{program} failed on {source}: {said[-1] if said else f'exit {done.returncode}'}")
-    return target
+
+    def compiled(partial):
+        try:
+            done = subprocess.run([found, str(source), "-o", str(partial)], capture_output=True, text=True,
+                                  errors="replace", timeout=COMPILE_SECONDS)
+        except subprocess.TimeoutExpired:
+            raise VaModelError(f"{program} did not finish {source} within {COMPILE_SECONDS} s") from None
+        if done.returncode != 0 or not partial.is_file():
+            said = [line for line in (done.stderr + done.stdout).split("\n") if line.strip()]
+            raise VaModelError(f"{program} failed on {source}: {said[-1] if said else f'exit {done.returncode}'}")
+
+    return files.replace(target, compiled)
 
 
-def deck(kit, corner, netlist, params, window_params, osdi, path=DECK):
-    """The comparison bench with the kit's models, the corner, the extracted netlist, the window, the model's
-    parameters and the OSDI module."""
+def deck(kit, corner, netlist, params, window_params, osdi, path=DECK, folder=Path(".")):
+    """The comparison bench to run in folder with the kit's models, the corner, the extracted netlist, the window,
+    the model's parameters and the OSDI module."""
     lines = Path(path).read_text().split("\n")
     body = [lines[0], spice.lib_line(kit, corner["process"], error=VaModelError), f".temp {corner['temp']}"]
-    body += [f".include {Path(name).resolve()}" for name in (netlist, window_params, params)]
+    body += [f".include {_included(name, folder)}" for name in (netlist, window_params, params)]
     replaced = {"vdd": 0, "osdi": 0}
     for line in lines[1:]:
         if line.startswith(".param vdd"):
             line, replaced["vdd"] = f".param vdd={corner['vdd']}", replaced["vdd"] + 1
         elif line.strip().startswith("pre_osdi"):
-            line, replaced["osdi"] = f"pre_osdi {Path(osdi).resolve()}", replaced["osdi"] + 1
+            line, replaced["osdi"] = f"pre_osdi {_included(osdi, folder)}", replaced["osdi"] + 1
         body.append(line)
     if replaced != {"vdd": 1, "osdi": 1}:
         raise VaModelError(f"{path} must hold one .param vdd line and one pre_osdi line")
@@ -418,6 +438,6 @@ def compare(kit, netlist, params, osdi, folder, root=Path(".")):
         if not Path(path).is_file():
             raise VaModelError(f"{path} is missing: run {command} {kit.name}")
     corner = kit.corner(CORNER)
-    output = spice.run(kit, folder, "weight_va.sp", deck(kit, corner, netlist, params, window_params, osdi),
-                       VaModelError)
+    output = spice.run(kit, folder, "weight_va.sp",
+                       deck(kit, corner, netlist, params, window_params, osdi, folder=folder), VaModelError)
     return read_points(output, folder)

@@ -101,17 +101,107 @@ def run(kit, corner, build, folder):
 
 SETTLING = Path(__file__).resolve().parents[1] / "benches" / "weight_tran.sp"
 SETTLING_FIGURES = ("settle_up_ns", "settle_down_ns", "weight_ratio")
+EDGES = ("up", "down")
+
+# the waveform is written from the bench's own edge windows and final values, ahead of its print line
+PRINT_LINE = "print settle_up_ns settle_down_ns weight_ratio"
+WAVEFORM = "weight_tran.txt"
+WAVEFORM_LINES = ("let final = high * up + low * down", "set wr_singlescale", "set wr_vecnames",
+                  f"wrdata {WAVEFORM} output up down final")
+# columns: time, differential output, the up and down windows (1 inside), the final value of each window
+WAVEFORM_COLUMNS = 5
+
+
+def with_waveform(text, error=None):
+    """The settling deck with the lines that write its waveform."""
+    error = error or BenchError
+    lines = text.split("\n")
+    if lines.count(PRINT_LINE) != 1:
+        raise error(f"{SETTLING} does not hold the line '{PRINT_LINE}' once")
+    at = lines.index(PRINT_LINE)
+    return "\n".join(lines[:at] + list(WAVEFORM_LINES) + lines[at:])
+
+
+def peaks(path, error=None):
+    """{edge: peak_pct} of a settling waveform: the largest excursion of the output past its final value after the
+    edge, in the direction of the edge's step and in % of the step, or 0 where the output never passes it."""
+    error = error or BenchError
+    rows = spice.read_table(path, WAVEFORM_COLUMNS, error)
+    if len(rows) < 2 or np.any(np.diff(rows[:, 0]) <= 0):
+        raise error(f"{path} does not hold a waveform whose time rises from row to row")
+    inside, final = {}, {}
+    for column, edge in enumerate(EDGES, 2):
+        window = rows[:, column]
+        if not np.all((window == 0) | (window == 1)) or not window.any():
+            raise error(f"{path} does not mark the {edge} edge's window with 1 and the rest with 0")
+        inside[edge] = window == 1
+        values = rows[inside[edge], 4]
+        if np.ptp(values) > 1e-9 * max(abs(values[0]), 1e-12):
+            raise error(f"{path} gives more than one final value inside the {edge} edge's window")
+        final[edge] = float(values[0])
+    if np.any(inside["up"] & inside["down"]):
+        raise error(f"{path} marks rows inside both edges' windows")
+    step = final["up"] - final["down"]
+    if not abs(step) > 0:
+        raise error(f"{path} holds no step between the final values of its two edges")
+
+    found = {}
+    for edge, direction in zip(EDGES, (step, -step)):
+        excursion = (rows[inside[edge], 1] - final[edge]) / direction
+        found[edge] = max(float(np.max(excursion)), 0.0) * 100
+    return found
+
+
+def extracted_netlist(path, cell_netlist):
+    """Refuses, before any run, an extracted netlist of bw_weight that is missing, not a text file, or holds no
+    .subckt bw_weight with the ports of cell_netlist (the schematic one)."""
+    from . import netlist
+
+    path = Path(path)
+    where = f"--extracted {path}"
+    if not path.exists():
+        raise BenchError(f"{where} is missing")
+    if path.is_dir():
+        raise BenchError(f"{where} is a folder, not a netlist of bw_weight")
+    if not path.is_file():
+        raise BenchError(f"{where} is not a plain file")
+    data = path.read_bytes()
+    if not data.strip():
+        raise BenchError(f"{where} is empty")
+    try:
+        data.decode("utf-8")
+    except UnicodeDecodeError as problem:
+        raise BenchError(f"{where} is not a text file: byte {problem.start} is not UTF-8") from None
+    if b"\0" in data:
+        raise BenchError(f"{where} is not a text file: it holds a zero byte")
+
+    def ports(source, error):
+        headers = [line.upper().split()[2:] for _, line in netlist.statements(source, error)
+                   if line.split()[0].lower() == ".subckt" and line.lower().split()[1:2] == ["bw_weight"]]
+        return headers[0] if len(headers) == 1 else None
+
+    wanted = ports(cell_netlist, BenchError)
+    if wanted is None:
+        raise BenchError(f"{cell_netlist} holds no one .subckt bw_weight: run bodweigh build")
+    given = ports(path, BenchError)
+    if given is None:
+        raise BenchError(f"{where} holds no one .subckt bw_weight")
+    if given != wanted:
+        raise BenchError(f"{where}: .subckt bw_weight has the ports {' '.join(given)}, not {' '.join(wanted)} as "
+                         f"{cell_netlist} has")
+    return path
 
 
 def settling(kit, corner, build, folder, extracted=None):
     """Settling after the code change 10 to 11 and back at one corner, from the transient bench, on the schematic
-    netlists in build or on an extracted netlist of bw_weight."""
+    netlists in build or on an extracted netlist of bw_weight, with the peak excursion after each edge."""
     cells = [Path(extracted)] if extracted else [Path(build) / "spice" / f"{cell}.spice" for cell in CELLS]
     missing = [path for path in cells if not path.is_file()]
     if missing:
         raise BenchError(f"{missing[0]} is missing, so the settling can't be simulated on it")
     netlists = cells + [Path(build) / "window.spice"]
-    output = spice.run(kit, folder, "weight_tran.sp", deck(kit, corner, netlists, SETTLING), BenchError)
+    output = spice.run(kit, folder, "weight_tran.sp", with_waveform(deck(kit, corner, netlists, SETTLING)),
+                       BenchError)
     values = {}
     for name in SETTLING_FIGURES:
         found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", output)
@@ -123,4 +213,5 @@ def settling(kit, corner, build, folder, extracted=None):
             raise BenchError(f"the settling run in {folder} printed {name} = {found[0]}") from None
         if not math.isfinite(values[name]) or values[name] <= 0:
             raise BenchError(f"the settling run in {folder} printed {name} = {found[0]}")
+    values["peak_pct"] = {edge: round(value, 3) for edge, value in peaks(Path(folder) / WAVEFORM).items()}
     return values

@@ -135,12 +135,13 @@ def peaks(path, error=None):
         if not np.all((window == 0) | (window == 1)) or not window.any():
             raise error(f"{path} does not mark the {edge} edge's window with 1 and the rest with 0")
         inside[edge] = window == 1
+    if np.any(inside["up"] & inside["down"]):
+        raise error(f"{path} marks rows inside both edges' windows")
+    for edge in EDGES:
         values = rows[inside[edge], 4]
         if np.ptp(values) > 1e-9 * max(abs(values[0]), 1e-12):
             raise error(f"{path} gives more than one final value inside the {edge} edge's window")
         final[edge] = float(values[0])
-    if np.any(inside["up"] & inside["down"]):
-        raise error(f"{path} marks rows inside both edges' windows")
     step = final["up"] - final["down"]
     if not abs(step) > 0:
         raise error(f"{path} holds no step between the final values of its two edges")

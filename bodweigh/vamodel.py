@@ -27,6 +27,7 @@ LINE_CAPACITANCE = 100e-15
 POINTS = ((0, 0), (1, 0), (2, 0), (3, 0), (2, 1), (2, 2), (2, 3))
 GAIN_TOLERANCE = 0.01
 BANDWIDTH_TOLERANCE = 0.10
+# openvaf compiles bw_weight.va in well under a second and reports no progress, so only a time can bound a hung run
 COMPILE_SECONDS = 120
 DIGEST_CHARACTERS = 16
 

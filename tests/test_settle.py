@@ -257,9 +257,17 @@ def _in(process, root):
         return False
 
 
+def _command_line(process):
+    try:
+        with open(f"/proc/{process}/cmdline", "rb") as file:
+            return file.read().replace(b"\0", b" ").decode(errors="replace").strip()
+    except OSError:
+        return ""
+
+
 def stop_once_running(command, root, deck, sent):
-    """Runs bodweigh in root, sends sent once deck exists (its first ngspice run has started) and returns the exit
-    status and stderr."""
+    """Runs bodweigh in root, sends sent once deck exists (a file or folder of the step in flight) and returns the exit
+    status, stderr and the processes left running in root, which are then killed."""
     environment = dict(os.environ, PYTHONPATH=str(ROOT))
     # a shell's background job starts with SIGINT ignored; the case wants it as a terminal would send it
     running = subprocess.Popen([sys.executable, "-m", "bodweigh", *command], cwd=root, env=environment,
@@ -268,24 +276,32 @@ def stop_once_running(command, root, deck, sent):
     # the wait polls a file that the step writes, so it ends on the step's progress; the 300 s bound only stops a
     # test whose step never reaches it, since no count of the step's own can be read from outside
     for _ in range(6000):
-        if deck.is_file() or running.poll() is not None:
+        if deck.exists() or running.poll() is not None:
             break
         time.sleep(0.05)
-    started = deck.is_file()
+    started = deck.exists()
     running.send_signal(sent)
     _, errors = running.communicate(timeout=120)
     assert started, f"{' '.join(command)} never started {deck}: {errors}"
+
+    # whatever the stopped step left behind was started by this test, and is ended here by its id
     left = [entry for entry in os.listdir("/proc") if entry.isdigit() and int(entry) != os.getpid() and _in(entry, root)]
-    assert not left, f"processes still run in the checkout: {left}"
-    return running.returncode, errors
+    named = [f"{process} {_command_line(process)[:80]}" for process in left]
+    for process in left:
+        try:
+            os.kill(int(process), signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+    return running.returncode, errors, named
 
 
 @pytest.mark.parametrize("sent, status", [(signal.SIGINT, 130), (signal.SIGTERM, 143), (signal.SIGHUP, 129)])
 def test_a_stopped_settle_keeps_its_earlier_files(sent, status, tmp_path):
     build = _checkout(tmp_path)
     before = _snapshot(tmp_path)
-    code, errors = stop_once_running(["settle", "sky130", "--jobs", "1"], tmp_path,
-                                     build / ".settle.partial" / "tt" / "weight_tran.sp", sent)
+    code, errors, left = stop_once_running(["settle", "sky130", "--jobs", "1"], tmp_path,
+                                           build / ".settle.partial" / "tt" / "weight_tran.sp", sent)
+    assert not left, f"processes still ran in the checkout: {left}"
     assert code == status, errors
     lines = errors.strip().split("\n")
     assert len(lines) == 1 and f"stopped by {sent.name}; {STOP_MESSAGE}" in lines[0], errors

@@ -76,6 +76,16 @@ def test_model_that_does_not_compile_fails(tmp_path):
         vamodel.compile_model(tmp_path / "bw_weight.osdi", source=broken)
 
 
+def test_failed_compilation_keeps_the_earlier_module(tmp_path):
+    target = tmp_path / "bw_weight.osdi"
+    target.write_bytes(b"an earlier module")
+    broken = tmp_path / "bw_weight.va"
+    broken.write_text(vamodel.SOURCE.read_text().replace("endmodule", ""))
+    with pytest.raises(vamodel.VaModelError, match="openvaf failed on"):
+        vamodel.compile_model(target, source=broken)
+    assert target.read_bytes() == b"an earlier module" and set(tmp_path.iterdir()) == {broken, target}
+
+
 # parameters
 
 @pytest.mark.parametrize("name", KITS)

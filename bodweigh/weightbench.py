@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import spice
+from . import netlist, spice
 
 # the dc bench's runs: the four weights on line 0, then weight 1 on lines 1 to 3
 RUNS = {"w0.25": ("0.25", 0), "w0.5": ("0.5", 0), "w1": ("1", 0), "w2": ("2", 0), "s1": ("1", 1), "s2": ("1", 2),
@@ -156,8 +156,6 @@ def peaks(path, error=None):
 def extracted_netlist(path, cell_netlist):
     """Refuses, before any run, an extracted netlist of bw_weight that is missing, not a text file, or holds no
     .subckt bw_weight with the ports of cell_netlist (the schematic one)."""
-    from . import netlist
-
     path = Path(path)
     where = f"--extracted {path}"
     if not path.exists():

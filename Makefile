@@ -42,12 +42,13 @@ cells: $(WINDOWS) build/osdi/bw_weight.osdi
 
 # the committed fit and mismatch tables, their plots and the datasheet of bw_weight come from here; the datasheet
 # reads the windows of the last make and the rows of the last signoff run of each weight configuration, and sets
-# the extracted rows of each kit beside the schematic runs below
+# the extracted rows of each kit beside the schematic runs below and the Verilog-A model beside the extracted cell
 doc: $(VENV)/installed
 	for kit in $(KITS); do $(PY) -m bodweigh fit $$kit --jobs 2 --doc doc || exit 1; done
 	for kit in $(KITS); do $(PY) -m bodweigh match $$kit --jobs 2 --doc doc || exit 1; done
 	for kit in $(KITS); do $(PY) -m bodweigh settle $$kit --jobs 2 \
 		--extracted build/signoff/weight_$$kit/netlists/bw_weight.spice || exit 1; done
+	for kit in $(KITS); do $(PY) -m bodweigh vamodel $$kit --jobs 2 --compare || exit 1; done
 	for kit in $(KITS); do for bench in dc ac mux mc; do \
 		PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/weight_$$kit.toml $$bench --schematic || exit 1; done; done
 	$(PY) -m bodweigh.weightdoc doc

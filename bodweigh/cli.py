@@ -259,11 +259,17 @@ def vamodel_command(arguments):
         runs, _ = vamodel.write(kit, folder=staging, jobs=arguments.jobs, named=folder)
         if arguments.compare:
             points = vamodel.compare(kit, runs.netlist, staging / path.name, osdi, staging / "compare")
+            strays = vamodel.away(kit, runs.netlist, staging / path.name, osdi, staging / "away", arguments.jobs)
+            files.write_text(staging / vamodel.AWAY, json.dumps(strays, indent=2) + "\n")
     print(f"{kit.name}: parameters of veriloga/bw_weight.va in {path}")
     if not arguments.compare:
         return 0
 
     print("\n".join(vamodel.HEADER + [point.line() for point in points]))
+    for corner, figures in strays.items():
+        least, greatest = figures["bandwidth_pct"]
+        print(f"{kit.name}: at {corner}, held to no bound, the model's bandwidth is {least:+.1f} to {greatest:+.1f} % "
+              f"and its gain up to {figures['gain_pct']:+.3f} % off the netlist's")
     failed = [failure for point in points for failure in point.failures()]
     if failed:
         print("\n".join(failed))

@@ -81,9 +81,10 @@ def kept(folder):
     except BaseException:
         shutil.rmtree(partial, ignore_errors=True)
         raise
-    if folder.exists():
-        folder.rename(old)
-    partial.rename(folder)
+    with stops_held():
+        if folder.exists():
+            folder.rename(old)
+        partial.rename(folder)
     shutil.rmtree(old, ignore_errors=True)
 
 

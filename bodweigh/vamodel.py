@@ -17,6 +17,8 @@ AC_DECK = ROOT / "benches" / "weight_ac.sp"
 CELL = "bw_weight"
 PORTS = "IN0P IN0N IN1P IN1N IN2P IN2N IN3P IN3N S0 S1 W0 W1 OUTP OUTN VDD VSS"
 CORNER = "tt"
+# the model beside the extracted netlist at the other corners, in the folder of the parameters
+AWAY = "away.json"
 # the weight codes W1 W0 = 00 to 11 and the dc bench's run of each on line pair 0
 CODES = ("0.25", "0.5", "1", "2")
 RUNS = ("w0.25", "w0.5", "w1", "w2")
@@ -431,14 +433,34 @@ def read_points(output, where):
     return points
 
 
-def compare(kit, netlist, params, osdi, folder, root=Path(".")):
-    """Runs the model beside the extracted netlist at tt in folder; returns the points."""
+def compare(kit, netlist, params, osdi, folder, root=Path("."), corner=CORNER):
+    """Runs the model beside the extracted netlist at a corner (tt unless named) in folder; returns the points."""
     window_params = Path(root) / "build" / kit.name / "window.spice"
     for path, command in ((params, "bodweigh vamodel"), (window_params, "bodweigh window"),
                           (netlist, "bodweigh vamodel")):
         if not Path(path).is_file():
             raise VaModelError(f"{path} is missing: run {command} {kit.name}")
-    corner = kit.corner(CORNER)
     output = spice.run(kit, folder, "weight_va.sp",
-                       deck(kit, corner, netlist, params, window_params, osdi, folder=folder), VaModelError)
+                       deck(kit, kit.corner(corner), netlist, params, window_params, osdi, folder=folder), VaModelError)
     return read_points(output, folder)
+
+
+def spread(points):
+    """(least, greatest) bandwidth and the gain of greatest magnitude, each off the netlist's in %, of a corner's
+    points."""
+    if not points:
+        raise VaModelError("the comparison gave no points")
+    bandwidths = [point.bandwidth_deviation * 100 for point in points]
+    gain = max((point.gain_deviation * 100 for point in points), key=abs)
+    return {"bandwidth_pct": [min(bandwidths), max(bandwidths)], "gain_pct": gain}
+
+
+def away(kit, netlist, params, osdi, folder, jobs=2, root=Path(".")):
+    """{corner: spread} of the model, whose parameters are those of tt, beside the extracted netlist at every other
+    corner of the kit, each run in folder/CORNER; the figures show how far the model strays from tt and are held
+    to no bound."""
+    corners = [corner["name"] for corner in kit.corners if corner["name"] != CORNER]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        found = pool.map(lambda name: spread(compare(kit, netlist, params, osdi, Path(folder) / name, root, name)),
+                         corners)
+        return dict(zip(corners, found))

@@ -7,7 +7,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import cells, files, gates, spice, window, wiring
+from . import cells, files, gates, spice, vamodel, window, wiring
 from . import kit as kits
 from .circuit import CircuitError
 from .weight import ModelError
@@ -341,19 +341,14 @@ EDGES = ("up", "down")
 
 
 def edge_figures(entry, edge, where):
-    """(settling time in ns, peak excursion in % of the step) of one edge of a corner's settling entry; the peak is
-    read from the edge's own entry or from peak_EDGE_pct beside the settling times."""
-    own = entry.get(edge) if isinstance(entry, dict) else None
-    if isinstance(own, dict):
-        settle, peak = own.get("settle_ns", entry.get(f"settle_{edge}_ns")), own.get("peak_pct")
-    elif isinstance(entry, dict):
-        settle, peak = entry.get(f"settle_{edge}_ns"), entry.get(f"peak_{edge}_pct")
-    else:
-        settle = peak = None
+    """(settling time in ns, peak excursion in % of the step) of one edge of a corner's settling entry."""
+    settle = entry.get(f"settle_{edge}_ns") if isinstance(entry, dict) else None
     if not files.finite(settle) or settle <= 0:
         raise window.WindowError(f"{where} gives no settling time of the {edge} edge")
-    if peak is None:
+    peaks = entry.get("peak_pct")
+    if not isinstance(peaks, dict) or edge not in peaks:
         raise window.WindowError(f"{where} gives no peak_pct of the {edge} edge: run bodweigh settle again")
+    peak = peaks[edge]
     if not files.finite(peak) or peak < 0:
         raise window.WindowError(f"{where} gives {peak!r} as the peak_pct of the {edge} edge")
     return float(settle), float(peak)
@@ -935,16 +930,27 @@ def _gain_section(windows, after):
     return lines
 
 
-# The model beside the extracted netlist away from tt: vamodel.deck at each corner's models, supply and temperature,
-# on the parameters, OSDI and netlist of one run of bodweigh vamodel KIT --compare. No step of make repeats it, so
-# the figures are kept here as (least, greatest) bandwidth off in % and the worst gain off in %.
-MODEL_AWAY = {"sky130": {"ss_hot_low": (15.4, 16.1, 0.044), "ff_cold_high": (-15.9, -15.2, -0.007),
-                         "sf": (-0.9, -0.2, -0.001), "fs": (-0.1, 0.5, 0.006)},
-              "sg13g2": {"ss_hot_low": (13.8, 14.9, 0.309), "ff_cold_high": (-17.2, -15.8, -0.308),
-                         "sf": (-2.3, -1.0, 0.102), "fs": (2.6, 3.9, -0.097)}}
+def read_away(name, build=Path("build")):
+    """{corner: spread} of the model away from tt, as `bodweigh vamodel KIT --compare` last wrote it."""
+    path = Path(build) / name / "va" / vamodel.AWAY
+    if not path.is_file():
+        raise window.WindowError(f"{path} is missing: run bodweigh vamodel {name} --compare from the checkout's root")
+    try:
+        data = json.loads(path.read_text())
+    except (ValueError, UnicodeDecodeError):
+        raise window.WindowError(f"{path} can't be read as JSON") from None
+    corners = [corner["name"] for corner in kits.load(name).corners if corner["name"] != vamodel.CORNER]
+    if not isinstance(data, dict) or sorted(data) != sorted(corners):
+        raise window.WindowError(f"{path} does not give the model at {', '.join(corners)}")
+    for corner, figures in data.items():
+        bandwidth = figures.get("bandwidth_pct") if isinstance(figures, dict) else None
+        if not isinstance(bandwidth, list) or len(bandwidth) != 2 or not all(map(files.finite, bandwidth)) or \
+                bandwidth[0] > bandwidth[1] or not files.finite(figures.get("gain_pct")):
+            raise window.WindowError(f"{path} gives no bandwidth range and gain at {corner}")
+    return {corner: data[corner] for corner in corners}
 
 
-def _views_section():
+def _views_section(away):
     lines = [
         "## Views", "",
         "| view | file | written by |", "|---|---|---|",
@@ -958,16 +964,19 @@ def _views_section():
         "The Verilog-A model holds at tt only. Its parameters are taken from runs on the extracted bw_weight at tt, "
         "and `bodweigh vamodel KIT --compare` holds it within 1 % of gain and 10 % of -3 dB bandwidth of the "
         "extracted netlist at tt alone. Away from tt its bandwidth stays that of tt while the netlist's moves, so a "
-        "testbench at another corner must simulate the netlists. The table gives one run of the comparison bench "
-        "(`benches/weight_va.sp`, through the deck of `bodweigh.vamodel`) at each other locked corner, with the "
-        "corner's models, supply and temperature and the parameters, compiled model and extracted netlist of "
-        "`bodweigh vamodel KIT --compare`. `make` does not repeat this run, so its figures are fixed in the "
-        "generator of this page.", "",
-        "| kit | corner | model bandwidth against the netlist (%) | worst model gain against the netlist (%) |",
-        "|---|---|---|---|"]
-    for name, corners in MODEL_AWAY.items():
-        for corner, (least, greatest, gain) in corners.items():
-            lines.append(f"| {name.upper()} | {corner} | {least:+.1f} to {greatest:+.1f} | {gain:+.3f} |")
+        "testbench at another corner must simulate the netlists. The same command runs the comparison bench "
+        "(`benches/weight_va.sp`) at every other corner of the kit, with that corner's models, supply and "
+        "temperature and the parameters of tt, and holds those runs to no bound."]
+    if not away:
+        return lines + [""]
+    lines += ["", "The table gives them from `build/KIT/va/away.json` of the last `make doc`.", "",
+              "| kit | corner | model bandwidth against the netlist (%) | worst model gain against the netlist (%) |",
+              "|---|---|---|---|"]
+    for name, corners in away.items():
+        for corner, figures in corners.items():
+            least, greatest = figures["bandwidth_pct"]
+            lines.append(f"| {name.upper()} | {corner} | {least:+.1f} to {greatest:+.1f} | "
+                         f"{figures['gain_pct']:+.3f} |")
     return lines + [""]
 
 
@@ -1083,12 +1092,13 @@ def probe(kit, build, ends, folder, jobs=2):
 
 def write(windows, folder, results=None, sizings=None, settling=None, layouts=None, schematic=None, wirings=None,
           hands=None, bounds=None, klayout_lvs=None, limits=None, lines_after=None, plots=None, probes=None,
-          gains=None):
+          gains=None, away=None):
     """folder/bw_weight.md from {kit name: the data of its window.json}, and where given the rows of the last signoff
     runs ({kit name: read_rows}), the schematic rows of the drawn kits, the sizings ({kit name: the wcell entry of
     sizing.json}), the layouts, the wiring and the hand figures of the drawn kits, the rows' limits, the line
     voltages after extraction, the plots ({kit name: file name in folder}), the probes of the unselected lines
-    ({kit name: probe}) and the extracted dc runs ({kit name: {corner: tables}})."""
+    ({kit name: probe}), the extracted dc runs ({kit name: {corner: tables}}) and the model away from tt ({kit
+    name: read_away})."""
     if not windows:
         raise window.WindowError("no kit's window was given for the datasheet")
     for name, data in windows.items():
@@ -1106,6 +1116,8 @@ def write(windows, folder, results=None, sizings=None, settling=None, layouts=No
                  "schematic runs of `signoff sim`")
     if settling:
         note += ", from `build/KIT/settle.json`"
+    if away:
+        note += ", from `build/KIT/va/away.json`"
     if probes:
         note += f" and from its own runs of the dc bench at {PROBE_CORNER} in `build/KIT/datasheet/`"
     lines = DESIGN + [note + ".", ""] + PORTS + _setup_section(windows, probes or {})
@@ -1145,7 +1157,7 @@ def write(windows, folder, results=None, sizings=None, settling=None, layouts=No
         lines += _wiring_section(wirings)
     if settling:
         lines += _settling_section(settling)
-    lines += _views_section()
+    lines += _views_section(away or {})
     if layouts:
         lines += _layout_section(layouts)
     if klayout_lvs:
@@ -1191,6 +1203,7 @@ def _main(argv):
             settling[name] = files.read_json(path, window.WindowError, f"run bodweigh settle {name}")
             # fail before the probes run, not after
             _settling_section({name: settling[name]})
+        away = {name: read_away(name) for name in names}
         results, schematic, layouts, wirings, hands, bounds, klayout_lvs = {}, {}, {}, {}, {}, {}, {}
         limits, lines_after, plots, gains, probes = {}, {}, {}, {}, {}
         for name in names:
@@ -1222,7 +1235,7 @@ def _main(argv):
         sizings = {name: json.loads((Path("build") / name / "sizing.json").read_text())["blocks"]["wcell"]
                    for name in names}
         write(windows, folder, results, sizings, settling, layouts, schematic, wirings, hands, bounds, klayout_lvs,
-              limits, lines_after, plots, probes, gains)
+              limits, lines_after, plots, probes, gains, away)
     except (window.WindowError, kits.KitError, LayoutError, CircuitError, wiring.WiringError, gates.GateError,
             ModelError, OSError, ValueError, KeyError) as error:
         print(f"bodweigh.weightdoc: {error}", file=sys.stderr)

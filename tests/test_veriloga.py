@@ -252,6 +252,19 @@ def test_bandwidth_past_the_bound_fails(bandwidth):
     assert "bandwidth at weight 1 on line pair 0" in failure
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_spread_away_from_tt_takes_the_least_and_greatest_bandwidth_and_the_largest_gain(order):
+    points = [_point(gain=1.002, bandwidth=23e6), _point(gain=0.995, bandwidth=17e6), _point(bandwidth=21e6)]
+    found = vamodel.spread(points[::order])
+    assert found["bandwidth_pct"] == pytest.approx([-15.0, 15.0])
+    assert found["gain_pct"] == pytest.approx(-0.5)
+
+
+def test_a_spread_of_no_points_fails():
+    with pytest.raises(vamodel.VaModelError, match="gave no points"):
+        vamodel.spread([])
+
+
 def _printed(values):
     return "\n".join(f"{name}_{index} = {value}" for index in range(len(vamodel.POINTS))
                      for name, value in zip(("netlist_gain", "model_gain", "netlist_bandwidth_hz",
@@ -325,8 +338,8 @@ def test_model_holds_the_extracted_netlist(name, tmp_path):
 
 KEPT_CASES = tomllib.loads((ROOT / "tests" / "cases" / "veriloga" / "kept_runs.toml").read_text())["case"]
 # listed misses: cases that still fail, by name, with the reason
-KEPT_MISSES = {"stopped_in_extraction": "a stop during signoff extract leaves its magic process running in the "
-                                        "checkout, since spice.extract ends signoff alone and not its children"}
+# listed misses of the kept-run cases, by name, with the reason; none at present
+KEPT_MISSES = {}
 
 
 def _build_snapshot(root):

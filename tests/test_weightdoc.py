@@ -439,35 +439,38 @@ def test_settling_without_an_extracted_corner_fails_and_without_extraction_print
     assert "| tt | 73.1 | 1.62 | 44.0 | 1.18 |" in "\n".join(weightdoc._settling_section({"sky130": data}))
 
 
-def test_settling_reads_the_peak_beside_the_settling_times():
-    text = "\n".join(weightdoc._settling_section({"sg13g2": _settle_case("settle_flat.json")}))
+def test_settling_of_a_kit_without_extraction_prints_the_schematic_figures():
+    text = "\n".join(weightdoc._settling_section({"sg13g2": _settle_case("settle_sg13g2.json")}))
     assert "| tt | 76.7 | 1.51 | 45.7 | 1.09 |" in text
 
 
 @pytest.mark.parametrize("edge", ["up", "down"])
 def test_settling_without_a_peak_fails(edge):
     data = _settle_case()
-    del data["extracted_corners"]["fs"][edge]["peak_pct"]
+    del data["extracted_corners"]["fs"]["peak_pct"][edge]
     with pytest.raises(window.WindowError, match=f"build/sky130/settle.json at fs extracted gives no peak_pct of "
                                                  f"the {edge} edge: run bodweigh settle again"):
         weightdoc._settling_section({"sky130": data})
-    flat = _settle_case("settle_flat.json")
-    del flat["corners"]["tt"][f"peak_{edge}_pct"]
-    with pytest.raises(window.WindowError, match=f"gives no peak_pct of the {edge} edge"):
-        weightdoc._settling_section({"sg13g2": flat})
+
+
+def test_a_settling_record_from_before_the_peaks_fails():
+    older = _settle_case("settle_sg13g2.json")
+    del older["corners"]["tt"]["peak_pct"]
+    with pytest.raises(window.WindowError, match="at tt gives no peak_pct of the up edge: run bodweigh settle again"):
+        weightdoc._settling_section({"sg13g2": older})
 
 
 @pytest.mark.parametrize("peak", ["1.2", None, -0.01, float("nan"), True])
 def test_a_garbled_peak_fails(peak):
     data = _settle_case()
-    data["corners"]["tt"]["down"]["peak_pct"] = peak
+    data["corners"]["tt"]["peak_pct"]["down"] = peak
     with pytest.raises(window.WindowError, match="peak_pct of the down edge"):
         weightdoc._settling_section({"sky130": data})
 
 
 def test_a_settling_time_that_is_missing_or_garbled_fails():
     data = _settle_case()
-    data["corners"]["tt"]["up"] = {"peak_pct": 1.0}
+    del data["corners"]["tt"]["settle_up_ns"]
     with pytest.raises(window.WindowError, match="gives no settling time of the up edge"):
         weightdoc._settling_section({"sky130": data})
     data["corners"]["tt"] = "73.1"
@@ -493,7 +496,7 @@ def test_a_missing_or_garbled_settle_json_fails(tmp_path, monkeypatch, capsys):
     (tmp_path / "build" / "sky130" / "settle.json").write_text("{garbled")
     assert weightdoc.main(["doc"]) == 2
     assert "build/sky130/settle.json can't be read" in capsys.readouterr().err
-    (tmp_path / "build" / "sky130" / "settle.json").write_text((CASES / "settle_flat.json").read_text())
+    (tmp_path / "build" / "sky130" / "settle.json").write_text((CASES / "settle_sg13g2.json").read_text())
     assert weightdoc.main(["doc"]) == 2
     assert "build/sky130/settle.json is not the settling record of sky130" in capsys.readouterr().err
     assert not (tmp_path / "doc").exists()
@@ -650,11 +653,43 @@ def test_a_gain_table_without_a_run_or_an_end_fails():
         weightdoc._gain_section({"sky130": {"window": [1.1, 1.2]}}, {"sky130": {"tt": _gain_tables()}})
 
 
-def test_the_views_say_the_model_holds_at_tt_only():
-    text = "\n".join(weightdoc._views_section())
-    assert "holds at tt only" in text and "`make` does not repeat this run" in text
-    assert "| SKY130 | ss_hot_low | +15.4 to +16.1 | +0.044 |" in text
-    assert "| SG13G2 | ff_cold_high | -17.2 to -15.8 | -0.308 |" in text
+def _away(tmp_path, data=None):
+    folder = tmp_path / "build" / "sg13g2" / "va"
+    folder.mkdir(parents=True)
+    (folder / "away.json").write_text(json.dumps(data) if data is not None else (CASES / "away.json").read_text())
+    return tmp_path / "build"
+
+
+def test_the_views_say_the_model_holds_at_tt_only(tmp_path):
+    text = "\n".join(weightdoc._views_section({"sg13g2": weightdoc.read_away("sg13g2", _away(tmp_path))}))
+    assert "holds at tt only" in text and "`build/KIT/va/away.json`" in text
+    assert "| SG13G2 | ss_hot_low | +13.8 to +14.9 | +0.309 |" in text
+    assert "| SG13G2 | ff_hot_low | +18.3 to +19.3 | -0.092 |" in text
+    assert "| SG13G2 |" not in "\n".join(weightdoc._views_section({}))
+
+
+def test_a_missing_or_garbled_record_of_the_model_away_from_tt_fails(tmp_path):
+    with pytest.raises(window.WindowError, match="away.json is missing: run bodweigh vamodel sg13g2 --compare"):
+        weightdoc.read_away("sg13g2", tmp_path / "build")
+    build = _away(tmp_path)
+    (build / "sg13g2" / "va" / "away.json").write_text("{garbled")
+    with pytest.raises(window.WindowError, match="can't be read as JSON"):
+        weightdoc.read_away("sg13g2", build)
+
+
+@pytest.mark.parametrize("change, said", [
+    (lambda data: data.pop("fs"), "does not give the model at ss_hot_low"),
+    (lambda data: data.update(tt=data["fs"]), "does not give the model at ss_hot_low"),
+    (lambda data: data["sf"].update(bandwidth_pct=[3.9, 2.6]), "gives no bandwidth range and gain at sf"),
+    (lambda data: data["sf"].update(bandwidth_pct=[2.6]), "gives no bandwidth range and gain at sf"),
+    (lambda data: data["sf"].update(gain_pct="0.1"), "gives no bandwidth range and gain at sf"),
+    (lambda data: data.update(sf=[]), "gives no bandwidth range and gain at sf"),
+])
+def test_a_record_of_the_model_away_from_tt_of_another_shape_fails(tmp_path, change, said):
+    data = json.loads((CASES / "away.json").read_text())
+    change(data)
+    with pytest.raises(window.WindowError, match=said):
+        weightdoc.read_away("sg13g2", _away(tmp_path, data))
 
 
 @pytest.mark.parametrize("stop, status", [(KeyboardInterrupt(), 130), ("SIGTERM", 143), ("SIGHUP", 129)])

@@ -122,9 +122,15 @@ def with_waveform(text, error=None):
     return "\n".join(lines[:at] + list(WAVEFORM_LINES) + lines[at:])
 
 
-def peaks(path, error=None):
-    """{edge: peak_pct} of a settling waveform: the largest excursion of the output past its final value after the
-    edge, in the direction of the edge's step and in % of the step, or 0 where the output never passes it."""
+# the extracted cell's outputs take a spike of charge in the first few ns after an edge, which the settling's
+# later overshoot is read without
+LATER_SECONDS = 5e-9
+
+
+def peaks(path, error=None, after=0.0):
+    """{edge: peak_pct} of a settling waveform: the largest excursion of the output past its final value from after
+    seconds into the edge's window, in the direction of the edge's step and in % of the step, or 0 where the output
+    never passes it."""
     error = error or BenchError
     rows = spice.read_table(path, WAVEFORM_COLUMNS, error)
     if len(rows) < 2 or np.any(np.diff(rows[:, 0]) <= 0):
@@ -148,7 +154,11 @@ def peaks(path, error=None):
 
     found = {}
     for edge, direction in zip(EDGES, (step, -step)):
-        excursion = (rows[inside[edge], 1] - final[edge]) / direction
+        times = rows[inside[edge], 0]
+        later = times >= times[0] + after
+        if not later.any():
+            raise error(f"{path} holds no time {after * 1e9:g} ns into the {edge} edge's window")
+        excursion = (rows[inside[edge], 1][later] - final[edge]) / direction
         found[edge] = max(float(np.max(excursion)), 0.0) * 100
     return found
 
@@ -212,5 +222,6 @@ def settling(kit, corner, build, folder, extracted=None):
             raise BenchError(f"the settling run in {folder} printed {name} = {found[0]}") from None
         if not math.isfinite(values[name]) or values[name] <= 0:
             raise BenchError(f"the settling run in {folder} printed {name} = {found[0]}")
-    values["peak_pct"] = {edge: round(value, 3) for edge, value in peaks(Path(folder) / WAVEFORM).items()}
+    for key, after in (("peak_pct", 0.0), ("later_peak_pct", LATER_SECONDS)):
+        values[key] = {edge: round(value, 3) for edge, value in peaks(Path(folder) / WAVEFORM, after=after).items()}
     return values

@@ -7,7 +7,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import cells, files, gates, spice, vamodel, window, wiring
+from . import cells, files, gates, spice, vamodel, weightbench, window, wiring
 from . import kit as kits
 from .circuit import CircuitError
 from .weight import ModelError
@@ -388,10 +388,34 @@ def _settling_section(settling):
                 else:
                     cells += [f"{settle:.1f}", f"{peak:.2f}"]
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
-    return lines + ["", "The output overshoots after the up step and comes back above its final value after the down "
-                    "step, near 1 % of the step about 50 ns after the edge, so each figure lands either under about 25 "
-                    "ns or between about 40 and 90 ns, depending on whether that return clears 1 %. The wiring moves "
-                    "it across that line at some corners.", ""]
+    lines += ["", "The output overshoots after the up step and comes back above its final value after the down "
+              "step, near 1 % of the step about 50 ns after the edge, so each figure lands either under about 25 "
+              "ns or between about 40 and 90 ns, depending on whether that return clears 1 %. The wiring moves "
+              "it across that line at some corners.", ""]
+    extracted = {name: data["extracted_corners"] for name, data in settling.items() if "extracted_corners" in data}
+    if not extracted:
+        return lines
+    spans = []
+    for name, corners in extracted.items():
+        for edge in EDGES:
+            found = [later_peak(entry, edge, f"build/{name}/settle.json at {corner} extracted")
+                     for corner, entry in corners.items()]
+            spans.append(f"{min(found):.1f} to {max(found):.1f} % after the {edge} edge on {name.upper()}")
+    return lines + [
+        "On the extracted netlists the peak is set by a spike in the first few ns after the edge, which the "
+        "schematic netlists, without wiring or junction capacitance, do not show. It is charge delivered into the "
+        "outputs, which the bench holds through zero-volt sources. From "
+        f"{weightbench.LATER_SECONDS * 1e9:g} ns after the middle of the edge the largest excursion of the extracted "
+        f"netlists over the corners is {', '.join(spans[:-1])} and {spans[-1]} (`later_peak_pct` of "
+        "`build/KIT/settle.json`).", ""]
+
+
+def later_peak(entry, edge, where):
+    """The excursion of one edge in % of the step from weightbench.LATER_SECONDS into its window."""
+    later = entry.get("later_peak_pct") if isinstance(entry, dict) else None
+    if not isinstance(later, dict) or not files.finite(later.get(edge)) or later[edge] < 0:
+        raise window.WindowError(f"{where} gives no later_peak_pct of the {edge} edge: run bodweigh settle again")
+    return float(later[edge])
 
 
 def row_bound(path, name, side="max"):

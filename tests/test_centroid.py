@@ -9,7 +9,6 @@ import pytest
 from bench_deck import ROOT
 from bodweigh import cells, centroid, sizing
 from bodweigh import kit as kits
-import path_cases
 from centroid_cells import CASES, draw, load
 
 CASE_NAMES = sorted(path.name for path in CASES.glob("*.toml"))
@@ -142,16 +141,3 @@ def test_a_stack_of_three_is_refused():
 def test_slices_of_one_count_take_their_places_from_the_left():
     assert [centroid._place(rank, 2) for rank in range(2)] == ["left", "right"]
     assert [centroid._place(rank, 3) for rank in range(3)] == ["1 from the left", "2 from the left", "3 from the left"]
-
-
-PATH_CASES = path_cases.load(ROOT / "tests" / "cases" / "centroid/paths/cases.toml")
-# listed misses: path cases that still fail, by name, with the reason; none at present
-PATH_MISSES = {}
-
-
-@pytest.mark.parametrize("case", PATH_CASES, ids=[case["name"] for case in PATH_CASES])
-def test_a_bad_path_is_named_and_changes_nothing(case, tmp_path, monkeypatch, capsys):
-    failures = path_cases.run(case, tmp_path, monkeypatch, capsys)
-    if failures and case["name"] in PATH_MISSES:
-        pytest.xfail(f"listed miss: {PATH_MISSES[case['name']]}")
-    assert not failures, "; ".join(failures)

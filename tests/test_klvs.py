@@ -15,7 +15,6 @@ import pytest
 from bench_deck import ROOT
 from bodweigh import cli, klvs
 from bodweigh import kit as kits
-import path_cases
 
 BUILD = ROOT / "build" / "sg13g2"
 CASES = ROOT / "tests" / "cases" / "klvs"
@@ -342,16 +341,3 @@ def test_a_stopped_run_leaves_every_earlier_file(tmp_path):
     assert all(path.is_file() for path in _named_reports(folder))
     left = [entry for entry in os.listdir("/proc") if entry.isdigit() and _in(entry, tmp_path)]
     assert not left, f"processes still run in the copy: {left}"
-
-
-PATH_CASES = path_cases.load(ROOT / "tests" / "cases" / "klvs/paths.toml")
-# listed misses: path cases that still fail, by name, with the reason; none at present
-PATH_MISSES = {}
-
-
-@pytest.mark.parametrize("case", PATH_CASES, ids=[case["name"] for case in PATH_CASES])
-def test_a_bad_path_is_named_and_changes_nothing(case, tmp_path, monkeypatch, capsys):
-    failures = path_cases.run(case, tmp_path, monkeypatch, capsys)
-    if failures and case["name"] in PATH_MISSES:
-        pytest.xfail(f"listed miss: {PATH_MISSES[case['name']]}")
-    assert not failures, "; ".join(failures)

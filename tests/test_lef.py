@@ -8,7 +8,6 @@ import pytest
 from bench_deck import ROOT
 from bodweigh import cli, klvs, lef
 from bodweigh import kit as kits
-import path_cases
 
 CASES = ROOT / "tests" / "cases" / "lef"
 KITS = ("sky130", "sg13g2")
@@ -282,16 +281,3 @@ def test_the_command_writes_every_drawn_cell(tmp_path, monkeypatch, capsys):
     assert [path.stem for path in written] == ["bw_invamp", "bw_mirror", "bw_mux4", "bw_wcell", "bw_weight"]
     for path in written:
         assert path.read_text() == (ROOT / "lef" / "sky130" / path.name).read_text()
-
-
-PATH_CASES = path_cases.load(ROOT / "tests" / "cases" / "lef/paths.toml")
-# listed misses: path cases that still fail, by name, with the reason; none at present
-PATH_MISSES = {}
-
-
-@pytest.mark.parametrize("case", PATH_CASES, ids=[case["name"] for case in PATH_CASES])
-def test_a_bad_path_is_named_and_changes_nothing(case, tmp_path, monkeypatch, capsys):
-    failures = path_cases.run(case, tmp_path, monkeypatch, capsys)
-    if failures and case["name"] in PATH_MISSES:
-        pytest.xfail(f"listed miss: {PATH_MISSES[case['name']]}")
-    assert not failures, "; ".join(failures)

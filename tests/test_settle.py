@@ -91,6 +91,35 @@ def test_a_peak_just_either_side_of_the_final_value(tmp_path, past):
     assert found["up"] == pytest.approx(max(past, 0) * 100, abs=1e-5) and found["down"] == 0.0
 
 
+@pytest.mark.parametrize("spike_edge", ["up", "down"])
+def test_a_spike_at_the_edge_sets_the_peak_but_not_the_later_one(tmp_path, spike_edge):
+    """A spike of 1.5 times the step in the first 2 ns of one window, and an overshoot of 10 % at 10 ns."""
+    low, high = 1.25e-6, 2.5e-6
+    step = high - low
+    up, down = np.full(200, high), np.full(200, low)
+    for values, sign in ((up, 1), (down, -1)):
+        values[100] += sign * 0.10 * step
+    spiked = up if spike_edge == "up" else down
+    spiked[:20] += (1 if spike_edge == "up" else -1) * 1.5 * step
+    path = _waveform(tmp_path / "wave.txt", up, down, high, low)
+    found = weightbench.peaks(path)
+    later = weightbench.peaks(path, after=weightbench.LATER_SECONDS)
+    assert found[spike_edge] == pytest.approx(150.0) and later[spike_edge] == pytest.approx(10.0)
+    other = "down" if spike_edge == "up" else "up"
+    assert found[other] == pytest.approx(10.0) and later[other] == pytest.approx(10.0)
+    # an overshoot just inside the later part counts, one just before it does not
+    up[49], up[50] = high + 0.2 * step, high + 0.3 * step
+    assert weightbench.peaks(_waveform(tmp_path / "edge.txt", up, down, high, low),
+                             after=weightbench.LATER_SECONDS)["up"] == pytest.approx(30.0)
+
+
+def test_a_window_shorter_than_the_later_start_fails(tmp_path):
+    low, high = 1.25e-6, 2.5e-6
+    path = _waveform(tmp_path / "wave.txt", np.full(20, high), np.full(200, low), high, low)
+    with pytest.raises(weightbench.BenchError, match="holds no time 5 ns into the up edge's window"):
+        weightbench.peaks(path, after=weightbench.LATER_SECONDS)
+
+
 def _good_rows(tmp_path):
     low, high = 1.25e-6, 2.5e-6
     return _waveform(tmp_path / "wave.txt", _edge(low, high, 0.1), _edge(high, low, 0.05), high, low)

@@ -430,6 +430,24 @@ def test_settling_sets_the_extracted_figure_before_the_schematic_one():
     assert "| fs | 79.0 / 18.9 | 1.03 / 0.97 | 45.3 / 13.7 | 0.52 / 0.41 |" in text
 
 
+def test_settling_gives_the_later_peaks_of_the_extracted_netlists_from_least_to_greatest():
+    text = "\n".join(weightdoc._settling_section({"sky130": _settle_case()}))
+    assert "is 0.8 to 1.4 % after the up edge on SKY130 and 0.3 to 0.8 % after the down edge on SKY130" in text
+    data = _settle_case()
+    corners = data["extracted_corners"]
+    corners["tt"]["later_peak_pct"], corners["fs"]["later_peak_pct"] = corners["fs"]["later_peak_pct"], \
+        corners["tt"]["later_peak_pct"]
+    assert "is 0.8 to 1.4 % after the up edge" in "\n".join(weightdoc._settling_section({"sky130": data}))
+
+
+@pytest.mark.parametrize("later", [None, {"up": 1.0}, {"up": 1.0, "down": -0.1}, {"up": 1.0, "down": "0.5"}])
+def test_an_extracted_corner_without_its_later_peaks_fails(later):
+    data = _settle_case()
+    data["extracted_corners"]["fs"]["later_peak_pct"] = later
+    with pytest.raises(window.WindowError, match="at fs extracted gives no later_peak_pct of the"):
+        weightdoc._settling_section({"sky130": data})
+
+
 def test_settling_without_an_extracted_corner_fails_and_without_extraction_prints_the_schematic():
     data = _settle_case()
     data["extracted_corners"] = {}

@@ -6,15 +6,12 @@ import tomllib
 from pathlib import Path
 
 import klayout.db as db
+import pytest
 
 from bench_deck import ROOT
 from bodweigh import cli, klvs
 
 PARTS = ("fit.json", "match.json", "lvs.json", "spice", "gds", "lvs", "lef")
-
-
-def load(path):
-    return tomllib.loads(Path(path).read_text())["case"]
 
 
 def checkout(root):
@@ -107,3 +104,20 @@ def run(case, root, monkeypatch, capsys):
             if not (root / entry["report"]).is_file():
                 failures.append(f"{record} names the report {entry['report']} of {cell}, which is gone")
     return failures
+
+
+# the path cases of the centroid check, the KLayout LVS runner and the LEF writer
+CASES = [dict(case, name=f"{command}/{case['name']}")
+         for command, path in (("centroid", "centroid/paths/cases.toml"), ("lvs", "klvs/paths.toml"),
+                               ("lef", "lef/paths.toml"))
+         for case in tomllib.loads((ROOT / "tests" / "cases" / path).read_text())["case"]]
+# listed misses: path cases that still fail, by name, with the reason; none at present
+MISSES = {}
+
+
+@pytest.mark.parametrize("case", CASES, ids=[case["name"] for case in CASES])
+def test_a_bad_path_is_named_and_changes_nothing(case, tmp_path, monkeypatch, capsys):
+    failures = run(case, tmp_path, monkeypatch, capsys)
+    if failures and case["name"] in MISSES:
+        pytest.xfail(f"listed miss: {MISSES[case['name']]}")
+    assert not failures, "; ".join(failures)

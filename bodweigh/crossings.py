@@ -929,18 +929,6 @@ def _folder(text):
     return Path(text)
 
 
-def _out_problem(out):
-    """Why the folder --out can't take the document and the copies, or an empty string."""
-    targets = [out / "crossings.md", *(out / "crossings" / f"{kit}.json" for kit in KITS)]
-    if out.exists() and not out.is_dir():
-        return f"--out {out} is not a folder"
-    try:
-        files.writable(*targets)
-    except OSError as error:
-        return f"--out {out} can't take {error.filename}: {error.strerror}"
-    return ""
-
-
 def main(argv=None):
     parser = files.Parser(prog="python -m bodweigh.crossings",
                           description="write doc/crossings.md and a copy of each kit's study beside it from "
@@ -967,7 +955,7 @@ def main(argv=None):
             print("\n".join(pending_rows(datas)))
             return 0
 
-        problem = _out_problem(out)
+        problem = files.folder_problem(out, ["crossings.md", *(f"crossings/{kit}.json" for kit in KITS)], "--out")
         if problem:
             print(f"python -m bodweigh.crossings: {problem}", file=sys.stderr)
             return 2

@@ -97,6 +97,18 @@ def writable(*paths):
             raise PermissionError(13, f"{parent} is not writable", str(path))
 
 
+def folder_problem(folder, names, argument):
+    """Why folder, given as argument, can't take the files names inside it, or an empty string."""
+    folder = Path(folder)
+    if folder.exists() and not folder.is_dir():
+        return f"{argument} {folder} is not a folder"
+    try:
+        writable(*(folder / name for name in names))
+    except OSError as error:
+        return f"{argument} {folder} can't take {error.filename}: {error.strerror}"
+    return ""
+
+
 def replace(path, write):
     """Write path whole or not at all: write(partial) fills a temporary file beside it, which then replaces it."""
     path = Path(path)

@@ -1,3 +1,4 @@
+import argparse
 import csv
 import dataclasses
 import json
@@ -1216,10 +1217,28 @@ def main(argv=None):
         return status
 
 
+def _folder(text):
+    if not text:
+        raise argparse.ArgumentTypeError("the folder of the datasheet is named by an empty string")
+    return Path(text)
+
+
 def _main(argv):
-    folder = Path((argv or sys.argv[1:] or ["doc"])[0])
+    parser = files.Parser(prog="python -m bodweigh.weightdoc",
+                          description="write the datasheet of bw_weight and its plots from the last make, make doc "
+                                      "and signoff runs of both kits")
+    parser.add_argument("folder", nargs="?", type=_folder, default=Path("doc"),
+                        help="folder of bw_weight.md and its plots, default doc")
     try:
-        names = ("sky130", "sg13g2")
+        folder = parser.parse_args(argv).folder
+    except SystemExit as stop:
+        return stop.code
+    names = ("sky130", "sg13g2")
+    problem = files.folder_problem(folder, ["bw_weight.md", *(f"bw_weight_{name}.png" for name in names)], "folder")
+    if problem:
+        print(f"bodweigh.weightdoc: {problem}", file=sys.stderr)
+        return 2
+    try:
         windows = {name: window.read(Path("build") / name, kits.load(name)) for name in names}
         settling = {}
         for name in names:

@@ -721,3 +721,44 @@ def test_a_stop_ends_with_its_status_and_writes_no_datasheet(tmp_path, monkeypat
     assert weightdoc.main([str(tmp_path / "doc")]) == status
     assert "the datasheet was left as it was" in capsys.readouterr().err
     assert not (tmp_path / "doc").exists()
+
+
+def test_help_is_printed_and_writes_no_datasheet(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    assert weightdoc.main(["--help"]) == 0
+    assert "folder of bw_weight.md" in capsys.readouterr().out
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("argv, said", [
+    ([""], "the folder of the datasheet is named by an empty string"),
+    (["doc", "other"], "unrecognized arguments: other"),
+    (["--out", "doc"], "unrecognized arguments: --out"),
+])
+def test_a_bad_argument_is_refused_before_any_run(tmp_path, monkeypatch, capsys, argv, said):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(window, "read", lambda *arguments: pytest.fail("the datasheet read its inputs"))
+    assert weightdoc.main(argv) == 2
+    errors = capsys.readouterr().err
+    assert errors.count("\n") == 1 and said in errors
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("target, said", [
+    ("plain_file", "folder plain_file is not a folder"),
+    ("markdown_folder", "can't take markdown_folder/bw_weight.md: it is a folder, not a file"),
+    ("plot_folder", "can't take plot_folder/bw_weight_sg13g2.png: it is a folder, not a file"),
+])
+def test_a_folder_that_cannot_take_the_datasheet_is_refused_before_any_run(tmp_path, monkeypatch, capsys, target,
+                                                                          said):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(window, "read", lambda *arguments: pytest.fail("the datasheet read its inputs"))
+    if target == "plain_file":
+        (tmp_path / target).write_text("a file\n")
+    elif target == "markdown_folder":
+        (tmp_path / target / "bw_weight.md").mkdir(parents=True)
+    else:
+        (tmp_path / target / "bw_weight_sg13g2.png").mkdir(parents=True)
+    assert weightdoc.main([target]) == 2
+    errors = capsys.readouterr().err
+    assert errors.count("\n") == 1 and said in errors, errors

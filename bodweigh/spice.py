@@ -7,7 +7,8 @@ import threading
 from contextlib import contextmanager
 from pathlib import Path
 
-# a hung ngspice ends the step as an error, never as a result
+# A hung ngspice ends the step as an error, never as a result. Its iterations are bounded by its own limits (itl1,
+# itl4, gmin and source steps), but a run that stops answering offers no count, so a time bounds the process.
 TIMEOUT_SECONDS = 600
 
 # the ngspice runs in flight, so that a stopped step leaves none behind

@@ -29,9 +29,7 @@ def write(text, path):
 
 def statements(path, error):
     """The statements of a SPICE file as (line number, text), continuation lines joined and comments left out."""
-    path = Path(path)
-    if not path.is_file():
-        raise error(f"{path} is missing: run make first")
+    path = files.given(path, error, "netlist")
     try:
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as problem:

@@ -1,5 +1,7 @@
 import re
 
+import pytest
+
 from bodweigh import kit as kits
 from bodweigh import cells, netlist, sizing
 
@@ -23,3 +25,17 @@ def test_no_multiplier():
 
 def test_mirror_ports():
     assert ".subckt bw_mirror IIN IOUT VSS" in _mirror_text()
+
+
+class NetlistProblem(Exception):
+    pass
+
+
+def test_a_netlist_path_that_is_missing_or_a_folder_is_named(tmp_path):
+    with pytest.raises(NetlistProblem, match=f"^{tmp_path / 'none.spice'} does not exist$"):
+        netlist.statements(tmp_path / "none.spice", NetlistProblem)
+    with pytest.raises(NetlistProblem, match=f"^{tmp_path} is a folder, not a netlist file$"):
+        netlist.statements(tmp_path, NetlistProblem)
+    (tmp_path / "garbled.spice").write_bytes(b"\xff\xfe.subckt\n")
+    with pytest.raises(NetlistProblem, match="garbled.spice can't be read"):
+        netlist.statements(tmp_path / "garbled.spice", NetlistProblem)

@@ -718,7 +718,11 @@ def test_a_stop_ends_with_its_status_and_writes_no_datasheet(tmp_path, monkeypat
         raise stop if isinstance(stop, BaseException) else spice.Stopped(stop)
 
     monkeypatch.setattr(weightdoc, "_main", stopped)
-    assert weightdoc.main([str(tmp_path / "doc")]) == status
+    try:
+        assert weightdoc.main([str(tmp_path / "doc")]) == status
+    finally:
+        # the stop marks every later run of this process as stopped until a step starts again
+        spice.start()
     assert "the datasheet was left as it was" in capsys.readouterr().err
     assert not (tmp_path / "doc").exists()
 

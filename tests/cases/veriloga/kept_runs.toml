@@ -28,7 +28,7 @@ says = "openvaf failed on"
 [[case]]
 name = "params_target_is_a_folder"
 params_folder = true
-says = "build/sg13g2/va/bw_weight.params can't be written or read: it is not a plain file"
+says = "build/sg13g2/va/bw_weight.params can't be written or read: it is a folder, not a file"
 
 [[case]]
 name = "stopped_in_extraction"

@@ -17,7 +17,16 @@ The flow needs Python 3.11 or later and these tools on the machine, where they a
 
 Sign-off is the machine's `signoff` command, which the project needs and does not provide. Each block and kit has a configuration in `signoff/`, which includes the locked specification file of the same name, and CI runs `signoff run signoff/NAME.toml` whole on what `make` has just built. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`, which CI prints after each run.
 
-`.ci/run` runs weight_sky130 beside the other five configurations, which run one after another, and prints how long `make` and `make test` took. `make test` runs test_mc_tran, whose Monte Carlo copies keep both cores busy, beside the other tests, which mostly run one process at a time, and prints its report after theirs. The clean-clone run of commit ee6ca8f (the crossings study), with an empty HOME on two cores, took 3552 s in all, of which `make` took 677 s and `make test` 1672 s, with the tests in one pytest and the configurations two at a time; in a run of the tests alone on two cores, test_mc_tran took 773 of their 1493 s. The clean-clone run of commit e6d23de, with test_mc_tran beside the other tests and its decks two at a time, took 3199 s in all, with an empty HOME on two cores: `make` 685 s, `make test` 1201 s (the other tests 1144 s, test_mc_tran 940 s beside them) and the signoff runs 22 min, set by weight_sky130, against 20 min for the configurations two at a time in the run of ee6ca8f. Four SKY130 decks at a time beside the other tests, in two runs of `.ci/run` side by side, lost a deck of about 3.3 GB to the kernel's out-of-memory killer, hence two at a time. On a clean clone with an empty HOME and two cores, its run of 2026-12-24 of commit 80dd4aa (both weights drawn, the centroid check and the KLayout LVS deck in `make`) took 39 min 30 s in all, of which `make` took 444 s and `make test` 944 s, while other jobs shared the machine. The mirror, amplifier and weight_sky130 configurations ended in SIGNOFF PASS and weight_sg13g2 in SIGNOFF OPEN, with its area row in `signoff/pending`. The run of commit 44f2bbc took about 37 min (`make` 386 s, `make test` 750 s), and that of commit 8556fe8 (the sizer on the drawn box) 37 min 47 s (`make` 412 s, `make test` 1024 s, 503 tests passed and 3 listed misses), both with an empty HOME on two cores. In a timed run of the make steps one by one on a clean clone of 80dd4aa, on two cores shared with another sizing run, the fits took 32 s (SKY130) and 11 s (SG13G2), the mismatch slopes 23 and 19 s, the sizing 301 and 76 s, the builds 1 to 3 s each, the output windows 590 and 69 s, the centroid checks 1 s each and the KLayout LVS deck 33 s on SG13G2; the sharing slowed the SKY130 sizing and window most, against `make`'s 444 s for all of them in the CI run.
+`.ci/run` runs `make`, `make test` and then the six configurations, weight_sky130 beside the other five, which run one after another, and prints how long `make` and `make test` took and then `signoff/pending`. `make test` runs test_mc_tran, whose Monte Carlo copies keep both cores busy, beside the other tests, which mostly run one process at a time. Its decks run two at a time, because a SKY130 deck of 25 copies holds over 3 GB. CI must end within 60 minutes on two cores. The clean-clone run of commit b5cadcf, with an empty HOME on two idle cores, took the times below. Runs that share their cores with other work read up to twice as long, so CI is timed on an idle machine.
+
+| stage | time |
+|---|---|
+| `make` | 324 s |
+| `make test` (the other tests 803 s, test_mc_tran 566 s beside them) | 837 s |
+| signoff, weight_sky130 (10.4 min) beside the other five (6.5 min) | about 620 s |
+| the whole run | 1783 s |
+
+In that run 847 tests passed with 2 listed misses, and test_mc_tran's 5 passed with 1 listed miss. The mirror, amplifier and weight_sky130 configurations ended in SIGNOFF PASS and weight_sg13g2 in SIGNOFF OPEN, with its area row in `signoff/pending`.
 
 | configuration | cell | bench |
 |---|---|---|

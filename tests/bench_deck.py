@@ -46,3 +46,40 @@ def run_bench(kit, corner, deck, cells, folder, extra_control=""):
     if done.returncode != 0 or "error" in done.stdout.lower():
         raise RuntimeError(f"ngspice failed in {folder}: {(done.stdout + done.stderr)[-2000:]}")
     return done.stdout
+
+
+def refusal_problems(output, errors, says):
+    """What keeps a command's output from being a refusal: one line on stderr, without a traceback, that says says,
+    and nothing on stdout."""
+    problems = []
+    if errors.count("\n") != 1 or not errors.endswith("\n") or "Traceback" in errors:
+        problems.append(f"stderr is not one line: {errors!r}")
+    if says not in errors:
+        problems.append(f"stderr {errors!r} does not say {says!r}")
+    if output:
+        problems.append(f"stdout is not empty: {output!r}")
+    return problems
+
+
+def without_labels(path, name=None):
+    """Removes the labels of a GDS's top cell, every one or those that read name."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    for index in layout.layer_indexes():
+        for shape in list(top.shapes(index).each()):
+            if shape.is_text() and name in (None, shape.text.string):
+                top.shapes(index).erase(shape)
+    layout.write(str(path))
+
+
+def with_empty_top(path):
+    """Adds a second, empty top cell to a GDS."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(path))
+    layout.create_cell("bw_empty")
+    layout.write(str(path))

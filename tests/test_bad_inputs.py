@@ -10,7 +10,7 @@ import tomllib
 
 import pytest
 
-from bench_deck import HANG_SECONDS, ROOT, first_run
+from bench_deck import HANG_SECONDS, ROOT, first_run, refusal_problems
 from bodweigh import cli, figures, sizing
 from bodweigh import kit as kits
 
@@ -176,12 +176,7 @@ def test_bad_input_is_named_and_changes_nothing(case, checkout, monkeypatch, cap
     failures = []
     if status != case.get("exit", 2):
         failures.append(f"exit {status}, not {case.get('exit', 2)}")
-    if len(errors.strip().split("\n")) != 1 or "Traceback" in errors:
-        failures.append(f"stderr is not one line: {errors!r}")
-    if case["says"] not in errors:
-        failures.append(f"stderr {errors!r} does not say {case['says']!r}")
-    if output:
-        failures.append(f"stdout is not empty: {output!r}")
+    failures += refusal_problems(output, errors, case["says"])
     if _snapshot(checkout / "build") != before:
         failures.append("the build's files changed")
     if failures and case["name"] in MISSES:

@@ -5,7 +5,7 @@ from dataclasses import replace
 import klayout.db as db
 import pytest
 
-from bench_deck import ROOT
+from bench_deck import ROOT, with_empty_top, without_labels
 from bodweigh import cli, klvs, lef
 from bodweigh import kit as kits
 
@@ -232,30 +232,12 @@ def _build_copy(tmp_path):
     return copy
 
 
-def _without_label(path, name):
-    layout = db.Layout()
-    layout.read(str(path))
-    top = layout.top_cell()
-    for index in layout.layer_indexes():
-        for shape in list(top.shapes(index).each()):
-            if shape.is_text() and shape.text.string == name:
-                top.shapes(index).erase(shape)
-    layout.write(str(path))
-
-
-def _with_empty_top(path):
-    layout = db.Layout()
-    layout.read(str(path))
-    layout.create_cell("bw_empty")
-    layout.write(str(path))
-
-
 @pytest.mark.parametrize("damage, says", [
-    (lambda gds: _without_label(gds / "bw_mirror.gds", "IOUT"), r"bw_mirror\.gds: the met2 pin shape at .* no label"),
+    (lambda gds: without_labels(gds / "bw_mirror.gds", "IOUT"), r"bw_mirror\.gds: the met2 pin shape at .* no label"),
     (lambda gds: (gds / "bw_invamp.gds").unlink(), r"bw_invamp\.gds is missing: run bodweigh build sky130 or make"),
     (lambda gds: (gds / "bw_invamp.gds").unlink() or (gds / "bw_invamp.gds").mkdir(),
      r"bw_invamp\.gds is a folder, not a GDS file"),
-    (lambda gds: _with_empty_top(gds / "bw_mirror.gds"), r"bw_mirror\.gds holds 2 top cells, not one"),
+    (lambda gds: with_empty_top(gds / "bw_mirror.gds"), r"bw_mirror\.gds holds 2 top cells, not one"),
     (lambda gds: shutil.copy(CASES / "garbled_gds.bin", gds / "bw_mux4.gds"), r"bw_mux4\.gds can't be read as GDS"),
     (lambda gds: (gds / "bw_wcell.gds").write_bytes((gds / "bw_wcell.gds").read_bytes()[:5000]),
      r"bw_wcell\.gds can't be read as GDS: Unexpected end-of-file"),

@@ -5,10 +5,9 @@ import shutil
 import tomllib
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
-from bench_deck import ROOT
+from bench_deck import ROOT, refusal_problems, with_empty_top, without_labels
 from bodweigh import cli, klvs
 
 PARTS = ("fit.json", "match.json", "lvs.json", "spice", "gds", "lvs", "lef")
@@ -32,24 +31,6 @@ def checkout(root):
     return root
 
 
-def _without_labels(path):
-    layout = db.Layout()
-    layout.read(str(path))
-    top = layout.top_cell()
-    for index in layout.layer_indexes():
-        for shape in list(top.shapes(index).each()):
-            if shape.is_text():
-                top.shapes(index).erase(shape)
-    layout.write(str(path))
-
-
-def _with_empty_top(path):
-    layout = db.Layout()
-    layout.read(str(path))
-    layout.create_cell("bw_empty")
-    layout.write(str(path))
-
-
 def damage(root, case):
     path = root / case["file"]
     kind = case["damage"]
@@ -58,13 +39,13 @@ def damage(root, case):
         if kind == "folder":
             path.mkdir(parents=True)
     elif kind == "second_top":
-        _with_empty_top(path)
+        with_empty_top(path)
     elif kind == "other_kit":
         shutil.copy(root / case["file"].replace("sg13g2", "sky130"), path)
     elif kind == "no_labels":
         path.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(root / case["source"], path)
-        _without_labels(path)
+        without_labels(path)
     else:
         raise ValueError(f"the case {case['name']} names no known damage {kind!r}")
 
@@ -89,12 +70,7 @@ def run(case, root, monkeypatch, capsys):
     if status != case["exit"]:
         failures.append(f"exit {status}, not {case['exit']}")
     if case["exit"] == 2:
-        if errors.count("\n") != 1 or "Traceback" in errors:
-            failures.append(f"stderr is not one line: {errors!r}")
-        if case["says"] not in errors:
-            failures.append(f"stderr {errors!r} does not say {case['says']!r}")
-        if output:
-            failures.append(f"stdout is not empty: {output!r}")
+        failures += refusal_problems(output, errors, case["says"])
         if snapshot(root / "build") != before:
             failures.append("the build's files changed")
     elif case["says"] not in output:

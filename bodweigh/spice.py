@@ -4,6 +4,7 @@ import signal
 import subprocess
 import sys
 import threading
+import time
 from contextlib import contextmanager
 from pathlib import Path
 
@@ -183,6 +184,49 @@ def _failure(output, code):
     return said[-1] if said else f"exit {code}"
 
 
+# polls of an ended extraction's session, 0.01 s apart, for its last process to go
+SESSION_POLLS = 500
+
+
+def _session(leader):
+    """The live processes of the session that leader leads, from /proc."""
+    found = []
+    for entry in os.listdir("/proc"):
+        if not entry.isdigit():
+            continue
+        try:
+            fields = Path(f"/proc/{entry}/stat").read_text().rsplit(")", 1)[1].split()
+        except (OSError, IndexError):
+            continue
+        if fields[0] != "Z" and int(fields[3]) == leader:
+            found.append(int(entry))
+    return found
+
+
+def _end_session(process):
+    """Ends signoff and every process of its session. signoff ends its magic runs on SIGTERM, but each runs in a
+    process group of its own and may outlive signoff by a moment, so whatever is left of the session is killed and
+    waited for by a count of polls."""
+    # wait, not communicate: a run that outlives signoff holds its output pipe open
+    process.terminate()
+    try:
+        process.wait(timeout=EXTRACT_STOP_SECONDS)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        process.wait()
+    process.stdout.close()
+    for _ in range(SESSION_POLLS):
+        left = _session(process.pid)
+        if not left:
+            return
+        for member in left:
+            try:
+                os.kill(member, signal.SIGKILL)
+            except ProcessLookupError:
+                pass
+        time.sleep(0.01)
+
+
 def extract(kit, cells, folder, root, error):
     """{cell: path} of the cells of the kit's weight configuration extracted by signoff from the built layouts into
     folder. signoff writes into a fresh folder beside them, and the netlists and its work folder extract/ are
@@ -202,18 +246,13 @@ def extract(kit, cells, folder, root, error):
     try:
         try:
             process = subprocess.Popen(command, cwd=root, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                       text=True, env={**os.environ, "PATH": path})
+                                       text=True, env={**os.environ, "PATH": path}, start_new_session=True)
         except FileNotFoundError:
             raise error("signoff is not installed, so bw_weight can't be extracted") from None
         try:
             output, _ = process.communicate(timeout=EXTRACT_SECONDS)
         except BaseException as problem:
-            process.terminate()
-            try:
-                process.communicate(timeout=EXTRACT_STOP_SECONDS)
-            except subprocess.TimeoutExpired:
-                process.kill()
-                process.communicate()
+            _end_session(process)
             if isinstance(problem, subprocess.TimeoutExpired):
                 raise error(f"signoff extract did not finish {', '.join(cells)} within {EXTRACT_SECONDS} s") from None
             raise

@@ -15,6 +15,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from bench_deck import refusal_problems
 from bodweigh import cli, crossings, spice, weightbench
 from bodweigh import kit as kits
 
@@ -506,12 +507,7 @@ def test_a_stop_failure_or_bad_target_keeps_every_earlier_output(case, tmp_path,
     if status != case["exit"]:
         failures.append(f"exit {status}, not {case['exit']}")
     if "says" in case:
-        if len(errors.strip().split("\n")) != 1 or "Traceback" in errors:
-            failures.append(f"stderr is not one line: {errors!r}")
-        if case["says"] not in errors:
-            failures.append(f"stderr {errors!r} does not say {case['says']!r}")
-        if output:
-            failures.append(f"stdout is not empty: {output!r}")
+        failures += refusal_problems(output, errors, case["says"])
     if case.get("rows"):
         pending = (ROOT / "signoff" / "pending").read_text().split("\n")
         listed = [line for line in pending if line.startswith("bodweigh:crossings:")]
@@ -555,6 +551,34 @@ def test_signoffs_fail_line_names_the_failure_in_either_place():
     assert spice._failure(f"{wrote}\n{failed}\n", 1) == " ".join(failed.split())
     assert spice._failure(f"{wrote}\n", 1) == wrote
     assert spice._failure("", 3) == "exit 3"
+
+
+# a leader that starts a child in a process group of its own, as signoff starts magic, and ignores SIGTERM
+SESSION_LEADER = """
+import signal, subprocess, sys, time
+signal.signal(signal.SIGTERM, signal.SIG_IGN)
+child = subprocess.Popen(["sleep", "600"], process_group=0)
+print(child.pid, flush=True)
+time.sleep(600)
+"""
+
+
+def test_an_ended_extraction_leaves_no_process_of_its_session(monkeypatch):
+    leader = subprocess.Popen([sys.executable, "-c", SESSION_LEADER], stdout=subprocess.PIPE, text=True,
+                              start_new_session=True)
+    child = int(leader.stdout.readline())
+    assert sorted(spice._session(leader.pid)) == sorted([leader.pid, child])
+    # the leader ignores SIGTERM, so it is killed once this has passed
+    monkeypatch.setattr(spice, "EXTRACT_STOP_SECONDS", 0.1)
+    spice._end_session(leader)
+    assert leader.returncode is not None
+    assert spice._session(leader.pid) == []
+    assert not Path(f"/proc/{child}").exists() or "Z" in Path(f"/proc/{child}/stat").read_text().rsplit(")", 1)[1][:3]
+
+
+def test_a_session_that_no_process_leads_is_empty():
+    # one past the kernel's largest process id
+    assert spice._session(2 ** 22 + 1) == []
 
 
 def test_a_stop_inside_a_hold_is_taken_as_it_ends():

@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from bench_deck import ROOT
+from bench_deck import HANG_SECONDS, ROOT
 from bodweigh import cells, centroid, sizing
 from bodweigh import kit as kits
 from centroid_cells import CASES, draw, load
@@ -16,7 +16,7 @@ CASE_NAMES = sorted(path.name for path in CASES.glob("*.toml"))
 
 def _run(*arguments):
     return subprocess.run([sys.executable, "-m", "bodweigh", "centroid", *arguments], cwd=ROOT,
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True, timeout=HANG_SECONDS)
 
 
 @pytest.mark.parametrize("name", CASE_NAMES)

@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bench_deck import refusal_problems
+from bench_deck import HANG_SECONDS, refusal_problems
 from bodweigh import cli, crossings, spice, weightbench
 from bodweigh import kit as kits
 
@@ -422,9 +422,7 @@ def _run_checkout(case, root):
             running.kill()
             pytest.fail(f"bodweigh crossings never began its {case['at']}: {running.communicate()[1]!r}")
         running.send_signal(getattr(signal, case["stop"]))
-    # signoff extract and ngspice report no progress that a count could follow, so the guard is in seconds, far
-    # beyond the 2 s that signoff took to extract the three SG13G2 cells with one job on a shared 8-core machine
-    output, errors = running.communicate(timeout=300)
+    output, errors = running.communicate(timeout=HANG_SECONDS)
     left = [entry for entry in os.listdir("/proc")
             if entry.isdigit() and int(entry) != os.getpid() and _in(entry, root)]
     assert not left, f"processes still run in the checkout: {left}"

@@ -8,7 +8,7 @@ import tomllib
 import klayout.db as db
 import pytest
 
-from bench_deck import ROOT
+from bench_deck import HANG_SECONDS, ROOT
 from bodweigh import kit as kits
 
 # the faults planted in the layout or the description, and the cells each must change
@@ -38,7 +38,7 @@ def _build(root):
     environment = dict(os.environ, PYTHONPATH=str(root))
     for kit in KITS:
         done = subprocess.run([sys.executable, "-m", "bodweigh", "build", kit], cwd=root, env=environment,
-                              capture_output=True, text=True, timeout=120)
+                              capture_output=True, text=True, timeout=HANG_SECONDS)
         assert done.returncode == 0, f"the build failed in {root}:\n{done.stdout}{done.stderr}"
     return root / "build" / "sky130" / "gds"
 
@@ -109,7 +109,7 @@ def _pair_row_spacings(kit, path, width, length):
 def _centroid(root, kit):
     """Exit status, output and {group: dx} of the centroid check run in a built copy."""
     done = subprocess.run([sys.executable, "-m", "bodweigh", "centroid", kit], cwd=root, capture_output=True,
-                          text=True, timeout=120, env=dict(os.environ, PYTHONPATH=str(root)))
+                          text=True, timeout=HANG_SECONDS, env=dict(os.environ, PYTHONPATH=str(root)))
     printed = {}
     for line in done.stdout.splitlines():
         words = line.split()

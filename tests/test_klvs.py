@@ -12,7 +12,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from bench_deck import ROOT
+from bench_deck import HANG_SECONDS, ROOT
 from bodweigh import cli, klvs
 from bodweigh import kit as kits
 
@@ -331,8 +331,7 @@ def test_a_stopped_run_leaves_every_earlier_file(tmp_path):
         time.sleep(0.05)
     assert started.is_file(), "the check never started a deck"
     running.send_signal(signal.SIGINT)
-    # the stopped run ends its deck and returns within a second; no count can bound a process that may hang
-    output, errors = running.communicate(timeout=120)
+    output, errors = running.communicate(timeout=HANG_SECONDS)
     assert running.returncode == 130, output + errors
     assert output == ""
     assert errors.count("\n") == 1 and "stopped by SIGINT" in errors, errors

@@ -12,7 +12,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from bench_deck import ROOT
+from bench_deck import HANG_SECONDS, ROOT
 from bodweigh import cli, spice, weightbench
 from bodweigh import kit as kits
 
@@ -310,7 +310,7 @@ def stop_once_running(command, root, deck, sent):
         time.sleep(0.05)
     started = deck.exists()
     running.send_signal(sent)
-    _, errors = running.communicate(timeout=120)
+    _, errors = running.communicate(timeout=HANG_SECONDS)
     assert started, f"{' '.join(command)} never started {deck}: {errors}"
 
     # whatever the stopped step left behind was started by this test, and is ended here by its id

@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from bench_deck import ROOT
+from bench_deck import HANG_SECONDS, ROOT
 from bodweigh import cli, spice, vamodel
 from bodweigh import kit as kits
 
@@ -369,7 +369,7 @@ def good_checkout(tmp_path_factory):
     for name in ("window.json", "window.spice"):
         shutil.copy2(source / name, target / name)
     done = subprocess.run([sys.executable, "-m", "bodweigh", "vamodel", "sg13g2", "--compare"], cwd=root,
-                          env=_environment(root), capture_output=True, text=True, timeout=600)
+                          env=_environment(root), capture_output=True, text=True, timeout=HANG_SECONDS)
     assert done.returncode == 0, done.stderr
     return root
 
@@ -424,7 +424,7 @@ def test_vamodel_keeps_its_earlier_run(case, good_checkout, tmp_path):
     else:
         left = []
         done = subprocess.run([sys.executable, "-m", "bodweigh", *command], cwd=root, env=_environment(root, prefix),
-                              capture_output=True, text=True, timeout=600)
+                              capture_output=True, text=True, timeout=HANG_SECONDS)
         status, errors = done.returncode, done.stderr
         assert not done.stdout, done.stdout
     failures = [f"processes still ran in the checkout: {left}"] if left else []

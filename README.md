@@ -17,16 +17,16 @@ The flow needs Python 3.11 or later and these tools on the machine, where they a
 
 Sign-off is the machine's `signoff` command, which the project needs and does not provide. Each block and kit has a configuration in `signoff/`, which includes the locked specification file of the same name, and CI runs `signoff run signoff/NAME.toml` whole on what `make` has just built. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`, which CI prints after each run.
 
-`.ci/run` runs `make`, `make test` and then the six configurations, weight_sky130 beside the other five, which run one after another, and prints how long `make` and `make test` took and then `signoff/pending`. `make test` runs test_mc_tran, whose Monte Carlo copies keep both cores busy, beside the other tests, which mostly run one process at a time. Its decks run two at a time, because a SKY130 deck of 25 copies holds over 3 GB. CI must end within 60 minutes on two cores. The clean-clone run of commit b5cadcf, with an empty HOME on two idle cores, took the times below. Runs that share their cores with other work read up to twice as long, so CI is timed on an idle machine.
+`.ci/run` runs `make`, `make test` and then the six configurations, weight_sky130 beside the other five, which run one after another, and prints how long `make` and `make test` took and then `signoff/pending`. `make test` runs test_mc_tran, whose Monte Carlo copies keep both cores busy, beside the other tests, which mostly run one process at a time. Its decks run two at a time, because a SKY130 deck of 25 copies holds over 3 GB. CI must end within 60 minutes on two cores. The clean-clone run of commit 67f7b7c, with an empty HOME on two idle cores, took the times below. Runs that share their cores with other work read up to twice as long, so CI is timed on an idle machine.
 
 | stage | time |
 |---|---|
-| `make` | 324 s |
-| `make test` (the other tests 803 s, test_mc_tran 566 s beside them) | 837 s |
-| signoff, weight_sky130 (10.4 min) beside the other five (6.5 min) | about 620 s |
-| the whole run | 1783 s |
+| `make` | 299 s |
+| `make test` (the other tests 667 s, test_mc_tran 493 s beside them) | 696 s |
+| signoff, weight_sky130 (9.6 min) beside the other five (5.3 min) | about 580 s |
+| the whole run | 1573 s |
 
-In that run 847 tests passed with 2 listed misses, and test_mc_tran's 5 passed with 1 listed miss. The mirror, amplifier and weight_sky130 configurations ended in SIGNOFF PASS and weight_sg13g2 in SIGNOFF OPEN, with its area row in `signoff/pending`.
+In that run 849 tests passed with 2 listed misses, and test_mc_tran's 5 passed with 1 listed miss. The mirror, amplifier and weight_sky130 configurations ended in SIGNOFF PASS and weight_sg13g2 in SIGNOFF OPEN, with its area row in `signoff/pending`.
 
 | configuration | cell | bench |
 |---|---|---|

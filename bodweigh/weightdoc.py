@@ -341,18 +341,24 @@ def _sizer_section(schematic, sizings):
 EDGES = ("up", "down")
 
 
-def edge_figures(entry, edge, where):
-    """(settling time in ns, peak excursion in % of the step) of one edge of a corner's settling entry."""
+def settle_time(entry, edge, where):
+    """The settling time in ns of one edge of a corner's settling entry."""
     settle = entry.get(f"settle_{edge}_ns") if isinstance(entry, dict) else None
     if not files.finite(settle) or settle <= 0:
         raise window.WindowError(f"{where} gives no settling time of the {edge} edge")
+    return float(settle)
+
+
+def edge_figures(entry, edge, where):
+    """(settling time in ns, peak excursion in % of the step) of one edge of a corner's settling entry."""
+    settle = settle_time(entry, edge, where)
     peaks = entry.get("peak_pct")
     if not isinstance(peaks, dict) or edge not in peaks:
         raise window.WindowError(f"{where} gives no peak_pct of the {edge} edge: run bodweigh settle again")
     peak = peaks[edge]
     if not files.finite(peak) or peak < 0:
         raise window.WindowError(f"{where} gives {peak!r} as the peak_pct of the {edge} edge")
-    return float(settle), float(peak)
+    return settle, float(peak)
 
 
 def _settling_section(settling):
@@ -362,12 +368,16 @@ def _settling_section(settling):
              "the edge to the last moment the differential output lies more than 1 % of the step from its final "
              "value. The peak is the largest excursion of the differential output beyond its final value after the "
              "edge, in % of the step. The figures come from `bodweigh settle KIT`, run by `make doc` on the "
-             "schematic netlists and on the extracted bw_weight of the last signoff run. Each entry gives the "
-             "extracted figure and then the schematic one, or the schematic one alone where no extracted netlist "
-             "was given.", "",
-             "| corner | " + " | ".join(f"{name.upper()} {edge} (ns) | {name.upper()} {edge} peak (%)"
-                                       for name in settling for edge in EDGES) + " |",
-             "|---|" + "---|---|" * len(EDGES) * len(settling)]
+             "schematic netlists and on the extracted bw_weight of the last signoff run. Each settling time gives "
+             "the extracted figure and then the schematic one, or the schematic one alone where no extracted "
+             "netlist was given. Each peak is that of the schematic netlists."]
+    if any(isinstance(data, dict) and "extracted_corners" in data for data in settling.values()):
+        lines[-1] += (" On the extracted netlists a spike in the first few ns after the edge sets the peak, which "
+                      "the schematic netlists, without wiring or junction capacitance, do not show. The spike on "
+                      "the extracted netlists is narrower than the bench's 1 ns step, so its height is not given.")
+    lines += ["", "| corner | " + " | ".join(f"{name.upper()} {edge} (ns) | {name.upper()} {edge} peak (%)"
+                                           for name in settling for edge in EDGES) + " |",
+              "|---|" + "---|---|" * len(EDGES) * len(settling)]
     for name, data in settling.items():
         if not isinstance(data, dict) or data.get("kit") != name or not isinstance(data.get("corners"), dict) or \
                 not isinstance(data.get("extracted_corners", {}), dict):
@@ -384,8 +394,8 @@ def _settling_section(settling):
             for edge in EDGES:
                 settle, peak = edge_figures(entry, edge, where)
                 if after:
-                    settle_after, peak_after = edge_figures(after, edge, f"{where} extracted")
-                    cells += [f"{settle_after:.1f} / {settle:.1f}", f"{peak_after:.2f} / {peak:.2f}"]
+                    settle_after = settle_time(after, edge, f"{where} extracted")
+                    cells += [f"{settle_after:.1f} / {settle:.1f}", f"{peak:.2f}"]
                 else:
                     cells += [f"{settle:.1f}", f"{peak:.2f}"]
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
@@ -403,12 +413,9 @@ def _settling_section(settling):
                      for corner, entry in corners.items()]
             spans.append(f"{min(found):.1f} to {max(found):.1f} % after the {edge} edge on {name.upper()}")
     return lines + [
-        "On the extracted netlists the peak is set by a spike in the first few ns after the edge, which the "
-        "schematic netlists, without wiring or junction capacitance, do not show. It is charge delivered into the "
-        "outputs, which the bench holds through zero-volt sources. From "
-        f"{weightbench.LATER_SECONDS * 1e9:g} ns after the middle of the edge the largest excursion of the extracted "
-        f"netlists over the corners is {', '.join(spans[:-1])} and {spans[-1]} (`later_peak_pct` of "
-        "`build/KIT/settle.json`).", ""]
+        f"From {weightbench.LATER_SECONDS * 1e9:g} ns after the middle of the edge, past the spike, the largest "
+        f"excursion of the extracted netlists over the corners is {', '.join(spans[:-1])} and {spans[-1]} "
+        "(`later_peak_pct` of `build/KIT/settle.json`).", ""]
 
 
 def later_peak(entry, edge, where):

@@ -424,10 +424,25 @@ def _settle_case(name="settle.json"):
     return json.loads((CASES / name).read_text())
 
 
-def test_settling_sets_the_extracted_figure_before_the_schematic_one():
+def test_settling_sets_the_extracted_time_before_the_schematic_one_and_gives_the_schematic_peak_alone():
     text = "\n".join(weightdoc._settling_section({"sky130": _settle_case()}))
-    assert "| tt | 78.6 / 73.1 | 1.74 / 1.62 | 45.7 / 44.0 | 1.25 / 1.18 |" in text
-    assert "| fs | 79.0 / 18.9 | 1.03 / 0.97 | 45.3 / 13.7 | 0.52 / 0.41 |" in text
+    assert "| tt | 78.6 / 73.1 | 1.62 | 45.7 / 44.0 | 1.18 |" in text
+    assert "| fs | 79.0 / 18.9 | 0.97 | 45.3 / 13.7 | 0.41 |" in text
+    assert not any(peak in text for peak in ("1.74", "1.25", "1.03", "0.52"))
+    assert "The spike on the extracted netlists is narrower than the bench's 1 ns step, so its height is not " \
+           "given." in text
+
+
+def test_the_extracted_peak_is_not_read():
+    data = _settle_case()
+    del data["extracted_corners"]["fs"]["peak_pct"]
+    assert "| fs | 79.0 / 18.9 | 0.97 | 45.3 / 13.7 | 0.41 |" in "\n".join(weightdoc._settling_section({"sky130": data}))
+
+
+def test_the_bench_steps_by_the_1_ns_the_settling_section_names():
+    """The datasheet says the bench's step is 1 ns: the settling bench's tran line caps its step there."""
+    (line,) = [line for line in weightbench.SETTLING.read_text().splitlines() if line.split()[:1] == ["tran"]]
+    assert line.split()[4] == "1n"
 
 
 def test_settling_gives_the_later_peaks_of_the_extracted_netlists_from_least_to_greatest():
@@ -460,13 +475,14 @@ def test_settling_without_an_extracted_corner_fails_and_without_extraction_print
 def test_settling_of_a_kit_without_extraction_prints_the_schematic_figures():
     text = "\n".join(weightdoc._settling_section({"sg13g2": _settle_case("settle_sg13g2.json")}))
     assert "| tt | 76.7 | 1.51 | 45.7 | 1.09 |" in text
+    assert "spike" not in text
 
 
 @pytest.mark.parametrize("edge", ["up", "down"])
 def test_settling_without_a_peak_fails(edge):
     data = _settle_case()
-    del data["extracted_corners"]["fs"]["peak_pct"][edge]
-    with pytest.raises(window.WindowError, match=f"build/sky130/settle.json at fs extracted gives no peak_pct of "
+    del data["corners"]["fs"]["peak_pct"][edge]
+    with pytest.raises(window.WindowError, match=f"build/sky130/settle.json at fs gives no peak_pct of "
                                                  f"the {edge} edge: run bodweigh settle again"):
         weightdoc._settling_section({"sky130": data})
 

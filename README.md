@@ -300,7 +300,7 @@ The views are committed under `lef/sky130/` and `lef/sg13g2/` as the command wri
 
 `python -m bodweigh.weightdoc [FOLDER]` (FOLDER is `doc` unless named) refuses a folder that can't take the datasheet or its plots before it runs anything. It runs `benches/weight_dc.sp` at tt on the schematic netlists itself, into `build/KIT/datasheet/`: with the unselected lines held as the bench holds them, driven by ideal 2.5 uA sources, driven by the kit's PMOS mirror, and on SKY130 without `set ngbehavior=hsa`. In those runs of this change ideal sources on the unselected lines lifted them to 2.31 V on SKY130 (0.51 V above VDD) and 1.59 V on SG13G2, so that OUTP sank 9.94 and 10.00 uA at zero signal instead of 2.50 uA and the worst gain error at the window's middle rose from 0.80 to 1.10 % on SKY130 and from 0.41 to 1.85 % on SG13G2. PMOS mirror drivers stopped at VDD and left every figure as with held lines. Without `set ngbehavior=hsa` the SKY130 gain error at weight 1, tt and 1.325 V read 0.8177 % against 0.8016 %.
 
-Each corner of `build/KIT/settle.json` holds the settling time of each edge and two peaks, the largest excursion of the differential output past its final value in the direction of the step, in % of the step: `peak_pct` over the whole edge and `later_peak_pct` from 5 ns after the middle of the edge. On the extracted netlists a spike of charge into the held outputs in the first 1 to 3 ns after the edge sets the whole peak (77.8 % up and 190.3 % down at SKY130 tt, up to 331 % at ff_cold_high, against 12.1 % and 7.0 % on the schematic netlists at tt in the settle runs of this change), while the later peak reads 11.0 to 23.6 % up and 5.2 to 13.0 % down on SKY130. test_settle holds `peak_pct` of the SKY130 tt run to ngspice's own `vecmax` of the same vectors within 0.01 points.
+Each corner of `build/KIT/settle.json` holds the settling time of each edge and two peaks, the largest excursion of the differential output past its final value in the direction of the step, in % of the step: `peak_pct` over the whole edge and `later_peak_pct` from 5 ns after the middle of the edge. On the extracted netlists a spike in the first few ns after the edge sets `peak_pct`. The spike is narrower than the bench's 1 ns step, so its height is not given here or in the datasheet, which gives the peaks of the schematic netlists (12.1 % up and 7.0 % down at SKY130 tt) and the later peaks of the extracted ones (11.0 to 23.6 % up and 5.2 to 13.0 % down over the SKY130 corners), both from the settle runs of `make doc` at commit e865eb2. test_settle holds `peak_pct` of a SKY130 tt run on the schematic netlists to ngspice's own `vecmax` of the same vectors within 0.01 points, which checks the reading of the waveform, not the bench's step.
 
 ## Crossings
 

@@ -373,21 +373,21 @@ The netlists are those that `signoff run signoff/weight_KIT.toml` extracted and 
 
 ## Settling after a code change
 
-`benches/weight_tran.sp` holds the input at +0.5 I_T1 and the outputs at the middle of the window, and steps the weight code from 10 to 11 and back with 2 ns edges. The settling time runs from the middle of the edge to the last moment the differential output lies more than 1 % of the step from its final value. The peak is the largest excursion of the differential output beyond its final value after the edge, in % of the step. The figures come from `bodweigh settle KIT`, run by `make doc` on the schematic netlists and on the extracted bw_weight of the last signoff run. Each entry gives the extracted figure and then the schematic one, or the schematic one alone where no extracted netlist was given.
+`benches/weight_tran.sp` holds the input at +0.5 I_T1 and the outputs at the middle of the window, and steps the weight code from 10 to 11 and back with 2 ns edges. The settling time runs from the middle of the edge to the last moment the differential output lies more than 1 % of the step from its final value. The peak is the largest excursion of the differential output beyond its final value after the edge, in % of the step. The figures come from `bodweigh settle KIT`, run by `make doc` on the schematic netlists and on the extracted bw_weight of the last signoff run. Each settling time gives the extracted figure and then the schematic one, or the schematic one alone where no extracted netlist was given. Each peak is that of the schematic netlists. On the extracted netlists a spike in the first few ns after the edge sets the peak, which the schematic netlists, without wiring or junction capacitance, do not show. The spike on the extracted netlists is narrower than the bench's 1 ns step, so its height is not given.
 
 | corner | SKY130 up (ns) | SKY130 up peak (%) | SKY130 down (ns) | SKY130 down peak (%) | SG13G2 up (ns) | SG13G2 up peak (%) | SG13G2 down (ns) | SG13G2 down peak (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 78.6 / 73.1 | 77.83 / 12.13 | 45.7 / 44.0 | 190.30 / 6.99 | 74.4 / 76.7 | 127.42 / 17.97 | 16.2 / 45.7 | 86.61 / 7.68 |
-| ss_hot_low | 18.7 / 18.9 | 36.36 / 6.41 | 14.1 / 13.7 | 74.82 / 3.47 | 21.9 / 59.9 | 64.50 / 11.42 | 16.6 / 14.5 | 34.52 / 4.68 |
-| ff_cold_high | 85.8 / 78.6 | 111.55 / 19.61 | 59.1 / 55.1 | 331.29 / 11.78 | 81.2 / 81.2 | 306.98 / 27.43 | 53.6 / 55.7 | 136.78 / 11.31 |
-| sf | 77.9 / 72.4 | 81.41 / 11.75 | 46.1 / 43.8 | 184.18 / 7.93 | 74.9 / 76.8 | 124.81 / 18.27 | 16.1 / 46.2 | 99.63 / 7.37 |
-| fs | 79.0 / 73.5 | 72.91 / 12.92 | 45.3 / 44.3 | 188.04 / 7.15 | 75.6 / 77.9 | 134.68 / 17.46 | 16.5 / 46.3 | 102.78 / 7.83 |
-| ss_cold_low | 57.5 / 52.9 | 43.33 / 9.19 | 12.0 / 11.4 | 86.91 / 4.96 | 52.0 / 54.8 | 71.89 / 13.53 | 13.3 / 11.1 | 57.16 / 5.73 |
-| ff_hot_low | 18.1 / 52.1 | 45.68 / 6.51 | 13.5 / 13.7 | 108.94 / 3.57 | 22.0 / 61.4 | 93.37 / 9.36 | 16.5 / 15.0 | 76.25 / 4.11 |
+| tt | 78.6 / 73.1 | 12.13 | 45.7 / 44.0 | 6.99 | 74.4 / 76.7 | 17.97 | 16.2 / 45.7 | 7.68 |
+| ss_hot_low | 18.7 / 18.9 | 6.41 | 14.1 / 13.7 | 3.47 | 21.9 / 59.9 | 11.42 | 16.6 / 14.5 | 4.68 |
+| ff_cold_high | 85.8 / 78.6 | 19.61 | 59.1 / 55.1 | 11.78 | 81.2 / 81.2 | 27.43 | 53.6 / 55.7 | 11.31 |
+| sf | 77.9 / 72.4 | 11.75 | 46.1 / 43.8 | 7.93 | 74.9 / 76.8 | 18.27 | 16.1 / 46.2 | 7.37 |
+| fs | 79.0 / 73.5 | 12.92 | 45.3 / 44.3 | 7.15 | 75.6 / 77.9 | 17.46 | 16.5 / 46.3 | 7.83 |
+| ss_cold_low | 57.5 / 52.9 | 9.19 | 12.0 / 11.4 | 4.96 | 52.0 / 54.8 | 13.53 | 13.3 / 11.1 | 5.73 |
+| ff_hot_low | 18.1 / 52.1 | 6.51 | 13.5 / 13.7 | 3.57 | 22.0 / 61.4 | 9.36 | 16.5 / 15.0 | 4.11 |
 
 The output overshoots after the up step and comes back above its final value after the down step, near 1 % of the step about 50 ns after the edge, so each figure lands either under about 25 ns or between about 40 and 90 ns, depending on whether that return clears 1 %. The wiring moves it across that line at some corners.
 
-On the extracted netlists the peak is set by a spike in the first few ns after the edge, which the schematic netlists, without wiring or junction capacitance, do not show. It is charge delivered into the outputs, which the bench holds through zero-volt sources. From 5 ns after the middle of the edge the largest excursion of the extracted netlists over the corners is 11.0 to 23.6 % after the up edge on SKY130, 5.2 to 13.0 % after the down edge on SKY130, 7.2 to 21.0 % after the up edge on SG13G2 and 3.7 to 8.9 % after the down edge on SG13G2 (`later_peak_pct` of `build/KIT/settle.json`).
+From 5 ns after the middle of the edge, past the spike, the largest excursion of the extracted netlists over the corners is 11.0 to 23.6 % after the up edge on SKY130, 5.2 to 13.0 % after the down edge on SKY130, 7.2 to 21.0 % after the up edge on SG13G2 and 3.7 to 8.9 % after the down edge on SG13G2 (`later_peak_pct` of `build/KIT/settle.json`).
 
 ## Views
 

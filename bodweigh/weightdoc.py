@@ -362,6 +362,11 @@ def edge_figures(entry, edge, where):
 
 
 def _settling_section(settling):
+    for name, data in settling.items():
+        if not isinstance(data, dict) or data.get("kit") != name or not isinstance(data.get("corners"), dict) or \
+                not isinstance(data.get("extracted_corners", {}), dict):
+            raise window.WindowError(f"build/{name}/settle.json is not the settling record of {name}")
+    extracted = {name: data["extracted_corners"] for name, data in settling.items() if "extracted_corners" in data}
     lines = ["## Settling after a code change", "",
              "`benches/weight_tran.sp` holds the input at +0.5 I_T1 and the outputs at the middle of the window, and "
              "steps the weight code from 10 to 11 and back with 2 ns edges. The settling time runs from the middle of "
@@ -371,17 +376,13 @@ def _settling_section(settling):
              "schematic netlists and on the extracted bw_weight of the last signoff run. Each settling time gives "
              "the extracted figure and then the schematic one, or the schematic one alone where no extracted "
              "netlist was given. Each peak is that of the schematic netlists."]
-    if any(isinstance(data, dict) and "extracted_corners" in data for data in settling.values()):
+    if extracted:
         lines[-1] += (" On the extracted netlists a spike in the first few ns after the edge sets the peak, which "
                       "the schematic netlists, without wiring or junction capacitance, do not show. The spike on "
                       "the extracted netlists is narrower than the bench's 1 ns step, so its height is not given.")
     lines += ["", "| corner | " + " | ".join(f"{name.upper()} {edge} (ns) | {name.upper()} {edge} peak (%)"
                                            for name in settling for edge in EDGES) + " |",
               "|---|" + "---|---|" * len(EDGES) * len(settling)]
-    for name, data in settling.items():
-        if not isinstance(data, dict) or data.get("kit") != name or not isinstance(data.get("corners"), dict) or \
-                not isinstance(data.get("extracted_corners", {}), dict):
-            raise window.WindowError(f"build/{name}/settle.json is not the settling record of {name}")
     corners = next(iter(settling.values()))["corners"]
     for corner in corners:
         cells = []
@@ -403,7 +404,6 @@ def _settling_section(settling):
               "step, near 1 % of the step about 50 ns after the edge, so each figure lands either under about 25 "
               "ns or between about 40 and 90 ns, depending on whether that return clears 1 %. The wiring moves "
               "it across that line at some corners.", ""]
-    extracted = {name: data["extracted_corners"] for name, data in settling.items() if "extracted_corners" in data}
     if not extracted:
         return lines
     spans = []

@@ -211,7 +211,7 @@ The router gives every net a named metal 2 track: in the channel a row's pin fac
 | bw_mux4 | 428.0 | 26.55 by 16.12 | 44 devices and 14 ports match | 101.1 fF |
 | bw_cascode2 | 83.3 | 10.88 by 7.66 | 6 devices and 4 ports match | 5.5 fF |
 
-These are the figures of the signoff runs of weight_sky130 and weight_sg13g2 of this change, in which every cell passed DRC (the KLayout deck, and on SKY130 also Magic's full rules). The SKY130 table above is that kit's. Of bw_weight's box, matched units take 855 um2, dummies 274, steering switches 69, mux gates 46, decoders 113, routing channels 844, rings and tap strips 199 and space beside narrower rows 284 (`floorplan.areas`, which test_wcell_layout holds against the bounding box that KLayout reads from the GDS). The area row's 3000 um2 leave 316 um2 of margin. The sizer ranks its points by a footprint model of this box (see the sizer above). On SG13G2 bw_weight is 1367 um2 over the row, so the area row stands open in `signoff/pending`. Its array is 76 um wide, because the tail units of 1/8 um make 67 um rows and the 24 composite units of a pair row 74 um, and routing channels take 2020 um2 of its box. A trial floorplan drawn in this change, not kept, with the tails in three rows of four and the pairs in two rows a half, measured 53.70 by 78.74 um (4228 um2), because the added rows and channels cost as much height as the width saved. The sizer, which ranks its points by a model of the drawn box, finds 4367.3 um2 to be the least drawn area of any SG13G2 point that meets every target, so only a floorplan change can bring the row's figure down. In this change SG13G2's bw_wcell grew from 3582.1 to 3644.4 um2 (47.17 to 47.99 um high) when MA and MB traded places in the turned pair row: the two channels between the pair rows and their tail rows grew from 2.70 to 3.11 um each (a drawing of this change with and without the trade). bw_weight kept its box.
+These are the figures of the signoff runs of weight_sky130 and weight_sg13g2 of this change, in which every cell passed DRC (the KLayout deck, and on SKY130 also Magic's full rules). The SKY130 table above is that kit's. Of bw_weight's box, matched units take 855 um2, dummies 274, steering switches 69, mux gates 46, decoders 113, routing channels 844, rings and tap strips 199 and space beside narrower rows 284 (`floorplan.areas`, which test_wcell_layout holds against the bounding box that KLayout reads from the GDS). The area row's 3000 um2 leave 316 um2 of margin. The sizer ranks its points by a footprint model of this box (see the sizer above). On SG13G2 bw_weight is 1367 um2 over the row, so the area row stands open in `signoff/pending`. Its array is 76 um wide, because the tail units of 1/8 um make 67 um rows and the 24 composite units of a pair row 74 um, and routing channels take 2020 um2 of its box. A trial floorplan drawn in this change, not kept, with the tails in three rows of four and the pairs in two rows a half, measured 53.70 by 78.74 um (4228 um2), because the added rows and channels cost as much height as the width saved. The sizer ranks its points by a model of the drawn box: of the SG13G2 points of its search that meet every target, none has a smaller modelled box than the one it chose, whose model and drawing both give 4367.3 um2. That is the least modelled box of the search, not a proven least drawn one: test_sizer holds the model to the drawn box within 3 % at the chosen point and at one far point only. In this change SG13G2's bw_wcell grew from 3582.1 to 3644.4 um2 (47.17 to 47.99 um high) when MA and MB traded places in the turned pair row: the two channels between the pair rows and their tail rows grew from 2.70 to 3.11 um each (a drawing of this change with and without the trade). bw_weight kept its box.
 
 The wiring of INP and INN must agree within 10 % of the smaller, so that the input pair sees one load (`bodweigh/wiring.py`). test_wiring extracts bw_wcell and bw_weight with `signoff extract` and holds them to it; in the extraction of this change INP carried 56.6 fF and INN 53.5 fF in bw_weight (5.7 % apart), and 40.1 fF and 41.0 fF in bw_wcell, against 39.6 fF and 31.8 fF in the first drawing of bw_wcell. A run A B B A A B B A of the pair row gives the net of A three drain columns and that of B two, so each pair row alone loads INP more than INN, and the more so the wider the pair units: at the sizer's 8/0.5 um units, with both pair rows alike, the extracted bw_weight carried 59.4 fF on INP and 50.9 fF on INN, 16.8 % apart. The turned pair row now trades MA and MB (B A A B B A A B), which keeps every group's centroid, so that each net takes five drain columns; test_wcell_layout holds the drawn metal of INP and INN within the balance at the built and at a wide pair unit on both kits, and shows that without the trade the wide SKY130 unit loads INP past it.
 
